@@ -1,0 +1,24 @@
+# udon-audit: main job, sign-off and tests.
+#   make audit   - build our cells and run every udon-audit check and the yield report on them
+#   make test    - quick unit tests, then the sign-off (what .ci/run calls)
+PY      ?= python3.11
+VENV    := .venv
+VPY     := $(VENV)/bin/python
+BUILD   := build
+NPROC   ?= $(shell nproc)
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: venv audit test unit signoff clean
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: pyproject.toml
+	@command -v $(PY) >/dev/null || { echo "udon-audit: required tool '$(PY)' is not on PATH"; exit 2; }
+	$(PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[rules,test]'
+	touch $@
+
+unit: venv
+	$(VPY) -m pytest -q -m "not slow" tests
+
+clean:
+	rm -rf $(BUILD)

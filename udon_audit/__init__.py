@@ -1,0 +1,1 @@
+"""udon-audit: QA checks for SKY130 standard-cell libraries."""

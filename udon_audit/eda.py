@@ -1,0 +1,226 @@
+"""Thin, fail-closed wrappers around Magic, KLayout DRC, netgen and ngspice.
+
+These tools exit 0 on many failures, so every verdict here is parsed from the
+tool's own report, and a missing or unreadable report is a failure, never a pass.
+"""
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .errors import InputError
+
+MAGIC_UNIT_UM = 0.005  # magic internal unit after the kit magicrc's "scalegrid 1 2"
+
+
+class ToolFailed(RuntimeError):
+    """A tool ran but gave no usable report (fail closed)."""
+
+
+def _run(cmd, cwd, timeout=600, env=None):
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, env=env)
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    count: int
+    errors: list = field(default_factory=list)  # dicts: rule, box (x1,y1,x2,y2 um)
+
+    @property
+    def clean(self):
+        return self.count == 0
+
+
+# ---------------------------------------------------------------- Magic DRC
+_MAGIC_DRC_TCL = r"""
+gds read $::env(GDS)
+if {[lsearch [cellname list allcells] $::env(TOP)] < 0} { puts "NO_CELL"; exit 2 }
+load $::env(TOP)
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set n [drc list count total]
+puts "DRC_COUNT $n"
+foreach {msg boxes} [drc listall why] {
+  foreach b $boxes { puts "DRC_BOX [join $b { }] | $msg" }
+}
+puts "DRC_END"
+exit 0
+"""
+
+
+def magic_drc(gds: Path, top: str, workdir: Path | None = None) -> DrcResult:
+    kit.require_tool("magic")
+    with tempfile.TemporaryDirectory(dir=workdir) as w:
+        tcl = Path(w) / "drc.tcl"
+        tcl.write_text(_MAGIC_DRC_TCL)
+        env = _env(GDS=str(Path(gds).resolve()), TOP=top)
+        p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)], w, env=env)
+    out = p.stdout
+    if "NO_CELL" in out:
+        raise InputError(f"cell '{top}' not found in {gds}")
+    m = re.search(r"^DRC_COUNT (\d+)$", out, re.M)
+    if not m or "DRC_END" not in out:
+        raise ToolFailed(f"magic DRC gave no result for {top}: {p.stderr.strip()[-300:]}")
+    errors = []
+    for line in out.splitlines():
+        if line.startswith("DRC_BOX "):
+            coords, msg = line[8:].split(" | ", 1)
+            box = [float(v) * MAGIC_UNIT_UM for v in coords.split()]
+            errors.append({"rule": msg.strip(), "box": box})
+    return DrcResult("magic", int(m.group(1)), errors)
+
+
+# ---------------------------------------------------------------- KLayout DRC
+def klayout_drc(gds: Path, top: str, workdir: Path | None = None, threads: int = 1) -> DrcResult:
+    """The kit's KLayout deck with feol, beol and offgrid on (without them almost no rule runs)."""
+    kit.require_tool("klayout")
+    import klayout.rdb as rdb
+    with tempfile.TemporaryDirectory(dir=workdir) as w:
+        report = Path(w) / "drc.lyrdb"
+        p = _run(["klayout", "-b", "-r", str(kit.klayout_drc_deck()),
+                  "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+                  "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
+                  "-rd", "offgrid=1", "-rd", "floating_met=0", "-rd", f"thr={threads}"], w)
+        if not report.exists() or report.stat().st_size == 0:
+            raise ToolFailed(f"KLayout DRC wrote no report for {top}: {(p.stdout + p.stderr).strip()[-300:]}")
+        db = rdb.ReportDatabase("")
+        db.load(str(report))
+        if db.top_cell_name and db.top_cell_name != top:
+            raise ToolFailed(f"KLayout DRC checked '{db.top_cell_name}', not '{top}'")
+        errors = []
+        for item in db.each_item():
+            cat = db.category_by_id(item.category_id()).name()
+            box = None
+            for v in item.each_value():
+                b = _value_box(v)
+                if b:
+                    box = b if box is None else [min(box[0], b[0]), min(box[1], b[1]),
+                                                 max(box[2], b[2]), max(box[3], b[3])]
+            errors.append({"rule": cat, "box": box})
+    return DrcResult("klayout", len(errors), errors)
+
+
+def _value_box(v):
+    for getter in ("box", "polygon", "edge_pair", "edge", "path"):
+        try:
+            if getter == "box" and v.is_box():
+                b = v.box()
+            elif getter == "polygon" and v.is_polygon():
+                b = v.polygon().bbox()
+            elif getter == "edge_pair" and v.is_edge_pair():
+                b = v.edge_pair().bbox()
+            elif getter == "edge" and v.is_edge():
+                b = v.edge().bbox()
+            elif getter == "path" and v.is_path():
+                b = v.path().bbox()
+            else:
+                continue
+            return [b.left, b.bottom, b.right, b.top]
+        except AttributeError:
+            continue
+    return None
+
+
+# ---------------------------------------------------------------- Magic extraction
+_MAGIC_EXT_TCL = r"""
+gds read $::env(GDS)
+if {[lsearch [cellname list allcells] $::env(TOP)] < 0} { puts "NO_CELL"; exit 2 }
+load $::env(TOP)
+select top cell
+%s
+puts "EXT_DONE"
+exit 0
+"""
+_EXT_MODES = {
+    "lvs": "extract no all; extract do local; extract all; ext2spice lvs; ext2spice -o $::env(OUT)",
+    "rc": "extract do local; extract all; ext2spice lvs; ext2spice cthresh 0; ext2spice -o $::env(OUT)",
+    "pex": "extract do local; extract all; extresist tolerance 10; extresist all; ext2spice lvs; "
+           "ext2spice cthresh 0; ext2spice rthresh 0; ext2spice extresist on; ext2spice -o $::env(OUT)",
+}
+
+
+def magic_extract(gds: Path, top: str, out: Path, mode: str = "lvs") -> Path:
+    kit.require_tool("magic")
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as w:
+        tcl = Path(w) / "ext.tcl"
+        tcl.write_text(_MAGIC_EXT_TCL % _EXT_MODES[mode].replace("; ", "\n"))
+        p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)], w,
+                 env=_env(GDS=str(Path(gds).resolve()), TOP=top, OUT=str(out)))
+    if "NO_CELL" in p.stdout:
+        raise InputError(f"cell '{top}' not found in {gds}")
+    if "EXT_DONE" not in p.stdout or not out.exists():
+        raise ToolFailed(f"magic extraction failed for {top}: {p.stderr.strip()[-300:]}")
+    if not re.search(rf"^\.subckt {re.escape(top)}\b", out.read_text(), re.M):
+        raise ToolFailed(f"magic extraction of {top} has no .subckt {top}")
+    return out
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str]:
+    """Port order of .subckt CELL (joins '+' continuation lines)."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise InputError(f".subckt {cell} not found in {spice}")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+# ---------------------------------------------------------------- netgen LVS
+@dataclass
+class LvsResult:
+    match: bool
+    final: str
+    report: str
+
+
+def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str) -> LvsResult:
+    """Match only on 'Circuits match uniquely.' with no property errors (netgen exits 0 either way)."""
+    kit.require_tool("netgen")
+    with tempfile.TemporaryDirectory() as w:
+        out = Path(w) / "lvs.out"
+        p = _run(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {layout_cell}",
+                  f"{Path(ref_spice).resolve()} {ref_cell}", str(kit.netgen_setup()), str(out)], w)
+        if not out.exists():
+            raise ToolFailed(f"netgen wrote no report: {(p.stdout + p.stderr).strip()[-300:]}")
+        text = out.read_text()
+    finals = re.findall(r"^Final result: (.*)$", text, re.M)
+    final = finals[-1].strip() if finals else "no final result"
+    ok = (len(finals) == 1 and final == "Circuits match uniquely."
+          and "Property errors were found" not in text)
+    return LvsResult(ok, final, text)
+
+
+# ---------------------------------------------------------------- ngspice
+def ngspice(deck_text: str, workdir: Path | None = None, timeout: int = 900) -> str:
+    """Run a deck in batch mode with the kit's spinit beside it; return stdout (the caller parses it)."""
+    kit.require_tool("ngspice")
+    with tempfile.TemporaryDirectory(dir=workdir) as w:
+        shutil.copy(kit.spinit(), Path(w) / ".spiceinit")
+        (Path(w) / "tb.spice").write_text(deck_text)
+        p = _run(["ngspice", "-b", "tb.spice"], w, timeout=timeout)
+    return p.stdout + "\n" + p.stderr
+
+
+def parse_meas(log: str, names) -> dict:
+    """Values of .meas results; a missing or failed measure raises (fail closed)."""
+    vals = {}
+    for n in names:
+        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not m or re.search(rf"^\s*{re.escape(n)}\b.*failed", log, re.M | re.I):
+            raise ToolFailed(f"ngspice measure '{n}' failed or missing")
+        vals[n] = float(m.group(1))
+    return vals
+
+
+def _env(**kw):
+    import os
+    e = dict(os.environ)
+    e.update(kw)
+    return e
