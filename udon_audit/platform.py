@@ -1,0 +1,181 @@
+"""Platform facts, read from the ORFS platform's own files and the kit, never typed in here.
+
+    sites          tech LEF (config.mk TECH_LEF) SITE definitions (unithd, unithddbl)
+    place_site     config.mk PLACE_SITE
+    tracks         make_tracks.tcl: {layer: Tracks(x_offset, x_pitch, y_offset, y_pitch)}
+    tap_distance   tapcell.tcl "-distance" (um)
+    tap_cell       config.mk TAP_CELL_NAME (what tapcell.tcl's -tapcell_master reads)
+    nwell_y        nwell lower edge y (um), measured on the tap cell in the kit GDS
+    rails          [Rail(net, layer, y1, y2)] met1/li1 rails of the tap cell in the kit GDS
+"""
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit, layers
+from .errors import InputError
+from .lef import read_lef
+
+
+@dataclass(frozen=True)
+class Tracks:
+    layer: str
+    x_offset: float
+    x_pitch: float
+    y_offset: float
+    y_pitch: float
+
+    def on_x(self, x, eps=1e-6):
+        return _on_grid(x, self.x_offset, self.x_pitch, eps)
+
+    def on_y(self, y, eps=1e-6):
+        return _on_grid(y, self.y_offset, self.y_pitch, eps)
+
+    def xs(self, lo, hi):
+        """Track x positions within [lo, hi]."""
+        return _grid_points(lo, hi, self.x_offset, self.x_pitch)
+
+    def ys(self, lo, hi):
+        return _grid_points(lo, hi, self.y_offset, self.y_pitch)
+
+
+def _on_grid(v, off, pitch, eps):
+    k = round((v - off) / pitch)
+    return abs(off + k * pitch - v) <= eps
+
+
+def _grid_points(lo, hi, off, pitch):
+    import math
+    k = math.ceil((lo - off) / pitch - 1e-9)
+    out = []
+    while off + k * pitch <= hi + 1e-9:
+        out.append(round(off + k * pitch, 6))
+        k += 1
+    return out
+
+
+@dataclass(frozen=True)
+class Rail:
+    net: str        # VGND / VPWR
+    layer: str      # met1 / li1
+    y1: float
+    y2: float
+
+    @property
+    def y(self):
+        return round((self.y1 + self.y2) / 2, 6)
+
+    @property
+    def width(self):
+        return round(self.y2 - self.y1, 6)
+
+
+@dataclass
+class Platform:
+    name: str
+    dir: Path
+    tech_lef: Path
+    sites: dict
+    place_site: str
+    tracks: dict
+    tap_distance: float
+    tap_cell: str
+    nwell_y: float
+    rails: list = field(default_factory=list)
+
+    @property
+    def row_height(self):
+        return self.sites[self.place_site].size[1]
+
+    @property
+    def site_width(self):
+        return self.sites[self.place_site].size[0]
+
+    def rail(self, net, layer):
+        return [r for r in self.rails if r.net == net and r.layer == layer]
+
+
+def read_config_mk(path: Path) -> dict:
+    """`export NAME = value` / `?=` lines of an ORFS config.mk ($(PLATFORM_DIR) expanded)."""
+    out = {}
+    for line in Path(path).read_text().splitlines():
+        m = re.match(r"\s*export\s+(\w+)\s*\??=\s*(.*?)\s*$", line)
+        if m:
+            out[m.group(1)] = m.group(2).replace("$(PLATFORM_DIR)", str(Path(path).parent))
+    return out
+
+
+def read_make_tracks(path: Path) -> dict:
+    tracks = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        toks = line.split()
+        if not toks or toks[0] != "make_tracks":
+            continue
+        try:
+            opts = dict(zip(toks[2::2], (float(v) for v in toks[3::2])))
+            tracks[toks[1]] = Tracks(toks[1], opts["-x_offset"], opts["-x_pitch"],
+                                     opts["-y_offset"], opts["-y_pitch"])
+        except (KeyError, ValueError, IndexError):
+            raise InputError(f"{path}:{n}: cannot read make_tracks line '{line.strip()}'") from None
+    return tracks
+
+
+def read_tap_distance(path: Path) -> float:
+    m = re.search(r"-distance\s+([0-9.]+)", Path(path).read_text())
+    if not m:
+        raise InputError(f"{path}: no '-distance' in the tapcell command")
+    return float(m.group(1))
+
+
+def measure_tap_cell(gds: Path, tap_cell: str):
+    """(nwell lower edge y, [Rail...]) from the tap cell in the kit GDS, in um."""
+    import klayout.db as db
+    from .context import gds_region as _region, gds_texts
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(tap_cell):
+        raise InputError(f"tap cell {tap_cell} is not in {gds}")
+    c = ly.cell(tap_cell)
+    dbu = ly.dbu
+    area = _region(ly, c, layers.AREAID_SC).bbox()
+    x1, x2 = area.left, area.right
+    nw = _region(ly, c, layers.NWELL)
+    if nw.is_empty():
+        raise InputError(f"tap cell {tap_cell} has no nwell in {gds}")
+    nwell_y = nw.bbox().bottom * dbu
+    labels = [(t, y / dbu) for t, x, y in gds_texts(ly, c, layers.MET1_LABEL)]
+    rails = []
+    for lname, lay in (("met1", layers.MET1), ("li1", layers.LI1)):
+        li = ly.find_layer(*lay)
+        it = c.begin_shapes_rec(li) if li is not None else None
+        while it is not None and not it.at_end():
+            b = it.shape().bbox().transformed(it.trans())
+            it.next()
+            if b.left > x1 or b.right < x2 or b.height() > area.height() / 4:   # full-width thin stripe
+                continue
+            # net: the met1 label whose y lies nearest the rail centre
+            cy = (b.top + b.bottom) / 2
+            net = min(labels, key=lambda lt: abs(lt[1] - cy))[0] if labels else "?"
+            rails.append(Rail(net, lname, round(b.bottom * dbu, 6), round(b.top * dbu, 6)))
+    return round(nwell_y, 6), rails
+
+
+@lru_cache(maxsize=4)
+def load(name: str = "sky130hd", tech_lef: str | None = None) -> Platform:
+    pdir = kit.platform_dir(name)
+    cfg = read_config_mk(pdir / "config.mk")
+    tlef = Path(tech_lef) if tech_lef else Path(cfg.get("TECH_LEF", ""))
+    if not tlef.is_file():
+        raise InputError(f"tech LEF not found: {tlef}")
+    sites = read_lef(tlef).sites
+    place_site = cfg.get("PLACE_SITE")
+    if place_site not in sites:
+        raise InputError(f"PLACE_SITE {place_site!r} of {pdir}/config.mk is not a SITE of {tlef}")
+    tap_cell = cfg.get("TAP_CELL_NAME")
+    if not tap_cell:
+        raise InputError(f"{pdir}/config.mk sets no TAP_CELL_NAME")
+    tapcell_tcl = Path(cfg.get("TAPCELL_TCL", pdir / "tapcell.tcl"))
+    nwell_y, rails = measure_tap_cell(kit.kit_gds(), tap_cell)
+    return Platform(name, pdir, tlef, sites, place_site, read_make_tracks(pdir / "make_tracks.tcl"),
+                    read_tap_distance(tapcell_tcl), tap_cell, nwell_y, rails)
