@@ -17,9 +17,12 @@
                                      from udon_audit.layers, e.g. layers.LI1
     ctx.labels(name, layer)       -> [(text, x_um, y_um)], flattened; e.g. layers.LI1_LABEL
     ctx.boundary(name)            -> ((x1, y1, x2, y2) um, source): source is "prBoundary 235/4",
-                                     "boundary 236/0", "areaid.sc 81/4" or "cell bbox"
+                                     "areaid.sc 81/4", "boundary 236/0" or "cell bbox"
     ctx.um(v_dbu) / ctx.to_dbu(v_um)
     ctx.lef_region(shapes)        -> klayout.db.Region of lef.Shape list, in ctx.layout dbu
+    METAL[lef_layer]              -> (gds layer, [label text layers]) for "li1" and "met1"
+
+A check may also define applies(ctx, cell) -> bool; False is reported as "not applicable".
 
 Module functions gds_region(layout, cell, layer) and gds_texts(layout, cell, layer) do the same
 on any layout (the kit's, or a pair/array built by a check).
@@ -31,10 +34,16 @@ from pathlib import Path
 from . import layers
 from .errors import InputError
 
+# LEF metal layer -> (drawing layer, text layers that may carry its labels)
+METAL = {
+    "li1": (layers.LI1, [layers.LI1_LABEL, layers.LI1_PIN]),
+    "met1": (layers.MET1, [layers.MET1_LABEL, layers.MET1_PIN]),
+}
+
 PR_BOUNDARY_SOURCES = [
     (layers.PR_BOUNDARY, "prBoundary 235/4"),
-    ((236, 0), "boundary 236/0"),        # the kit GDS marks its cells on 236/0
-    (layers.AREAID_SC, "areaid.sc 81/4"),
+    (layers.AREAID_SC, "areaid.sc 81/4"),   # the kit cells have no 235/4 but all have 81/4
+    ((236, 0), "boundary 236/0"),           # kit 236/0 is one row tall even on double-height cells
 ]
 
 

@@ -1,0 +1,116 @@
+"""LEF against GDS: the abstract tells the truth about the layout.
+
+- SIZE equals the GDS boundary (prBoundary 235/4, else areaid.sc 81/4, else 236/0, else the
+  cell bbox; the finding says which was used).
+- FOREIGN names the macro's own GDS cell.
+- SITE is given, exists (tech LEF or cell LEF) and fits: site width divides the width, site
+  height equals the height.
+- SYMMETRY has X and Y for CORE cells (the abutment check places MX and MY copies).
+- Each li1/met1 PIN shape lies inside one GDS shape of that layer that carries a label with
+  the pin's name (label texts on 67/5, 67/16 for li1, 68/5, 68/16 for met1): else
+  pin_off_metal, pin_unlabelled (no label there) or pin_label_other (another net's label).
+- OBS covers the remaining metal: li1/met1 of the GDS not covered by pin shapes, OBS or the
+  VPWR/VGND rail bands (platform rails, when the LEF has those pins) is reported.
+"""
+from . import Finding
+from ..context import METAL
+
+NAME = "lef_gds"
+EPS = 1e-6
+POWER_NETS = ("VPWR", "VGND")
+
+
+def run(ctx, cell):
+    m = ctx.macro(cell)
+    ctx.cell(cell)
+    out = []
+    out += _size(ctx, m, cell)
+    out += _site_and_symmetry(ctx, m)
+    for layer in METAL:
+        out += _pins(ctx, m, cell, layer)
+        out += _obs(ctx, m, cell, layer)
+    return out
+
+
+def _size(ctx, m, cell):
+    box, source = ctx.boundary(cell)
+    gw, gh = round(box[2] - box[0], 6), round(box[3] - box[1], 6)
+    out = []
+    if m.size is None:
+        return [Finding(NAME, "lef_gds.no_size", "LEF MACRO has no SIZE")]
+    if abs(m.size[0] - gw) > EPS or abs(m.size[1] - gh) > EPS:
+        out.append(Finding(NAME, "lef_gds.size", f"LEF SIZE {m.size[0]} BY {m.size[1]} differs from the "
+                           f"GDS {source} {gw} x {gh}", where=list(box), extra={"gds_source": source}))
+    if m.foreign and m.foreign != m.name:
+        out.append(Finding(NAME, "lef_gds.foreign", f"FOREIGN {m.foreign} is not the macro's name {m.name}"))
+    return out
+
+
+def _site_and_symmetry(ctx, m):
+    out = []
+    f = lambda rule, msg: out.append(Finding(NAME, rule, msg))
+    if not m.site:
+        f("lef_gds.site_missing", "MACRO has no SITE")
+    elif m.site not in ctx.sites:
+        f("lef_gds.site_unknown", f"SITE {m.site} is defined neither in the tech LEF nor in the cell LEF")
+    elif m.size:
+        sw, sh = ctx.sites[m.site].size
+        if abs(m.size[0] / sw - round(m.size[0] / sw)) > EPS:
+            f("lef_gds.site_width", f"width {m.size[0]} is not a multiple of SITE {m.site} width {sw}")
+        if abs(m.size[1] - sh) > EPS:
+            f("lef_gds.site_height", f"height {m.size[1]} differs from SITE {m.site} height {sh}")
+    if (m.cls or "").split()[:1] == ["CORE"]:
+        for axis in ("X", "Y"):
+            if axis not in m.symmetry:
+                f("lef_gds.symmetry", f"SYMMETRY {' '.join(m.symmetry) or '(none)'} lacks {axis}: "
+                  f"the {'MX' if axis == 'X' else 'MY'} abutment needs it")
+    return out
+
+
+def _pins(ctx, m, cell, layer):
+    import klayout.db as db
+    gds_layer, label_layers = METAL[layer]
+    metal = ctx.region(cell, gds_layer)
+    labels = [t for ll in label_layers for t in ctx.labels(cell, ll)]
+    out = []
+    for pin in m.pins.values():
+        for s in pin.shapes(layer):
+            shape = db.Region(s.to_polygon(ctx.dbu))
+            hosts = [p for p in metal.each() if (shape - db.Region(p)).is_empty()]
+            if not hosts:
+                out.append(Finding(NAME, "lef_gds.pin_off_metal",
+                                   f"pin {pin.name}: LEF {layer} shape (line {s.line}) is not inside GDS {layer}",
+                                   where=list(s.bbox), pin=pin.name))
+                continue
+            named = {t for t, x, y in labels if hosts[0].inside(db.Point(ctx.to_dbu(x), ctx.to_dbu(y)))}
+            if pin.name not in named:
+                rule = "lef_gds.pin_label_other" if named else "lef_gds.pin_unlabelled"
+                out.append(Finding(NAME, rule,
+                                   f"pin {pin.name}: the GDS {layer} shape under LEF shape (line {s.line}) "
+                                   f"carries labels {sorted(named) or 'none'}, not {pin.name}",
+                                   where=list(s.bbox), pin=pin.name))
+    return out
+
+
+def _obs(ctx, m, cell, layer):
+    import klayout.db as db
+    gds_layer, _ = METAL[layer]
+    covered = ctx.lef_region([s for p in m.pins.values() for s in p.shapes(layer)] + m.obs_shapes(layer))
+    if m.size and any(n in m.pins for n in POWER_NETS):
+        w = ctx.to_dbu(m.size[0])
+        rows = round(m.size[1] / ctx.platform.row_height)
+        for r in ctx.platform.rails:
+            if r.layer != layer or r.net not in m.pins:
+                continue
+            for k in range(rows + 1):   # rails repeat at every row edge
+                off = k * ctx.platform.row_height
+                covered.insert(db.Box(0, ctx.to_dbu(r.y1 - r.y + off), w, ctx.to_dbu(r.y2 - r.y + off)))
+        covered.merge()
+    left = ctx.region(cell, gds_layer) - covered
+    out = []
+    for p in left.each():
+        b = p.bbox()
+        out.append(Finding(NAME, "lef_gds.obs_missing",
+                           f"GDS {layer} not covered by any LEF pin or OBS ({ctx.um(b.width())} x {ctx.um(b.height())} um)",
+                           where=[ctx.um(b.left), ctx.um(b.bottom), ctx.um(b.right), ctx.um(b.top)]))
+    return out
