@@ -130,7 +130,7 @@ class _Tokens:
         t = self.next("';'")
         if t != ";":
             self.i -= 1
-            raise self.error(f"expected ';' to end {stmt}, got '{t}'")
+            raise self.error(f"expected ';' to end {stmt}, got '{t}'", self.lines[self.i - 1])
 
     def upto_semi(self, stmt):
         """Tokens up to the next ';' (consumed)."""

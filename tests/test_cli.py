@@ -1,0 +1,103 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from udon_audit import cli
+
+from conftest import CASES
+
+ROOT = Path(__file__).resolve().parents[1]
+MINE = ["--check", "grid", "--check", "lef_gds", "--check", "double_height"]
+
+
+def run(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "udon_audit", *args], capture_output=True, text=True, env=env)
+
+
+@pytest.fixture
+def case(tmp_path):
+    import lefgrid_cells
+    lef = tmp_path / "cells.lef"
+    lef.write_text(lefgrid_cells.LEF.read_text())
+    return lef, lefgrid_cells.write_gds(tmp_path / "cells.gds")
+
+
+def test_clean_case_exits_0_with_json(case, tmp_path):
+    lef, gds = case
+    before = (lef.read_bytes(), gds.read_bytes())
+    out = tmp_path / "r.json"
+    p = run("check", "--platform", "sky130hd", "--lef", str(lef), "--gds", str(gds), *MINE, "--json", str(out))
+    assert p.returncode == 0, p.stderr
+    doc = json.loads(out.read_text())
+    assert doc["tool"] == "udon-audit" and doc["checks_run"] == ["grid", "lef_gds", "double_height"]
+    assert set(doc["cells"]) == {"lefgrid_inv", "lefgrid_dbl"}
+    assert doc["cells"]["lefgrid_inv"]["checks"]["double_height"] == {"pass": True, "applicable": False, "findings": []}
+    assert doc["summary"]["cells_fail"] == 0
+    assert "[2/2]" in p.stderr and "lefgrid_inv" in p.stdout
+    assert (lef.read_bytes(), gds.read_bytes()) == before     # inputs untouched
+
+
+def test_finding_exits_1(case, tmp_path):
+    lef, gds = case
+    lef.write_text(lef.read_text().replace("SIZE 1.380 BY 2.720", "SIZE 0.920 BY 2.720"))
+    out = tmp_path / "r.json"
+    p = run("check", "--lef", str(lef), "--gds", str(gds), *MINE, "--cell", "lefgrid_inv", "--json", str(out), "--jobs", "2")
+    assert p.returncode == 1
+    r = json.loads(out.read_text())["cells"]["lefgrid_inv"]
+    assert not r["pass"] and r["checks"]["lef_gds"]["findings"][0]["rule"] == "lef_gds.size"
+    assert "FAIL" in p.stdout
+
+
+@pytest.mark.parametrize("damage,words", [
+    ("missing_lef", "file not found"),
+    ("malformed_lef", "cells.lef:9:"),
+    ("cell_not_in_gds", "not in the GDS"),
+    ("unknown_check", "unknown check"),
+    ("bad_gds", "cannot read GDS"),
+])
+def test_bad_input_exits_2_with_one_line(case, tmp_path, damage, words):
+    lef, gds = case
+    args = ["check", "--lef", str(lef), "--gds", str(gds), *MINE]
+    if damage == "missing_lef":
+        args[2] = str(tmp_path / "nope.lef")
+    elif damage == "malformed_lef":
+        lef.write_text(lef.read_text().replace("SIZE 1.380 BY 2.720 ;", "SIZE 1.380 BY ;"))
+    elif damage == "cell_not_in_gds":
+        args += ["--cell", "lefgrid_inv"]
+        lef.write_text(lef.read_text().replace("lefgrid_inv", "lefgrid_other"))
+        args[-1] = "lefgrid_other"
+    elif damage == "unknown_check":
+        args += ["--check", "nosuch"]
+    elif damage == "bad_gds":
+        gds.write_bytes(b"not a gds")
+    p = run(*args)
+    assert p.returncode == 2
+    assert "Traceback" not in p.stderr
+    errors = [ln for ln in p.stderr.splitlines() if ln.startswith("udon-audit: error:")]
+    assert len(errors) == 1 and words in errors[0], p.stderr
+
+
+def test_a_check_that_raises_fails_the_cell(monkeypatch):
+    class Broken:
+        NAME = "broken"
+
+        @staticmethod
+        def run(ctx, cell):
+            raise ZeroDivisionError("boom")
+    monkeypatch.setattr(cli, "_MODS", {"broken": Broken})
+    monkeypatch.setattr(cli, "_CTX", None)
+    cell, res, _, err = cli.run_cell("x")
+    assert err is None and not res["broken"]["pass"]
+    assert res["broken"]["findings"][0]["rule"] == "broken.error" and "boom" in res["broken"]["findings"][0]["message"]
+
+
+def test_missing_check_module_is_skipped(monkeypatch):
+    import udon_audit.checks as checks
+    monkeypatch.setattr(checks, "ORDER", ["grid", "not_written_yet"])
+    mods, skipped = cli.load_checks(None)
+    assert list(mods) == ["grid"] and "not_written_yet" in skipped
