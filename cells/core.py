@@ -1,0 +1,142 @@
+"""Core cells: inverters and buffers as inverter chains of finger stages.
+
+A stage is `fingers` gates at one input, each finger an nfet (wn) and an hvt pfet (wp) in
+shared diffusion. Columns run rail, out, rail, out ... ; rail columns strap to the li rails,
+out columns run full height and meet in the middle li row. Each stage's gate contact sits at its
+left: over the first rail column (stage 1: at the cell's left edge), reached by the previous
+stage's output bar. After an odd stage (ending on its output) the diffusion is broken.
+"""
+from dataclasses import dataclass
+
+from . import draw as D
+from .spec import CellSpec
+
+LIB = "udon_sc_hd"
+X0 = 460            # first column (rail); the input pad sits left of it
+PAD0 = 250          # stage-1 gate contact x: li pad 0.085..0.415 holds the li track x=0.23
+PITCH = 460         # column pitch across a gate
+PITCH_SHARED = 690  # rail -> out across the first gate of a stage after a shared rail column
+BREAK = 690         # out column -> next rail column across a diffusion break
+PAD_AFTER = 190     # gate contact x after the previous stage's last column
+
+
+@dataclass(frozen=True)
+class Stage:
+    fingers: int
+    wn: int   # nm
+    wp: int   # nm
+
+
+def place(stages):
+    """Column and gate x positions. Returns (cols, gates, pads): cols [(x, kind, stage)],
+    gates [(x, stage)], pads [x per stage]."""
+    cols, gates, pads = [], [], []
+    for s, st in enumerate(stages):
+        if s == 0:
+            x, first, pads_x = X0, PITCH, PAD0
+            cols.append((x, "rail", s))
+        elif cols[-1][1] == "out":
+            x = cols[-1][0] + BREAK
+            first, pads_x = PITCH, cols[-1][0] + PAD_AFTER
+            cols.append((x, "rail", s))
+        else:
+            x = cols[-1][0]
+            first, pads_x = PITCH_SHARED, x + PAD_AFTER
+        pads.append(pads_x)
+        for k in range(st.fingers):
+            p = first if k == 0 else PITCH
+            gates.append((x + p // 2, s))
+            x += p
+            cols.append((x, "out" if k % 2 == 0 else "rail", s))
+    return cols, gates, pads
+
+
+def inverter_chain(name, stages, inp="A", out="Y"):
+    nets = [inp] + [f"n{i}" for i in range(1, len(stages))] + [out]
+    cols, gates, pads = place(stages)
+    last = cols[-1][0]
+    width = -(-(last + 280) // D.SITE_W) * D.SITE_W
+    cv = D.Canvas(name)
+    D.frame(cv, width)
+    ext = D.R["licon"] // 2 + D.R["licon_diff_enc2"]          # diffusion beyond a column centre
+    # diffusion: one rectangle per finger, columns to columns
+    gx = {}
+    for i, (xg, s) in enumerate(gates):
+        left = max(c[0] for c in cols if c[0] < xg)
+        right = min(c[0] for c in cols if c[0] > xg)
+        for side, w in (("n", stages[s].wn), ("p", stages[s].wp)):
+            D.diff_rect(cv, left - ext, right + ext, side, w)
+        D.gate(cv, xg)
+        gx.setdefault(s, []).append(xg)
+    # contact columns: diffusion height = widest finger beside the column
+    out_cols = {}
+    for xc, kind, s in cols:
+        beside = [stages[t] for (xg, t) in gates if abs(xg - xc) <= PITCH_SHARED // 2]
+        wn, wp = max(b.wn for b in beside), max(b.wp for b in beside)
+        dn = (D.NDIFF_Y[0], D.NDIFF_Y[0] + wn)
+        dp = (D.PDIFF_Y[1] - wp, D.PDIFF_Y[1])
+        if kind == "rail":
+            D.contact_column(cv, xc, "n", dn, rail="VGND")
+            D.contact_column(cv, xc, "p", dp, rail="VPWR")
+        else:
+            net = nets[s + 1]
+            sn = D.contact_column(cv, xc, "n", dn, net=net)
+            sp = D.contact_column(cv, xc, "p", dp, net=net)
+            cv.add(D.L.LI1, (sn[0], sn[3], sn[2], sp[1]), net)
+            out_cols.setdefault(s, []).append(xc)
+    # gate contacts, poly bars, output bars
+    pin_shapes = {}
+    for s, st in enumerate(stages):
+        pp, lp = D.poly_contact(cv, pads[s], nets[s])
+        D.poly_bar(cv, pp[0], max(gx[s]) + D.R["poly_w"] // 2)
+        if s == 0:
+            pin_shapes[inp] = [lp]
+        oc = out_cols[s]
+        x0, x1 = min(oc) - 85, max(oc) + 85
+        if s + 1 < len(stages):
+            x1 = max(x1, pads[s + 1] + 165)
+        bar = (x0, D.MID_LI_Y[0], x1, D.MID_LI_Y[1])
+        if s + 1 == len(stages) and not D.on_track(bar):
+            t = D.LI_TRACK_X[0] + -(-(x1 - D.LI_TRACK_X[0]) // D.LI_TRACK_X[1]) * D.LI_TRACK_X[1]
+            bar = (x0, bar[1], t + 85, bar[3])
+            assert bar[2] <= width - 85, (name, bar)
+        D.li_bar(cv, bar[0], bar[2], nets[s + 1])
+    pin_shapes[out] = [r for lay, r in cv.nets[out]]
+    for net, rects in pin_shapes.items():
+        assert any(D.on_track(r) for r in rects), (name, net)
+        for r in rects:
+            cv.pin(net, D.L.LI1, r)
+    return cv
+
+
+# name -> (stages, function, kit equivalent); widths in nm, fingers as drawn
+_N, _P = 650, 1000        # full finger (as the kit's inv_1)
+_NS, _PS = 420, 650       # small first stage
+_NC, _PC = 420, 1000      # clock cells: balanced rise/fall
+DEFS = {
+    "inv_1": ([Stage(1, _N, _P)], "!A"),
+    "inv_2": ([Stage(2, _N, _P)], "!A"),
+    "inv_4": ([Stage(4, _N, _P)], "!A"),
+    "inv_8": ([Stage(8, _N, _P)], "!A"),
+    "buf_1": ([Stage(1, _NS, _PS), Stage(1, _N, _P)], "A"),
+    "buf_2": ([Stage(1, _NS, _PS), Stage(2, _N, _P)], "A"),
+    "buf_4": ([Stage(1, _N, _P), Stage(4, _N, _P)], "A"),
+    "buf_8": ([Stage(2, _N, _P), Stage(8, _N, _P)], "A"),
+    "buf_16": ([Stage(4, _N, _P), Stage(16, _N, _P)], "A"),
+    "clkinv_2": ([Stage(2, _NC, _PC)], "!A"),
+    "clkinv_4": ([Stage(4, _NC, _PC)], "!A"),
+    "clkbuf_4": ([Stage(1, _NC, _PC), Stage(4, _NC, _PC)], "A"),
+    "clkbuf_8": ([Stage(2, _NC, _PC), Stage(8, _NC, _PC)], "A"),
+}
+
+
+def _spec(short, stages, fn):
+    name = f"{LIB}__{short}"
+    out = "Y" if fn.startswith("!") else "X"
+    return CellSpec(name=name, function=fn, inputs=("A",), outputs=(out,), height_um=D.ROW_H / 1000,
+                    kit_equivalent=f"sky130_fd_sc_hd__{short}", kind="comb",
+                    draw=lambda: inverter_chain(name, stages, out=out))
+
+
+CELLS = [_spec(k, st, fn) for k, (st, fn) in DEFS.items()]
+STAGES = {f"{LIB}__{k}": st for k, (st, _) in DEFS.items()}

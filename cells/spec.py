@@ -1,0 +1,15 @@
+"""CellSpec: what a cell is, for every view generator (LEF, Verilog, Liberty, sign-off)."""
+from dataclasses import dataclass
+from typing import Callable
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str                 # udon_sc_hd__inv_1
+    function: str             # Verilog expression of the inputs per output, e.g. "!A"
+    inputs: tuple
+    outputs: tuple
+    height_um: float
+    kit_equivalent: str       # sky130_fd_sc_hd__inv_1
+    kind: str                 # "comb"
+    draw: Callable = None     # () -> cells.draw.Canvas

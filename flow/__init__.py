@@ -1,0 +1,1 @@
+"""Sign-off flows for our udon_sc_hd cells."""

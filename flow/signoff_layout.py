@@ -1,0 +1,204 @@
+"""Layout sign-off of udon_sc_hd cells: DRC (Magic full + kit KLayout deck) between kit taps and on an
+abutment array, LVS (Magic extraction + netgen against cells/cdl), XOR against every kit cell of the
+same width.
+
+    python -m flow.signoff_layout [CELL ...] [--gds GDS] [--work DIR]
+
+Prints a table; exits 1 on any failure, 2 on bad input.
+"""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from udon_audit import eda, kit, layers
+from udon_audit.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+CDL_DIR = ROOT / "cells" / "cdl"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_INV = "sky130_fd_sc_hd__inv_1"
+XOR_LAYERS = {"diff": layers.DIFF, "poly": layers.POLY, "li1": layers.LI1, "met1": layers.MET1}
+ROW = 2720
+
+
+def _kit_layout():
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(kit.kit_gds()))
+    return ly
+
+
+_KIT = {}
+
+
+def kit_layout():
+    if "ly" not in _KIT:
+        _KIT["ly"] = _kit_layout()
+    return _KIT["ly"]
+
+
+def _width(layout, cell):
+    """Cell width in dbu from the prBoundary (ours, 235/4) or areaid.sc (kit, 81/4)."""
+    for lay in (layers.PR_BOUNDARY, layers.AREAID_SC):
+        li = layout.find_layer(*lay)
+        if li is not None and not cell.bbox_per_layer(li).empty():
+            return cell.bbox_per_layer(li).width()
+    raise InputError(f"cell {cell.name} has no prBoundary 235/4 or areaid.sc 81/4")
+
+
+def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
+    """Write a test object around `cell` of gds: kind 'taps' (tap|cell|tap) or 'abut' (a row of
+    tap, cell, cell, cell mirrored MY, kit inv_1, cell, tap, with a second row flipped MX above).
+    Returns the top cell name."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(str(gds))
+    if not src.has_cell(cell):
+        raise InputError(f"cell '{cell}' not found in {gds}")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ours = ly.create_cell(cell)
+    ours.copy_tree(src.cell(cell))
+    kl = kit_layout()
+    cells = {cell: ours}
+    for n in (TAP, KIT_INV):
+        cells[n] = ly.create_cell(n)
+        cells[n].copy_tree(kl.cell(n))
+    w = {n: _width(ly, c) for n, c in cells.items()}
+    if kind == "taps":
+        row = [(TAP, False), (cell, False), (TAP, False)]
+        rows = [0]
+    else:
+        row = [(TAP, False), (cell, False), (cell, False), (cell, True), (KIT_INV, False), (cell, False), (TAP, False)]
+        rows = [0, 1]
+    top = ly.create_cell(f"{kind}_{cell}")
+    for r in rows:
+        x = 0
+        for n, my in row:
+            c = cells[n].cell_index()
+            if r == 0:
+                t = db.Trans(db.Trans.M90, x + w[n], 0) if my else db.Trans(x, 0)
+            else:     # flipped row above: mirror about x, shares the VPWR rail
+                t = db.Trans(db.Trans.R180, x + w[n], 2 * ROW) if my else db.Trans(db.Trans.M0, x, 2 * ROW)
+            top.insert(db.CellInstArray(c, t))
+            x += w[n]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(out))
+    return top.name
+
+
+def _drc(gds, top):
+    m = eda.magic_drc(gds, top)
+    k = eda.klayout_drc(gds, top)
+    return {"magic": m.count, "klayout": k.count,
+            "rules": sorted({e["rule"] for e in m.errors + k.errors})}
+
+
+def drc_between_taps(cell, gds: Path, work: Path):
+    out = work / f"taps_{cell}.gds"
+    return _drc(out, array_gds(gds, cell, out, "taps"))
+
+
+def drc_abutment_array(cell, gds: Path, work: Path):
+    out = work / f"abut_{cell}.gds"
+    return _drc(out, array_gds(gds, cell, out, "abut"))
+
+
+def lvs(cell, gds: Path, work: Path):
+    cdl = CDL_DIR / f"{cell}.cdl"
+    if not cdl.exists():
+        raise InputError(f"no hand-written schematic {cdl}")
+    ext = eda.magic_extract(gds, cell, work / f"{cell}.lvs.spice", mode="lvs")
+    r = eda.netgen_lvs(ext, cell, cdl, cell)
+    return {"match": r.match, "final": r.final, "ports": eda.subckt_ports(ext, cell)}
+
+
+def xor_vs_kit(cell, gds: Path):
+    """Compare diff/poly/li1/met1 with every kit cell of the same width: each must differ."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(str(gds))
+    if not src.has_cell(cell):
+        raise InputError(f"cell '{cell}' not found in {gds}")
+    ours = src.cell(cell)
+    wdbu = round(_width(src, ours) * src.dbu * 1000)
+    kl = kit_layout()
+    same, equal = [], []
+    for kc in kl.each_cell():
+        if not kc.name.startswith("sky130_fd_sc_hd__"):
+            continue
+        try:
+            kw = round(_width(kl, kc) * kl.dbu * 1000)
+        except InputError:
+            continue
+        if kw != wdbu:
+            continue
+        same.append(kc.name)
+        diff_area = 0
+        for lay in XOR_LAYERS.values():
+            a = _region(src, ours, lay, kl.dbu)
+            b = _region(kl, kc, lay, kl.dbu)
+            diff_area += (a ^ b).area()
+        if diff_area == 0:
+            equal.append(kc.name)
+    return {"compared": len(same), "equal": equal}
+
+
+def _region(layout, cell, lay, dbu):
+    import klayout.db as db
+    li = layout.find_layer(*lay)
+    r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
+    if abs(layout.dbu - dbu) > 1e-12:
+        r = r.transformed(db.ICplxTrans(layout.dbu / dbu))
+    return r.merged()
+
+
+def signoff(cell, gds: Path, work: Path):
+    t = time.time()
+    work.mkdir(parents=True, exist_ok=True)
+    res = {"cell": cell, "taps": drc_between_taps(cell, gds, work),
+           "abut": drc_abutment_array(cell, gds, work), "lvs": lvs(cell, gds, work),
+           "xor": xor_vs_kit(cell, gds)}
+    res["seconds"] = round(time.time() - t, 1)
+    d = res["taps"], res["abut"]
+    res["ok"] = (all(x["magic"] == 0 and x["klayout"] == 0 for x in d) and res["lvs"]["match"]
+                 and not res["xor"]["equal"])
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="flow.signoff_layout")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--gds", help="library GDS (default: build it into --work)")
+    ap.add_argument("--work", default="build/signoff")
+    a = ap.parse_args(argv)
+    from cells import build, catalog
+    try:
+        specs = [catalog.lookup(n) for n in a.cells] if a.cells else list(catalog.CELLS.values())
+        work = Path(a.work).resolve()
+        gds = Path(a.gds) if a.gds else None
+        if gds is None:
+            build.build([s.name for s in specs], work / "cells")
+            gds = work / "cells" / "udon_sc_hd.gds"
+        rows = [signoff(s.name, gds, work / s.name) for s in specs]
+    except InputError as e:
+        print(f"flow.signoff_layout: {e}", file=sys.stderr)
+        return 2
+    print(f"{'cell':26} {'taps mg/kl':>10} {'abut mg/kl':>10} {'LVS':>6} {'xor':>8} {'s':>5}  result")
+    for r in rows:
+        t, b = r["taps"], r["abut"]
+        print(f"{r['cell']:26} {t['magic']:>4}/{t['klayout']:<5} {b['magic']:>4}/{b['klayout']:<5} "
+              f"{'match' if r['lvs']['match'] else 'FAIL':>6} {len(r['xor']['equal']) or 'differs':>8} "
+              f"{r['seconds']:>5}  {'ok' if r['ok'] else 'FAIL'}")
+        for rule in sorted(set(t["rules"] + b["rules"])):
+            print(f"    drc: {rule}")
+        if not r["lvs"]["match"]:
+            print(f"    lvs: {r['lvs']['final']}")
+        if r["xor"]["equal"]:
+            print(f"    xor: equal to {', '.join(r['xor']['equal'])}")
+    return 0 if all(r["ok"] for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
