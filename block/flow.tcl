@@ -1,0 +1,97 @@
+# Place and route one block with OpenROAD, after the ORFS sky130hd steps, without synthesis, CTS or repair.
+#   openroad -no_splash -exit block/flow.tcl     (block/run.py sets the environment)
+# Env: DESIGN VERILOG SDC OUT PLATFORM_DIR TECH_LEF LEFS LIBS UTIL MIN_CORE ADDITIONAL_SITES TAP_CELL_NAME FILL_CELLS
+#      DONT_TOUCH_NETS THREADS
+# Each step prints "STEP <name> <seconds>" so that run.py can time it.
+proc env {n} { return $::env($n) }
+proc step {name body} {
+  set t0 [clock milliseconds]
+  uplevel 1 $body
+  puts [format "STEP %s %.2f" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+set P [env PLATFORM_DIR]
+set_thread_count [env THREADS]
+
+step read {
+  read_lef [env TECH_LEF]
+  foreach f [env LEFS] { read_lef $f }
+  foreach f [env LIBS] { read_liberty $f }
+  read_verilog [env VERILOG]
+  link_design [env DESIGN]
+  read_sdc [env SDC]
+}
+
+# Our clock and register nets keep the cells we chose: nothing below calls CTS, repair_design,
+# repair_timing, remove_buffers or buffer_ports, and these nets (and, after the power connections, all
+# instances) are dont_touch besides.
+set_dont_touch [get_nets [env DONT_TOUCH_NETS]]
+
+# Square core at UTIL percent, but no smaller than MIN_CORE um: the platform's met4/met5 straps
+# (pitch 27.14/27.2 um, offset 13.6 um) need room for one strap of each net.
+proc core_side {} {
+  set a 0.0
+  foreach i [[ord::get_db_block] getInsts] {
+    set m [$i getMaster]; set a [expr {$a + [$m getWidth] * [$m getHeight]}]
+  }
+  set um [[ord::get_db_tech] getDbUnitsPerMicron]
+  set side [expr {sqrt($a / ($um * $um) * 100.0 / [env UTIL])}]
+  set step 5.44
+  return [expr {max([env MIN_CORE], ceil($side / $step) * $step)}]
+}
+
+step floorplan {
+  set c [core_side]; set m 2.72
+  initialize_floorplan -die_area [list 0 0 [expr {$c + 2 * $m}] [expr {$c + 2 * $m}]] \
+    -core_area [list $m $m [expr {$c + $m}] [expr {$c + $m}]] \
+    -site unithd -additional_sites [env ADDITIONAL_SITES]
+  source $P/make_tracks.tcl
+  set_routing_layers -signal met1-met5
+  place_pins -hor_layers met3 -ver_layers met2
+}
+
+step tapcell {
+  set ::env(TAP_CELL_NAME) [env TAP_CELL_NAME]
+  source $P/tapcell.tcl
+}
+
+step pdn { source $P/pdn.tcl; pdngen }
+set_dont_touch [get_cells *]   ;# after global_connect: dont_touch instances are skipped by it
+
+step place {
+  global_placement -density 0.6 -skip_io
+  place_pins -hor_layers met3 -ver_layers met2
+  global_placement -density 0.6
+  detailed_placement
+  optimize_mirroring
+  check_placement -verbose
+}
+
+step grt {
+  global_route -verbose
+}
+
+step drt {
+  detailed_route -output_drc [env OUT]/drt.rpt -verbose 1
+  set n [detailed_route_num_drvs]
+  puts "DRT_VIOLATIONS $n"
+}
+
+step fill {
+  filler_placement [env FILL_CELLS]
+  check_placement -verbose
+}
+
+step write {
+  write_db [env OUT]/[env DESIGN].odb
+  write_def [env OUT]/[env DESIGN].def
+  write_verilog -include_pwr_gnd [env OUT]/[env DESIGN]_pwr.v
+  write_verilog [env OUT]/[env DESIGN]_routed.v
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $P/rcx_patterns.rules
+  write_spef [env OUT]/[env DESIGN].spef
+  report_design_area
+  puts "ANTENNA [check_antennas]"
+  set um [expr {double([[ord::get_db_tech] getDbUnitsPerMicron])}]
+  set die [[ord::get_db_block] getDieArea]
+  puts [format "DIE_UM %.3f %.3f" [expr {[$die dx] / $um}] [expr {[$die dy] / $um}]]
+}
