@@ -1,0 +1,65 @@
+import pytest
+
+from udon_audit import eda, layers
+from udon_audit.checks import abutment
+from kit_case import add_box, cut_box, kit_copy, kit_ctx
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def _geometry(ly, cell=INV):
+    ctx = kit_ctx(ly)
+    p, d, kit = ctx.platform, ctx.to_dbu, ctx.kit_layout
+    m = ctx.macro(cell)
+    return abutment.geometry_findings(ly, ly.cell(cell), (d(m.size[0]), d(m.size[1])), kit,
+                                      kit.cell(p.tap_cell), d(0.46), d(p.row_height), p.rails)
+
+
+def test_geometry_clean_inv():
+    assert _geometry(kit_copy(INV)) == []
+
+
+def test_met1_rail_too_narrow():
+    ly = kit_copy(INV)
+    cut_box(ly, INV, layers.MET1, -1, 0.2, 3, 0.24)
+    f = _geometry(ly)
+    assert [x.rule for x in f] == ["abutment.rail"] and "VGND met1" in f[0].message
+
+
+def test_nwell_short_at_an_edge_and_shape_outside():
+    ly = kit_copy(INV)
+    cut_box(ly, INV, layers.NWELL, 1.2, 2.5, 2, 3)
+    add_box(ly, INV, layers.LI1, 1.3, 1.0, 1.45, 1.4)      # li1 0.07 um beyond the right edge
+    rules = sorted(x.rule for x in _geometry(ly))
+    assert rules == ["abutment.nwell", "abutment.outside"]
+
+
+def test_drc_error_is_mapped_into_the_cell_beside_the_edge(tmp_path):
+    ly = kit_copy(INV)
+    ctx = kit_ctx(ly)
+    d = ctx.to_dbu
+    sizes = {n: (d(ctx.macro(n).size[0]), d(2.72)) for n in (ctx.platform.tap_cell, INV)}
+    top, edges = abutment.build_array(ly, INV, sizes[INV], ("X", "Y"), ctx.kit_layout, ctx.platform.tap_cell,
+                                      sizes, d(2.72), tmp_path / "a.gds")
+    mirror = [e for e in edges if e.label == f"{INV}|MY:{INV}"][0]
+    x = mirror.at * ly.dbu                                  # an error just right of the mirror edge
+    res = eda.DrcResult("magic", 2, [{"rule": "Metal1 spacing < 0.14um (met1.2)", "box": [x + 0.01, 1, x + 0.05, 1.2]},
+                                     {"rule": "far away", "box": [x + 30, 1, x + 30.1, 1.2]}])
+    f = abutment.drc_findings([res], edges, ly.dbu)
+    assert len(f) == 1 and f[0].rule == "magic:met1.2"
+    assert f[0].where == [1.33, 1.0, 1.37, 1.2]             # in the mirrored DUT, seen unmirrored
+
+
+@pytest.mark.slow
+def test_clean_inv_beside_itself_mirrors_inv_and_tap():
+    assert abutment.run(kit_ctx(kit_copy(INV)), INV) == []
+
+
+@pytest.mark.slow
+def test_met1_near_the_edge_breaks_the_mirror_abutment():
+    ly = kit_copy(INV)
+    add_box(ly, INV, layers.MET1, 1.20, 0.9, 1.35, 1.5)     # 0.03 um from the right edge: fine alone
+    f = abutment.run(kit_ctx(ly), INV)
+    assert {x.rule for x in f} == {"magic:met1.2", "klayout:m1.2"}
+    assert all(x.extra["pair"] == f"{INV}|MY:{INV}" for x in f)
+    assert all(1.1 < x.where[0] < 1.5 and x.where[1] == 0.9 for x in f)

@@ -1,0 +1,258 @@
+"""Abutment: the cell beside itself, its mirrors, the kit inv_1 and the kit tap cell.
+
+One array GDS per cell is built with klayout.db in ctx.workdir (never in the repository), from
+the cell under test (DUT) and neighbours copied at run time from the kit GDS. Cells abut by their
+LEF SIZE, not their bbox. Every pair sits between two platform tap cells (so Magic's tap and
+latch-up rules hold) and pairs are GAP_UM apart:
+
+    row 0:  tap DUT DUT tap | tap DUT MY(DUT) tap | tap MY(DUT) DUT tap     (MY: if SYMMETRY Y)
+            tap DUT inv_1 tap | tap inv_1 DUT tap
+    column: MX(DUT) above and below an upright DUT, sharing the VPWR / VGND rail (if SYMMETRY X),
+            each row between tap cells.
+The DUT|tap pairs are the ends of every row.
+
+DRC: Magic full DRC and the kit's KLayout deck (feol, beol, offgrid), once each on the array.
+An error is reported when its box overlaps the abutment window: WINDOW_UM on each side of a
+shared edge (along the edge, the DUT's extent plus WINDOW_UM). It is given in the coordinates of
+the DUT beside that edge, rule "magic:<id>" / "klayout:<category>". Errors elsewhere (inside a
+cell, away from any shared edge) are not this check's business.
+
+Geometry, against the platform tap cell (ctx.platform.rails, nwell_y):
+    abutment.rail       met1 rail not the tap's full-width band (same y1, y2), or li1 not covering
+                        the tap's li1 rail band across the whole width
+    abutment.nwell      nwell at a side edge (x=0 or x=W) not spanning the tap cell's nwell y-range
+    abutment.outside    shapes beyond the LEF boundary that the tap cell does not also have there
+                        (the tap cell's overhang, per layer, is what every neighbour may assume)
+"""
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+
+from .. import eda, layers
+from ..context import gds_region
+from . import Finding
+from ._geom import box_um, full_width_bands, rule_id, y_spans
+
+NAME = "abutment"
+WINDOW_UM = 1.0
+GAP_UM = 5.0
+INV = "sky130_fd_sc_hd__inv_1"
+DUT = "<dut>"          # key of the cell under test in build_array
+CHECKED_LAYERS = [layers.NWELL, layers.DIFF, layers.TAP, layers.POLY, layers.LICON, layers.NSDM,
+                  layers.PSDM, layers.HVTP, layers.NPC, layers.LI1, layers.MCON, layers.MET1,
+                  layers.VIA, layers.MET2]
+
+
+class Edge:
+    """A shared edge with its window box (dbu) and the DUT transforms on its two sides (or None):
+    left/right of a vertical edge, below/above of a horizontal one."""
+
+    def __init__(self, label, box, vertical, at, before, after):
+        self.label, self.box, self.vertical, self.at = label, box, vertical, at
+        self.before, self.after = before, after
+
+    def dist(self, b):
+        return b.center().distance(self.box.center()) if self.box.overlaps(b) else None
+
+    def dut_trans(self, b):
+        """Transform of the DUT on the side of the edge where box b's centre lies."""
+        c = b.center().x if self.vertical else b.center().y
+        first, second = (self.before, self.after) if c < self.at else (self.after, self.before)
+        return first or second
+
+
+def _orient(mirror_x, mirror_y, x, y, w, h):
+    """Trans placing a (w x h) cell with its LEF box at (x, y), mirrored as asked."""
+    if mirror_x and mirror_y:
+        return db.Trans(db.Trans.R180, x + w, y + h)
+    if mirror_x:
+        return db.Trans(db.Trans.M0, x, y + h)
+    if mirror_y:
+        return db.Trans(db.Trans.M90, x + w, y)
+    return db.Trans(x, y)
+
+
+def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, out_gds):
+    """Write the array GDS; return (top name, [Edge]). size/sizes/row_h in dbu."""
+    ly = db.Layout()
+    ly.dbu = dut_layout.dbu
+    cells = {DUT: ly.create_cell(dut)}
+    cells[DUT].copy_tree(dut_layout.cell(dut))
+    for name in (tap, INV):                   # kit neighbours; renamed only if the DUT has their name
+        if name == dut and dut_layout is kit_layout:
+            cells[name] = cells[DUT]
+        elif name not in cells:
+            cells[name] = ly.create_cell(name if name != dut else f"kit_{name}")
+            cells[name].copy_tree(kit_layout.cell(name))
+    top = ly.create_cell(f"abut_{dut}")
+    w, h = size
+    sizes = dict(sizes, **{DUT: size})
+    win = round(WINDOW_UM / ly.dbu)
+    gap = round(GAP_UM / ly.dbu)
+    edges = []
+
+    def place(name, x, y, mx=False, my=False, stack=True):
+        """Place name at x; neighbours of a taller DUT are stacked (alternately flipped)."""
+        cw, ch = sizes[name]
+        n = max(1, round(h / ch)) if stack else 1
+        for k in range(n):
+            t = _orient(mx != (k % 2 == 1), my, x, y + k * ch, cw, ch)
+            top.insert(db.CellInstArray(cells[name].cell_index(), t))
+        return t
+
+    def row(items, x, y, mx=False):
+        """tap items... tap from x; items are (name, mirror_y). Returns x after the row."""
+        seq = [(tap, False)] + items + [(tap, False)]
+        prev = None
+        for name, my in seq:
+            t = place(name, x, y, mx, my, stack=(name != DUT))
+            lab = ("MY:" if my else "") + (dut if name == DUT else name)
+            if prev and DUT in (prev[0], name):
+                edges.append(Edge(f"{prev[1]}|{lab}", db.Box(x - win, y - win, x + win, y + h + win), True, x,
+                                  prev[2] if prev[0] == DUT else None, t if name == DUT else None))
+            prev = (name, lab, t)
+            x += sizes[name][0]
+        return x + gap
+
+    x = 0
+    x = row([(DUT, False), (DUT, False)], x, 0)
+    if "Y" in symmetry:
+        x = row([(DUT, False), (DUT, True)], x, 0)
+        x = row([(DUT, True), (DUT, False)], x, 0)
+    x = row([(DUT, False), (INV, False)], x, 0)
+    x = row([(INV, False), (DUT, False)], x, 0)
+    if "X" in symmetry:
+        xd = x + sizes[tap][0]
+        row([(DUT, False)], x, 0)
+        row([(DUT, False)], x, h, mx=True)
+        row([(DUT, False)], x, -h, mx=True)
+        t0 = _orient(False, False, xd, 0, w, h)
+        above, below = _orient(True, False, xd, h, w, h), _orient(True, False, xd, -h, w, h)
+        edges.append(Edge(f"{dut}/MX:{dut} above", db.Box(xd - win, h - win, xd + w + win, h + win),
+                          False, h, t0, above))
+        edges.append(Edge(f"MX:{dut} below/{dut}", db.Box(xd - win, -win, xd + w + win, win),
+                          False, 0, below, t0))
+    ly.write(str(out_gds))
+    return top.name, edges
+
+
+def drc_findings(results, edges, dbu):
+    """Findings for DRC errors (boxes in um) that overlap an abutment window."""
+    out, seen = [], set()
+    for res in results:
+        for e in res.errors:
+            if not e.get("box"):
+                continue
+            b = db.DBox(*e["box"]).to_itype(dbu)
+            near = [(d, ed) for ed in edges if (d := ed.dist(b)) is not None]
+            if not near:
+                continue
+            ed = min(near, key=lambda p: p[0])[1]
+            local = b.transformed(ed.dut_trans(b).inverted())
+            key = (res.tool, e["rule"], local.to_s())
+            if key in seen:
+                continue
+            seen.add(key)
+            out.append(Finding(NAME, rule_id(res.tool, e["rule"]),
+                               f"{res.tool} DRC at the {ed.label} abutment: {e['rule']}",
+                               box_um(local, dbu), extra={"pair": ed.label}))
+    return out
+
+
+def stack_region(layout, cell, layer, w, row_h, n):
+    """layer of cell stacked n rows high, alternate rows flipped (as tap cells beside a tall cell)."""
+    r = db.Region()
+    src = gds_region(layout, cell, layer)
+    for k in range(n):
+        r += src.transformed(_orient(k % 2 == 1, False, 0, k * row_h, w, row_h))
+    return r.merged()
+
+
+def geometry_findings(layout, cell, size, tap_layout, tap_cell, tap_w, row_h, rails):
+    """Rails, nwell at the side edges, overhang beyond the boundary. Lengths in dbu; rails in um."""
+    dbu = layout.dbu
+    um = lambda v: round(v * dbu, 4)
+    w, h = size
+    n = max(1, round(h / row_h))
+    out = []
+    for r in rails:                                    # rails of row boundaries 0, row_h, 2 row_h...
+        lay = layers.MET1 if r.layer == "met1" else layers.LI1
+        bands = full_width_bands(gds_region(layout, cell, lay), 0, w)
+        y1, y2 = round(r.y1 / dbu), round(r.y2 / dbu)
+        first = 0 if y1 < row_h / 2 else 1             # this rail's first row boundary
+        for k in range(first, n + 1, 2):
+            a, b = y1 + (k - first) * row_h, y2 + (k - first) * row_h
+            ok = (a, b) in bands if r.layer == "met1" else any(p <= a and b <= q for p, q in bands)
+            if not ok:
+                got = [(um(p), um(q)) for p, q in bands if p < b and q > a]
+                out.append(Finding(NAME, "abutment.rail",
+                                   f"{r.net} {r.layer} rail: the tap cell has y {um(a)}..{um(b)} um across "
+                                   f"its width, this cell {got or 'nothing'}", [0, um(a), um(w), um(b)]))
+    tap_nw = y_spans(stack_region(tap_layout, tap_cell, layers.NWELL, tap_w, row_h, n), 0, 1)
+    nw = gds_region(layout, cell, layers.NWELL)
+    for x, side in ((0, "left"), (w - 1, "right")):
+        spans = y_spans(nw, x, x + 1)
+        if spans != tap_nw:
+            ys = [v for s in spans + tap_nw for v in s]
+            out.append(Finding(NAME, "abutment.nwell",
+                               f"nwell at the {side} edge spans y {[(um(a), um(b)) for a, b in spans]} um, "
+                               f"the tap cell's {[(um(a), um(b)) for a, b in tap_nw]}",
+                               [um(x), um(min(ys)), um(x + (x == 0)), um(max(ys))]))
+    for lay in CHECKED_LAYERS:
+        mine = gds_region(layout, cell, lay) - db.Region(db.Box(0, 0, w, h))
+        if mine.is_empty():
+            continue
+        halo = _halo(stack_region(tap_layout, tap_cell, lay, tap_w, row_h, n), tap_w, h, w)
+        for p in (mine - halo).merged().each():
+            out.append(Finding(NAME, "abutment.outside",
+                               f"layer {lay[0]}/{lay[1]} beyond the cell boundary where the tap cell has none",
+                               box_um(p.bbox(), dbu)))
+    return out
+
+
+def _halo(tap, tap_w, h, w):
+    """The tap cell's overhang beyond its box, carried over to a cell of width w: left and right
+    parts as they are (right one moved to x=w), parts above/below stretched across [0, w]."""
+    big = 10 ** 7
+    left = tap & db.Region(db.Box(-big, -big, 0, big))
+    right = (tap & db.Region(db.Box(tap_w, -big, big, big))).moved(w - tap_w, 0)
+    mid = tap & db.Region(db.Box(0, -big, tap_w, big)) - db.Region(db.Box(0, 0, tap_w, h))
+    halo = left + right
+    for p in mid.merged().each():
+        halo.insert(db.Box(0, p.bbox().bottom, w, p.bbox().top))
+    return halo.merged()
+
+
+def run(ctx, cell):
+    m = ctx.macro(cell)
+    p = ctx.platform
+    d = ctx.to_dbu
+    kit = ctx.kit_layout
+    tap = p.tap_cell
+    size = (d(m.size[0]), d(m.size[1]))
+    sizes = {n: (d(ctx.lef.macros[n].size[0]), d(ctx.lef.macros[n].size[1])) if n in ctx.lef.macros
+             else _kit_size(n, ctx) for n in (tap, INV)}
+    row_h = d(p.row_height)
+    out = geometry_findings(ctx.layout, ctx.cell(cell), size, kit, kit.cell(tap), sizes[tap][0], row_h, p.rails)
+    work = ctx.workdir / f"abut_{cell}"
+    work.mkdir(parents=True, exist_ok=True)
+    gds = work / "array.gds"
+    top, edges = build_array(ctx.layout, cell, size, m.symmetry, kit, tap, sizes, row_h, gds)
+    with ThreadPoolExecutor(2) as pool:             # the two tools side by side (~4 s, not ~8 s)
+        jobs = [pool.submit(eda.magic_drc, gds, top, work), pool.submit(eda.klayout_drc, gds, top, work)]
+        results = [j.result() for j in jobs]
+    return out + drc_findings(results, edges, ctx.dbu)
+
+
+def _kit_size(name, ctx):
+    """LEF SIZE of a kit neighbour when the LEF under test is not the kit's."""
+    from .. import kit
+    from ..lef import read_lef
+    global _KIT_LEF
+    if _KIT_LEF is None:
+        _KIT_LEF = read_lef(kit.kit_lef())
+    w, h = _KIT_LEF.macros[name].size
+    return ctx.to_dbu(w), ctx.to_dbu(h)
+
+
+_KIT_LEF = None
