@@ -99,9 +99,10 @@ class Run:
         (self.out / "lvs.out").write_text(r.report)
         return r.match, {"final": r.final}
 
-    def sta(self, corner):
+    def sta(self, corner, sdc=None):
         env = dict(LIBS=" ".join(map(str, self.v.libs[corner])), VERILOG=str(self.out / f"{self.design}_routed.v"),
-                   DESIGN=self.design, SDC=str(HERE / f"{self.design}.sdc"), SPEF=str(self.out / f"{self.design}.spef"))
+                   DESIGN=self.design, SDC=str(sdc or HERE / f"{self.design}.sdc"),
+                   SPEF=str(self.out / f"{self.design}.spef"))
         rc, log = _sh([kit.require_tool("sta"), "-no_splash", "-exit", str(HERE / "sta.tcl")], self.out, env)
         (self.out / f"sta_{corner}.log").write_text(log)
         f = results.sta(log)

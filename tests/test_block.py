@@ -1,0 +1,120 @@
+"""Quick tests of the block flow's netlists and parsers (no EDA tool runs)."""
+import pytest
+
+from block import lvs, netlist, results
+from udon_audit.eda import ToolFailed
+from udon_audit.errors import InputError
+
+
+def test_committed_netlists_are_generated(tmp_path):
+    netlist.write(tmp_path)
+    for name in netlist.DESIGNS:
+        assert (tmp_path / f"{name}.v").read_text() == (netlist.Path(netlist.__file__).parent / f"{name}.v").read_text()
+
+
+def test_the_two_blocks_use_every_cell():
+    used = set()
+    for fn in netlist.DESIGNS.values():
+        _, _, insts = lvs.parse_verilog(fn())
+        used |= {m for m, _, _ in insts}
+    assert used == {netlist.LIB + c for c in netlist.PINS}
+
+
+def test_register_alternates_phases_and_walks_all_stages():
+    _, ports, insts = lvs.parse_verilog(netlist.nrbl32())
+    assert ports == ["clk", "din"] + [f"q{k}" for k in range(32)]
+    stages = [(m, p) for m, i, p in insts if "nrbl_stage" in m]
+    assert len(stages) == 32
+    for k, (m, p) in enumerate(stages):
+        assert m.endswith("nrbl_stage" if k % 2 == 0 else "nrbl_stage_mirrored")
+        assert p["CK"] == ("phi1" if k % 2 == 0 else "phi2") and p["D"] == f"s{k}" and p["Q"] == f"s{k + 1}"
+    clock_loads = {i for m, i, p in insts if "phi1" in p.values() or "phi2" in p.values()}
+    drivers = [i for m, i, p in insts if m.endswith("clkbuf_16")]
+    assert len(drivers) == 2 and set(drivers) <= clock_loads
+
+
+CELLS = """.subckt udon_sc_hd__inv_1 A Y VGND VNB VPB VPWR
+.ends
+.subckt kit_tap VGND VPWR
+.ends
+"""
+VERILOG = """module top (a,
+    y, VDD, VSS);
+ input a; output y;
+ udon_sc_hd__inv_1 u1 (.A(a),
+    .Y(\\y ), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));
+ kit_tap t1 (.VGND(VSS));
+endmodule
+"""
+
+
+def test_verilog_to_spice_orders_pins_by_subckt_and_opens_missing(tmp_path):
+    (tmp_path / "c.spice").write_text(CELLS)
+    out = lvs.verilog_to_spice(VERILOG, [tmp_path / "c.spice"])
+    assert out.splitlines() == [".subckt top a y VDD VSS", "Xu1 a y VSS VSS VDD VDD udon_sc_hd__inv_1",
+                                "Xt1 VSS t1__VPWR_open kit_tap", ".ends"]
+
+
+def test_verilog_to_spice_unknown_cell_is_input_error(tmp_path):
+    (tmp_path / "c.spice").write_text(CELLS.replace("kit_tap", "other"))
+    with pytest.raises(InputError, match="kit_tap"):
+        lvs.verilog_to_spice(VERILOG, [tmp_path / "c.spice"])
+
+
+OR_LOG = """STEP read 0.50
+STEP drt 4.00
+Total wire length = 762 um.
+DRT_VIOLATIONS 0
+Design area 602 um^2 42% utilization.
+ANTENNA 0
+DIE_UM 43.580 43.580
+"""
+DRT_RPT = """violation type: Short
+\tsrcs: net1 net2
+\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1
+"""
+
+
+def test_openroad_figures():
+    f = results.openroad(OR_LOG, "")
+    assert f["drt_violations"] == 0 and f["wirelength_um"] == 762 and f["utilisation_pct"] == 42
+    assert f["steps_s"] == {"read": 0.5, "drt": 4.0} and f["die_um"] == [43.58, 43.58]
+
+
+def test_drt_report_violation_counts_even_when_log_says_zero():
+    assert results.openroad(OR_LOG, DRT_RPT)["drt_violations"] == 1
+
+
+def test_openroad_log_without_figures_fails_closed():
+    with pytest.raises(ToolFailed):
+        results.openroad(OR_LOG.replace("Total wire length", "wire"), "")
+
+
+STA_LOG = """Found 2 unannotated drivers.
+ VDD
+ VSS
+Found 0 partially unannotated drivers.
+WNS 1.250
+WHS 0.300
+STA_DONE
+"""
+
+
+def test_sta_slacks():
+    assert results.sta(STA_LOG) == {"setup_slack_ns": 1.25, "hold_slack_ns": 0.3}
+
+
+@pytest.mark.parametrize("damage, match", [
+    (lambda s: s.replace("WNS 1.250", "WNS INF"), "INF"),
+    (lambda s: s.replace(" VSS\n", " VSS\n u1/Y\n"), "u1/Y"),
+    (lambda s: s.replace("STA_DONE", ""), "did not finish"),
+    (lambda s: "Error: cell u1 not found\n" + s, "not found"),
+])
+def test_sta_damaged_logs_fail(damage, match):
+    with pytest.raises(ToolFailed, match=match):
+        results.sta(damage(STA_LOG))
+
+
+def test_sta_open_output_needs_no_parasitics():
+    log = STA_LOG.replace(" VSS\n", " VSS\n u1/LO\n") + "OPEN_OUTPUT u1/LO\n"
+    assert results.sta(log)["setup_slack_ns"] == 1.25

@@ -1,0 +1,68 @@
+"""The block flow end to end on allcells (our cells when their views exist, else the kit stand-ins), and each
+sign-off check on its own damaged copy of the routed block."""
+import klayout.db as db
+import pytest
+
+from block import lvs, merge, run, views
+from udon_audit import eda, layers
+
+pytestmark = pytest.mark.slow
+
+
+@pytest.fixture(scope="module")
+def routed():
+    v = views.load()
+    if v.missing:
+        v = views.load(standin=True)
+    r = run.Run("allcells", v, threads=2)
+    r.res = r.run(signoff=True)
+    return r
+
+
+def test_routed_block_passes_every_check(routed):
+    c = routed.res["checks"]
+    assert c["pnr"]["drt_violations"] == 0 and c["pnr"]["wirelength_um"] > 0
+    assert c["magic_drc"]["count"] == 0 and c["klayout_drc"]["count"] == 0
+    assert c["lvs"]["final"] == "Circuits match uniquely."
+    assert routed.res["pass"], routed.res
+
+
+def test_spacing_below_rule_fails_both_drcs(routed, tmp_path):
+    ly = db.Layout()
+    ly.read(str(routed.gds))
+    top = ly.cell(routed.design)
+    m2 = ly.layer(*layers.MET2)
+    d = lambda um: int(round(um / ly.dbu))
+    top.shapes(m2).insert(db.Box(d(0.5), d(0.5), d(1.5), d(0.8)))
+    top.shapes(m2).insert(db.Box(d(0.5), d(0.9), d(1.5), d(1.2)))      # 0.10 um apart, rule 0.14
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    assert eda.magic_drc(bad, routed.design).count > 0
+    assert any(e["rule"].startswith("m2") for e in eda.klayout_drc(bad, routed.design).errors)
+
+
+def test_rewired_reference_fails_lvs(routed, tmp_path):
+    text = (routed.out / "allcells_pwr.v").read_text()
+    bad = tmp_path / "bad_pwr.v"
+    bad.write_text(text.replace(".A(n1)", ".A(n2)", 1))                 # one input moved to another net
+    assert bad.read_text() != text
+    ref = lvs.reference(bad, routed.v.spice, tmp_path / "ref.spice")
+    r = eda.netgen_lvs(routed.out / "allcells.lvs.spice", "allcells", ref, "allcells")
+    assert not r.match
+
+
+def test_merge_without_cell_gds_fails(routed, tmp_path):
+    empty = tmp_path / "empty.gds"
+    ly = db.Layout()
+    ly.create_cell("nothing")
+    ly.write(str(empty))
+    errors = merge.merge(routed.out / "allcells.def", "allcells", [routed.v.tech_lef, *routed.v.lefs],
+                         [empty], routed.v.lyt, tmp_path / "m.gds")
+    assert any("has no GDS" in e for e in errors)
+
+
+def test_unreachable_clock_fails_sta(routed, tmp_path):
+    sdc = tmp_path / "fast.sdc"
+    sdc.write_text(run.HERE.joinpath("allcells.sdc").read_text().replace("-period 5.0", "-period 0.05"))
+    ok, f = routed.sta("tt", sdc)
+    assert not ok and f["setup_slack_ns"] < 0
