@@ -1,0 +1,126 @@
+"""udon-audit yield: each finding shown on its own damaged copy (made here, at test time)."""
+import argparse
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import yield_case  # noqa: E402
+
+from udon_audit import eda, kit, layers as L, yield_report, yield_rules  # noqa: E402
+from udon_audit.errors import InputError  # noqa: E402
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def report(gds, *extra):
+    p = argparse.ArgumentParser()
+    yield_report.add_arguments(p)
+    args = p.parse_args(["--gds", str(gds), *extra])
+    return args
+
+
+def cell_of(gds, name, margin_um=None):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    rules = yield_rules.load_rules(margin_um=margin_um)
+    return yield_report.cell_report(ly.cell(name), rules, cuts, yield_report.DEFAULT_THRESHOLD)
+
+
+# ---------------------------------------------------------------- our generated case
+def test_case_clean(tmp_path):
+    rep = cell_of(yield_case.build(tmp_path / "ok.gds"), yield_case.CELL)
+    assert rep["connections"]["mcon"] == {"connections": 1, "multi_cut": 1, "share_multi_cut": 1.0}
+    assert rep["connections"]["licon"]["share_multi_cut"] == 1.0
+    assert sum(v["pairs"] for v in rep["relaxed"].values()) == 0
+    assert rep["verdict"] == "pass" and rep["score"] == 100
+
+
+def test_case_one_of_two_mcons_removed(tmp_path):
+    rep = cell_of(yield_case.build(tmp_path / "bad.gds", "one_mcon"), yield_case.CELL)
+    assert rep["connections"]["mcon"] == {"connections": 1, "multi_cut": 0, "share_multi_cut": 0.0}
+    [single] = rep["single_cut"]
+    assert single["via"] == "mcon" and single["cut_um"] == [0.1, 0.165, 0.27, 0.335]
+    assert single["second_cut_fits"] is True
+    assert rep["verdict"] == "fail"
+
+
+def test_case_shape_moved_between_kit_and_relaxed_rule(tmp_path):
+    near = yield_case.build(tmp_path / "near.gds", "li_near")
+    rep = cell_of(near, yield_case.CELL)
+    li = rep["relaxed"]["li.space"]
+    kit_li = yield_rules.kit_value("li.space")
+    assert li["pairs"] == 1 and li["below_kit"] == 0
+    assert kit_li < li["min_um"] == 0.175 < kit_li + 0.01
+    x1, _, x2, _, _ = li["edge_pairs"][0]
+    assert (x1, x2) == (2.0, yield_case.LI_C_NEAR_X)
+    assert rep["margin_share"] < 1 and rep["score"] < 100
+    # a margin of one grid step (0.005) puts the relaxed rule at 0.175: no longer flagged
+    assert cell_of(near, yield_case.CELL, margin_um=0.005)["relaxed"]["li.space"]["pairs"] == 0
+
+
+def test_cli_exit_codes(tmp_path, capsys):
+    ok, bad = yield_case.build(tmp_path / "ok.gds"), yield_case.build(tmp_path / "bad.gds", "one_mcon")
+    out = tmp_path / "r.json"
+    assert yield_report.run(report(ok, "--json", str(out))) == 0
+    assert '"verdict": "pass"' in out.read_text()
+    assert yield_report.run(report(bad)) == 1
+    assert yield_report.main(["--gds", str(tmp_path / "missing.gds")]) == 2
+    assert yield_report.main(["--gds", str(ok), "--cell", "nope"]) == 2
+    assert yield_report.main(["--gds", str(ok), "--threshold", "150"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert err[-1].startswith("udon-audit yield: --threshold") and "Traceback" not in "".join(err)
+
+
+def test_table_kit_value_checked_against_pdkmaster(tmp_path):
+    text = yield_rules.TABLE.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("li.space\t"))
+    bad = tmp_path / "rules.tsv"
+    bad.write_text(text.replace(line, line.replace("\t0.17\t", "\t0.16\t")))
+    with pytest.raises(InputError, match="PDKMaster says 0.17"):
+        yield_rules.load_rules(bad)
+    bad.write_text(text.replace(line, line.replace("\t0.18", "\t0.19")))
+    with pytest.raises(InputError, match="relaxed"):
+        yield_rules.load_rules(bad)
+
+
+# ---------------------------------------------------------------- the kit's inv_1, read at run time
+def damaged_inv(tmp_path):
+    """inv_1 with the VGND rail (li to met1 at y = 0) left with one mcon of three."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(kit.kit_gds()))
+    cell = ly.cell(INV)
+    shapes = cell.shapes(ly.layer(*L.MCON))
+    rail = sorted((s for s in shapes.each() if s.bbox().center().y == 0), key=lambda s: s.bbox().left)
+    assert len(rail) >= 2
+    for s in rail[1:]:
+        shapes.erase(s)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    path = tmp_path / "inv_1_one_mcon.gds"
+    ly.write(str(path), opt)
+    return path, rail[0].bbox()
+
+
+def test_kit_inv_1_rail_mcons_removed(tmp_path):
+    before = cell_of(kit.kit_gds(), INV)
+    path, kept = damaged_inv(tmp_path)
+    after = cell_of(path, INV)
+    assert before["avoidable_single_cut"] == 0 and before["verdict"] == "pass"
+    mcon = [s for s in after["single_cut"] if s["via"] == "mcon"]
+    assert len(mcon) == 1 and mcon[0]["second_cut_fits"] is True
+    assert mcon[0]["cut_um"] == [round(v / 1000, 4) for v in (kept.left, kept.bottom, kept.right, kept.top)]
+    assert after["score"] < before["score"] and after["verdict"] == "fail"
+
+
+@pytest.mark.slow
+def test_kit_inv_1_rail_mcons_removed_lvs_still_matches(tmp_path):
+    path, _ = damaged_inv(tmp_path)
+    spice = eda.magic_extract(path, INV, tmp_path / "inv_1.spice")
+    lvs = eda.netgen_lvs(spice, INV, kit.kit_spice(), INV)
+    assert lvs.match, lvs.final
+    assert cell_of(path, INV)["verdict"] == "fail"

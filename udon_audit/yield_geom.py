@@ -1,0 +1,158 @@
+"""Geometry for `udon-audit yield`: a cell's layers, its licon/mcon connections, relaxed-rule edge pairs.
+
+All of it is klayout.db Region work on the flattened cell. A connection is a distinct pair of
+connected shapes joined by cuts: (source/drain or tap, li) or (poly, li) for licon, (li, m1) for mcon.
+The relaxed-rule search is Region width_check / space_check / separation_check / enclosing_check
+with projection metrics, one call per rule.
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import layers as L
+from .yield_rules import CutRules, Rule
+
+PROJECTION = kdb.Metrics.Projection
+
+
+class CellLayers:
+    """The merged layers of one flattened cell, named as in PDKMaster (plus gate and sd)."""
+
+    def __init__(self, cell: kdb.Cell):
+        ly = cell.layout()
+        self.dbu = ly.dbu
+
+        def region(*lds):
+            r = kdb.Region()
+            for ld in lds:
+                idx = ly.find_layer(*ld)
+                if idx is not None:
+                    r += kdb.Region(cell.begin_shapes_rec(idx))
+            return r.merged()
+
+        diff = region(L.DIFF)
+        self.r = {
+            "difftap": region(L.DIFF, L.TAP),
+            "poly": region(L.POLY),
+            "li": region(L.LI1),
+            "m1": region(L.MET1),
+            "licon": region(L.LICON),
+            "mcon": region(L.MCON),
+        }
+        self.r["gate"] = self.r["poly"] & diff
+        self.r["sd"] = self.r["difftap"] - self.r["gate"]
+        self._grown = {}
+
+    def grown(self, name, d):
+        """Layer `name` sized by d dbu (cached: the second-cut hint asks for the same few)."""
+        if (name, d) not in self._grown:
+            self._grown[name, d] = self.r[name].sized(d)
+        return self._grown[name, d]
+
+    def __getitem__(self, name):
+        return self.r[name]
+
+    def um(self, v):
+        return round(v * self.dbu, 4)
+
+    def d(self, um):
+        return int(round(um / self.dbu))
+
+
+# ---------------------------------------------------------------- connections
+@dataclass
+class Connection:
+    via: str
+    bottom: str          # "sd" or "poly" or "li"
+    top: str             # "li" or "m1"
+    bottom_shape: kdb.Polygon
+    top_shape: kdb.Polygon
+    cuts: list = field(default_factory=list)    # kdb.Box
+    second_cut_fits: bool | None = None
+    room: list | None = None                    # bbox (um) of the centres where a second cut fits
+
+
+class _Shapes:
+    """Merged polygons of one layer with a bbox test to find the one holding a point."""
+
+    def __init__(self, region):
+        self.polys = list(region.each())
+        self.boxes = [p.bbox() for p in self.polys]
+
+    def at(self, pt):
+        for i, (b, p) in enumerate(zip(self.boxes, self.polys)):
+            if b.contains(pt) and p.inside(pt):
+                return i
+        return None
+
+
+def connections(cl: CellLayers, licon: CutRules, mcon: CutRules) -> list[Connection]:
+    shapes = {n: _Shapes(cl[n]) for n in ("sd", "poly", "li", "m1")}
+    found = {}
+    for via, bottoms, top in (("licon", ("sd", "poly"), "li"), ("mcon", ("li",), "m1")):
+        for cut in cl[via].each():
+            c = cut.bbox().center()
+            t = shapes[top].at(c)
+            b = next(((n, i) for n in bottoms if (i := shapes[n].at(c)) is not None), None)
+            if t is None or b is None:
+                continue          # a cut that joins nothing is a DRC/LVS matter, not a connection
+            key = (via, b[0], b[1], t)
+            if key not in found:
+                found[key] = Connection(via, b[0], top, shapes[b[0]].polys[b[1]], shapes[top].polys[t])
+            found[key].cuts.append(cut.bbox())
+    conns = list(found.values())
+    for cn in conns:
+        if len(cn.cuts) == 1:
+            _second_cut_hint(cl, cn, licon if cn.via == "licon" else mcon)
+    return conns
+
+
+def _enclosed(region, enc, half, d):
+    """Centres of a cut of half-size `half` inside region with (min, max) enclosure, either way round."""
+    lo, hi = d(enc[0]), d(enc[1])
+    return region.sized(-(lo + half - 1), -(hi + half - 1), 2) + region.sized(-(hi + half - 1), -(lo + half - 1), 2)
+
+
+def _second_cut_hint(cl, cn, rules: CutRules):
+    """Would a second cut of the same size fit: inside both shapes' enclosures, at the cut spacing
+    from every cut on that layer (and from gates and difftap for licon)? 1 dbu slack makes an exact
+    fit a non-empty region; layouts are on the 5 nm grid, so a near miss is >= 5 nm short."""
+    d = cl.d
+    half = cn.cuts[0].width() // 2
+    bname = "difftap" if cn.bottom == "sd" else cn.bottom
+    bottom, top = kdb.Region(cn.bottom_shape), kdb.Region(cn.top_shape)
+    room = _enclosed(bottom, rules.enclosure[bname], half, d) & _enclosed(top, rules.enclosure[cn.top], half, d)
+    room -= cl.grown(rules.name, d(rules.space) + half - 1)
+    if rules.gate_space is not None and cn.bottom == "sd":
+        room -= cl.grown("gate", d(rules.gate_space) + half - 1)
+    for lname, space in (rules.other_space or {}).items():
+        if cn.bottom == "poly":
+            room -= cl.grown(lname, d(space) + half - 1)
+    cn.second_cut_fits = not room.is_empty()
+    if cn.second_cut_fits:
+        b = room.bbox()
+        cn.room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
+
+
+# ---------------------------------------------------------------- relaxed rules
+def relaxed_pairs(cl: CellLayers, rule: Rule) -> kdb.EdgePairs:
+    """Edge pairs closer than the relaxed value of one rule (projection metrics)."""
+    dist = cl.d(rule.relaxed_um)
+    a = cl[rule.layers[0]]
+    if rule.kind == "width":
+        return a.width_check(dist, False, PROJECTION)
+    if rule.kind == "enclosure":
+        inner = cl[rule.layers[1]]
+        if rule.layers[1] == "licon" and rule.layers[0] == "poly":
+            inner = inner.interacting(a).not_interacting(cl["difftap"])
+        else:
+            inner = inner.interacting(a)
+        return a.enclosing_check(inner, dist, False, PROJECTION)
+    if len(rule.layers) == 1:
+        return a.space_check(dist, False, PROJECTION)
+    b = cl[rule.layers[1]]
+    if rule.rule == "licon.space.gate":
+        a = a.interacting(cl["difftap"])
+    elif rule.rule == "licon.space.difftap":
+        a = a.not_interacting(cl["difftap"])
+    return a.separation_check(b, dist, False, PROJECTION)
