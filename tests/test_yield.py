@@ -111,6 +111,8 @@ def test_kit_inv_1_rail_mcons_removed(tmp_path):
     path, kept = damaged_inv(tmp_path)
     after = cell_of(path, INV)
     assert before["avoidable_single_cut"] == 0 and before["verdict"] == "pass"
+    # its one single-cut connection (licon on the A gate poly) has no room for a second cut
+    assert [(s["joins"], s["second_cut_fits"]) for s in before["single_cut"]] == [("poly-li", False)]
     mcon = [s for s in after["single_cut"] if s["via"] == "mcon"]
     assert len(mcon) == 1 and mcon[0]["second_cut_fits"] is True
     assert mcon[0]["cut_um"] == [round(v / 1000, 4) for v in (kept.left, kept.bottom, kept.right, kept.top)]
