@@ -1,0 +1,1 @@
+"""Characterization of udon_sc_hd cells: extraction, function check, Liberty, Verilog, PPA, datasheets."""

@@ -1,0 +1,177 @@
+"""NLDM measurement of one cell at one corner: one ngspice process, one cell copy, a .control
+block that `alter`s the load and the input ramp for each of the 7x7 points of every arc and
+runs one transient per point (input rises at T_RISE, falls at T_FALL: both edges per run).
+Each point measures delay, output transition, supply charge and input charge; an `op` per
+input state gives leakage. The model file is loaded once per process (~5 s); the 49 runs
+of an arc take ~0.2 s each.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from udon_audit import eda
+
+from . import bench
+from .cellset import Cell, evaluate, unateness
+from .corners import Corner
+
+SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)   # the kit's index_1
+LOAD_MIN_PF = 0.0005
+LOAD_MAX_PF_PER_DRIVE = 0.13      # keeps the slowest output transition near 1.5 ns at tt
+T_RISE = 0.1e-9
+R_EST_KOHM = 11.0                 # rough output resistance of a 1x cell, for step and window sizes
+CAP_POINT = (3, 0)                # (slew, load) index where input capacitance is taken
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def loads_pf(cell: Cell) -> tuple:
+    top = LOAD_MAX_PF_PER_DRIVE * cell.drive
+    r = (top / LOAD_MIN_PF) ** (1 / 6)
+    return tuple(round(LOAD_MIN_PF * r ** k, 7) for k in range(7))
+
+
+@dataclass
+class Arc:
+    pin: str
+    side: dict          # other inputs held here to sensitize pin
+    sense: str          # positive_unate / negative_unate (for these side values)
+    tables: dict = field(default_factory=dict)   # name -> 7x7 list (ns, or pJ for *_power)
+    cap: dict = field(default_factory=dict)      # rise/fall -> pF
+
+
+@dataclass
+class CellData:
+    cell: Cell
+    corner: Corner
+    slews: tuple
+    loads: tuple
+    arcs: list
+    leakage: dict       # input state (tuple in cell.inputs order) -> nW
+
+
+def states(cell):
+    n = len(cell.inputs)
+    return [tuple((k >> (n - 1 - i)) & 1 for i in range(n)) for k in range(2 ** n)]
+
+
+def arcs_of(cell):
+    arcs = []
+    for p in cell.inputs:
+        _, side = unateness(cell, p)
+        hi = evaluate(cell.function, {**side, p: 1})
+        arcs.append(Arc(p, side, "positive_unate" if hi else "negative_unate"))
+    return arcs
+
+
+def out_edge(arc, in_edge):
+    return in_edge if arc.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
+
+
+def timing(cell, slew_s, load_f):
+    """(tstep, t_fall, t_end) for one point: fine steps for fast edges, room to settle for slow ones."""
+    tr = R_EST_KOHM * 1e3 / cell.drive * load_f + 20e-12
+    ramp = slew_s * bench.RAMP
+    settle = 8 * tr + 1.5e-9
+    tstep = min(max(min(max(slew_s, tr) / 20, 20e-12), 1e-12), 20e-12)
+    t_fall = T_RISE + ramp + settle
+    return tstep, t_fall, t_fall + ramp + settle
+
+
+def _pwl(points):
+    return "[ " + " ".join(f"{x:.6g}" for p in points for x in p) + " ]"
+
+
+def _const(v):
+    return _pwl([(0, v), (1e-9, v), (2e-9, v), (3e-9, v), (4e-9, v)])
+
+
+def deck(cell: Cell, netlist: Path, c: Corner, points=None) -> tuple:
+    """Deck text and plan; points limits the (arc index, slew index, load index) triples run."""
+    vdd = c.vdd
+    ports = bench.ports_of(Path(netlist), cell.name)
+    out = cell.outputs[0]
+    nodes = {p: f"in_{p}" for p in cell.inputs}
+    text = (bench.header(c, f"NLDM {cell.name}") + f".include \"{Path(netlist).resolve()}\"\n"
+            + f"Vd vd 0 {vdd:g}\n" + bench.instance("dut", cell.name, ports, {**nodes, out: "out"}, vdd="vd")
+            + "CL out 0 1f\n"
+            + "".join(f"V{p} in_{p} 0 pwl(0 0 1n 0)\n" for p in cell.inputs))
+    plan = {"arcs": arcs_of(cell), "loads": loads_pf(cell), "windows": {}}
+    h, lo, hi = vdd / 2, bench.SLEW_LO * vdd, bench.SLEW_HI * vdd
+    ctl = [".control", "set noaskquit"]
+    for n, st in enumerate(states(cell)):
+        ctl += [f"alter @V{p}[pwl] = {_const(vdd * b)}" for p, b in zip(cell.inputs, st)]
+        ctl += ["op", f"let lk{n} = i(Vd)", f'echo "lk{n} = $&lk{n}"', "destroy all"]
+    for a, arc in enumerate(plan["arcs"]):
+        ctl += [f"alter @V{p}[pwl] = {_const(vdd * arc.side[p])}" for p in cell.inputs if p != arc.pin]
+        for i, slew_ns in enumerate(SLEWS_NS):
+            for j, load in enumerate(plan["loads"]):
+                if points is not None and (a, i, j) not in points:
+                    continue
+                tag = f"a{a}s{i}l{j}"
+                slew = slew_ns * 1e-9
+                ramp = slew * bench.RAMP
+                tstep, t_fall, t_end = timing(cell, slew, load * 1e-12)
+                plan["windows"][tag] = (t_fall, t_end)
+                ctl += [f"alter CL = {load * 1e-12:.6g}",
+                        f"alter @V{arc.pin}[pwl] = " + _pwl([(0, 0), (T_RISE, 0), (T_RISE + ramp, vdd),
+                                                             (t_fall, vdd), (t_fall + ramp, 0)]),
+                        f"tran {tstep:.3g} {t_end:.6g}"]
+                for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
+                    oe, e = out_edge(arc, edge), edge[0]
+                    a1, a2 = (lo, hi) if oe == "rise" else (hi, lo)
+                    ctl += [f"meas tran d{e}{tag} trig v(in_{arc.pin}) val={h:.4g} td={t0:.6g} {edge}=1 "
+                            f"targ v(out) val={h:.4g} td={t0:.6g} {oe}=1",
+                            f"meas tran t{e}{tag} trig v(out) val={a1:.4g} td={t0:.6g} {oe}=1 "
+                            f"targ v(out) val={a2:.4g} td={t0:.6g} {oe}=1",
+                            f"meas tran e{e}{tag} integ i(Vd) from={t0:.6g} to={t1:.6g}",
+                            f"meas tran q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}"]
+                ctl.append("destroy all")
+    ctl += ["quit", ".endc"]
+    return text + "\n".join(ctl) + "\n.end\n", plan
+
+
+def parse(cell, plan, log, c: Corner, points=None) -> CellData:
+    """Tables from the log; any missing or failed measure raises ToolFailed (fail closed)."""
+    vdd = c.vdd
+    st = states(cell)
+    lk = eda.parse_meas(log, [f"lk{n}" for n in range(len(st))])
+    leak_nw = {s: -lk[f"lk{n}"] * vdd * 1e9 for n, s in enumerate(st)}
+    loads = plan["loads"]
+    for a, arc in enumerate(plan["arcs"]):
+        s_lo = tuple(arc.side.get(q, 0) for q in cell.inputs)
+        s_hi = tuple(arc.side.get(q, 1) for q in cell.inputs)
+        p_leak_w = (leak_nw[s_lo] + leak_nw[s_hi]) / 2 * 1e-9
+        arc.tables = {n: [[None] * 7 for _ in range(7)] for n in TABLES}
+        for i in range(7):
+            for j in range(7):
+                if points is not None and (a, i, j) not in points:
+                    continue
+                tag = f"a{a}s{i}l{j}"
+                v = eda.parse_meas(log, [f"{m}{e}{tag}" for m in "dteq" for e in "rf"])
+                t_fall, t_end = plan["windows"][tag]
+                for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
+                    e, oe = edge[0], out_edge(arc, edge)
+                    arc.tables[f"cell_{oe}"][i][j] = v[f"d{e}{tag}"] * 1e9
+                    arc.tables[f"{oe}_transition"][i][j] = v[f"t{e}{tag}"] * 1e9
+                    energy = -v[f"e{e}{tag}"] * vdd - p_leak_w * (t1 - t0)   # J drawn from the supply
+                    if oe == "rise":
+                        energy -= loads[j] * 1e-12 * vdd ** 2                # what went to the external load
+                    arc.tables[f"{oe}_power"][i][j] = energy * 1e12        # pJ
+                    if (i, j) == CAP_POINT:
+                        arc.cap[edge] = abs(v[f"q{e}{tag}"]) / vdd * 1e12  # pF
+    return CellData(cell, c, SLEWS_NS, loads, plan["arcs"], leak_nw)
+
+
+def characterize(cell: Cell, netlist: Path, c: Corner, points=None) -> CellData:
+    text, plan = deck(cell, netlist, c, points)
+    return parse(cell, plan, eda.ngspice(text), c, points)
+
+
+def lookup(data: CellData, table: list, slew_ns: float, load_pf: float) -> float:
+    """Bilinear interpolation in a 7x7 table (extrapolates linearly off the ends)."""
+    def seg(axis, x):
+        k = next((n for n in range(len(axis) - 2) if x <= axis[n + 1]), len(axis) - 2)
+        return k, (x - axis[k]) / (axis[k + 1] - axis[k])
+    i, u = seg(data.slews, slew_ns)
+    j, w = seg(data.loads, load_pf)
+    return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
+            + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
