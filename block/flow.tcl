@@ -46,6 +46,7 @@ step floorplan {
     -site unithd -additional_sites [env ADDITIONAL_SITES]
   source $P/make_tracks.tcl
   set_routing_layers -signal met1-met5
+  set_pin_length -hor_length 1.0 -ver_length 1.0   ;# met3 pins of 0.3 x 1.0 um meet m3.6 (area 0.24 um2)
   place_pins -hor_layers met3 -ver_layers met2
 }
 

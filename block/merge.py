@@ -28,6 +28,7 @@ def merge(def_file: Path, top: str, lefs: list[Path], gds_files: list[Path], lyt
             c.clear()
     for g in gds_files:
         ly.read(str(g))
+    _draw_block_pins(ly, ly.cell(top_idx))
     result = db.Layout()
     result.dbu = ly.dbu
     result.create_cell(top).copy_tree(ly.cell(top_idx))
@@ -36,6 +37,20 @@ def merge(def_file: Path, top: str, lefs: list[Path], gds_files: list[Path], lyt
     errors += [f"orphan cell {c.name}" for c in result.each_cell() if c.name != top and c.parent_cells() == 0]
     result.write(str(out))
     return errors
+
+
+# met1..met5: the DEF reader puts the block's pin shapes on the pin purpose (xx/16) only; they are metal.
+PIN_TO_DRAWING = {(n, 16): (n, 20) for n in range(68, 73)}
+
+
+def _draw_block_pins(ly, top):
+    """Copy the top cell's pin shapes onto the drawing layer (the router counts them as metal, e.g. for the
+    met3 minimum area of a pin's landing)."""
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        drawing = PIN_TO_DRAWING.get((info.layer, info.datatype))
+        if drawing:
+            top.shapes(ly.layer(*drawing)).insert(top.shapes(li))
 
 
 def main(argv=None):

@@ -1,8 +1,9 @@
 """Structural Verilog of the two blocks, written from the cell pin tables below.
 
 `python -m block.netlist` rewrites block/nrbl32.v and block/allcells.v (committed; a test checks they equal
-this output). `--standin` maps every cell onto a kit cell of similar shape, used to debug the flow before our
-own views exist; the stand-in netlists go to build/, never to block/.
+this output). `--standin` maps every cell (or, from block/run.py --mixed, each cell whose views are missing) onto a
+kit cell of similar shape, used to debug the flow before our own views exist; the stand-in netlists go to
+build/, never to block/.
 """
 import argparse
 from pathlib import Path
@@ -47,9 +48,9 @@ for _c in BUFFERS + INVERTERS:
 
 
 def _inst(cell, name, conns, standin):
-    """One instance; conns maps role -> net."""
+    """One instance; conns maps role -> net; standin: True (all cells) or the set of cells to replace."""
     pins = {PINS[cell][r]: n for r, n in conns.items()}
-    if standin:
+    if standin is True or (standin and cell in standin):
         master, pmap = STANDIN[cell]
         pins = {kp: n for p, n in pins.items() for kp in pmap[p]}
     else:

@@ -46,16 +46,11 @@ def write(runs, total_s, v, threads):
         lines.append(f"| {k} | " + " | ".join(str(x) for x in vals) + " |")
     lines += ["", "Verdict: " + ", ".join(f"{r['design']} {'PASS' if r['pass'] else 'FAIL'}" for r in runs), ""]
     (REPORTS / "block.md").write_text("\n".join(lines))
-    gds = _gds(runs[0])
+    gds = Path(runs[0]["gds"])
     if gds.exists():
         subprocess.run([kit.require_tool("klayout"), "-zz", "-r", str(Path(__file__).with_name("png.py")),
                         "-rd", f"gds={gds}", "-rd", f"lyp={v.lyp}", "-rd", f"out={REPORTS / 'block.png'}",
                         "-rd", f"px={PNG_PX}"], check=True, capture_output=True, timeout=120)
-
-
-def _gds(r):
-    sub = "standin" if r["cells"] != "udon_sc_hd" else "ours"
-    return views.ROOT / "build" / "block" / r["design"] / sub / f"{r['design']}.gds"
 
 
 def _version():

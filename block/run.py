@@ -38,9 +38,11 @@ class Run:
 
     def __init__(self, design, v: views.Views, threads):
         self.design, self.v, self.threads = design, v, threads
-        self.out = BUILD / design / ("standin" if v.standin else "ours")
+        self.out = BUILD / design / ("standin" if v.standin else "mixed" if v.standin_cells else "ours")
         self.out.mkdir(parents=True, exist_ok=True)
-        self.res = {"design": design, "cells": "kit stand-ins" if v.standin else "udon_sc_hd",
+        cells = ("kit stand-ins" if v.standin else "udon_sc_hd"
+                 + (", kit stand-ins for " + " ".join(sorted(v.standin_cells)) if v.standin_cells else ""))
+        self.res = {"design": design, "cells": cells,
                     "steps_s": {}, "checks": {}, "errors": []}
 
     def step(self, name, fn):
@@ -57,8 +59,8 @@ class Run:
 
     # ------------------------------------------------------------ steps
     def verilog(self):
-        if self.v.standin:
-            netlist.write(self.out / "src", standin=True)
+        if self.v.standin or self.v.standin_cells:
+            netlist.write(self.out / "src", standin=self.v.standin or self.v.standin_cells)
             return self.out / "src" / f"{self.design}.v"
         return HERE / f"{self.design}.v"
 
@@ -111,6 +113,7 @@ class Run:
     # ------------------------------------------------------------ all
     def run(self, signoff=True):
         self.gds = self.out / f"{self.design}.gds"
+        self.res["gds"] = str(self.gds)
         ok = self.step("pnr", self.pnr) and self.step("merge", self.merge)
         if ok and signoff:
             for name, fn in (("magic_drc", self.magic_drc), ("klayout_drc", self.klayout_drc), ("lvs", self.lvs),
@@ -127,12 +130,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--design", nargs="+", default=list(netlist.DESIGNS), choices=list(netlist.DESIGNS))
     ap.add_argument("--standin", action="store_true", help="kit stand-in cells instead of ours")
+    ap.add_argument("--mixed", action="store_true", help="ours where drawn, stand-ins for the rest (debug)")
     ap.add_argument("--no-signoff", action="store_true", help="place and route only")
     ap.add_argument("--report", action="store_true", help="write reports/block.md and reports/block.png")
     ap.add_argument("--threads", type=int, default=min(2, os.cpu_count() or 1))
     a = ap.parse_args(argv)
     try:
-        v = views.load(a.standin).require()
+        v = views.load(a.standin, mixed=a.mixed).require()
         t0 = time.monotonic()
         runs = [Run(d, v, a.threads).run(not a.no_signoff) for d in a.design]
         total = time.monotonic() - t0

@@ -25,6 +25,7 @@ class Views:
     lyt: Path             # KLayout tech with the DEF layer map
     lyp: Path             # layer colours for the picture
     missing: list = field(default_factory=list)
+    standin_cells: set = field(default_factory=set)   # mixed mode: cells drawn by the kit stand-in
 
     def require(self):
         if self.missing:
@@ -40,7 +41,14 @@ def _need(paths, what, missing):
     return paths
 
 
-def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells") -> Views:
+def macros(lefs) -> set:
+    import re
+    return {m for f in lefs for m in re.findall(r"^MACRO\s+(\S+)", Path(f).read_text(), re.M)}
+
+
+def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells", mixed: bool = False) -> Views:
+    """Our views (all required), the kit stand-ins, or mixed: ours where drawn (the LEF from build/ if none is
+    committed), kit stand-ins for the rest, kit Liberty beside ours (debug only, never a sign-off)."""
     p = kit.platform_dir("sky130hd")
     kit_lib = kit.sc_hd() / "lib"
     common = dict(tech_lef=p / "lef" / "sky130_fd_sc_hd.tlef", lyt=p / "sky130hd.lyt", lyp=p / "sky130hd.lyp")
@@ -54,5 +62,13 @@ def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells") ->
     cdl = _need((ROOT / "cells" / "cdl").glob("*.cdl"), "cells/cdl/*.cdl", missing)
     libs = {c: _need((ROOT / "cells" / "views" / "lib").glob(f"*__{n}.lib"), f"Liberty {n}", missing)
             for c, n in CORNERS.items()}
-    return Views(False, lefs=[kit_lef, *lefs], gds=[*gds, kit.kit_gds()], spice=[*cdl, kit.kit_spice()],
-                 libs=libs, missing=missing, **common)
+    v = Views(False, lefs=[kit_lef, *lefs], gds=[*gds, kit.kit_gds()], spice=[*cdl, kit.kit_spice()],
+              libs=libs, missing=missing, **common)
+    if mixed:
+        from .netlist import LIB, PINS
+        ours = v.lefs[1:] or sorted(Path(cells_build).glob("*.lef"))
+        v.lefs = [kit_lef, *ours]
+        v.standin_cells = {c for c in PINS if LIB + c not in macros(ours)}
+        v.libs = {c: [*v.libs[c], kit_lib / f"sky130_fd_sc_hd__{n}.lib"] for c, n in CORNERS.items()}
+        v.missing = []
+    return v
