@@ -8,6 +8,9 @@ view.load_layer_props(lyp)           # noqa: F821
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.set_config("cell-box-text-font", "0")
+view.set_config("cell-box-visible", "false")
 view.zoom_fit()
 size = int(globals().get("px", 800))
 view.save_image(out, size, size)     # noqa: F821

@@ -118,3 +118,35 @@ def test_sta_damaged_logs_fail(damage, match):
 def test_sta_open_output_needs_no_parasitics():
     log = STA_LOG.replace(" VSS\n", " VSS\n u1/LO\n") + "OPEN_OUTPUT u1/LO\n"
     assert results.sta(log)["setup_slack_ns"] == 1.25
+
+
+def _walk_table(order, overlap=0.0, extra=None):
+    """Synthetic outputs: q_k high over [k+1, k+2) ns (order permutes k), optional overlap and extra pulse."""
+    from block import sim
+    t = [i * 0.05e-9 for i in range(int((sim.netlist.STAGES + 4) / 0.05))]
+    table = {"time": t}
+    for k in range(sim.netlist.STAGES):
+        a, b = (order[k] + 1) * 1e-9, (order[k] + 2 + overlap) * 1e-9
+        table[f"v(q{k})"] = [1.8 if a <= x < b or (extra == k and x > 34e-9) else 0.0 for x in t]
+    return table
+
+
+def test_token_walk_judge():
+    from block import sim
+    n = sim.netlist.STAGES
+    assert sim.walk(_walk_table(list(range(n))), 0.9, 0)["pass"]
+    swapped = list(range(n))
+    swapped[3], swapped[4] = 4, 3
+    assert "q4 before q3" in sim.walk(_walk_table(swapped), 0.9, 0)["summary"]
+    assert "high together" in sim.walk(_walk_table(list(range(n)), overlap=0.5), 0.9, 0)["summary"]
+    assert "q7: 2 pulses" in sim.walk(_walk_table(list(range(n)), extra=7), 0.9, 0)["summary"]
+
+
+def test_wrdata_reader(tmp_path):
+    from block import sim
+    f = tmp_path / "d.txt"
+    f.write_text(" time v(q0)\n 0.0 0.1\n 1e-9 1.7\n")
+    assert sim.read_wrdata(f) == {"time": (0.0, 1e-9), "v(q0)": (0.1, 1.7)}
+    f.write_text(" time v(q0)\n")
+    with pytest.raises(ToolFailed):
+        sim.read_wrdata(f)
