@@ -45,3 +45,17 @@ def rule_id(tool, text):
     """'magic:met1.2' from 'Metal1 spacing < 0.14um (met1.2)'; klayout categories are ids already."""
     m = re.search(r"\(([^()]+)\)\s*$", text or "")
     return f"{tool}:{m.group(1) if m else (text or '?').strip()}"
+
+
+def rail_bands(rails, layer, row_h, rows):
+    """[(rail, y1, y2)] um of the platform rails on layer at every row boundary of a cell `rows` high:
+    boundary k carries the rail of y=0 when k is even, the rail of y=row_h when k is odd."""
+    out = []
+    for r in rails:
+        if r.layer != layer:
+            continue
+        first = 0 if r.y1 < row_h / 2 else 1
+        for k in range(first, rows + 1, 2):
+            shift = (k - first) * row_h
+            out.append((r, round(r.y1 + shift, 6), round(r.y2 + shift, 6)))
+    return out

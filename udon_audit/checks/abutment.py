@@ -31,7 +31,7 @@ import klayout.db as db
 from .. import eda, layers
 from ..context import gds_region
 from . import Finding
-from ._geom import box_um, full_width_bands, rule_id, y_spans
+from ._geom import box_um, full_width_bands, rail_bands, rule_id, y_spans
 
 NAME = "abutment"
 WINDOW_UM = 1.0
@@ -175,19 +175,15 @@ def geometry_findings(layout, cell, size, tap_layout, tap_cell, tap_w, row_h, ra
     w, h = size
     n = max(1, round(h / row_h))
     out = []
-    for r in rails:                                    # rails of row boundaries 0, row_h, 2 row_h...
-        lay = layers.MET1 if r.layer == "met1" else layers.LI1
-        bands = full_width_bands(gds_region(layout, cell, lay), 0, w)
-        y1, y2 = round(r.y1 / dbu), round(r.y2 / dbu)
-        first = 0 if y1 < row_h / 2 else 1             # this rail's first row boundary
-        for k in range(first, n + 1, 2):
-            a, b = y1 + (k - first) * row_h, y2 + (k - first) * row_h
-            ok = (a, b) in bands if r.layer == "met1" else any(p <= a and b <= q for p, q in bands)
-            if not ok:
-                got = [(um(p), um(q)) for p, q in bands if p < b and q > a]
-                out.append(Finding(NAME, "abutment.rail",
-                                   f"{r.net} {r.layer} rail: the tap cell has y {um(a)}..{um(b)} um across "
-                                   f"its width, this cell {got or 'nothing'}", [0, um(a), um(w), um(b)]))
+    for r, a, b in rail_bands(rails, "met1", row_h * dbu, n) + rail_bands(rails, "li1", row_h * dbu, n):
+        bands = full_width_bands(gds_region(layout, cell, layers.MET1 if r.layer == "met1" else layers.LI1), 0, w)
+        a, b = round(a / dbu), round(b / dbu)
+        ok = (a, b) in bands if r.layer == "met1" else any(p <= a and b <= q for p, q in bands)
+        if not ok:
+            got = [(um(p), um(q)) for p, q in bands if p < b and q > a]
+            out.append(Finding(NAME, "abutment.rail",
+                               f"{r.net} {r.layer} rail: the tap cell has y {um(a)}..{um(b)} um across "
+                               f"its width, this cell {got or 'nothing'}", [0, um(a), um(w), um(b)]))
     tap_nw = y_spans(stack_region(tap_layout, tap_cell, layers.NWELL, tap_w, row_h, n), 0, 1)
     nw = gds_region(layout, cell, layers.NWELL)
     for x, side in ((0, "left"), (w - 1, "right")):
