@@ -5,6 +5,8 @@
   udon-audit yield --gds ... (options of udon_audit.yield_report.add_arguments)
 
 Exit codes: 0 every selected cell passes every check, 1 any finding, 2 bad input.
+Check modules: NAME, run(ctx, cell) -> [Finding]; optional applies(ctx, cell) -> bool
+("not applicable" when False) and precompute(ctx, cells), called once before the workers fork.
 """
 import argparse
 import importlib
@@ -150,6 +152,20 @@ def run_cell(cell):
     return cell, results, time.monotonic() - t0, None
 
 
+def _precompute(mods, cells):
+    for name, mod in mods.items():
+        if not hasattr(mod, "precompute"):
+            continue
+        t0 = time.monotonic()
+        try:
+            mod.precompute(_CTX, cells)
+        except InputError:
+            raise
+        except Exception as e:   # run() then works cell by cell, or fails the cell
+            print(f"note: {name} precompute failed ({type(e).__name__}: {e})", file=sys.stderr)
+        print(f"{name}: precomputed for {len(cells)} cells in {time.monotonic() - t0:.1f} s", file=sys.stderr)
+
+
 def check(args):
     global _CTX, _MODS
     mods, skipped = load_checks(args.check)
@@ -160,6 +176,7 @@ def check(args):
     _CTX, _MODS = build_context(args), mods
     cells = select_cells(_CTX, args.cell)
     names = list(mods)
+    _precompute(mods, cells)
     out, n = {}, len(cells)
     jobs = max(1, min(args.jobs, n))
     t0 = time.monotonic()
