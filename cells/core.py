@@ -4,7 +4,9 @@ A stage is `fingers` gates at one input, each finger an nfet (wn) and an hvt pfe
 shared diffusion. Columns run rail, out, rail, out ... ; rail columns strap to the li rails,
 out columns run full height and meet in the middle li row. Each stage's gate contact sits at its
 left: over the first rail column (stage 1: at the cell's left edge), reached by the previous
-stage's output bar. After an odd stage (ending on its output) the diffusion is broken.
+stage's output bar. A first stage with an odd number of fingers starts on its output column so
+that it ends on a rail column shared with the next stage; a later odd stage (ending on its
+output) is followed by a diffusion break.
 """
 from dataclasses import dataclass
 
@@ -13,10 +15,13 @@ from .spec import CellSpec
 
 LIB = "udon_sc_hd"
 X0 = 460            # first column (rail); the input pad sits left of it
+X0_FLIP = 670       # first column when it is an output: its strap 0.17 clear of the input pad
 PAD0 = 250          # stage-1 gate contact x: li pad 0.085..0.415 holds the li track x=0.23
-PITCH = 460         # column pitch across a gate
-PITCH_SHARED = 690  # rail -> out across the first gate of a stage after a shared rail column
-BREAK = 690         # out column -> next rail column across a diffusion break
+# fingers as (column pitch, gate offset from the left column), nm
+FINGER = (460, 230)        # licon 0.07 clear of the gate on both sides
+AFTER_SHARED = (610, 305)  # after a shared rail column: room for the stage's gate contact pad
+BEFORE_OTHER = (510, 215)  # before a rail shared with a stage of other widths: gate 0.075 clear of its diff
+BREAK = 560         # out column -> next rail column across a diffusion break (diff spacing 0.27)
 PAD_AFTER = 190     # gate contact x after the previous stage's last column
 
 
@@ -32,22 +37,29 @@ def place(stages):
     gates [(x, stage)], pads [x per stage]."""
     cols, gates, pads = [], [], []
     for s, st in enumerate(stages):
-        if s == 0:
-            x, first, pads_x = X0, PITCH, PAD0
+        flip = s == 0 and st.fingers % 2 == 1 and len(stages) > 1
+        first = FINGER
+        if flip:      # start on the output so that the stage ends on a rail shared with the next
+            x, pad = X0_FLIP, PAD0
+            cols.append((x, "out", s))
+        elif s == 0:
+            x, pad = X0, PAD0
             cols.append((x, "rail", s))
         elif cols[-1][1] == "out":
-            x = cols[-1][0] + BREAK
-            first, pads_x = PITCH, cols[-1][0] + PAD_AFTER
+            x, pad = cols[-1][0] + BREAK, cols[-1][0] + PAD_AFTER
             cols.append((x, "rail", s))
         else:
-            x = cols[-1][0]
-            first, pads_x = PITCH_SHARED, x + PAD_AFTER
-        pads.append(pads_x)
+            x, pad, first = cols[-1][0], cols[-1][0] + PAD_AFTER, AFTER_SHARED
+        pads.append(pad)
+        ends_on_rail = (st.fingers % 2 == 0) != flip
+        other_next = s + 1 < len(stages) and (stages[s + 1].wn, stages[s + 1].wp) != (st.wn, st.wp)
         for k in range(st.fingers):
-            p = first if k == 0 else PITCH
-            gates.append((x + p // 2, s))
-            x += p
-            cols.append((x, "out" if k % 2 == 0 else "rail", s))
+            pitch, g = first if k == 0 else FINGER
+            if k == st.fingers - 1 and ends_on_rail and other_next:
+                pitch, g = BEFORE_OTHER
+            gates.append((x + g, s))
+            x += pitch
+            cols.append((x, "out" if (k % 2 == 0) != flip else "rail", s))
     return cols, gates, pads
 
 
@@ -71,7 +83,9 @@ def inverter_chain(name, stages, inp="A", out="Y"):
     # contact columns: diffusion height = widest finger beside the column
     out_cols = {}
     for xc, kind, s in cols:
-        beside = [stages[t] for (xg, t) in gates if abs(xg - xc) <= PITCH_SHARED // 2]
+        lo = max([c[0] for c in cols if c[0] < xc], default=-1)
+        hi = min([c[0] for c in cols if c[0] > xc], default=10 ** 9)
+        beside = [stages[t] for (xg, t) in gates if lo < xg < hi]
         wn, wp = max(b.wn for b in beside), max(b.wp for b in beside)
         dn = (D.NDIFF_Y[0], D.NDIFF_Y[0] + wn)
         dp = (D.PDIFF_Y[1] - wp, D.PDIFF_Y[1])

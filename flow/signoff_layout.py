@@ -2,7 +2,7 @@
 abutment array, LVS (Magic extraction + netgen against cells/cdl), XOR against every kit cell of the
 same width.
 
-    python -m flow.signoff_layout [CELL ...] [--gds GDS] [--work DIR]
+    python -m flow.signoff_layout [CELL ...] [--gds GDS] [--work DIR] [-j N]
 
 Prints a table; exits 1 on any failure, 2 on bad input.
 """
@@ -49,7 +49,7 @@ def _width(layout, cell):
 
 def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
     """Write a test object around `cell` of gds: kind 'taps' (tap|cell|tap) or 'abut' (a row of
-    tap, cell, cell, cell mirrored MY, kit inv_1, cell, tap, with a second row flipped MX above).
+    abutting pairs between taps, see below, with a second row flipped MX above sharing VPWR).
     Returns the top cell name."""
     import klayout.db as db
     src = db.Layout()
@@ -70,7 +70,11 @@ def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
         row = [(TAP, False), (cell, False), (TAP, False)]
         rows = [0]
     else:
-        row = [(TAP, False), (cell, False), (cell, False), (cell, True), (KIT_INV, False), (cell, False), (TAP, False)]
+        # pairs between taps (so every diffusion stays within the latch-up distance of a tap):
+        # C|C, C|C(MY), C(MY)|C, kit inv_1|C, C|kit inv_1
+        pairs = [((cell, False), (cell, False)), ((cell, False), (cell, True)), ((cell, True), (cell, False)),
+                 ((KIT_INV, False), (cell, False)), ((cell, False), (KIT_INV, False))]
+        row = [(TAP, False)] + [c for p in pairs for c in (*p, (TAP, False))]
         rows = [0, 1]
     top = ly.create_cell(f"{kind}_{cell}")
     for r in rows:
@@ -172,6 +176,7 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--gds", help="library GDS (default: build it into --work)")
     ap.add_argument("--work", default="build/signoff")
+    ap.add_argument("-j", "--jobs", type=int, default=1, help="cells signed off in parallel")
     a = ap.parse_args(argv)
     from cells import build, catalog
     try:
@@ -181,7 +186,13 @@ def main(argv=None):
         if gds is None:
             build.build([s.name for s in specs], work / "cells")
             gds = work / "cells" / "udon_sc_hd.gds"
-        rows = [signoff(s.name, gds, work / s.name) for s in specs]
+        if a.jobs > 1:
+            from concurrent.futures import ProcessPoolExecutor
+            with ProcessPoolExecutor(a.jobs) as ex:
+                rows = list(ex.map(signoff, [s.name for s in specs], [gds] * len(specs),
+                                   [work / s.name for s in specs]))
+        else:
+            rows = [signoff(s.name, gds, work / s.name) for s in specs]
     except InputError as e:
         print(f"flow.signoff_layout: {e}", file=sys.stderr)
         return 2

@@ -1,0 +1,67 @@
+# udon_sc_hd cells
+
+Our own standard cells for SKY130 on the sky130hd row: 2.72 um high, 0.46 um `unithd` site, origin 0,0,
+prBoundary (235/4) = cell box. Drawn from the rules by our own generator; no kit cell is copied or renamed
+(`flow.signoff_layout` XORs diff/poly/li1/met1 against every kit cell of the same width).
+
+Cells (core family, `cells/core.py`): `udon_sc_hd__inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 buf_16
+clkinv_2 clkinv_4 clkbuf_4 clkbuf_8`.
+
+## Generator choice: gdstk, not c4m-flexcell
+
+The issue asked for PDKMaster/c4m-flexcell with a canvas retemplated to 2.72/0.46 first. `python -m
+cells.flexcell_probe` builds that canvas (hvt pfet, rail width 0.48, nwell edge 1.305) and puts the stock
+flexcell `inv_x1` between two kit tap cells: Magic DRC 48 (20 rules: licon.7, li.3, licon.5a, diff/tap.3,
+poly.7, psd.10b, ...). The errors come from flexcell's fixed cell frame, not from the canvas values: its
+rails are li1 bands inside the cell (y 0..0.48 and 2.24..2.72, no met1, not centred on the cell edge as the
+kit's), psdm over the lower diffusion makes Magic read a p-tap in the cell (ours must have none, the
+kit tap cells give them), the implant bands do not match the kit's, and the column compaction targets the
+stock 5.6 um / 0.84 um-min-width canvas. Zero errors with the kit rail convention would mean rewriting the
+frame and the compaction, i.e. a new generator. So the cells are drawn with **gdstk** by our own parametric Python generator
+in the flexcell style: a cell is a list of finger stages (gate columns with nfet/pfet widths, shared
+diffusion, contact columns, li1 straps), and the primitives in `cells/draw.py` know the row template.
+
+## Row template (nm; `cells/draw.py`)
+- met1 rails 0.48 wide centred on y=0 (VGND) and y=2.72 (VPWR), li1 rails 0.17 under them, one mcon per site.
+- nwell x -0.19..W+0.19, y 1.305..2.91 (measured on the kit `tapvpwrvgnd_1`); hvtp 1.25..2.72; nsdm
+  -0.19..1.015; psdm 1.355..2.91; npc band 0.975..1.345 (as the kit inv_1, so abutment is clean).
+- nfet diffusion from y=0.235 (W up to 0.65), hvt pfet diffusion down from 2.485 (W up to 1.00), L=0.15.
+- Middle li row y 1.075..1.275 holds the gate pads and output bars and the li1 track y=1.19.
+- Contacts: as many licons per column as fit (2 in a 0.65 nfet, 3 in a 1.0 pfet); one gate licon per stage
+  (no room for two beside the neighbouring straps); one mcon per site on each rail.
+- No tap in any cell. Body labels as the kit: VPB on nwell (64/5 text, 64/16 pin), VNB on pwell (64/59 text,
+  122/16 pin), VPWR/VGND on met1 (68/5, 68/16), signal pins on li1 (67/5, 67/16). Magic extraction gives ports
+  A Y(X) VPWR VGND VPB VNB.
+- Signal pins hold a point of the li1 tracks of `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl`
+  (`make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34`); the generator asserts it.
+- Rule values (`draw.R`) are the periphery rules; `tests/test_cells_rules.py` compares them with
+  c4m-pdk-sky130's PDKMaster technology. Nothing relaxed: no areaid.sc is drawn, li1 widths are >= 0.17.
+
+## Inverter chains (`cells/core.py`)
+A stage is `fingers` x (nfet wn, pfet wp). Columns run rail, out, rail, out ...; rail columns strap to the li
+rails, out columns run full height and meet in the middle row. A stage's gate contact sits at its left: at the
+cell's left edge for stage 1 (pin A), over the rail column shared with the previous stage otherwise, where
+the previous stage's output bar reaches it. An odd first stage starts on its output so that it ends on a rail
+shared with the next stage. Widths (um): inv 1.38/1.84/2.76/4.60, buf 2.30/2.76/3.68/5.52/10.12,
+clkinv 1.84/2.76, clkbuf 3.68/5.52.
+
+## Interfaces other modules use
+- `cells/catalog.py`: `CELLS` dict name -> `CellSpec(name, function, inputs, outputs, height_um,
+  kit_equivalent, kind, draw)` (`cells/spec.py`; `function` is a Verilog expression of the inputs, e.g. "!A";
+  `draw()` returns a `cells.draw.Canvas`); `lookup(name)` takes full or short names. A family module exports
+  a `CELLS` list of CellSpec and is added with one import in the tuple in `catalog.py`.
+- `python -m cells.build --out build/cells [CELL ...] [--check-committed]`: `udon_sc_hd.gds` (one top per
+  cell) and `udon_sc_hd.lef` (our writer, `cells/lef_writer.py`: CLASS CORE, SITE unithd, SYMMETRY X Y, li1
+  signal pins, met1 VPWR/VGND with SHAPE ABUTMENT, VPB on nwell, VNB on pwell, OBS for other li1/met1).
+  `--check-committed` exits 1 if the LEF differs from `cells/views/udon_sc_hd.lef`. 0.4 s for all cells.
+- `cells/cdl/<cell>.cdl`: hand-written schematics, one device per finger, full device names
+  (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`), ports `A Y|X VGND VNB VPB VPWR`.
+- `cells/draw.py` for other families: `Canvas`, `frame(cv, width)` (rails, wells, implants, labels),
+  `diff_rect`, `gate`, `contact_column` (licon stack + rail strap or net strap), `poly_contact`, `poly_bar`,
+  `li_bar`, `on_track`, `to_gdstk`, the row constants and `R`.
+- `flow/signoff_layout.py`: `drc_between_taps(cell, gds, work)`, `drc_abutment_array(cell, gds, work)`
+  (Magic drc(full) + kit KLayout deck with feol/beol/offgrid; counts and rules), `lvs(cell, gds, work)`
+  (Magic lvs extraction + netgen vs the CDL), `xor_vs_kit(cell, gds)`, `signoff(...)`.
+  CLI `python -m flow.signoff_layout [CELL ...] [--gds G] [--work D] [-j N]`: table, exit 1 on any failure.
+  The abutment array is a row of pairs between kit taps (C|C, C|C(MY), C(MY)|C, kit inv_1|C, C|kit inv_1)
+  plus the same row flipped (MX) above, sharing VPWR; pairs keep every diffusion within the latch-up distance.
