@@ -1,7 +1,7 @@
 """LEF macros written from the generated geometry (cells.draw.Canvas), in the kit's LEF style."""
 from udon_audit import layers as L
 
-LAYER_NAME = {L.LI1: "li1", L.MET1: "met1", "nwell": "nwell", "pwell": "pwell"}
+LAYER_NAME = {L.LI1: "li1", L.MET1: "met1", L.MET2: "met2", "nwell": "nwell", "pwell": "pwell"}
 POWER = {"VPWR": ("INOUT", "POWER", True), "VGND": ("INOUT", "GROUND", True),
          "VPB": ("INOUT", "POWER", False), "VNB": ("INOUT", "GROUND", False)}
 
@@ -23,10 +23,15 @@ def _port(shapes, ind="    "):
     return out
 
 
+def site(spec):
+    """unithd for one row, the tech LEF's unithddbl (0.46 x 5.44) for double-height cells."""
+    return "unithddbl" if round(spec.height_um * 1000) == 5440 else "unithd"
+
+
 def macro(spec, cv):
     out = [f"MACRO {cv.name}", "  CLASS CORE ;", f"  FOREIGN {cv.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_um(cv.width)} BY {_um(int(round(spec.height_um * 1000)))} ;",
-           "  SYMMETRY X Y ;", "  SITE unithd ;"]
+           "  SYMMETRY X Y ;", f"  SITE {site(spec)} ;"]
     for net in sorted(cv.pins):
         if net in POWER:
             direction, use, abut = POWER[net]

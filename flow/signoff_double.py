@@ -1,0 +1,104 @@
+"""Layout sign-off of double-height (5.44 um) cells: the same checks as flow.signoff_layout, with
+test objects of two unit rows per cell row (kit taps and kit inv_1 stacked: R0 below, MX above).
+
+    python -m flow.signoff_double [CELL ...] [--work DIR]     (one JSON line per cell; exit 1 on a failure)
+"""
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from udon_audit.errors import InputError
+
+from . import signoff_layout as S
+
+ROW = S.ROW
+
+
+def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
+    """kind 'taps': tap|cell|tap (taps stacked on both unit rows); kind 'abut': pairs between
+    taps (C|C, C|C(MY), C(MY)|C, inv_1|C, C|inv_1), and a second double row flipped MX on top."""
+    import klayout.db as db
+    src = db.Layout()
+    src.read(str(gds))
+    if not src.has_cell(cell):
+        raise InputError(f"cell '{cell}' not found in {gds}")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cells = {cell: ly.create_cell(cell)}
+    cells[cell].copy_tree(src.cell(cell))
+    kl = S.kit_layout()
+    for n in (S.TAP, S.KIT_INV):
+        cells[n] = ly.create_cell(n)
+        cells[n].copy_tree(kl.cell(n))
+    w = {n: S._width(ly, c) for n, c in cells.items()}
+    tap = (S.TAP, False)
+    if kind == "taps":
+        row, drows = [tap, (cell, False), tap], [0]
+    else:
+        pairs = [((cell, False), (cell, False)), ((cell, False), (cell, True)), ((cell, True), (cell, False)),
+                 ((S.KIT_INV, False), (cell, False)), ((cell, False), (S.KIT_INV, False))]
+        row, drows = [tap] + [c for p in pairs for c in (*p, tap)], [0, 1]
+    top = ly.create_cell(f"{kind}_{cell}")
+
+    def put(n, my, x, y_base, flip):
+        # flip: mirrored about x (MX) with its top edge at y_base; my: mirrored about y
+        if flip:
+            t = db.Trans(db.Trans.R180, x + w[n], y_base) if my else db.Trans(db.Trans.M0, x, y_base)
+        else:
+            t = db.Trans(db.Trans.M90, x + w[n], y_base) if my else db.Trans(x, y_base)
+        top.insert(db.CellInstArray(cells[n].cell_index(), t))
+
+    for d in drows:
+        x = 0
+        for n, my in row:
+            if n == cell:             # double row d: upright at 2*ROW*d, or flipped with top at 4*ROW
+                put(n, my, x, 4 * ROW if d else 0, bool(d))
+            else:                     # unit rows 2d and 2d+1: R0 on even rows, MX on odd rows
+                for k in (2 * d, 2 * d + 1):
+                    put(n, my, x, (k + 1) * ROW if k % 2 else k * ROW, bool(k % 2))
+            x += w[n]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(out))
+    return top.name
+
+
+def signoff(cell, gds: Path, work: Path):
+    t = time.time()
+    work.mkdir(parents=True, exist_ok=True)
+    res = {"cell": cell}
+    for kind in ("taps", "abut"):
+        out = work / f"{kind}_{cell}.gds"
+        res[kind] = S._drc(out, array_gds(gds, cell, out, kind))
+    res["lvs"] = S.lvs(cell, gds, work)
+    res["xor"] = S.xor_vs_kit(cell, gds)
+    res["seconds"] = round(time.time() - t, 1)
+    res["ok"] = (all(res[k]["magic"] == 0 and res[k]["klayout"] == 0 for k in ("taps", "abut"))
+                 and res["lvs"]["match"] and not res["xor"]["equal"])
+    return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="flow.signoff_double")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--work", default="build/signoff")
+    a = ap.parse_args(argv)
+    from cells import build, catalog
+    try:
+        specs = [catalog.lookup(n) for n in a.cells] if a.cells else \
+            [s for s in catalog.CELLS.values() if round(s.height_um * 1000) == 2 * ROW]
+        work = Path(a.work).resolve()
+        build.build([s.name for s in specs], work / "cells_dbl")
+        gds = work / "cells_dbl" / "udon_sc_hd.gds"
+        rows = [signoff(s.name, gds, work / s.name) for s in specs]
+    except InputError as e:
+        print(f"flow.signoff_double: {e}", file=sys.stderr)
+        return 2
+    for r in rows:
+        print(json.dumps(r))
+    return 0 if all(r["ok"] for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
