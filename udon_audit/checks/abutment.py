@@ -25,10 +25,11 @@ Geometry, against the platform tap cell (ctx.platform.rails, nwell_y):
                         (the tap cell's overhang, per layer, is what every neighbour may assume)
 """
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 
 import klayout.db as db
 
-from .. import eda, layers
+from .. import eda, kit, layers
 from ..context import gds_region
 from . import Finding
 from ._geom import box_um, full_width_bands, rail_bands, rule_id, y_spans
@@ -223,32 +224,23 @@ def run(ctx, cell):
     m = ctx.macro(cell)
     p = ctx.platform
     d = ctx.to_dbu
-    kit = ctx.kit_layout
+    kly = ctx.kit_layout
     tap = p.tap_cell
     size = (d(m.size[0]), d(m.size[1]))
-    sizes = {n: (d(ctx.lef.macros[n].size[0]), d(ctx.lef.macros[n].size[1])) if n in ctx.lef.macros
-             else _kit_size(n, ctx) for n in (tap, INV)}
+    sizes = {n: tuple(d(v) for v in _kit_lef().macros[n].size) for n in (tap, INV)}   # kit neighbours
     row_h = d(p.row_height)
-    out = geometry_findings(ctx.layout, ctx.cell(cell), size, kit, kit.cell(tap), sizes[tap][0], row_h, p.rails)
+    out = geometry_findings(ctx.layout, ctx.cell(cell), size, kly, kly.cell(tap), sizes[tap][0], row_h, p.rails)
     work = ctx.workdir / f"abut_{cell}"
     work.mkdir(parents=True, exist_ok=True)
     gds = work / "array.gds"
-    top, edges = build_array(ctx.layout, cell, size, m.symmetry, kit, tap, sizes, row_h, gds)
+    top, edges = build_array(ctx.layout, cell, size, m.symmetry, kly, tap, sizes, row_h, gds)
     with ThreadPoolExecutor(2) as pool:             # the two tools side by side (~4 s, not ~8 s)
         jobs = [pool.submit(eda.magic_drc, gds, top, work), pool.submit(eda.klayout_drc, gds, top, work)]
         results = [j.result() for j in jobs]
     return out + drc_findings(results, edges, ctx.dbu)
 
 
-def _kit_size(name, ctx):
-    """LEF SIZE of a kit neighbour when the LEF under test is not the kit's."""
-    from .. import kit
+@lru_cache(maxsize=1)
+def _kit_lef():
     from ..lef import read_lef
-    global _KIT_LEF
-    if _KIT_LEF is None:
-        _KIT_LEF = read_lef(kit.kit_lef())
-    w, h = _KIT_LEF.macros[name].size
-    return ctx.to_dbu(w), ctx.to_dbu(h)
-
-
-_KIT_LEF = None
+    return read_lef(kit.kit_lef())
