@@ -65,3 +65,4 @@ clkinv 1.84/2.76, clkbuf 3.68/5.52.
   CLI `python -m flow.signoff_layout [CELL ...] [--gds G] [--work D] [-j N]`: table, exit 1 on any failure.
   The abutment array is a row of pairs between kit taps (C|C, C|C(MY), C(MY)|C, kit inv_1|C, C|kit inv_1)
   plus the same row flipped (MX) above, sharing VPWR; pairs keep every diffusion within the latch-up distance.
+- The committed LEF covers every cell in catalog.CELLS: a family that adds cells regenerates it (`python -m cells.build --out build/cells && cp build/cells/udon_sc_hd.lef cells/views/`).
