@@ -131,12 +131,14 @@ def main(argv=None):
     ap.add_argument("--design", nargs="+", default=list(netlist.DESIGNS), choices=list(netlist.DESIGNS))
     ap.add_argument("--standin", action="store_true", help="kit stand-in cells instead of ours")
     ap.add_argument("--mixed", action="store_true", help="ours where drawn, stand-ins for the rest (debug)")
+    ap.add_argument("--cells-build", type=Path, default=views.ROOT / "build" / "cells",
+                    help="folder of our built cell GDS (and LEF for --mixed)")
     ap.add_argument("--no-signoff", action="store_true", help="place and route only")
     ap.add_argument("--report", action="store_true", help="write reports/block.md and reports/block.png")
     ap.add_argument("--threads", type=int, default=min(2, os.cpu_count() or 1))
     a = ap.parse_args(argv)
     try:
-        v = views.load(a.standin, mixed=a.mixed).require()
+        v = views.load(a.standin, a.cells_build, mixed=a.mixed).require()
         t0 = time.monotonic()
         runs = [Run(d, v, a.threads).run(not a.no_signoff) for d in a.design]
         total = time.monotonic() - t0

@@ -47,8 +47,8 @@ def macros(lefs) -> set:
 
 
 def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells", mixed: bool = False) -> Views:
-    """Our views (all required), the kit stand-ins, or mixed: ours where drawn (the LEF from build/ if none is
-    committed), kit stand-ins for the rest, kit Liberty beside ours (debug only, never a sign-off)."""
+    """Our views (all required), the kit stand-ins, or mixed: ours where drawn (the LEF built beside the GDS),
+    kit stand-ins for the rest, kit Liberty beside ours (debug only, never a sign-off)."""
     p = kit.platform_dir("sky130hd")
     kit_lib = kit.sc_hd() / "lib"
     common = dict(tech_lef=p / "lef" / "sky130_fd_sc_hd.tlef", lyt=p / "sky130hd.lyt", lyp=p / "sky130hd.lyp")
@@ -66,7 +66,7 @@ def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells", mi
               libs=libs, missing=missing, **common)
     if mixed:
         from .netlist import LIB, PINS
-        ours = v.lefs[1:] or sorted(Path(cells_build).glob("*.lef"))
+        ours = sorted(Path(cells_build).glob("*.lef")) or v.lefs[1:]   # the LEF built beside the GDS
         v.lefs = [kit_lef, *ours]
         v.standin_cells = {c for c in PINS if LIB + c not in macros(ours)}
         v.libs = {c: [*v.libs[c], kit_lib / f"sky130_fd_sc_hd__{n}.lib"] for c, n in CORNERS.items()}
