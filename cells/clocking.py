@@ -119,24 +119,31 @@ def double_row(name, bottom, top, out):
             continue
         for lay, r in shapes:
             cv.pin(net, lay, r)
-    w = cv.width
-    for y in (0, H2):
-        cv.pin("VGND", L.MET1, (0, y - D.RAIL_M1_HW, w, y + D.RAIL_M1_HW), label_at=(D.SITE_W // 2, y))
-    cv.pin("VPWR", L.MET1, (0, D.ROW_H - D.RAIL_M1_HW, w, D.ROW_H + D.RAIL_M1_HW),
-           label_at=(D.SITE_W // 2, D.ROW_H))
+    power_pins(cv, rows=2)
+    return cv
+
+
+def power_pins(cv, rows):
+    """Rail pins and labels (VGND on even row boundaries, VPWR on odd), VPB/VNB as the kit labels
+    them, the prBoundary, and drawn pin shapes taken out of OBS."""
+    w, h = cv.width, rows * D.ROW_H
     c = D.SITE_W // 2
-    cv.add(L.NWELL_PIN, D.box(c, D.ROW_H, 170))
-    cv.labels.append((L.NWELL_LABEL, "VPB", c, D.ROW_H))
-    for y in (0, H2):
-        cv.add(L.PWELL_PIN, D.box(c, y, 170))
-        cv.labels.append((L.PWELL_LABEL, "VNB", c, y))
-    cv.pins["VPB"] = [("nwell", (-D.NWELL_OVER, D.NWELL_Y, w + D.NWELL_OVER, H2 - D.NWELL_Y))]
+    for k in range(rows + 1):
+        y = k * D.ROW_H
+        cv.pin("VPWR" if k % 2 else "VGND", L.MET1, (0, y - D.RAIL_M1_HW, w, y + D.RAIL_M1_HW), label_at=(c, y))
+        if k % 2:
+            cv.add(L.NWELL_PIN, D.box(c, y, 170))
+            cv.labels.append((L.NWELL_LABEL, "VPB", c, y))
+        else:
+            cv.add(L.PWELL_PIN, D.box(c, y, 170))
+            cv.labels.append((L.PWELL_LABEL, "VNB", c, y))
+    top = h - D.NWELL_Y if rows == 2 else D.NWELL_TOP
+    cv.pins["VPB"] = [("nwell", (-D.NWELL_OVER, D.NWELL_Y, w + D.NWELL_OVER, top))]
     cv.pins["VNB"] = [("pwell", D.box(c, 0, 170))]
-    cv.add(L.PR_BOUNDARY, (0, 0, w, H2))
+    cv.add(L.PR_BOUNDARY, (0, 0, w, h))
     for net in list(cv.nets):        # drawn pin shapes are pins, not OBS
         pinned = {r for _, r in cv.pins.get(net, [])}
         cv.nets[net] = [(lay, r) for lay, r in cv.nets[net] if r not in pinned]
-    return cv
 
 
 def double_chain(name, stages, top_nfets, out):
@@ -162,3 +169,135 @@ def _double_spec(short, stages, top_n, fn):
 
 
 CELLS = [_double_spec(k, *v) for k, v in DOUBLE.items()]
+
+
+# ------------------------------------------------------------ clkgen2ph_1
+# CLK -> inv -> clkb; na = NOR(CLK, PHI2) -> 2 inverters -> PHI1; nb = NOR(clkb, PHI1) -> 2 -> PHI2.
+# Each phase rises only after the other has fallen through its NOR (the cross-coupling), plus the
+# delay chain: that is the non-overlap gap. One row of blocks, joined on met1 (tracks below).
+# Two chain stages (not four) keep the cell at 11.5 um, inside the platform's 14 um tap pitch;
+# the NOR's series pfets are 0.65 um (slower rise: a wider gap).
+NOR_W = 2300
+B_PAD = 1800              # NOR input b contact, right of the diffusion (0.17 clear of the y bar)
+CHAIN = [core.Stage(1, _N, _P), core.Stage(2, _N, _P)]
+NOR_P = 650
+MC_Y = (D.MID_LI_Y[0] + D.MID_LI_Y[1]) // 2        # mcon row on the middle li band
+STUB_W = 230                                       # met1 around an mcon (0.03 sideways)
+STUB_LO, STUB_HI = MC_Y - 85 - 60, MC_Y + 85 + 60  # and 0.06 at the ends
+WIRE_W = 140
+# met1 track per net: below the mcon row (0.48, 0.76) or above it (1.53, 2.21); a net's stubs
+# never cross another net's wire (checked in clkgen2ph)
+TRACK = {"PHI2": 480, "CLK": 760, "PHI1": 760, "na": 1530, "nb": 1530, "clkb": 2210}
+
+
+def nor2(name, a, b, y):
+    """y = !(a | b): nfets in parallel (VGND | y | VGND), hvt pfets in series (VPWR | - | y).
+    Contacts: a at the left edge, b right of the diffusion; the y bar between them."""
+    cv = D.Canvas(name)
+    D.frame(cv, NOR_W)
+    c0, c1, c2 = 460, 920, 1380
+    ext = D.R["licon"] // 2 + D.R["licon_diff_enc2"]
+    dn = D.diff_rect(cv, c0 - ext, c2 + ext, "n", _N)
+    dp = D.diff_rect(cv, c0 - ext, c2 + ext, "p", NOR_P)
+    for xg in (690, 1150):
+        D.gate(cv, xg)
+    D.contact_column(cv, c0, "n", dn, rail="VGND")
+    D.contact_column(cv, c0, "p", dp, rail="VPWR")
+    D.contact_column(cv, c2, "n", dn, rail="VGND")
+    sn = D.contact_column(cv, c1, "n", dn, net=y)
+    sp = D.contact_column(cv, c2, "p", dp, net=y)
+    cv.add(L.LI1, (sn[0], sn[3], sn[2], D.MID_LI_Y[0]), y)
+    cv.add(L.LI1, (sp[0], D.MID_LI_Y[1], sp[2], sp[1]), y)
+    D.li_bar(cv, sn[0], sp[2], y)
+    pa, la = D.poly_contact(cv, core.PAD0, a)
+    D.poly_bar(cv, pa[0], 690 + D.R["poly_w"] // 2)
+    pb, lb = D.poly_contact(cv, B_PAD, b)
+    D.poly_bar(cv, 1150 - D.R["poly_w"] // 2, pb[2])
+    cv.pins.update({a: [(L.LI1, la)], b: [(L.LI1, lb)], y: [(L.LI1, (sn[0], D.MID_LI_Y[0], sp[2], D.MID_LI_Y[1]))]})
+    return cv
+
+
+def _shift(r, dx):
+    return (r[0] + dx, r[1], r[2] + dx, r[3])
+
+
+def _mid_li(cv, net):
+    """The li1 shapes of net on the middle band (where an mcon lands)."""
+    return [r for lay, r in cv.nets.get(net, []) if lay == L.LI1
+            and r[1] <= D.MID_LI_Y[0] and r[3] >= D.MID_LI_Y[1]]
+
+
+def clkgen2ph(name):
+    blocks = [  # (canvas, {block net: cell net}); nets not listed become internal (prefixed)
+        (core.inverter_chain("b1", [core.Stage(1, _N, _P)], inp="CLK", out="clkb"), {}),
+        (nor2("b2", "CLK", "PHI2", "na"), {}),
+        (core.inverter_chain("b3", CHAIN, inp="na", out="PHI1"), {}),
+        (nor2("b4", "clkb", "PHI1", "nb"), {}),
+        (core.inverter_chain("b5", CHAIN, inp="nb", out="PHI2"), {}),
+    ]
+    keep = {"CLK", "clkb", "na", "nb", "PHI1", "PHI2", "VPWR", "VGND"}
+    cv = D.Canvas(name)
+    x = 0
+    points = []                                        # (x, net) mcon landings on met1
+    pins = {}
+    for k, (b, _) in enumerate(blocks):
+        ren = lambda n: n if n in keep else f"b{k + 1}_{n}"
+        for lay, rects in b.shapes.items():
+            if lay in (L.LI1_PIN, L.MET1_PIN, L.NWELL_PIN, L.PWELL_PIN, L.PR_BOUNDARY):
+                continue
+            for r in rects:
+                cv.add(lay, _shift(r, x))
+        for net, shapes in b.nets.items():
+            cv.nets.setdefault(ren(net), []).extend((lay, _shift(r, x)) for lay, r in shapes)
+        for net in b.pins:
+            if net in keep - {"VPWR", "VGND"}:
+                r = min(_mid_li(b, net), key=lambda r: r[0] if net == "CLK" else -r[2])
+                points.append((x + _land(r, net in ("PHI1", "PHI2")), net))
+                if (net, k) in (("CLK", 0), ("PHI1", 2), ("PHI2", 4)):
+                    pins[net] = [(L.LI1, _shift(r, x)) for r in _mid_li(b, net)]
+        x += b.width
+    cv.width = x
+    _route(cv, points)
+    for net, shapes in pins.items():
+        for lay, r in shapes:
+            cv.pin(net, lay, r)
+    for net in pins:                           # the pins' met1 (stubs, wire) is part of them
+        for lay, r in cv.nets[net]:
+            if lay == L.MET1:
+                cv.pin(net, L.MET1, r)
+    power_pins(cv, rows=1)
+    return cv
+
+
+def _land(r, right):
+    """x of an mcon landing on li rect r: its centre, or near its right end for long output bars."""
+    if right and r[2] - r[0] > 2 * STUB_W:
+        return r[2] - 85 - 30
+    return (r[0] + r[2]) // 2
+
+
+def _route(cv, points):
+    """met1: an mcon and a vertical stub at each landing, one horizontal wire per net on its track."""
+    points.sort()
+    for (x0, n0), (x1, n1) in zip(points, points[1:]):
+        assert x1 - x0 >= STUB_W + D.R["m1_s"], (n0, x0, n1, x1)
+    span = {}
+    for xp, net in points:
+        span.setdefault(net, []).append(xp)
+    for xp, net in points:
+        t = TRACK[net]
+        for other, xs in span.items():     # no stub may cross another net's wire
+            ot = TRACK[other]
+            if other != net and min(xs) < xp < max(xs):
+                assert not (min(t, MC_Y) <= ot <= max(t, MC_Y)), (net, xp, other)
+        cv.add(L.MCON, D.box(xp, MC_Y, D.R["mcon"]))
+        lo, hi = (STUB_LO, t + WIRE_W // 2) if t > MC_Y else (t - WIRE_W // 2, STUB_HI)
+        cv.add(L.MET1, (xp - STUB_W // 2, lo, xp + STUB_W // 2, hi), net)
+    for net, xs in span.items():
+        t = TRACK[net]
+        cv.add(L.MET1, (min(xs) - STUB_W // 2, t - WIRE_W // 2, max(xs) + STUB_W // 2, t + WIRE_W // 2), net)
+
+
+CELLS.append(CellSpec(name=f"{core.LIB}__clkgen2ph_1", function="", inputs=("CLK",), outputs=("PHI1", "PHI2"),
+                      height_um=D.ROW_H / 1000, kit_equivalent="", kind="clkgen",
+                      draw=lambda: clkgen2ph(f"{core.LIB}__clkgen2ph_1")))
