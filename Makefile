@@ -22,3 +22,13 @@ unit: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# The CI sign-off: every stage, timed, with a summary table and 'N passed, N failed'.
+test: venv
+	$(VPY) -m flow.ci
+
+cells: venv
+	$(VPY) -m cells.build --out $(BUILD)/cells
+
+signoff: cells
+	$(VPY) -m flow.signoff_layout --gds $(BUILD)/cells/udon_sc_hd.gds --work $(BUILD)/signoff -j $(NPROC) $(CELLS)

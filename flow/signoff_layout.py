@@ -177,6 +177,7 @@ def main(argv=None):
     ap.add_argument("--gds", help="library GDS (default: build it into --work)")
     ap.add_argument("--work", default="build/signoff")
     ap.add_argument("-j", "--jobs", type=int, default=1, help="cells signed off in parallel")
+    ap.add_argument("--json", help="write the per-cell results here")
     a = ap.parse_args(argv)
     from cells import build, catalog
     try:
@@ -208,6 +209,10 @@ def main(argv=None):
             print(f"    lvs: {r['lvs']['final']}")
         if r["xor"]["equal"]:
             print(f"    xor: equal to {', '.join(r['xor']['equal'])}")
+    if a.json:
+        import json
+        Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.json).write_text(json.dumps({r["cell"]: r for r in rows}, indent=1, default=str) + "\n")
     return 0 if all(r["ok"] for r in rows) else 1
 
 

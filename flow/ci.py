@@ -1,0 +1,107 @@
+"""The CI sign-off run: `make test` calls this; `.ci/run` calls `make test`.
+
+Stages run in order as subprocesses (each one a command a person can run alone), each timed.
+Per-cell stages write JSON that feeds the summary table (cell x DRC/LVS/sim/check/yield).
+The last line is 'N passed, N failed' over all stages and all per-cell verdicts.
+
+    python -m flow.ci [--only STAGE ...] [--skip STAGE ...]
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+B = ROOT / "build"
+CI = B / "ci"
+PY = sys.executable
+J = str(os.cpu_count() or 2)
+GDS = str(B / "cells" / "udon_sc_hd.gds")
+LEF = str(ROOT / "cells" / "views" / "udon_sc_hd.lef")
+
+# name, command, what it proves
+STAGES = [
+    ("unit", [PY, "-m", "pytest", "-q", "-m", "not slow", "tests"],
+     "quick unit tests"),
+    ("build", [PY, "-m", "cells.build", "--out", str(B / "cells"), "--check-committed"],
+     "every cell rebuilt from source; committed LEF equals the regenerated one"),
+    ("layout", [PY, "-m", "flow.signoff_layout", "--gds", GDS, "--work", str(B / "signoff"), "-j", J,
+                "--json", str(CI / "layout.json")],
+     "Magic full DRC + KLayout deck between taps and on abutment arrays; netgen LVS vs CDL; XOR vs kit"),
+    ("check", [PY, "-m", "udon_audit", "check", "--platform", "sky130hd", "--lef", LEF, "--gds", GDS,
+               "--jobs", J, "--json", str(CI / "check.json")],
+     "udon-audit check on every cell"),
+    ("yield", [PY, "-m", "udon_audit", "yield", "--gds", GDS, "--lef", LEF, "--json", str(CI / "yield.json")],
+     "udon-audit yield on every cell"),
+    ("slow", [PY, "-m", "pytest", "-q", "-m", "slow", "tests"],
+     "damaged copies caught by each check (tool-running tests)"),
+]
+
+
+def _percell(stage: str) -> dict:
+    """{cell: ok} from a stage's JSON, or {} if the stage writes none."""
+    f = CI / f"{stage}.json"
+    if not f.exists():
+        return {}
+    d = json.loads(f.read_text())
+    short = lambda n: n.replace("udon_sc_hd__", "")
+    if stage == "layout":
+        return {short(c): {"DRC": not r["taps"]["magic"] and not r["taps"]["klayout"]
+                           and not r["abut"]["magic"] and not r["abut"]["klayout"],
+                           "LVS": bool(r["lvs"]["match"]), "XOR": not r["xor"]["equal"]} for c, r in d.items()}
+    if stage == "check":
+        return {short(c): {"check": bool(r["pass"])} for c, r in d["cells"].items()}
+    if stage == "yield":
+        return {short(r["cell"]): {"yield": r["verdict"] == "pass"} for r in d["cells"]}
+    if stage == "sim":
+        return {short(c): {"sim": bool(r["ok"])} for c, r in d.items()}
+    return {}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="flow.ci")
+    ap.add_argument("--only", nargs="*")
+    ap.add_argument("--skip", nargs="*", default=[])
+    a = ap.parse_args(argv)
+    CI.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    results, t_all = [], time.time()
+    for name, cmd, what in STAGES:
+        if (a.only and name not in a.only) or name in a.skip:
+            continue
+        print(f"\n=== stage {name}: {what}\n$ {' '.join(cmd)}", flush=True)
+        t0 = time.time()
+        rc = subprocess.run(cmd, cwd=ROOT, env=env).returncode
+        dt = time.time() - t0
+        results.append((name, rc, dt))
+        print(f"=== stage {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {dt:.0f} s", flush=True)
+    total = time.time() - t_all
+
+    table = {}
+    for name, _, _ in results:
+        for cell, cols in _percell(name).items():
+            table.setdefault(cell, {}).update(cols)
+    cols = ["DRC", "LVS", "XOR", "sim", "check", "yield"]
+    print("\n=== summary: stages")
+    for name, rc, dt in results:
+        print(f"  {name:10} {'ok' if rc == 0 else 'FAIL':5} {dt:7.0f} s")
+    print(f"  {'total':10} {'':5} {total:7.0f} s")
+    n_pass = sum(rc == 0 for _, rc, _ in results)
+    n_fail = len(results) - n_pass
+    if table:
+        print("\n=== summary: cells")
+        print(f"  {'cell':22}" + "".join(f"{c:>7}" for c in cols))
+        for cell in sorted(table):
+            row = table[cell]
+            print(f"  {cell:22}" + "".join(f"{('ok' if row[c] else 'FAIL') if c in row else '-':>7}" for c in cols))
+            n_pass += sum(1 for c in cols if row.get(c) is True)
+            n_fail += sum(1 for c in cols if row.get(c) is False)
+    print(f"\n{n_pass} passed, {n_fail} failed")
+    return 0 if n_fail == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
