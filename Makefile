@@ -8,7 +8,7 @@ BUILD   := build
 NPROC   ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv audit test unit signoff clean
+.PHONY: venv audit test unit cells signoff clean
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -32,3 +32,10 @@ cells: venv
 
 signoff: cells
 	$(VPY) -m flow.signoff_layout --gds $(BUILD)/cells/udon_sc_hd.gds --work $(BUILD)/signoff -j $(NPROC) $(CELLS)
+
+# Main job: build our cells, then every udon-audit check and the yield report on them.
+audit: cells
+	$(VPY) -m udon_audit check --platform sky130hd --lef cells/views/udon_sc_hd.lef \
+	  --gds $(BUILD)/cells/udon_sc_hd.gds --jobs $(NPROC) --json $(BUILD)/audit/check.json
+	$(VPY) -m udon_audit yield --gds $(BUILD)/cells/udon_sc_hd.gds --lef cells/views/udon_sc_hd.lef \
+	  --json $(BUILD)/audit/yield.json
