@@ -50,6 +50,22 @@ def test_drc_error_is_mapped_into_the_cell_beside_the_edge(tmp_path):
     assert f[0].where == [1.33, 1.0, 1.37, 1.2]             # in the mirrored DUT, seen unmirrored
 
 
+def test_drc_error_above_the_shared_rail_maps_into_the_flipped_cell(tmp_path):
+    ly = kit_copy(INV)
+    ctx = kit_ctx(ly)
+    d = ctx.to_dbu
+    sizes = {n: (d(ctx.macro(n).size[0]), d(2.72)) for n in (ctx.platform.tap_cell, INV)}
+    _, edges = abutment.build_array(ly, INV, sizes[INV], ("X",), ctx.kit_layout, ctx.platform.tap_cell,
+                                    sizes, d(2.72), tmp_path / "a.gds")
+    assert not [e for e in edges if "MY:" in e.label]          # no Y symmetry: no left/right mirrors
+    above = [e for e in edges if e.label.endswith("above")][0]
+    x0 = above.box.left * ly.dbu + 1.0                         # the DUT's x origin (window starts 1 um left)
+    res = eda.DrcResult("klayout", 1, [{"rule": "li.3", "box": [x0 + 0.2, 2.80, x0 + 0.4, 2.90]}])
+    f = abutment.drc_findings([res], edges, ly.dbu)
+    assert [x.rule for x in f] == ["klayout:li.3"]
+    assert f[0].where == [0.2, 2.54, 0.4, 2.64]                # 5.44 - y in the flipped row above
+
+
 @pytest.mark.slow
 def test_clean_inv_beside_itself_mirrors_inv_and_tap():
     assert abutment.run(kit_ctx(kit_copy(INV)), INV) == []
