@@ -3,6 +3,7 @@
 Our cells come from cells.catalog.CELLS (helper C's registry). For development and for
 the kit comparison, kit cells can be named too: "kit:inv_1" -> sky130_fd_sc_hd__inv_1.
 """
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -145,3 +146,28 @@ def unateness(cell: Cell, pin: str):
     if side is None:
         raise InputError(f"{cell.name}: output does not depend on {pin}")
     return ("non_unate" if pos and neg else "positive_unate" if pos else "negative_unate"), side
+
+
+@functools.lru_cache(maxsize=None)
+def _read_lef(path: str):
+    from udon_audit.lef import read_lef
+    return read_lef(path)
+
+
+def size_um(cell: Cell) -> tuple:
+    """(width, height) in um: the kit LEF for kit cells; for ours the LEF under cells/views/lef,
+    else the GDS prBoundary (235/4)."""
+    lefs = [kit.kit_lef()] if cell.is_kit else sorted((ROOT / "cells" / "views" / "lef").glob("*.lef"))
+    for f in lefs:
+        m = _read_lef(str(f)).macros.get(cell.name)
+        if m is not None and m.size:
+            return tuple(m.size)
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds_of(cell)))
+    top = ly.cell(cell.name)
+    li = ly.find_layer(235, 4)
+    if top is None or li is None or top.bbox_per_layer(li).empty():
+        raise InputError(f"no size for {cell.name}: no LEF macro and no prBoundary (235/4) in its GDS")
+    b = top.bbox_per_layer(li)
+    return (b.width() * ly.dbu, b.height() * ly.dbu)

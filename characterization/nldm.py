@@ -175,3 +175,19 @@ def lookup(data: CellData, table: list, slew_ns: float, load_pf: float) -> float
     j, w = seg(data.loads, load_pf)
     return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
             + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
+
+
+# ---------------------------------------------------------------- cache (build/char/data/<corner>/<cell>.json)
+def to_json(d: CellData) -> dict:
+    import dataclasses
+    return {"cell": dataclasses.asdict(d.cell), "corner": d.corner.name, "slews": d.slews, "loads": d.loads,
+            "arcs": [dataclasses.asdict(a) for a in d.arcs],
+            "leakage": {"".join(map(str, k)): v for k, v in d.leakage.items()}}
+
+
+def from_json(j: dict) -> CellData:
+    from .corners import corner
+    cell = Cell(**{k: tuple(v) if isinstance(v, list) else v for k, v in j["cell"].items()})
+    return CellData(cell, corner(j["corner"]), tuple(j["slews"]), tuple(j["loads"]),
+                    [Arc(**a) for a in j["arcs"]],
+                    {tuple(int(b) for b in k): v for k, v in j["leakage"].items()})

@@ -1,0 +1,95 @@
+"""Characterize cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and write one Liberty per corner.
+
+One ngspice process per (cell, corner), up to nproc at a time; each runs all 7x7 points of
+every arc (see nldm.py). Results are also cached as JSON under build/char/data/<corner>/.
+CLI: python -m characterization.liberty [--corners tt,ss,ff] [--jobs N] [--out cells/views/lib] [CELL ...]
+"""
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from udon_audit import eda
+from udon_audit.errors import InputError
+
+from . import libformat, nldm
+from .cellset import BUILD, OUR_LIB, ROOT, select, size_um
+from .corners import CORNERS, corner
+from .extract import extract
+
+LIB_DIR = ROOT / "cells" / "views" / "lib"
+DATA = BUILD / "char" / "data"
+
+
+def cache_path(cell, corner_name):
+    return DATA / corner_name / f"{cell.name}.json"
+
+
+def run_set(cells, corners, jobs=None):
+    """{corner: [CellData]}, and per-job seconds {(cell, corner): s}."""
+    nets = {c.name: extract(c) for c in cells}
+    todo = [(c, corner(k)) for k in corners for c in cells]
+    secs = {}
+
+    def one(job):
+        cell, cn = job
+        t = time.time()
+        d = nldm.characterize(cell, nets[cell.name], cn)
+        secs[(cell.name, cn.name)] = time.time() - t
+        p = cache_path(cell, cn.name)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(nldm.to_json(d)))
+        return d
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        datas = list(pool.map(one, todo))
+    out = {}
+    for (cell, cn), d in zip(todo, datas):
+        out.setdefault(cn.name, []).append(d)
+    return out, secs
+
+
+def write(per_corner: dict, out_dir: Path, lib: str = OUR_LIB) -> list:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    files = []
+    for cname, datas in per_corner.items():
+        areas = {d.cell.name: size_um(d.cell)[0] * size_um(d.cell)[1] for d in datas}
+        f = out_dir / f"{lib}__{cname}.lib"
+        f.write_text(libformat.library_text(CORNERS[cname], datas, areas, lib))
+        files.append(f)
+    return files
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", default=",".join(CORNERS), help="comma-separated (tt,ss,ff or full names)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default nproc)")
+    ap.add_argument("--out", type=Path, default=LIB_DIR)
+    ap.add_argument("--lib", default=OUR_LIB, help="library name prefix of the files")
+    ap.add_argument("cells", nargs="*", help="short names (inv_1) or kit:inv_1; default all of ours")
+    a = ap.parse_args(argv)
+    t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        cells = select(a.cells)
+        per_corner, secs = run_set(cells, [corner(k).name for k in a.corners.split(",")], a.jobs)
+        files = write(per_corner, a.out, a.lib)
+    except (InputError, eda.ToolFailed) as e:
+        print(f"liberty: {e}", file=sys.stderr)
+        return 2
+    for (cell, cn), s in sorted(secs.items()):
+        print(f"{cell:28} {cn:14} {s:6.1f} s")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime
+    print(f"{len(cells)} cells x {len(per_corner)} corners in {time.time() - t0:.1f} s wall, "
+          f"{cpu:.1f} s CPU in tools ({a.jobs or os.cpu_count()} jobs; load average {os.getloadavg()[0]:.1f})")
+    for f in files:
+        print(f"wrote {f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

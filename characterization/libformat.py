@@ -1,0 +1,187 @@
+"""Write our Liberty files (shaped like the kit's) and read back the parts we wrote."""
+import re
+
+from .cellset import OUR_LIB
+from .corners import Corner
+from .nldm import CellData
+
+DEL_TEMPLATE, POWER_TEMPLATE = "del_1_7_7", "power_outputs_1"
+
+
+def _n(x):
+    return f"{x:.10f}" if abs(x) < 1e3 else f"{x:.6f}"
+
+
+def _table(name, template, d: CellData, rows, ind):
+    vals = ", \\\n".join(f'{ind}    "' + ", ".join(_n(v) for v in r) + '"' for r in rows)
+    return (f"{ind}{name} (\"{template}\") {{\n"
+            f"{ind}    index_1(\"{', '.join(_n(s) for s in d.slews)}\");\n"
+            f"{ind}    index_2(\"{', '.join(_n(c) for c in d.loads)}\");\n"
+            f"{ind}    values({vals.lstrip()});\n{ind}}}\n")
+
+
+def liberty_function(expr: str) -> str:
+    return "(" + re.sub(r"\s+", "", expr.replace("~", "!")) + ")"
+
+
+def header(lib: str, c: Corner) -> str:
+    return f'''library ("{lib}") {{
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "{c.name}";
+    operating_conditions ("{c.name}") {{
+        voltage : {_n(c.vdd)};
+        process : 1.0000000000;
+        temperature : {_n(c.temp)};
+        tree_type : "balanced_tree";
+    }}
+    power_lut_template ("{POWER_TEMPLATE}") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }}
+    lu_table_template ("{DEL_TEMPLATE}") {{
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }}
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", {_n(c.vdd)});
+    voltage_map("VPWR", {_n(c.vdd)});
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall : 80.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    slew_derate_from_library : 1.0000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : {_n(c.temp)};
+    nom_voltage : {_n(c.vdd)};
+'''
+
+
+_PG = "".join(f'''        pg_pin ("{n}") {{
+            pg_type : "{t}";
+{x}            voltage_name : "{n}";
+        }}
+''' for n, t, x in (("VGND", "primary_ground", '            related_bias_pin : "VNB";\n'),
+                   ("VNB", "pwell", '            physical_connection : "device_layer";\n'),
+                   ("VPB", "nwell", '            physical_connection : "device_layer";\n'),
+                   ("VPWR", "primary_power", '            related_bias_pin : "VPB";\n')))
+
+
+def cell_group(d: CellData, area: float) -> str:
+    cell = d.cell
+    out = [f'    cell ("{cell.name}") {{\n']
+    for st, nw in sorted(d.leakage.items(), reverse=True):
+        when = "&".join(("" if b else "!") + p for p, b in zip(cell.inputs, st))
+        out.append(f'        leakage_power () {{\n            value : {_n(nw)};\n            when : "{when}";\n        }}\n')
+    out.append(f"        area : {_n(area)};\n")
+    out.append(f'        cell_footprint : "{re.sub(r"_[0-9]+$", "", cell.name)}";\n')
+    out.append(f"        cell_leakage_power : {_n(sum(d.leakage.values()) / len(d.leakage))};\n")
+    out.append(_PG)
+    for arc in d.arcs:
+        cr, cf = arc.cap["rise"], arc.cap["fall"]
+        out.append(f'''        pin ("{arc.pin}") {{
+            capacitance : {_n((cr + cf) / 2)};
+            clock : "false";
+            direction : "input";
+            fall_capacitance : {_n(cf)};
+            max_transition : 1.5000000000;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : {_n(cr)};
+        }}
+''')
+    i8, i12 = " " * 12, " " * 16
+    out.append(f'        pin ("{cell.outputs[0]}") {{\n{i8}direction : "output";\n'
+               f'{i8}function : "{liberty_function(cell.function)}";\n')
+    for arc in d.arcs:
+        out.append(f"{i8}internal_power () {{\n")
+        out.append(_table("fall_power", POWER_TEMPLATE, d, arc.tables["fall_power"], i12))
+        out.append(f'{i12}related_pin : "{arc.pin}";\n')
+        out.append(_table("rise_power", POWER_TEMPLATE, d, arc.tables["rise_power"], i12))
+        out.append(f"{i8}}}\n")
+    max_tr = max(max(max(r) for r in a.tables[t]) for a in d.arcs for t in ("rise_transition", "fall_transition"))
+    out.append(f"{i8}max_capacitance : {_n(d.loads[-1])};\n{i8}max_transition : {_n(max_tr)};\n"
+               f'{i8}power_down_function : "(!VPWR + VGND)";\n'
+               f'{i8}related_ground_pin : "VGND";\n{i8}related_power_pin : "VPWR";\n')
+    for arc in d.arcs:
+        out.append(f"{i8}timing () {{\n")
+        for t in ("cell_fall", "cell_rise", "fall_transition"):
+            out.append(_table(t, DEL_TEMPLATE, d, arc.tables[t], i12))
+        out.append(f'{i12}related_pin : "{arc.pin}";\n')
+        out.append(_table("rise_transition", DEL_TEMPLATE, d, arc.tables["rise_transition"], i12))
+        out.append(f'{i12}timing_sense : "{arc.sense}";\n{i12}timing_type : "combinational";\n{i8}}}\n')
+    out.append("        }\n    }\n\n")
+    return "".join(out)
+
+
+def library_text(c: Corner, datas: list, areas: dict, lib: str = OUR_LIB) -> str:
+    body = "".join(cell_group(d, areas[d.cell.name]) for d in sorted(datas, key=lambda d: d.cell.name))
+    return header(f"{lib}__{c.name}", c) + "\n" + body + "}\n"
+
+
+# ---------------------------------------------------------------- reading back (our own format only)
+def _block(text, start):
+    """Text of the {...} group starting at the first '{' after start."""
+    i = text.index("{", start)
+    depth = 0
+    for k in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            return text[i + 1:k]
+    raise ValueError("unbalanced braces")
+
+
+def _nums(s):
+    return [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
+
+
+def read_cells(path) -> dict:
+    """cell name -> {"area", "leakage", "pins": {pin: cap}, "arcs": {related_pin: {table: (idx1, idx2, rows)}}}."""
+    text = open(path).read()
+    cells = {}
+    for m in re.finditer(r'^\s*cell \("([^"]+)"\)', text, re.M):
+        body = _block(text, m.start())
+        c = {"area": float(re.search(r"area : ([-0-9.eE+]+);", body).group(1)),
+             "leakage": float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1)),
+             "pins": {}, "arcs": {}}
+        for pm in re.finditer(r'^\s*pin \("([^"]+)"\)', body, re.M):
+            pb = _block(body, pm.start())
+            cap = re.search(r"^\s*capacitance : ([-0-9.eE+]+);", pb, re.M)
+            if cap:
+                c["pins"][pm.group(1)] = float(cap.group(1))
+            for g in re.finditer(r"^\s*(timing|internal_power) \(\)", pb, re.M):
+                gb = _block(pb, g.start())
+                rel = re.search(r'related_pin : "([^"]+)"', gb).group(1)
+                for t in re.finditer(r'^\s*(\w+) \("[^"]+"\)', gb, re.M):
+                    tb = _block(gb, t.start())
+                    i1 = _nums(re.search(r'index_1\("([^"]*)"\)', tb).group(1))
+                    i2 = _nums(re.search(r'index_2\("([^"]*)"\)', tb).group(1))
+                    vals = _nums(re.search(r"values\((.*)\)", tb, re.S).group(1).replace("\\", ""))
+                    rows = [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+                    c["arcs"].setdefault(rel, {})[t.group(1)] = (i1, i2, rows)
+        cells[m.group(1)] = c
+    return cells
