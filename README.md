@@ -1,0 +1,103 @@
+# udon-audit
+
+A Python 3.11 QA kit for SkyWater SKY130 standard-cell libraries, proved on our own cell library
+**udon_sc_hd** (cells `udon_sc_hd__inv_1` and so on): inverters, buffers, clock cells (single and double
+height), a two-phase non-overlapping clock generator, a tie cell, and the cells of a bootstrapped
+serial-to-parallel register in non-ratioed bootstrap logic (NRBL), with a 32-stage register block placed and
+routed by OpenROAD.
+
+## Two commands on a fresh machine
+
+The EDA tools (magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog) and the kit (`$PDK_ROOT`,
+`$PDK=sky130A`, OpenROAD-flow-scripts at `$FLOW_HOME`) must be on the machine. Everything else is installed by
+the Makefile into a local venv `.venv` (Python 3.11: klayout, gdstk, PDKMaster, c4m-pdk-sky130, pytest, matplotlib).
+
+    make audit      # main job: build our cells, run every udon-audit check and the yield report on them
+    make test       # the tests and the whole sign-off (what .ci/run calls), ends with 'N passed, N failed'
+
+`make audit` writes `build/audit/check.json` and `build/audit/yield.json` and prints a table per command.
+A missing tool or kit gives one line naming it (exit 2), not a traceback.
+
+Other targets: `make cells` (GDS + LEF into `build/cells`), `make signoff [CELLS="inv_1 buf_2"]` (layout
+sign-off per cell), `make unit` (quick tests only), `make liberty`, `make nrbl-sim`, `make block`.
+
+## udon-audit check
+
+    udon-audit check --platform sky130hd --lef CELLS.lef [--tech-lef TECH.lef] --gds CELLS.gds
+                     [--cell NAME ...] [--check NAME ...] [--json OUT.json] [--jobs N]
+
+(`python -m udon_audit check ...` inside the venv.) Exit 0 when every selected cell passes every check,
+1 on any finding, 2 on bad input (one line on stderr). Progress per cell on stderr, a table on stdout.
+Input files are only read. The whole kit library is checked in one call:
+
+    udon-audit check --platform sky130hd --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+        --tech-lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+        --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --jobs 8 --json kit.json
+
+Platform facts come from the platform's own files, never typed in: sites from the tech LEF, li1/met1..met5
+tracks from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl`, the tap distance from `tapcell.tcl`, the tap
+cell from the platform `config.mk`, the nwell lower edge and the rails measured on the kit tap cell.
+The LEF reader is our own (`udon_audit/lef.py`), with line-numbered errors.
+
+| check | what it means (module docstrings give every rule id) |
+|---|---|
+| `abutment` | the cell beside itself, beside its MX/MY mirrors (as SYMMETRY allows), beside kit `inv_1` and `tapvpwrvgnd_1`, built with klayout.db between tap cells; Magic full DRC and the kit KLayout deck; errors within 1 um of a shared edge are findings; rails on the tap cell's y and width, nwell on the neighbour's y, nothing outside the boundary that the neighbour does not also have |
+| `grid` | width a multiple of the site, height 2.72 or 5.44, origin 0,0; every li1 pin holds a crossing of the li1 x and y tracks |
+| `wells` | nwell from the platform's fixed y to the row top across the whole width (cells without pfet too); tap policy: taps only from the kit tap cells at the tapcell.tcl distance, a cell with its own tap is reported |
+| `pin_access` | per signal pin, the met1-track points where an mcon with its li1/met1 enclosures fits inside the pin without a spacing error (rules from PDKMaster); cross-checked with OpenROAD `pin_access` in one run: both counts per pin, fail where either finds none |
+| `lef_gds` | SIZE equals the GDS boundary (prBoundary 235/4, else areaid.sc), SITE exists and fits, SYMMETRY X Y, every PIN shape inside a GDS shape of its layer that carries the pin's label, OBS covers the rest of the metal |
+| `double_height` | 5.44 um cells: a SITE of their own, VGND on both outer rails, VPWR on the middle one (LEF and GDS) |
+
+### JSON schema (`--json`)
+
+    {"tool": "udon-audit", "version": str, "platform": str,
+     "inputs": {"lef": [path], "tech_lef": path, "gds": path},
+     "checks_run": [name], "checks_skipped": [name],
+     "cells": {CELL: {"pass": bool, "seconds": float,
+                      "checks": {CHECK: {"pass": bool, "applicable": bool (only when false),
+                                         "findings": [{"check": str, "rule": str, "message": str,
+                                                       "where": [x1, y1, x2, y2] or [x, y] (um, cell coordinates),
+                                                       "pin": str, "extra": {...}}]}}}},
+     "summary": {"cells": n, "cells_pass": n, "cells_fail": n,
+                 "per_check": {CHECK: {"cells_fail": n, "findings": n, "not_applicable": n}},
+                 "rules": {RULE: n}, "seconds": float, "jobs": n}}
+
+## udon-audit yield
+
+    udon-audit yield --gds CELLS.gds [--lef CELLS.lef] [--cell NAME ...] [--margin-um M] [--threshold T] [--json OUT.json]
+
+Per cell: every licon and mcon connection (a distinct pair of connected shapes on the two layers a cut
+joins) with its cut count, the share with two or more cuts, the single-cut connections with coordinates and
+whether a second cut would fit (DFM hint); every edge pair closer than a relaxed rule (kit rule read from the
+c4m-pdk-sky130 PDKMaster technology at run time, plus the margin stated per rule in
+`udon_audit/relaxed_rules.tsv`, printed in the report), found with klayout.db width/space/separation/enclosing
+checks with projection metrics.
+
+**Score = 100 x C x M.** C is the share of connections with two or more cuts or one cut and no room for a
+second (an avoidable single cut counts 0). M = 1 - (edge length in pairs closer than the relaxed rule) /
+(perimeter of the layers each rule checks), a stand-in for critical area. **Threshold 80**: across the 442 kit
+cells M is never below 0.818, so 80 is the floor of the foundry's own production library; a cell drawn no
+tighter than the kit passes, and an inv_1-sized cell fails with one avoidable single cut.
+Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
+
+## Our cells (udon_sc_hd)
+
+Generator sources are under `cells/` (see `cells/README.md`): `cells/draw.py` (row template and primitives),
+`cells/core.py`, `cells/clocking.py`, `cells/tie.py`, `cells/nrbl.py`; hand-written schematics in
+`cells/cdl/`; committed views in `cells/views/` (LEF, Liberty, Verilog) and datasheets in `cells/datasheets/`.
+
+**Generator: gdstk, not c4m-flexcell.** The first choice was PDKMaster with c4m-flexcell on a canvas
+retemplated to 2.72 um rows and the 0.46 um site. `python -m cells.flexcell_probe` builds that canvas and puts
+flexcell's stock inverter between two kit tap cells: 48 Magic DRC errors over 20 rules. The errors come from
+flexcell's fixed cell frame (li1 rails inside the cell, no met1 rails centred on the cell edge, psdm over the
+lower diffusion that Magic reads as a tap, implant bands unlike the kit's), so reaching zero means rewriting
+the frame and the compaction. We draw with gdstk in our own flexcell-style finger generator instead.
+
+Row template: 2.72 um (5.44 um double height), `unithd` site 0.46 um, met1 rails 0.48 um centred on the cell
+edges, nwell from y=1.305 (measured on the kit tap cell), pfet_01v8_hvt pull-ups, nfet_01v8 pull-downs, no
+taps inside the cells (the kit's `tapvpwrvgnd_1` provides them).
+
+## Packages
+
+All named Python packages are served by PyPI here (klayout, gdstk, PDKMaster, c4m-pdk-sky130, c4m-flexcell);
+none was replaced.
