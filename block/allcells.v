@@ -16,6 +16,5 @@ module allcells (a, y, hi, lo);
   udon_sc_hd__clkinv_2 u10_clkinv_2 (.A(n10), .Y(n11));
   udon_sc_hd__clkinv_4 u11_clkinv_4 (.A(n11), .Y(n12));
   udon_sc_hd__clkinv_16 u12_clkinv_16 (.A(n12), .Y(y));
-  udon_sc_hd__tiehi_1 u_tiehi (.HI(hi));
-  udon_sc_hd__tielo_1 u_tielo (.LO(lo));
+  udon_sc_hd__conb_1 u_tie (.HI(hi), .LO(lo));
 endmodule

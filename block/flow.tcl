@@ -55,9 +55,6 @@ step tapcell {
   source $P/tapcell.tcl
 }
 
-step pdn { source $P/pdn.tcl; pdngen }
-set_dont_touch [get_cells *]   ;# after global_connect: dont_touch instances are skipped by it
-
 step place {
   global_placement -density 0.6 -skip_io
   place_pins -hor_layers met3 -ver_layers met2
@@ -66,6 +63,35 @@ step place {
   optimize_mirroring
   check_placement -verbose
 }
+
+# pdngen does not look into standard cells: its met1-met4 via stacks would short a cell's own met2
+# (our double-height cells join their outputs in met2). So the grid is made after placement, with a
+# temporary met2-and-up obstruction over every instance whose master has shapes there; pdngen leaves
+# out the vias at those crossings (the rails stay joined at the others).
+proc upper_layers {master} {
+  set layers {}
+  foreach b [$master getObstructions] { lappend layers [[$b getTechLayer] getName] }
+  foreach t [$master getMTerms] { foreach p [$t getMPins] { foreach b [$p getGeometry] {
+    lappend layers [[$b getTechLayer] getName] } } }
+  return [lsearch -all -inline -regexp [lsort -unique $layers] {^met[2-5]$}]
+}
+step pdn {
+  set block [ord::get_db_block]
+  set tech [ord::get_db_tech]
+  set obs {}
+  foreach i [$block getInsts] {
+    set b [$i getBBox]
+    foreach l [upper_layers [$i getMaster]] {
+      lappend obs [odb::dbObstruction_create $block [$tech findLayer $l] \
+        [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+    }
+  }
+  puts "PDN_OBSTRUCTIONS [llength $obs]"
+  source $P/pdn.tcl
+  pdngen
+  foreach o $obs { odb::dbObstruction_destroy $o }
+}
+set_dont_touch [get_cells *]   ;# after global_connect: dont_touch instances are skipped by it
 
 step grt {
   global_route -verbose

@@ -18,8 +18,7 @@ PINS = {
     "nrbl_stage": {"d": "D", "ck": "CK", "ckn": "CKB", "q": "Q"},
     "nrbl_stage_mirrored": {"d": "D", "ck": "CK", "ckn": "CKB", "q": "Q"},
     "nrbl_end": {"d": "D", "ck": "CK"},
-    "tiehi_1": {"y": "HI"},
-    "tielo_1": {"y": "LO"},
+    "conb_1": {"hi": "HI", "lo": "LO"},
 }
 BUFFERS = ["buf_1", "buf_2", "buf_4", "buf_8", "buf_16", "clkbuf_4", "clkbuf_8", "clkbuf_16"]
 INVERTERS = ["inv_1", "inv_2", "inv_4", "inv_8", "clkinv_2", "clkinv_4", "clkinv_16"]
@@ -39,8 +38,7 @@ STANDIN = {
     "nrbl_stage": (K + "mux2_1", {"D": ["A0"], "CK": ["S"], "CKB": ["A1"], "Q": ["X"]}),
     "nrbl_stage_mirrored": (K + "mux2i_1", {"D": ["A0"], "CK": ["S"], "CKB": ["A1"], "Q": ["Y"]}),
     "nrbl_end": (K + "diode_2", {"D": ["DIODE"], "CK": []}),
-    "tiehi_1": (K + "conb_1", {"HI": ["HI"]}),
-    "tielo_1": (K + "conb_1", {"LO": ["LO"]}),
+    "conb_1": (K + "conb_1", {"HI": ["HI"], "LO": ["LO"]}),
 }
 for _c in BUFFERS + INVERTERS:
     _kit = {"buf_16": "buf_16", "clkinv_16": "clkinv_16", "clkbuf_16": "clkbuf_16"}.get(_c, _c)
@@ -82,7 +80,7 @@ def nrbl32(standin=False):
 
 
 def allcells(standin=False):
-    """Every cell not in nrbl32: one chain a -> buffers and inverters -> y, and the two tie cells as ports."""
+    """Every cell not in nrbl32: one chain a -> buffers and inverters -> y, and the tie cell's HI and LO as ports."""
     used = {"clkgen2ph_1", "nrbl_in", "nrbl_stage", "nrbl_stage_mirrored", "nrbl_end", OUT_BUF, CLOCK_BUF}
     chain = [c for c in BUFFERS + INVERTERS if c not in used]
     nets = ["a"] + [f"n{k}" for k in range(1, len(chain))] + ["y"]
@@ -91,8 +89,7 @@ def allcells(standin=False):
              "  wire " + ", ".join(nets[1:-1]) + ";"]
     for k, c in enumerate(chain):
         lines.append(_inst(c, f"u{k}_{c}", {"a": nets[k], "y": nets[k + 1]}, standin))
-    lines.append(_inst("tiehi_1", "u_tiehi", {"y": "hi"}, standin))
-    lines.append(_inst("tielo_1", "u_tielo", {"y": "lo"}, standin))
+    lines.append(_inst("conb_1", "u_tie", {"hi": "hi", "lo": "lo"}, standin))
     return "\n".join(lines + ["endmodule", ""])
 
 
