@@ -160,6 +160,23 @@ DOUBLE = {
 }
 
 
+def write_gds(specs, path):
+    """One GDS with the given cells (for the benches of this family; the library GDS is cells.build's)."""
+    import gdstk
+    lib = gdstk.Library(core.LIB, unit=1e-6, precision=1e-9)
+    for s in specs:
+        lib.add(D.to_gdstk(s.draw()))
+    lib.write_gds(str(path))
+    return path
+
+
+def size_um(name):
+    """(width, height) in um of one of this family's cells (or a tie cell)."""
+    from . import tie
+    spec = next(s for s in CELLS + tie.CELLS if s.name == name)
+    return spec.draw().width / 1000, spec.height_um
+
+
 def _double_spec(short, stages, top_n, fn):
     name = f"{core.LIB}__{short}"
     out = "Y" if fn.startswith("!") else "X"

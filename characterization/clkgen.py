@@ -1,9 +1,10 @@
 """Two-phase clock generator udon_sc_hd__clkgen2ph_1: non-overlap gap, duty cycle, phase skew.
 
-Bench (extracted netlists with R and C, one ngspice process per corner, corners in parallel):
+Bench (extracted netlists with R and C, one ngspice process per corner, corners in parallel),
+one period from the DC state with CLK low:
 CLK (period PERIOD, 20-80 % slew SLEW) -> clkgen2ph_1 -> PHI1, PHI2, each phase driving one of
 our clkbuf_16 (extracted) into REG_LOAD, the clock load of one phase of the 32-stage register
-(32 latch clock pins + wire). Measured on the second period, at the generator's outputs (phi)
+(32 latch clock pins + wire). Measured at the generator's outputs (phi)
 and at the buffered clocks the register sees (ck):
     gap12 / gap21   PHI1 falling through 10 % VDD -> PHI2 rising through 10 % VDD (and back):
                     the time both phases are off; must be >= MIN_GAP_PS[corner]
@@ -30,8 +31,9 @@ GEN = "udon_sc_hd__clkgen2ph_1"
 BUF = "udon_sc_hd__clkbuf_16"
 PERIOD = 4e-9
 SLEW = 100e-12
+TSTEP = 10e-12             # also the largest internal step (ngspice: tmax = tstep)
 REG_LOAD = 80e-15           # F per phase: 32 latch clock pins (~1.8 fF each) + wire
-MIN_GAP_PS = {"tt": 80.0, "ss": 120.0, "ff": 50.0}    # the stated minimum non-overlap gap
+MIN_GAP_PS = {"tt": 150.0, "ss": 250.0, "ff": 100.0}   # stated minimum non-overlap gap (10 %-10 %)
 NAMES = ("gap12", "gap21", "hi1", "hi2", "d1", "d2", "ckgap12", "ckgap21", "ckd1", "ckd2")
 
 
@@ -59,9 +61,7 @@ def deck(corner, nets: dict) -> str:
     c = get_corner(corner)
     v = c.vdd
     t0 = 0.5e-9
-    edges = []
-    for k in range(3):
-        edges += [(t0 + k * PERIOD, SLEW, v), (t0 + k * PERIOD + PERIOD / 2, SLEW, 0.0)]
+    edges = [(t0, SLEW, v), (t0 + PERIOD / 2, SLEW, 0.0), (t0 + PERIOD, SLEW, v)]
     gp = bench.ports_of(nets[GEN], GEN)
     bp = bench.ports_of(nets[BUF], BUF)
     lo, mid = 0.1 * v, 0.5 * v
@@ -72,15 +72,15 @@ def deck(corner, nets: dict) -> str:
     s += bench.instance("b1", BUF, bp, {"A": "phi1", "X": "ck1"})
     s += bench.instance("b2", BUF, bp, {"A": "phi2", "X": "ck2"})
     s += f"CL1 ck1 0 {REG_LOAD:g}\nCL2 ck2 0 {REG_LOAD:g}\n"
-    s += f".tran 2p {t0 + 2.9 * PERIOD:g}\n"
-    # second period: CLK rises at t0+P, falls at t0+1.5P
+    s += f".tran {TSTEP:g} {t0 + 1.4 * PERIOD:g}\n"
+    # from the DC state with CLK low: CLK rises at t0, falls at t0+P/2, rises at t0+P
     for pre, a, b in (("", "phi1", "phi2"), ("ck", "ck1", "ck2")):
-        s += (f".meas tran {pre}gap12 trig v({a}) val={lo:g} fall=2 targ v({b}) val={lo:g} rise=2\n"
-              f".meas tran {pre}gap21 trig v({b}) val={lo:g} fall=2 targ v({a}) val={lo:g} rise=2\n"
-              f".meas tran {pre}d1 trig v(clk) val={mid:g} fall=2 targ v({a}) val={mid:g} rise=2\n"
-              f".meas tran {pre}d2 trig v(clk) val={mid:g} rise=2 targ v({b}) val={mid:g} rise=2\n")
-    s += (f".meas tran hi1 trig v(phi1) val={mid:g} rise=2 targ v(phi1) val={mid:g} fall=3\n"
-          f".meas tran hi2 trig v(phi2) val={mid:g} rise=2 targ v(phi2) val={mid:g} fall=2\n.end\n")
+        s += (f".meas tran {pre}gap12 trig v({a}) val={lo:g} fall=1 targ v({b}) val={lo:g} rise=1\n"
+              f".meas tran {pre}gap21 trig v({b}) val={lo:g} fall=1 targ v({a}) val={lo:g} rise=1\n"
+              f".meas tran {pre}d1 trig v(clk) val={mid:g} fall=1 targ v({a}) val={mid:g} rise=1\n"
+              f".meas tran {pre}d2 trig v(clk) val={mid:g} rise=1 targ v({b}) val={mid:g} rise=1\n")
+    s += (f".meas tran hi1 trig v(phi1) val={mid:g} rise=1 targ v(phi1) val={mid:g} fall=2\n"
+          f".meas tran hi2 trig v(phi2) val={mid:g} rise=1 targ v(phi2) val={mid:g} fall=1\n.end\n")
     return s
 
 
