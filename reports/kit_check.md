@@ -1,0 +1,81 @@
+# udon-audit check on the kit library sky130_fd_sc_hd
+
+Command (kit LEF and kit GDS read from $PDK_ROOT, nothing copied; code at a6b9ab0, all six checks present):
+
+    .venv/bin/python -m udon_audit check --platform sky130hd \
+      --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+      --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --json kit.json --jobs 8
+
+Exit code 1 (findings). The full per-finding JSON (680 KB) is not committed; `kit_check.json` beside
+this file holds the summary, the cell count per rule and the failing cells per check.
+Findings on kit cells are reported as found, nothing waived.
+
+cells 437: pass 372, fail 65 (wall 1330.79 s with --jobs 8)
+
+| check | cells failing | findings | not applicable |
+|---|---|---|---|
+| abutment | 15 | 822 | 0 |
+| grid | 14 | 27 | 0 |
+| wells | 20 | 28 | 0 |
+| pin_access | 0 | 0 | 0 |
+| lef_gds | 47 | 285 | 0 |
+| double_height | 3 | 3 | 430 |
+
+| rule | findings | cells |
+|---|---|---|
+| lef_gds.pin_unlabelled | 282 | 44 |
+| magic:nwell.1 | 103 | 7 |
+| klayout:nsdm.1 | 76 | 6 |
+| magic:nwell.2a | 70 | 7 |
+| klayout:nsdm.2 | 64 | 6 |
+| klayout:psdm.1 | 64 | 6 |
+| klayout:psdm.2 | 64 | 6 |
+| magic:Can't overlap those layers | 62 | 8 |
+| magic:met5.2 | 58 | 2 |
+| klayout:nwell.1 | 56 | 7 |
+| klayout:nwell.2a | 56 | 7 |
+| magic:diff/tap.9 | 41 | 5 |
+| klayout:hvtp.1 | 28 | 7 |
+| grid.pin_off_track | 27 | 14 |
+| wells.nwell_gap | 27 | 20 |
+| magic:met5.4 | 10 | 1 |
+| magic:LU.3 | 9 | 4 |
+| abutment.outside | 9 | 2 |
+| magic:This layer can't abut or partially overlap between subcells | 8 | 1 |
+| magic:met1.6 | 8 | 2 |
+| magic:LU.2 | 7 | 3 |
+| abutment.rail | 7 | 7 |
+| klayout:m5.2 | 7 | 2 |
+| klayout:via4.1_b | 4 | 1 |
+| lef_gds.site_height | 3 | 3 |
+| double_height.site | 3 | 3 |
+| magic:nwell.4 | 3 | 1 |
+| magic:hvi.5 | 3 | 1 |
+| klayout:via4.2 | 2 | 1 |
+| klayout:m1.6 | 2 | 2 |
+| wells.own_tap | 1 | 1 |
+| klayout:via3.2 | 1 | 1 |
+
+Failing cells per check (prefix sky130_fd_sc_hd__ dropped):
+
+- **abutment** (15): lpflow_isobufsrc_16, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, o32ai_2, probe_p_8, probec_p_8, sdfbbn_2, sedfxbp_2, tapvgnd2_1, tapvgnd_1
+- **grid** (14): a222oi_1, edfxbp_1, edfxtp_1, inv_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, sedfxbp_1, sedfxbp_2, sedfxtp_1, sedfxtp_2, sedfxtp_4, xor3_4
+- **wells** (20): dlclkp_1, dlclkp_2, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sedfxbp_1, sedfxbp_2, sedfxtp_1, sedfxtp_2, sedfxtp_4
+- **pin_access** (0): none
+- **lef_gds** (47): a31oi_2, clkinv_16, dfbbn_1, dfbbn_2, dfbbp_1, dfrbp_1, dfrbp_2, dfrtn_1, dfrtp_1, dfrtp_2, dfrtp_4, dfsbp_1, dfsbp_2, dfstp_1, dfstp_2, dfstp_4, dlclkp_1, dlclkp_2, dlclkp_4, fa_1, fa_2, fa_4, lpflow_clkinvkapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4, mux4_2, mux4_4, sdfbbn_1, sdfbbn_2, sdfbbp_1, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sdfsbp_1, sdfsbp_2, sdfstp_1, sdfstp_2, sdfstp_4, sdlclkp_4, tapvgnd2_1, tapvgnd_1, xor2_2, xor2_4
+- **double_height** (3): lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4
+
+Notes on what the kit findings mean (from reading the findings, not fixed or waived):
+- lef_gds.pin_unlabelled: a LEF PIN shape lies on a GDS li1/met1 shape that carries no label of that
+  pin. Example a31oi_2 pin A1: LEF gives two li1 rects; the GDS piece (2.905,0.995)-(3.075,1.325) is a
+  separate li1 polygon joined to A1 only through poly, and only the other piece has A1 labels.
+  The tap cells tapvgnd*_1: the VPB met1 pin shape sits on met1 with no VPB label.
+- lef_gds SIZE: the kit GDS has no prBoundary 235/4. Its 236/0 boundary is one row (2.72) tall even on
+  the 7 double-height cells, while areaid.sc 81/4 equals the LEF SIZE on all 437 cells; the check
+  therefore uses 235/4, else 81/4, else 236/0, else the cell bbox, and names the source in each finding.
+- grid.pin_off_track: e.g. inv_1 pins A (0.32..0.65 x) and Y hold no crossing of the li1 tracks
+  (x 0.23+k*0.46, y 0.17+k*0.34) of make_tracks.tcl; the pins are reached on met1 tracks instead
+  (pin_access finds hit points on all of them).
+- double_height.site / lef_gds.site_height: three 5.44 um cells (lpflow_lsbuf_lh_isowell_4,
+  lpflow_lsbuf_lh_isowell_tap_4, lpflow_lsbuf_lh_hl_isowell_tap_4) declare SITE unithd (2.72);
+  the other four double-height cells use unithddbl. Rails of all 7 read VGND/VPWR/VGND in LEF and GDS.
