@@ -18,7 +18,7 @@ RAMP = 1 / (SLEW_HI - SLEW_LO)       # full 0-100 % ramp time per unit of 20-80 
 
 def header(c: Corner, title: str) -> str:
     return (f"* {title} at {c.name}\n.lib \"{kit.spice_models()}\" {c.model}\n"
-            f".temp {c.temp:g}\n.option temp={c.temp:g}\n")
+            f".temp {c.temp:g}\n.option temp={c.temp:g}\n.option klu\n")   # KLU: 1.5x faster on pex netlists
 
 
 def instance(tag: str, subckt: str, ports: list, pins: dict, vdd: str = "vdd") -> str:

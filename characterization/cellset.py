@@ -77,9 +77,8 @@ def our_cells() -> dict:
 
 def select(names=None) -> list:
     """Cells by short name ('inv_1'), full name, or 'kit:inv_1'; all of ours when names is empty."""
-    if not names:
-        return [c for c in our_cells().values() if c.kind in ("comb", "logic", "inv", "buf")
-                or len(c.outputs) == 1]
+    if not names:   # every cell with inputs and one output (tie cells have no input to characterize)
+        return [c for c in our_cells().values() if c.inputs and len(c.outputs) == 1]
     cells = []
     for n in names:
         if n.startswith("kit:") or n.startswith(KIT_LIB + "__"):
@@ -155,9 +154,9 @@ def _read_lef(path: str):
 
 
 def size_um(cell: Cell) -> tuple:
-    """(width, height) in um: the kit LEF for kit cells; for ours the LEF under cells/views/lef,
+    """(width, height) in um: the kit LEF for kit cells; for ours the committed LEF under cells/views,
     else the GDS prBoundary (235/4)."""
-    lefs = [kit.kit_lef()] if cell.is_kit else sorted((ROOT / "cells" / "views" / "lef").glob("*.lef"))
+    lefs = [kit.kit_lef()] if cell.is_kit else sorted((ROOT / "cells" / "views").glob("**/*.lef"))
     for f in lefs:
         m = _read_lef(str(f)).macros.get(cell.name)
         if m is not None and m.size:

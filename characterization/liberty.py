@@ -25,8 +25,23 @@ LIB_DIR = ROOT / "cells" / "views" / "lib"
 DATA = BUILD / "char" / "data"
 
 
-def cache_path(cell, corner_name):
-    return DATA / corner_name / f"{cell.name}.json"
+def cache_path(cell, corner_name, variant="pex"):
+    """variant: "pex" (Magic extraction with parasitics) or "schematic" (the kit's spice netlist)."""
+    return DATA / corner_name / f"{cell.name}{'' if variant == 'pex' else '.' + variant}.json"
+
+
+def save(d, variant="pex"):
+    p = cache_path(d.cell, d.corner.name, variant)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(nldm.to_json(d)))
+
+
+def load(cell, corner_name, netlist, variant="pex"):
+    """Cached CellData if newer than its netlist, else None."""
+    p = cache_path(cell, corner_name, variant)
+    if p.exists() and p.stat().st_mtime >= Path(netlist).stat().st_mtime:
+        return nldm.from_json(json.loads(p.read_text()))
+    return None
 
 
 def run_set(cells, corners, jobs=None):
@@ -40,9 +55,7 @@ def run_set(cells, corners, jobs=None):
         t = time.time()
         d = nldm.characterize(cell, nets[cell.name], cn)
         secs[(cell.name, cn.name)] = time.time() - t
-        p = cache_path(cell, cn.name)
-        p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(json.dumps(nldm.to_json(d)))
+        save(d)
         return d
 
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:

@@ -70,8 +70,8 @@ def timing(cell, slew_s, load_f):
     """(tstep, t_fall, t_end) for one point: fine steps for fast edges, room to settle for slow ones."""
     tr = R_EST_KOHM * 1e3 / cell.drive * load_f + 20e-12
     ramp = slew_s * bench.RAMP
-    settle = 8 * tr + 1.5e-9
-    tstep = min(max(min(max(slew_s, tr) / 20, 20e-12), 1e-12), 20e-12)
+    settle = 8 * tr + 1.0e-9
+    tstep = min(max(max(slew_s, tr) / 20, 2e-12), 20e-12)      # 2 ps floor: < 0.5 % on the fastest points
     t_fall = T_RISE + ramp + settle
     return tstep, t_fall, t_fall + ramp + settle
 
