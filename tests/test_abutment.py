@@ -39,13 +39,13 @@ def test_drc_error_is_mapped_into_the_cell_beside_the_edge(tmp_path):
     ctx = kit_ctx(ly)
     d = ctx.to_dbu
     sizes = {n: (d(ctx.macro(n).size[0]), d(2.72)) for n in (ctx.platform.tap_cell, INV)}
-    top, edges = abutment.build_array(ly, INV, sizes[INV], ("X", "Y"), ctx.kit_layout, ctx.platform.tap_cell,
-                                      sizes, d(2.72), tmp_path / "a.gds")
-    mirror = [e for e in edges if e.label == f"{INV}|MY:{INV}"][0]
+    arr = abutment.build_array(ly, INV, sizes[INV], ("X", "Y"), ctx.kit_layout, ctx.platform.tap_cell,
+                               sizes, d(2.72), tmp_path / "a.gds")
+    mirror = [e for e in arr.edges if e.label == f"{INV}|MY:{INV}"][0]
     x = mirror.at * ly.dbu                                  # an error just right of the mirror edge
     res = eda.DrcResult("magic", 2, [{"rule": "Metal1 spacing < 0.14um (met1.2)", "box": [x + 0.01, 1, x + 0.05, 1.2]},
                                      {"rule": "far away", "box": [x + 30, 1, x + 30.1, 1.2]}])
-    f = abutment.drc_findings([res], edges, ly.dbu)
+    f = abutment.drc_findings([res], arr, ly.dbu)
     assert len(f) == 1 and f[0].rule == "magic:met1.2"
     assert f[0].where == [1.33, 1.0, 1.37, 1.2]             # in the mirrored DUT, seen unmirrored
 
@@ -55,15 +55,62 @@ def test_drc_error_above_the_shared_rail_maps_into_the_flipped_cell(tmp_path):
     ctx = kit_ctx(ly)
     d = ctx.to_dbu
     sizes = {n: (d(ctx.macro(n).size[0]), d(2.72)) for n in (ctx.platform.tap_cell, INV)}
-    _, edges = abutment.build_array(ly, INV, sizes[INV], ("X",), ctx.kit_layout, ctx.platform.tap_cell,
-                                    sizes, d(2.72), tmp_path / "a.gds")
-    assert not [e for e in edges if "MY:" in e.label]          # no Y symmetry: no left/right mirrors
-    above = [e for e in edges if e.label.endswith("above")][0]
+    arr = abutment.build_array(ly, INV, sizes[INV], ("X",), ctx.kit_layout, ctx.platform.tap_cell,
+                               sizes, d(2.72), tmp_path / "a.gds")
+    assert not [e for e in arr.edges if "MY:" in e.label]      # no Y symmetry: no left/right mirrors
+    above = [e for e in arr.edges if e.label.endswith("above")][0]
     x0 = above.box.left * ly.dbu + 1.0                         # the DUT's x origin (window starts 1 um left)
     res = eda.DrcResult("klayout", 1, [{"rule": "li.3", "box": [x0 + 0.2, 2.80, x0 + 0.4, 2.90]}])
-    f = abutment.drc_findings([res], edges, ly.dbu)
+    f = abutment.drc_findings([res], arr, ly.dbu)
     assert [x.rule for x in f] == ["klayout:li.3"]
     assert f[0].where == [0.2, 2.54, 0.4, 2.64]                # 5.44 - y in the flipped row above
+
+
+def _inv_array(tmp_path, tap_dist=None):
+    ly = kit_copy(INV)
+    ctx = kit_ctx(ly)
+    d = ctx.to_dbu
+    fills = abutment.fill_cells(ctx.platform)
+    sizes = {n: (d(ctx.macro(n).size[0]), d(2.72)) for n in (ctx.platform.tap_cell, INV, *fills)}
+    arr = abutment.build_array(ly, INV, sizes[INV], ("X", "Y"), ctx.kit_layout, ctx.platform.tap_cell, sizes,
+                               d(2.72), tmp_path / "a.gds", fills, tap_dist)
+    return ly, arr
+
+
+def test_tap_positions_cover_every_cut_and_keep_the_tap_distance():
+    xs = abutment.tap_positions([0, 460, 15640, 30820, 31280], 14000, 460)
+    assert {0, 460, 15640, 30820, 31280} <= set(xs)
+    assert max(b - a for a, b in zip(xs, xs[1:])) <= 14000
+    assert all((x - 460) % 460 == 0 for x in xs if 460 < x < 15640)      # on the site grid
+
+
+def test_harness_rows_hold_taps_over_every_boundary_and_nothing_between_abutting_cells(tmp_path):
+    import klayout.db as db
+    _, arr = _inv_array(tmp_path, 14000)
+    out = db.Layout()
+    out.read(str(tmp_path / "a.gds"))
+    taps = {(i.trans.disp.x, i.trans.disp.y, i.trans.is_mirror()) for i in out.cell(arr.top).each_inst()
+            if i.cell.name == "sky130_fd_sc_hd__tapvpwrvgnd_1"}
+    x = [e for e in arr.edges if e.label == f"{INV}|{INV}"][0].at          # tap DUT DUT tap
+    assert (x, 2 * 2720, True) in taps       # row above: MX, origin at its top (5.44), sharing VPWR
+    assert (x, 0, True) in taps              # row below: MX, origin at its top (0), sharing VGND
+    in_row = sorted(p[0] for p in taps if p[1:] == (0, False) and x - 3000 < p[0] < x + 3000)
+    assert in_row == [x - 1380 - 460, x + 1380]                             # only the row's end taps
+
+
+def test_baseline_errors_are_cell_drc_and_not_repeated_at_the_edges(tmp_path):
+    ly, arr = _inv_array(tmp_path)
+    dbu = ly.dbu
+    bx = arr.base_trans.disp.x * dbu                      # the baseline DUT's origin
+    pair = [e for e in arr.edges if e.label == f"{INV}|{INV}"][0]
+    px = pair.at * dbu                                    # right DUT of the pair starts here
+    res = eda.DrcResult("magic", 3, [
+        {"rule": "Metal1 minimum area < 0.083um^2 (met1.6)", "box": [bx + 0.1, 2.1, bx + 0.3, 2.3]},
+        {"rule": "Metal1 minimum area < 0.083um^2 (met1.6)", "box": [px + 0.2, 2.1, px + 0.35, 2.3]},
+        {"rule": "Metal1 spacing < 0.14um (met1.2)", "box": [px + 0.01, 1, px + 0.05, 1.2]}])
+    f = abutment.drc_findings([res], arr, dbu)
+    assert sorted(x.rule for x in f) == ["abutment.cell_drc:magic:met1.6", "magic:met1.2"]
+    assert [x.where for x in f if x.rule.startswith("abutment.cell_drc")] == [[0.1, 2.1, 0.3, 2.3]]
 
 
 @pytest.mark.slow
@@ -79,3 +126,20 @@ def test_met1_near_the_edge_breaks_the_mirror_abutment():
     assert {x.rule for x in f} == {"magic:met1.2", "klayout:m1.2"}
     assert all(x.extra["pair"] == f"{INV}|MY:{INV}" for x in f)
     assert all(1.1 < x.where[0] < 1.5 and x.where[1] == 0.9 for x in f)
+
+
+@pytest.mark.slow
+def test_wide_kit_pair_gets_no_latchup_error_from_the_harness():
+    cell = "sky130_fd_sc_hd__sdfbbn_2"                      # 15.18 um: tap|cell|cell|tap is 31 um long
+    f = abutment.run(kit_ctx(kit_copy(cell)), cell)
+    assert not [x for x in f if "LU." in x.rule], [x.rule for x in f]
+    assert f == []
+
+
+@pytest.mark.slow
+def test_tiny_cell_own_min_area_error_is_cell_drc_not_abutment():
+    cell = "sky130_fd_sc_hd__tapvgnd_1"                     # 0.46 um: the window covers all of it
+    f = abutment.run(kit_ctx(kit_copy(cell)), cell)
+    rules = {x.rule for x in f}
+    assert "abutment.cell_drc:magic:met1.6" in rules and "abutment.cell_drc:klayout:m1.6" in rules
+    assert all(r.startswith("abutment.cell_drc:") for r in rules), rules

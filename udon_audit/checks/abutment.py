@@ -2,20 +2,35 @@
 
 One array GDS per cell is built with klayout.db in ctx.workdir (never in the repository), from
 the cell under test (DUT) and neighbours copied at run time from the kit GDS. Cells abut by their
-LEF SIZE, not their bbox. Every pair sits between two platform tap cells (so Magic's tap and
-latch-up rules hold) and pairs are GAP_UM apart:
+LEF SIZE, not their bbox. Every row sits between two platform tap cells and rows are GAP_UM apart:
 
-    row 0:  tap DUT DUT tap | tap DUT MY(DUT) tap | tap MY(DUT) DUT tap     (MY: if SYMMETRY Y)
-            tap DUT inv_1 tap | tap inv_1 DUT tap
+    row 0:  tap DUT tap (the baseline) | tap DUT DUT tap | tap DUT MY(DUT) tap | tap MY(DUT) DUT tap
+            (MY: if SYMMETRY Y) | tap DUT inv_1 tap | tap inv_1 DUT tap
     column: MX(DUT) above and below an upright DUT, sharing the VPWR / VGND rail (if SYMMETRY X),
             each row between tap cells.
 The DUT|tap pairs are the ends of every row.
 
-DRC: Magic full DRC and the kit's KLayout deck (feol, beol, offgrid), once each on the array.
-An error is reported when its box overlaps the abutment window: WINDOW_UM on each side of a
-shared edge (along the edge, the DUT's extent plus WINDOW_UM). It is given in the coordinates of
-the DUT beside that edge, rule "magic:<id>" / "klayout:<category>". Errors elsewhere (inside a
-cell, away from any shared edge) are not this check's business.
+The rows of row 0 are tapped as a placed design is: a row of the platform tap cell and FILL_CELLS
+(config.mk) above and below each (sharing its rails, flipped as rows alternate), with a tap over
+every cell boundary of the row and more taps where boundaries are farther apart than the
+tapcell.tcl distance. So every diffusion has a tap within the platform's tap distance without
+anything between two abutting cells, and a wide pair (two 15 um cells) gets no latch-up (LU.2/LU.3)
+error from the harness. A cell whose diffusion needs a tap beside it (an nwell island with no tap
+of its own that is tapped only through the neighbour's nwell) still gets LU errors with a
+neighbour other than a tap: that is a fact about abutting it.
+
+DRC: Magic full DRC on the array and the kit's KLayout deck (feol, beol, offgrid) on a flat copy
+(KLayout reports errors inside a subcell in that subcell's coordinates), once each.
+    abutment.cell_drc:<rule>  every error on the baseline (the DUT alone between two taps, plus
+                        WINDOW_UM around it): the cell's own DRC, and its abutment with the tap cell.
+    <tool>:<rule>       an error in an abutment window (WINDOW_UM on each side of a shared edge;
+                        along the edge, the DUT's extent plus WINDOW_UM), unless a baseline error
+                        of the same tool and rule overlaps or touches it in the DUT's coordinates
+                        (then it is the cell's own error, already reported as cell_drc).
+Positions are given in the coordinates of the DUT beside the edge; rule ids "magic:<id>" /
+"klayout:<category>". Errors elsewhere in the array (inside a pair, away from any edge) are not
+reported: those of the DUT show in the baseline. A tiny cell (tapvgnd_1, 0.46 um) lies wholly in
+the window, so its own min-area error is reported once as cell_drc, not as an abutment error.
 
 Geometry, against the platform tap cell (ctx.platform.rails, nwell_y):
     abutment.rail       met1 rail not the tap's full-width band (same y1, y2), or li1 not covering
@@ -26,6 +41,7 @@ Geometry, against the platform tap cell (ctx.platform.rails, nwell_y):
 """
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
+from pathlib import Path
 
 import klayout.db as db
 
@@ -73,13 +89,36 @@ def _orient(mirror_x, mirror_y, x, y, w, h):
     return db.Trans(x, y)
 
 
-def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, out_gds):
-    """Write the array GDS; return (top name, [Edge]). size/sizes/row_h in dbu."""
+class Array:
+    """What build_array wrote: top cell name, the shared edges, and the baseline DUT (the cell alone
+    between two taps): its transform and its box enlarged by the window (dbu)."""
+
+    def __init__(self, top, edges, base_trans, base_box, flat_gds):
+        self.top, self.edges, self.base_trans, self.base_box = top, edges, base_trans, base_box
+        self.flat_gds = flat_gds
+
+
+def tap_positions(cuts, dist, site):
+    """Sorted x of the harness taps: every cut, plus taps between two cuts farther than dist apart
+    (evenly spread, on the site grid counted from the left cut)."""
+    cuts = sorted(set(cuts))
+    out = cuts[:1]
+    for b in cuts[1:]:
+        a = out[-1]
+        n = -(-(b - a) // dist)
+        out += [a + (b - a) * k // n // site * site for k in range(1, n)] + [b]
+    return out
+
+
+def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, out_gds,
+                fills=(), tap_dist=None):
+    """Write the array GDS; return an Array. size/sizes/row_h/tap_dist in dbu; sizes holds the tap,
+    INV and every fill cell. Without tap_dist the harness rows hold taps only at the cuts."""
     ly = db.Layout()
     ly.dbu = dut_layout.dbu
     cells = {DUT: ly.create_cell(dut)}
     cells[DUT].copy_tree(dut_layout.cell(dut))
-    for name in (tap, INV):                   # kit neighbours; renamed only if the DUT has their name
+    for name in (tap, INV, *fills):           # kit neighbours; renamed only if the DUT has their name
         if name == dut and dut_layout is kit_layout:
             cells[name] = cells[DUT]
         elif name not in cells:
@@ -90,7 +129,13 @@ def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, 
     sizes = dict(sizes, **{DUT: size})
     win = round(WINDOW_UM / ly.dbu)
     gap = round(GAP_UM / ly.dbu)
+    tw = sizes[tap][0]
+    rows = max(1, round(h / row_h))
+    fills = sorted(fills, key=lambda f: -sizes[f][0])
     edges = []
+
+    def put(name, t):
+        top.insert(db.CellInstArray(cells[name].cell_index(), t))
 
     def place(name, x, y, mx=False, my=False, stack=True):
         """Place name at x; neighbours of a taller DUT are stacked (alternately flipped)."""
@@ -98,32 +143,56 @@ def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, 
         n = max(1, round(h / ch)) if stack else 1
         for k in range(n):
             t = _orient(mx != (k % 2 == 1), my, x, y + k * ch, cw, ch)
-            top.insert(db.CellInstArray(cells[name].cell_index(), t))
+            put(name, t)
         return t
 
-    def row(items, x, y, mx=False):
-        """tap items... tap from x; items are (name, mirror_y). Returns x after the row."""
+    def harness(x0, x1, cuts, y, mx):
+        """One tapped row [x0, x1) at y: a tap at every cut (and between cuts farther than tap_dist
+        apart), fill cells in between (widest first; a gap off the site grid keeps its remainder)."""
+        xs = tap_positions(cuts, tap_dist or (x1 - x0), sizes[tap][0])
+        end = x0
+        for x in xs + [x1]:
+            for f in fills:
+                while end + sizes[f][0] <= x:
+                    put(f, _orient(mx, False, end, y, sizes[f][0], row_h))
+                    end += sizes[f][0]
+            if x < x1 and x >= end:
+                put(tap, _orient(mx, False, x, y, tw, row_h))
+                end = x + tw
+
+    def row(items, x, y, mx=False, tapped=False, base=False):
+        """tap items... tap from x; items are (name, mirror_y). Returns x after the row.
+        tapped: rows of tap and fill cells above and below (sharing the rails), with a tap over
+        every cell boundary of this row, as a placed design is tapped."""
         seq = [(tap, False)] + items + [(tap, False)]
-        prev = None
+        x0, cuts, prev = x, [], None
         for name, my in seq:
             t = place(name, x, y, mx, my, stack=(name != DUT))
             lab = ("MY:" if my else "") + (dut if name == DUT else name)
-            if prev and DUT in (prev[0], name):
+            cuts.append(x)
+            if base and name == DUT:
+                baseline.append(t)
+            elif prev and DUT in (prev[0], name):
                 edges.append(Edge(f"{prev[1]}|{lab}", db.Box(x - win, y - win, x + win, y + h + win), True, x,
                                   prev[2] if prev[0] == DUT else None, t if name == DUT else None))
             prev = (name, lab, t)
             x += sizes[name][0]
+        if tapped:
+            harness(x0, x, cuts, y + h, rows % 2 == 1)
+            harness(x0, x, cuts, y - row_h, True)
         return x + gap
 
-    x = 0
-    x = row([(DUT, False), (DUT, False)], x, 0)
+    baseline = []
+    x = row([(DUT, False)], 0, 0, tapped=True, base=True)
+    base_box = db.Box(tw - win, -win, tw + w + win, h + win)
+    x = row([(DUT, False), (DUT, False)], x, 0, tapped=True)
     if "Y" in symmetry:
-        x = row([(DUT, False), (DUT, True)], x, 0)
-        x = row([(DUT, True), (DUT, False)], x, 0)
-    x = row([(DUT, False), (INV, False)], x, 0)
-    x = row([(INV, False), (DUT, False)], x, 0)
+        x = row([(DUT, False), (DUT, True)], x, 0, tapped=True)
+        x = row([(DUT, True), (DUT, False)], x, 0, tapped=True)
+    x = row([(DUT, False), (INV, False)], x, 0, tapped=True)
+    x = row([(INV, False), (DUT, False)], x, 0, tapped=True)
     if "X" in symmetry:
-        xd = x + sizes[tap][0]
+        xd = x + tw
         row([(DUT, False)], x, 0)
         row([(DUT, False)], x, h, mx=True)
         row([(DUT, False)], x, -h, mx=True)
@@ -134,26 +203,44 @@ def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, 
         edges.append(Edge(f"MX:{dut} below/{dut}", db.Box(xd - win, -win, xd + w + win, win),
                           False, 0, below, t0))
     ly.write(str(out_gds))
-    return top.name, edges
+    flat = Path(out_gds).with_suffix(".flat.gds")   # for KLayout, which reports errors in subcell coordinates
+    top.flatten(-1, True)
+    ly.write(str(flat))
+    return Array(top.name, edges, baseline[0], base_box, flat)
 
 
-def drc_findings(results, edges, dbu):
-    """Findings for DRC errors (boxes in um) that overlap an abutment window."""
-    out, seen = [], set()
+def drc_findings(results, arr, dbu):
+    """Findings for DRC errors (boxes in um): every error on the baseline DUT (cell_drc), and each
+    error in an abutment window unless a baseline error of the same rule overlaps or touches it in the DUT."""
+    base, out, seen = {}, [], set()
+    for res in results:
+        for e in res.errors:
+            b = e.get("box") and db.DBox(*e["box"]).to_itype(dbu)
+            if not b or not arr.base_box.overlaps(b):
+                continue
+            local = b.transformed(arr.base_trans.inverted())
+            key = (res.tool, e["rule"])
+            if (key, local.to_s()) in seen:
+                continue
+            seen.add((key, local.to_s()))
+            base.setdefault(key, db.Region()).insert(local)
+            out.append(Finding(NAME, f"{NAME}.cell_drc:{rule_id(res.tool, e['rule'])}",
+                               f"{res.tool} DRC on the cell alone between two tap cells: {e['rule']}",
+                               box_um(local, dbu), extra={"pair": "baseline"}))
     for res in results:
         for e in res.errors:
             if not e.get("box"):
                 continue
             b = db.DBox(*e["box"]).to_itype(dbu)
-            near = [(d, ed) for ed in edges if (d := ed.dist(b)) is not None]
+            near = [(d, ed) for ed in arr.edges if (d := ed.dist(b)) is not None]
             if not near:
                 continue
             ed = min(near, key=lambda p: p[0])[1]
             local = b.transformed(ed.dut_trans(b).inverted())
-            key = (res.tool, e["rule"], local.to_s())
-            if key in seen:
+            key = (res.tool, e["rule"])
+            if (key, local.to_s()) in seen or not base.get(key, db.Region()).interacting(db.Region(local)).is_empty():
                 continue
-            seen.add(key)
+            seen.add((key, local.to_s()))
             out.append(Finding(NAME, rule_id(res.tool, e["rule"]),
                                f"{res.tool} DRC at the {ed.label} abutment: {e['rule']}",
                                box_um(local, dbu), extra={"pair": ed.label}))
@@ -226,18 +313,25 @@ def run(ctx, cell):
     d = ctx.to_dbu
     kly = ctx.kit_layout
     tap = p.tap_cell
+    fills = fill_cells(p)
     size = (d(m.size[0]), d(m.size[1]))
-    sizes = {n: tuple(d(v) for v in _kit_lef().macros[n].size) for n in (tap, INV)}   # kit neighbours
+    sizes = {n: tuple(d(v) for v in _kit_lef().macros[n].size) for n in (tap, INV, *fills)}   # kit neighbours
     row_h = d(p.row_height)
     out = geometry_findings(ctx.layout, ctx.cell(cell), size, kly, kly.cell(tap), sizes[tap][0], row_h, p.rails)
     work = ctx.workdir / f"abut_{cell}"
     work.mkdir(parents=True, exist_ok=True)
     gds = work / "array.gds"
-    top, edges = build_array(ctx.layout, cell, size, m.symmetry, kly, tap, sizes, row_h, gds)
+    arr = build_array(ctx.layout, cell, size, m.symmetry, kly, tap, sizes, row_h, gds, fills, d(p.tap_distance))
     with ThreadPoolExecutor(2) as pool:             # the two tools side by side (~4 s, not ~8 s)
-        jobs = [pool.submit(eda.magic_drc, gds, top, work), pool.submit(eda.klayout_drc, gds, top, work)]
+        jobs = [pool.submit(eda.magic_drc, gds, arr.top, work), pool.submit(eda.klayout_drc, arr.flat_gds, arr.top, work)]
         results = [j.result() for j in jobs]
-    return out + drc_findings(results, edges, ctx.dbu)
+    return out + drc_findings(results, arr, ctx.dbu)
+
+
+def fill_cells(platform):
+    """The platform's FILL_CELLS (config.mk), what a placed row is filled with."""
+    from ..platform import read_config_mk
+    return read_config_mk(platform.dir / "config.mk").get("FILL_CELLS", "").split()
 
 
 @lru_cache(maxsize=1)
