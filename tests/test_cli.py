@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MINE = ["--check", "grid", "--check", "lef_gds", "--check", "double_height"]
 
 
-def run(*args):
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
+def run(*args, **env_extra):
+    env = dict(os.environ, PYTHONPATH=str(ROOT), **env_extra)
     return subprocess.run([sys.executable, "-m", "udon_audit", *args], capture_output=True, text=True, env=env)
 
 
@@ -101,3 +101,23 @@ def test_missing_check_module_is_skipped(monkeypatch):
     monkeypatch.setattr(checks, "ORDER", ["grid", "not_written_yet"])
     mods, skipped = cli.load_checks(None)
     assert list(mods) == ["grid"] and "not_written_yet" in skipped
+
+
+def test_a_run_leaves_no_workdir_behind(case, tmp_path):
+    lef, gds = case
+    tmp = tmp_path / "tmp"
+    tmp.mkdir()
+    p = run("check", "--lef", str(lef), "--gds", str(gds), *MINE, "--jobs", "2", TMPDIR=str(tmp))
+    assert p.returncode == 0, p.stderr
+    assert list(tmp.iterdir()) == []
+
+
+def test_workers_share_one_workdir_removed_on_error(case, tmp_path):
+    """abutment makes its array in ctx.workdir in each worker, then finds no magic on PATH: exit 2."""
+    lef, gds = case
+    tmp = tmp_path / "tmp"
+    tmp.mkdir()
+    p = run("check", "--lef", str(lef), "--gds", str(gds), "--check", "abutment", "--jobs", "2",
+            TMPDIR=str(tmp), PATH=str(tmp_path / "nobin"))
+    assert p.returncode == 2 and "magic" in p.stderr, p.stderr
+    assert list(tmp.iterdir()) == []

@@ -166,16 +166,10 @@ def _precompute(mods, cells):
         print(f"{name}: precomputed for {len(cells)} cells in {time.monotonic() - t0:.1f} s", file=sys.stderr)
 
 
-def check(args):
-    global _CTX, _MODS
-    mods, skipped = load_checks(args.check)
-    for n, why in skipped.items():
-        print(f"note: check '{n}' skipped: {why}", file=sys.stderr)
-    if not mods:
-        raise InputError("no check to run")
-    _CTX, _MODS = build_context(args), mods
+def _run_cells(args, mods):
     cells = select_cells(_CTX, args.cell)
     names = list(mods)
+    _CTX.workdir              # made here, so the forked workers share it instead of each making one
     _precompute(mods, cells)
     out, n = {}, len(cells)
     jobs = max(1, min(args.jobs, n))
@@ -193,7 +187,22 @@ def check(args):
     finally:
         if pool:
             pool.terminate()
-        _CTX.close()
+            pool.join()
+    return out, names, jobs, t0
+
+
+def check(args):
+    global _CTX, _MODS
+    mods, skipped = load_checks(args.check)
+    for n, why in skipped.items():
+        print(f"note: check '{n}' skipped: {why}", file=sys.stderr)
+    if not mods:
+        raise InputError("no check to run")
+    _CTX, _MODS = build_context(args), mods
+    try:
+        out, names, jobs, t0 = _run_cells(args, mods)
+    finally:
+        _CTX.close()          # the one workdir, made before forking: removed on success and on error
     summ = report.summary(out, names)
     summ["seconds"] = round(time.monotonic() - t0, 2)
     summ["jobs"] = jobs
