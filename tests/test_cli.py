@@ -121,3 +121,34 @@ def test_workers_share_one_workdir_removed_on_error(case, tmp_path):
             TMPDIR=str(tmp), PATH=str(tmp_path / "nobin"))
     assert p.returncode == 2 and "magic" in p.stderr, p.stderr
     assert list(tmp.iterdir()) == []
+
+
+def test_details_hook_is_stored_for_a_passing_cell(monkeypatch):
+    class Counted:
+        NAME = "counted"
+
+        @staticmethod
+        def run(ctx, cell):
+            return []
+
+        @staticmethod
+        def details(ctx, cell):
+            return {"A": {"ours": 3}}
+    from types import SimpleNamespace
+    monkeypatch.setattr(cli, "_MODS", {"counted": Counted, "plain": SimpleNamespace(run=lambda ctx, cell: [])})
+    monkeypatch.setattr(cli, "_CTX", None)
+    _, res, _, err = cli.run_cell("x")
+    assert err is None and res["counted"] == {"pass": True, "findings": [], "details": {"A": {"ours": 3}}}
+    assert "details" not in res["plain"]
+
+
+@pytest.mark.slow
+def test_pin_access_counts_in_the_json_for_passing_pins(tmp_path):
+    from udon_audit import kit
+    out = tmp_path / "r.json"
+    p = run("check", "--lef", str(kit.kit_lef()), "--gds", str(kit.kit_gds()), "--check", "pin_access",
+            "--cell", "sky130_fd_sc_hd__inv_1", "--json", str(out))
+    assert p.returncode == 0, p.stderr
+    r = json.loads(out.read_text())["cells"]["sky130_fd_sc_hd__inv_1"]["checks"]["pin_access"]
+    assert r["pass"] and r["findings"] == [] and set(r["details"]) == {"A", "Y"}
+    assert all(c["ours"] > 0 and c["openroad"] > 0 for c in r["details"].values()), r["details"]

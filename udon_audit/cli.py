@@ -6,7 +6,8 @@
 
 Exit codes: 0 every selected cell passes every check, 1 any finding, 2 bad input.
 Check modules: NAME, run(ctx, cell) -> [Finding]; optional applies(ctx, cell) -> bool
-("not applicable" when False) and precompute(ctx, cells), called once before the workers fork.
+("not applicable" when False), precompute(ctx, cells), called once before the workers fork, and
+details(ctx, cell) -> dict, stored as cells[CELL].checks[CHECK].details whether the cell passes or not.
 """
 import argparse
 import importlib
@@ -144,11 +145,15 @@ def run_cell(cell):
                 results[name] = {"pass": True, "applicable": False, "findings": []}
                 continue
             findings = [f.to_json() for f in mod.run(_CTX, cell)]
+            details = mod.details(_CTX, cell) if hasattr(mod, "details") else None
         except (ToolMissing, InputError) as e:
             return cell, results, time.monotonic() - t0, str(e)
         except Exception as e:   # a check that breaks fails the cell, never passes it
             findings = [Finding(name, f"{name}.error", f"check raised {type(e).__name__}: {e}").to_json()]
+            details = None
         results[name] = {"pass": not findings, "findings": findings}
+        if details is not None:
+            results[name]["details"] = details
     return cell, results, time.monotonic() - t0, None
 
 

@@ -6,7 +6,10 @@ JSON schema:
    "checks_run": [names], "checks_skipped": {name: reason},
    "cells": {cell: {"pass": bool, "seconds": float,
                     "checks": {check: {"pass": bool, "applicable": bool (only when false),
-                                       "findings": [{check, rule, message, where?, pin?, extra?}]}}}},
+                                       "findings": [{check, rule, message, where?, pin?, extra?}],
+                                       "details": {...} (only from a check with a details() hook;
+                                                  pin_access: {pin: {"ours": n|null, "openroad": n|null,
+                                                                     "pref": n|null}})}}}},
    "summary": {"cells": n, "cells_pass": n, "cells_fail": n,
                "per_check": {check: {"cells_fail": n, "findings": n, "not_applicable": n}},
                "rules": {rule: n}}}

@@ -3,6 +3,8 @@
     NAME = "grid"                         # key in the JSON report
     def run(ctx: CheckContext, cell: str) -> list[Finding]
 
+    def details(ctx, cell) -> dict      # optional: figures kept in the JSON for passing cells too
+
 An empty list means the cell passes that check. A check that cannot decide
 (a tool gave no report) raises, and the CLI reports the cell as failed.
 The context (udon_audit/context.py) gives the parsed LEF, the tech-LEF sites,

@@ -28,7 +28,7 @@ OpenROAD run (~1-2 s) for a cell that was not precomputed. LEFs: if the kit's LE
 cell LEFs, the kit tech LEF (techlef/sky130_fd_sc_hd__nom.tlef) goes with them, else the
 platform tech LEF (ctx.platform.tech_lef): the platform tech LEF and the kit LEF both make a
 library named sky130_fd_sc_hd (toolchain.md section 7). pin_counts(ctx, cell) gives
-{pin: {"ours": n, "openroad": m, "pref": k}} for reports.
+{pin: {"ours": n, "openroad": m, "pref": k}} for reports; details(ctx, cell) puts it in the JSON.
 """
 from functools import lru_cache
 from pathlib import Path
@@ -170,6 +170,11 @@ def pin_counts(ctx, cell):
         aps, pref = ors.get((cell, pin), (None, None))
         out[pin] = {"ours": n, "openroad": aps, "pref": pref}
     return out
+
+
+def details(ctx, cell):
+    """{pin: {"ours": n, "openroad": m, "pref": k}} for the JSON report, passing pins included."""
+    return pin_counts(ctx, cell)
 
 
 def run(ctx, cell):
