@@ -144,7 +144,7 @@ tests/test_clocking_clkgen.py, which also shows that a copy with the cross-coupl
 
 ## Timing model
 
-Liberty (characterization/clkgen.py: liberty_cell): CLK is a clock pin; PHI1 and PHI2 have
+Liberty (characterization/clockcells.py, cells/views/lib/udon_sc_hd_clocking__*.lib): CLK is a clock pin; PHI1 and PHI2 have
 combinational arcs from CLK (PHI1 negative unate, PHI2 positive unate) with the delays above;
 a timer can also declare them as generated clocks (`create_generated_clock -source CLK -invert`
 for PHI1, `-source CLK` for PHI2).

@@ -45,13 +45,16 @@ def gates_on_rails(netlist: Path) -> list:
     return bad
 
 
-def deck(corner, netlist: Path) -> str:
+def deck(corner, netlist: Path, loaded: bool = True) -> str:
+    """DC operating point: output levels (mV from their rails) and supply power (nW)."""
     c = get_corner(corner)
     r = c.vdd / LOAD_A
+    loads = f"RH hi 0 {r:g}\nRL vdd lo {r:g}\n" if loaded else ""
     return (bench.header(c, "conb_1 DC levels") + f".include \"{netlist}\"\nVDD vdd 0 {c.vdd}\n"
-            + bench.instance("t", CELL, bench.ports_of(netlist, CELL), {"HI": "hi", "LO": "lo"})
-            + f"RH hi 0 {r:g}\nRL vdd lo {r:g}\n.control\nop\nlet dhi = (v(vdd) - v(hi)) * 1000\n"
-              "let dlo = v(lo) * 1000\necho \"dhi = $&dhi\"\necho \"dlo = $&dlo\"\nquit\n.endc\n.end\n")
+            + bench.instance("t", CELL, bench.ports_of(netlist, CELL), {"HI": "hi", "LO": "lo"}) + loads
+            + ".control\nop\nlet dhi = (v(vdd) - v(hi)) * 1000\nlet dlo = v(lo) * 1000\n"
+              f"let pw = -i(VDD) * {c.vdd} * 1e9\n"
+              "echo \"dhi = $&dhi\"\necho \"dlo = $&dlo\"\necho \"pw = $&pw\"\nquit\n.endc\n.end\n")
 
 
 def measure(corners=("tt", "ss", "ff"), netlist: Path | None = None) -> dict:
@@ -59,6 +62,12 @@ def measure(corners=("tt", "ss", "ff"), netlist: Path | None = None) -> dict:
     netlist = netlist or extracted()
     logs = bench.run_all([deck(c, netlist) for c in corners])
     return {c: eda.parse_meas(log, ("dhi", "dlo")) for c, log in zip(corners, logs)}
+
+
+def leakage_nw(corners, netlist: Path) -> list:
+    """Supply power with no load (nW) per corner."""
+    logs = bench.run_all([deck(c, netlist, loaded=False) for c in corners])
+    return [eda.parse_meas(log, ("pw",))["pw"] for log in logs]
 
 
 def failures(res: dict, netlist: Path) -> list:
