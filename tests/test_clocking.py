@@ -91,3 +91,33 @@ def test_tie_pins_on_tracks(canvases):
     cv = canvases["udon_sc_hd__conb_1"]
     for pin in ("HI", "LO"):
         assert any(draw.on_track(r) for _, r in cv.pins[pin])
+
+
+def _fake(name, fn, out, scale):
+    from characterization import nldm
+    from characterization.cellset import Cell
+    from characterization.corners import corner
+    cell = Cell(name, fn, ("CLK",), (out,))
+    t = {k: [[scale * (i + j + 1) for j in range(7)] for i in range(7)] for k in nldm.TABLES}
+    arc = nldm.Arc("CLK", {}, "negative_unate" if fn.startswith("!") else "positive_unate", t,
+                   {"rise": 0.002, "fall": 0.002})
+    return nldm.CellData(cell, corner("tt"), nldm.SLEWS_NS, nldm.loads_pf(cell), [arc], {(0,): 1.0, (1,): 2.0})
+
+
+def test_clkgen_liberty_group_has_a_clock_pin_and_two_arcs(tmp_path):
+    from characterization import clockcells as cc, libformat
+    g = cc.clkgen_group(_fake("a", "!CLK", "PHI1", 0.1), _fake("b", "CLK", "PHI2", 0.2), 26.0)
+    assert g.count('cell ("udon_sc_hd__clkgen2ph_1")') == 1
+    assert re.findall(r'^\s*pin \("(\w+)"\)', g, re.M) == ["CLK", "PHI1", "PHI2"]
+    assert 'clock : "true"' in g and 'function : "(!CLK)"' in g and 'function : "(CLK)"' in g
+    assert 'timing_sense : "negative_unate"' in g and 'timing_sense : "positive_unate"' in g
+    assert g.count("{") == g.count("}")
+    lib = tmp_path / "t.lib"
+    lib.write_text(libformat.header("t", _fake("a", "!CLK", "PHI1", 0.1).corner) + g + "}\n")
+    assert set(libformat.read_cells(lib)["udon_sc_hd__clkgen2ph_1"]["pins"]) == {"CLK"}
+
+
+def test_tie_liberty_group_constant_outputs():
+    from characterization import clockcells as cc
+    g = cc.tie_group(0.5, 3.5)
+    assert 'function : "1"' in g and 'function : "0"' in g and "timing" not in g and g.count("{") == g.count("}")
