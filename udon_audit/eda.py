@@ -83,8 +83,9 @@ def klayout_drc(gds: Path, top: str, workdir: Path | None = None, threads: int =
     import klayout.rdb as rdb
     with tempfile.TemporaryDirectory(dir=workdir) as w:
         report = Path(w) / "drc.lyrdb"
+        flat = _flat_copy(gds, top, Path(w) / "flat.gds")
         p = _run(["klayout", "-b", "-r", str(kit.klayout_drc_deck()),
-                  "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+                  "-rd", f"input={flat}", "-rd", f"top_cell={top}",
                   "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
                   "-rd", "offgrid=1", "-rd", "floating_met=0", "-rd", f"thr={threads}"], w)
         if not report.exists() or report.stat().st_size == 0:
@@ -104,6 +105,22 @@ def klayout_drc(gds: Path, top: str, workdir: Path | None = None, threads: int =
                                                  max(box[2], b[2]), max(box[3], b[3])]
             errors.append({"rule": cat, "box": box})
     return DrcResult("klayout", len(errors), errors)
+
+
+def _flat_copy(gds, top, out: Path) -> Path:
+    """The deck reports an error inside a subcell in that subcell's coordinates: check a flat copy
+    of `top` so every box is in top-cell coordinates."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise InputError(f"cell '{top}' not found in {gds}")
+    c = ly.cell(top)
+    if c.child_cells() == 0:
+        return Path(gds).resolve()
+    c.flatten(True)
+    c.write(str(out))
+    return out
 
 
 def _value_box(v):
