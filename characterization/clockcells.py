@@ -200,7 +200,7 @@ def comb_sheet(k, res: dict, ppa: list) -> str:
 def tie_sheet(levels: dict, leak: dict) -> str:
     from cells import clocking
     w, h = clocking.size_um(TIE)
-    rows = "\n".join(f"| {c} | {r['dhi']:.2f} | {r['dlo']:.2f} | {leak[c]:.3f} |" for c, r in levels.items())
+    rows = "\n".join(f"| {c} | {r['dhi']:.2f} | {r['dlo']:.2f} | {leak[c]:.2g} |" for c, r in levels.items())
     return f"""# {TIE}
 
 Tie cell: HI (tie-high) and LO (tie-low) in one cell, as the kit's conb_1 offers them.

@@ -50,7 +50,7 @@ def deck(corner, netlist: Path, loaded: bool = True) -> str:
     c = get_corner(corner)
     r = c.vdd / LOAD_A
     loads = f"RH hi 0 {r:g}\nRL vdd lo {r:g}\n" if loaded else ""
-    return (bench.header(c, "conb_1 DC levels") + f".include \"{netlist}\"\nVDD vdd 0 {c.vdd}\n"
+    return (bench.header(c, "conb_1 DC levels") + f".include \"{Path(netlist).resolve()}\"\nVDD vdd 0 {c.vdd}\n"
             + bench.instance("t", CELL, bench.ports_of(netlist, CELL), {"HI": "hi", "LO": "lo"}) + loads
             + ".control\nop\nlet dhi = (v(vdd) - v(hi)) * 1000\nlet dlo = v(lo) * 1000\n"
               f"let pw = -i(VDD) * {c.vdd} * 1e9\n"

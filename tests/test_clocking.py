@@ -121,3 +121,8 @@ def test_tie_liberty_group_constant_outputs():
     from characterization import clockcells as cc
     g = cc.tie_group(0.5, 3.5)
     assert 'function : "1"' in g and 'function : "0"' in g and "timing" not in g and g.count("{") == g.count("}")
+
+
+def test_committed_lef_is_regenerated():
+    assert clocking.COMMITTED_LEF.read_text() == clocking.lef_text()
+    assert clocking.lef_text().count("MACRO ") == 4

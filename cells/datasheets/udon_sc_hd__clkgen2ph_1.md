@@ -1,0 +1,37 @@
+# udon_sc_hd__clkgen2ph_1
+
+Two-phase non-overlapping clock generator: one clock in (CLK), two phases out (PHI1 high while
+CLK is low, PHI2 high while CLK is high), never high together.
+
+- Circuit: clkb = !CLK; na = NOR(CLK, PHI2) -> 2 inverters -> PHI1; nb = NOR(clkb, PHI1) -> 2
+  inverters -> PHI2. Each phase rises only after the other has fallen through its NOR input
+  (cross-coupling) and through the delay chain: that is the non-overlap gap. NOR pfets 0.65 um
+  in series (slow rise widens the gap); output inverters 2 fingers (n 2x0.42, hvt p 2x1.00 um).
+- Size: 11.50 x 2.72 um (SITE unithd), narrower than the platform's 14 um tap pitch.
+- Pins: CLK (input, clock), PHI1, PHI2 (outputs); VPWR, VGND, VPB, VNB.
+- Drive: each phase drives one udon_sc_hd__clkbuf_16, which drives one phase of the 32-stage
+  register (80 fF).
+
+## Measured (extracted netlist with R and C, ngspice, model file kit.spice_models())
+
+CLK period 4 ns, CLK slew 100 ps (20-80 %). Gap: one phase falling
+through 10 % VDD to the other rising through 10 % VDD (both off). Duty: time above 50 % VDD per
+period. d1: CLK falling -> PHI1 rising, d2: CLK rising -> PHI2 rising (50 %); skew = d1 - d2.
+"ck" columns: the same at the clkbuf_16 outputs (the register's clocks).
+
+| corner | gap PHI1->PHI2 / PHI2->PHI1 (ps) | ck gap (ps) | duty PHI1 / PHI2 (%) | d1 / d2 (ps) | skew (ps) | stated min gap (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 189.4 / 185.2 | 214.3 / 201.7 | 40.5 / 44.2 | 573.0 / 501.9 | +71.0 | 150 |
+| ss | 309.4 / 303.3 | 351.1 / 331.6 | 35.4 / 40.5 | 875.4 / 774.8 | +100.6 | 250 |
+| ff | 129.5 / 126.0 | 147.4 / 137.8 | 42.8 / 45.9 | 432.9 / 372.8 | +60.2 | 100 |
+
+Corners: tt = tt, 25 C, 1.80 V; ss = ss, 100 C, 1.60 V; ff = ff, -40 C, 1.95 V.
+The stated minimum gap is checked by `python -m characterization.clkgen` and by
+tests/test_clocking_clkgen.py, which also shows that a copy with the cross-coupling cut fails it.
+
+## Timing model
+
+Liberty (characterization/clockcells.py, cells/views/lib/udon_sc_hd_clocking__*.lib): CLK is a clock pin; PHI1 and PHI2 have
+combinational arcs from CLK (PHI1 negative unate, PHI2 positive unate) with the delays above;
+a timer can also declare them as generated clocks (`create_generated_clock -source CLK -invert`
+for PHI1, `-source CLK` for PHI2).

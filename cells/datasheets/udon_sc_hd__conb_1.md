@@ -1,0 +1,20 @@
+# udon_sc_hd__conb_1
+
+Tie cell: HI (tie-high) and LO (tie-low) in one cell, as the kit's conb_1 offers them.
+
+- Circuit: an nfet diode (gate = drain = x) holds x near VGND and drives the hvt pfet pull-up of
+  HI; a pfet diode (gate = drain = y) holds y near VPWR and drives the nfet pull-down of LO.
+  No gate is tied to a rail; one DC state (no latch), whatever the loads do at power-up.
+- Size: 1.84 x 2.72 um (SITE unithd). Pins: HI, LO (outputs); VPWR, VGND, VPB, VNB.
+
+## DC test (instead of a logic test)
+
+Each output loaded by a resistor drawing 1 uA at the full rail (HI to VGND, VPWR to
+LO). Limit: within 20 mV of its rail at tt and ss (characterization/tie.py, extracted
+netlist with R and C; tests/test_tie.py also shows a copy with a diode-connected pull-up failing).
+
+| corner | VPWR - V(HI) (mV) | V(LO) (mV) | leakage, no load (nW) |
+| --- | --- | --- | --- |
+| tt | 4.66 | 2.78 | 1.7e-08 |
+| ss | 6.15 | 4.38 | 1.1e-07 |
+| ff | 4.06 | 2.04 | 8.1e-08 |
