@@ -1,0 +1,65 @@
+"""Two-phase clocks of the register bench and the phase windows the judge looks at.
+
+Phase k (k = 0 .. n+1) is one clock pulse: k even on "phi2" (nrbl_in and the even stages), k odd on
+"phi1" (odd stages: stage 1 is the first to fire). Each pulse: ramp tr, flat top th, ramp tr; then
+both clocks stay low for `gap` before the next pulse starts (gap < 0: overlap, the next clock starts
+rising |gap| before this one has finished falling). The hold run stretches the gap after phase
+`stretch_after` to `stretch`. Sources are PWL (ngspice keeps every corner as a breakpoint).
+"""
+from dataclasses import dataclass, replace
+
+T0 = 10e-9          # s, first pulse (phase 0) starts here
+
+
+@dataclass(frozen=True)
+class Timing:
+    vclk: float     # V, clock height (also the serial input's height)
+    th: float       # s, flat top of each pulse
+    gap: float      # s, both clocks low between pulses (negative: overlap)
+    tr: float = 2e-9  # s, 0-100 % ramp
+    temp: float = 25.0
+    stretch_after: int = 0   # phase after which the gap is `stretch` (0: none)
+    stretch: float = 0.0
+
+    def with_(self, **kw):
+        return replace(self, **kw)
+
+    @property
+    def slot(self):
+        return self.th + 2 * self.tr + self.gap
+
+    @property
+    def period(self):
+        """Period of a clock whose every low gap is the longest one of this timing."""
+        return 2 * (self.th + 2 * self.tr + max(self.gap, self.stretch))
+
+    @property
+    def low_phase(self):
+        return self.period - self.th - 2 * self.tr
+
+    def start(self, k):
+        extra = self.stretch - self.gap if self.stretch_after and k > self.stretch_after else 0.0
+        return T0 + k * self.slot + extra
+
+    def window(self, k):
+        """(t0, t1) of phase k's flat top, its first quarter left out (outputs of the previous
+        phase are still being discharged there)."""
+        a = self.start(k) + self.tr
+        return a + self.th / 4, a + self.th
+
+    def stop(self, n):
+        return self.start(n + 2) + self.tr
+
+    def clock_pwl(self, first, n):
+        """PWL points (flat list t, v, ...) of the clock whose pulses are phases first, first+2, ..."""
+        pts = [0.0, 0.0]
+        for k in range(first, n + 2, 2):
+            s = self.start(k)
+            pts += [s, 0.0, s + self.tr, self.vclk, s + self.tr + self.th, self.vclk, s + 2 * self.tr + self.th, 0.0]
+        return pts
+
+    def sin_pwl(self):
+        """Serial input: high from before phase 0 to the middle of phase 1 (one token)."""
+        rise = T0 / 2
+        fall = self.start(1) + self.tr + self.th / 2
+        return [0.0, 0.0, rise, 0.0, rise + self.tr, self.vclk, fall, self.vclk, fall + self.tr, 0.0]

@@ -1,0 +1,71 @@
+"""Verdict on one register run: the token walks o1..on, one output high per phase.
+
+Phase k = 1..n is stage k's clock pulse; phases 0 and n+1 are the pulses before and after.
+In each phase window (clocks.Timing.window) the highest value of every output is taken:
+    own   stage k's output in phase k must reach FRACTION x vclk;
+    other every other output must stay below vclk / 2 (so exactly one output is high);
+    phases 0 and n+1: no output above vclk / 2.
+"""
+import bisect
+
+FRACTION = 0.90
+
+
+def read_wrdata(path):
+    from udon_audit.eda import ToolFailed
+    lines = open(path).read().split("\n")
+    names = lines[0].split()
+    rows = [list(map(float, ln.split())) for ln in lines[1:] if ln.strip()]
+    if not rows or any(len(r) != len(names) for r in rows):
+        raise ToolFailed(f"ngspice data {path} is empty or malformed")
+    return {n: [r[i] for r in rows] for i, n in enumerate(names)}
+
+
+def interp(t, v, when):
+    i = bisect.bisect_left(t, when)
+    if i <= 0:
+        return v[0]
+    if i >= len(t):
+        return v[-1]
+    t0, t1 = t[i - 1], t[i]
+    return v[i] if t1 == t0 else v[i - 1] + (v[i] - v[i - 1]) * (when - t0) / (t1 - t0)
+
+
+def window_max(t, v, w):
+    """Highest value in [w0, w1]: the samples inside plus the values interpolated at both ends
+    (a long time step may leave no sample inside)."""
+    i, j = bisect.bisect_left(t, w[0]), bisect.bisect_right(t, w[1])
+    return max([interp(t, v, w[0]), interp(t, v, w[1])] + list(v[i:j]))
+
+
+def judge(table, timing, n):
+    t = table["time"]
+    outs = [table[f"v(o{k})"] for k in range(1, n + 1)]
+    vc = timing.vclk
+    swing, worst_other, bad = [], 0.0, []
+    for k in range(0, n + 2):
+        w = timing.window(k)
+        peaks = [window_max(t, v, w) for v in outs]
+        for j, p in enumerate(peaks, start=1):
+            if j == k:
+                swing.append(p / vc)
+                if not p >= FRACTION * vc:
+                    bad.append(f"phase {k}: o{k} reaches {p:.3f} V < {FRACTION:g} x {vc:g} V")
+            else:
+                worst_other = max(worst_other, p / vc)
+                if not p < vc / 2:
+                    bad.append(f"phase {k}: o{j} also high ({p:.3f} V)")
+    boot = max(max(table[f"v(b{k})"]) for k in range(1, n + 2))
+    return {"pass": not bad, "min_swing": min(swing), "swing": swing, "worst_other": worst_other,
+            "boot_max": boot, "boot": bootstrap(table, timing, n), "reasons": bad[:5]}
+
+
+def bootstrap(table, timing, n):
+    """Per stage: the enable gate (boot node) just before its clock rises and its peak in its phase."""
+    t = table["time"]
+    out = []
+    for k in range(1, n + 1):
+        b = table[f"v(b{k})"]
+        pre = interp(t, b, timing.start(k))
+        out.append({"stage": k, "pre": pre, "peak": window_max(t, b, timing.window(k))})
+    return out

@@ -1,0 +1,132 @@
+"""Text summary, reports/nrbl.md and the bootstrap comparison (letter's divider vs simulation)."""
+import statistics
+
+from . import parasitics as par
+
+
+def _boot_mid(boot):
+    """Median precharge and peak of the boot nodes of stages 2..n (stage 1 is charged by nrbl_in)."""
+    rows = boot[1:] or boot
+    return statistics.median(b["pre"] for b in rows), statistics.median(b["peak"] for b in rows)
+
+
+def parasitics(nets, kind, res):
+    out = {}
+    for name, d in res["corners"].items():
+        if not d.get("boot"):
+            continue
+        pre, peak = _boot_mid(d["boot"])
+        m = par.measure(nets, d["model"], pre)
+        vclk = d["nominal"]["vclk"]
+        cb, cp = m["cb"], m["cp"]
+        m.update({"vclk": vclk, "sim_pre": pre, "sim_peak": peak, "sim_step": peak - pre,
+                  "letter_vboot": cp / (cb + cp) * vclk, "divider_cb": cb / (cb + cp) * vclk})
+        if kind == "extracted":
+            m["wire_cap_D"] = par.wire_cap_on(nets["nrbl_stage"], "D")
+        out[name] = m
+    return out
+
+
+def summary(res):
+    lines = []
+    for c, d in res["corners"].items():
+        w = d["walk"]
+        lines.append(f"{c}: walk {'PASS' if w['pass'] else 'FAIL'} min swing {w['min_swing']:.3f} x Vclk, "
+                     f"other outputs <= {w['worst_other']:.3f} x Vclk, boot max {w['boot_max']:.2f} V "
+                     f"({d['runs']} runs, {d['seconds']} s)")
+        for r in w["reasons"]:
+            lines.append(f"    {r}")
+        if "min_gap" in d:
+            g, h, v = d["min_gap"], d["hold"], d["min_clock_height"]
+            lines.append(f"    min gap {g['min_gap_ns']:.1f} ns, min clock {v['min_vclk']:.3f} V, "
+                         f"hold 125 C: gap {h['max_gap_s'] * 1e6:.1f} us (period {h['period_s'] * 1e6:.1f} us)")
+    lines.append(f"total {res['seconds']} s")
+    return "\n".join(lines)
+
+
+def _f(x, scale=1.0, fmt=".1f"):
+    return "-" if x is None else format(x * scale, fmt)
+
+
+def markdown(res):
+    n, frac = res["stages"], res["fraction"]
+    cs = res["corners"]
+    head = "| | " + " | ".join(cs) + " |\n|---|" + "---|" * len(cs) + "\n"
+    row = lambda label, f: f"| {label} | " + " | ".join(f(d) for d in cs.values()) + " |\n"
+    t = head
+    t += row("model, temperature", lambda d: f"{d['model']}, {d['temp']:g} C")
+    t += row("clock height (V)", lambda d: f"{d['nominal']['vclk']:g}")
+    t += row("nominal flat top / gap / ramps (ns)",
+             lambda d: f"{d['nominal']['th_ns']:g} / {d['nominal']['gap_ns']:g} / {d['nominal']['tr_ns']:g}")
+    t += row("nominal period (us)", lambda d: f"{d['nominal']['period_ns'] / 1000:.3f}")
+    t += row("token walk, one output high per phase", lambda d: "pass" if d["walk"]["pass"] else "FAIL")
+    t += row("lowest output peak / Vclk", lambda d: f"{d['walk']['min_swing']:.3f}")
+    t += row("highest other output / Vclk", lambda d: f"{d['walk']['worst_other']:.3f}")
+    t += row("highest boot node (V)", lambda d: f"{d['walk']['boot_max']:.2f}")
+    if all("min_gap" in d for d in cs.values()):
+        t += row("overlap sweep (ns): first failure",
+                 lambda d: next((f"{p['overlap_ns']:g}" for p in d["overlap_sweep"] if not p["pass"]), "none"))
+        t += row("min non-overlap gap (ns; < 0 = overlap)", lambda d: f"{d['min_gap']['min_gap_ns']:.1f}")
+        t += row("min clock height (V)", lambda d: f"{d['min_clock_height']['min_vclk']:.3f}")
+        t += row("125 C hold: longest gap (us)", lambda d: _f(d["hold"]["max_gap_s"], 1e6))
+        t += row("125 C hold: clock period (us)", lambda d: _f(d["hold"]["period_s"], 1e6))
+        t += row("125 C hold: first failing gap (us)", lambda d: _f(d["hold"]["first_fail_gap_s"], 1e6))
+    t += row("ngspice runs / seconds", lambda d: f"{d['runs']} / {d['seconds']:g}")
+    p = res.get("parasitics") or {}
+    ptab = ""
+    if p:
+        ph = "| | " + " | ".join(p) + " |\n|---|" + "---|" * len(p) + "\n"
+        prow = lambda label, f: f"| {label} | " + " | ".join(f(m) for m in p.values()) + " |\n"
+        ptab = ph
+        ptab += prow("Cb: D-Q capacitance (fF)", lambda m: f"{m['cb'] * 1e15:.2f}")
+        ptab += prow("  of which the Cb device alone (fF)", lambda m: f"{m['cb_device'] * 1e15:.2f}")
+        ptab += prow("Cp: D to everything else (fF)", lambda m: f"{m['cp'] * 1e15:.2f}")
+        ptab += prow("  of which D-CK, enable gate-drain (fF)", lambda m: f"{m['cck'] * 1e15:.2f}")
+        if any("wire_cap_D" in m for m in p.values()):
+            ptab += prow("  Magic wire capacitance on D in the stage (fF)", lambda m: _f(m.get("wire_cap_D"), 1e15, ".3f"))
+        ptab += prow("letter's Vboot = Cp/(Cb+Cp) x Vclk (V)", lambda m: f"{m['letter_vboot']:.3f}")
+        ptab += prow("Cb/(Cb+Cp) x Vclk (V)", lambda m: f"{m['divider_cb']:.3f}")
+        ptab += prow("simulated enable gate before the clock (V)", lambda m: f"{m['sim_pre']:.3f}")
+        ptab += prow("simulated enable gate peak (V)", lambda m: f"{m['sim_peak']:.3f}")
+        ptab += prow("simulated bootstrap step, peak - before (V)", lambda m: f"{m['sim_step']:.3f}")
+    sweeps = ""
+    for c, d in cs.items():
+        if "overlap_sweep" in d:
+            pts = ", ".join(f"{p['overlap_ns']:g} {'ok' if p['pass'] else 'FAIL'}" for p in d["overlap_sweep"])
+            sweeps += (f"- {c}: overlap sweep (ns) {pts}; gap bisection {d['min_gap'].get('steps', 0)} steps, "
+                       f"bracket {d['min_gap'].get('bracket_ns')}; clock-height bisection "
+                       f"{d['min_clock_height']['steps']} steps, bracket {d['min_clock_height']['bracket']}; "
+                       f"hold bisection {d['hold']['steps']} steps\n")
+    return f"""# NRBL register acceptance ({res['netlists']} netlists)
+
+Generated by `make nrbl-sim` (`python -m characterization.nrbl.run`); do not edit by hand.
+Register: udon_sc_hd__nrbl_in, {n} stages alternating udon_sc_hd__nrbl_stage (phi1) and
+udon_sc_hd__nrbl_stage_mirrored (phi2), udon_sc_hd__nrbl_end; every output loaded by 128 minimum
+nfet_01v8 gates (W 0.42, L 0.15); one token from the serial input. Model file: kit.spice_models()
+(combined library). One ngspice session per corner, corners in parallel.
+
+Pass criteria (characterization/nrbl/judge.py), in every phase window (the flat top of the clock
+pulse, its first quarter left out): stage k's output reaches {frac:g} x Vclk in phase k; every other
+output stays below Vclk / 2; no output above Vclk / 2 in the phases before and after the register.
+
+## Results
+
+{t}
+Searches (characterization/nrbl/search.py): the overlap sweep steps the clock overlap (the next
+clock starts rising before the previous one has fallen) until the first failure; the minimum gap is
+a bisection between the last passing and first failing point of the sweep (1 ns resolution); the
+minimum clock height a bisection between 0.5 x and 1 x the corner's clock height (10 mV); the hold a
+bisection on log(gap) at 125 C (ratio 1.25) between the nominal gap and 100 ms for the low
+phase after phase 16 (the token waits in stage 17's boot node; every other phase nominal, since a
+stage holds the token the same way wherever it is). The stated period is that of a clock whose every
+low phase is that long: the slowest clock that still walks the token.
+
+{sweeps}
+## Bootstrap capacitor vs the letter's divider (comparison, not a pass mark)
+
+{ptab or 'not measured'}
+Cb and Cp are small-signal capacitances of a stage between its neighbours, the boot node biased at
+its simulated precharge level with Q at 0 V (characterization/nrbl/parasitics.py).
+
+![outputs](nrbl_outputs.png)
+"""

@@ -1,0 +1,72 @@
+"""NRBL bench pieces without ngspice: clock timing, the judge on synthetic waveforms, the bisection."""
+import pytest
+
+from characterization.nrbl import judge, search
+from characterization.nrbl.clocks import Timing
+
+N = 4
+T = Timing(vclk=1.8, th=100e-9, gap=10e-9, tr=2e-9)
+
+
+def table(level=lambda k, ph: 1.8 if k == ph else 0.0, n=N, t=T):
+    """Samples at the start, middle and end of every phase's window: output k at level(k, phase)."""
+    times, rows = [], []
+    for ph in range(n + 2):
+        w = t.window(ph)
+        for x in (w[0], (w[0] + w[1]) / 2, w[1]):
+            times.append(x)
+            rows.append([level(k, ph) for k in range(1, n + 1)])
+    tab = {"time": times}
+    for k in range(1, n + 1):
+        tab[f"v(o{k})"] = [r[k - 1] for r in rows]
+    for k in range(1, n + 2):
+        tab[f"v(b{k})"] = [2.5 if r[min(k, n) - 1] > 0 else 1.0 for r in rows]
+    return tab
+
+
+def test_clean_walk_passes():
+    r = judge.judge(table(), T, N)
+    assert r["pass"] and r["min_swing"] == pytest.approx(1.0) and r["worst_other"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_two_outputs_high_fail():
+    r = judge.judge(table(lambda k, ph: 1.8 if k in (ph, ph + 1) else 0.0), T, N)
+    assert not r["pass"] and any("also high" in x for x in r["reasons"])
+
+
+def test_low_swing_fails():
+    r = judge.judge(table(lambda k, ph: 1.5 if k == ph else 0.0), T, N)
+    assert not r["pass"] and "reaches" in r["reasons"][0]
+
+
+def test_token_lost_fails():
+    r = judge.judge(table(lambda k, ph: 1.8 if k == ph and k < 3 else 0.0), T, N)
+    assert not r["pass"]
+
+
+def test_clock_pwl_phases_and_overlap():
+    p1, p2 = T.clock_pwl(1, N), T.clock_pwl(0, N)
+    assert p1[2] == pytest.approx(T.start(1)) and p2[2] == pytest.approx(T.start(0))
+    ts = p1[0::2]
+    assert all(b > a for a, b in zip(ts[1:], ts[2:]))
+    ov = T.with_(gap=-20e-9)
+    assert ov.start(1) < ov.start(0) + 2 * ov.tr + ov.th       # next pulse rises before this one ends
+
+
+def test_stretch_moves_later_phases_only():
+    s = T.with_(stretch_after=2, stretch=1e-6)
+    assert s.start(2) == T.start(2) and s.start(3) == pytest.approx(T.start(3) + 1e-6 - T.gap)
+    assert s.period == pytest.approx(2 * (T.th + 2 * T.tr + 1e-6))
+
+
+def test_bisect_finds_threshold_both_directions():
+    lo, hi, steps = search.bisect(lambda x: x <= 0.3, 0.0, 1.0, 0.01)
+    assert lo <= 0.3 < hi and hi - lo <= 0.01 and steps > 0
+    lo, hi, _ = search.bisect(lambda x: x >= 2e-6, 1e-3, 1e-9, 1.1, log=True)
+    assert hi < 2e-6 <= lo and lo / hi <= 1.1
+
+
+def test_bisect_refuses_failing_start():
+    from udon_audit.eda import ToolFailed
+    with pytest.raises(ToolFailed):
+        search.bisect(lambda x: False, 0.0, 1.0, 0.1)
