@@ -68,9 +68,6 @@ def test_udon_audit_check_double_height_without_abutment(built):
         assert c["checks"]["double_height"]["pass"]
 
 
-@pytest.mark.xfail(strict=True, reason="udon_audit/checks/abutment.py stacks the neighbours of a flipped (MX) "
-                   "double-height cell starting flipped (tap VPWR against our VGND); our own double-height arrays "
-                   "(flow.signoff_double) are clean")
 def test_udon_audit_abutment_double_height(built):
     rc, rep = audit(*built, ["udon_sc_hd__clkinv_16", BUF16], ["abutment"])
     assert rc == 0

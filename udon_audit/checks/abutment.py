@@ -142,7 +142,7 @@ def build_array(dut_layout, dut, size, symmetry, kit_layout, tap, sizes, row_h, 
         cw, ch = sizes[name]
         n = max(1, round(h / ch)) if stack else 1
         for k in range(n):
-            t = _orient(mx != (k % 2 == 1), my, x, y + k * ch, cw, ch)
+            t = _orient((mx and n % 2 == 1) != (k % 2 == 1), my, x, y + k * ch, cw, ch)
             put(name, t)
         return t
 
