@@ -1,8 +1,8 @@
 """CELLS: every udon_sc_hd cell by name, gathered from the per-family modules (one import line each)."""
-from . import core
+from . import clocking, core, tie
 
 CELLS = {}
-for _family in (core,):
+for _family in (core, clocking, tie):
     for _spec in _family.CELLS:
         assert _spec.name not in CELLS, _spec.name
         CELLS[_spec.name] = _spec

@@ -10,8 +10,6 @@ Balance: hvt pfets are ~3.6x weaker per um than nfets at tt, so a stage has 1.5 
 (1.00 um) per nfet finger (0.42 um). The upper row's extra fingers are pfet-only: their nfet
 diffusion, contacts and li straps are cut from the drawn row (one contiguous run per stage).
 """
-from pathlib import Path
-
 from . import core
 from . import draw as D
 from .spec import CellSpec
@@ -172,37 +170,10 @@ def write_gds(specs, path):
     return path
 
 
-COMMITTED_LEF = Path(__file__).parent / "views" / f"{core.LIB}_clocking.lef"
-
-
 def family():
-    """The issue-5 cells: this module's and the tie cell."""
+    """The issue-5 cells: this module's and the tie cell (all in cells.catalog; the library LEF is cells.build's)."""
     from . import tie
     return CELLS + tie.CELLS
-
-
-def lef_text():
-    from . import lef_writer
-    specs = family()
-    return lef_writer.lef_text(specs, [s.draw() for s in specs])
-
-
-def main(argv=None):
-    """python -m cells.clocking [--out DIR] [--check-committed]: GDS and LEF of the issue-5 cells."""
-    import argparse
-    ap = argparse.ArgumentParser(prog="cells.clocking")
-    ap.add_argument("--out", type=Path, default=Path("build/cells_clocking"))
-    ap.add_argument("--check-committed", action="store_true")
-    a = ap.parse_args(argv)
-    a.out.mkdir(parents=True, exist_ok=True)
-    write_gds(family(), a.out / f"{core.LIB}_clocking.gds")
-    lef = lef_text()
-    (a.out / f"{core.LIB}_clocking.lef").write_text(lef)
-    print(f"wrote {a.out}/{core.LIB}_clocking.gds and .lef")
-    if a.check_committed and (not COMMITTED_LEF.exists() or COMMITTED_LEF.read_text() != lef):
-        print(f"cells.clocking: regenerated LEF differs from {COMMITTED_LEF}")
-        return 1
-    return 0
 
 
 def size_um(name):
@@ -352,8 +323,3 @@ def _route(cv, points):
 CELLS.append(CellSpec(name=f"{core.LIB}__clkgen2ph_1", function="", inputs=("CLK",), outputs=("PHI1", "PHI2"),
                       height_um=D.ROW_H / 1000, kit_equivalent="", kind="clkgen",
                       draw=lambda: clkgen2ph(f"{core.LIB}__clkgen2ph_1")))
-
-
-if __name__ == "__main__":
-    import sys
-    sys.exit(main())

@@ -12,7 +12,6 @@ Columns (one diffusion each side, gates x and y):
 """
 from . import core
 from . import draw as D
-from .clocking import power_pins
 from .spec import CellSpec
 
 L = D.L
@@ -53,7 +52,6 @@ def conb(name):
     lo = cv.add(L.LI1, (slo[0], slo[1], LO_RIGHT, slo[3]), "LO")
     cv.pin("HI", L.LI1, hi)
     cv.pin("LO", L.LI1, lo)
-    power_pins(cv, rows=1)
     return cv
 
 

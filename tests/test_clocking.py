@@ -123,6 +123,7 @@ def test_tie_liberty_group_constant_outputs():
     assert 'function : "1"' in g and 'function : "0"' in g and "timing" not in g and g.count("{") == g.count("}")
 
 
-def test_committed_lef_is_regenerated():
-    assert clocking.COMMITTED_LEF.read_text() == clocking.lef_text()
-    assert clocking.lef_text().count("MACRO ") == 4
+def test_library_lef_holds_the_family():
+    from cells import build
+    lef = build.COMMITTED_LEF.read_text()
+    assert all(lef.count(f"MACRO {s.name}\n") == 1 for s in clocking.family())
