@@ -1,12 +1,11 @@
-"""Layout sign-off of double-height (5.44 um) cells: the same checks as flow.signoff_layout, with
-test objects of two unit rows per cell row (kit taps and kit inv_1 stacked: R0 below, MX above).
+"""Test objects for double-height (5.44 um) cells: two unit rows per cell row (kit taps and kit inv_1
+stacked: R0 below, MX above). flow.signoff_layout uses them for every 5.44 um cell of the catalog.
 
     python -m flow.signoff_double [CELL ...] [--work DIR]     (one JSON line per cell; exit 1 on a failure)
 """
 import argparse
 import json
 import sys
-import time
 from pathlib import Path
 
 from udon_audit.errors import InputError
@@ -65,18 +64,8 @@ def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
 
 
 def signoff(cell, gds: Path, work: Path):
-    t = time.time()
-    work.mkdir(parents=True, exist_ok=True)
-    res = {"cell": cell}
-    for kind in ("taps", "abut"):
-        out = work / f"{kind}_{cell}.gds"
-        res[kind] = S._drc(out, array_gds(gds, cell, out, kind))
-    res["lvs"] = S.lvs(cell, gds, work)
-    res["xor"] = S.xor_vs_kit(cell, gds)
-    res["seconds"] = round(time.time() - t, 1)
-    res["ok"] = (all(res[k]["magic"] == 0 and res[k]["klayout"] == 0 for k in ("taps", "abut"))
-                 and res["lvs"]["match"] and not res["xor"]["equal"])
-    return res
+    """flow.signoff_layout.signoff: it sends 5.44 um cells to array_gds above."""
+    return S.signoff(cell, gds, work)
 
 
 def main(argv=None):

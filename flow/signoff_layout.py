@@ -1,5 +1,5 @@
 """Layout sign-off of udon_sc_hd cells: DRC (Magic full + kit KLayout deck) between kit taps and on an
-abutment array, LVS (Magic extraction + netgen against cells/cdl), XOR against every kit cell of the
+abutment array (double-height cells: flow.signoff_double's arrays on two unit rows), LVS (Magic extraction + netgen against cells/cdl), XOR against every kit cell of the
 same width.
 
     python -m flow.signoff_layout [CELL ...] [--gds GDS] [--work DIR] [-j N]
@@ -47,15 +47,29 @@ def _width(layout, cell):
     raise InputError(f"cell {cell.name} has no prBoundary 235/4 or areaid.sc 81/4")
 
 
+def _height(layout, cell):
+    """Cell height in nm from the prBoundary (235/4)."""
+    li = layout.find_layer(*layers.PR_BOUNDARY)
+    if li is None or cell.bbox_per_layer(li).empty():
+        raise InputError(f"cell {cell.name} has no prBoundary 235/4")
+    return round(cell.bbox_per_layer(li).height() * layout.dbu * 1000)
+
+
 def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
     """Write a test object around `cell` of gds: kind 'taps' (tap|cell|tap) or 'abut' (a row of
     abutting pairs between taps, see below, with a second row flipped MX above sharing VPWR).
-    Returns the top cell name."""
+    A double-height (5.44 um) cell gets flow.signoff_double's objects. Returns the top cell name."""
     import klayout.db as db
     src = db.Layout()
     src.read(str(gds))
     if not src.has_cell(cell):
         raise InputError(f"cell '{cell}' not found in {gds}")
+    h = _height(src, src.cell(cell))
+    if h == 2 * ROW:
+        from . import signoff_double
+        return signoff_double.array_gds(gds, cell, out, kind)
+    if h != ROW:
+        raise InputError(f"cell '{cell}' is {h / 1000:.3f} um high: neither one row (2.72) nor two (5.44)")
     ly = db.Layout()
     ly.dbu = 0.001
     ours = ly.create_cell(cell)

@@ -87,3 +87,23 @@ def test_abutment_array_has_every_pair(tmp_path):
     assert names.count(INV1) == 16 and names.count(so.KIT_INV) == 4
     r = eda.magic_drc(tmp_path / "abut.gds", top)
     assert r.count == 0, r.errors[:5]
+
+
+def test_double_height_cell_gets_the_two_row_arrays(tmp_path):
+    inv16 = "udon_sc_hd__clkinv_16"
+    gds = write(catalog.CELLS[inv16].draw(), tmp_path / "inv16.gds")
+    for kind, rows, n_taps in (("taps", 2, 2 * 2), ("abut", 4, 6 * 4)):     # kit taps on every unit row
+        top = so.array_gds(gds, inv16, tmp_path / f"{kind}.gds", kind)
+        ly = db.Layout()
+        ly.read(str(tmp_path / f"{kind}.gds"))
+        taps = [i for i in ly.cell(top).each_inst() if ly.cell(i.cell_index).name == so.TAP]
+        assert len(taps) == n_taps, kind
+        assert ly.cell(top).bbox().height() == rows * draw.ROW_H + 480, kind
+
+
+def test_cell_of_another_height_is_refused(tmp_path, capsys):
+    cv = catalog.CELLS[INV1].draw()
+    cv.shapes[layers.PR_BOUNDARY] = [(0, 0, cv.width, 3000)]
+    gds = write(cv, tmp_path / "tall.gds")
+    assert so.main([INV1, "--gds", str(gds), "--work", str(tmp_path / "w")]) == 2
+    assert "neither one row" in capsys.readouterr().err

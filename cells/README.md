@@ -4,8 +4,12 @@ Our own standard cells for SKY130 on the sky130hd row: 2.72 um high, 0.46 um `un
 prBoundary (235/4) = cell box. Drawn from the rules by our own generator; no kit cell is copied or renamed
 (`flow.signoff_layout` XORs diff/poly/li1/met1 against every kit cell of the same width).
 
-Cells (core family, `cells/core.py`): `udon_sc_hd__inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 buf_16
-clkinv_2 clkinv_4 clkbuf_4 clkbuf_8`.
+Cells (all in `cells/catalog.py`, the committed LEF `cells/views/udon_sc_hd.lef` and the built GDS):
+- core family, `cells/core.py`: `udon_sc_hd__inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 buf_16
+  clkinv_2 clkinv_4 clkbuf_4 clkbuf_8`;
+- clock family, `cells/clocking.py`: `clkbuf_16 clkinv_16` (double height 5.44 um, SITE unithddbl: VGND on
+  both outer rails, VPWR in the middle) and the two-phase generator `clkgen2ph_1`;
+- tie, `cells/tie.py`: `conb_1`.
 
 ## Generator choice: gdstk, not c4m-flexcell
 
@@ -54,6 +58,7 @@ clkinv 1.84/2.76, clkbuf 3.68/5.52.
   cell) and `udon_sc_hd.lef` (our writer, `cells/lef_writer.py`: CLASS CORE, SITE unithd, SYMMETRY X Y, li1
   signal pins, met1 VPWR/VGND with SHAPE ABUTMENT, VPB on nwell, VNB on pwell, OBS for other li1/met1).
   `--check-committed` exits 1 if the LEF differs from `cells/views/udon_sc_hd.lef`. 0.4 s for all cells.
+  5.44 um cells get `SITE unithddbl`. There is one library LEF and one GDS for every family.
 - `cells/cdl/<cell>.cdl`: hand-written schematics, one device per finger, full device names
   (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`), ports `A Y|X VGND VNB VPB VPWR`.
 - `cells/draw.py` for other families: `Canvas`, `frame(cv, width)` (rails, wells, implants, labels),
@@ -65,4 +70,6 @@ clkinv 1.84/2.76, clkbuf 3.68/5.52.
   CLI `python -m flow.signoff_layout [CELL ...] [--gds G] [--work D] [-j N]`: table, exit 1 on any failure.
   The abutment array is a row of pairs between kit taps (C|C, C|C(MY), C(MY)|C, kit inv_1|C, C|kit inv_1)
   plus the same row flipped (MX) above, sharing VPWR; pairs keep every diffusion within the latch-up distance.
+  5.44 um cells go to `flow/signoff_double.py`'s arrays (kit taps and inv_1 stacked on two unit rows);
+  the table and `--json` (cell -> taps/abut/lvs/xor/seconds/ok) are the same for every cell.
 - The committed LEF covers every cell in catalog.CELLS: a family that adds cells regenerates it (`python -m cells.build --out build/cells && cp build/cells/udon_sc_hd.lef cells/views/`).
