@@ -77,8 +77,10 @@ def our_cells() -> dict:
 
 def select(names=None) -> list:
     """Cells by short name ('inv_1'), full name, or 'kit:inv_1'; all of ours when names is empty."""
-    if not names:   # every cell with inputs and one output (tie cells have no input to characterize)
-        return [c for c in our_cells().values() if c.inputs and len(c.outputs) == 1]
+    if not names:   # the core family (issue 3); the clocking family has characterization/clockcells.py
+        from cells import core
+        ours = our_cells()
+        return [ours[s.name.split("__", 1)[1]] for s in core.CELLS]
     cells = []
     for n in names:
         if n.startswith("kit:") or n.startswith(KIT_LIB + "__"):

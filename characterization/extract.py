@@ -23,13 +23,18 @@ def netlist_path(cell: Cell, mode: str = MODE) -> Path:
     return CHAR / f"{sub}{cell.short}{'' if mode == MODE else '.' + mode}.spice"
 
 
-def extract(cell: Cell, mode: str = MODE, gds: Path | None = None) -> Path:
-    return eda.magic_extract(gds or gds_of(cell), cell.name, netlist_path(cell, mode), mode)
+def extract(cell: Cell, mode: str = MODE, gds: Path | None = None, force: bool = False) -> Path:
+    """The extracted netlist; re-extracted when missing, older than the GDS, or force."""
+    gds = Path(gds or gds_of(cell))
+    out = netlist_path(cell, mode)
+    if not force and out.exists() and out.stat().st_mtime >= gds.stat().st_mtime:
+        return out
+    return eda.magic_extract(gds, cell.name, out, mode)
 
 
 def extract_all(cells, mode: str = MODE) -> dict:
     with ThreadPoolExecutor(max_workers=8) as pool:
-        return dict(zip([c.short for c in cells], pool.map(lambda c: extract(c, mode), cells)))
+        return dict(zip([c.short for c in cells], pool.map(lambda c: extract(c, mode, force=True), cells)))
 
 
 def main(argv=None):

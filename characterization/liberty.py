@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +20,7 @@ from udon_audit.errors import InputError
 from . import libformat, nldm
 from .cellset import BUILD, OUR_LIB, ROOT, select, size_um
 from .corners import CORNERS, corner
-from .extract import extract
+from .extract import extract, extract_all
 
 LIB_DIR = ROOT / "cells" / "views" / "lib"
 DATA = BUILD / "char" / "data"
@@ -44,18 +45,21 @@ def load(cell, corner_name, netlist, variant="pex"):
     return None
 
 
-def run_set(cells, corners, jobs=None):
-    """{corner: [CellData]}, and per-job seconds {(cell, corner): s}."""
+def run_set(cells, corners, jobs=None, fresh=False):
+    """{corner: [CellData]}, and per-job seconds {(cell, corner): s}; cached results newer than
+    the netlist are reused unless fresh."""
     nets = {c.name: extract(c) for c in cells}
     todo = [(c, corner(k)) for k in corners for c in cells]
     secs = {}
 
     def one(job):
         cell, cn = job
-        t = time.time()
-        d = nldm.characterize(cell, nets[cell.name], cn)
-        secs[(cell.name, cn.name)] = time.time() - t
-        save(d)
+        d = None if fresh else load(cell, cn.name, nets[cell.name])
+        if d is None:
+            t = time.time()
+            d = nldm.characterize(cell, nets[cell.name], cn)
+            secs[(cell.name, cn.name)] = time.time() - t
+            save(d)
         return d
 
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
@@ -83,14 +87,19 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default nproc)")
     ap.add_argument("--out", type=Path, default=LIB_DIR)
     ap.add_argument("--lib", default=OUR_LIB, help="library name prefix of the files")
+    ap.add_argument("--fresh", action="store_true", help="re-extract and re-simulate, ignore build/char/data")
+    ap.add_argument("--compare-to", type=Path, help="after writing, compare with the files here (e.g. the "
+                    "committed cells/views/lib) within 0.1 %% / 1e-4; exit 1 on a difference")
     ap.add_argument("cells", nargs="*", help="short names (inv_1) or kit:inv_1; default all of ours")
     a = ap.parse_args(argv)
     t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         cells = select(a.cells)
-        per_corner, secs = run_set(cells, [corner(k).name for k in a.corners.split(",")], a.jobs)
+        if a.fresh:
+            extract_all(cells)
+        per_corner, secs = run_set(cells, [corner(k).name for k in a.corners.split(",")], a.jobs, a.fresh)
         files = write(per_corner, a.out, a.lib)
-    except (InputError, eda.ToolFailed) as e:
+    except (InputError, eda.ToolFailed, subprocess.TimeoutExpired) as e:
         print(f"liberty: {e}", file=sys.stderr)
         return 2
     for (cell, cn), s in sorted(secs.items()):
@@ -101,6 +110,12 @@ def main(argv=None):
           f"{cpu:.1f} s CPU in tools ({a.jobs or os.cpu_count()} jobs; load average {os.getloadavg()[0]:.1f})")
     for f in files:
         print(f"wrote {f}")
+    if a.compare_to:
+        diffs = [f"{f.name}: {d}" for f in files for d in
+                 (libformat.differences(f, a.compare_to / f.name) if (a.compare_to / f.name).exists()
+                  else ["missing in " + str(a.compare_to)])]
+        print("\n".join(diffs) or f"same as {a.compare_to} (within 0.1 %)")
+        return 1 if diffs else 0
     return 0
 
 

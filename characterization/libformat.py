@@ -185,3 +185,34 @@ def read_cells(path) -> dict:
                     c["arcs"].setdefault(rel, {})[t.group(1)] = (i1, i2, rows)
         cells[m.group(1)] = c
     return cells
+
+
+def differences(a_path, b_path, rel=1e-3, abs_tol=1e-4) -> list:
+    """What differs between two of our Liberty files beyond float noise (re-extraction reorders
+    pex nodes, which moves energies in the 6th digit): cells, pins, arcs, indices, values, areas."""
+    a, b = read_cells(a_path), read_cells(b_path)
+    out = [f"cell {n} only in {p}" for n, p in [(n, a_path) for n in set(a) - set(b)] + [(n, b_path) for n in set(b) - set(a)]]
+
+    def close(x, y):
+        return abs(x - y) <= max(abs_tol, rel * max(abs(x), abs(y)))
+    for n in sorted(set(a) & set(b)):
+        ca, cb = a[n], b[n]
+        for k in ("area", "leakage"):
+            if not close(ca[k], cb[k]):
+                out.append(f"{n} {k}: {ca[k]} vs {cb[k]}")
+        if set(ca["pins"]) != set(cb["pins"]) or set(ca["arcs"]) != set(cb["arcs"]):
+            out.append(f"{n}: pins or arcs differ")
+            continue
+        out += [f"{n} pin {p} capacitance: {ca['pins'][p]} vs {cb['pins'][p]}" for p in ca["pins"]
+                if not close(ca["pins"][p], cb["pins"][p])]
+        for rel_pin, tables in ca["arcs"].items():
+            for t, (i1, i2, rows) in tables.items():
+                if t not in cb["arcs"][rel_pin]:
+                    out.append(f"{n} {rel_pin} {t}: missing")
+                    continue
+                j1, j2, rows_b = cb["arcs"][rel_pin][t]
+                bad = [(i, j) for i in range(len(rows)) for j in range(len(rows[i]))
+                       if not close(rows[i][j], rows_b[i][j])]
+                if i1 != j1 or i2 != j2 or bad:
+                    out.append(f"{n} {rel_pin} {t}: {len(bad)} values differ" + (", index differs" if i1 != j1 or i2 != j2 else ""))
+    return out

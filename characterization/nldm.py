@@ -20,6 +20,7 @@ LOAD_MAX_PF_PER_DRIVE = 0.13      # keeps the slowest output transition near 1.5
 T_RISE = 0.1e-9
 R_EST_KOHM = 11.0                 # rough output resistance of a 1x cell, for step and window sizes
 CAP_POINT = (3, 0)                # (slew, load) index where input capacitance is taken
+TIMEOUT = 3600                    # s per process: buf_16 pex takes minutes on a loaded machine
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
@@ -163,7 +164,7 @@ def parse(cell, plan, log, c: Corner, points=None) -> CellData:
 
 def characterize(cell: Cell, netlist: Path, c: Corner, points=None) -> CellData:
     text, plan = deck(cell, netlist, c, points)
-    return parse(cell, plan, eda.ngspice(text), c, points)
+    return parse(cell, plan, eda.ngspice(text, timeout=TIMEOUT), c, points)
 
 
 def lookup(data: CellData, table: list, slew_ns: float, load_pf: float) -> float:

@@ -52,12 +52,13 @@ def check(lib: Path) -> tuple:
     bad = [ln for ln in out.splitlines() if re.match(r"\s*(Error|Warning)", ln)]
     m = re.search(r"^LIB_CELLS (\d+)$", out, re.M)
     n = len(cells)
+    chained = sum(1 for c in cells.values() if c["pins"])    # tie cells (no input) are not in the chain
     on_path = len(set(re.findall(r"\bu(\d+)/", out)))
-    if p.returncode or bad or not m or int(m.group(1)) != n or on_path != n:
-        why = "; ".join(bad[:3]) or f"rc {p.returncode}, {m and m.group(1)} cells read, {on_path}/{n} on the path"
+    if p.returncode or bad or not m or int(m.group(1)) != n or on_path != chained:
+        why = "; ".join(bad[:3]) or f"rc {p.returncode}, {m and m.group(1)} cells read, {on_path}/{chained} on the path"
         return False, f"{lib.name}: {why}"
     arrival = re.search(r"^\s*([-0-9.]+)\s+data arrival time", out, re.M)
-    return True, f"{lib.name}: {n} cells read, chain of {n} timed, arrival {arrival.group(1) if arrival else '?'} ns"
+    return True, f"{lib.name}: {n} cells read, chain of {chained} timed, arrival {arrival.group(1) if arrival else '?'} ns"
 
 
 def main(argv=None):

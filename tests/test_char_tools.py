@@ -29,13 +29,18 @@ def buf_1(built, tmp_path_factory):
     return cell, net
 
 
-def _swap_pins(text, cell, a, b):
-    def swap(m):
-        ports = m.group(2).split()
-        i, j = ports.index(a), ports.index(b)
-        ports[i], ports[j] = ports[j], ports[i]
-        return m.group(1) + " ".join(ports)
-    return re.sub(rf"^(\.subckt {cell} )(.*)$", swap, text, count=1, flags=re.M)
+def _swap_pins(text, a, b):
+    """The layout's two pin labels swapped: nodes a and b (and their pex sub-nodes a.t0 ...) trade
+    names everywhere below the .subckt line, so port a now sits on b's net."""
+    head, body = text.split("\n", 1) if text.startswith(".subckt") else text.split("\n.subckt", 1)
+    def swap(tok):
+        name, dot, rest = tok.partition(".")
+        return {a: b, b: a}.get(name, name) + dot + rest if name in (a, b) else tok
+    lines = []
+    for ln in body.split("\n"):
+        t = ln.split(" ")
+        lines.append(" ".join(t[:1] + [swap(x) for x in t[1:]]) if ln[:1] in "XRC" else ln)
+    return head + ("\n" if text.startswith(".subckt") else "\n.subckt") + "\n".join(lines)
 
 
 def _cut_inner_node(text):
@@ -58,7 +63,7 @@ def test_function_passes_at_tt_and_ss(buf_1):
 def test_function_fails_on_damaged_netlist(buf_1, tmp_path, damage):
     cell, net = buf_1
     text = net.read_text()
-    bad = _swap_pins(text, cell.name, "A", "X") if damage == "swap_A_X" else _cut_inner_node(text)
+    bad = _swap_pins(text, "A", "X") if damage == "swap_A_X" else _cut_inner_node(text)
     assert bad != text
     f = tmp_path / "bad.spice"
     f.write_text(bad)

@@ -98,3 +98,14 @@ def test_corner_names():
     assert corner("ss").name == "ss_100C_1v60" and corner("ff_n40C_1v95").temp == -40
     with pytest.raises(InputError):
         corner("sf")
+
+
+def test_liberty_differences_ignore_noise_and_catch_a_change(tmp_path):
+    cells = [kit_cell("inv_1")]
+    a, b = tmp_path / "a.lib", tmp_path / "b.lib"
+    a.write_text(libformat.library_text(corner("tt"), [_fake(cells[0])], {cells[0].name: 3.75}))
+    b.write_text(libformat.library_text(corner("tt"), [_fake(cells[0], 1.000001)], {cells[0].name: 3.75}))
+    assert libformat.differences(a, b) == []
+    b.write_text(libformat.library_text(corner("tt"), [_fake(cells[0], 0.5)], {cells[0].name: 3.75}))
+    d = libformat.differences(a, b)
+    assert any("cell_rise: 49 values differ" in x for x in d)

@@ -1,0 +1,65 @@
+# characterization/: extraction, function check, Liberty, Verilog, PPA, datasheets
+
+Everything runs ngspice-45 on the Magic-extracted netlist of our cells with one model file,
+`kit.spice_models()` (`libs.tech/combined/sky130.lib.spice`), through `udon_audit.eda` (fail closed:
+a missing or failed `.meas` raises `ToolFailed`; a bad cell name or missing input is one `InputError` line, exit 2).
+Cells come from `cells.catalog.CELLS`; every CLI takes short names (`inv_1`), full names, or kit cells
+as `kit:inv_1` (for development and comparison). Default: all our cells with inputs and one output.
+
+| corner | model section | temperature | supply |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 25 C | 1.80 V |
+| ss_100C_1v60 | ss | 100 C | 1.60 V |
+| ff_n40C_1v95 | ff | -40 C | 1.95 V |
+
+## Pieces
+- `extract.py`: Magic extraction mode **pex** (R and C, `extresist`) into `build/char/<cell>.spice`.
+  Chosen over `rc` (C only) because the R matters: our buf_16 is 15-25 % slower with R than without
+  (li1 output straps); pex costs ~5x more simulation time than rc on buf_16.
+- `functional.py`: `check_function(cell, netlist, corner) -> {ok, rows, delays}`. Inputs walk a Gray code
+  and back (each input both ways, one change per step), output sampled at the end of each 4 ns step and compared with
+  the CellSpec function (evaluated with Verilog precedence); delays measured for every output change
+  (load 5 fF x drive, 50 ps input slew). All cells of a corner share one deck: one ngspice per corner, tt and ss in parallel.
+- `nldm.py`: one ngspice process per (cell, corner): the cell once, a `.control` block that `alter`s the
+  load and the input PWL for each of the 7x7 points (slews = the kit's index_1, 0.01-1.5 ns; loads
+  0.0005 pF to 0.13 pF x drive, geometric) and runs one transient per point with both edges; per point: delay (50 %),
+  transition (20-80 %), supply charge, input charge; an `op` per input state gives leakage. Internal energy:
+  supply energy minus leakage over the window, minus C_load*V^2 on a rising output (the energy that went to the
+  external load, which the STA tool counts as switching power). Pin capacitance from the input charge at slew
+  index 3, smallest load. KLU solver; step floor 2 ps. Model loading is ~4.5 s of each process.
+- `libformat.py` / `liberty.py`: writes `cells/views/lib/udon_sc_hd__<corner>.lib` (kit-shaped: units, operating
+  conditions, `del_1_7_7` / `power_outputs_1` templates, pg_pin VPWR/VGND/VPB/VNB, leakage per state);
+  processes run in parallel up to nproc; results cached as JSON in `build/char/data/<corner>/`.
+- `stacheck.py`: OpenSTA reads every Liberty with no Error/Warning line, and times a chain of all cells.
+- `verilog.py`: `cells/views/udon_sc_hd.v`: `assign` model + `specify` (`A -=> Y`, min:typ:max = ff:tt:ss at
+  table point (3,3)); check: `iverilog -gspecify` compiles it with a testbench that applies every input
+  combination of every cell and `vvp` must print OK for all.
+- `resim.py`: one arc per cell at table point (3,3), simulated with a plain `.tran/.meas` deck (no alter loop:
+  independent of the characterization bench), compared with the Liberty: cell_rise/fall and rise/fall
+  transition within 10 %.
+- `ppa.py`: `reports/ppa.md`; `datasheet.py`: `cells/datasheets/<cell>.md`.
+
+## Commands for the Makefile (PYTHONPATH=$(CURDIR), $(VPY) = .venv/bin/python; all exit non-zero on failure)
+```make
+# views (after python -m cells.build --out build/cells); the whole set, not a subset (the .lib holds what it ran)
+views-lib:   ; $(VPY) -m characterization.liberty             # writes cells/views/lib/udon_sc_hd__{tt,ss,ff}*.lib
+views-v:     ; $(VPY) -m characterization.verilog             # writes cells/views/udon_sc_hd.v, iverilog check
+reports:     ; $(VPY) -m characterization.ppa && $(VPY) -m characterization.datasheet
+# sign-off (CELLS="inv_1 buf_2" allowed)
+signoff-sim: ; $(VPY) -m characterization.functional $(CELLS)  # tt and ss, every input combination
+ci-lib:      ; $(VPY) -m characterization.stacheck && $(VPY) -m characterization.resim $(CELLS)
+# committed == regenerated
+lib-fresh:   ; $(VPY) -m characterization.liberty --fresh --out build/char/lib --compare-to cells/views/lib
+```
+Options: `--corners tt,ss` (functional, liberty), `--jobs N` (liberty), `--lib-dir` (verilog, resim, datasheet), `--corner` (resim).
+
+## Tests
+`tests/test_char_unit.py` (quick): function evaluation and precedence, unateness, Gray walk, ramps,
+Liberty write/read round trip, table lookup. `tests/test_char_tools.py` (slow): buf_1 passes at tt/ss and fails with
+A and X swapped in the `.subckt` line and with an output-stage gate cut off the inner node; OpenSTA
+reads a fresh Liberty and rejects a damaged copy; resim passes and fails with cell_rise halved; the
+Verilog compiles and every combination passes, a negated function and a syntax error fail.
+
+Committed == regenerated: `--compare-to` compares table by table within 0.1 % (abs 1e-4). Exact text equality
+does not hold: a fresh Magic pex extraction orders nodes differently, which moved some rise_power values in the
+6th digit (largest seen: 1.8e-5 pJ on inv_8 rise_power); delays were identical.
