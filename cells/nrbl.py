@@ -1,0 +1,216 @@
+"""NRBL register cells (issue 6): udon_sc_hd__nrbl_in, nrbl_stage, nrbl_stage_mirrored, nrbl_end.
+
+Circuit (cells/cdl/udon_sc_hd__nrbl_*.cdl): nfet_01v8 only, no supply. Stage columns, left to right
+(nm; one diffusion strip each side of a break):
+
+    CK | en (g D) | Q | Cb (g D, L 4.0) | Q | rs (g SO) | D  ||  VGND | di (g CKB) | Q | pa (g Q) | SO
+
+- en and Cb share one poly (a bar over the Q column in the middle band) with a double-cut contact:
+  the boot node D. D's diffusion contact (rs drain) is a double cut in a locally 0.65 wide diffusion;
+  so are the two contacts of SO, the next stage's boot node (rs gate, pa source).
+- li1: D on the middle row (its pin), SO on the row above (y 1.53, its pin), Q columns low.
+  met1: Q bus on the low track (y 0.38..0.61) from the Cb side to the pa diode's gate; the clocks.
+- Clock pins: two li1 stubs (with their met1 lines in the pin), P1 (x 3.45, y 1.53-1.87) and P2 (x 3.91, y 2.21), fed by met1 lines from
+  CK (left column) and CKB (di gate). nrbl_stage: P1 = CK, P2 = CKB; nrbl_stage_mirrored: P1 = CKB,
+  P2 = CK. In a row of alternating stages phi1 and phi2 thus land on the same pin site in every cell.
+- The nwell band of the row template runs across every cell (draw.frame), no pfet, no tap.
+"""
+from . import draw as D
+from .spec import CellSpec
+
+L = D.L
+LIB = "udon_sc_hd"
+R = D.R
+LIC = R["licon"]
+H = LIC // 2
+NW, WIDE = 420, 650                     # minimum device width; local width for double-cut columns
+Y0 = D.NDIFF_Y[0]                       # nfet diffusion bottom (0.235)
+LOW_M1 = (380, 610)                     # low met1 track (0.14 above the VGND rail)
+LOW_MCON = (410, 580)
+ROW = D.MID_LI_Y                        # middle li row 1.075..1.275 (gate pads, D)
+SO_Y = (1445, 1615)                     # li row above it (SO); 0.17 clear of the middle row
+CLK_LO = (1675, 1905)                   # met1 line to P1 (mcon 1.705..1.875)
+CLK_HI = (2110, 2340)                   # met1 line to P2 (mcon 2.14..2.31); 0.14 below the VPWR rail
+P1 = (3450, (1445, 1955))               # li stub: x, y-range (holds track points y 1.53 and 1.87)
+P2 = (3910, (2060, 2390))               # holds track y 2.21
+
+# stage columns (x of contact columns and gates)
+C_CK, G_EN, C_Q1 = 300, 530, 835
+CB_X0, CB_L = 990, 4000
+C_Q2 = CB_X0 + CB_L + 155
+G_RS = C_Q2 + 305
+C_D = G_RS + 305
+C_GND = C_D + 145 + R["diff_s"] + 145
+G_DI = C_GND + 230
+C_Q3 = G_DI + 250
+G_PA = C_Q3 + 250
+C_SO = G_PA + 420
+STAGE_W = 17 * D.SITE_W
+
+
+def _diff(cv, x0, x1, w):
+    cv.add(L.DIFF, (x0, Y0, x1, Y0 + w))
+
+
+def _gate(cv, x, w, top=None, l=R["poly_w"]):
+    """Vertical gate poly of length l centred on x over a diffusion of width w (extends to top)."""
+    cv.add(L.POLY, (x - l // 2, Y0 - R["poly_ext"], x + l - l // 2, top or Y0 + w + R["poly_ext"]))
+
+
+def _column(cv, x, w, net, cuts, top=None, rail=False, narrow=False):
+    """Licon stack at x in a diffusion of width w and its li strap: 0.33 wide (cuts enclosed 0.08
+    sideways, first cut 0.04 above the diffusion edge) or narrow, 0.17 wide (cuts enclosed 0.08 at
+    the ends, first cut at 0.335). The strap starts at the VGND rail (rail=True) or at 0.255 (0.17
+    above the rail) and ends at `top` (default: the last cut)."""
+    lo = 335 if narrow else Y0 + R["licon_diff_enc"]
+    ys = [lo + k * (LIC + R["licon_s"]) for k in range(cuts)]
+    assert ys[-1] + LIC <= Y0 + w - R["licon_diff_enc"], (cv.name, x, w, cuts)
+    for y in ys:
+        cv.add(L.LICON, (x - H, y, x + H, y + LIC))
+    bot = -D.RAIL_LI_HW if rail else 255
+    hw = H if narrow else H + R["li_enc2"]
+    end = ys[-1] + LIC + (R["li_enc2"] if narrow else 0)
+    return cv.add(L.LI1, (x - hw, bot, x + hw, max(top or 0, end)), net)
+
+
+def _poly_contact(cv, xs, y, net, npc=False):
+    """Licons at xs (one row at y..y+0.17) on a poly pad, li pad enclosing them 0.08 sideways."""
+    x0, x1 = min(xs) - H, max(xs) + H
+    for x in xs:
+        cv.add(L.LICON, (x - H, y, x + H, y + LIC))
+    cv.add(L.POLY, (x0 - R["licon_poly_enc"], y - R["licon_poly_enc2"], x1 + R["licon_poly_enc"],
+                    y + LIC + R["licon_poly_enc2"]))
+    if npc:
+        e = R["npc_enc"]
+        cv.add(L.NPC, (x0 - e, D.NPC_Y[0], x1 + e, y + LIC + e))
+    top = ROW[1] if y == D.GATE_LICON_Y[0] else y + LIC       # middle row: holds the met1 track y=1.19
+    return cv.add(L.LI1, (x0 - R["li_enc2"], y, x1 + R["li_enc2"], top), net)
+
+
+def _mcon(cv, x, y, net):
+    """mcon at (x, y bottom) with a met1 pad enclosing it 0.06 sideways and 0.03 at the ends."""
+    cv.add(L.MCON, (x - H, y, x + H, y + LIC))
+    return cv.add(L.MET1, (x - H - R["m1_enc2"], y - R["m1_enc"], x + H + R["m1_enc2"], y + LIC + R["m1_enc"]), net)
+
+
+def _stub(cv, site, net):
+    x, (y0, y1) = site
+    r = cv.add(L.LI1, (x - H, y0, x + H, y1), net)
+    cv.pin(net, L.LI1, r)
+    return r
+
+
+def stage(name, mirrored=False):
+    cv = D.Canvas(name)
+    D.frame(cv, STAGE_W)
+    # diffusion: strip 1 (CK .. D) and strip 2 (VGND .. SO); 0.65 wide under Cb and the double cuts
+    e = H + R["licon_diff_enc2"]                         # 0.145 beyond a column centre
+    _diff(cv, C_CK - e, C_D + e, NW)
+    _diff(cv, C_Q1 - e, C_Q2 + e, WIDE)
+    _diff(cv, C_D - e, C_D + e, WIDE)
+    _diff(cv, C_GND - e, C_SO + e, NW)
+    _diff(cv, C_SO - e, C_SO + e, WIDE)
+    # gates: en and Cb joined by a poly bar above the Q column (the boot node D)
+    _gate(cv, G_EN, NW, top=D.POLY_BAR_Y[1])
+    cv.add(L.POLY, (CB_X0, Y0 - R["poly_ext"], CB_X0 + CB_L, D.POLY_BAR_Y[1]))
+    D.poly_bar(cv, G_EN - R["poly_w"] // 2, CB_X0 + 10)
+    _gate(cv, G_RS, NW, top=SO_Y[0])
+    _gate(cv, G_DI, NW, top=D.POLY_BAR_Y[0] + 10)
+    _gate(cv, G_PA, NW, top=D.POLY_BAR_Y[0] + 10)
+    # contact columns
+    ck = _column(cv, C_CK, NW, "CK", 1)
+    q1 = _column(cv, C_Q1, NW, "Q", 1)
+    q2 = _column(cv, C_Q2, NW, "Q", 1)
+    dd = _column(cv, C_D, WIDE, "D", 2, top=ROW[1])
+    _column(cv, C_GND, NW, "VGND", 1, rail=True)
+    q3 = _column(cv, C_Q3, NW, "Q", 1, narrow=True)
+    so = _column(cv, C_SO, WIDE, "SO", 2, top=SO_Y[1], narrow=True)
+    # D: double contact on the en/Cb poly, li on the middle row to the rs drain column
+    xd = (CB_X0 + 600, CB_X0 + 600 + LIC + R["licon_s"])
+    dpad = _poly_contact(cv, xd, D.GATE_LICON_Y[0], "D")
+    drow = D.li_bar(cv, dpad[0], dd[2], "D")
+    # SO: double contact on the rs gate above the middle row, li row to the pa source column
+    _poly_contact(cv, (G_RS, G_RS + LIC + R["licon_s"]), SO_Y[0], "SO", npc=True)
+    sorow = cv.add(L.LI1, (G_RS - H - R["li_enc2"], SO_Y[0], so[2], SO_Y[1]), "SO")
+    # gate pads of di (CKB) and pa (Q) on the middle row
+    dip = _poly_contact(cv, (G_DI,), D.GATE_LICON_Y[0], "CKB")
+    pap = _poly_contact(cv, (G_PA,), D.GATE_LICON_Y[0], "Q")
+    # Q: li bar Q1-Q2 across Cb, met1 bus to Q3 and up to the pa gate pad (double mcons on the bar)
+    cv.add(L.LI1, (q1[0], 255, q2[2], LOW_MCON[1] + 5), "Q")
+    mq = [_mcon(cv, x, LOW_MCON[0], "Q") for x in (C_Q1 + 500, C_Q1 + 500 + LIC + R["mcon_s"])]
+    _mcon(cv, C_Q3, LOW_MCON[0], "Q")
+    _mcon(cv, G_PA, D.GATE_LICON_Y[0], "Q")
+    qm = [cv.add(L.MET1, (mq[0][0], LOW_M1[0], G_PA + H + R["m1_enc"], LOW_M1[1]), "Q"),
+          cv.add(L.MET1, (G_PA - H - R["m1_enc"], LOW_M1[0], G_PA + H + R["m1_enc"], ROW[1] - 15), "Q")]
+    # clocks: CK column strap up to the met1 lines; CKB from the di pad; P1/P2 stubs
+    a, b = ("CKB", "CK") if mirrored else ("CK", "CKB")
+    line_of = {a: CLK_LO, b: CLK_HI}
+    site_of = {a: P1, b: P2}
+    cv.add(L.LI1, (ck[0], ck[3], ck[2], line_of["CK"][1]), "CK")
+    for net, x, riser in (("CK", C_CK, False), ("CKB", G_DI, True)):
+        ln, (xs, _) = line_of[net], site_of[net]
+        my = ln[0] + R["m1_enc"]
+        if riser:                               # CKB: mcon on the di pad, met1 up to its line
+            _mcon(cv, x, D.GATE_LICON_Y[0], net)
+            cv.pin(net, L.MET1, cv.add(L.MET1, (x - H - R["m1_enc"], D.GATE_LICON_Y[0], x + H + R["m1_enc"], ln[1])))
+        else:                                   # CK: mcon on the column strap
+            _mcon(cv, x, my, net)
+        _mcon(cv, xs, my, net)
+        x0, x1 = sorted((x, xs))
+        cv.pin(net, L.MET1, cv.add(L.MET1, (x0 - H - R["m1_enc2"], ln[0], x1 + H + R["m1_enc2"], ln[1])))
+        _stub(cv, site_of[net], net)
+    # pins: D on its middle-row li, Q on the pa pad, SO on its row
+    cv.pin("D", L.LI1, drow)
+    cv.pin("Q", L.LI1, pap)
+    for r in qm:                                # the Q bus is part of the pin (reached on met1 too)
+        cv.pin("Q", L.MET1, r)
+    for net in ("Q", "CK", "CKB"):              # their mcon pads belong to the met1 pin, not to OBS
+        for lay, r in cv.nets.get(net, []):
+            if lay == L.MET1 and (lay, r) not in cv.pins[net]:
+                cv.pin(net, L.MET1, r)
+    cv.pin("SO", L.LI1, sorow)
+    for net, shapes in cv.pins.items():
+        if net not in ("VGND", "VPWR", "VPB", "VNB"):
+            assert any(D.on_track(r) for _, r in shapes), (name, net)
+    return cv
+
+
+def single(name, left, gate, right, double_right=False):
+    """One nfet (W 0.42): nrbl_in (D | CK | Q) and nrbl_end (D | CK | VGND). Gate pad on the middle
+    row, columns low; the right column of nrbl_in is a double cut (stage 1's boot node)."""
+    width = 3 * D.SITE_W
+    cv = D.Canvas(name)
+    D.frame(cv, width)
+    e = H + R["licon_diff_enc2"]
+    cl, g = 460, 690
+    cr = g + (305 if double_right else 230)
+    _diff(cv, cl - e, cr + e, NW)
+    if double_right:
+        _diff(cv, cr - e, cr + e, WIDE)
+    _gate(cv, g, NW, top=D.POLY_BAR_Y[0] + 10)
+    sl = _column(cv, cl, NW, left, 1)
+    sr = _column(cv, cr, WIDE if double_right else NW, right, 2 if double_right else 1, rail=right == "VGND",
+                 narrow=not double_right)
+    pad = _poly_contact(cv, (g,), D.GATE_LICON_Y[0], gate)
+    cv.pin(left, L.LI1, cv.add(L.LI1, (145, sl[1], sl[2], 600), left))    # holds the li track point (0.23, 0.51)
+    cv.pin(gate, L.LI1, pad)
+    if right != "VGND":
+        cv.pin(right, L.LI1, sr)
+    for net in (left, gate, right):
+        if net != "VGND":
+            assert any(D.on_track(r) for _, r in cv.pins[net]), (name, net)
+    return cv
+
+
+def _spec(short, inputs, outputs, draw):
+    return CellSpec(name=f"{LIB}__{short}", function="", inputs=inputs, outputs=outputs,
+                    height_um=D.ROW_H / 1000, kit_equivalent="", kind="nrbl", draw=draw)
+
+
+CELLS = [
+    _spec("nrbl_in", ("D", "CK"), ("Q",), lambda: single(f"{LIB}__nrbl_in", "D", "CK", "Q", double_right=True)),
+    _spec("nrbl_stage", ("D", "CK", "CKB"), ("Q", "SO"), lambda: stage(f"{LIB}__nrbl_stage")),
+    _spec("nrbl_stage_mirrored", ("D", "CK", "CKB"), ("Q", "SO"),
+          lambda: stage(f"{LIB}__nrbl_stage_mirrored", mirrored=True)),
+    _spec("nrbl_end", ("D", "CK"), (), lambda: single(f"{LIB}__nrbl_end", "D", "CK", "VGND")),
+]
