@@ -8,13 +8,13 @@ BUILD   := build
 NPROC   ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: venv audit test unit cells signoff clean
+.PHONY: venv audit test unit cells signoff liberty clean
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
 	@command -v $(PY) >/dev/null || { echo "udon-audit: required tool '$(PY)' is not on PATH"; exit 2; }
 	$(PY) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e '.[rules,test]'
+	$(VENV)/bin/pip install -q -e '.[rules,test,plot]'
 	touch $@
 
 unit: venv
@@ -39,3 +39,10 @@ audit: cells
 	  --gds $(BUILD)/cells/udon_sc_hd.gds --jobs $(NPROC) --json $(BUILD)/audit/check.json
 	$(VPY) -m udon_audit yield --gds $(BUILD)/cells/udon_sc_hd.gds --lef cells/views/udon_sc_hd.lef \
 	  --json $(BUILD)/audit/yield.json
+
+# Views from our own ngspice runs (Liberty tt/ss/ff, Verilog with specify), reports, datasheets.
+liberty: cells
+	$(VPY) -m characterization.liberty
+	$(VPY) -m characterization.verilog
+
+include mk/nrbl.mk mk/block.mk
