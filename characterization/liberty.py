@@ -45,6 +45,12 @@ def load(cell, corner_name, netlist, variant="pex"):
     return None
 
 
+def default_jobs():
+    """Half the cores: on this 8-core VM, 4 ngspice processes finish the set sooner than 8
+    (tt, 13 cells: 29.8 s with 4, 39.7 s with 8; CPU time per process grows with contention)."""
+    return max(1, (os.cpu_count() or 2) // 2)
+
+
 def run_set(cells, corners, jobs=None, fresh=False):
     """{corner: [CellData]}, and per-job seconds {(cell, corner): s}; cached results newer than
     the netlist are reused unless fresh."""
@@ -62,7 +68,7 @@ def run_set(cells, corners, jobs=None, fresh=False):
             save(d)
         return d
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as pool:
         datas = list(pool.map(one, todo))
     out = {}
     for (cell, cn), d in zip(todo, datas):
@@ -84,7 +90,7 @@ def write(per_corner: dict, out_dir: Path, lib: str = OUR_LIB) -> list:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=",".join(CORNERS), help="comma-separated (tt,ss,ff or full names)")
-    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default nproc)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default nproc/2)")
     ap.add_argument("--out", type=Path, default=LIB_DIR)
     ap.add_argument("--lib", default=OUR_LIB, help="library name prefix of the files")
     ap.add_argument("--fresh", action="store_true", help="re-extract and re-simulate, ignore build/char/data")
@@ -107,7 +113,7 @@ def main(argv=None):
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime
     print(f"{len(cells)} cells x {len(per_corner)} corners in {time.time() - t0:.1f} s wall, "
-          f"{cpu:.1f} s CPU in tools ({a.jobs or os.cpu_count()} jobs; load average {os.getloadavg()[0]:.1f})")
+          f"{cpu:.1f} s CPU in tools ({a.jobs or default_jobs()} jobs; load average {os.getloadavg()[0]:.1f})")
     for f in files:
         print(f"wrote {f}")
     if a.compare_to:

@@ -63,3 +63,16 @@ Verilog compiles and every combination passes, a negated function and a syntax e
 Committed == regenerated: `--compare-to` compares table by table within 0.1 % (abs 1e-4). Exact text equality
 does not hold: a fresh Magic pex extraction orders nodes differently, which moved some rise_power values in the
 6th digit (largest seen: 1.8e-5 pJ on inv_8 rise_power); delays were identical.
+
+## Measured run times (8-core VM shared with other jobs; load average given)
+| step | cells | wall | notes |
+|---|---|---|---|
+| extract (pex) | 13 | 6.3 s | 0.5 s per cell, 8 in parallel |
+| functional, tt + ss | 13 | 4.2 s | 2 ngspice processes (load 8) |
+| liberty, tt only, 1 job | 13 | 91.6 s | per cell 4.4 (clkinv_2) to 15.8 s (buf_16) (load 3-7) |
+| liberty, tt only, 4 jobs | 13 | 29.8 s | (load 7.5); 8 jobs: 39.7 s (load 8) |
+| liberty, 3 corners, 4 jobs | 13 | 106 s | --fresh, 426 s CPU; regenerated == committed within 0.1 % |
+| resim, tt | 13 | 8.6 s | |
+| stacheck | 6 libraries | 0.6 s | |
+Per process ~4.5 s is model loading; the 49 transients of inv_1 take ~1 s, of buf_16 (40 FETs, 396 R) ~11 s.
+Under heavy load (load average 40-57) the same set took 15-20 min: CPU time per process grows with contention.
