@@ -119,8 +119,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default="tt,ss", help="comma-separated, e.g. tt,ss")
     ap.add_argument("cells", nargs="*", help="short names (inv_1) or kit:inv_1; default all of ours")
+    ap.add_argument("--json", help="write {cell: {ok, corners: {corner: ok}}} here")
     a = ap.parse_args(argv)
     try:
+        if not a.cells:   # every combinational cell; clkgen, tie and NRBL have benches of their own
+            from cells import catalog
+            a.cells = [s.name for s in catalog.CELLS.values() if s.kind == "comb"]
         cells = select(a.cells)
         results = check_corners([(c, extract(c)) for c in cells], a.corners.split(","))
     except (InputError, eda.ToolFailed) as e:
@@ -131,6 +135,15 @@ def main(argv=None):
         d = ", ".join(f"{x['arc']} {x['delay_ps']:.1f}" for x in r["delays"])
         print(f"{r['cell']:28} {r['corner']:14} {'PASS' if r['ok'] else 'FAIL':6} "
               f"{sum(x['ok'] for x in r['rows'])}/{len(r['rows'])}  {d}")
+    if a.json:
+        import json
+        per = {}
+        for r in results:
+            e = per.setdefault(r["cell"], {"ok": True, "corners": {}})
+            e["corners"][r["corner"]] = r["ok"]
+            e["ok"] = e["ok"] and r["ok"]
+        Path(a.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.json).write_text(json.dumps(per, indent=1) + "\n")
     return 0 if all(r["ok"] for r in results) else 1
 
 
