@@ -3,7 +3,7 @@
 Circuit (cells/cdl/udon_sc_hd__nrbl_*.cdl): nfet_01v8 only, no supply. Stage columns, left to right
 (nm; one diffusion strip each side of a break):
 
-    CK | en (g D) | Q | Cb (g D, L 4.0) | Q | rs (g SO) | D  ||  VGND | di (g CKB) | Q | pa (g Q) | SO
+    CK | en (g D) | Q | Cb (g D, L 5.5) | Q | rs (g SO) | D  ||  VGND | di (g CKB) | Q | pa (g Q) | SO
 
 - en and Cb share one poly (a bar over the Q column in the middle band) with a double-cut contact:
   the boot node D. D's diffusion contact (rs drain) is a double cut in a locally 0.65 wide diffusion;
@@ -36,7 +36,7 @@ P2 = (3910, (2060, 2390))               # holds track y 2.21
 
 # stage columns (x of contact columns and gates)
 C_CK, G_EN, C_Q1 = 300, 530, 835
-CB_X0, CB_L = 990, 4000
+CB_X0, CB_L = 990, 5500
 C_Q2 = CB_X0 + CB_L + 155
 G_RS = C_Q2 + 305
 C_D = G_RS + 305
@@ -45,7 +45,7 @@ G_DI = C_GND + 230
 C_Q3 = G_DI + 250
 G_PA = C_Q3 + 250
 C_SO = G_PA + 420
-STAGE_W = 17 * D.SITE_W
+STAGE_W = -(-(C_SO + 145 + 135) // D.SITE_W) * D.SITE_W
 
 
 def _diff(cv, x0, x1, w):
@@ -112,8 +112,8 @@ def stage(name, mirrored=False):
     _diff(cv, C_SO - e, C_SO + e, WIDE)
     # gates: en and Cb joined by a poly bar above the Q column (the boot node D)
     _gate(cv, G_EN, NW, top=D.POLY_BAR_Y[1])
-    cv.add(L.POLY, (CB_X0, Y0 - R["poly_ext"], CB_X0 + CB_L, D.POLY_BAR_Y[1]))
-    D.poly_bar(cv, G_EN - R["poly_w"] // 2, CB_X0 + 10)
+    cv.add(L.POLY, (CB_X0, Y0 - R["poly_ext"], CB_X0 + CB_L, Y0 + WIDE + R["poly_ext"]))   # Cb: no extra poly over field
+    D.poly_bar(cv, G_EN - R["poly_w"] // 2, CB_X0 + 200)
     _gate(cv, G_RS, NW, top=SO_Y[0])
     _gate(cv, G_DI, NW, top=D.POLY_BAR_Y[0] + 10)
     _gate(cv, G_PA, NW, top=D.POLY_BAR_Y[0] + 10)
@@ -126,7 +126,7 @@ def stage(name, mirrored=False):
     q3 = _column(cv, C_Q3, NW, "Q", 1, narrow=True)
     so = _column(cv, C_SO, WIDE, "SO", 2, top=SO_Y[1], narrow=True)
     # D: double contact on the en/Cb poly, li on the middle row to the rs drain column
-    xd = (CB_X0 + 600, CB_X0 + 600 + LIC + R["licon_s"])
+    xd = (CB_X0 + CB_L - 600 - LIC - R["licon_s"], CB_X0 + CB_L - 600)     # near the rs drain: short D li
     dpad = _poly_contact(cv, xd, D.GATE_LICON_Y[0], "D")
     drow = D.li_bar(cv, dpad[0], dd[2], "D")
     # SO: double contact on the rs gate above the middle row, li row to the pa source column

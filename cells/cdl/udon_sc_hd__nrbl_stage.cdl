@@ -10,7 +10,7 @@
 * Ports: D CK CKB Q SO VGND VNB VPB VPWR
 .subckt udon_sc_hd__nrbl_stage D CK CKB Q SO VGND VNB VPB VPWR
 XEN CK D Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCB Q D Q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=4
+XCB Q D Q VNB sky130_fd_pr__nfet_01v8 w=0.65 l=5.5
 XPA Q Q SO VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRS D SO Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XDI Q CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -2,6 +2,7 @@
 import statistics
 
 from . import parasitics as par
+from . import search as S
 
 
 def _boot_mid(boot):
@@ -71,6 +72,10 @@ def markdown(res):
         t += row("125 C hold: longest gap (us)", lambda d: _f(d["hold"]["max_gap_s"], 1e6))
         t += row("125 C hold: clock period (us)", lambda d: _f(d["hold"]["period_s"], 1e6))
         t += row("125 C hold: first failing gap (us)", lambda d: _f(d["hold"]["first_fail_gap_s"], 1e6))
+    if all("min_phase" in d for d in cs.values()):
+        t += row("shortest flat top that walks (ns)", lambda d: _f(d["min_phase"]["min_th_s"], 1e9, ".0f"))
+        t += row("  fastest clock period (us)",
+                 lambda d: f"{2 * (d['min_phase']['min_th_s'] + 2 * d['nominal']['tr_ns'] * 1e-9 + d['nominal']['gap_ns'] * 1e-9) * 1e6:.2f}")
     t += row("ngspice runs / seconds", lambda d: f"{d['runs']} / {d['seconds']:g}")
     p = res.get("parasitics") or {}
     ptab = ""
@@ -113,13 +118,14 @@ output stays below Vclk / 2; no output above Vclk / 2 in the phases before and a
 
 {t}
 Searches (characterization/nrbl/search.py): the overlap sweep steps the clock overlap (the next
-clock starts rising before the previous one has fallen) until the first failure; the minimum gap is
-a bisection between the last passing and first failing point of the sweep (1 ns resolution); the
-minimum clock height a bisection between 0.5 x and 1 x the corner's clock height (10 mV); the hold a
-bisection on log(gap) at 125 C (ratio 1.25) between the nominal gap and 100 ms for the low
-phase after phase 16 (the token waits in stage 17's boot node; every other phase nominal, since a
+clock starts rising before the previous one has fallen; {', '.join(f'{f:g}' for f in S.OVERLAPS)} x the flat top) until the first failure; the minimum gap is
+a bisection between the last passing and first failing point of the sweep ({S.GAP_TOL * 1e9:g} ns resolution); the
+minimum clock height a bisection between {S.MIN_VCLK_FRAC:g} x and 1 x the corner's clock height ({S.VCLK_TOL * 1e3:g} mV); the hold a
+bisection on log(gap) at {S.HOLD_TEMP:g} C (ratio {S.HOLD_RATIO:g}) between the nominal gap and {S.HOLD_MAX_GAP * 1e3:g} ms for the low
+phase after phase {S.HOLD_AT} (the token waits in stage {S.HOLD_AT + 1}'s boot node; every other phase nominal, since a
 stage holds the token the same way wherever it is). The stated period is that of a clock whose every
-low phase is that long: the slowest clock that still walks the token.
+low phase is that long: the slowest clock that still walks the token. The shortest flat top is a
+bisection on log(flat top) (ratio 1.05) below the nominal one, gap and ramps nominal.
 
 {sweeps}
 ## Bootstrap capacitor vs the letter's divider (comparison, not a pass mark)

@@ -7,6 +7,7 @@ Per corner one ngspice session (corners in parallel) on the 32-stage register (r
     min gap      bisection between the sweep's last pass and first failure (negative = overlap)
     min vclk     bisection on the clock height
     hold         125 C: bisection on the gap (log scale): the longest low phase that keeps the token
+    min phase    bisection on the flat top (log scale): the fastest clock that walks the token
 Writes reports/nrbl.json, reports/nrbl.md and reports/nrbl_outputs.png; exit 1 if the nominal walk
 fails at any corner, 2 on bad input.
 """
@@ -28,7 +29,7 @@ from .session import Session
 ROOT = register.ROOT
 WORK = ROOT / "build" / "nrbl"
 REPORTS = ROOT / "reports"
-TH, GAP, TR = 1000e-9, 20e-9, 2e-9          # nominal clocks: flat top, non-overlap gap, ramps
+TH, GAP, TR = 5e-6, 20e-9, 2e-9             # nominal clocks: flat top, non-overlap gap, ramps
 
 
 def nominal(corner_name) -> Timing:
@@ -67,6 +68,7 @@ def accept_corner(name, nets, n=register.STAGES, searches=True):
             res["min_gap"] = search.min_gap(cc, nom, sweep)
             res["min_clock_height"] = search.min_clock_height(cc, nom)
             res["hold"] = search.hold(cc, nom)
+            res["min_phase"] = search.min_phase(cc, nom)
         res["runs"] = cc.runs
     finally:
         s.close()

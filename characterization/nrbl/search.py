@@ -2,7 +2,7 @@
 
     run(t)              one transient + judge (a run without data counts as a failure, reason kept)
     bisect(ok_at, lo, hi, tol)   lo passes, hi fails (checked first); halve until hi - lo <= tol
-    overlap_sweep       gap = nominal, 0, -OVERLAPS ...: the first failing overlap
+    overlap_sweep       gap = 0, then overlaps of OVERLAPS x the flat top: the first failing overlap
     min_gap             bisection between the last passing and the first failing gap of the sweep
     min_clock_height    bisection on vclk between MIN_VCLK_FRAC x vdd and vdd
     hold                at 125 C, bisection on log(gap) up to HOLD_MAX_GAP for the gap after phase
@@ -15,8 +15,8 @@ from udon_audit.eda import ToolFailed
 
 from . import judge, register
 
-OVERLAPS = (10e-9, 50e-9, 100e-9, 200e-9, 400e-9, 800e-9)   # s, swept until the first failure
-GAP_TOL = 1e-9
+OVERLAPS = (0.002, 0.01, 0.05, 0.1, 0.2, 0.4, 0.8)   # x flat top, swept until the first failure
+GAP_TOL = 5e-9
 VCLK_TOL = 0.01
 MIN_VCLK_FRAC = 0.5
 HOLD_TEMP = 125.0
@@ -64,7 +64,7 @@ def bisect(ok_at, lo, hi, tol, log=False):
 
 def overlap_sweep(c: Corner, nominal):
     pts = []
-    for ov in (0.0,) + OVERLAPS:
+    for ov in (0.0,) + tuple(f * nominal.th for f in OVERLAPS):
         r = c.run(nominal.with_(gap=-ov))
         pts.append({"overlap_ns": ov * 1e9, "pass": r["pass"], "min_swing": r["min_swing"],
                     "worst_other": r["worst_other"], "reasons": r["reasons"][:2]})
