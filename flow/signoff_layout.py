@@ -211,10 +211,10 @@ def main(argv=None):
     except InputError as e:
         print(f"flow.signoff_layout: {e}", file=sys.stderr)
         return 2
-    print(f"{'cell':26} {'taps mg/kl':>10} {'abut mg/kl':>10} {'LVS':>6} {'xor':>8} {'s':>5}  result")
+    print(f"{'cell':32} {'taps mg/kl':>10} {'abut mg/kl':>10} {'LVS':>6} {'xor':>8} {'s':>5}  result")
     for r in rows:
         t, b = r["taps"], r["abut"]
-        print(f"{r['cell']:26} {t['magic']:>4}/{t['klayout']:<5} {b['magic']:>4}/{b['klayout']:<5} "
+        print(f"{r['cell']:32} {t['magic']:>4}/{t['klayout']:<5} {b['magic']:>4}/{b['klayout']:<5} "
               f"{'match' if r['lvs']['match'] else 'FAIL':>6} {len(r['xor']['equal']) or 'differs':>8} "
               f"{r['seconds']:>5}  {'ok' if r['ok'] else 'FAIL'}")
         for rule in sorted(set(t["rules"] + b["rules"])):

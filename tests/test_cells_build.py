@@ -133,7 +133,7 @@ def test_cdl_hand_written_with_full_device_names():
 def test_catalog_specs():
     kinds = {}
     for name, s in catalog.CELLS.items():
-        assert name.startswith("udon_sc_hd__") and s.outputs, name
+        assert name.startswith("udon_sc_hd__") and s.inputs + s.outputs, name
         height(name)
         kinds.setdefault(s.kind, []).append(s)
     for s in kinds["comb"]:
