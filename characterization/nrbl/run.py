@@ -47,7 +47,7 @@ def netlists(kind, gds=None):
     return register.extracted_netlists(Path(gds), WORK / "ext")
 
 
-def accept_corner(name, nets, n=register.STAGES, searches=True):
+def accept_corner(name, nets, n=register.STAGES, searches=True, work=WORK):
     t0 = time.time()
     c = get_corner(name)
     s = Session(register.deck(nets, c.model, n))
@@ -55,9 +55,9 @@ def accept_corner(name, nets, n=register.STAGES, searches=True):
         cc = search.Corner(s, n)
         nom = nominal(name)
         r = cc.run(nom)
-        keep = WORK / f"{name}_nominal.txt"
+        keep = Path(work) / f"{name}_nominal.txt"
         if "data" in r:
-            WORK.mkdir(parents=True, exist_ok=True)
+            keep.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(r["data"], keep)
         res = {"corner": c.name, "model": c.model, "temp": c.temp, "nominal": _timing(nom),
                "walk": {k: r.get(k) for k in ("pass", "min_swing", "worst_other", "boot_max", "reasons")},

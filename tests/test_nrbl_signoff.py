@@ -1,0 +1,98 @@
+"""NRBL cells with the real tools: sign-off of the four cells, and each check failing on its own
+damaged copy (canvases damaged and written to tmp_path at run time):
+    both contacts of nrbl_stage's boot node removed      -> LVS mismatch
+    one of the two mcons of the Q bar removed             -> yield report flags an avoidable single cut, LVS matches
+    nrbl_stage's CK and D pins exchanged                  -> the register simulation fails (4 stages, tt)
+"""
+import json
+
+import pytest
+
+from cells import catalog, draw, nrbl
+from characterization.nrbl import register, run
+from flow import signoff_layout as so
+from udon_audit import layers
+from udon_audit import yield_report
+
+pytestmark = pytest.mark.slow
+STAGE = "udon_sc_hd__nrbl_stage"
+CELLS = [s.name for s in nrbl.CELLS]
+
+
+def write(canvases, path):
+    import gdstk
+    lib = gdstk.Library("t", unit=1e-6, precision=1e-9)
+    for cv in canvases:
+        lib.add(draw.to_gdstk(cv))
+    lib.write_gds(path)
+    return path
+
+
+def library(tmp_path, stage=None):
+    cvs = [catalog.CELLS[n].draw() for n in CELLS]
+    if stage is not None:
+        cvs[CELLS.index(STAGE)] = stage
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    return write(cvs, tmp_path / "nrbl.gds")
+
+
+def inside(c, r):
+    return r[0] <= c[0] and r[1] <= c[1] and c[2] <= r[2] and c[3] <= r[3]
+
+
+def test_cells_sign_off(tmp_path):
+    gds = library(tmp_path)
+    for cell in CELLS:
+        r = so.signoff(cell, gds, tmp_path / cell)
+        assert r["ok"], r
+
+
+def test_boot_node_contacts_removed_fail_lvs(tmp_path):
+    cv = catalog.CELLS[STAGE].draw()
+    d_li = [r for lay, r in cv.nets["D"] + cv.pins["D"] if lay == layers.LI1]
+    gone = [c for c in cv.shapes[layers.LICON] if any(inside(c, r) for r in d_li)]
+    assert len(gone) == 4                        # poly double cut + diffusion double cut
+    cv.shapes[layers.LICON] = [c for c in cv.shapes[layers.LICON] if c not in gone]
+    gds = library(tmp_path, cv)
+    assert so.lvs(STAGE, gds, tmp_path)["match"] is False
+
+
+def _yield(gds, cell, tmp_path):
+    out = tmp_path / "y.json"
+    yield_report.main(["--gds", str(gds), "--cell", cell, "--json", str(out)])
+    (rep,) = [c for c in json.loads(out.read_text())["cells"] if c["cell"] == cell]
+    return rep
+
+
+def test_one_of_two_mcons_removed_is_flagged_by_yield(tmp_path):
+    clean = _yield(library(tmp_path), STAGE, tmp_path)
+    assert clean["avoidable_single_cut"] == 0 and clean["connections"]["mcon"]["multi_cut"] >= 1
+    cv = catalog.CELLS[STAGE].draw()
+    x0 = nrbl.C_Q1 + 500 - nrbl.H
+    (m,) = [c for c in cv.shapes[layers.MCON] if c[0] == x0 and c[1] == nrbl.LOW_MCON[0]]
+    cv.shapes[layers.MCON].remove(m)
+    gds = library(tmp_path, cv)
+    bad = _yield(gds, STAGE, tmp_path)
+    flagged = [s for s in bad["single_cut"] if s["via"] == "mcon" and s["second_cut_fits"]]
+    assert len(flagged) == 1 and bad["score"] < clean["score"]
+    assert so.lvs(STAGE, gds, tmp_path)["match"] is True
+
+
+def swap_pins(cv, a, b):
+    sw = {a: b, b: a}
+    cv.labels = [(lay, sw.get(t, t), x, y) for lay, t, x, y in cv.labels]
+    cv.pins = {sw.get(k, k): v for k, v in cv.pins.items()}
+    cv.nets = {sw.get(k, k): v for k, v in cv.nets.items()}
+    return cv
+
+
+def walk(tmp_path, stage=None):
+    nets = register.extracted_netlists(library(tmp_path, stage), tmp_path / "ext")
+    res, _ = run.accept_corner("tt", nets, n=4, searches=False, work=tmp_path)
+    return res["walk"]
+
+
+def test_clock_and_data_pins_swapped_fail_the_simulation(tmp_path):
+    assert walk(tmp_path / "clean")["pass"] is True
+    bad = walk(tmp_path / "swapped", swap_pins(catalog.CELLS[STAGE].draw(), "CK", "D"))
+    assert bad["pass"] is False and bad["reasons"]
