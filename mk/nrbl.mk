@@ -1,15 +1,16 @@
 # NRBL register (issue 6): acceptance simulation of the 32-stage register.
 #   make nrbl-sim            - Magic-extracted (rc) cells, tt and ss: reports/nrbl.md, nrbl.json, nrbl_outputs.png
 #   make nrbl-sim-schematic  - the same on the hand-written schematics (cells/cdl), report to build/nrbl/schematic
-.PHONY: nrbl-sim nrbl-sim-schematic
+#   make nrbl-views          - Liberty, Verilog and datasheets of the nrbl cells (after nrbl-sim: the sheets quote it)
+.PHONY: nrbl-sim nrbl-sim-schematic nrbl-views
 
-$(VENV)/.plot-stamp: pyproject.toml | venv
-	$(VENV)/bin/pip install -q -e '.[plot]'
-	touch $@
-
-nrbl-sim: venv $(VENV)/.plot-stamp
+nrbl-sim: venv
 	$(VPY) -m characterization.nrbl.run --netlists extracted --out reports
 
-nrbl-sim-schematic: venv $(VENV)/.plot-stamp
+nrbl-sim-schematic: venv
 	mkdir -p $(BUILD)/nrbl/schematic
 	$(VPY) -m characterization.nrbl.run --netlists schematic --out $(BUILD)/nrbl/schematic
+
+# Liberty (tt/ss/ff), Verilog (iverilog walk check) and datasheets of the nrbl cells
+nrbl-views: venv
+	$(VPY) -m characterization.nrbl.liberty_nrbl

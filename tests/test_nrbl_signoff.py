@@ -96,3 +96,29 @@ def test_clock_and_data_pins_swapped_fail_the_simulation(tmp_path):
     assert walk(tmp_path / "clean")["pass"] is True
     bad = walk(tmp_path / "swapped", swap_pins(catalog.CELLS[STAGE].draw(), "CK", "D"))
     assert bad["pass"] is False and bad["reasons"]
+
+
+def test_liberty_min_pulse_width_and_verilog_walk(tmp_path):
+    """The committed tt Liberty: OpenSTA flags a CK pulse shorter than the register needs and accepts
+    the nominal one; the committed Verilog walks a token through 6 stages (iverilog)."""
+    import subprocess
+    from characterization.nrbl import liberty_nrbl as lv
+    from udon_audit import kit
+    kit.require_tool("sta")
+    lib = lv.LIB_DIR / "udon_sc_hd_nrbl__tt_025C_1v80.lib"
+    (tmp_path / "one.v").write_text(
+        f"module one (p1, p2, d, q, so); input p1, p2, d; output q, so;\n"
+        f"  {lv.STAGE} s (.D(d), .CK(p1), .CKB(p2), .Q(q), .SO(so));\nendmodule\n")
+
+    def slack(high_ns):
+        tcl = tmp_path / "mpw.tcl"
+        tcl.write_text(f"read_liberty {lib}\nread_verilog {tmp_path / 'one.v'}\nlink_design one\n"
+                       f"create_clock -name c -period {4 * high_ns} -waveform {{0 {high_ns}}} [get_ports p1]\n"
+                       "report_check_types -min_pulse_width -verbose\n")
+        out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True).stdout
+        assert "required pulse width (high)" in out, out[-500:]
+        return "VIOLATED" in out
+    assert slack(100.0) is True
+    assert slack(run.TH * 1e9) is False
+    ok, msg = lv.check_verilog(lv.VERILOG)
+    assert ok, msg

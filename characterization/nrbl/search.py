@@ -106,5 +106,5 @@ def hold(c: Corner, nominal):
 
 def min_phase(c: Corner, nominal, tol=0.05):
     """Shortest flat top that still walks (bisection on log th), at the nominal gap."""
-    a, b, steps = bisect(lambda th: c.ok(nominal.with_(th=th)), nominal.th, nominal.th / 100, 1 + tol, log=True)
+    a, b, steps = bisect(lambda th: c.ok(nominal.with_(th=th)), nominal.th, nominal.th / 1000, 1 + tol, log=True)
     return {"min_th_s": a, "first_fail_th_s": b, "steps": steps}

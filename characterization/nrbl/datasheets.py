@@ -1,0 +1,156 @@
+"""cells/datasheets/udon_sc_hd__nrbl_*.md from the views measurement (liberty_nrbl.measure per corner)
+and the acceptance report (reports/nrbl.json)."""
+import json
+
+from . import register
+
+SHEETS = register.ROOT / "cells" / "datasheets"
+ACCEPT = register.ROOT / "reports" / "nrbl.json"
+
+STAGE_SCHEMATIC = r"""
+```
+                    CK (this stage's phase)
+                     |
+                     | d
+     D ----+------ g[en]                en   drain CK, gate D, source Q
+           |         | s                Cb   nfet_01v8 gate capacitor: gate D, source = drain = Q
+           +--||-----+------------+-------------------------- Q  (parallel output)
+           |  Cb     |            |
+           |         |            +-- d[di]s -- VGND          di   gate CKB (the other phase)
+           +--- d[rs]s            |      g
+                  g               |      CKB
+                  |               +-- d,g[pa]s --+            pa   diode: gate = drain = Q
+     SO ----------+------------------------------+----------- SO (next stage's D)
+                                                              rs   drain D, gate SO, source Q
+```
+All five devices nfet_01v8 on VNB; en, rs, pa, di W 0.42 / L 0.15; Cb W 0.65 / L 5.5. No device
+touches VPWR: the stage runs from its two clocks (VPWR/VPB only carry the row's rail and nwell)."""
+
+OPERATION = """Operation (Lee, Al-Sarawi, Abbott, Electronics Letters 2003): while the previous stage's phase
+is high, its pass diode charges D to about Vclk - Vt (reduced swing). When CK rises, en conducts
+and Q follows CK; Cb lifts D by Cb/(Cb+Cp) x the swing of Q (bootstrap), so en stays on and Q
+reaches the full clock height. pa charges SO (the next stage's D) to Q - Vt. When CK falls, Q falls
+with it until Q is 2 Vt below SO, when rs shorts Cb and turns en off; CKB (the next phase) then
+empties Q through di. A stage without the token keeps Q low: en's gate is low and di clears Q
+every other phase."""
+
+
+def _acc():
+    return json.loads(ACCEPT.read_text()) if ACCEPT.exists() else None
+
+
+def _timing_table(ms):
+    head = "| | " + " | ".join(ms) + " |\n|---|" + "---|" * len(ms) + "\n"
+    rows = [("clock height Vclk (V)", lambda c: f"{ms[c]['vclk']:g}"),
+            ("CK -> Q rise, 50 %-50 % (ns)", lambda c: f"{ms[c]['timing']['ck_q_rise']:.2f}"),
+            ("Q rise transition 20-80 % (ns)", lambda c: f"{ms[c]['timing']['q_rise_tran']:.1f}"),
+            ("CK -> Q fall (ns)", lambda c: f"{ms[c]['timing']['ck_q_fall']:.2f}"),
+            ("CK -> SO rise to 50 % of its level (ns)", lambda c: f"{ms[c]['timing']['ck_so_rise']:.1f}"),
+            ("SO level held for the next stage (V)", lambda c: f"{ms[c]['timing']['so_level']:.3f}"),
+            ("SO level / Vclk (reduced swing)", lambda c: f"{ms[c]['timing']['so_level'] / ms[c]['vclk']:.2f}"),
+            ("min CK pulse width high (ns)", lambda c: f"{ms[c]['timing']['min_high']:.0f}"),
+            ("pin cap D / CK / CKB, no token (fF)",
+             lambda c: " / ".join(f"{ms[c]['caps'][k] * 1000:.2f}" for k in ("st_d", "st_ck", "st_ckb")))]
+    return head + "".join(f"| {label} | " + " | ".join(f(c) for c in ms) + " |\n" for label, f in rows)
+
+
+def _acceptance(acc):
+    if not acc:
+        return "Acceptance report not found (run `make nrbl-sim`)."
+    cs = acc["corners"]
+    out = [f"From reports/nrbl.md ({acc['netlists']} netlists, {acc['stages']} stages, 128 minimum gates per output):"]
+    for c, d in cs.items():
+        w = d["walk"]
+        line = (f"- {c} ({d['model']}, {d['temp']:g} C, clock {d['nominal']['vclk']:g} V, flat top "
+                f"{d['nominal']['th_ns'] / 1000:g} us): walk {'pass' if w['pass'] else 'FAIL'}, outputs reach "
+                f"{w['min_swing']:.2f} x Vclk, boot node peak {w['boot_max']:.2f} V")
+        if "min_gap" in d:
+            line += (f"; tolerates {-d['min_gap']['min_gap_ns']:.0f} ns clock overlap; min clock height "
+                     f"{d['min_clock_height']['min_vclk']:.3f} V; 125 C hold: clock period up to "
+                     f"{d['hold']['period_s'] * 1e6:.0f} us")
+        out.append(line)
+    p = acc.get("parasitics") or {}
+    for c, m in p.items():
+        out.append(f"- {c}: Cb {m['cb'] * 1e15:.1f} fF, Cp {m['cp'] * 1e15:.2f} fF (extracted); "
+                   f"Cb/(Cb+Cp) x Vclk = {m['divider_cb']:.3f} V vs simulated bootstrap step {m['sim_step']:.3f} V; "
+                   f"the letter's Vboot = Cp/(Cb+Cp) x Vclk = {m['letter_vboot']:.3f} V")
+    return "\n".join(out)
+
+
+def stage_sheet(name, ms, width_um, mirrored):
+    pins = ("P1 = CKB, P2 = CK" if mirrored else "P1 = CK, P2 = CKB")
+    return f"""# {name}
+
+One stage of the NRBL serial-to-parallel register (non-ratioed bootstrap logic){' for the other phase: the same devices with the clock pins exchanged' if mirrored else ''}.
+Size {width_um:.2f} x 2.72 um (SITE unithd). Pins: D (boot node in), CK, CKB, Q (parallel output),
+SO (boot node of the next stage), VPWR/VGND/VPB/VNB. Clock pin sites: P1 (li1 x 3.45, y 1.53-1.87)
+and P2 (x 3.91, y 2.21), {pins}; in a row of alternating nrbl_stage / nrbl_stage_mirrored each phase
+lands on the same site. Hand-written schematic: cells/cdl/{name}.cdl.
+
+## Schematic
+{STAGE_SCHEMATIC}
+
+{OPERATION}
+
+## Reduced swing (read this before using the pins)
+- Q swings the full clock height (bootstrapped) when the stage holds the token, else stays low.
+- D and SO are dynamic, undriven nodes: charged to Vclk - Vt(body) only (table: SO level), then
+  lifted above Vclk by the bootstrap while the stage fires (boot node peak in the acceptance
+  report: 2.9 V at tt with a 1.8 V clock). Do not load them (their capacitance sets the bootstrap
+  ratio), do not buffer or probe them, connect SO only to the next stage's D (or nrbl_end's D).
+- The gate oxide of the previous stage's rs (gate D, channel grounded) and pa (source D, gate at
+  0 V) sees the bootstrapped D (up to ~2.9 V at tt): above the nfet_01v8 1.8 V rating. The letter's circuit does the same
+  (Vclk + Vboot on 2.5 V devices); it is a reliability risk, reported, not waived.
+- The clock height sets the output amplitude (the letter's point); below the minimum clock height
+  in the acceptance report the token is lost.
+
+## Timing model (cells/views/lib/udon_sc_hd_nrbl__<corner>.lib, cells/views/udon_sc_hd_nrbl.v)
+A clocked element on its phase: ff on CK (next_state D); SO = IQ (rising_edge arc from CK), Q = CK & IQ
+(rising_edge and falling_edge arcs from CK); CK has a min_pulse_width (high) check: the shortest
+clock pulse that walks the token (the register's speed limit; OpenSTA reports a violation below it).
+setup/hold of D to CK are 0: the token is written in the previous phase. dont_use / dont_touch:
+instantiate explicitly, never synthesized. Scalar figures at the acceptance clocks (ramps 2 ns,
+flat top 5 us) and load (128 minimum nfet gates on Q), extracted (rc) register, median of stages:
+
+{_timing_table(ms)}
+## Acceptance
+{_acceptance(_acc())}
+"""
+
+
+def single_sheet(name, ms, width_um, what):
+    cap = "in" if name.endswith("_in") else "end"
+    caps = " | ".join(f"{ms[c]['caps'][cap + '_d'] * 1000:.2f} / {ms[c]['caps'][cap + '_ck'] * 1000:.2f}" for c in ms)
+    return f"""# {name}
+
+{what}
+Size {width_um:.2f} x 2.72 um (SITE unithd). One nfet_01v8 W 0.42 / L 0.15; no supply.
+Hand-written schematic: cells/cdl/{name}.cdl.
+
+Pin capacitance D / CK (fF), {' / '.join(ms)}: {caps}
+
+Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
+udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).
+"""
+
+
+def write(ms, widths):
+    SHEETS.mkdir(parents=True, exist_ok=True)
+    out = []
+    for n, mir in ((register.full("nrbl_stage"), False), (register.full("nrbl_stage_mirrored"), True)):
+        out.append(SHEETS / f"{n}.md")
+        out[-1].write_text(stage_sheet(n, ms, widths[n], mir))
+    texts = {register.full("nrbl_in"):
+             "Input clocking transistor of the NRBL register: passes the serial input D to the first stage's\n"
+             "boot node Q while CK (the phase before stage 1) is high; Q holds it (dynamic, reduced swing\n"
+             "Vclk - Vt) until stage 1 fires. Schematic: D -- d[nfet]s -- Q, gate CK. Timer view: latch\n"
+             "(enable CK, data D). Q's boot-node contact is a double cut.",
+             register.full("nrbl_end"):
+             "Final discharge transistor of the NRBL register: D is the node after the last stage (the\n"
+             "last stage's SO, its reset gate); CK, the phase after the last stage's, empties it so that\n"
+             "the last bootstrap capacitor is reset for the next token. Schematic: D -- d[nfet]s -- VGND,\n"
+             "gate CK. No output; D and CK are loads only."}
+    for n, what in texts.items():
+        out.append(SHEETS / f"{n}.md")
+        out[-1].write_text(single_sheet(n, ms, widths[n], what))
+    return out

@@ -1,0 +1,304 @@
+"""Liberty and Verilog views of the NRBL cells: each stage a clocked element on its phase.
+
+Timer view (what the circuit does, seen from the pins):
+    nrbl_stage    ff on CK (next_state D): the token is taken from the boot node D when CK rises.
+                  SO  = IQ          the next stage's boot node: charged while CK is high, held (dynamic)
+                                    until the next CK rise clears it; reduced swing, Vclk - Vt(body)
+                  Q   = CK & IQ     the parallel output: the clock pulse itself, bootstrapped to full
+                                    swing, when the stage holds the token
+                  CKB               the discharge gate (the other phase): a load, no arc
+    nrbl_in       latch on CK (data D): Q (stage 1's boot node) follows the serial input while CK is high
+    nrbl_end      D and CK are loads only
+CK carries min_pulse_width_high: the shortest clock pulse (50 % to 50 %) that still walks the token
+(search.min_phase on the same register), the register's real speed limit; setup/hold are 0 (the token
+is written in the previous phase). Figures are scalar (one operating point): the nominal acceptance clocks (run.TH, run.TR) and the
+acceptance load (128 minimum nfet gates per output), measured on the Magic-extracted (rc) register
+of N_STAGES stages at each corner (stages 2..N-1, median). Pin capacitances: small-signal at 1 MHz.
+CLI: python -m characterization.nrbl.liberty_nrbl [--corners tt ss ff]
+   -> cells/views/lib/udon_sc_hd_nrbl__<corner>.lib, cells/views/udon_sc_hd_nrbl.v (iverilog-checked),
+      cells/datasheets/udon_sc_hd__nrbl_*.md (with the acceptance figures of reports/nrbl.json)
+"""
+import argparse
+import re
+import statistics
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from udon_audit import eda, kit
+from udon_audit.errors import InputError
+
+from .. import libformat
+from ..bench import instance
+from ..corners import corner as get_corner
+from . import judge, register, run, search
+from .session import Session
+
+ROOT = register.ROOT
+LIB_DIR = ROOT / "cells" / "views" / "lib"
+VERILOG = ROOT / "cells" / "views" / "udon_sc_hd_nrbl.v"
+N_STAGES = 8
+F = 1e6
+IN, STAGE, MIRR, END = (register.full(c) for c in register.CELLS)
+
+
+def crossing(t, v, level, after, rising=True):
+    """First time after `after` where v crosses level in the given direction (linear interpolation)."""
+    for i in range(1, len(t)):
+        if t[i] <= after:
+            continue
+        a, b = v[i - 1], v[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            return t[i - 1] + (t[i] - t[i - 1]) * (level - a) / (b - a)
+    raise eda.ToolFailed(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after:g} s")
+
+
+def timing_figures(tab, t, n):
+    """Median over stages 2..n-1 (ns and V): CK->Q rise/fall, Q transitions, CK->SO rise, SO fall after
+    CKB falls (the next stage resets it as its output drops), SO level held before the next phase."""
+    T, vc = tab["time"], t.vclk
+    rows = []
+    for k in range(2, n):
+        q, so = tab[f"v(o{k})"], tab[f"v(b{k + 1})"]
+        up = t.start(k) + t.tr / 2                          # CK 50 % rising
+        down = t.start(k) + 1.5 * t.tr + t.th               # CK 50 % falling
+        lvl = judge.interp(T, so, t.start(k + 1))           # SO level held when this phase ends
+        nxt = t.start(k + 1) + 1.5 * t.tr + t.th            # CKB 50 % falling: the next stage's reset clears SO
+        a, b = t.start(k), t.start(k) + t.tr + t.th         # the clock ramps start (search from there)
+        c = t.start(k + 1) + t.tr + t.th
+        rows.append({
+            "ck_q_rise": crossing(T, q, 0.5 * vc, a) - up,
+            "q_rise_tran": crossing(T, q, 0.8 * vc, a) - crossing(T, q, 0.2 * vc, a),
+            "ck_q_fall": crossing(T, q, 0.5 * vc, b, False) - down,
+            "q_fall_tran": crossing(T, q, 0.2 * vc, b, False) - crossing(T, q, 0.8 * vc, b, False),
+            "ck_so_rise": crossing(T, so, 0.5 * lvl, a) - up,
+            "so_rise_tran": crossing(T, so, 0.8 * lvl, a) - crossing(T, so, 0.2 * lvl, a),
+            "ck_so_fall": crossing(T, so, 0.5 * lvl, c, False) - nxt,
+            # SO first drops to the next output's residue, so its fall is the 80->50 % time x 2
+            "so_fall_tran": 2 * (crossing(T, so, 0.5 * lvl, c, False) - crossing(T, so, 0.8 * lvl, c, False)),
+            "so_level": lvl})
+    out = {k: statistics.median(r[k] for r in rows) for k in rows[0]}
+    return {k: (v if k == "so_level" else v * 1e9) for k, v in out.items()}
+
+
+def cap_deck(nets, model):
+    """Input capacitances (no token: every node at 0 V but D of the 'loaded' case at its precharge)."""
+    port = {c: eda.subckt_ports(p, register.full(c)) for c, p in nets.items()}
+    s = f"* nrbl pin capacitances\n.lib \"{kit.spice_models()}\" {model}\n"
+    s += "".join(f".include \"{p}\"\n" for p in dict.fromkeys(nets.values())) + "VPWR vpwr 0 1.8\n"
+    cases = {"st_ck": ("nrbl_stage", "CK"), "st_ckb": ("nrbl_stage", "CKB"), "st_d": ("nrbl_stage", "D"),
+             "in_d": ("nrbl_in", "D"), "in_ck": ("nrbl_in", "CK"), "end_d": ("nrbl_end", "D"),
+             "end_ck": ("nrbl_end", "CK")}
+    for tag, (cell, pin) in cases.items():
+        pins = {p: f"{tag}_{p.lower()}" for p in port[cell] if p not in ("VGND", "VPWR", "VPB", "VNB")}
+        for p, node in pins.items():
+            s += f"V{tag}_{p} {node} 0 dc 0" + (" ac 1" if p == pin else "") + "\n"
+        s += instance(tag, register.full(cell), port[cell], pins, "vpwr")
+    s += f".control\nac lin 1 {F:g} {F:g}\nlet w2 = 2*pi*{F:g}\n"
+    s += "".join(f"let c_{tag} = abs(imag(i(V{tag}_{pin})))/w2\nprint c_{tag}\n" for tag, (_, pin) in cases.items())
+    return s + "quit\n.endc\n.end\n", list(cases)
+
+
+def pin_caps(nets, model):
+    text, tags = cap_deck(nets, model)
+    log = eda.ngspice(text)
+    out = {}
+    for tag in tags:
+        m = re.search(rf"^c_{tag}\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not m:
+            raise eda.ToolFailed(f"pin capacitance {tag} missing: " + log.strip()[-300:])
+        out[tag] = float(m.group(1)) * 1e12          # pF
+    return out
+
+
+def measure(corner_name, nets):
+    c = get_corner(corner_name)
+    t = run.nominal(corner_name)
+    s = Session(register.deck(nets, c.model, N_STAGES))
+    try:
+        r = register_run(s, t)
+        mp = search.min_phase(search.Corner(s, N_STAGES), t)["min_th_s"]
+    finally:
+        s.close()
+    tm = timing_figures(r, t, N_STAGES)
+    tm["min_high"] = (mp + t.tr) * 1e9          # shortest flat top + one ramp (50 % to 50 %)
+    return {"timing": tm, "caps": pin_caps(nets, c.model), "vclk": t.vclk}
+
+
+def register_run(s, t):
+    res = search.Corner(s, N_STAGES).run(t)
+    if not res["pass"]:
+        raise eda.ToolFailed(f"the register does not walk at the nominal clocks: {res['reasons'][:2]}")
+    return judge.read_wrdata(res["data"])
+
+
+# ------------------------------------------------------------------ Liberty text
+def _scalar(name, v):
+    return f'                {name} (scalar) {{ values ("{libformat._n(v)}"); }}\n'
+
+
+def _arc(related, ttype, rise=None, rtran=None, fall=None, ftran=None):
+    s = (f'            timing () {{\n                related_pin : "{related}";\n'
+         f'                timing_type : "{ttype}";\n')
+    if rise is not None:
+        s += _scalar("cell_rise", rise) + _scalar("rise_transition", rtran)
+    if fall is not None:
+        s += _scalar("cell_fall", fall) + _scalar("fall_transition", ftran)
+    return s + "            }\n"
+
+
+def _constraint(related, ttype, v):
+    return (f'            timing () {{\n                related_pin : "{related}";\n'
+            f'                timing_type : "{ttype}";\n'
+            + _scalar("rise_constraint", v) + _scalar("fall_constraint", v) + "            }\n")
+
+
+def _pin(name, direction, cap=None, extra="", clock=False, min_high=None):
+    s = f'        pin ("{name}") {{\n            direction : "{direction}";\n'
+    if cap is not None:
+        s += f"            capacitance : {libformat._n(cap)};\n"
+    if clock:
+        s += '            clock : "true";\n'
+    if min_high is not None:                    # min_pulse_width: rise_constraint = shortest high pulse
+        s += (f'            timing () {{\n                related_pin : "{name}";\n'
+              f'                timing_type : "min_pulse_width";\n' + _scalar("rise_constraint", min_high)
+              + "            }\n")
+    s += '            related_ground_pin : "VGND";\n            related_power_pin : "VPWR";\n'
+    return s + extra + "        }\n"
+
+
+def _cell(name, area, body):
+    return (f'    cell ("{name}") {{\n        area : {libformat._n(area)};\n        dont_use : true;\n'
+            f'        dont_touch : true;\n' + libformat._PG + body + "    }\n\n")
+
+
+def liberty(corner_name, m, areas):
+    tm, cp = m["timing"], m["caps"]
+    setup = 0.0          # the token must be in D before CK rises: it is written in the previous phase
+    # Q: the clock pulse when the stage holds the token, as clock-to-output arcs on both CK edges
+    # (a combinational CK->Q arc would hide CK's min_pulse_width check from OpenSTA)
+    q_arc = (_arc("CK", "rising_edge", tm["ck_q_rise"], tm["q_rise_tran"])
+             + _arc("CK", "falling_edge", fall=tm["ck_q_fall"], ftran=tm["q_fall_tran"]))
+    so_arc = _arc("CK", "rising_edge", tm["ck_so_rise"], tm["so_rise_tran"], tm["ck_so_fall"], tm["so_fall_tran"])
+    d_con = _constraint("CK", "setup_rising", setup) + _constraint("CK", "hold_rising", 0.0)
+    stage = ('        ff ("IQ", "IQN") {\n            clocked_on : "CK";\n            next_state : "D";\n        }\n'
+             + _pin("CK", "input", cp["st_ck"], clock=True, min_high=tm["min_high"]) + _pin("CKB", "input", cp["st_ckb"])
+             + _pin("D", "input", cp["st_d"], d_con)
+             + _pin("Q", "output", None, '            function : "(CK&IQ)";\n' + q_arc)
+             + _pin("SO", "output", None, '            function : "IQ";\n' + so_arc))
+    body = "".join(_cell(n, areas[n], stage) for n in (STAGE, MIRR))
+    latch = ('        latch ("IQ", "IQN") {\n            enable : "CK";\n            data_in : "D";\n        }\n'
+             + _pin("CK", "input", cp["in_ck"], clock=True) + _pin("D", "input", cp["in_d"])
+             + _pin("Q", "output", None, '            function : "IQ";\n'
+                    + _arc("CK", "rising_edge", tm["ck_so_rise"], tm["so_rise_tran"], tm["ck_so_fall"],
+                           tm["so_fall_tran"])))
+    body = _cell(IN, areas[IN], latch) + body
+    body += _cell(END, areas[END], _pin("CK", "input", cp["end_ck"]) + _pin("D", "input", cp["end_d"]))
+    c = get_corner(corner_name)
+    return libformat.header(f"udon_sc_hd_nrbl__{c.name}", c) + "\n" + body + "}\n"
+
+
+# ------------------------------------------------------------------ Verilog
+def verilog(ms):
+    """Behavioural models; path delays min:typ:max = ff:tt:ss where measured (else tt)."""
+    def d(key):
+        v = [ms.get(c, ms["tt"])["timing"][key] for c in ("ff", "tt", "ss")]
+        return ":".join(f"{x:.3f}" for x in v)
+    pwr = "`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n`endif\n"
+    inout = "`ifdef USE_POWER_PINS\n  inout VPWR, VGND, VPB, VNB;\n`endif\n"
+    head = ("// NRBL register cells: behavioural models, path delays in ns (min:typ:max = ff:tt:ss) at the\n"
+            "// acceptance clocks and load. Generated by characterization/nrbl/liberty_nrbl.py.\n"
+            "// SO is a dynamic node with a reduced swing (Vclk - Vt): see cells/datasheets.\n"
+            "`timescale 1ns / 1ps\n\n")
+    stage = ""
+    for n in (STAGE, MIRR):
+        stage += (f"`celldefine\nmodule {n} (Q, SO, D, CK, CKB\n{pwr});\n  output Q, SO;\n  input D, CK, CKB;\n{inout}"
+                  "  reg token;\n  initial token = 1'b0;\n  always @(posedge CK) token <= D;\n"
+                  "  assign SO = token;\n  assign Q = CK & token;\n  specify\n"
+                  f"    (CK => Q) = ({d('ck_q_rise')}, {d('ck_q_fall')});\n"
+                  f"    (posedge CK => (SO +: D)) = ({d('ck_so_rise')}, {d('ck_so_fall')});\n"
+                  "  endspecify\nendmodule\n`endcelldefine\n\n")
+    nin = (f"`celldefine\nmodule {IN} (Q, D, CK\n{pwr});\n  output Q;\n  input D, CK;\n{inout}"
+           "  reg q;\n  initial q = 1'b0;\n  always @(CK or D) if (CK) q = D;\n  assign Q = q;\n"
+           "endmodule\n`endcelldefine\n\n")
+    end = f"`celldefine\nmodule {END} (D, CK\n{pwr});\n  input D, CK;\n{inout}endmodule\n`endcelldefine\n"
+    return head + nin + stage + end
+
+
+def check_verilog(path, n=6):
+    """iverilog: nrbl_in, n alternating stages, nrbl_end; one token: exactly one Q high in every
+    phase, in order, and none before or after."""
+    kit.require_tool("iverilog")
+    insts = [f"  {IN} i (.D(din), .CK(p2), .Q(b[1]));"]
+    for k in range(1, n + 1):
+        cell, ck, ckb = (STAGE, "p1", "p2") if k % 2 else (MIRR, "p2", "p1")
+        insts.append(f"  {cell} s{k} (.D(b[{k}]), .CK({ck}), .CKB({ckb}), .Q(q[{k}]), .SO(b[{k + 1}]));")
+    insts.append(f"  {END} e (.D(b[{n + 1}]), .CK({'p1' if (n + 1) % 2 else 'p2'}));")
+    tb = f"""`timescale 1ns / 1ps
+module tb;
+  reg p1 = 0, p2 = 0, din = 0; wire [{n}:1] q; wire [{n + 1}:1] b; integer k, bad = 0;
+{chr(10).join(insts)}
+  initial begin
+    din = 1; #100 p2 = 1; #5000 p2 = 0; #20 din = 0;
+    for (k = 1; k <= {n + 2}; k = k + 1) begin
+      if (k % 2) p1 = 1; else p2 = 1;
+      #4000;
+      if (k <= {n} && q !== ({n}'b1 << (k - 1))) bad = bad + 1;
+      if (k > {n} && q !== 0) bad = bad + 1;
+      if (k % 2) p1 = 0; else p2 = 0;
+      #20;
+    end
+    $display("BAD %0d", bad); $finish;
+  end
+endmodule
+"""
+    with tempfile.TemporaryDirectory() as w:
+        (Path(w) / "tb.v").write_text(tb)
+        p = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", f"{w}/sim", str(path), f"{w}/tb.v"],
+                           capture_output=True, text=True)
+        if p.returncode:
+            return False, (p.stdout + p.stderr)[-400:]
+        r = subprocess.run(["vvp", "-n", f"{w}/sim"], capture_output=True, text=True)
+    return "BAD 0" in r.stdout, r.stdout.strip()[-200:]
+
+
+def areas():
+    from cells import catalog
+    return {n: catalog.CELLS[n].draw().width / 1000 * 2.72 for n in (IN, STAGE, MIRR, END)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="characterization.nrbl.liberty_nrbl")
+    ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    ap.add_argument("--gds", help="GDS holding the four nrbl cells (default: build them)")
+    a = ap.parse_args(argv)
+    try:
+        for c in a.corners:
+            get_corner(c)
+        nets = run.netlists("extracted", a.gds)
+        with ThreadPoolExecutor(len(a.corners)) as pool:
+            ms = dict(zip(a.corners, pool.map(lambda c: measure(c, nets), a.corners)))
+    except InputError as e:
+        print(f"characterization.nrbl.liberty_nrbl: {e}", file=sys.stderr)
+        return 2
+    LIB_DIR.mkdir(parents=True, exist_ok=True)
+    ar = areas()
+    for c, m in ms.items():
+        out = LIB_DIR / f"udon_sc_hd_nrbl__{get_corner(c).name}.lib"
+        out.write_text(liberty(c, m, ar))
+        print(c, " ".join(f"{k}={v:.3f}" for k, v in m["timing"].items()), "|",
+              " ".join(f"{k}={v * 1000:.2f}fF" for k, v in m["caps"].items()))
+        print(f"wrote {out}")
+    from . import datasheets
+    for f in datasheets.write(ms, {n: a / 2.72 for n, a in ar.items()}):
+        print(f"wrote {f}")
+    VERILOG.write_text(verilog(ms))
+    ok, msg = check_verilog(VERILOG)
+    print(f"wrote {VERILOG}; iverilog walk check: {'pass' if ok else 'FAIL'} ({msg})")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,9 +28,9 @@ output stays below Vclk / 2; no output above Vclk / 2 in the phases before and a
 | 125 C hold: longest gap (us) | 346.9 | 168.3 |
 | 125 C hold: clock period (us) | 703.8 | 346.7 |
 | 125 C hold: first failing gap (us) | 391.3 | 189.9 |
-| shortest flat top that walks (ns) | 262 | 3021 |
-|   fastest clock period (us) | 0.57 | 6.09 |
-| ngspice runs / seconds | 47 / 72.1 | 43 / 65.1 |
+| shortest flat top that walks (ns) | 264 | 3076 |
+|   fastest clock period (us) | 0.58 | 6.20 |
+| ngspice runs / seconds | 48 / 125.5 | 44 / 119.5 |
 
 Searches (characterization/nrbl/search.py): the overlap sweep steps the clock overlap (the next
 clock starts rising before the previous one has fallen; 0.002, 0.01, 0.05, 0.1, 0.2, 0.4, 0.8 x the flat top) until the first failure; the minimum gap is
