@@ -55,15 +55,11 @@ module udon_sc_hd__nrbl_stage_mirrored (Q, SO, D, CK, CKB
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif
-  reg token;
-  initial token = 1'b0;
-  always @(posedge CK) token <= D;
-  assign SO = token;
-  assign Q = CK & token;
-  specify
-    (CK => Q) = (0.486:1.236:7.204, 0.306:0.499:0.812);
-    (posedge CK => (SO +: D)) = (1.998:5.965:52.418, 1.254:1.695:3.415);
-  endspecify
+  udon_sc_hd__nrbl_stage s (.Q(Q), .SO(SO), .D(D), .CK(CK), .CKB(CKB)
+`ifdef USE_POWER_PINS
+    , .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB)
+`endif
+  );
 endmodule
 `endcelldefine
 

@@ -187,7 +187,7 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3063887553"); }
+                cell_fall (scalar) { values ("0.3063887548"); }
                 fall_transition (scalar) { values ("1.1751348747"); }
             }
         }
@@ -285,7 +285,7 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3063887553"); }
+                cell_fall (scalar) { values ("0.3063887548"); }
                 fall_transition (scalar) { values ("1.1751348747"); }
             }
         }

@@ -101,10 +101,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177691824"); }
+                cell_rise (scalar) { values ("52.4177694498"); }
                 rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667461"); }
-                fall_transition (scalar) { values ("1.7824578647"); }
+                cell_fall (scalar) { values ("3.4149667446"); }
+                fall_transition (scalar) { values ("1.7824578634"); }
             }
         }
     }
@@ -181,14 +181,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.2035083559"); }
+                cell_rise (scalar) { values ("7.2035082794"); }
                 rise_transition (scalar) { values ("75.5771302010"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8121746001"); }
-                fall_transition (scalar) { values ("1.2305273943"); }
+                cell_fall (scalar) { values ("0.8121745997"); }
+                fall_transition (scalar) { values ("1.2305273946"); }
             }
         }
         pin ("SO") {
@@ -199,10 +199,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177691824"); }
+                cell_rise (scalar) { values ("52.4177694498"); }
                 rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667461"); }
-                fall_transition (scalar) { values ("1.7824578647"); }
+                cell_fall (scalar) { values ("3.4149667446"); }
+                fall_transition (scalar) { values ("1.7824578634"); }
             }
         }
     }
@@ -279,14 +279,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.2035083559"); }
+                cell_rise (scalar) { values ("7.2035082794"); }
                 rise_transition (scalar) { values ("75.5771302010"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8121746001"); }
-                fall_transition (scalar) { values ("1.2305273943"); }
+                cell_fall (scalar) { values ("0.8121745997"); }
+                fall_transition (scalar) { values ("1.2305273946"); }
             }
         }
         pin ("SO") {
@@ -297,10 +297,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177691824"); }
+                cell_rise (scalar) { values ("52.4177694498"); }
                 rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667461"); }
-                fall_transition (scalar) { values ("1.7824578647"); }
+                cell_fall (scalar) { values ("3.4149667446"); }
+                fall_transition (scalar) { values ("1.7824578634"); }
             }
         }
     }

@@ -101,10 +101,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940383"); }
+                cell_rise (scalar) { values ("5.9645940481"); }
                 rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517610"); }
-                fall_transition (scalar) { values ("0.6049087648"); }
+                cell_fall (scalar) { values ("1.6947517603"); }
+                fall_transition (scalar) { values ("0.6049087637"); }
             }
         }
     }
@@ -188,7 +188,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 related_pin : "CK";
                 timing_type : "falling_edge";
                 cell_fall (scalar) { values ("0.4993132424"); }
-                fall_transition (scalar) { values ("1.1306644368"); }
+                fall_transition (scalar) { values ("1.1306644372"); }
             }
         }
         pin ("SO") {
@@ -199,10 +199,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940383"); }
+                cell_rise (scalar) { values ("5.9645940481"); }
                 rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517610"); }
-                fall_transition (scalar) { values ("0.6049087648"); }
+                cell_fall (scalar) { values ("1.6947517603"); }
+                fall_transition (scalar) { values ("0.6049087637"); }
             }
         }
     }
@@ -286,7 +286,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 related_pin : "CK";
                 timing_type : "falling_edge";
                 cell_fall (scalar) { values ("0.4993132424"); }
-                fall_transition (scalar) { values ("1.1306644368"); }
+                fall_transition (scalar) { values ("1.1306644372"); }
             }
         }
         pin ("SO") {
@@ -297,10 +297,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940383"); }
+                cell_rise (scalar) { values ("5.9645940481"); }
                 rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517610"); }
-                fall_transition (scalar) { values ("0.6049087648"); }
+                cell_fall (scalar) { values ("1.6947517603"); }
+                fall_transition (scalar) { values ("0.6049087637"); }
             }
         }
     }
