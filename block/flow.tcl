@@ -55,7 +55,61 @@ step tapcell {
   source $P/tapcell.tcl
 }
 
+# CHAIN (optional): instances placed in this order along the single-height rows, serpentine from the
+# bottom row (right-to-left rows mirrored about y), between the tap cells, FIRM, before global placement. The NRBL register's boot nodes
+# (a stage's SO to the next stage's D) are bootstrapped capacitive nodes: every um of wire adds to their
+# parasitic capacitance, so the stages sit one after the other (the placer puts their output buffers).
+proc occupied {row} {
+  set rb [$row getBBox]; set spans {}
+  foreach i [[ord::get_db_block] getInsts] {
+    if {![$i isPlaced]} continue
+    set b [$i getBBox]
+    if {[$b yMin] < [$rb yMax] && [$b yMax] > [$rb yMin]} { lappend spans [list [$b xMin] [$b xMax]] }
+  }
+  return $spans
+}
+proc fits {x w spans} {
+  foreach s $spans { if {$x < [lindex $s 1] && $x + $w > [lindex $s 0]} { return 0 } }
+  return 1
+}
+# right-to-left rows take the cells mirrored about y, so that each SO still faces the next D
+proc flip {orient ltr} {
+  if {$ltr} { return $orient }
+  return [dict get {R0 MY MX R180} $orient]
+}
+proc place_chain {names} {
+  set block [ord::get_db_block]
+  set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} \
+    [lsearch -all -inline -not [lmap r [$block getRows] {expr {[[$r getSite] getName] eq "unithd" ? $r : ""}}] {}]]
+  set r 0; set k 0
+  foreach row $rows {
+    set rb [$row getBBox]; set site [[$row getSite] getWidth]; set spans [occupied $row]
+    set ltr [expr {$r % 2 == 0}]
+    set x [expr {$ltr ? [$rb xMin] : [$rb xMax]}]
+    while {$k < [llength $names]} {
+      set inst [$block findInst [lindex $names $k]]
+      set w [[$inst getMaster] getWidth]
+      set x0 [expr {$ltr ? $x : $x - $w}]
+      while {($ltr ? $x0 + $w <= [$rb xMax] : $x0 >= [$rb xMin]) && ![fits $x0 $w $spans]} {
+        set x0 [expr {$ltr ? $x0 + $site : $x0 - $site}]
+      }
+      if {$ltr ? $x0 + $w > [$rb xMax] : $x0 < [$rb xMin]} break
+      $inst setOrient [flip [$row getOrient] $ltr]
+      $inst setLocation $x0 [$rb yMin]
+      $inst setPlacementStatus FIRM
+      lappend spans [list $x0 [expr {$x0 + $w}]]
+      set x [expr {$ltr ? $x0 + $w : $x0}]
+      incr k
+    }
+    incr r
+    if {$k == [llength $names]} break
+  }
+  if {$k < [llength $names]} { error "CHAIN: only $k of [llength $names] instances fit in the rows" }
+  puts "CHAIN_PLACED $k in $r rows"
+}
+
 step place {
+  if {[info exists ::env(CHAIN)] && $::env(CHAIN) ne ""} { place_chain $::env(CHAIN) }
   global_placement -density 0.6 -skip_io
   place_pins -hor_layers met3 -ver_layers met2
   global_placement -density 0.6

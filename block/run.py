@@ -22,9 +22,10 @@ from . import lvs, netlist, report, results, sim, views
 
 HERE = Path(__file__).resolve().parent
 BUILD = views.ROOT / "build" / "block"
-UTIL = {"nrbl32": 40, "allcells": 30}   # placement utilisation, percent
+UTIL = {"nrbl32": 65, "allcells": 30}   # placement utilisation, percent
 MIN_CORE_UM = 32.64                      # see flow.tcl: room for the met4/met5 straps
 DONT_TOUCH = {"nrbl32": "phi1 phi2 phi1_g phi2_g clk", "allcells": "a"}
+CHAIN = {"nrbl32": ["u_in", *(f"u_stage{k}" for k in range(netlist.STAGES)), "u_end"]}   # see flow.tcl
 
 
 def _sh(cmd, cwd, env=None, timeout=900):
@@ -71,7 +72,7 @@ class Run:
                    LEFS=" ".join(map(str, self.v.lefs)), LIBS=" ".join(map(str, self.v.libs["tt"])),
                    UTIL=str(UTIL[self.design]), MIN_CORE=str(MIN_CORE_UM), ADDITIONAL_SITES="unithddbl", TAP_CELL_NAME=views.TAP,
                    FILL_CELLS=" ".join(views.FILLS), DONT_TOUCH_NETS=DONT_TOUCH[self.design],
-                   THREADS=str(self.threads))
+                   THREADS=str(self.threads), CHAIN=" ".join(CHAIN.get(self.design, [])))
         (self.out / "drt.rpt").unlink(missing_ok=True)
         rc, log = _sh([kit.require_tool("openroad"), "-no_splash", "-exit", str(HERE / "flow.tcl")], self.out, env)
         (self.out / "openroad.log").write_text(log)

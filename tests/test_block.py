@@ -140,7 +140,10 @@ def test_token_walk_judge():
     swapped[3], swapped[4] = 4, 3
     assert "q4 before q3" in sim.walk(_walk_table(swapped), 0.9, 0)["summary"]
     assert "high together" in sim.walk(_walk_table(list(range(n)), overlap=0.5), 0.9, 0)["summary"]
-    assert "q7: 2 pulses" in sim.walk(_walk_table(list(range(n)), extra=7), 0.9, 0)["summary"]
+    assert "q7 pulses 1 more time(s)" in sim.walk(_walk_table(list(range(n)), extra=7), 0.9, 0)["summary"]
+    silent = _walk_table(list(range(n)))
+    silent["v(q5)"] = [0.0] * len(silent["time"])
+    assert "no pulse on q5" in sim.walk(silent, 0.9, 0)["summary"]
 
 
 def test_wrdata_reader(tmp_path):
