@@ -20,7 +20,7 @@ def _fmt(check, *keys):
 def write(runs, total_s, v, threads):
     lines = ["# Placed-and-routed blocks (issue 7)", "",
              f"Cells: {runs[0]['cells']}. Written by `python -m block.run --report` (`make block-signoff`); "
-             f"OpenROAD {_version()}, {threads} threads on a {_cores()}-core machine, {total_s:.0f} s in all.", "",
+             f"OpenROAD {_version()}, {threads} threads, {_cores()} cores available, {total_s:.0f} s in all.", "",
              "| | " + " | ".join(r["design"] for r in runs) + " |", "|---" * (len(runs) + 1) + "|"]
     pnr = [r["checks"].get("pnr", {}) for r in runs]
     rows = [("die (um)", [" x ".join(f"{d:.2f}" for d in p.get("die_um", [])) for p in pnr]),
@@ -36,6 +36,8 @@ def write(runs, total_s, v, threads):
         rows.append((f"STA {c}: setup / hold slack (ns)",
                      [_fmt(r["checks"].get(f"sta_{c}"), "setup_slack_ns", "hold_slack_ns") for r in runs]))
     rows.append(("token walk, extracted, tt", [_fmt(r["checks"].get("sim_tt"), "summary") for r in runs]))
+    rows.append(("  clock period (us) / stage output peaks (V) / boot peaks (V)",
+                 [_walk(r["checks"].get("sim_tt")) for r in runs]))
     for name, vals in rows:
         lines.append(f"| {name} | " + " | ".join(str(x) for x in vals) + " |")
     lines += ["", "Runtimes (s), OpenROAD steps from block/flow.tcl:", "",
@@ -44,13 +46,60 @@ def write(runs, total_s, v, threads):
     for k in dict.fromkeys(keys):
         vals = [r["checks"].get("pnr", {}).get("steps_s", {}).get(k, r["steps_s"].get(k, "")) for r in runs]
         lines.append(f"| {k} | " + " | ".join(str(x) for x in vals) + " |")
-    lines += ["", "Verdict: " + ", ".join(f"{r['design']} {'PASS' if r['pass'] else 'FAIL'}" for r in runs), ""]
+    lines += ["", "Verdict: " + ", ".join(f"{r['design']} {'PASS' if r['pass'] else 'FAIL'}" for r in runs), "",
+              NOTES]
     (REPORTS / "block.md").write_text("\n".join(lines))
     gds = Path(runs[0]["gds"])
     if gds.exists():
         subprocess.run([kit.require_tool("klayout"), "-zz", "-r", str(Path(__file__).with_name("png.py")),
                         "-rd", f"gds={gds}", "-rd", f"lyp={v.lyp}", "-rd", f"out={REPORTS / 'block.png'}",
                         "-rd", f"px={PNG_PX}"], check=True, capture_output=True, timeout=120)
+
+
+def _walk(c):
+    if not c or "period_us" not in c:
+        return ""
+    lo_o, hi_o = c["stage_output_peak_v"]
+    lo_b, hi_b = c["boot_peak_v"]
+    return f"{c['period_us']:g} / {lo_o:.2f}-{hi_o:.2f} / {lo_b:.2f}-{hi_b:.2f}"
+
+
+NOTES = """## How the blocks are made (block/flow.tcl, block/run.py)
+
+- Netlists: block/nrbl32.v and block/allcells.v, written by block/netlist.py (nrbl_in, 32 stages alternating
+  nrbl_stage on phi1 / nrbl_stage_mirrored on phi2, nrbl_end; clkgen2ph_1 -> one clkbuf_16 per phase; a buf_2
+  on each output; allcells: every other cell in one chain, and conb_1).
+- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + kit tap/fill LEF from $FLOW_HOME, our LEF and Liberty.
+  `initialize_floorplan -site unithd -additional_sites unithddbl` (the tech LEF's double-height site, which
+  our clkbuf_16/clkinv_16 use; a SITE declared in a cell LEF is accepted too). Kit tap cells by the platform's
+  tapcell.tcl (distance 14 um), the platform's pdn.tcl (met1 rails, met4/met5 straps), global and detailed
+  placement, global and detailed route (0 violations required, read from the log and the DRC report), kit fill.
+- Our clock cells stay ours: no CTS, repair_design, repair_timing, remove_buffers or buffer_ports is called;
+  the clock nets (clk, phi1_g, phi2_g, phi1, phi2) and, after the power connections, every instance are
+  dont_touch; the routed netlist must match the source in LVS.
+- The NRBL stages are placed in order along the rows before global placement (boot nodes 0.3-2.2 fF of
+  wire). Scattered by the placer the token died at q11 (2 us clock); with the output buffers between the
+  stages (boot wires up to 3.4 fF at the row ends) at q18.
+- The grid is made after placement with temporary met2+ obstructions over cells that use met2: pdngen does not
+  look into standard cells, and its met1-met4 via stack shorted the double-height clkbuf_16's met2 output
+  straps to VDD (LVS found it).
+- GDS: the DEF merged with build/cells/udon_sc_hd.gds and the kit GDS read from $PDK_ROOT (block/merge.py,
+  klayout.db; block pin shapes drawn as metal). Magic DRC (full) and the kit's KLayout deck on it; Magic
+  `extract no all` + netgen against OpenROAD's power-aware Verilog converted to SPICE with our CDLs (kit
+  spice for tap/fill). OpenSTA at tt and ss with OpenROAD's SPEF. Token walk: Magic rc extraction of the
+  routed block, ngspice at tt; the clock keeps running after the walk and every output must pulse once.
+- The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
+  register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
+
+## Finding
+
+In the routed register the token walks q0..q31 in order, but the last stage fires again on every later
+phi2 pulse: its boot node is left at ~1.16 V. Its reset device is gated by the node after the last stage,
+which nothing bootstraps (peak 1.28 V) and which nrbl_end empties as soon as phi1 rises, so the reset does
+not finish before the next phase. The NRBL bench's deck (characterization/nrbl/register.py, extracted cells,
+4 stages, 0.2 ns gap) leaves the same 1.16 V on its last boot node; its judge stops at phase n+1, the phase
+before the re-fire. A fix belongs in the NRBL cells (e.g. nrbl_end discharging the last stage's boot node).
+"""
 
 
 def _version():
@@ -60,4 +109,4 @@ def _version():
 
 def _cores():
     import os
-    return os.cpu_count()
+    return len(os.sched_getaffinity(0))

@@ -3,7 +3,7 @@
 Magic extracts the routed nrbl32 with coupling capacitance ("rc"); ngspice runs it at tt with the one
 model file (kit.spice_models()), clk into our clkgen2ph_1, and din high for one clock period, so that
 nrbl_in takes one token. The letter's 50 MHz is out of reach for these minimum SKY130 stages in the routed
-block: at a 20 ns period stage 0's output reaches 1.37 V and leaves 0.6 V on the next boot node (the
+block: at a 20 ns period stage 0's output reaches 1.27 V and leaves 0.51 V on the next boot node (the
 token stops at q0); at 400 ns the outputs shrink stage by stage (1.80, 1.67, 1.26, 0.32 V) and the token
 dies at q3. We run at 2 us (1 us phases; F's bench: fastest 0.57 us with 128-gate loads). Pass: every output pulses exactly once over the whole run (the clock keeps
 running after the walk), the pulses come in the order q0, q1, ..., q31, and no two outputs are high at once.

@@ -1,0 +1,79 @@
+# Placed-and-routed blocks (issue 7)
+
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 79 s in all.
+
+| | nrbl32 | allcells |
+|---|---|---|
+| die (um) | 48.96 x 48.96 | 38.08 x 38.08 |
+| cell area (um2) | 1244.0 | 183.0 |
+| utilisation (%) | 66.0 | 17.0 |
+| wirelength (um) | 1083.0 | 119.0 |
+| detailed-route DRC violations | 0 | 0 |
+| antenna violations (reported) | 0 | 0 |
+| Magic DRC | pass (0) | pass (0) |
+| KLayout DRC (kit deck) | pass (0) | pass (0) |
+| netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
+| STA tt: setup / hold slack (ns) | pass (897.431, 101.376) | pass (2.761, 2.052) |
+| STA ss: setup / hold slack (ns) | pass (876.928, 102.064) | pass (2.179, 2.583) |
+| token walk, extracted, tt | FAIL (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; q31 pulses 2 more time(s) after its turn) | not run |
+|   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.62-2.79 |  |
+
+Runtimes (s), OpenROAD steps from block/flow.tcl:
+
+| step | nrbl32 | allcells |
+|---|---|---|
+| read | 0.12 | 0.09 |
+| floorplan | 0.01 | 0.0 |
+| tapcell | 0.0 | 0.0 |
+| place | 0.06 | 0.0 |
+| pdn | 0.05 | 0.02 |
+| grt | 0.07 | 0.05 |
+| drt | 5.59 | 1.61 |
+| fill | 0.01 | 0.0 |
+| write | 0.08 | 0.03 |
+| pnr | 6.14 | 1.98 |
+| merge | 0.24 | 0.11 |
+| magic_drc | 1.59 | 1.19 |
+| klayout_drc | 4.1 | 3.34 |
+| lvs | 1.21 | 1.07 |
+| sta_tt | 0.07 | 0.04 |
+| sta_ss | 0.06 | 0.04 |
+| sim_tt | 57.99 |  |
+
+Verdict: nrbl32 FAIL, allcells PASS
+
+## How the blocks are made (block/flow.tcl, block/run.py)
+
+- Netlists: block/nrbl32.v and block/allcells.v, written by block/netlist.py (nrbl_in, 32 stages alternating
+  nrbl_stage on phi1 / nrbl_stage_mirrored on phi2, nrbl_end; clkgen2ph_1 -> one clkbuf_16 per phase; a buf_2
+  on each output; allcells: every other cell in one chain, and conb_1).
+- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + kit tap/fill LEF from $FLOW_HOME, our LEF and Liberty.
+  `initialize_floorplan -site unithd -additional_sites unithddbl` (the tech LEF's double-height site, which
+  our clkbuf_16/clkinv_16 use; a SITE declared in a cell LEF is accepted too). Kit tap cells by the platform's
+  tapcell.tcl (distance 14 um), the platform's pdn.tcl (met1 rails, met4/met5 straps), global and detailed
+  placement, global and detailed route (0 violations required, read from the log and the DRC report), kit fill.
+- Our clock cells stay ours: no CTS, repair_design, repair_timing, remove_buffers or buffer_ports is called;
+  the clock nets (clk, phi1_g, phi2_g, phi1, phi2) and, after the power connections, every instance are
+  dont_touch; the routed netlist must match the source in LVS.
+- The NRBL stages are placed in order along the rows before global placement (boot nodes 0.3-2.2 fF of
+  wire). Scattered by the placer the token died at q11 (2 us clock); with the output buffers between the
+  stages (boot wires up to 3.4 fF at the row ends) at q18.
+- The grid is made after placement with temporary met2+ obstructions over cells that use met2: pdngen does not
+  look into standard cells, and its met1-met4 via stack shorted the double-height clkbuf_16's met2 output
+  straps to VDD (LVS found it).
+- GDS: the DEF merged with build/cells/udon_sc_hd.gds and the kit GDS read from $PDK_ROOT (block/merge.py,
+  klayout.db; block pin shapes drawn as metal). Magic DRC (full) and the kit's KLayout deck on it; Magic
+  `extract no all` + netgen against OpenROAD's power-aware Verilog converted to SPICE with our CDLs (kit
+  spice for tap/fill). OpenSTA at tt and ss with OpenROAD's SPEF. Token walk: Magic rc extraction of the
+  routed block, ngspice at tt; the clock keeps running after the walk and every output must pulse once.
+- The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
+  register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
+
+## Finding
+
+In the routed register the token walks q0..q31 in order, but the last stage fires again on every later
+phi2 pulse: its boot node is left at ~1.16 V. Its reset device is gated by the node after the last stage,
+which nothing bootstraps (peak 1.28 V) and which nrbl_end empties as soon as phi1 rises, so the reset does
+not finish before the next phase. The NRBL bench's deck (characterization/nrbl/register.py, extracted cells,
+4 stages, 0.2 ns gap) leaves the same 1.16 V on its last boot node; its judge stops at phase n+1, the phase
+before the re-fire. A fix belongs in the NRBL cells (e.g. nrbl_end discharging the last stage's boot node).
