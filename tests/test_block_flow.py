@@ -1,5 +1,7 @@
 """The block flow end to end on allcells (our cells when their views exist, else the kit stand-ins), and each
 sign-off check on its own damaged copy of the routed block."""
+import re
+
 import klayout.db as db
 import pytest
 
@@ -66,3 +68,37 @@ def test_unreachable_clock_fails_sta(routed, tmp_path):
     sdc.write_text(run.HERE.joinpath("allcells.sdc").read_text().replace("-period 5.0", "-period 0.05"))
     ok, f = routed.sta("tt", sdc)
     assert not ok and f["setup_slack_ns"] < 0
+
+
+@pytest.fixture(scope="module")
+def register_layout(tmp_path_factory):
+    """nrbl32 placed and routed (no sign-off) and its LVS extraction; our views only."""
+    v = views.load()
+    if v.missing:
+        pytest.skip("our cell views are not built: " + ", ".join(v.missing))
+    r = run.Run("nrbl32", v, threads=2)
+    r.run(signoff=False)
+    assert r.res["checks"]["pnr"]["drt_violations"] == 0
+    return eda.magic_extract(r.gds, "nrbl32", tmp_path_factory.mktemp("ext") / "nrbl32.spice", "lvs")
+
+
+def test_register_chain_is_found_and_a_cut_boot_net_is_caught(register_layout, tmp_path):
+    from block import sim
+    stages = sim.chain(register_layout)
+    assert len(stages) == 32 and len({b for b, _ in stages}) == 32
+    boot = stages[10][0]
+    text = register_layout.read_text()
+    bad = tmp_path / "cut.spice"
+    # stage 10's boot net loses its driver: the previous stage's SO pin goes to a new net
+    ports = {c: eda.subckt_ports(register_layout, c) for c in ("udon_sc_hd__nrbl_stage", "udon_sc_hd__nrbl_stage_mirrored")}
+    lines = []
+    for name, nodes, cell in sim.instances(text):
+        if cell in ports and dict(zip(ports[cell], nodes)).get("SO") == boot:
+            nodes = [n if p != "SO" else "cut_net" for p, n in zip(ports[cell], nodes)]
+        lines.append(" ".join([name, *nodes, cell]))
+    head = re.search(r"^\.subckt nrbl32\b[^\n]*(\n\+[^\n]*)*", text, re.M).group(0)
+    body = re.sub(r"^\.subckt nrbl32\b.*?^\.ends", lambda m: head + "\n" + "\n".join(lines) + "\n.ends", text,
+                  flags=re.M | re.S)
+    bad.write_text(body)
+    with pytest.raises(eda.ToolFailed, match="chains 10 stages"):
+        sim.chain(bad)
