@@ -100,6 +100,55 @@ Row template: 2.72 um (5.44 um double height), `unithd` site 0.46 um, met1 rails
 edges, nwell from y=1.305 (measured on the kit tap cell), pfet_01v8_hvt pull-ups, nfet_01v8 pull-downs, no
 taps inside the cells (the kit's `tapvpwrvgnd_1` provides them).
 
+## Cell sign-off, views and characterization
+
+Per cell (`make signoff [CELLS=...]`, `python -m flow.signoff_layout`): Magic `drc(full)` and the kit's
+KLayout deck (feol, beol, offgrid) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment
+array (the cell beside itself, its mirrors and kit `inv_1`, a flipped row above sharing the rail; double-height
+cells in two-row arrays), netgen LVS of the Magic extraction against the hand-written CDL (match only on
+`Circuits match uniquely.` with no property errors), and a KLayout XOR of diff, poly, li1 and met1 against every
+kit cell of the same width (a cell equal to a kit cell fails).
+
+`characterization/` (see its README) simulates the Magic-extracted netlist with R and C (`pex`) in ngspice with
+one model file (`libs.tech/combined/sky130.lib.spice`) for our cells and the kit cells alike:
+- `python -m characterization.functional`: every input combination at tt (25 C, 1.80 V) and ss (100 C, 1.60 V)
+  against the Verilog function, with delays;
+- `python -m characterization.liberty`: NLDM 7x7 delay/transition/internal power, pin capacitance and leakage per
+  state at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 into `cells/views/lib/` (clock cells:
+  `characterization.clockcells`; NRBL cells: `characterization.nrbl.liberty_nrbl`);
+- `python -m characterization.resim`: one arc per cell re-simulated by an independent deck, within 10 %;
+- `python -m characterization.verilog`: `cells/views/udon_sc_hd.v` with specify blocks, checked in iverilog;
+- `python -m characterization.ppa`: `reports/ppa.md` (ours vs the kit cell of the same function and drive,
+  the kit cell simulated from its own spice netlist and from its layout extracted like ours).
+
+Clock generator, tie and double-height cells: `characterization/clkgen.py` (non-overlap gap, duty, skew at
+tt/ss/ff), `characterization/tie.py` (DC test), `reports/ppa_clocking.md`.
+
+## NRBL register (issue 6)
+
+`make nrbl-sim` runs the 32-stage acceptance on the extracted cells at tt and ss (token walk, swing, clock
+overlap sweep, minimum gap and clock height by bisection, 125 C hold) and writes `reports/nrbl.md`,
+`reports/nrbl.json` and `reports/nrbl_outputs.png`. The circuit, the bootstrap capacitor choice and the figures
+are in `reports/nrbl.md` and the cells' datasheets.
+
+## Blocks (issue 7)
+
+`make block-signoff` places and routes `block/nrbl32.v` (clock generator, clkbuf_16 clock buffers, nrbl_in,
+32 alternating stages, nrbl_end, buf_2 on every output) and `block/allcells.v` (every other cell) with OpenROAD
+(`block/flow.tcl`: `-additional_sites unithddbl`, platform tapcell and pdn, no CTS or resizing on our cells),
+merges with the kit tap/fill cells in KLayout, and runs Magic and KLayout DRC, netgen LVS against the Verilog
+with our CDLs, OpenSTA at tt and ss, and a token walk on the extracted routed register. `reports/block.md`
+and `reports/block.png` give the figures. Nothing routed is committed.
+
+## CI
+
+`.ci/run` calls `make test`, which runs `python -m flow.ci`: quick unit tests, cell rebuild (committed LEF
+equals the regenerated one), layout sign-off, udon-audit check and yield, function at tt/ss, Liberty
+regenerated and compared (within 0.1 %), one arc per cell re-simulated, OpenSTA and iverilog on the views,
+the NRBL acceptance, both blocks, and the slow tests (every damaged copy caught). Each stage is timed; a table
+cell x DRC/LVS/XOR/sim/check/yield and the line `N passed, N failed` close the run.
+Measured: 722 s on this 8-core machine under load (liberty 180 s, slow tests 206 s, block 141 s, nrbl 106 s).
+
 ## Packages
 
 All named Python packages are served by PyPI here (klayout, gdstk, PDKMaster, c4m-pdk-sky130, c4m-flexcell);
