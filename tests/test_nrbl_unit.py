@@ -11,7 +11,7 @@ T = Timing(vclk=1.8, th=100e-9, gap=10e-9, tr=2e-9)
 def table(level=lambda k, ph: 1.8 if k == ph else 0.0, n=N, t=T):
     """Samples at the start, middle and end of every phase's window: output k at level(k, phase)."""
     times, rows = [], []
-    for ph in range(n + 2):
+    for ph in range(t.last_phase(n) + 1):
         w = t.window(ph)
         for x in (w[0], (w[0] + w[1]) / 2, w[1]):
             times.append(x)
@@ -42,6 +42,12 @@ def test_low_swing_fails():
 def test_token_lost_fails():
     r = judge.judge(table(lambda k, ph: 1.8 if k == ph and k < 3 else 0.0), T, N)
     assert not r["pass"]
+
+
+def test_refire_after_turn_fails():
+    """The last output firing again on its clock's next pulse (phase n+2, after the old check's end)."""
+    r = judge.judge(table(lambda k, ph: 1.8 if k == ph or (k == N and ph == N + 2) else 0.0), T, N)
+    assert not r["pass"] and any(f"o{N} fires again" in x for x in r["reasons"])
 
 
 def test_clock_pwl_phases_and_overlap():

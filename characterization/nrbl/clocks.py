@@ -4,7 +4,9 @@ Phase k (k = 0 .. n+1) is one clock pulse: k even on "phi2" (nrbl_in and the eve
 "phi1" (odd stages: stage 1 is the first to fire). Each pulse: ramp tr, flat top th, ramp tr; then
 both clocks stay low for `gap` before the next pulse starts (gap < 0: overlap, the next clock starts
 rising |gap| before this one has finished falling). The hold run stretches the gap after phase
-`stretch_after` to `stretch`. Sources are PWL (ngspice keeps every corner as a breakpoint).
+`stretch_after` to `stretch`. The clocks run `tail` more pulses after phase n+1 (phases n+2 ..
+n+1+tail), so that an output firing again after its turn is seen. Sources are PWL (ngspice keeps
+every corner as a breakpoint).
 """
 from dataclasses import dataclass, replace
 
@@ -20,6 +22,7 @@ class Timing:
     temp: float = 25.0
     stretch_after: int = 0   # phase after which the gap is `stretch` (0: none)
     stretch: float = 0.0
+    tail: int = 3     # clock pulses after phase n+1
 
     def with_(self, **kw):
         return replace(self, **kw)
@@ -47,13 +50,16 @@ class Timing:
         a = self.start(k) + self.tr
         return a + self.th / 4, a + self.th
 
+    def last_phase(self, n):
+        return n + 1 + self.tail
+
     def stop(self, n):
-        return self.start(n + 2) + self.tr
+        return self.start(self.last_phase(n) + 1) + self.tr
 
     def clock_pwl(self, first, n):
         """PWL points (flat list t, v, ...) of the clock whose pulses are phases first, first+2, ..."""
         pts = [0.0, 0.0]
-        for k in range(first, n + 2, 2):
+        for k in range(first, self.last_phase(n) + 1, 2):
             s = self.start(k)
             pts += [s, 0.0, s + self.tr, self.vclk, s + self.tr + self.th, self.vclk, s + 2 * self.tr + self.th, 0.0]
         return pts

@@ -4,7 +4,9 @@ Phase k = 1..n is stage k's clock pulse; phases 0 and n+1 are the pulses before 
 In each phase window (clocks.Timing.window) the highest value of every output is taken:
     own   stage k's output in phase k must reach FRACTION x vclk;
     other every other output must stay below vclk / 2 (so exactly one output is high);
-    phases 0 and n+1: no output above vclk / 2.
+    phases 0 and n+1: no output above vclk / 2;
+    again every output stays below vclk / 2 from phase k+1's window to the end of the run (the
+          clocks run timing.tail more pulses after phase n+1): no output fires a second time.
 """
 import bisect
 
@@ -55,6 +57,11 @@ def judge(table, timing, n):
                 worst_other = max(worst_other, p / vc)
                 if not p < vc / 2:
                     bad.append(f"phase {k}: o{j} also high ({p:.3f} V)")
+    for j, v in enumerate(outs, start=1):
+        p = window_max(t, v, (timing.window(j + 1)[0], t[-1]))
+        worst_other = max(worst_other, p / vc)
+        if not p < vc / 2:
+            bad.append(f"o{j} fires again after its turn ({p:.3f} V)")
     boot = max(max(table[f"v(b{k})"]) for k in range(1, n + 2))
     return {"pass": not bad, "min_swing": min(swing), "swing": swing, "worst_other": worst_other,
             "boot_max": boot, "boot": bootstrap(table, timing, n), "reasons": bad[:5]}
