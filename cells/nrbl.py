@@ -176,7 +176,8 @@ def stage(name, mirrored=False):
 
 
 def single(name, left, gate, right, double_right=False):
-    """One nfet (W 0.42): nrbl_in (D | CK | Q) and nrbl_end (D | CK | VGND). Gate pad on the middle
+    """One nfet (W 0.42): nrbl_in (D | CK | Q) and nrbl_end (D | CK | S: drain on the last boot node,
+    source on the previous stage's output, no rail contact). Gate pad on the middle
     row, columns low; the right column of nrbl_in is a double cut (stage 1's boot node)."""
     width = 3 * D.SITE_W
     cv = D.Canvas(name)
@@ -194,8 +195,10 @@ def single(name, left, gate, right, double_right=False):
     pad = _poly_contact(cv, (g,), D.GATE_LICON_Y[0], gate)
     cv.pin(left, L.LI1, cv.add(L.LI1, (145, sl[1], sl[2], 600), left))    # holds the li track point (0.23, 0.51)
     cv.pin(gate, L.LI1, pad)
-    if right != "VGND":
+    if double_right:
         cv.pin(right, L.LI1, sr)
+    else:   # narrow strap off the x tracks: an li tab out to the track x=1.15 (0.145 from the edge, as the left pin)
+        cv.pin(right, L.LI1, cv.add(L.LI1, (sr[0], sr[3] - 170, width - 145, sr[3]), right))
     for net in (left, gate, right):
         if net != "VGND":
             assert any(D.on_track(r) for _, r in cv.pins[net]), (name, net)
@@ -212,5 +215,5 @@ CELLS = [
     _spec("nrbl_stage", ("D", "CK", "CKB"), ("Q", "SO"), lambda: stage(f"{LIB}__nrbl_stage")),
     _spec("nrbl_stage_mirrored", ("D", "CK", "CKB"), ("Q", "SO"),
           lambda: stage(f"{LIB}__nrbl_stage_mirrored", mirrored=True)),
-    _spec("nrbl_end", ("D", "CK"), (), lambda: single(f"{LIB}__nrbl_end", "D", "CK", "VGND")),
+    _spec("nrbl_end", ("D", "CK", "S"), (), lambda: single(f"{LIB}__nrbl_end", "D", "CK", "S")),
 ]

@@ -39,7 +39,7 @@ def test_stage_circuit_is_the_letters(cell):
 
 def test_in_and_end_cells():
     assert devices("udon_sc_hd__nrbl_in")["XIN"][:3] == ("D", "CK", "Q")
-    assert devices("udon_sc_hd__nrbl_end")["XEND"][:3] == ("D", "CK", "VGND")
+    assert devices("udon_sc_hd__nrbl_end")["XEND"][:3] == ("D", "CK", "S")
 
 
 def cuts_under(cv, net):

@@ -54,8 +54,8 @@ def netlist(nets: dict, n: int = STAGES) -> str:
                 "Q": f"o{k}", "SO": f"b{k + 1}"}
         s += instance(f"s{k}", full(cell), port[cell], pins, "vpwr")
         s += LOAD.format(k=k) + "\n"
-    s += instance("end", full("nrbl_end"), port["nrbl_end"], {"D": f"b{n + 1}", "CK": clock_of_phase(n + 1)},
-                  "vpwr")
+    s += instance("end", full("nrbl_end"), port["nrbl_end"],
+                  {"D": f"b{n}", "CK": clock_of_phase(n + 1), "S": f"o{n - 1}"}, "vpwr")
     return s
 
 
