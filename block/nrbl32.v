@@ -73,5 +73,5 @@ module nrbl32 (clk, din, q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, 
   udon_sc_hd__buf_2 u_obuf30 (.A(o30), .X(q30));
   udon_sc_hd__nrbl_stage_mirrored u_stage31 (.D(b31), .CK(phi2), .CKB(phi1), .Q(o31), .SO(b32));
   udon_sc_hd__buf_2 u_obuf31 (.A(o31), .X(q31));
-  udon_sc_hd__nrbl_end u_end (.D(b32), .CK(phi1));
+  udon_sc_hd__nrbl_end u_end (.D(b31), .CK(phi1), .S(o30));
 endmodule

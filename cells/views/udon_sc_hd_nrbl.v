@@ -38,8 +38,8 @@ module udon_sc_hd__nrbl_stage (Q, SO, D, CK, CKB
   assign SO = token;
   assign Q = CK & token;
   specify
-    (CK => Q) = (0.486:1.236:7.204, 0.306:0.499:0.812);
-    (posedge CK => (SO +: D)) = (1.998:5.965:52.418, 1.254:1.695:3.415);
+    (CK => Q) = (0.490:1.247:7.310, 0.307:0.500:0.813);
+    (posedge CK => (SO +: D)) = (1.997:5.958:52.305, 1.254:1.694:3.411);
   endspecify
 endmodule
 `endcelldefine
@@ -64,12 +64,12 @@ endmodule
 `endcelldefine
 
 `celldefine
-module udon_sc_hd__nrbl_end (D, CK
+module udon_sc_hd__nrbl_end (D, CK, S
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-  input D, CK;
+  input D, CK, S;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif

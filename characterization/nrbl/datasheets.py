@@ -97,7 +97,7 @@ lands on the same site. Hand-written schematic: cells/cdl/{name}.cdl.
 - D and SO are dynamic, undriven nodes: charged to Vclk - Vt(body) only (table: SO level), then
   lifted above Vclk by the bootstrap while the stage fires (boot node peak in the acceptance
   report: 2.9 V at tt with a 1.8 V clock). Do not load them (their capacitance sets the bootstrap
-  ratio), do not buffer or probe them, connect SO only to the next stage's D (or nrbl_end's D).
+  ratio), do not buffer or probe them, connect SO only to the next stage's D (the last stage's SO to nothing).
 - The gate oxide of the previous stage's rs (gate D, channel grounded) and pa (source D, gate at
   0 V) sees the bootstrapped D (up to ~2.9 V at tt): above the nfet_01v8 1.8 V rating. The letter's circuit does the same
   (Vclk + Vboot on 2.5 V devices); it is a reliability risk, reported, not waived.
@@ -146,10 +146,12 @@ def write(ms, widths):
              "Vclk - Vt) until stage 1 fires. Schematic: D -- d[nfet]s -- Q, gate CK. Timer view: latch\n"
              "(enable CK, data D). Q's boot-node contact is a double cut.",
              register.full("nrbl_end"):
-             "Final discharge transistor of the NRBL register: D is the node after the last stage (the\n"
-             "last stage's SO, its reset gate); CK, the phase after the last stage's, empties it so that\n"
-             "the last bootstrap capacitor is reset for the next token. Schematic: D -- d[nfet]s -- VGND,\n"
-             "gate CK. No output; D and CK are loads only."}
+             "Final discharge transistor of the NRBL register: D is the last stage's boot node, S the\n"
+             "previous stage's output Q, CK the previous stage's phase. In that phase S is high and only\n"
+             "helps charge D; in the last stage's phase CK is low and D bootstraps; in the phase after, S\n"
+             "has been discharged and D is emptied: the last bootstrap capacitor is reset and the last\n"
+             "stage does not fire again. Schematic: D -- d[nfet]s -- S, gate CK. No output; D, CK and S\n"
+             "are loads only (D carries the bootstrapped level, see the stage sheet)."}
     for n, what in texts.items():
         out.append(SHEETS / f"{n}.md")
         out[-1].write_text(single_sheet(n, ms, widths[n], what))

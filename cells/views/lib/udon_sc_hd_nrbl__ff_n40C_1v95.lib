@@ -101,10 +101,10 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9981053520"); }
-                rise_transition (scalar) { values ("4.2579000927"); }
-                cell_fall (scalar) { values ("1.2542325084"); }
-                fall_transition (scalar) { values ("0.4154137917"); }
+                cell_rise (scalar) { values ("1.9970670119"); }
+                rise_transition (scalar) { values ("4.2578349683"); }
+                cell_fall (scalar) { values ("1.2539630487"); }
+                fall_transition (scalar) { values ("0.4149106269"); }
             }
         }
     }
@@ -181,14 +181,14 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4863820635"); }
-                rise_transition (scalar) { values ("2.3904292729"); }
+                cell_rise (scalar) { values ("0.4897402046"); }
+                rise_transition (scalar) { values ("2.4045729844"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3063887548"); }
-                fall_transition (scalar) { values ("1.1751348747"); }
+                cell_fall (scalar) { values ("0.3066441123"); }
+                fall_transition (scalar) { values ("1.1752246055"); }
             }
         }
         pin ("SO") {
@@ -199,10 +199,10 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9981053520"); }
-                rise_transition (scalar) { values ("4.2579000927"); }
-                cell_fall (scalar) { values ("1.2542325084"); }
-                fall_transition (scalar) { values ("0.4154137917"); }
+                cell_rise (scalar) { values ("1.9970670119"); }
+                rise_transition (scalar) { values ("4.2578349683"); }
+                cell_fall (scalar) { values ("1.2539630487"); }
+                fall_transition (scalar) { values ("0.4149106269"); }
             }
         }
     }
@@ -279,14 +279,14 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4863820635"); }
-                rise_transition (scalar) { values ("2.3904292729"); }
+                cell_rise (scalar) { values ("0.4897402046"); }
+                rise_transition (scalar) { values ("2.4045729844"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3063887548"); }
-                fall_transition (scalar) { values ("1.1751348747"); }
+                cell_fall (scalar) { values ("0.3066441123"); }
+                fall_transition (scalar) { values ("1.1752246055"); }
             }
         }
         pin ("SO") {
@@ -297,10 +297,10 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9981053520"); }
-                rise_transition (scalar) { values ("4.2579000927"); }
-                cell_fall (scalar) { values ("1.2542325084"); }
-                fall_transition (scalar) { values ("0.4154137917"); }
+                cell_rise (scalar) { values ("1.9970670119"); }
+                rise_transition (scalar) { values ("4.2578349683"); }
+                cell_fall (scalar) { values ("1.2539630487"); }
+                fall_transition (scalar) { values ("0.4149106269"); }
             }
         }
     }
@@ -331,13 +331,19 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005759672;
+            capacitance : 0.0005742772;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0004851903;
+            capacitance : 0.0004850303;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.0004713913;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

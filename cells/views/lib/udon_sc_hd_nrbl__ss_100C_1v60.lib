@@ -101,10 +101,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177694498"); }
-                rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667446"); }
-                fall_transition (scalar) { values ("1.7824578634"); }
+                cell_rise (scalar) { values ("52.3046229222"); }
+                rise_transition (scalar) { values ("276.3641019156"); }
+                cell_fall (scalar) { values ("3.4113996998"); }
+                fall_transition (scalar) { values ("1.7773943518"); }
             }
         }
     }
@@ -144,7 +144,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("2839.110521"); }
+                rise_constraint (scalar) { values ("2763.579209"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -181,14 +181,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.2035082794"); }
-                rise_transition (scalar) { values ("75.5771302010"); }
+                cell_rise (scalar) { values ("7.3099324835"); }
+                rise_transition (scalar) { values ("75.2576598095"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8121745997"); }
-                fall_transition (scalar) { values ("1.2305273946"); }
+                cell_fall (scalar) { values ("0.8128411398"); }
+                fall_transition (scalar) { values ("1.2304782478"); }
             }
         }
         pin ("SO") {
@@ -199,10 +199,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177694498"); }
-                rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667446"); }
-                fall_transition (scalar) { values ("1.7824578634"); }
+                cell_rise (scalar) { values ("52.3046229222"); }
+                rise_transition (scalar) { values ("276.3641019156"); }
+                cell_fall (scalar) { values ("3.4113996998"); }
+                fall_transition (scalar) { values ("1.7773943518"); }
             }
         }
     }
@@ -242,7 +242,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("2839.110521"); }
+                rise_constraint (scalar) { values ("2763.579209"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -279,14 +279,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.2035082794"); }
-                rise_transition (scalar) { values ("75.5771302010"); }
+                cell_rise (scalar) { values ("7.3099324835"); }
+                rise_transition (scalar) { values ("75.2576598095"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8121745997"); }
-                fall_transition (scalar) { values ("1.2305273946"); }
+                cell_fall (scalar) { values ("0.8128411398"); }
+                fall_transition (scalar) { values ("1.2304782478"); }
             }
         }
         pin ("SO") {
@@ -297,10 +297,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.4177694498"); }
-                rise_transition (scalar) { values ("277.0510628073"); }
-                cell_fall (scalar) { values ("3.4149667446"); }
-                fall_transition (scalar) { values ("1.7824578634"); }
+                cell_rise (scalar) { values ("52.3046229222"); }
+                rise_transition (scalar) { values ("276.3641019156"); }
+                cell_fall (scalar) { values ("3.4113996998"); }
+                fall_transition (scalar) { values ("1.7773943518"); }
             }
         }
     }
@@ -331,13 +331,19 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005666222;
+            capacitance : 0.0005649322;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005748731;
+            capacitance : 0.0005747131;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.0005520161;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -101,10 +101,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940481"); }
-                rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517603"); }
-                fall_transition (scalar) { values ("0.6049087637"); }
+                cell_rise (scalar) { values ("5.9581614397"); }
+                rise_transition (scalar) { values ("17.1215198854"); }
+                cell_fall (scalar) { values ("1.6940005765"); }
+                fall_transition (scalar) { values ("0.6034685883"); }
             }
         }
     }
@@ -144,7 +144,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("252.1432305288"); }
+                rise_constraint (scalar) { values ("239.0015871156"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -181,14 +181,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2363315191"); }
-                rise_transition (scalar) { values ("6.2725026753"); }
+                cell_rise (scalar) { values ("1.2474386286"); }
+                rise_transition (scalar) { values ("6.2625895030"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4993132424"); }
-                fall_transition (scalar) { values ("1.1306644372"); }
+                cell_fall (scalar) { values ("0.4997581142"); }
+                fall_transition (scalar) { values ("1.1307451883"); }
             }
         }
         pin ("SO") {
@@ -199,10 +199,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940481"); }
-                rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517603"); }
-                fall_transition (scalar) { values ("0.6049087637"); }
+                cell_rise (scalar) { values ("5.9581614397"); }
+                rise_transition (scalar) { values ("17.1215198854"); }
+                cell_fall (scalar) { values ("1.6940005765"); }
+                fall_transition (scalar) { values ("0.6034685883"); }
             }
         }
     }
@@ -242,7 +242,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("252.1432305288"); }
+                rise_constraint (scalar) { values ("239.0015871156"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -279,14 +279,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2363315191"); }
-                rise_transition (scalar) { values ("6.2725026753"); }
+                cell_rise (scalar) { values ("1.2474386286"); }
+                rise_transition (scalar) { values ("6.2625895030"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4993132424"); }
-                fall_transition (scalar) { values ("1.1306644372"); }
+                cell_fall (scalar) { values ("0.4997581142"); }
+                fall_transition (scalar) { values ("1.1307451883"); }
             }
         }
         pin ("SO") {
@@ -297,10 +297,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9645940481"); }
-                rise_transition (scalar) { values ("17.1275479221"); }
-                cell_fall (scalar) { values ("1.6947517603"); }
-                fall_transition (scalar) { values ("0.6049087637"); }
+                cell_rise (scalar) { values ("5.9581614397"); }
+                rise_transition (scalar) { values ("17.1215198854"); }
+                cell_fall (scalar) { values ("1.6940005765"); }
+                fall_transition (scalar) { values ("0.6034685883"); }
             }
         }
     }
@@ -331,13 +331,19 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005686495;
+            capacitance : 0.0005669595;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005383110;
+            capacitance : 0.0005381510;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.0005077236;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
