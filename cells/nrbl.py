@@ -198,7 +198,7 @@ def single(name, left, gate, right, double_right=False):
     if double_right:
         cv.pin(right, L.LI1, sr)
     else:   # narrow strap off the x tracks: an li tab out to the track x=1.15 (0.145 from the edge, as the left pin)
-        cv.pin(right, L.LI1, cv.add(L.LI1, (sr[0], sr[3] - 170, width - 145, sr[3]), right))
+        cv.pin(right, L.LI1, cv.add(L.LI1, (sr[0], 415, width - 145, 600), right))   # mcon-sized at (1.15, 0.51)
     for net in (left, gate, right):
         if net != "VGND":
             assert any(D.on_track(r) for _, r in cv.pins[net]), (name, net)
