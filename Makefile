@@ -30,8 +30,10 @@ test: venv
 cells: venv
 	$(VPY) -m cells.build --out $(BUILD)/cells
 
+# Per-cell sign-off (all cells, or CELLS="inv_1 buf_2"): layout (DRC, LVS, XOR), extracted simulation at
+# tt/ss (combinational cells), udon-audit check; the CI summary table at the end; non-zero on any failure.
 signoff: cells
-	$(VPY) -m flow.signoff_layout --gds $(BUILD)/cells/udon_sc_hd.gds --work $(BUILD)/signoff -j $(NPROC) $(CELLS)
+	$(VPY) -m flow.ci --only layout sim check --cells $(CELLS)
 
 # Main job: build our cells, then every udon-audit check and the yield report on them.
 audit: cells

@@ -75,16 +75,36 @@ def _percell(stage: str) -> dict:
     return {}
 
 
+def _select_cells(stage, cmd, cells):
+    """Restrict a per-cell stage to `cells`; None if the stage has none of them to run."""
+    if not cells:
+        return cmd
+    full = [c if c.startswith("udon_sc_hd__") else f"udon_sc_hd__{c}" for c in cells]
+    if stage == "layout":
+        return cmd + full
+    if stage == "check":
+        return cmd + [a for c in full for a in ("--cell", c)]
+    if stage == "sim":
+        from cells import catalog
+        comb = [c for c in full if c in catalog.CELLS and catalog.CELLS[c].kind == "comb"]
+        return cmd + comb if comb else None
+    return cmd
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="flow.ci")
     ap.add_argument("--only", nargs="*")
     ap.add_argument("--skip", nargs="*", default=[])
+    ap.add_argument("--cells", nargs="*", default=[], help="per-cell stages on these cells only (short names)")
     a = ap.parse_args(argv)
     CI.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     results, t_all = [], time.time()
     for name, cmd, what in STAGES:
         if (a.only and name not in a.only) or name in a.skip:
+            continue
+        cmd = _select_cells(name, cmd, a.cells)
+        if cmd is None:
             continue
         print(f"\n=== stage {name}: {what}\n$ {' '.join(cmd)}", flush=True)
         t0 = time.time()
