@@ -91,14 +91,13 @@ NOTES = """## How the blocks are made (block/flow.tcl, block/run.py)
 - The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
   register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
 
-## Finding
+## Last stage
 
-In the routed register the token walks q0..q31 in order, but the last stage fires again on every later
-phi2 pulse: its boot node is left at ~1.16 V. Its reset device is gated by the node after the last stage,
-which nothing bootstraps (peak 1.28 V) and which nrbl_end empties as soon as phi1 rises, so the reset does
-not finish before the next phase. The NRBL bench's deck (characterization/nrbl/register.py, extracted cells,
-4 stages, 0.2 ns gap) leaves the same 1.16 V on its last boot node; its judge stops at phase n+1, the phase
-before the re-fire. A fix belongs in the NRBL cells (e.g. nrbl_end discharging the last stage's boot node).
+An earlier nrbl_end (drain on the node after the last stage, source VGND) left the last stage's boot node
+at ~1.16 V and q31 fired again on every later phi2. nrbl_end now discharges the last stage's boot node b31
+into stage 30's output o30 on phi1 (the phase after stage 31); the last stage's SO drives nothing. With
+it the routed register walks q0..q31 once each and the clock keeps running with no re-fire. Open: the
+end device makes the register intolerant of clock overlap (reports/nrbl.md: fails at 10 ns overlap).
 """
 
 

@@ -1,46 +1,46 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 79 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 4 threads, 8 cores available, 72 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
 | die (um) | 48.96 x 48.96 | 38.08 x 38.08 |
 | cell area (um2) | 1244.0 | 183.0 |
 | utilisation (%) | 66.0 | 17.0 |
-| wirelength (um) | 1083.0 | 119.0 |
+| wirelength (um) | 1088.0 | 119.0 |
 | detailed-route DRC violations | 0 | 0 |
 | antenna violations (reported) | 0 | 0 |
 | Magic DRC | pass (0) | pass (0) |
 | KLayout DRC (kit deck) | pass (0) | pass (0) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (897.431, 101.376) | pass (2.761, 2.052) |
-| STA ss: setup / hold slack (ns) | pass (876.928, 102.064) | pass (2.179, 2.583) |
-| token walk, extracted, tt | FAIL (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; q31 pulses 2 more time(s) after its turn) | not run |
+| STA tt: setup / hold slack (ns) | pass (897.426, 101.372) | pass (2.761, 2.052) |
+| STA ss: setup / hold slack (ns) | pass (876.89, 102.058) | pass (2.179, 2.583) |
+| token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
 |   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.62-2.79 |  |
 
 Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.12 | 0.09 |
-| floorplan | 0.01 | 0.0 |
+| read | 0.08 | 0.1 |
+| floorplan | 0.0 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.06 | 0.0 |
-| pdn | 0.05 | 0.02 |
-| grt | 0.07 | 0.05 |
-| drt | 5.59 | 1.61 |
-| fill | 0.01 | 0.0 |
-| write | 0.08 | 0.03 |
-| pnr | 6.14 | 1.98 |
-| merge | 0.24 | 0.11 |
-| magic_drc | 1.59 | 1.19 |
-| klayout_drc | 4.1 | 3.34 |
-| lvs | 1.21 | 1.07 |
-| sta_tt | 0.07 | 0.04 |
-| sta_ss | 0.06 | 0.04 |
-| sim_tt | 57.99 |  |
+| place | 0.05 | 0.0 |
+| pdn | 0.04 | 0.03 |
+| grt | 0.06 | 0.06 |
+| drt | 3.66 | 1.48 |
+| fill | 0.0 | 0.01 |
+| write | 0.06 | 0.03 |
+| pnr | 4.1 | 1.89 |
+| merge | 0.19 | 0.11 |
+| magic_drc | 1.2 | 1.22 |
+| klayout_drc | 3.0 | 3.42 |
+| lvs | 1.06 | 1.05 |
+| sta_tt | 0.06 | 0.04 |
+| sta_ss | 0.05 | 0.04 |
+| sim_tt | 55.01 |  |
 
-Verdict: nrbl32 FAIL, allcells PASS
+Verdict: nrbl32 PASS, allcells PASS
 
 ## How the blocks are made (block/flow.tcl, block/run.py)
 
@@ -69,11 +69,10 @@ Verdict: nrbl32 FAIL, allcells PASS
 - The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
   register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
 
-## Finding
+## Last stage
 
-In the routed register the token walks q0..q31 in order, but the last stage fires again on every later
-phi2 pulse: its boot node is left at ~1.16 V. Its reset device is gated by the node after the last stage,
-which nothing bootstraps (peak 1.28 V) and which nrbl_end empties as soon as phi1 rises, so the reset does
-not finish before the next phase. The NRBL bench's deck (characterization/nrbl/register.py, extracted cells,
-4 stages, 0.2 ns gap) leaves the same 1.16 V on its last boot node; its judge stops at phase n+1, the phase
-before the re-fire. A fix belongs in the NRBL cells (e.g. nrbl_end discharging the last stage's boot node).
+An earlier nrbl_end (drain on the node after the last stage, source VGND) left the last stage's boot node
+at ~1.16 V and q31 fired again on every later phi2. nrbl_end now discharges the last stage's boot node b31
+into stage 30's output o30 on phi1 (the phase after stage 31); the last stage's SO drives nothing. With
+it the routed register walks q0..q31 once each and the clock keeps running with no re-fire. Open: the
+end device makes the register intolerant of clock overlap (reports/nrbl.md: fails at 10 ns overlap).
