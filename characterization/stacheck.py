@@ -34,8 +34,10 @@ def chain_verilog(cells: dict) -> str:
 def check(lib: Path) -> tuple:
     """(ok, message) for one Liberty file."""
     kit.require_tool("sta")
-    cells = libformat.read_cells(lib)
     text = Path(lib).read_text()
+    if re.search(r"^\s*(ff|latch) \(", text, re.M):
+        return _check_read_only(lib, len(re.findall(r'^\s*cell \("', text, re.M)))
+    cells = libformat.read_cells(lib)
     for name, c in cells.items():
         body = text[text.index(f'cell ("{name}")'):]
         c["output"] = re.search(r'pin \("(\w+)"\) \{\s*direction : "output"', body).group(1)
@@ -59,6 +61,22 @@ def check(lib: Path) -> tuple:
         return False, f"{lib.name}: {why}"
     arrival = re.search(r"^\s*([-0-9.]+)\s+data arrival time", out, re.M)
     return True, f"{lib.name}: {n} cells read, chain of {chained} timed, arrival {arrival.group(1) if arrival else '?'} ns"
+
+
+def _check_read_only(lib: Path, n: int) -> tuple:
+    """Sequential libraries (the NRBL cells): OpenSTA reads every cell with no Error/Warning line
+    (their timing is exercised by the NRBL tests and the block's STA)."""
+    with tempfile.TemporaryDirectory() as w:
+        tcl = Path(w) / "sta.tcl"
+        tcl.write_text(f"read_liberty {Path(lib).resolve()}\n"
+                       f'puts "LIB_CELLS [llength [get_lib_cells */*]]"\n')
+        p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    bad = [ln for ln in out.splitlines() if re.match(r"\s*(Error|Warning)", ln)]
+    m = re.search(r"^LIB_CELLS (\d+)$", out, re.M)
+    if p.returncode or bad or not m or int(m.group(1)) != n:
+        return False, f"{lib.name}: " + ("; ".join(bad[:3]) or f"rc {p.returncode}, {m and m.group(1)} of {n} cells read")
+    return True, f"{lib.name}: {n} cells read (sequential: read only)"
 
 
 def main(argv=None):
