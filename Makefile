@@ -46,5 +46,7 @@ audit: cells
 liberty: cells
 	$(VPY) -m characterization.liberty
 	$(VPY) -m characterization.verilog
+	$(VPY) -m characterization.clockcells
+	$(MAKE) nrbl-views
 
 include mk/nrbl.mk mk/block.mk

@@ -129,7 +129,18 @@ tt/ss/ff), `characterization/tie.py` (DC test), `reports/ppa_clocking.md`.
 `make nrbl-sim` runs the 32-stage acceptance on the extracted cells at tt and ss (token walk, swing, clock
 overlap sweep, minimum gap and clock height by bisection, 125 C hold) and writes `reports/nrbl.md`,
 `reports/nrbl.json` and `reports/nrbl_outputs.png`. The circuit, the bootstrap capacitor choice and the figures
-are in `reports/nrbl.md` and the cells' datasheets.
+are in `reports/nrbl.md` and the cells' datasheets. Measured on extracted cells: the token walks at tt and ss
+(other outputs at most 0.08 / 0.15 of the clock), minimum clock height 1.540 / 1.556 V, 125 C hold period
+704 / 347 us, shortest walking flat top 264 ns / 3.08 us (so the letter's 50 MHz is far out of reach with a
+128-gate load on minimum SKY130 devices). Cb is an nfet_01v8 gate capacitor (0.65 x 5.5 um, 27.6 fF): a
+li1/met1 fringe structure gives under 1 fF in the space. The letter's Vboot = Cp/(Cb+Cp) Vclk gives 0.23 V
+with our Cp 4.2 fF and Cb 28.4 fF, while the simulated bootstrap step is ~1.58 V, close to Cb/(Cb+Cp) Vclk.
+
+Open findings (reported, not hidden): `nrbl_end` discharges the last stage's boot node into the previous
+stage's output on the phase after the last stage (the letter's single end transistor to VGND left the last
+stage re-firing on every later phase); with it the register fails at 10 ns of clock overlap, so it needs truly
+non-overlapping clocks. The boot node reaches 2.9 V at tt, above the 1.8 V device rating of the reset and pass
+devices that see it.
 
 ## Blocks (issue 7)
 
@@ -147,7 +158,8 @@ equals the regenerated one), layout sign-off, udon-audit check and yield, functi
 regenerated and compared (within 0.1 %), one arc per cell re-simulated, OpenSTA and iverilog on the views,
 the NRBL acceptance, both blocks, and the slow tests (every damaged copy caught). Each stage is timed; a table
 cell x DRC/LVS/XOR/sim/check/yield and the line `N passed, N failed` close the run.
-Measured: 722 s on this 8-core machine under load (liberty 180 s, slow tests 206 s, block 141 s, nrbl 106 s).
+Measured: 722 s on the 8-core machine under load (liberty 180 s, slow tests 206 s, block 141 s, nrbl
+106 s); see the closing notes of issue 8 for the 2-core run.
 
 ## Packages
 
