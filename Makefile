@@ -7,6 +7,9 @@ VPY     := $(VENV)/bin/python
 BUILD   := build
 NPROC   ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
+# ngspice is built with OpenMP: we parallelise by processes, so each one gets one thread
+# (several multi-threaded ngspice processes on 2 cores thrash: minutes instead of seconds)
+export OMP_NUM_THREADS := 1
 
 .PHONY: venv audit test unit cells signoff liberty clean
 

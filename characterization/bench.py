@@ -65,6 +65,6 @@ def kit_netlist(cell_name: str, out: Path) -> Path:
 
 def run_all(decks: list, jobs: int | None = None) -> list:
     """Run decks in parallel ngspice processes (up to nproc); logs in the same order."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(decks)))) as pool:
         return list(pool.map(eda.ngspice, decks))

@@ -48,7 +48,7 @@ def load(cell, corner_name, netlist, variant="pex"):
 def default_jobs():
     """Half the cores: on this 8-core VM, 4 ngspice processes finish the set sooner than 8
     (tt, 13 cells: 29.8 s with 4, 39.7 s with 8; CPU time per process grows with contention)."""
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, len(os.sched_getaffinity(0)) // 2)
 
 
 def run_set(cells, corners, jobs=None, fresh=False):

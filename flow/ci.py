@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 B = ROOT / "build"
 CI = B / "ci"
 PY = sys.executable
-J = str(os.cpu_count() or 2)
+J = str(len(os.sched_getaffinity(0)))   # the cores this run may use, not the machine's
 GDS = str(B / "cells" / "udon_sc_hd.gds")
 LEF = str(ROOT / "cells" / "views" / "udon_sc_hd.lef")
 
@@ -98,7 +98,7 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=[], help="per-cell stages on these cells only (short names)")
     a = ap.parse_args(argv)
     CI.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")   # see the Makefile
     results, t_all = [], time.time()
     for name, cmd, what in STAGES:
         if (a.only and name not in a.only) or name in a.skip:

@@ -221,7 +221,8 @@ def ngspice(deck_text: str, workdir: Path | None = None, timeout: int = 900) -> 
     with tempfile.TemporaryDirectory(dir=workdir) as w:
         shutil.copy(kit.spinit(), Path(w) / ".spiceinit")
         (Path(w) / "tb.spice").write_text(deck_text)
-        p = _run(["ngspice", "-b", "tb.spice"], w, timeout=timeout)
+        # one OpenMP thread: callers run ngspice processes in parallel themselves
+        p = _run(["ngspice", "-b", "tb.spice"], w, timeout=timeout, env=_env(OMP_NUM_THREADS="1"))
     return p.stdout + "\n" + p.stderr
 
 
