@@ -68,3 +68,18 @@ def run_all(decks: list, jobs: int | None = None) -> list:
     jobs = jobs or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(decks)))) as pool:
         return list(pool.map(eda.ngspice, decks))
+
+
+def run_iverilog(model, tb: str) -> tuple:
+    """Compile the Verilog model with a self-checking testbench that prints 'BAD <n>'; (ok, message)."""
+    import subprocess
+    import tempfile
+    from pathlib import Path
+    with tempfile.TemporaryDirectory() as w:
+        (Path(w) / "tb.v").write_text(tb)
+        p = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", f"{w}/sim", str(model), f"{w}/tb.v"],
+                           capture_output=True, text=True)
+        if p.returncode:
+            return False, (p.stdout + p.stderr)[-400:]
+        r = subprocess.run(["vvp", "-n", f"{w}/sim"], capture_output=True, text=True)
+    return "BAD 0" in r.stdout, r.stdout.strip()[-200:]

@@ -269,14 +269,7 @@ module tb;
   end
 endmodule
 """
-    with tempfile.TemporaryDirectory() as w:
-        (Path(w) / "tb.v").write_text(tb)
-        p = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", f"{w}/sim", str(path), f"{w}/tb.v"],
-                           capture_output=True, text=True)
-        if p.returncode:
-            return False, (p.stdout + p.stderr)[-400:]
-        r = subprocess.run(["vvp", "-n", f"{w}/sim"], capture_output=True, text=True)
-    return "BAD 0" in r.stdout, r.stdout.strip()[-200:]
+    return bench.run_iverilog(path, tb)
 
 
 def main(argv=None):

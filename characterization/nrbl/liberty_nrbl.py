@@ -21,16 +21,14 @@ CLI: python -m characterization.nrbl.liberty_nrbl [--corners tt ss ff]
 import argparse
 import re
 import statistics
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udon_audit import eda, kit
 from udon_audit.errors import InputError
 
-from .. import libformat
+from .. import bench, libformat
 from ..bench import instance
 from ..corners import corner as get_corner
 from . import judge, register, run, search
@@ -257,14 +255,7 @@ module tb;
   end
 endmodule
 """
-    with tempfile.TemporaryDirectory() as w:
-        (Path(w) / "tb.v").write_text(tb)
-        p = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", f"{w}/sim", str(path), f"{w}/tb.v"],
-                           capture_output=True, text=True)
-        if p.returncode:
-            return False, (p.stdout + p.stderr)[-400:]
-        r = subprocess.run(["vvp", "-n", f"{w}/sim"], capture_output=True, text=True)
-    return "BAD 0" in r.stdout, r.stdout.strip()[-200:]
+    return bench.run_iverilog(path, tb)
 
 
 def areas():
