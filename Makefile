@@ -7,9 +7,11 @@ VPY     := $(VENV)/bin/python
 BUILD   := build
 NPROC   ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
-# ngspice is built with OpenMP: we parallelise by processes, so each one gets one thread
-# (several multi-threaded ngspice processes on 2 cores thrash: minutes instead of seconds)
+# ngspice is built with OpenMP: we parallelise by processes, so each one gets one thread, and its
+# OpenMP threads sleep instead of spinning when idle: two ngspice processes sharing 2 cores with the
+# default (spinning) policy took >100 s each on a deck that takes 15 s with PASSIVE
 export OMP_NUM_THREADS := 1
+export OMP_WAIT_POLICY := PASSIVE
 
 .PHONY: venv audit test unit cells signoff liberty clean
 

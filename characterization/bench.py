@@ -10,6 +10,7 @@ from udon_audit.errors import InputError
 from .corners import Corner
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")   # parallel processes, not threads
+os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")   # idle OpenMP threads sleep (see the Makefile)
 
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 SLEW_LO, SLEW_HI = 0.2, 0.8          # Liberty slew thresholds (as the kit's)

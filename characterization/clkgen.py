@@ -14,6 +14,7 @@ and at the buffered clocks the register sees (ck):
 CLI: python -m characterization.clkgen [--corners tt ss ff] [--datasheet]   (exit 1 below the gap)
 """
 import argparse
+import json
 import re
 import sys
 import time
@@ -157,6 +158,7 @@ def main(argv=None):
     ap.add_argument("--gds", type=Path)
     ap.add_argument("--cut", action="store_true", help="measure the copy with the cross-coupling cut")
     ap.add_argument("--datasheet", action="store_true", help="write cells/datasheets/<cell>.md")
+    ap.add_argument("--json", type=Path, help="write {cell: {ok, corners, failures}} here (the CI sim column)")
     a = ap.parse_args(argv)
     t = time.time()
     try:
@@ -175,6 +177,9 @@ def main(argv=None):
     for b in bad:
         print("FAIL", b)
     print(f"{len(res)} corners in {time.time() - t:.1f} s")
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps({GEN: {"ok": not bad, "corners": res, "failures": bad}}, indent=1))
     if a.datasheet and not a.cut:
         from cells import clocking
         out = ROOT / "cells" / "datasheets" / f"{GEN}.md"

@@ -74,13 +74,13 @@ def _cached(name, cname, netlist, make):
     return d
 
 
-def characterize(corners, jobs=None):
-    """{corner: {name: CellData}} for ours, and {name: CellData} of the kit cells at tt."""
+def characterize(corners, jobs=None, kit_cells=True):
+    """{corner: {name: CellData}} for ours, and {name: CellData} of the kit cells at tt (if kit_cells)."""
     nets = netlists()
     ours = cells()
     kit_dir = WORK / "kit"
     kit = {c.kit_equivalent: Cell(c.kit_equivalent, c.function, c.inputs, c.outputs)
-           for c in ours.values() if c.kit_equivalent}
+           for c in ours.values() if c.kit_equivalent and kit_cells}
     todo = [(n, k, nets[n]) for k in corners for n in ours]
     todo += [(n, "tt_025C_1v80", bench.kit_netlist(n, kit_dir / f"{n}.spice")) for n in kit]
     allc = {**ours, **kit}
@@ -89,7 +89,7 @@ def characterize(corners, jobs=None):
         n, k, net = job
         return _cached(n, k, net, lambda: _nldm(allc[n], net, corner(k)))
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         datas = list(pool.map(one, todo))
     res, kres = {}, {}
     for (n, k, _), d in zip(todo, datas):
@@ -276,11 +276,15 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="characterization.clockcells")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--jobs", type=int)
+    ap.add_argument("--out", type=Path, help="write only the Liberty files, here, without the kit comparison "
+                    "(default: the committed views, datasheets, Verilog and reports/ppa_clocking.md)")
+    ap.add_argument("--compare-to", type=Path, help="then compare with the files of the same name here (exit 1 if "
+                    "any differ beyond 0.1 %%)")
     a = ap.parse_args(argv)
     t = time.time()
     try:
         cnames = [corner(c).name for c in a.corners]
-        res, kres, nets = characterize(cnames, a.jobs)
+        res, kres, nets = characterize(cnames, a.jobs, kit_cells=not a.out)
         short = [c.split("_")[0] for c in cnames]
         levels = tie.measure(tuple(short), nets[TIE])
         leak = dict(zip(short, tie.leakage_nw(tuple(short), nets[TIE])))
@@ -288,12 +292,18 @@ def main(argv=None):
     except (InputError, eda.ToolFailed) as e:
         print(f"characterization.clockcells: {e}", file=sys.stderr)
         return 2
-    LIB_OUT.mkdir(parents=True, exist_ok=True)
-    SHEETS.mkdir(parents=True, exist_ok=True)
+    lib_dir = a.out or LIB_OUT
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    written = []
     for cname, s in zip(cnames, short):
-        f = LIB_OUT / f"{LIB}_clocking__{cname}.lib"
+        f = lib_dir / f"{LIB}_clocking__{cname}.lib"
         f.write_text(liberty(cname, res[cname], leak[s]))
+        written.append(f)
         print(f"wrote {f}")
+    if a.out:
+        print(f"{len(written)} Liberty files in {time.time() - t:.0f} s")
+        return libformat.compare_dirs(written, a.compare_to) if a.compare_to else 0
+    SHEETS.mkdir(parents=True, exist_ok=True)
     ppa = ppa_rows(res["tt_025C_1v80"], kres) if "tt_025C_1v80" in res else []
     for k in COMB:
         (SHEETS / f"{LIB}__{k}.md").write_text(comb_sheet(k, res, ppa))

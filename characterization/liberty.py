@@ -116,13 +116,7 @@ def main(argv=None):
           f"{cpu:.1f} s CPU in tools ({a.jobs or default_jobs()} jobs; load average {os.getloadavg()[0]:.1f})")
     for f in files:
         print(f"wrote {f}")
-    if a.compare_to:
-        diffs = [f"{f.name}: {d}" for f in files for d in
-                 (libformat.differences(f, a.compare_to / f.name) if (a.compare_to / f.name).exists()
-                  else ["missing in " + str(a.compare_to)])]
-        print("\n".join(diffs) or f"same as {a.compare_to} (within 0.1 %)")
-        return 1 if diffs else 0
-    return 0
+    return libformat.compare_dirs(files, a.compare_to) if a.compare_to else 0
 
 
 if __name__ == "__main__":

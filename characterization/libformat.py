@@ -1,5 +1,6 @@
 """Write our Liberty files (shaped like the kit's) and read back the parts we wrote."""
 import re
+from pathlib import Path
 
 from .cellset import OUR_LIB
 from .corners import Corner
@@ -159,60 +160,92 @@ def _nums(s):
     return [float(x) for x in re.findall(r"[-+0-9.eE]+", s)]
 
 
+def _read_table(tb):
+    """(index_1, index_2, rows) of one table group; a scalar table is ((), (), [[v]])."""
+    vals = _nums(re.search(r"values\s*\((.*)\)", tb, re.S).group(1).replace("\\", ""))
+    m1, m2 = re.search(r'index_1\("([^"]*)"\)', tb), re.search(r'index_2\("([^"]*)"\)', tb)
+    if not m1:
+        return (), (), [vals]
+    i1 = _nums(m1.group(1))
+    i2 = _nums(m2.group(1)) if m2 else [0.0]
+    return i1, i2, [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
+
+
 def read_cells(path) -> dict:
-    """cell name -> {"area", "leakage", "pins": {pin: cap}, "arcs": {related_pin: {table: (idx1, idx2, rows)}}}."""
+    """cell name -> {"area", "leakage", "pins": {pin: cap}, "functions": {pin: function},
+    "arcs": {related_pin: {table: (idx1, idx2, rows)}}  (one-output cells: the arcs by input),
+    "groups": {(pin, related_pin, timing_type or group, table): (idx1, idx2, rows)}  (every table)}."""
     text = open(path).read()
     cells = {}
+    num = lambda pat, body: (lambda m: float(m.group(1)) if m else None)(re.search(pat, body, re.M))
     for m in re.finditer(r'^\s*cell \("([^"]+)"\)', text, re.M):
         body = _block(text, m.start())
-        c = {"area": float(re.search(r"area : ([-0-9.eE+]+);", body).group(1)),
-             "leakage": float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1)),
-             "pins": {}, "arcs": {}}
+        c = {"area": num(r"^\s*area : ([-0-9.eE+]+);", body),
+             "leakage": num(r"^\s*cell_leakage_power : ([-0-9.eE+]+);", body),
+             "pins": {}, "functions": {}, "arcs": {}, "groups": {}}
         for pm in re.finditer(r'^\s*pin \("([^"]+)"\)', body, re.M):
-            pb = _block(body, pm.start())
+            pin, pb = pm.group(1), _block(body, pm.start())
             cap = re.search(r"^\s*capacitance : ([-0-9.eE+]+);", pb, re.M)
             if cap:
-                c["pins"][pm.group(1)] = float(cap.group(1))
+                c["pins"][pin] = float(cap.group(1))
+            fn = re.search(r'^\s*function : "([^"]*)";', pb, re.M)
+            if fn:
+                c["functions"][pin] = fn.group(1)
             for g in re.finditer(r"^\s*(timing|internal_power) \(\)", pb, re.M):
                 gb = _block(pb, g.start())
                 rel = re.search(r'related_pin : "([^"]+)"', gb).group(1)
-                for t in re.finditer(r'^\s*(\w+) \("[^"]+"\)', gb, re.M):
-                    tb = _block(gb, t.start())
-                    i1 = _nums(re.search(r'index_1\("([^"]*)"\)', tb).group(1))
-                    i2 = _nums(re.search(r'index_2\("([^"]*)"\)', tb).group(1))
-                    vals = _nums(re.search(r"values\((.*)\)", tb, re.S).group(1).replace("\\", ""))
-                    rows = [vals[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
-                    c["arcs"].setdefault(rel, {})[t.group(1)] = (i1, i2, rows)
+                tt = re.search(r"timing_type : \"?(\w+)\"?;", gb)
+                kind = tt.group(1) if tt else g.group(1)
+                for t in re.finditer(r'^\s*(\w+) \(([^)]*)\)\s*\{', gb, re.M):
+                    tab = _read_table(_block(gb, t.start()))
+                    c["groups"][(pin, rel, kind, t.group(1))] = tab
+                    if t.group(2).strip('"') != "scalar":
+                        c["arcs"].setdefault(rel, {})[t.group(1)] = tab
         cells[m.group(1)] = c
     return cells
 
 
 def differences(a_path, b_path, rel=1e-3, abs_tol=1e-4) -> list:
     """What differs between two of our Liberty files beyond float noise (re-extraction reorders
-    pex nodes, which moves energies in the 6th digit): cells, pins, arcs, indices, values, areas."""
+    pex nodes, which moves energies in the 6th digit): cells, pins, functions, every timing and
+    power table (by pin, related pin and type), indices, values, areas, leakage."""
     a, b = read_cells(a_path), read_cells(b_path)
     out = [f"cell {n} only in {p}" for n, p in [(n, a_path) for n in set(a) - set(b)] + [(n, b_path) for n in set(b) - set(a)]]
 
     def close(x, y):
+        if x is None or y is None:
+            return x is y
         return abs(x - y) <= max(abs_tol, rel * max(abs(x), abs(y)))
     for n in sorted(set(a) & set(b)):
         ca, cb = a[n], b[n]
         for k in ("area", "leakage"):
             if not close(ca[k], cb[k]):
                 out.append(f"{n} {k}: {ca[k]} vs {cb[k]}")
-        if set(ca["pins"]) != set(cb["pins"]) or set(ca["arcs"]) != set(cb["arcs"]):
+        if set(ca["pins"]) != set(cb["pins"]) or set(ca["groups"]) != set(cb["groups"]):
             out.append(f"{n}: pins or arcs differ")
             continue
+        out += [f"{n} pin {p} function: {f} vs {cb['functions'].get(p)}" for p, f in ca["functions"].items()
+                if cb["functions"].get(p) != f]
         out += [f"{n} pin {p} capacitance: {ca['pins'][p]} vs {cb['pins'][p]}" for p in ca["pins"]
                 if not close(ca["pins"][p], cb["pins"][p])]
-        for rel_pin, tables in ca["arcs"].items():
-            for t, (i1, i2, rows) in tables.items():
-                if t not in cb["arcs"][rel_pin]:
-                    out.append(f"{n} {rel_pin} {t}: missing")
-                    continue
-                j1, j2, rows_b = cb["arcs"][rel_pin][t]
-                bad = [(i, j) for i in range(len(rows)) for j in range(len(rows[i]))
-                       if not close(rows[i][j], rows_b[i][j])]
-                if i1 != j1 or i2 != j2 or bad:
-                    out.append(f"{n} {rel_pin} {t}: {len(bad)} values differ" + (", index differs" if i1 != j1 or i2 != j2 else ""))
+        for key, (i1, i2, rows) in ca["groups"].items():
+            j1, j2, rows_b = cb["groups"][key]
+            bad = [(i, j) for i in range(len(rows)) for j in range(len(rows[i]))
+                   if not close(rows[i][j], rows_b[i][j])]
+            if i1 != j1 or i2 != j2 or bad:
+                out.append(f"{n} {' '.join(key)}: {len(bad)} values differ" + (", index differs" if i1 != j1 or i2 != j2 else ""))
     return out
+
+
+def compare_dirs(files, ref_dir) -> int:
+    """Compare each written Liberty file with the one of the same name in ref_dir; print what
+    differs; 0 if all equal within differences()' tolerance, else 1."""
+    bad = 0
+    for f in files:
+        ref = Path(ref_dir) / Path(f).name
+        diffs = differences(f, ref) if ref.exists() else [f"missing in {ref_dir}"]
+        for d in diffs:
+            print(f"DIFF {Path(f).name}: {d}")
+        print(f"{Path(f).name}: {'same as ' + str(ref) + ' (within 0.1 %)' if not diffs else f'{len(diffs)} differences'}")
+        bad += bool(diffs)
+    return 1 if bad else 0

@@ -4,9 +4,10 @@ Each cell's first arc is re-run at (slew index 3, load index 3) in a fresh ngspi
 with a plain deck of its own (.tran and .meas, no .control/alter loop: an independent check of
 the characterization bench, same models and netlist); cell_rise, cell_fall, rise_transition and fall_transition
 must each land within TOL of the Liberty table value.
-CLI: python -m characterization.resim [--corner tt] [--lib-dir cells/views/lib] [CELL ...]   (exit 1 on failure)
+CLI: python -m characterization.resim [--corner tt] [--lib-dir cells/views/lib] [--lib NAME] [CELL ...]   (exit 1 on failure)
 """
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -51,31 +52,51 @@ def simulate_point(cell, netlist: Path, c, arc, slew_ns: float, load_pf: float) 
     return {t: v[m] * 1e9 for t, m in names.items()}
 
 
-def resim_cell(cell, lib_cells: dict, c, netlist=None) -> dict:
-    if cell.name not in lib_cells:
-        raise InputError(f"{cell.name} is not in the Liberty file")
-    arc = nldm.arcs_of(cell)[0]
-    lib_arc = lib_cells[cell.name]["arcs"].get(arc.pin)
-    if lib_arc is None:
-        raise InputError(f"{cell.name}: Liberty has no arc from {arc.pin}")
+def resim_cell(cell, lib_cells: dict, c, netlist=None, lib_name=None) -> dict:
+    """lib_name: the Liberty cell when `cell` is a wrapper of it (one clkgen phase)."""
+    lib_name = lib_name or cell.name
+    if lib_name not in lib_cells:
+        raise InputError(f"{lib_name} is not in the Liberty file")
+    arc, out = nldm.arcs_of(cell)[0], cell.outputs[0]
+    groups = {t: v for (o, rel, kind, t), v in lib_cells[lib_name]["groups"].items()
+              if o == out and rel == arc.pin and kind in ("combinational", "timing")}
+    if "cell_rise" not in groups:
+        raise InputError(f"{lib_name}: Liberty has no arc {arc.pin} -> {out}")
     i, j = POINT
-    idx1, idx2, _ = lib_arc["cell_rise"]
+    idx1, idx2, _ = groups["cell_rise"]
     slew, load = idx1[i], idx2[j]
     sim = simulate_point(cell, Path(netlist or extract(cell)), c, arc, slew, load)
     rows = []
     for t in CHECKED:
-        lib = lib_arc[t][2][i][j]
+        lib = groups[t][2][i][j]
         err = abs(sim[t] - lib) / abs(sim[t])
         rows.append({"table": t, "liberty_ns": lib, "sim_ns": sim[t], "err": err, "ok": err <= TOL})
-    return {"cell": cell.name, "arc": f"{arc.pin}->{cell.outputs[0]}", "slew": slew, "load": load,
+    return {"cell": lib_name, "arc": f"{arc.pin}->{out}", "slew": slew, "load": load,
             "rows": rows, "ok": all(r["ok"] for r in rows)}
 
 
+def jobs_for(names) -> list:
+    """(cell, netlist or None, lib cell name) per requested name; clkgen2ph_1 is re-simulated
+    through its PHI1 wrapper (CLK -> PHI1, the other phase loaded) as characterization.clockcells does."""
+    out = []
+    for n in names or [None]:
+        short = n.split("__", 1)[1] if n and "__" in n else n
+        if short == "clkgen2ph_1":
+            from . import clockcells
+            ph = f"{clockcells.GEN}_PHI1"
+            out.append((clockcells.cells()[ph], clockcells.netlists()[ph], clockcells.GEN))
+        else:
+            out += [(cell, None, None) for cell in select([n] if n else [])]
+    return out
+
+
 def resim(cells, lib_file: Path, corner: str = "tt", jobs=None) -> list:
+    """cells: Cells, or (cell, netlist, lib cell name) from jobs_for()."""
     c = get_corner(corner)
     lib_cells = libformat.read_cells(lib_file)
-    with ThreadPoolExecutor(max_workers=jobs or 8) as pool:
-        return list(pool.map(lambda cell: resim_cell(cell, lib_cells, c), cells))
+    todo = [x if isinstance(x, tuple) else (x, None, None) for x in cells]
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        return list(pool.map(lambda x: resim_cell(x[0], lib_cells, c, x[1], x[2]), todo))
 
 
 def main(argv=None):
@@ -89,7 +110,7 @@ def main(argv=None):
         f = a.lib_dir / f"{a.lib}__{get_corner(a.corner).name}.lib"
         if not f.exists():
             raise InputError(f"{f} is missing")
-        results = resim(select(a.cells), f, a.corner)
+        results = resim(jobs_for(a.cells), f, a.corner)
     except (InputError, eda.ToolFailed) as e:
         print(f"resim: {e}", file=sys.stderr)
         return 2

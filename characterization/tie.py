@@ -8,6 +8,7 @@ Also: no transistor gate on VPWR or VGND (gates_on_rails), read from a netlist.
 CLI: python -m characterization.tie [--corners tt ss ff] [--netlist N]   (exit 1 on a failure)
 """
 import argparse
+import json
 import re
 import sys
 import time
@@ -83,6 +84,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="characterization.tie")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--netlist", type=Path, help="a netlist of conb_1 (default: extracted from our layout)")
+    ap.add_argument("--json", type=Path, help="write {cell: {ok, corners, failures}} here (the CI sim column)")
     a = ap.parse_args(argv)
     t = time.time()
     try:
@@ -99,6 +101,9 @@ def main(argv=None):
     for b in bad:
         print("FAIL", b)
     print(f"{len(res)} corners in {time.time() - t:.1f} s")
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps({CELL: {"ok": not bad, "corners": res, "failures": bad}}, indent=1))
     return 1 if bad else 0
 
 

@@ -36,14 +36,23 @@ STAGES = [
      "udon-audit check on every cell"),
     ("yield", [PY, "-m", "udon_audit", "yield", "--gds", GDS, "--lef", LEF, "--json", str(CI / "yield.json")],
      "udon-audit yield on every cell"),
-    ("sim", [PY, "-m", "characterization.functional", "--json", str(CI / "sim.json")],
-     "extracted (R+C) netlists match the Verilog function at tt and ss, every input combination"),
-    ("liberty", [PY, "-m", "characterization.liberty", "--fresh", "--out", str(B / "char" / "lib"),
-                 "--compare-to", str(ROOT / "cells" / "views" / "lib")],
-     "committed Liberty equals a fresh characterization (tt, ss, ff; within 0.1 %)"),
+    ("sim", ["bash", "-c", f"{PY} -m characterization.functional --json {CI}/sim.json; r1=$?; "
+             f"{PY} -m characterization.clkgen --corners tt ss --json {CI}/sim_clkgen.json; r2=$?; "
+             f"{PY} -m characterization.tie --corners tt ss --json {CI}/sim_tie.json; r3=$?; "
+             "exit $((r1 | r2 | r3))"],
+     "extracted (R+C) netlists at tt and ss: logic cells match the Verilog function on every input "
+     "combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit"),
+    ("liberty", ["bash", "-c",
+                 f"{PY} -m characterization.liberty --fresh --out {B}/char/lib --compare-to {ROOT}/cells/views/lib; "
+                 f"r1=$?; {PY} -m characterization.clockcells --out {B}/char/lib --compare-to {ROOT}/cells/views/lib; "
+                 f"r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
+                 f"{ROOT}/cells/views/lib; r3=$?; exit $((r1 | r2 | r3))"],
+     "committed Liberty of every family (core, clocking, NRBL; tt, ss, ff) equals a fresh characterization "
+     "(within 0.1 %)"),
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
-               f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16"],
-     "one arc per cell re-simulated within 10 % of its table"),
+               f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
+               f"{PY} -m characterization.nrbl.resim_nrbl"],
+     "one arc per cell re-simulated within 10 % of its table (logic, clocking, the two NRBL stage cells)"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check"],
      "OpenSTA reads every Liberty; the Verilog compiles and matches every input combination"),
     ("nrbl", [PY, "-m", "characterization.nrbl.run", "--netlists", "extracted", "--out", str(CI / "nrbl")],
@@ -55,13 +64,23 @@ STAGES = [
 ]
 
 
+def short(n: str) -> str:
+    return n.replace("udon_sc_hd__", "")
+
+
 def _percell(stage: str) -> dict:
     """{cell: ok} from a stage's JSON, or {} if the stage writes none."""
+    if stage == "nrbl":   # the 32-stage register walk exercises all four NRBL cells at tt and ss
+        f = CI / "nrbl" / "nrbl.json"
+        if not f.exists():
+            return {}
+        ok = all(v["walk"]["pass"] for v in json.loads(f.read_text())["corners"].values())
+        from characterization.nrbl import register
+        return {c: {"sim": ok} for c in register.CELLS}
     f = CI / f"{stage}.json"
     if not f.exists():
         return {}
     d = json.loads(f.read_text())
-    short = lambda n: n.replace("udon_sc_hd__", "")
     if stage == "layout":
         return {short(c): {"DRC": not r["taps"]["magic"] and not r["taps"]["klayout"]
                            and not r["abut"]["magic"] and not r["abut"]["klayout"],
@@ -71,6 +90,9 @@ def _percell(stage: str) -> dict:
     if stage == "yield":
         return {short(r["cell"]): {"yield": r["verdict"] == "pass"} for r in d["cells"]}
     if stage == "sim":
+        for extra in ("sim_clkgen", "sim_tie"):
+            f = CI / f"{extra}.json"
+            d.update(json.loads(f.read_text()) if f.exists() else {})
         return {short(c): {"sim": bool(r["ok"])} for c, r in d.items()}
     return {}
 
@@ -87,7 +109,7 @@ def _select_cells(stage, cmd, cells):
     if stage == "sim":
         from cells import catalog
         comb = [c for c in full if c in catalog.CELLS and catalog.CELLS[c].kind == "comb"]
-        return cmd + comb if comb else None
+        return [PY, "-m", "characterization.functional", "--json", str(CI / "sim.json")] + comb if comb else None
     return cmd
 
 
@@ -98,7 +120,7 @@ def main(argv=None):
     ap.add_argument("--cells", nargs="*", default=[], help="per-cell stages on these cells only (short names)")
     a = ap.parse_args(argv)
     CI.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")   # see the Makefile
+    env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")   # see the Makefile
     results, t_all = [], time.time()
     for name, cmd, what in STAGES:
         if (a.only and name not in a.only) or name in a.skip:

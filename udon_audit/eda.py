@@ -221,8 +221,9 @@ def ngspice(deck_text: str, workdir: Path | None = None, timeout: int = 900) -> 
     with tempfile.TemporaryDirectory(dir=workdir) as w:
         shutil.copy(kit.spinit(), Path(w) / ".spiceinit")
         (Path(w) / "tb.spice").write_text(deck_text)
-        # one OpenMP thread: callers run ngspice processes in parallel themselves
-        p = _run(["ngspice", "-b", "tb.spice"], w, timeout=timeout, env=_env(OMP_NUM_THREADS="1"))
+        # one OpenMP thread, sleeping when idle: callers run ngspice processes in parallel themselves
+        # (spinning OpenMP threads of two processes on 2 cores slowed each one >6x)
+        p = _run(["ngspice", "-b", "tb.spice"], w, timeout=timeout, env=_env(OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     return p.stdout + "\n" + p.stderr
 
 

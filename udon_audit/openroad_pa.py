@@ -76,7 +76,7 @@ def access_points(tech_lef, lefs, cells, site, tracks_tcl, workdir, threads=None
         link.symlink_to(Path(f).resolve())
         links.append(str(link))
     args = {"tech_lef": str(Path(tech_lef).resolve()), "lefs": links, "cells": sorted(cells), "site": site,
-            "tracks_tcl": str(Path(tracks_tcl).resolve()), "threads": threads or os.cpu_count() or 1}
+            "tracks_tcl": str(Path(tracks_tcl).resolve()), "threads": threads or len(os.sched_getaffinity(0))}
     (work / "pa_args.json").write_text(json.dumps(args))
     (work / "pa_lib.py").write_text(_SCRIPT)
     p = subprocess.run(["openroad", "-python", "-no_splash", "-exit", "pa_lib.py", "pa_args.json"],

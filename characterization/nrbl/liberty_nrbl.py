@@ -267,6 +267,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="characterization.nrbl.liberty_nrbl")
     ap.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     ap.add_argument("--gds", help="GDS holding the four nrbl cells (default: build them)")
+    ap.add_argument("--out", type=Path, help="write only the Liberty files, here (default: the committed views, "
+                    "datasheets and Verilog too)")
+    ap.add_argument("--compare-to", type=Path, help="then compare with the files of the same name here (exit 1 if "
+                    "any differ beyond 0.1 %%)")
     a = ap.parse_args(argv)
     try:
         for c in a.corners:
@@ -277,14 +281,19 @@ def main(argv=None):
     except InputError as e:
         print(f"characterization.nrbl.liberty_nrbl: {e}", file=sys.stderr)
         return 2
-    LIB_DIR.mkdir(parents=True, exist_ok=True)
+    lib_dir = a.out or LIB_DIR
+    lib_dir.mkdir(parents=True, exist_ok=True)
     ar = areas()
+    written = []
     for c, m in ms.items():
-        out = LIB_DIR / f"udon_sc_hd_nrbl__{get_corner(c).name}.lib"
+        out = lib_dir / f"udon_sc_hd_nrbl__{get_corner(c).name}.lib"
         out.write_text(liberty(c, m, ar))
+        written.append(out)
         print(c, " ".join(f"{k}={v:.3f}" for k, v in m["timing"].items()), "|",
               " ".join(f"{k}={v * 1000:.2f}fF" for k, v in m["caps"].items()))
         print(f"wrote {out}")
+    if a.out:
+        return libformat.compare_dirs(written, a.compare_to) if a.compare_to else 0
     from . import datasheets
     for f in datasheets.write(ms, {n: a / 2.72 for n, a in ar.items()}):
         print(f"wrote {f}")

@@ -2,6 +2,7 @@
 run of a search is a few `alter` + `tran` commands. Fails closed: a run without its data, or an
 ngspice that died, raises ToolFailed."""
 import itertools
+import os
 import shutil
 import subprocess
 import tempfile
@@ -16,7 +17,8 @@ class Session:
         self.dir = Path(tempfile.mkdtemp(prefix="nrbl_"))
         shutil.copy(kit.spinit(), self.dir / ".spiceinit")
         (self.dir / "deck.spice").write_text(deck_text)
-        self.p = subprocess.Popen(["ngspice", "-p"], cwd=self.dir, stdin=subprocess.PIPE,
+        env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")   # see udon_audit.eda.ngspice
+        self.p = subprocess.Popen(["ngspice", "-p"], cwd=self.dir, stdin=subprocess.PIPE, env=env,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self._n = itertools.count()
         self.log = []

@@ -1,0 +1,102 @@
+"""Re-simulate the NRBL stage arcs and compare with the committed Liberty (as characterization.resim
+does for the logic cells).
+
+The Liberty figures come from an 8-stage register in an interactive ngspice session, read back from
+wrdata waveforms, median over stages 2..7 (liberty_nrbl.py). Here: a plain batch deck (.tran and
+.meas, no session) of a register of RESIM_STAGES stages at the same nominal clocks and load, and
+one stage of each kind measured: an odd stage (nrbl_stage, CK = PHI1) and an even one
+(nrbl_stage_mirrored, CK = PHI2). CK -> Q rise and fall delay (50 % to 50 % of the clock height)
+and the Q transitions (20-80 %) must land within TOL of the Liberty values.
+nrbl_in (its Q arc is the stage's SO figure, a reduced-swing level) and nrbl_end (no arcs) are not
+re-simulated here; the acceptance walk covers them.
+CLI: python -m characterization.nrbl.resim_nrbl [--corner tt] [--lib-dir cells/views/lib]   (exit 1 on failure)
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from udon_audit import eda, kit
+from udon_audit.errors import InputError
+
+from .. import libformat
+from ..corners import corner as get_corner
+from . import register, run
+
+TOL = 0.10
+RESIM_STAGES = 6
+STAGES = {3: "nrbl_stage", 4: "nrbl_stage_mirrored"}     # stage number -> cell (odd: PHI1)
+TABLES = {("rising_edge", "cell_rise"): "d_rise", ("rising_edge", "rise_transition"): "t_rise",
+          ("falling_edge", "cell_fall"): "d_fall", ("falling_edge", "fall_transition"): "t_fall"}
+
+
+def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES) -> str:
+    c, t = get_corner(corner_name), run.nominal(corner_name)
+    pwl = lambda pts: "pwl(" + " ".join(f"{x:.9g}" for x in pts) + ")"
+    src = {"PHI1": t.clock_pwl(1, n), "PHI2": t.clock_pwl(0, n), "SIN": t.sin_pwl()}
+    circuit = register.netlist(nets, n)
+    for name, pts in src.items():
+        circuit, k = re.subn(rf"^V{name} (\S+) 0 pwl\(0 0 1n 0\)$", rf"V{name} \1 0 {pwl(pts)}", circuit, flags=re.M)
+        if k != 1:
+            raise InputError(f"register netlist has no source V{name} to drive")
+    vc, tmax = t.vclk, t.stop(n) / register.TMAX_DIV
+    meas = ""
+    for k in STAGES:
+        ck, up, down = register.clock_of_phase(k), t.start(k), t.start(k) + t.tr + t.th
+        meas += (f".meas tran d_rise{k} trig v({ck}) val={vc / 2:.4g} td={up:.9g} rise=1 "
+                 f"targ v(o{k}) val={vc / 2:.4g} td={up:.9g} rise=1\n"
+                 f".meas tran t_rise{k} trig v(o{k}) val={0.2 * vc:.4g} td={up:.9g} rise=1 "
+                 f"targ v(o{k}) val={0.8 * vc:.4g} td={up:.9g} rise=1\n"
+                 f".meas tran d_fall{k} trig v({ck}) val={vc / 2:.4g} td={down:.9g} fall=1 "
+                 f"targ v(o{k}) val={vc / 2:.4g} td={down:.9g} fall=1\n"
+                 f".meas tran t_fall{k} trig v(o{k}) val={0.8 * vc:.4g} td={down:.9g} fall=1 "
+                 f"targ v(o{k}) val={0.2 * vc:.4g} td={down:.9g} fall=1\n")
+    return (f"* NRBL resim, {n} stages, {c.name}\n.lib \"{kit.spice_models()}\" {c.model}\n"
+            f".temp {c.temp:g}\n.option temp={c.temp:g}\n{circuit}{meas}"
+            f".tran {tmax:.4g} {t.stop(n):.6g} 0 {tmax:.4g}\n.end\n")
+
+
+def resim(nets: dict, lib_file: Path, corner_name: str = "tt") -> list:
+    lib = libformat.read_cells(lib_file)
+    names = [f"{m}{k}" for k in STAGES for m in TABLES.values()]
+    v = eda.parse_meas(eda.ngspice(deck(nets, corner_name)), names)     # a missing .meas fails
+    rows = []
+    for k, short in STAGES.items():
+        cell = register.full(short)
+        if cell not in lib:
+            raise InputError(f"{cell} is not in {lib_file}")
+        for (ttype, table), m in TABLES.items():
+            key = ("Q", "CK", ttype, table)
+            if key not in lib[cell]["groups"]:
+                raise InputError(f"{cell}: Liberty has no Q {ttype} {table}")
+            ref, sim = lib[cell]["groups"][key][2][0][0], v[f"{m}{k}"] * 1e9
+            err = abs(sim - ref) / abs(sim)
+            rows.append({"cell": cell, "stage": k, "table": f"{ttype} {table}", "liberty_ns": ref, "sim_ns": sim,
+                         "err": err, "ok": err <= TOL})
+    return rows
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="characterization.nrbl.resim_nrbl")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--lib-dir", type=Path, default=register.ROOT / "cells" / "views" / "lib")
+    ap.add_argument("--gds", help="GDS holding the four nrbl cells (default: build them)")
+    a = ap.parse_args(argv)
+    try:
+        f = a.lib_dir / f"udon_sc_hd_nrbl__{get_corner(a.corner).name}.lib"
+        if not f.exists():
+            raise InputError(f"{f} is missing")
+        rows = resim(run.netlists("extracted", a.gds), f, a.corner)
+    except (InputError, eda.ToolFailed) as e:
+        print(f"resim_nrbl: {e}", file=sys.stderr)
+        return 2
+    for r in rows:
+        print(f"{r['cell']:32} stage {r['stage']} CK->Q {r['table']:28} lib {r['liberty_ns']:.4f} "
+              f"sim {r['sim_ns']:.4f} ns {100 * r['err']:5.1f}%  {'PASS' if r['ok'] else 'FAIL'}")
+    ok = all(r["ok"] for r in rows)
+    print(f"resim_nrbl: {sum(r['ok'] for r in rows)}/{len(rows)} figures within {TOL:.0%}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
