@@ -125,14 +125,14 @@ def test_liberty_min_pulse_width_and_verilog_walk(tmp_path):
 
 
 def test_liberty_resim_passes_and_fails_on_halved_delay(tmp_path):
-    """The committed tt Liberty's CK -> Q figures re-simulate within 10 % on a 6-stage batch deck;
+    """The committed tt Liberty's CK -> Q figures (two stage cells, nrbl_in) re-simulate within 10 % on a 6-stage batch deck;
     a copy with nrbl_stage's CK -> Q rise halved fails on that figure only (stage 3)."""
     import re
     from characterization.nrbl import liberty_nrbl as lv, resim_nrbl
     lib = lv.LIB_DIR / "udon_sc_hd_nrbl__tt_025C_1v80.lib"
     nets = run.netlists("extracted", library(tmp_path / "gds"))
     good = resim_nrbl.resim(nets, lib, "tt")
-    assert len(good) == 8 and all(r["ok"] for r in good), good
+    assert len(good) == 10 and all(r["ok"] for r in good), good
     text = lib.read_text()
     start = text.index(f'cell ("{STAGE}")')
     m = re.compile(r'cell_rise \(scalar\) \{ values \("([-0-9.]+)"\)').search(text, start)

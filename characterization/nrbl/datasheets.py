@@ -121,6 +121,12 @@ flat top 5 us) and load (128 minimum nfet gates on Q), extracted (rc) register, 
 def single_sheet(name, ms, width_um, what):
     cap = "in" if name.endswith("_in") else "end"
     caps = " | ".join(f"{ms[c]['caps'][cap + '_d'] * 1000:.2f} / {ms[c]['caps'][cap + '_ck'] * 1000:.2f}" for c in ms)
+    timing = ""
+    if cap == "in":   # its own arc (liberty_nrbl.in_figures), as the Liberty carries it
+        tm = {c: ms[c]["timing"] for c in ms}
+        timing = ("\nCK rise -> Q rise to 50 % of Q's held level (ns), and that level (V), "
+                  f"{' / '.join(ms)}: " + " | ".join(f"{tm[c]['in_rise']:.2f} ns, {tm[c]['in_level']:.3f} V"
+                                                     for c in ms) + "\n")
     return f"""# {name}
 
 {what}
@@ -128,7 +134,7 @@ Size {width_um:.2f} x 2.72 um (SITE unithd). One nfet_01v8 W 0.42 / L 0.15; no s
 Hand-written schematic: cells/cdl/{name}.cdl.
 
 Pin capacitance D / CK (fF), {' / '.join(ms)}: {caps}
-
+{timing}
 Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
 udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).
 """

@@ -78,7 +78,21 @@ def timing_figures(tab, t, n):
             "so_fall_tran": 2 * (crossing(T, so, 0.5 * lvl, c, False) - crossing(T, so, 0.8 * lvl, c, False)),
             "so_level": lvl})
     out = {k: statistics.median(r[k] for r in rows) for k in rows[0]}
-    return {k: (v if k == "so_level" else v * 1e9) for k, v in out.items()}
+    out.update(in_figures(tab, t))
+    return {k: (v if k.endswith("level") else v * 1e9) for k, v in out.items()}
+
+
+def in_figures(tab, t):
+    """nrbl_in's own arc (its Q is stage 1's boot node b1, charged through the latch): CK (phase 0)
+    rising -> Q rising to 50 % of the level it holds when phase 0 ends, and its 20-80 % rise.
+    No fall arc: b1 is emptied when stage 1's phase ends (its clock falls, then stage 1 resets it),
+    before nrbl_in's CK rises again, so the fall is not caused by nrbl_in's CK."""
+    T, b1 = tab["time"], tab["v(b1)"]
+    lvl = judge.interp(T, b1, t.start(1))
+    up0, a0 = t.start(0) + t.tr / 2, t.start(0)
+    return {"in_rise": crossing(T, b1, 0.5 * lvl, a0) - up0,
+            "in_rise_tran": crossing(T, b1, 0.8 * lvl, a0) - crossing(T, b1, 0.2 * lvl, a0),
+            "in_level": lvl}
 
 
 def cap_deck(nets, model):
@@ -190,8 +204,7 @@ def liberty(corner_name, m, areas):
     latch = ('        latch ("IQ", "IQN") {\n            enable : "CK";\n            data_in : "D";\n        }\n'
              + _pin("CK", "input", cp["in_ck"], clock=True) + _pin("D", "input", cp["in_d"])
              + _pin("Q", "output", None, '            function : "IQ";\n'
-                    + _arc("CK", "rising_edge", tm["ck_so_rise"], tm["so_rise_tran"], tm["ck_so_fall"],
-                           tm["so_fall_tran"])))
+                    + _arc("CK", "rising_edge", tm["in_rise"], tm["in_rise_tran"])))
     body = _cell(IN, areas[IN], latch) + body
     body += _cell(END, areas[END], _pin("CK", "input", cp["end_ck"]) + _pin("D", "input", cp["end_d"])
                             + _pin("S", "input", cp["end_s"]))
@@ -278,7 +291,7 @@ def main(argv=None):
         nets = run.netlists("extracted", a.gds)
         with ThreadPoolExecutor(len(a.corners)) as pool:
             ms = dict(zip(a.corners, pool.map(lambda c: measure(c, nets), a.corners)))
-    except InputError as e:
+    except (InputError, eda.ToolFailed) as e:
         print(f"characterization.nrbl.liberty_nrbl: {e}", file=sys.stderr)
         return 2
     lib_dir = a.out or LIB_DIR

@@ -7,8 +7,9 @@ wrdata waveforms, median over stages 2..7 (liberty_nrbl.py). Here: a plain batch
 one stage of each kind measured: an odd stage (nrbl_stage, CK = PHI1) and an even one
 (nrbl_stage_mirrored, CK = PHI2). CK -> Q rise and fall delay (50 % to 50 % of the clock height)
 and the Q transitions (20-80 %) must land within TOL of the Liberty values.
-nrbl_in (its Q arc is the stage's SO figure, a reduced-swing level) and nrbl_end (no arcs) are not
-re-simulated here; the acceptance walk covers them.
+nrbl_in: its CK -> Q rise (Q = stage 1's boot node, a reduced-swing level): a first run finds the
+level Q holds when its phase ends, a second measures the delay (50 % of that level) and the 20-80 %
+rise. nrbl_end has no arcs (loads only); the acceptance walk covers it.
 CLI: python -m characterization.nrbl.resim_nrbl [--corner tt] [--lib-dir cells/views/lib]   (exit 1 on failure)
 """
 import argparse
@@ -30,7 +31,8 @@ TABLES = {("rising_edge", "cell_rise"): "d_rise", ("rising_edge", "rise_transiti
           ("falling_edge", "cell_fall"): "d_fall", ("falling_edge", "fall_transition"): "t_fall"}
 
 
-def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES) -> str:
+def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES, in_level: float | None = None) -> str:
+    """Stage measures and the level nrbl_in's Q holds (lvl_in); with in_level, nrbl_in's arc instead."""
     c, t = get_corner(corner_name), run.nominal(corner_name)
     pwl = lambda pts: "pwl(" + " ".join(f"{x:.9g}" for x in pts) + ")"
     src = {"PHI1": t.clock_pwl(1, n), "PHI2": t.clock_pwl(0, n), "SIN": t.sin_pwl()}
@@ -41,7 +43,14 @@ def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES) -> str:
             raise InputError(f"register netlist has no source V{name} to drive")
     vc, tmax = t.vclk, t.stop(n) / register.TMAX_DIV
     meas = ""
-    for k in STAGES:
+    if in_level is not None:
+        up, lo, hi = t.start(0), 0.2 * in_level, 0.8 * in_level
+        meas += (f".meas tran d_in trig v(phi2) val={vc / 2:.4g} td={up:.9g} rise=1 "
+                 f"targ v(b1) val={in_level / 2:.4g} td={up:.9g} rise=1\n"
+                 f".meas tran t_in trig v(b1) val={lo:.4g} td={up:.9g} rise=1 targ v(b1) val={hi:.4g} td={up:.9g} rise=1\n")
+    else:
+        meas += f".meas tran lvl_in find v(b1) at={t.start(1):.9g}\n"
+    for k in STAGES if in_level is None else ():
         ck, up, down = register.clock_of_phase(k), t.start(k), t.start(k) + t.tr + t.th
         meas += (f".meas tran d_rise{k} trig v({ck}) val={vc / 2:.4g} td={up:.9g} rise=1 "
                  f"targ v(o{k}) val={vc / 2:.4g} td={up:.9g} rise=1\n"
@@ -59,8 +68,18 @@ def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES) -> str:
 def resim(nets: dict, lib_file: Path, corner_name: str = "tt") -> list:
     lib = libformat.read_cells(lib_file)
     names = [f"{m}{k}" for k in STAGES for m in TABLES.values()]
-    v = eda.parse_meas(eda.ngspice(deck(nets, corner_name)), names)     # a missing .meas fails
+    v = eda.parse_meas(eda.ngspice(deck(nets, corner_name)), names + ["lvl_in"])     # a missing .meas fails
+    v.update(eda.parse_meas(eda.ngspice(deck(nets, corner_name, in_level=v["lvl_in"])), ["d_in", "t_in"]))
     rows = []
+    cell = register.full("nrbl_in")
+    for table, m in (("cell_rise", "d_in"), ("rise_transition", "t_in")):
+        key = ("Q", "CK", "rising_edge", table)
+        if cell not in lib or key not in lib[cell]["groups"]:
+            raise InputError(f"{cell}: Liberty has no Q rising_edge {table}")
+        ref, sim = lib[cell]["groups"][key][2][0][0], v[m] * 1e9
+        err = abs(sim - ref) / abs(sim)
+        rows.append({"cell": cell, "stage": 0, "table": f"rising_edge {table}", "liberty_ns": ref, "sim_ns": sim,
+                     "err": err, "ok": err <= TOL})
     for k, short in STAGES.items():
         cell = register.full(short)
         if cell not in lib:

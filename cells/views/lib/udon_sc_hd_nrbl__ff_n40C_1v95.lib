@@ -101,10 +101,8 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9970670119"); }
-                rise_transition (scalar) { values ("4.2578349683"); }
-                cell_fall (scalar) { values ("1.2539630487"); }
-                fall_transition (scalar) { values ("0.4149106269"); }
+                cell_rise (scalar) { values ("0.6876104877"); }
+                rise_transition (scalar) { values ("1.8194318901"); }
             }
         }
     }
@@ -181,13 +179,13 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4897402046"); }
-                rise_transition (scalar) { values ("2.4045729844"); }
+                cell_rise (scalar) { values ("0.4897402054"); }
+                rise_transition (scalar) { values ("2.4045729962"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3066441123"); }
+                cell_fall (scalar) { values ("0.3066474459"); }
                 fall_transition (scalar) { values ("1.1752246055"); }
             }
         }
@@ -199,9 +197,9 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9970670119"); }
+                cell_rise (scalar) { values ("1.9970670230"); }
                 rise_transition (scalar) { values ("4.2578349683"); }
-                cell_fall (scalar) { values ("1.2539630487"); }
+                cell_fall (scalar) { values ("1.2539630592"); }
                 fall_transition (scalar) { values ("0.4149106269"); }
             }
         }
@@ -279,13 +277,13 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4897402046"); }
-                rise_transition (scalar) { values ("2.4045729844"); }
+                cell_rise (scalar) { values ("0.4897402054"); }
+                rise_transition (scalar) { values ("2.4045729962"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3066441123"); }
+                cell_fall (scalar) { values ("0.3066474459"); }
                 fall_transition (scalar) { values ("1.1752246055"); }
             }
         }
@@ -297,9 +295,9 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9970670119"); }
+                cell_rise (scalar) { values ("1.9970670230"); }
                 rise_transition (scalar) { values ("4.2578349683"); }
-                cell_fall (scalar) { values ("1.2539630487"); }
+                cell_fall (scalar) { values ("1.2539630592"); }
                 fall_transition (scalar) { values ("0.4149106269"); }
             }
         }
@@ -331,19 +329,19 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005742772;
+            capacitance : 0.0005744072;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0004850303;
+            capacitance : 0.0004855503;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0004713913;
+            capacitance : 0.0004735213;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -101,10 +101,8 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.3046229222"); }
-                rise_transition (scalar) { values ("276.3641019156"); }
-                cell_fall (scalar) { values ("3.4113996998"); }
-                fall_transition (scalar) { values ("1.7773943518"); }
+                cell_rise (scalar) { values ("0.9726581782"); }
+                rise_transition (scalar) { values ("12.9269766613"); }
             }
         }
     }
@@ -182,13 +180,13 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
                 related_pin : "CK";
                 timing_type : "rising_edge";
                 cell_rise (scalar) { values ("7.3099324835"); }
-                rise_transition (scalar) { values ("75.2576598095"); }
+                rise_transition (scalar) { values ("75.2576604788"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8128411398"); }
-                fall_transition (scalar) { values ("1.2304782478"); }
+                cell_fall (scalar) { values ("0.8128466935"); }
+                fall_transition (scalar) { values ("1.2304782473"); }
             }
         }
         pin ("SO") {
@@ -199,9 +197,9 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.3046229222"); }
-                rise_transition (scalar) { values ("276.3641019156"); }
-                cell_fall (scalar) { values ("3.4113996998"); }
+                cell_rise (scalar) { values ("52.3046224062"); }
+                rise_transition (scalar) { values ("276.3640939764"); }
+                cell_fall (scalar) { values ("3.4113998036"); }
                 fall_transition (scalar) { values ("1.7773943518"); }
             }
         }
@@ -280,13 +278,13 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
                 related_pin : "CK";
                 timing_type : "rising_edge";
                 cell_rise (scalar) { values ("7.3099324835"); }
-                rise_transition (scalar) { values ("75.2576598095"); }
+                rise_transition (scalar) { values ("75.2576604788"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8128411398"); }
-                fall_transition (scalar) { values ("1.2304782478"); }
+                cell_fall (scalar) { values ("0.8128466935"); }
+                fall_transition (scalar) { values ("1.2304782473"); }
             }
         }
         pin ("SO") {
@@ -297,9 +295,9 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.3046229222"); }
-                rise_transition (scalar) { values ("276.3641019156"); }
-                cell_fall (scalar) { values ("3.4113996998"); }
+                cell_rise (scalar) { values ("52.3046224062"); }
+                rise_transition (scalar) { values ("276.3640939764"); }
+                cell_fall (scalar) { values ("3.4113998036"); }
                 fall_transition (scalar) { values ("1.7773943518"); }
             }
         }
@@ -331,19 +329,19 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005649322;
+            capacitance : 0.0005650622;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005747131;
+            capacitance : 0.0005752331;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0005520161;
+            capacitance : 0.0005541461;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -101,10 +101,8 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9581614397"); }
-                rise_transition (scalar) { values ("17.1215198854"); }
-                cell_fall (scalar) { values ("1.6940005765"); }
-                fall_transition (scalar) { values ("0.6034685883"); }
+                cell_rise (scalar) { values ("0.8059486001"); }
+                rise_transition (scalar) { values ("4.0794475688"); }
             }
         }
     }
@@ -181,14 +179,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2474386286"); }
-                rise_transition (scalar) { values ("6.2625895030"); }
+                cell_rise (scalar) { values ("1.2474386390"); }
+                rise_transition (scalar) { values ("6.2625894777"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4997581142"); }
-                fall_transition (scalar) { values ("1.1307451883"); }
+                cell_fall (scalar) { values ("0.4997610889"); }
+                fall_transition (scalar) { values ("1.1307451861"); }
             }
         }
         pin ("SO") {
@@ -201,8 +199,8 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise (scalar) { values ("5.9581614397"); }
                 rise_transition (scalar) { values ("17.1215198854"); }
-                cell_fall (scalar) { values ("1.6940005765"); }
-                fall_transition (scalar) { values ("0.6034685883"); }
+                cell_fall (scalar) { values ("1.6940005751"); }
+                fall_transition (scalar) { values ("0.6034685867"); }
             }
         }
     }
@@ -279,14 +277,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2474386286"); }
-                rise_transition (scalar) { values ("6.2625895030"); }
+                cell_rise (scalar) { values ("1.2474386390"); }
+                rise_transition (scalar) { values ("6.2625894777"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4997581142"); }
-                fall_transition (scalar) { values ("1.1307451883"); }
+                cell_fall (scalar) { values ("0.4997610889"); }
+                fall_transition (scalar) { values ("1.1307451861"); }
             }
         }
         pin ("SO") {
@@ -299,8 +297,8 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 timing_type : "rising_edge";
                 cell_rise (scalar) { values ("5.9581614397"); }
                 rise_transition (scalar) { values ("17.1215198854"); }
-                cell_fall (scalar) { values ("1.6940005765"); }
-                fall_transition (scalar) { values ("0.6034685883"); }
+                cell_fall (scalar) { values ("1.6940005751"); }
+                fall_transition (scalar) { values ("0.6034685867"); }
             }
         }
     }
@@ -331,19 +329,19 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0005669595;
+            capacitance : 0.0005670895;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005381510;
+            capacitance : 0.0005386710;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0005077236;
+            capacitance : 0.0005098536;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

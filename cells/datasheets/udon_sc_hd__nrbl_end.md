@@ -9,7 +9,7 @@ are loads only (D carries the bootstrapped level, see the stage sheet).
 Size 1.38 x 2.72 um (SITE unithd). One nfet_01v8 W 0.42 / L 0.15; no supply.
 Hand-written schematic: cells/cdl/udon_sc_hd__nrbl_end.cdl.
 
-Pin capacitance D / CK (fF), tt / ss / ff: 0.54 / 0.57 | 0.57 / 0.56 | 0.49 / 0.57
+Pin capacitance D / CK (fF), tt / ss / ff: 0.54 / 0.57 | 0.58 / 0.57 | 0.49 / 0.57
 
 Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
 udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).

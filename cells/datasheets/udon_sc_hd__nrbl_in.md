@@ -9,5 +9,7 @@ Hand-written schematic: cells/cdl/udon_sc_hd__nrbl_in.cdl.
 
 Pin capacitance D / CK (fF), tt / ss / ff: 0.54 / 0.57 | 0.58 / 0.57 | 0.49 / 0.58
 
+CK rise -> Q rise to 50 % of Q's held level (ns), and that level (V), tt / ss / ff: 0.81 ns, 1.242 V | 0.97 ns, 1.063 V | 0.69 ns, 1.368 V
+
 Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
 udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).
