@@ -1,4 +1,9 @@
-"""LEF macros written from the generated geometry (cells.draw.Canvas), in the kit's LEF style."""
+"""LEF macros written from the generated geometry (cells.draw.Canvas), in the kit's LEF style.
+
+Signal pins carry ANTENNAGATEAREA / ANTENNADIFFAREA (um2, as the kit: after USE, only when non-zero),
+measured on the canvas by udon_audit.antenna (the same measure the lef_gds check applies to the GDS).
+"""
+from udon_audit import antenna
 from udon_audit import layers as L
 
 LAYER_NAME = {L.LI1: "li1", L.MET1: "met1", L.MET2: "met2", "nwell": "nwell", "pwell": "pwell"}
@@ -28,7 +33,28 @@ def site(spec):
     return "unithddbl" if round(spec.height_um * 1000) == 5440 else "unithd"
 
 
+def antenna_areas(cv):
+    """{pin: (gate um2, diff um2)} of the canvas, via a klayout.db layout made from its rectangles."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(cv.name)
+    for lay, rects in cv.shapes.items():
+        shapes = c.shapes(ly.layer(*lay))
+        for r in rects:
+            shapes.insert(db.Box(*r))
+    for lay, text, x, y in cv.labels:
+        c.shapes(ly.layer(*lay)).insert(db.Text(text, x, y))
+    return antenna.pin_areas(ly, c)
+
+
+def _antenna(gate, diff, ind="    "):
+    return ([f"{ind}ANTENNAGATEAREA {gate:.6f} ;"] if gate > 0 else []) + \
+           ([f"{ind}ANTENNADIFFAREA {diff:.6f} ;"] if diff > 0 else [])
+
+
 def macro(spec, cv):
+    areas = antenna_areas(cv)
     out = [f"MACRO {cv.name}", "  CLASS CORE ;", f"  FOREIGN {cv.name} ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {_um(cv.width)} BY {_um(int(round(spec.height_um * 1000)))} ;",
            "  SYMMETRY X Y ;", f"  SITE {site(spec)} ;"]
@@ -40,6 +66,8 @@ def macro(spec, cv):
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if abut:
             out.append("    SHAPE ABUTMENT ;")
+        if use == "SIGNAL":
+            out += _antenna(*areas[net])
         out += _port(cv.pins[net])
         out.append(f"  END {net}")
     pinned = {r for shapes in cv.pins.values() for _, r in shapes}

@@ -1,8 +1,8 @@
 """Our own small LEF reader: the cell (MACRO) and SITE parts of LEF 5.x.
 
 Reads MACRO (CLASS, FOREIGN, ORIGIN, SIZE, SITE, SYMMETRY, PIN with DIRECTION/USE/PORT
-LAYER/RECT/POLYGON, OBS) and SITE definitions, from a cell LEF or a tech LEF. Everything
-else (PROPERTY, ANTENNA*, tech LAYER/VIA/VIARULE/UNITS ... sections) is skipped.
+LAYER/RECT/POLYGON and ANTENNAGATEAREA/ANTENNADIFFAREA, OBS) and SITE definitions, from a cell
+LEF or a tech LEF. Everything else (PROPERTY, other ANTENNA*, tech LAYER/VIA/VIARULE/UNITS ... sections) is skipped.
 Malformed input raises InputError("file:line: message").
 
     lib = read_lef(path)                 # LefLibrary
@@ -52,6 +52,8 @@ class Pin:
     use: str | None = None
     shape: str | None = None          # SHAPE ABUTMENT etc.
     ports: list = field(default_factory=list)   # [(layer, [Shape, ...]), ...]
+    antenna_gate: float | None = None   # ANTENNAGATEAREA um2 (the largest, if given per LAYER)
+    antenna_diff: float | None = None   # ANTENNADIFFAREA um2
 
     def shapes(self, layer=None):
         return [s for ly, ss in self.ports if layer is None or ly == layer for s in ss]
@@ -300,6 +302,9 @@ def _macro(tk, name, start):
             tk.upto_semi(t)
 
 
+_ANTENNA = {"ANTENNAGATEAREA": "antenna_gate", "ANTENNADIFFAREA": "antenna_diff"}
+
+
 def _pin(tk, name, start):
     p = Pin(name)
     while True:
@@ -319,6 +324,14 @@ def _pin(tk, name, start):
             p.shape = " ".join(tk.upto_semi("SHAPE"))
         elif t == "PORT":
             p.ports.extend(_geometry(tk, "PORT", ln))
+        elif t in _ANTENNA:
+            args = tk.upto_semi(t)
+            try:
+                v = float(args[0])
+            except (IndexError, ValueError):
+                raise tk.error(f"{t} needs a number, got '{' '.join(args)}'", ln) from None
+            old = getattr(p, _ANTENNA[t])
+            setattr(p, _ANTENNA[t], v if old is None else max(old, v))
         elif t == "PROPERTY":
             _skip_semi(tk)
         elif t in ("PIN", "MACRO", "OBS"):

@@ -12,7 +12,7 @@ MACRO lefgrid_inv
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    # no ANTENNAGATEAREA: the lefgrid GDS has no transistors (lef_gds.antenna_gate)
     PORT
       LAYER li1 ;
         RECT 0.520 1.020 0.860 1.360 ;

@@ -11,13 +11,20 @@
   pin_off_metal, pin_unlabelled (no label there) or pin_label_other (another net's label).
 - OBS covers the remaining metal: li1/met1 of the GDS not covered by pin shapes, OBS or the
   VPWR/VGND rail bands (platform rails, when the LEF has those pins) is reported.
+- Antenna areas of every non-power pin equal the GDS (udon_audit.antenna, on the net under the
+  pin's label): ANTENNAGATEAREA = poly-and-diff area on the net, ANTENNADIFFAREA = diff-not-poly
+  area reached through licon; a missing statement counts as 0 (lef_gds.antenna_gate,
+  lef_gds.antenna_diff). Tolerance max(0.0001 um2, 0.1 %): LEF values written to 4 decimals pass.
 """
 from . import Finding
+from .. import antenna
 from ..context import METAL
 
 NAME = "lef_gds"
 EPS = 1e-6
 POWER_NETS = ("VPWR", "VGND")
+POWER_USE = ("POWER", "GROUND")
+ANTENNA = (("antenna_gate", "ANTENNAGATEAREA", "gate"), ("antenna_diff", "ANTENNADIFFAREA", "diff"))
 
 
 def run(ctx, cell):
@@ -29,6 +36,23 @@ def run(ctx, cell):
     for layer in METAL:
         out += _pins(ctx, m, cell, layer)
         out += _obs(ctx, m, cell, layer)
+    out += _antenna(ctx, m, cell)
+    return out
+
+
+def _antenna(ctx, m, cell):
+    areas = antenna.pin_areas(ctx.layout, ctx.cell(cell))
+    out = []
+    for pin in m.pins.values():
+        if pin.use in POWER_USE or pin.name not in areas:   # no label: pin_unlabelled says so
+            continue
+        for k, (attr, stmt, what) in enumerate(ANTENNA):
+            lef, gds = getattr(pin, attr), areas[pin.name][k]
+            if abs((lef or 0.0) - gds) > max(1e-4, 1e-3 * gds):
+                said = f"{stmt} {lef:g}" if lef is not None else f"no {stmt}"
+                out.append(Finding(NAME, f"lef_gds.antenna_{what}",
+                                   f"pin {pin.name}: LEF has {said}, the GDS has {gds:g} um2 of {what} "
+                                   f"on its net", pin=pin.name, extra={"lef": lef, "gds": gds}))
     return out
 
 
