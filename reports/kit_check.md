@@ -1,27 +1,39 @@
 # udon-audit check on the kit library sky130_fd_sc_hd
 
-Command (kit LEF, kit tech LEF and kit GDS read from $PDK_ROOT, nothing copied; code at 5df288f, all six checks):
+Command (kit LEF, kit tech LEF and kit GDS read from $PDK_ROOT, nothing copied; code at eef8178, all six checks):
 
     .venv/bin/python -m udon_audit check --platform sky130hd \
       --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
       --tech-lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
-      --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --json kit.json --jobs 8
+      --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --json kit.json --jobs 6
 
 Exit code 1 (findings). The full per-finding JSON is not committed; `kit_check.json` beside this file holds
 the summary, the cell count per rule, the failing cells per check and a digest of the pin_access per-pin
 counts (now in the JSON for every pin, passing or not). Findings on kit cells are reported as found, nothing
 waived. The run left no /tmp/udon_audit_* directory behind.
 
-cells 437: pass 373, fail 64 (before this change, at a6b9ab0: pass 372, fail 65)
+cells 437: pass 371, fail 66 (393 s with --jobs 6 on 6 cores; at 5df288f: pass 373, fail 64)
 
 | check | cells failing | findings | not applicable |
 |---|---|---|---|
-| abutment | 12 | 806 | 0 |
+| abutment | 12 | 131 | 0 |
 | grid | 14 | 27 | 0 |
 | wells | 20 | 28 | 0 |
 | pin_access | 0 | 0 | 0 |
-| lef_gds | 47 | 285 | 0 |
+| lef_gds | 49 | 287 | 0 |
 | double_height | 3 | 3 | 430 |
+
+Changes since the run at 5df288f (same cells failing each check except the two antenna ones):
+- abutment: 806 -> 131 findings in the same 12 cells. 68da324 stacks the neighbours of a flipped
+  double-height cell from the right orientation (before, a tap VPWR met the cell's VGND); the 675
+  nwell/nsdm/psdm/hvtp/diff-tap findings that went with it
+  (on the lpflow_lsbuf isowell cells) were made by the harness, not by the cells.
+- lef_gds: new rules antenna_gate / antenna_diff (LEF ANTENNAGATEAREA / ANTENNADIFFAREA against the gate
+  and diffusion area measured on the GDS): diode_2 pin DIODE declares ANTENNAGATEAREA 0.4347 with no gate in
+  the GDS; macro_sparecell pin LO has no ANTENNADIFFAREA although 2.08 um2 of diffusion reach it. The kit's
+  other 1761 measured pins agree with its LEF. 47 -> 49 cells.
+
+Earlier history of the abutment harness:
 
 abutment before (a6b9ab0): 15 cells, 822 findings. The change:
 - The harness no longer makes the latch-up findings of wide pairs: each row of the array is tapped above and below as a placed design
@@ -37,23 +49,14 @@ abutment before (a6b9ab0): 15 cells, 822 findings. The change:
   abutment.cell_drc:magic:met1.6 (3 boxes each) and abutment.cell_drc:klayout:m1.6, no longer as an
   abutment error at every edge. Both cells still fail abutment.
 
+
 | rule | findings | cells |
 |---|---|---|
 | lef_gds.pin_unlabelled | 282 | 44 |
-| magic:nwell.1 | 103 | 7 |
-| klayout:nsdm.1 | 76 | 6 |
-| magic:nwell.2a | 70 | 7 |
-| klayout:nsdm.2 | 64 | 6 |
-| klayout:psdm.1 | 64 | 6 |
-| klayout:psdm.2 | 64 | 6 |
-| magic:Can't overlap those layers | 62 | 8 |
 | magic:met5.2 | 58 | 2 |
-| klayout:nwell.1 | 56 | 7 |
-| klayout:nwell.2a | 56 | 7 |
-| magic:diff/tap.9 | 41 | 5 |
-| klayout:hvtp.1 | 28 | 7 |
 | grid.pin_off_track | 27 | 14 |
 | wells.nwell_gap | 27 | 20 |
+| magic:Can't overlap those layers | 12 | 1 |
 | magic:met5.4 | 10 | 1 |
 | abutment.outside | 9 | 2 |
 | magic:This layer can't abut or partially overlap between subcells | 8 | 1 |
@@ -64,11 +67,12 @@ abutment before (a6b9ab0): 15 cells, 822 findings. The change:
 | lef_gds.site_height | 3 | 3 |
 | double_height.site | 3 | 3 |
 | magic:nwell.4 | 3 | 1 |
-| magic:hvi.5 | 3 | 1 |
 | magic:LU.3 | 2 | 1 |
 | klayout:via4.2 | 2 | 1 |
 | abutment.cell_drc:klayout:m1.6 | 2 | 2 |
+| lef_gds.antenna_gate | 1 | 1 |
 | wells.own_tap | 1 | 1 |
+| lef_gds.antenna_diff | 1 | 1 |
 | klayout:via3.2 | 1 | 1 |
 
 Failing cells per check (prefix sky130_fd_sc_hd__ dropped):
@@ -77,7 +81,7 @@ Failing cells per check (prefix sky130_fd_sc_hd__ dropped):
 - **grid** (14): a222oi_1, edfxbp_1, edfxtp_1, inv_1, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, sedfxbp_1, sedfxbp_2, sedfxtp_1, sedfxtp_2, sedfxtp_4, xor3_4
 - **wells** (20): dlclkp_1, dlclkp_2, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sedfxbp_1, sedfxbp_2, sedfxtp_1, sedfxtp_2, sedfxtp_4
 - **pin_access** (0): none
-- **lef_gds** (47): a31oi_2, clkinv_16, dfbbn_1, dfbbn_2, dfbbp_1, dfrbp_1, dfrbp_2, dfrtn_1, dfrtp_1, dfrtp_2, dfrtp_4, dfsbp_1, dfsbp_2, dfstp_1, dfstp_2, dfstp_4, dlclkp_1, dlclkp_2, dlclkp_4, fa_1, fa_2, fa_4, lpflow_clkinvkapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4, mux4_2, mux4_4, sdfbbn_1, sdfbbn_2, sdfbbp_1, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sdfsbp_1, sdfsbp_2, sdfstp_1, sdfstp_2, sdfstp_4, sdlclkp_4, tapvgnd2_1, tapvgnd_1, xor2_2, xor2_4
+- **lef_gds** (49): a31oi_2, clkinv_16, dfbbn_1, dfbbn_2, dfbbp_1, dfrbp_1, dfrbp_2, dfrtn_1, dfrtp_1, dfrtp_2, dfrtp_4, dfsbp_1, dfsbp_2, dfstp_1, dfstp_2, dfstp_4, diode_2, dlclkp_1, dlclkp_2, dlclkp_4, fa_1, fa_2, fa_4, lpflow_clkinvkapwr_16, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4, macro_sparecell, mux4_2, mux4_4, sdfbbn_1, sdfbbn_2, sdfbbp_1, sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4, sdfsbp_1, sdfsbp_2, sdfstp_1, sdfstp_2, sdfstp_4, sdlclkp_4, tapvgnd2_1, tapvgnd_1, xor2_2, xor2_4
 - **double_height** (3): lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4
 
 pin_access per-pin counts (details in the JSON): 1765 signal pins; ours: median 6 hit points, 0 pins with
