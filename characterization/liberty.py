@@ -46,9 +46,10 @@ def load(cell, corner_name, netlist, variant="pex"):
 
 
 def default_jobs():
-    """Half the cores: on this 8-core VM, 4 ngspice processes finish the set sooner than 8
-    (tt, 13 cells: 29.8 s with 4, 39.7 s with 8; CPU time per process grows with contention)."""
-    return max(1, len(os.sched_getaffinity(0)) // 2)
+    """One ngspice process per core this run may use. (Half the cores was faster only while idle
+    OpenMP threads spun: with OMP_WAIT_POLICY=PASSIVE, tt, 13 cells on 6 cores: 25.4 s with 6 jobs,
+    46.2 s with 3.)"""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run_set(cells, corners, jobs=None, fresh=False):
@@ -90,7 +91,7 @@ def write(per_corner: dict, out_dir: Path, lib: str = OUR_LIB) -> list:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=",".join(CORNERS), help="comma-separated (tt,ss,ff or full names)")
-    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default nproc/2)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: the usable cores)")
     ap.add_argument("--out", type=Path, default=LIB_DIR)
     ap.add_argument("--lib", default=OUR_LIB, help="library name prefix of the files")
     ap.add_argument("--fresh", action="store_true", help="re-extract and re-simulate, ignore build/char/data")
