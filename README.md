@@ -153,13 +153,36 @@ and `reports/block.png` give the figures. Nothing routed is committed.
 
 ## CI
 
-`.ci/run` calls `make test`, which runs `python -m flow.ci`: quick unit tests, cell rebuild (committed LEF
-equals the regenerated one), layout sign-off, udon-audit check and yield, function at tt/ss, Liberty
-regenerated and compared (within 0.1 %), one arc per cell re-simulated, OpenSTA and iverilog on the views,
-the NRBL acceptance, both blocks, and the slow tests (every damaged copy caught). Each stage is timed; a table
-cell x DRC/LVS/XOR/sim/check/yield and the line `N passed, N failed` close the run.
-Measured: 722 s on the 8-core machine under load (liberty 180 s, slow tests 206 s, block 141 s, nrbl
-106 s); see the closing notes of issue 8 for the 2-core run.
+`.ci/run` calls `make test`, which runs `python -m flow.ci`. Stages, in order (each timed, each a command a
+person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells inv_1 ...`):
+
+| stage | what it proves |
+|---|---|
+| unit | quick unit tests (no tool runs) |
+| build | every cell rebuilt from source; committed LEF equals the regenerated one |
+| layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
+| check, yield | `udon-audit check` and `udon-audit yield` on every cell |
+| sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit |
+| liberty | the committed Liberty of all three families (core, clocking, NRBL; tt, ss, ff) equals a fresh characterization within 0.1 % (every timing/power table by pin, related pin and type, pin caps, functions, areas, leakage) |
+| resim | one arc per cell re-simulated by an independent plain deck within 10 % of its table: the 13 core cells, clkinv_16, clkbuf_16, clkgen2ph_1 (CLK->PHI1), nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); conb_1 and nrbl_end have no arcs |
+| views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination |
+| nrbl | the 32-stage NRBL acceptance on extracted cells at tt and ss |
+| block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register |
+| slow | every damaged copy caught (tool-running tests) |
+
+The sim column of the summary table comes from the sim stage (logic, clkgen2ph_1, conb_1) and from the nrbl
+stage (the four NRBL cells pass when the register walks at tt and ss). The run ends with a table cell x
+DRC/LVS/XOR/sim/check/yield and the line `N passed, N failed`.
+
+ngspice runs one process per usable core, each with `OMP_NUM_THREADS=1` and `OMP_WAIT_POLICY=PASSIVE`
+(Makefile, `flow/ci.py`, `udon_audit/eda.py`): with the default spinning OpenMP wait, two ngspice processes
+sharing 2 cores took over 100 s each on a deck that takes 15 s, and the NRBL acceptance ran 14 minutes
+instead of 2.
+
+Measured on 2 cores (`taskset -c 0,1`, fresh clone, at 2c85076): 1203 s, 138 passed, 0 failed (unit 11,
+layout 149, check 55, yield 3, sim 18, liberty 581, resim 35, views 1, nrbl 95, block 73, slow 183). Layout
+and check overlapped a leftover process of an earlier run and liberty ran with one ngspice job; see the
+closing note of issue 8 for the final figures.
 
 ## Packages
 
