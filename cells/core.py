@@ -63,9 +63,36 @@ def place(stages):
     return cols, gates, pads
 
 
-def inverter_chain(name, stages, inp="A", out="Y"):
+# compact two-stage buffer (buf_1, buf_2): a one-finger first stage of full size that starts on its
+# output and shares its rail column with stage 2; upright (0.17 wide) li gate pads, licons 0.055 from
+# the gates, diffusion 0.04 beyond the first column's licons (0.06+ above and below).
+C_PAD0 = 240        # input pad: poly 0.105 from the cell edge, li holds track x=0.23
+C_OUT0 = 580        # poly pad + 0.075 + 0.125 diffusion; li pad + 0.17 + strap half width
+C_GATE = 215        # licon half (85) + licon.11 (55) + half gate (75)
+C_PAD_AFTER = 420   # stage-2 pad from stage 1's gate: half gate + poly spacing 0.21 + half poly pad
+C_OUT_AFTER = 550   # stage-2 output column after the shared rail: pad li + 0.17 + strap half width
+C_EDGE_EXT = 125    # diffusion beyond the first column's centre (licon.5: 0.04; 0.06 above and below)
+
+
+def place_compact(stages):
+    """place() for a compact buffer: [Stage(1, ...), Stage(f, ...)] of equal finger sizes."""
+    first, second = stages
+    assert first.fingers == 1 and (first.wn, first.wp) == (second.wn, second.wp), stages
+    rail = C_OUT0 + 2 * C_GATE
+    cols = [(C_OUT0, "out", 0), (rail, "rail", 0)]
+    gates = [(C_OUT0 + C_GATE, 0), (rail + C_GATE, 1)]
+    x = rail + C_OUT_AFTER
+    for k in range(second.fingers):
+        cols.append((x, "out" if k % 2 == 0 else "rail", 1))
+        if k + 1 < second.fingers:
+            gates.append((x + C_GATE, 1))
+            x += 2 * C_GATE
+    return cols, gates, [C_PAD0, C_OUT0 + C_GATE + C_PAD_AFTER]
+
+
+def inverter_chain(name, stages, inp="A", out="Y", compact=False):
     nets = [inp] + [f"n{i}" for i in range(1, len(stages))] + [out]
-    cols, gates, pads = place(stages)
+    cols, gates, pads = (place_compact if compact else place)(stages)
     last = cols[-1][0]
     width = -(-(last + 280) // D.SITE_W) * D.SITE_W
     cv = D.Canvas(name)
@@ -76,8 +103,9 @@ def inverter_chain(name, stages, inp="A", out="Y"):
     for i, (xg, s) in enumerate(gates):
         left = max(c[0] for c in cols if c[0] < xg)
         right = min(c[0] for c in cols if c[0] > xg)
+        x0 = left - (C_EDGE_EXT if compact and left == cols[0][0] else ext)
         for side, w in (("n", stages[s].wn), ("p", stages[s].wp)):
-            D.diff_rect(cv, left - ext, right + ext, side, w)
+            D.diff_rect(cv, x0, right + ext, side, w)
         D.gate(cv, xg)
         gx.setdefault(s, []).append(xg)
     # contact columns: diffusion height = widest finger beside the column
@@ -94,21 +122,22 @@ def inverter_chain(name, stages, inp="A", out="Y"):
             D.contact_column(cv, xc, "p", dp, rail="VPWR")
         else:
             net = nets[s + 1]
-            sn = D.contact_column(cv, xc, "n", dn, net=net)
-            sp = D.contact_column(cv, xc, "p", dp, net=net)
+            enc = D.R["licon_diff_enc2"] if compact and xc == cols[0][0] else D.R["licon_diff_enc"]
+            sn = D.contact_column(cv, xc, "n", dn, net=net, end_enc=enc)
+            sp = D.contact_column(cv, xc, "p", dp, net=net, end_enc=enc)
             cv.add(D.L.LI1, (sn[0], sn[3], sn[2], sp[1]), net)
             out_cols.setdefault(s, []).append(xc)
     # gate contacts, poly bars, output bars
     pin_shapes = {}
     for s, st in enumerate(stages):
-        pp, lp = D.poly_contact(cv, pads[s], nets[s])
+        pp, lp = D.poly_contact(cv, pads[s], nets[s], upright=compact)
         D.poly_bar(cv, pp[0], max(gx[s]) + D.R["poly_w"] // 2)
         if s == 0:
             pin_shapes[inp] = [lp]
         oc = out_cols[s]
         x0, x1 = min(oc) - 85, max(oc) + 85
         if s + 1 < len(stages):
-            x1 = max(x1, pads[s + 1] + 165)
+            x1 = max(x1, pads[s + 1] + (85 if compact else 165))
         bar = (x0, D.MID_LI_Y[0], x1, D.MID_LI_Y[1])
         if s + 1 == len(stages) and not D.on_track(bar):
             t = D.LI_TRACK_X[0] + -(-(x1 - D.LI_TRACK_X[0]) // D.LI_TRACK_X[1]) * D.LI_TRACK_X[1]
@@ -125,15 +154,14 @@ def inverter_chain(name, stages, inp="A", out="Y"):
 
 # name -> (stages, function, kit equivalent); widths in nm, fingers as drawn
 _N, _P = 650, 1000        # full finger (as the kit's inv_1)
-_NS, _PS = 420, 650       # small first stage
 _NC, _PC = 420, 1000      # clock cells: balanced rise/fall
 DEFS = {
     "inv_1": ([Stage(1, _N, _P)], "!A"),
     "inv_2": ([Stage(2, _N, _P)], "!A"),
     "inv_4": ([Stage(4, _N, _P)], "!A"),
     "inv_8": ([Stage(8, _N, _P)], "!A"),
-    "buf_1": ([Stage(1, _NS, _PS), Stage(1, _N, _P)], "A"),
-    "buf_2": ([Stage(1, _NS, _PS), Stage(2, _N, _P)], "A"),
+    "buf_1": ([Stage(1, _N, _P), Stage(1, _N, _P)], "A"),
+    "buf_2": ([Stage(1, _N, _P), Stage(2, _N, _P)], "A"),
     "buf_4": ([Stage(1, _N, _P), Stage(4, _N, _P)], "A"),
     "buf_8": ([Stage(2, _N, _P), Stage(8, _N, _P)], "A"),
     "buf_16": ([Stage(4, _N, _P), Stage(16, _N, _P)], "A"),
@@ -144,12 +172,16 @@ DEFS = {
 }
 
 
+COMPACT = {"buf_1", "buf_2"}
+
+
 def _spec(short, stages, fn):
     name = f"{LIB}__{short}"
+    compact = short in COMPACT
     out = "Y" if fn.startswith("!") else "X"
     return CellSpec(name=name, function=fn, inputs=("A",), outputs=(out,), height_um=D.ROW_H / 1000,
                     kit_equivalent=f"sky130_fd_sc_hd__{short}", kind="comb",
-                    draw=lambda: inverter_chain(name, stages, out=out))
+                    draw=lambda: inverter_chain(name, stages, out=out, compact=compact))
 
 
 CELLS = [_spec(k, st, fn) for k, (st, fn) in DEFS.items()]

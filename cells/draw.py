@@ -127,12 +127,13 @@ def gate(cv, x):
     cv.add(L.POLY, (x - R["poly_w"] // 2, POLY_Y[0], x + R["poly_w"] // 2, POLY_Y[1]))
 
 
-def contact_column(cv, x, side, dy, rail=None, net=None):
+def contact_column(cv, x, side, dy, rail=None, net=None, end_enc=R["licon_diff_enc"]):
     """Licon stack at column x in diffusion y-range dy; li strap to the rail (rail='VGND'/'VPWR',
     a 0.33 wide strap enclosing the cuts sideways) or a 0.17 wide strap of `net` that stays clear of
-    the li rails (cuts enclosed 0.08 at the ends). Returns the strap rect."""
+    the li rails (cuts enclosed 0.08 at the ends). end_enc: diffusion beyond the stack's ends (0.06
+    where the diffusion ends 0.04 beside it). Returns the strap rect."""
     h = R["licon"] // 2
-    lo, hi = dy[0] + R["licon_diff_enc"], dy[1] - R["licon_diff_enc"]
+    lo, hi = dy[0] + end_enc, dy[1] - end_enc
     if rail is None:
         lo, hi = max(lo, OUT_STRAP_Y[0] + R["li_enc2"]), min(hi, OUT_STRAP_Y[1] - R["li_enc2"])
     ys = cut_stack(lo, hi)
@@ -147,14 +148,17 @@ def contact_column(cv, x, side, dy, rail=None, net=None):
     return cv.add(L.LI1, (x - h, ys[0] - R["li_enc2"], x + h, top + R["li_enc2"]), net)
 
 
-def poly_contact(cv, x, net):
-    """Gate contact in the middle band: licon on a poly pad, li pad enclosing it 0.08 sideways.
-    Returns (poly pad, li pad)."""
+def poly_contact(cv, x, net, upright=False):
+    """Gate contact in the middle band: licon on a poly pad, li pad enclosing it 0.08 sideways
+    (upright: 0.17 wide, enclosing it 0.08 above and below instead). Returns (poly pad, li pad)."""
     h = R["licon"] // 2
     cv.add(L.LICON, (x - h, GATE_LICON_Y[0], x + h, GATE_LICON_Y[1]))
     pp = cv.add(L.POLY, (x - h - R["licon_poly_enc"], POLY_BAR_Y[0], x + h + R["licon_poly_enc"], POLY_BAR_Y[1]))
-    lp = cv.add(L.LI1, (x - h - R["li_enc2"], MID_LI_Y[0], x + h + R["li_enc2"], MID_LI_Y[1]), net)
-    return pp, lp
+    if upright:
+        li = (x - h, GATE_LICON_Y[0] - R["li_enc2"], x + h, GATE_LICON_Y[1] + R["li_enc2"])
+    else:
+        li = (x - h - R["li_enc2"], MID_LI_Y[0], x + h + R["li_enc2"], MID_LI_Y[1])
+    return pp, cv.add(L.LI1, li, net)
 
 
 def poly_bar(cv, x0, x1):

@@ -15,7 +15,7 @@ module udon_sc_hd__buf_1 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.1235:0.1585:0.2270, 0.1281:0.1623:0.2197);
+    (A +=> X) = (0.1139:0.1457:0.2052, 0.1184:0.1461:0.1937);
   endspecify
 endmodule
 `endcelldefine
@@ -51,7 +51,7 @@ module udon_sc_hd__buf_2 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.1229:0.1587:0.2268, 0.1470:0.1865:0.2554);
+    (A +=> X) = (0.1090:0.1403:0.1942, 0.1324:0.1602:0.2121);
   endspecify
 endmodule
 `endcelldefine

@@ -46,7 +46,11 @@ A stage is `fingers` x (nfet wn, pfet wp). Columns run rail, out, rail, out ...;
 rails, out columns run full height and meet in the middle row. A stage's gate contact sits at its left: at the
 cell's left edge for stage 1 (pin A), over the rail column shared with the previous stage otherwise, where
 the previous stage's output bar reaches it. An odd first stage starts on its output so that it ends on a rail
-shared with the next stage. Widths (um): inv 1.38/1.84/2.76/4.60, buf 2.30/2.76/3.68/5.52/10.12,
+shared with the next stage. buf_1 and buf_2 are drawn compact (`place_compact`): a full-size one-finger
+first stage (0.65/1.00, as stage 2) starting on its output column, sharing its rail column with stage 2;
+upright 0.17 li gate pads (licon enclosed 0.08 above and below), licons 0.055 from the gates, the first
+column's diffusion 0.04 beside its licons (0.06+ above and below, so it holds one nfet / two pfet cuts).
+Widths (um): inv 1.38/1.84/2.76/4.60, buf 1.84/2.30/3.68/5.52/10.12,
 clkinv 1.84/2.76, clkbuf 3.68/5.52.
 
 ## Interfaces other modules use

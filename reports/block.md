@@ -1,44 +1,44 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 4 threads, 8 cores available, 72 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 6 threads, 6 cores available, 78 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
 | die (um) | 48.96 x 48.96 | 38.08 x 38.08 |
-| cell area (um2) | 1244.0 | 183.0 |
-| utilisation (%) | 66.0 | 17.0 |
-| wirelength (um) | 1088.0 | 119.0 |
+| cell area (um2) | 1204.0 | 181.0 |
+| utilisation (%) | 64.0 | 17.0 |
+| wirelength (um) | 1078.0 | 114.0 |
 | detailed-route DRC violations | 0 | 0 |
 | antenna violations (reported) | 0 | 0 |
 | Magic DRC | pass (0) | pass (0) |
 | KLayout DRC (kit deck) | pass (0) | pass (0) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (897.426, 101.372) | pass (2.761, 2.052) |
-| STA ss: setup / hold slack (ns) | pass (876.89, 102.058) | pass (2.179, 2.583) |
+| STA tt: setup / hold slack (ns) | pass (897.653, 101.312) | pass (2.78, 2.039) |
+| STA ss: setup / hold slack (ns) | pass (882.297, 101.976) | pass (2.212, 2.558) |
 | token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
-|   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.62-2.79 |  |
+|   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.59-2.79 |  |
 
 Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.08 | 0.1 |
+| read | 0.12 | 0.11 |
 | floorplan | 0.0 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.05 | 0.0 |
+| place | 0.35 | 0.01 |
 | pdn | 0.04 | 0.03 |
-| grt | 0.06 | 0.06 |
-| drt | 3.66 | 1.48 |
-| fill | 0.0 | 0.01 |
-| write | 0.06 | 0.03 |
-| pnr | 4.1 | 1.89 |
-| merge | 0.19 | 0.11 |
-| magic_drc | 1.2 | 1.22 |
-| klayout_drc | 3.0 | 3.42 |
-| lvs | 1.06 | 1.05 |
-| sta_tt | 0.06 | 0.04 |
-| sta_ss | 0.05 | 0.04 |
-| sim_tt | 55.01 |  |
+| grt | 0.07 | 0.06 |
+| drt | 3.92 | 1.49 |
+| fill | 0.01 | 0.01 |
+| write | 0.07 | 0.02 |
+| pnr | 4.78 | 1.93 |
+| merge | 0.27 | 0.09 |
+| magic_drc | 1.53 | 1.21 |
+| klayout_drc | 4.11 | 3.2 |
+| lvs | 1.15 | 1.11 |
+| sta_tt | 0.07 | 0.05 |
+| sta_ss | 0.05 | 0.05 |
+| sim_tt | 58.06 |  |
 
 Verdict: nrbl32 PASS, allcells PASS
 
