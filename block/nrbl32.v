@@ -3,7 +3,7 @@ module nrbl32 (clk, din, q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, 
   input clk, din;
   output q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15, q16, q17, q18, q19, q20, q21, q22, q23, q24, q25, q26, q27, q28, q29, q30, q31;
   wire phi1_g, phi2_g, phi1, phi2;
-  wire b0, b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11, b12, b13, b14, b15, b16, b17, b18, b19, b20, b21, b22, b23, b24, b25, b26, b27, b28, b29, b30, b31;
+  wire b0, b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11, b12, b13, b14, b15, b16, b17, b18, b19, b20, b21, b22, b23, b24, b25, b26, b27, b28, b29, b30, b31, b32;
   wire o0, o1, o2, o3, o4, o5, o6, o7, o8, o9, o10, o11, o12, o13, o14, o15, o16, o17, o18, o19, o20, o21, o22, o23, o24, o25, o26, o27, o28, o29, o30, o31;
   udon_sc_hd__clkgen2ph_1 u_clkgen (.CLK(clk), .PHI1(phi1_g), .PHI2(phi2_g));
   udon_sc_hd__clkbuf_16 u_phi1_buf (.A(phi1_g), .X(phi1));
@@ -71,7 +71,7 @@ module nrbl32 (clk, din, q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, 
   udon_sc_hd__buf_2 u_obuf29 (.A(o29), .X(q29));
   udon_sc_hd__nrbl_stage u_stage30 (.D(b30), .CK(phi1), .CKB(phi2), .Q(o30), .SO(b31));
   udon_sc_hd__buf_2 u_obuf30 (.A(o30), .X(q30));
-  udon_sc_hd__nrbl_stage_mirrored u_stage31 (.D(b31), .CK(phi2), .CKB(phi1), .Q(o31), .SO());
+  udon_sc_hd__nrbl_stage_mirrored u_stage31 (.D(b31), .CK(phi2), .CKB(phi1), .Q(o31), .SO(b32));
   udon_sc_hd__buf_2 u_obuf31 (.A(o31), .X(q31));
-  udon_sc_hd__nrbl_end u_end (.D(b31), .CK(phi1), .S(o30));
+  udon_sc_hd__nrbl_end u_end (.D(b32), .R(din));
 endmodule

@@ -93,11 +93,12 @@ NOTES = """## How the blocks are made (block/flow.tcl, block/run.py)
 
 ## Last stage
 
-An earlier nrbl_end (drain on the node after the last stage, source VGND) left the last stage's boot node
-at ~1.16 V and q31 fired again on every later phi2. nrbl_end now discharges the last stage's boot node b31
-into stage 30's output o30 on phi1 (the phase after stage 31); the last stage's SO drives nothing. With
-it the routed register walks q0..q31 once each and the clock keeps running with no re-fire. Open: the
-end device makes the register intolerant of clock overlap (reports/nrbl.md: fails at 10 ns overlap).
+nrbl_end sits on the last stage's SO node b32: a capacitor (nfet gate, W 0.42 / L 0.5) holds b32 through
+the phase after stage 31, so that stage 31's own reset device empties its boot node as in every other stage,
+and an nfet gated by the serial input din empties b32 when the next token is loaded. The routed register
+walks q0..q31 once each and the clock keeps running with no re-fire. Two earlier ends (an nfet from the node
+after the last stage to VGND; an nfet emptying b31 into o30 on phi1) re-fired the last stage or made the
+register fail at 10 ns of clock overlap; reports/nrbl_end.md compares them.
 """
 
 

@@ -1,4 +1,5 @@
-"""NRBL register cells (issue 6): udon_sc_hd__nrbl_in, nrbl_stage, nrbl_stage_mirrored, nrbl_end.
+"""NRBL register cells (issue 6): udon_sc_hd__nrbl_in, nrbl_stage, nrbl_stage_mirrored, nrbl_end
+(the last stage's SO node: a capacitor and a reset by the serial input, see end()).
 
 Circuit (cells/cdl/udon_sc_hd__nrbl_*.cdl): nfet_01v8 only, no supply. Stage columns, left to right
 (nm; one diffusion strip each side of a break):
@@ -176,9 +177,8 @@ def stage(name, mirrored=False):
 
 
 def single(name, left, gate, right, double_right=False):
-    """One nfet (W 0.42): nrbl_in (D | CK | Q) and nrbl_end (D | CK | S: drain on the last boot node,
-    source on the previous stage's output, no rail contact). Gate pad on the middle
-    row, columns low; the right column of nrbl_in is a double cut (stage 1's boot node)."""
+    """One nfet (W 0.42): nrbl_in (D | CK | Q). Gate pad on the middle row, columns low; the right
+    column is a double cut (stage 1's boot node)."""
     width = 3 * D.SITE_W
     cv = D.Canvas(name)
     D.frame(cv, width)
@@ -205,6 +205,47 @@ def single(name, left, gate, right, double_right=False):
     return cv
 
 
+END_CAP_L = 500     # the end capacitor's gate length (reports/nrbl_end.md: 0.15 already passes)
+
+
+def end(name):
+    """nrbl_end: the last stage's SO node D held by a capacitor and emptied when a token is loaded.
+
+        D | rs (g R) | VGND | cap (g D, L 0.5) | VGND
+
+    rs: drain D, gate R (the serial input), source VGND. cap: nfet gate on D, source and drain on VGND
+    (its own diffusion between two VGND columns: no channel from D). li: D's column with a tab on the
+    track point (0.23, 0.51) (its pin), up the left edge and along the upper row (y 1.445..1.615) over
+    the R pad to the cap's poly pad; R on the middle-row pad of the rs gate."""
+    cv = D.Canvas(name)
+    e = H + R["licon_diff_enc2"]
+    c_d, g_rs = 460, 690
+    c_g = g_rs + 230
+    cap0 = c_g + 155
+    cap1 = cap0 + END_CAP_L
+    c_g2 = cap1 + 155
+    width = -(-(c_g2 + 145 + 135) // D.SITE_W) * D.SITE_W
+    D.frame(cv, width)
+    _diff(cv, c_d - e, c_g2 + e, NW)
+    _gate(cv, g_rs, NW, top=D.POLY_BAR_Y[0] + 10)
+    cv.add(L.POLY, (cap0, Y0 - R["poly_ext"], cap1, D.POLY_BAR_Y[0] + 10))
+    sd = _column(cv, c_d, NW, "D", 1, narrow=True)
+    _column(cv, c_g, NW, "VGND", 1, rail=True, narrow=True)
+    _column(cv, c_g2, NW, "VGND", 1, rail=True, narrow=True)
+    rpad = _poly_contact(cv, (g_rs,), D.GATE_LICON_Y[0], "R")
+    xc = (cap0 + cap1) // 2
+    cpad = _poly_contact(cv, (xc,), D.GATE_LICON_Y[0], "D")
+    tab = cv.add(L.LI1, (145, 415, sd[2], 600), "D")                  # holds the li track point (0.23, 0.51)
+    cv.add(L.LI1, (145, 415, 145 + LIC, SO_Y[1]), "D")                  # up the left edge
+    cv.add(L.LI1, (145, SO_Y[0], xc + H, SO_Y[1]), "D")                 # along the upper row
+    cv.add(L.LI1, (xc - H, cpad[3], xc + H, SO_Y[0]), "D")              # down to the cap's pad
+    cv.pin("D", L.LI1, tab)
+    cv.pin("R", L.LI1, rpad)
+    for net in ("D", "R"):
+        assert any(D.on_track(r) for _, r in cv.pins[net]), (name, net)
+    return cv
+
+
 def _spec(short, inputs, outputs, draw):
     return CellSpec(name=f"{LIB}__{short}", function="", inputs=inputs, outputs=outputs,
                     height_um=D.ROW_H / 1000, kit_equivalent="", kind="nrbl", draw=draw)
@@ -215,5 +256,5 @@ CELLS = [
     _spec("nrbl_stage", ("D", "CK", "CKB"), ("Q", "SO"), lambda: stage(f"{LIB}__nrbl_stage")),
     _spec("nrbl_stage_mirrored", ("D", "CK", "CKB"), ("Q", "SO"),
           lambda: stage(f"{LIB}__nrbl_stage_mirrored", mirrored=True)),
-    _spec("nrbl_end", ("D", "CK", "S"), (), lambda: single(f"{LIB}__nrbl_end", "D", "CK", "S")),
+    _spec("nrbl_end", ("D", "R"), (), lambda: end(f"{LIB}__nrbl_end")),
 ]

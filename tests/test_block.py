@@ -28,8 +28,9 @@ def test_register_alternates_phases_and_walks_all_stages():
     for k, (m, p) in enumerate(stages):
         assert m.endswith("nrbl_stage" if k % 2 == 0 else "nrbl_stage_mirrored")
         assert p["CK"] == ("phi1" if k % 2 == 0 else "phi2") and p["CKB"] == ("phi2" if k % 2 == 0 else "phi1")
-        so = f"b{k + 1}" if k + 1 < 32 else ""   # the last stage's SO drives nothing
-        assert p["D"] == f"b{k}" and p["SO"] == so and p["Q"] == f"o{k}"
+        assert p["D"] == f"b{k}" and p["SO"] == f"b{k + 1}" and p["Q"] == f"o{k}"
+    ends = [p for m, i, p in insts if m.endswith("nrbl_end")]
+    assert ends == [{"D": "b32", "R": "din"}]      # the last SO node, emptied by the serial input
     clock_loads = {i for m, i, p in insts if "phi1" in p.values() or "phi2" in p.values()}
     drivers = [i for m, i, p in insts if m.endswith("clkbuf_16")]
     assert len(drivers) == 2 and set(drivers) <= clock_loads

@@ -39,7 +39,9 @@ def test_stage_circuit_is_the_letters(cell):
 
 def test_in_and_end_cells():
     assert devices("udon_sc_hd__nrbl_in")["XIN"][:3] == ("D", "CK", "Q")
-    assert devices("udon_sc_hd__nrbl_end")["XEND"][:3] == ("D", "CK", "S")
+    end = devices("udon_sc_hd__nrbl_end")
+    assert end["XRS"][:3] == ("D", "R", "VGND")          # reset by the serial input
+    assert end["XCP"][:3] == ("VGND", "D", "VGND")        # capacitor: gate on D, no channel from D
 
 
 def cuts_under(cv, net):

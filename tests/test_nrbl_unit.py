@@ -76,3 +76,16 @@ def test_bisect_refuses_failing_start():
     from udon_audit.eda import ToolFailed
     with pytest.raises(ToolFailed):
         search.bisect(lambda x: False, 0.0, 1.0, 0.1)
+
+
+def test_two_tokens_walk_and_a_lost_second_token_fails():
+    """Two tokens one token_period apart: both walks pass; the second walk missing fails."""
+    from characterization.nrbl.clocks import Timing
+    t2 = T.with_(tokens=2)
+    period = Timing.token_period(N)
+    both = table(level=lambda k, ph: 1.8 if ph in (k, k + period) else 0.0, t=t2)
+    assert judge.judge(both, t2, N)["pass"]
+    first_only = table(level=lambda k, ph: 1.8 if ph == k else 0.0, t=t2)
+    r = judge.judge(first_only, t2, N)
+    assert not r["pass"] and f"phase {period + 1}: o1 reaches" in r["reasons"][0]
+    assert len(t2.sin_pwl(N)) == 2 + 8 * 2                 # one SIN pulse per token

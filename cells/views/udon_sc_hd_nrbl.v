@@ -38,8 +38,8 @@ module udon_sc_hd__nrbl_stage (Q, SO, D, CK, CKB
   assign SO = token;
   assign Q = CK & token;
   specify
-    (CK => Q) = (0.490:1.247:7.310, 0.307:0.500:0.813);
-    (posedge CK => (SO +: D)) = (1.997:5.958:52.305, 1.254:1.694:3.411);
+    (CK => Q) = (0.486:1.235:7.188, 0.306:0.499:0.812);
+    (posedge CK => (SO +: D)) = (1.997:5.958:52.347, 1.254:1.694:3.412);
   endspecify
 endmodule
 `endcelldefine
@@ -64,12 +64,12 @@ endmodule
 `endcelldefine
 
 `celldefine
-module udon_sc_hd__nrbl_end (D, CK, S
+module udon_sc_hd__nrbl_end (D, R
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
 `endif
 );
-  input D, CK, S;
+  input D, R;
 `ifdef USE_POWER_PINS
   inout VPWR, VGND, VPB, VNB;
 `endif

@@ -23,6 +23,7 @@ class Timing:
     stretch_after: int = 0   # phase after which the gap is `stretch` (0: none)
     stretch: float = 0.0
     tail: int = 3     # clock pulses after phase n+1
+    tokens: int = 1   # tokens loaded, one every token_period(n) phases
 
     def with_(self, **kw):
         return replace(self, **kw)
@@ -50,8 +51,14 @@ class Timing:
         a = self.start(k) + self.tr
         return a + self.th / 4, a + self.th
 
+    @staticmethod
+    def token_period(n):
+        """Phases between two tokens: the walk (n) and the pulses before and after it, rounded up to
+        even so that every token is loaded on phi2 as the first one."""
+        return n + 2 + n % 2
+
     def last_phase(self, n):
-        return n + 1 + self.tail
+        return (self.tokens - 1) * self.token_period(n) + n + 1 + self.tail
 
     def stop(self, n):
         return self.start(self.last_phase(n) + 1) + self.tr
@@ -64,8 +71,13 @@ class Timing:
             pts += [s, 0.0, s + self.tr, self.vclk, s + self.tr + self.th, self.vclk, s + 2 * self.tr + self.th, 0.0]
         return pts
 
-    def sin_pwl(self):
-        """Serial input: high from before phase 0 to the middle of phase 1 (one token)."""
-        rise = T0 / 2
-        fall = self.start(1) + self.tr + self.th / 2
-        return [0.0, 0.0, rise, 0.0, rise + self.tr, self.vclk, fall, self.vclk, fall + self.tr, 0.0]
+    def sin_pwl(self, n=0):
+        """Serial input: high from before phase 0 to the middle of phase 1 (one token); with more
+        tokens the same around phases i * token_period(n)."""
+        pts = [0.0, 0.0]
+        for i in range(self.tokens):
+            p = i * self.token_period(n)
+            rise = self.start(p) - T0 / 2
+            fall = self.start(p + 1) + self.tr + self.th / 2
+            pts += [rise, 0.0, rise + self.tr, self.vclk, fall, self.vclk, fall + self.tr, 0.0]
+        return pts

@@ -119,8 +119,9 @@ flat top 5 us) and load (128 minimum nfet gates on Q), extracted (rc) register, 
 
 
 def single_sheet(name, ms, width_um, what):
-    cap = "in" if name.endswith("_in") else "end"
-    caps = " | ".join(f"{ms[c]['caps'][cap + '_d'] * 1000:.2f} / {ms[c]['caps'][cap + '_ck'] * 1000:.2f}" for c in ms)
+    cap, second = ("in", "ck") if name.endswith("_in") else ("end", "r")
+    caps = " | ".join(f"{ms[c]['caps'][cap + '_d'] * 1000:.2f} / {ms[c]['caps'][f'{cap}_{second}'] * 1000:.2f}"
+                      for c in ms)
     timing = ""
     if cap == "in":   # its own arc (liberty_nrbl.in_figures), as the Liberty carries it
         tm = {c: ms[c]["timing"] for c in ms}
@@ -130,10 +131,10 @@ def single_sheet(name, ms, width_um, what):
     return f"""# {name}
 
 {what}
-Size {width_um:.2f} x 2.72 um (SITE unithd). One nfet_01v8 W 0.42 / L 0.15; no supply.
+Size {width_um:.2f} x 2.72 um (SITE unithd). {"One nfet_01v8 W 0.42 / L 0.15" if cap == "in" else "Two nfet_01v8 (W 0.42 / L 0.15 and the W 0.42 / L 0.5 capacitor)"}; no supply.
 Hand-written schematic: cells/cdl/{name}.cdl.
 
-Pin capacitance D / CK (fF), {' / '.join(ms)}: {caps}
+Pin capacitance D / {second.upper()} (fF), {' / '.join(ms)}: {caps}
 {timing}
 Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
 udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).
@@ -152,12 +153,12 @@ def write(ms, widths):
              "Vclk - Vt) until stage 1 fires. Schematic: D -- d[nfet]s -- Q, gate CK. Timer view: latch\n"
              "(enable CK, data D). Q's boot-node contact is a double cut.",
              register.full("nrbl_end"):
-             "Final discharge transistor of the NRBL register: D is the last stage's boot node, S the\n"
-             "previous stage's output Q, CK the previous stage's phase. In that phase S is high and only\n"
-             "helps charge D; in the last stage's phase CK is low and D bootstraps; in the phase after, S\n"
-             "has been discharged and D is emptied: the last bootstrap capacitor is reset and the last\n"
-             "stage does not fire again. Schematic: D -- d[nfet]s -- S, gate CK. No output; D, CK and S\n"
-             "are loads only (D carries the bootstrapped level, see the stage sheet)."}
+             "End of the NRBL register, on the last stage's SO node D (the boot node a next stage would have).\n"
+             "Inside the register that node is held by the next stage's Cb and keeps the stage's reset device\n"
+             "on through the next phase, which empties the stage's own boot node. Here a capacitor (nfet gate,\n"
+             "W 0.42 / L 0.5, source and drain on VGND) holds D through that phase, and R (the serial input)\n"
+             "empties D when the next token is loaded. Schematic: D -- d[nfet]s -- VGND, gate R; capacitor\n"
+             "gate D. No output; D and R are loads only. Study and overlap figures: reports/nrbl_end.md."}
     for n, what in texts.items():
         out.append(SHEETS / f"{n}.md")
         out[-1].write_text(single_sheet(n, ms, widths[n], what))

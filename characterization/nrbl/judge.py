@@ -7,6 +7,8 @@ In each phase window (clocks.Timing.window) the highest value of every output is
     phases 0 and n+1: no output above vclk / 2;
     again every output stays below vclk / 2 from phase k+1's window to the end of the run (the
           clocks run timing.tail more pulses after phase n+1): no output fires a second time.
+With timing.tokens > 1 the same holds for every token, token i walking phases i * P + 1 .. i * P + n
+(P = Timing.token_period(n)); 'again' is checked after the last token's turn.
 """
 import bisect
 
@@ -45,20 +47,23 @@ def judge(table, timing, n):
     outs = [table[f"v(o{k})"] for k in range(1, n + 1)]
     vc = timing.vclk
     swing, worst_other, bad = [], 0.0, []
-    for k in range(0, n + 2):
-        w = timing.window(k)
+    period = timing.token_period(n)
+    last = (timing.tokens - 1) * period              # phase the last token is loaded in
+    for ph in range(0, last + n + 2):
+        k = ph % period if ph < last else ph - last   # stage whose turn it is (0, n+1...: none)
+        w = timing.window(ph)
         peaks = [window_max(t, v, w) for v in outs]
         for j, p in enumerate(peaks, start=1):
             if j == k:
                 swing.append(p / vc)
                 if not p >= FRACTION * vc:
-                    bad.append(f"phase {k}: o{k} reaches {p:.3f} V < {FRACTION:g} x {vc:g} V")
+                    bad.append(f"phase {ph}: o{k} reaches {p:.3f} V < {FRACTION:g} x {vc:g} V")
             else:
                 worst_other = max(worst_other, p / vc)
                 if not p < vc / 2:
-                    bad.append(f"phase {k}: o{j} also high ({p:.3f} V)")
+                    bad.append(f"phase {ph}: o{j} also high ({p:.3f} V)")
     for j, v in enumerate(outs, start=1):
-        p = window_max(t, v, (timing.window(j + 1)[0], t[-1]))
+        p = window_max(t, v, (timing.window(last + j + 1)[0], t[-1]))
         worst_other = max(worst_other, p / vc)
         if not p < vc / 2:
             bad.append(f"o{j} fires again after its turn ({p:.3f} V)")

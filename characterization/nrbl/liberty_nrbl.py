@@ -8,7 +8,7 @@ Timer view (what the circuit does, seen from the pins):
                                     swing, when the stage holds the token
                   CKB               the discharge gate (the other phase): a load, no arc
     nrbl_in       latch on CK (data D): Q (stage 1's boot node) follows the serial input while CK is high
-    nrbl_end      D, CK and S are loads only
+    nrbl_end      D and R are loads only (the last SO node's capacitor, its reset by the serial input)
 CK carries min_pulse_width_high: the shortest clock pulse (50 % to 50 %) that still walks the token
 (search.min_phase on the same register), the register's real speed limit; setup/hold are 0 (the token
 is written in the previous phase). Figures are scalar (one operating point): the nominal acceptance clocks (run.TH, run.TR) and the
@@ -102,7 +102,7 @@ def cap_deck(nets, model):
     s += "".join(f".include \"{p}\"\n" for p in dict.fromkeys(nets.values())) + "VPWR vpwr 0 1.8\n"
     cases = {"st_ck": ("nrbl_stage", "CK"), "st_ckb": ("nrbl_stage", "CKB"), "st_d": ("nrbl_stage", "D"),
              "in_d": ("nrbl_in", "D"), "in_ck": ("nrbl_in", "CK"), "end_d": ("nrbl_end", "D"),
-             "end_ck": ("nrbl_end", "CK"), "end_s": ("nrbl_end", "S")}
+             "end_r": ("nrbl_end", "R")}
     for tag, (cell, pin) in cases.items():
         pins = {p: f"{tag}_{p.lower()}" for p in port[cell] if p not in ("VGND", "VPWR", "VPB", "VNB")}
         for p, node in pins.items():
@@ -206,8 +206,7 @@ def liberty(corner_name, m, areas):
              + _pin("Q", "output", None, '            function : "IQ";\n'
                     + _arc("CK", "rising_edge", tm["in_rise"], tm["in_rise_tran"])))
     body = _cell(IN, areas[IN], latch) + body
-    body += _cell(END, areas[END], _pin("CK", "input", cp["end_ck"]) + _pin("D", "input", cp["end_d"])
-                            + _pin("S", "input", cp["end_s"]))
+    body += _cell(END, areas[END], _pin("D", "input", cp["end_d"]) + _pin("R", "input", cp["end_r"]))
     c = get_corner(corner_name)
     return libformat.header(f"udon_sc_hd_nrbl__{c.name}", c) + "\n" + body + "}\n"
 
@@ -237,7 +236,7 @@ def verilog(ms):
     nin = (f"`celldefine\nmodule {IN} (Q, D, CK\n{pwr});\n  output Q;\n  input D, CK;\n{inout}"
            "  reg q;\n  initial q = 1'b0;\n  always @(CK or D) if (CK) q = D;\n  assign Q = q;\n"
            "endmodule\n`endcelldefine\n\n")
-    end = f"`celldefine\nmodule {END} (D, CK, S\n{pwr});\n  input D, CK, S;\n{inout}endmodule\n`endcelldefine\n"
+    end = f"`celldefine\nmodule {END} (D, R\n{pwr});\n  input D, R;\n{inout}endmodule\n`endcelldefine\n"
     return head + nin + stage + end
 
 
@@ -249,7 +248,7 @@ def check_verilog(path, n=6):
     for k in range(1, n + 1):
         cell, ck, ckb = (STAGE, "p1", "p2") if k % 2 else (MIRR, "p2", "p1")
         insts.append(f"  {cell} s{k} (.D(b[{k}]), .CK({ck}), .CKB({ckb}), .Q(q[{k}]), .SO(b[{k + 1}]));")
-    insts.append(f"  {END} e (.D(b[{n}]), .CK({'p1' if (n + 1) % 2 else 'p2'}), .S(q[{n - 1}]));")
+    insts.append(f"  {END} e (.D(b[{n + 1}]), .R(din));")
     tb = f"""`timescale 1ns / 1ps
 module tb;
   reg p1 = 0, p2 = 0, din = 0; wire [{n}:1] q; wire [{n + 1}:1] b; integer k, bad = 0;

@@ -55,7 +55,7 @@ def netlist(nets: dict, n: int = STAGES) -> str:
         s += instance(f"s{k}", full(cell), port[cell], pins, "vpwr")
         s += LOAD.format(k=k) + "\n"
     s += instance("end", full("nrbl_end"), port["nrbl_end"],
-                  {"D": f"b{n}", "CK": clock_of_phase(n + 1), "S": f"o{n - 1}"}, "vpwr")
+                  {"D": f"b{n + 1}", "R": "sin"}, "vpwr")
     return s
 
 
@@ -74,7 +74,7 @@ def run_commands(t: Timing, n: int, data: Path) -> str:
         f"option temp={t.temp:g}",
         f"alter @VPHI1[pwl] = {pwl(t.clock_pwl(1, n))}",
         f"alter @VPHI2[pwl] = {pwl(t.clock_pwl(0, n))}",
-        f"alter @VSIN[pwl] = {pwl(t.sin_pwl())}",
+        f"alter @VSIN[pwl] = {pwl(t.sin_pwl(n))}",
         f"tran {tmax:.4g} {t.stop(n):.6g} 0 {tmax:.4g}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {data} {vecs}",

@@ -60,7 +60,8 @@ def markdown(res):
     t += row("nominal flat top / gap / ramps (ns)",
              lambda d: f"{d['nominal']['th_ns']:g} / {d['nominal']['gap_ns']:g} / {d['nominal']['tr_ns']:g}")
     t += row("nominal period (us)", lambda d: f"{d['nominal']['period_ns'] / 1000:.3f}")
-    t += row("token walk, one output high per phase", lambda d: "pass" if d["walk"]["pass"] else "FAIL")
+    t += row("token walk (two tokens), one output high per phase",
+             lambda d: "pass" if d["walk"]["pass"] else "FAIL")
     t += row("lowest output peak / Vclk", lambda d: f"{d['walk']['min_swing']:.3f}")
     t += row("highest other output / Vclk", lambda d: f"{d['walk']['worst_other']:.3f}")
     t += row("highest boot node (V)", lambda d: f"{d['walk']['boot_max']:.2f}")

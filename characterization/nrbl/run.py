@@ -1,8 +1,8 @@
 """NRBL acceptance: python -m characterization.nrbl.run [--netlists extracted|schematic] [--corners tt ss]
 
 Per corner one ngspice session (corners in parallel) on the 32-stage register (register.py):
-    nominal      token walk at the nominal clocks (judge.py: one output high per phase, each output
-                 reaching judge.FRACTION of the clock height)
+    nominal      token walk at the nominal clocks, two tokens one after the other (judge.py: one output
+                 high per phase, each output reaching judge.FRACTION of the clock height)
     overlap      sweep of clock overlaps up to the first failure
     min gap      bisection between the sweep's last pass and first failure (negative = overlap)
     min vclk     bisection on the clock height
@@ -30,6 +30,7 @@ ROOT = register.ROOT
 WORK = ROOT / "build" / "nrbl"
 REPORTS = ROOT / "reports"
 TH, GAP, TR = 5e-6, 20e-9, 2e-9             # nominal clocks: flat top, non-overlap gap, ramps
+WALK_TOKENS = 2                             # tokens in the nominal walk (the searches use one)
 
 
 def nominal(corner_name) -> Timing:
@@ -54,12 +55,13 @@ def accept_corner(name, nets, n=register.STAGES, searches=True, work=WORK):
     try:
         cc = search.Corner(s, n)
         nom = nominal(name)
-        r = cc.run(nom)
+        walk = nom.with_(tokens=WALK_TOKENS)      # the nominal walk: two tokens, the end must let the second pass
+        r = cc.run(walk)
         keep = Path(work) / f"{name}_nominal.txt"
         if "data" in r:
             keep.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(r["data"], keep)
-        res = {"corner": c.name, "model": c.model, "temp": c.temp, "nominal": _timing(nom),
+        res = {"corner": c.name, "model": c.model, "temp": c.temp, "nominal": _timing(nom), "tokens": WALK_TOKENS,
                "walk": {k: r.get(k) for k in ("pass", "min_swing", "worst_other", "boot_max", "reasons")},
                "boot": r.get("boot")}
         if searches and r["pass"]:
@@ -73,7 +75,7 @@ def accept_corner(name, nets, n=register.STAGES, searches=True, work=WORK):
     finally:
         s.close()
     res["seconds"] = round(time.time() - t0, 1)
-    return res, (keep, nom)
+    return res, (keep, walk)
 
 
 def _timing(t):

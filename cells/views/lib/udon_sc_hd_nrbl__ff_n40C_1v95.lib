@@ -179,14 +179,14 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4897402054"); }
-                rise_transition (scalar) { values ("2.4045729962"); }
+                cell_rise (scalar) { values ("0.4858847364"); }
+                rise_transition (scalar) { values ("2.3889948004"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3066474459"); }
-                fall_transition (scalar) { values ("1.1752246055"); }
+                cell_fall (scalar) { values ("0.3062976027"); }
+                fall_transition (scalar) { values ("1.1751772110"); }
             }
         }
         pin ("SO") {
@@ -197,10 +197,10 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9970670230"); }
-                rise_transition (scalar) { values ("4.2578349683"); }
-                cell_fall (scalar) { values ("1.2539630592"); }
-                fall_transition (scalar) { values ("0.4149106269"); }
+                cell_rise (scalar) { values ("1.9969975214"); }
+                rise_transition (scalar) { values ("4.2578394251"); }
+                cell_fall (scalar) { values ("1.2540030725"); }
+                fall_transition (scalar) { values ("0.4153581107"); }
             }
         }
     }
@@ -277,14 +277,14 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.4897402054"); }
-                rise_transition (scalar) { values ("2.4045729962"); }
+                cell_rise (scalar) { values ("0.4858847364"); }
+                rise_transition (scalar) { values ("2.3889948004"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.3066474459"); }
-                fall_transition (scalar) { values ("1.1752246055"); }
+                cell_fall (scalar) { values ("0.3062976027"); }
+                fall_transition (scalar) { values ("1.1751772110"); }
             }
         }
         pin ("SO") {
@@ -295,16 +295,16 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.9970670230"); }
-                rise_transition (scalar) { values ("4.2578349683"); }
-                cell_fall (scalar) { values ("1.2539630592"); }
-                fall_transition (scalar) { values ("0.4149106269"); }
+                cell_rise (scalar) { values ("1.9969975214"); }
+                rise_transition (scalar) { values ("4.2578394251"); }
+                cell_fall (scalar) { values ("1.2540030725"); }
+                fall_transition (scalar) { values ("0.4153581107"); }
             }
         }
     }
 
     cell ("udon_sc_hd__nrbl_end") {
-        area : 3.7536000000;
+        area : 6.2560000000;
         dont_use : true;
         dont_touch : true;
         pg_pin ("VGND") {
@@ -327,21 +327,15 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
             related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
-        pin ("CK") {
-            direction : "input";
-            capacitance : 0.0005744072;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0004855503;
+            capacitance : 0.0016035050;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
-        pin ("S") {
+        pin ("R") {
             direction : "input";
-            capacitance : 0.0004735213;
+            capacitance : 0.0006224972;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

@@ -102,7 +102,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
                 related_pin : "CK";
                 timing_type : "rising_edge";
                 cell_rise (scalar) { values ("0.9726581782"); }
-                rise_transition (scalar) { values ("12.9269766613"); }
+                rise_transition (scalar) { values ("12.9269766522"); }
             }
         }
     }
@@ -142,7 +142,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("2763.579209"); }
+                rise_constraint (scalar) { values ("2839.110521"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -179,14 +179,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.3099324835"); }
-                rise_transition (scalar) { values ("75.2576604788"); }
+                cell_rise (scalar) { values ("7.1881657604"); }
+                rise_transition (scalar) { values ("75.3419298387"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8128466935"); }
-                fall_transition (scalar) { values ("1.2304782473"); }
+                cell_fall (scalar) { values ("0.8121189466"); }
+                fall_transition (scalar) { values ("1.2304769007"); }
             }
         }
         pin ("SO") {
@@ -197,10 +197,10 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.3046224062"); }
-                rise_transition (scalar) { values ("276.3640939764"); }
-                cell_fall (scalar) { values ("3.4113998036"); }
-                fall_transition (scalar) { values ("1.7773943518"); }
+                cell_rise (scalar) { values ("52.3473234134"); }
+                rise_transition (scalar) { values ("276.3681117764"); }
+                cell_fall (scalar) { values ("3.4123516558"); }
+                fall_transition (scalar) { values ("1.7799001945"); }
             }
         }
     }
@@ -240,7 +240,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("2763.579209"); }
+                rise_constraint (scalar) { values ("2839.110521"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -277,14 +277,14 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("7.3099324835"); }
-                rise_transition (scalar) { values ("75.2576604788"); }
+                cell_rise (scalar) { values ("7.1881657604"); }
+                rise_transition (scalar) { values ("75.3419298387"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.8128466935"); }
-                fall_transition (scalar) { values ("1.2304782473"); }
+                cell_fall (scalar) { values ("0.8121189466"); }
+                fall_transition (scalar) { values ("1.2304769007"); }
             }
         }
         pin ("SO") {
@@ -295,16 +295,16 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("52.3046224062"); }
-                rise_transition (scalar) { values ("276.3640939764"); }
-                cell_fall (scalar) { values ("3.4113998036"); }
-                fall_transition (scalar) { values ("1.7773943518"); }
+                cell_rise (scalar) { values ("52.3473234134"); }
+                rise_transition (scalar) { values ("276.3681117764"); }
+                cell_fall (scalar) { values ("3.4123516558"); }
+                fall_transition (scalar) { values ("1.7799001945"); }
             }
         }
     }
 
     cell ("udon_sc_hd__nrbl_end") {
-        area : 3.7536000000;
+        area : 6.2560000000;
         dont_use : true;
         dont_touch : true;
         pg_pin ("VGND") {
@@ -327,21 +327,15 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
-        pin ("CK") {
-            direction : "input";
-            capacitance : 0.0005650622;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005752331;
+            capacitance : 0.0017266550;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
-        pin ("S") {
+        pin ("R") {
             direction : "input";
-            capacitance : 0.0005541461;
+            capacitance : 0.0006131522;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

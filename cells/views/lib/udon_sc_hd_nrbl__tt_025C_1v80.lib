@@ -101,8 +101,8 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.8059486001"); }
-                rise_transition (scalar) { values ("4.0794475688"); }
+                cell_rise (scalar) { values ("0.8059486005"); }
+                rise_transition (scalar) { values ("4.0794475665"); }
             }
         }
     }
@@ -142,7 +142,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("239.0015871156"); }
+                rise_constraint (scalar) { values ("245.4837625829"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -179,14 +179,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2474386390"); }
-                rise_transition (scalar) { values ("6.2625894777"); }
+                cell_rise (scalar) { values ("1.2353076792"); }
+                rise_transition (scalar) { values ("6.2626209589"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4997610889"); }
-                fall_transition (scalar) { values ("1.1307451861"); }
+                cell_fall (scalar) { values ("0.4991983775"); }
+                fall_transition (scalar) { values ("1.1307381349"); }
             }
         }
         pin ("SO") {
@@ -197,10 +197,10 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9581614397"); }
-                rise_transition (scalar) { values ("17.1215198854"); }
-                cell_fall (scalar) { values ("1.6940005751"); }
-                fall_transition (scalar) { values ("0.6034685867"); }
+                cell_rise (scalar) { values ("5.9582181606"); }
+                rise_transition (scalar) { values ("17.1216679655"); }
+                cell_fall (scalar) { values ("1.6943891220"); }
+                fall_transition (scalar) { values ("0.6048859636"); }
             }
         }
     }
@@ -240,7 +240,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "min_pulse_width";
-                rise_constraint (scalar) { values ("239.0015871156"); }
+                rise_constraint (scalar) { values ("245.4837625829"); }
             }
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -277,14 +277,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("1.2474386390"); }
-                rise_transition (scalar) { values ("6.2625894777"); }
+                cell_rise (scalar) { values ("1.2353076792"); }
+                rise_transition (scalar) { values ("6.2626209589"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
-                cell_fall (scalar) { values ("0.4997610889"); }
-                fall_transition (scalar) { values ("1.1307451861"); }
+                cell_fall (scalar) { values ("0.4991983775"); }
+                fall_transition (scalar) { values ("1.1307381349"); }
             }
         }
         pin ("SO") {
@@ -295,16 +295,16 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("5.9581614397"); }
-                rise_transition (scalar) { values ("17.1215198854"); }
-                cell_fall (scalar) { values ("1.6940005751"); }
-                fall_transition (scalar) { values ("0.6034685867"); }
+                cell_rise (scalar) { values ("5.9582181606"); }
+                rise_transition (scalar) { values ("17.1216679655"); }
+                cell_fall (scalar) { values ("1.6943891220"); }
+                fall_transition (scalar) { values ("0.6048859636"); }
             }
         }
     }
 
     cell ("udon_sc_hd__nrbl_end") {
-        area : 3.7536000000;
+        area : 6.2560000000;
         dont_use : true;
         dont_touch : true;
         pg_pin ("VGND") {
@@ -327,21 +327,15 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             related_bias_pin : "VPB";
             voltage_name : "VPWR";
         }
-        pin ("CK") {
-            direction : "input";
-            capacitance : 0.0005670895;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0005386710;
+            capacitance : 0.0016719280;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
-        pin ("S") {
+        pin ("R") {
             direction : "input";
-            capacitance : 0.0005098536;
+            capacitance : 0.0006151795;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }

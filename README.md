@@ -129,18 +129,22 @@ tt/ss/ff), `characterization/tie.py` (DC test), `reports/ppa_clocking.md`.
 `make nrbl-sim` runs the 32-stage acceptance on the extracted cells at tt and ss (token walk, swing, clock
 overlap sweep, minimum gap and clock height by bisection, 125 C hold) and writes `reports/nrbl.md`,
 `reports/nrbl.json` and `reports/nrbl_outputs.png`. The circuit, the bootstrap capacitor choice and the figures
-are in `reports/nrbl.md` and the cells' datasheets. Measured on extracted cells: the token walks at tt and ss
-(other outputs at most 0.08 / 0.15 of the clock), minimum clock height 1.540 / 1.556 V, 125 C hold period
+are in `reports/nrbl.md` and the cells' datasheets. Measured on extracted cells: two tokens walk at tt and ss
+(other outputs at most 0.003 of the clock), minimum clock height 1.540 / 1.556 V, 125 C hold period
 704 / 347 us, shortest walking flat top 264 ns / 3.08 us (so the letter's 50 MHz is far out of reach with a
 128-gate load on minimum SKY130 devices). Cb is an nfet_01v8 gate capacitor (0.65 x 5.5 um, 27.6 fF): a
 li1/met1 fringe structure gives under 1 fF in the space. The letter's Vboot = Cp/(Cb+Cp) Vclk gives 0.23 V
 with our Cp 4.2 fF and Cb 28.4 fF, while the simulated bootstrap step is ~1.58 V, close to Cb/(Cb+Cp) Vclk.
 
-Open findings (reported, not hidden): `nrbl_end` discharges the last stage's boot node into the previous
-stage's output on the phase after the last stage (the letter's single end transistor to VGND left the last
-stage re-firing on every later phase); with it the register fails at 10 ns of clock overlap, so it needs truly
-non-overlapping clocks. The boot node reaches 2.9 V at tt, above the 1.8 V device rating of the reset and pass
-devices that see it.
+The register's end: `nrbl_end` sits on the last stage's SO node, a capacitor holding it through the next
+phase (so the last stage empties its own boot node as every other stage does) and an nfet that empties it
+when the serial input loads the next token. With it the nominal walk passes with two tokens and the
+register tolerates 2371 / 992 ns of clock overlap at tt / ss; the earlier end (b31 emptied into o30)
+failed at 10 ns of overlap and lost a second token on extracted cells (`reports/nrbl_end.md`,
+`python -m characterization.nrbl.end_variants`).
+
+Open finding (reported, not hidden): the boot node reaches 2.9 V at tt, above the 1.8 V device rating of the
+reset and pass devices that see it.
 
 ## Blocks (issue 7)
 

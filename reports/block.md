@@ -1,44 +1,44 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 6 threads, 6 cores available, 78 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 6 threads, 6 cores available, 57 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
 | die (um) | 48.96 x 48.96 | 38.08 x 38.08 |
-| cell area (um2) | 1204.0 | 181.0 |
+| cell area (um2) | 1206.0 | 181.0 |
 | utilisation (%) | 64.0 | 17.0 |
-| wirelength (um) | 1078.0 | 114.0 |
+| wirelength (um) | 1114.0 | 114.0 |
 | detailed-route DRC violations | 0 | 0 |
 | antenna violations (reported) | 0 | 0 |
 | Magic DRC | pass (0) | pass (0) |
 | KLayout DRC (kit deck) | pass (0) | pass (0) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (897.653, 101.312) | pass (2.78, 2.039) |
-| STA ss: setup / hold slack (ns) | pass (882.297, 101.976) | pass (2.212, 2.558) |
+| STA tt: setup / hold slack (ns) | pass (897.661, 101.317) | pass (2.78, 2.039) |
+| STA ss: setup / hold slack (ns) | pass (882.404, 101.984) | pass (2.212, 2.558) |
 | token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
-|   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.59-2.79 |  |
+|   clock period (us) / stage output peaks (V) / boot peaks (V) | 2 / 1.80-1.80 / 2.61-2.79 |  |
 
 Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.12 | 0.11 |
+| read | 0.07 | 0.07 |
 | floorplan | 0.0 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.35 | 0.01 |
-| pdn | 0.04 | 0.03 |
-| grt | 0.07 | 0.06 |
-| drt | 3.92 | 1.49 |
-| fill | 0.01 | 0.01 |
-| write | 0.07 | 0.02 |
-| pnr | 4.78 | 1.93 |
-| merge | 0.27 | 0.09 |
-| magic_drc | 1.53 | 1.21 |
-| klayout_drc | 4.11 | 3.2 |
-| lvs | 1.15 | 1.11 |
-| sta_tt | 0.07 | 0.05 |
-| sta_ss | 0.05 | 0.05 |
-| sim_tt | 58.06 |  |
+| place | 0.12 | 0.01 |
+| pdn | 0.02 | 0.02 |
+| grt | 0.05 | 0.04 |
+| drt | 2.92 | 1.01 |
+| fill | 0.0 | 0.0 |
+| write | 0.06 | 0.02 |
+| pnr | 3.39 | 1.31 |
+| merge | 0.18 | 0.08 |
+| magic_drc | 1.14 | 0.82 |
+| klayout_drc | 3.14 | 2.36 |
+| lvs | 0.85 | 0.76 |
+| sta_tt | 0.04 | 0.04 |
+| sta_ss | 0.04 | 0.04 |
+| sim_tt | 42.58 |  |
 
 Verdict: nrbl32 PASS, allcells PASS
 
@@ -71,8 +71,9 @@ Verdict: nrbl32 PASS, allcells PASS
 
 ## Last stage
 
-An earlier nrbl_end (drain on the node after the last stage, source VGND) left the last stage's boot node
-at ~1.16 V and q31 fired again on every later phi2. nrbl_end now discharges the last stage's boot node b31
-into stage 30's output o30 on phi1 (the phase after stage 31); the last stage's SO drives nothing. With
-it the routed register walks q0..q31 once each and the clock keeps running with no re-fire. Open: the
-end device makes the register intolerant of clock overlap (reports/nrbl.md: fails at 10 ns overlap).
+nrbl_end sits on the last stage's SO node b32: a capacitor (nfet gate, W 0.42 / L 0.5) holds b32 through
+the phase after stage 31, so that stage 31's own reset device empties its boot node as in every other stage,
+and an nfet gated by the serial input din empties b32 when the next token is loaded. The routed register
+walks q0..q31 once each and the clock keeps running with no re-fire. Two earlier ends (an nfet from the node
+after the last stage to VGND; an nfet emptying b31 into o30 on phi1) re-fired the last stage or made the
+register fail at 10 ns of clock overlap; reports/nrbl_end.md compares them.

@@ -18,19 +18,19 @@ output stays below Vclk / 2; no output above Vclk / 2 in the phases before and a
 | clock height (V) | 1.8 | 1.6 |
 | nominal flat top / gap / ramps (ns) | 5000 / 20 / 2 | 5000 / 20 / 2 |
 | nominal period (us) | 10.048 | 10.048 |
-| token walk, one output high per phase | pass | pass |
+| token walk (two tokens), one output high per phase | pass | pass |
 | lowest output peak / Vclk | 1.000 | 1.000 |
-| highest other output / Vclk | 0.078 | 0.150 |
-| highest boot node (V) | 2.90 | 2.52 |
-| overlap sweep (ns): first failure | 10 | 10 |
-| min non-overlap gap (ns; < 0 = overlap) | -0.0 | -0.0 |
+| highest other output / Vclk | 0.003 | 0.003 |
+| highest boot node (V) | 2.91 | 2.52 |
+| overlap sweep (ns): first failure | 4000 | 1000 |
+| min non-overlap gap (ns; < 0 = overlap) | -2371.1 | -992.2 |
 | min clock height (V) | 1.540 | 1.556 |
 | 125 C hold: longest gap (us) | 346.9 | 168.3 |
 | 125 C hold: clock period (us) | 703.8 | 346.7 |
 | 125 C hold: first failing gap (us) | 391.3 | 189.9 |
 | shortest flat top that walks (ns) | 264 | 3076 |
 |   fastest clock period (us) | 0.58 | 6.20 |
-| ngspice runs / seconds | 34 / 59.5 | 34 / 55.6 |
+| ngspice runs / seconds | 48 / 122.7 | 44 / 112.6 |
 
 Searches (characterization/nrbl/search.py): the overlap sweep steps the clock overlap (the next
 clock starts rising before the previous one has fallen; 0.002, 0.01, 0.05, 0.1, 0.2, 0.4, 0.8 x the flat top) until the first failure; the minimum gap is
@@ -42,8 +42,8 @@ stage holds the token the same way wherever it is). The stated period is that of
 low phase is that long: the slowest clock that still walks the token. The shortest flat top is a
 bisection on log(flat top) (ratio 1.05) below the nominal one, gap and ramps nominal.
 
-- tt: overlap sweep (ns) 0 ok, 10 FAIL; gap bisection 1 steps, bracket [-0.0, -5.0]; clock-height bisection 7 steps, bracket [1.5398437500000002, 1.5328125]; hold bisection 7 steps
-- ss: overlap sweep (ns) 0 ok, 10 FAIL; gap bisection 1 steps, bracket [-0.0, -5.0]; clock-height bisection 7 steps, bracket [1.5562500000000001, 1.55]; hold bisection 7 steps
+- tt: overlap sweep (ns) 0 ok, 10 ok, 50 ok, 250 ok, 500 ok, 1000 ok, 2000 ok, 4000 FAIL; gap bisection 9 steps, bracket [-2371.0937500000005, -2375.0000000000005]; clock-height bisection 7 steps, bracket [1.5398437500000002, 1.5328125]; hold bisection 7 steps
+- ss: overlap sweep (ns) 0 ok, 10 ok, 50 ok, 250 ok, 500 ok, 1000 FAIL; gap bisection 7 steps, bracket [-992.1875000000002, -996.0937500000001]; clock-height bisection 7 steps, bracket [1.5562500000000001, 1.55]; hold bisection 7 steps
 
 ## Bootstrap capacitor vs the letter's divider (comparison, not a pass mark)
 
@@ -56,9 +56,9 @@ bisection on log(flat top) (ratio 1.05) below the nominal one, gap and ramps nom
 |   Magic wire capacitance on D in the stage (fF) | 2.086 | 2.086 |
 | letter's Vboot = Cp/(Cb+Cp) x Vclk (V) | 0.232 | 0.215 |
 | Cb/(Cb+Cp) x Vclk (V) | 1.568 | 1.385 |
-| simulated enable gate before the clock (V) | 1.211 | 1.032 |
-| simulated enable gate peak (V) | 2.794 | 2.408 |
-| simulated bootstrap step, peak - before (V) | 1.583 | 1.376 |
+| simulated enable gate before the clock (V) | 1.209 | 1.032 |
+| simulated enable gate peak (V) | 2.795 | 2.408 |
+| simulated bootstrap step, peak - before (V) | 1.585 | 1.376 |
 
 Cb and Cp are small-signal capacitances of a stage between its neighbours, the boot node biased at
 its simulated precharge level with Q at 0 V (characterization/nrbl/parasitics.py).

@@ -1,15 +1,15 @@
 # udon_sc_hd__nrbl_end
 
-Final discharge transistor of the NRBL register: D is the last stage's boot node, S the
-previous stage's output Q, CK the previous stage's phase. In that phase S is high and only
-helps charge D; in the last stage's phase CK is low and D bootstraps; in the phase after, S
-has been discharged and D is emptied: the last bootstrap capacitor is reset and the last
-stage does not fire again. Schematic: D -- d[nfet]s -- S, gate CK. No output; D, CK and S
-are loads only (D carries the bootstrapped level, see the stage sheet).
-Size 1.38 x 2.72 um (SITE unithd). One nfet_01v8 W 0.42 / L 0.15; no supply.
+End of the NRBL register, on the last stage's SO node D (the boot node a next stage would have).
+Inside the register that node is held by the next stage's Cb and keeps the stage's reset device
+on through the next phase, which empties the stage's own boot node. Here a capacitor (nfet gate,
+W 0.42 / L 0.5, source and drain on VGND) holds D through that phase, and R (the serial input)
+empties D when the next token is loaded. Schematic: D -- d[nfet]s -- VGND, gate R; capacitor
+gate D. No output; D and R are loads only. Study and overlap figures: reports/nrbl_end.md.
+Size 2.30 x 2.72 um (SITE unithd). Two nfet_01v8 (W 0.42 / L 0.15 and the W 0.42 / L 0.5 capacitor); no supply.
 Hand-written schematic: cells/cdl/udon_sc_hd__nrbl_end.cdl.
 
-Pin capacitance D / CK (fF), tt / ss / ff: 0.54 / 0.57 | 0.58 / 0.57 | 0.49 / 0.57
+Pin capacitance D / R (fF), tt / ss / ff: 1.67 / 0.62 | 1.73 / 0.61 | 1.60 / 0.62
 
 Used at the ends of the register of reports/nrbl.md (acceptance figures there and in
 udon_sc_hd__nrbl_stage.md). Liberty: cells/views/lib/udon_sc_hd_nrbl__<corner>.lib (dont_use).

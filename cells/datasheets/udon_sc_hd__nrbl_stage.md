@@ -57,18 +57,18 @@ flat top 5 us) and load (128 minimum nfet gates on Q), extracted (rc) register, 
 | | tt | ss | ff |
 |---|---|---|---|
 | clock height Vclk (V) | 1.8 | 1.6 | 1.95 |
-| CK -> Q rise, 50 %-50 % (ns) | 1.25 | 7.31 | 0.49 |
+| CK -> Q rise, 50 %-50 % (ns) | 1.24 | 7.19 | 0.49 |
 | Q rise transition 20-80 % (ns) | 6.3 | 75.3 | 2.4 |
 | CK -> Q fall (ns) | 0.50 | 0.81 | 0.31 |
 | CK -> SO rise to 50 % of its level (ns) | 6.0 | 52.3 | 2.0 |
-| SO level held for the next stage (V) | 1.211 | 1.032 | 1.336 |
-| SO level / Vclk (reduced swing) | 0.67 | 0.64 | 0.69 |
-| min CK pulse width high (ns) | 239 | 2764 | 37 |
+| SO level held for the next stage (V) | 1.210 | 1.031 | 1.335 |
+| SO level / Vclk (reduced swing) | 0.67 | 0.64 | 0.68 |
+| min CK pulse width high (ns) | 245 | 2839 | 37 |
 | pin cap D / CK / CKB, no token (fF) | 10.86 / 1.13 / 1.60 | 10.98 / 1.16 / 1.59 | 10.77 / 1.07 / 1.60 |
 
 ## Acceptance
 From reports/nrbl.md (extracted netlists, 32 stages, 128 minimum gates per output):
-- tt (tt, 25 C, clock 1.8 V, flat top 5 us): walk pass, outputs reach 1.00 x Vclk, boot node peak 2.90 V; tolerates 0 ns clock overlap; min clock height 1.540 V; 125 C hold: clock period up to 704 us
-- ss (ss, 100 C, clock 1.6 V, flat top 5 us): walk pass, outputs reach 1.00 x Vclk, boot node peak 2.52 V; tolerates 0 ns clock overlap; min clock height 1.556 V; 125 C hold: clock period up to 347 us
-- tt: Cb 28.4 fF, Cp 4.20 fF (extracted); Cb/(Cb+Cp) x Vclk = 1.568 V vs simulated bootstrap step 1.583 V; the letter's Vboot = Cp/(Cb+Cp) x Vclk = 0.232 V
+- tt (tt, 25 C, clock 1.8 V, flat top 5 us): walk pass, outputs reach 1.00 x Vclk, boot node peak 2.91 V; tolerates 2371 ns clock overlap; min clock height 1.540 V; 125 C hold: clock period up to 704 us
+- ss (ss, 100 C, clock 1.6 V, flat top 5 us): walk pass, outputs reach 1.00 x Vclk, boot node peak 2.52 V; tolerates 992 ns clock overlap; min clock height 1.556 V; 125 C hold: clock period up to 347 us
+- tt: Cb 28.4 fF, Cp 4.20 fF (extracted); Cb/(Cb+Cp) x Vclk = 1.568 V vs simulated bootstrap step 1.585 V; the letter's Vboot = Cp/(Cb+Cp) x Vclk = 0.232 V
 - ss: Cb 27.9 fF, Cp 4.33 fF (extracted); Cb/(Cb+Cp) x Vclk = 1.385 V vs simulated bootstrap step 1.376 V; the letter's Vboot = Cp/(Cb+Cp) x Vclk = 0.215 V
