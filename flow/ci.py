@@ -52,7 +52,7 @@ STAGES = [
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
                f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
                f"{PY} -m characterization.nrbl.resim_nrbl"],
-     "one arc per cell re-simulated within 10 % of its table (logic, clocking, the two NRBL stage cells)"),
+     "one arc per cell re-simulated within 10 % of its table (logic, clocking, nrbl_in and the two NRBL stage cells)"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check"],
      "OpenSTA reads every Liberty; the Verilog compiles and matches every input combination"),
     ("nrbl", [PY, "-m", "characterization.nrbl.run", "--netlists", "extracted", "--out", str(CI / "nrbl")],

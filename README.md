@@ -183,10 +183,9 @@ ngspice runs one process per usable core, each with `OMP_NUM_THREADS=1` and `OMP
 sharing 2 cores took over 100 s each on a deck that takes 15 s, and the NRBL acceptance ran 14 minutes
 instead of 2.
 
-Measured on 2 cores (`taskset -c 0,1`, fresh clone, at 2c85076): 1203 s, 138 passed, 0 failed (unit 11,
-layout 149, check 55, yield 3, sim 18, liberty 581, resim 35, views 1, nrbl 95, block 73, slow 183). Layout
-and check overlapped a leftover process of an earlier run and liberty ran with one ngspice job; see the
-closing note of issue 8 for the final figures.
+Measured on 2 cores (`taskset -c 0,1` on an otherwise idle 8-core machine, fresh clone, `CI=true bash
+.ci/run`, at fdb913d): 780 s, 138 passed, 0 failed (unit 7, build 0, layout 72, check 47, yield 3, sim 19,
+liberty 267, resim 34, views 1, nrbl 105, block 60, slow 166). The budget is 60 minutes.
 
 ## Packages
 
