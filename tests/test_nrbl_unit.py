@@ -89,3 +89,18 @@ def test_two_tokens_walk_and_a_lost_second_token_fails():
     r = judge.judge(first_only, t2, N)
     assert not r["pass"] and f"phase {period + 1}: o1 reaches" in r["reasons"][0]
     assert len(t2.sin_pwl(N)) == 2 + 8 * 2                 # one SIN pulse per token
+
+
+def test_stress_finds_a_bootstrapped_gate_over_the_oxide_limit():
+    """A boot node at 2.9 V while its stage's output is low puts 2.9 V on the previous stage's pa/rs
+    oxides: reported over the limit; at 1.8 V nothing is."""
+    from characterization.nrbl import stress
+    high = table()
+    for k in range(1, N + 2):
+        high[f"v(b{k})"] = [2.9 if v > 2 else 0.0 for v in high[f"v(b{k})"]]
+    s = stress.device_stress(high, T, N)
+    assert s["stage rs"]["v"] == pytest.approx(2.9) and any("stage rs" in f for f in stress.findings(s))
+    low = table()
+    for k in range(1, N + 2):
+        low[f"v(b{k})"] = [1.8 if v > 2 else 0.0 for v in low[f"v(b{k})"]]
+    assert stress.findings(stress.device_stress(low, T, N)) == []

@@ -3,6 +3,7 @@ import statistics
 
 from . import parasitics as par
 from . import search as S
+from . import stress as ST
 
 
 def _boot_mid(boot):
@@ -37,6 +38,8 @@ def summary(res):
                      f"({d['runs']} runs, {d['seconds']} s)")
         for r in w["reasons"]:
             lines.append(f"    {r}")
+        for f in d.get("stress_findings") or []:
+            lines.append(f"    finding: {f}")
         if "min_gap" in d:
             g, h, v = d["min_gap"], d["hold"], d["min_clock_height"]
             lines.append(f"    min gap {g['min_gap_ns']:.1f} ns, min clock {v['min_vclk']:.3f} V, "
@@ -65,6 +68,10 @@ def markdown(res):
     t += row("lowest output peak / Vclk", lambda d: f"{d['walk']['min_swing']:.3f}")
     t += row("highest other output / Vclk", lambda d: f"{d['walk']['worst_other']:.3f}")
     t += row("highest boot node (V)", lambda d: f"{d['walk']['boot_max']:.2f}")
+    if all("stress" in d for d in cs.values()):
+        for dev in next(iter(cs.values()))["stress"]:
+            t += row(f"gate-oxide voltage, {dev} (V; limit {ST.LIMIT_V})",
+                     lambda d, dev=dev: f"{d['stress'][dev]['v']:.2f}" + (" **over**" if d["stress"][dev]["v"] > ST.LIMIT_V else ""))
     if all("min_gap" in d for d in cs.values()):
         t += row("overlap sweep (ns): first failure",
                  lambda d: next((f"{p['overlap_ns']:g}" for p in d["overlap_sweep"] if not p["pass"]), "none"))

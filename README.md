@@ -143,8 +143,12 @@ register tolerates 2371 / 992 ns of clock overlap at tt / ss; the earlier end (b
 failed at 10 ns of overlap and lost a second token on extracted cells (`reports/nrbl_end.md`,
 `python -m characterization.nrbl.end_variants`).
 
-Open finding (reported, not hidden): the boot node reaches 2.9 V at tt, above the 1.8 V device rating of the
-reset and pass devices that see it.
+Open finding (reported, not hidden): the bootstrapped nodes reach 2.9 V at tt. `characterization/nrbl/stress.py`
+reads the nominal walk and reports the largest gate-oxide voltage of every device (reports/nrbl.md): the
+stage's pass diode and reset device see 2.80 V (tt) / 2.41 V (ss), nrbl_in's device 2.90 / 2.52 V, above the
+1.95 V that the kit's highest corner (ff_n40C_1v95) applies to these 1.8 V devices; en, cb, di and the end's
+devices stay at or below 1.83 V. Not fixed: it is the circuit's principle (the next boot node swings above the
+clock while the previous output is low); thick-oxide devices or a lower clock would be the way out.
 
 ## Blocks (issue 7)
 
