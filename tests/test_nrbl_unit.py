@@ -104,3 +104,16 @@ def test_stress_finds_a_bootstrapped_gate_over_the_oxide_limit():
     for k in range(1, N + 2):
         low[f"v(b{k})"] = [1.8 if v > 2 else 0.0 for v in low[f"v(b{k})"]]
     assert stress.findings(stress.device_stress(low, T, N)) == []
+
+
+def test_source_energy_integrates_v_times_minus_i():
+    """1 V, 1 mA out of VPHI1 for 1 us (ngspice: current into +, so i = -1 mA) is 1 nJ; the other sources
+    drawing nothing add nothing."""
+    from characterization.nrbl import energy
+    t = [0.0, 0.5e-6, 1e-6]
+    tab = {"time": t, "v(phi1)": [1.0] * 3, "i(vphi1)": [-1e-3] * 3}
+    for s in ("phi2", "sin"):
+        tab[f"v({s})"], tab[f"i(v{s})"] = [1.0] * 3, [0.0] * 3
+    e = energy.source_energy(tab, T, N)
+    assert e["total_pj"] == pytest.approx(1000.0) and e["by_source_pj"]["phi2"] == 0
+    assert e["per_phase_fj"] == pytest.approx(1e6 / (T.last_phase(N) + 1), rel=1e-3)

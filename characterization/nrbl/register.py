@@ -65,11 +65,13 @@ def deck(nets: dict, model: str, n: int = STAGES) -> str:
 
 
 def run_commands(t: Timing, n: int, data: Path) -> str:
-    """nutmeg commands for one transient with timing t; writes the outputs and boot nodes to data."""
+    """nutmeg commands for one transient with timing t; writes the outputs, boot nodes and the clock and
+    serial-input sources (voltage and current) to data."""
     def pwl(pts):
         return "[ " + " ".join(f"{a:.9g}" for a in pts) + " ]"
     tmax = t.stop(n) / TMAX_DIV
-    vecs = " ".join([f"v(o{k})" for k in range(1, n + 1)] + [f"v(b{k})" for k in range(1, n + 2)])
+    vecs = " ".join([f"v(o{k})" for k in range(1, n + 1)] + [f"v(b{k})" for k in range(1, n + 2)]
+                    + [f"v({s}) i(v{s})" for s in ("phi1", "phi2", "sin")])   # sources: energy.py
     return "\n".join([
         f"option temp={t.temp:g}",
         f"alter @VPHI1[pwl] = {pwl(t.clock_pwl(1, n))}",

@@ -68,6 +68,9 @@ def markdown(res):
     t += row("lowest output peak / Vclk", lambda d: f"{d['walk']['min_swing']:.3f}")
     t += row("highest other output / Vclk", lambda d: f"{d['walk']['worst_other']:.3f}")
     t += row("highest boot node (V)", lambda d: f"{d['walk']['boot_max']:.2f}")
+    if all(d.get("energy") for d in cs.values()):
+        t += row("net energy from the clock and serial-input sources per clock pulse (fJ), nominal walk", lambda d: f"{d['energy']['per_phase_fj']:.1f}")
+        t += row("  as C x Vclk^2: C (fF)", lambda d: f"{d['energy']['c_eff_ff']:.1f}")
     if all("stress" in d for d in cs.values()):
         for dev in next(iter(cs.values()))["stress"]:
             t += row(f"gate-oxide voltage, {dev} (V; limit {ST.LIMIT_V})",

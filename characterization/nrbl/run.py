@@ -8,6 +8,7 @@ Per corner one ngspice session (corners in parallel) on the 32-stage register (r
     min vclk     bisection on the clock height
     hold         125 C: bisection on the gap (log scale): the longest low phase that keeps the token
     min phase    bisection on the flat top (log scale): the fastest clock that walks the token
+    energy       energy drawn from the clocks and serial input in the nominal walk (energy.py)
     stress       the largest gate-oxide voltage of every device in the nominal walk (stress.py; reported)
 Writes reports/nrbl.json, reports/nrbl.md and reports/nrbl_outputs.png; exit 1 if the nominal walk
 fails at any corner, 2 on bad input.
@@ -24,6 +25,7 @@ from udon_audit.errors import InputError
 
 from ..corners import corner as get_corner
 from . import judge, plot, register, report, search
+from . import energy as EN
 from . import stress as ST
 from .clocks import Timing
 from .session import Session
@@ -60,14 +62,16 @@ def accept_corner(name, nets, n=register.STAGES, searches=True, work=WORK):
         walk = nom.with_(tokens=WALK_TOKENS)      # the nominal walk: two tokens, the end must let the second pass
         r = cc.run(walk)
         keep = Path(work) / f"{name}_nominal.txt"
-        stress = None
+        stress = energy = None
         if "data" in r:
             keep.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(r["data"], keep)
-            stress = ST.device_stress(judge.read_wrdata(keep), walk, n)
+            tab = judge.read_wrdata(keep)
+            stress = ST.device_stress(tab, walk, n)
+            energy = EN.source_energy(tab, walk, n)
         res = {"corner": c.name, "model": c.model, "temp": c.temp, "nominal": _timing(nom), "tokens": WALK_TOKENS,
                "walk": {k: r.get(k) for k in ("pass", "min_swing", "worst_other", "boot_max", "reasons")},
-               "boot": r.get("boot"), "stress": stress, "stress_findings": ST.findings(stress or {})}
+               "boot": r.get("boot"), "stress": stress, "stress_findings": ST.findings(stress or {}), "energy": energy}
         if searches and r["pass"]:
             sweep = search.overlap_sweep(cc, nom)
             res["overlap_sweep"] = sweep

@@ -143,6 +143,12 @@ register tolerates 2371 / 992 ns of clock overlap at tt / ss; the earlier end (b
 failed at 10 ns of overlap and lost a second token on extracted cells (`reports/nrbl_end.md`,
 `python -m characterization.nrbl.end_variants`).
 
+Energy (`characterization/nrbl/energy.py`, net energy drawn from the clock and serial-input sources in the
+nominal two-token walk): 176 fJ per clock pulse at tt and at ss (54 / 69 fF as C x Vclk^2; one output's load is
+128 minimum nfet gates). Area: nrbl_stage is 26.28 um2 (9.66 x 2.72 um, most of it the 5.5 um long Cb), more
+than the kit's flip-flop sky130_fd_sc_hd__dfxtp_1 (20.02 um2): at this load the bootstrap capacitor, not the
+transistor count, sets the stage's size.
+
 Open finding (reported, not hidden): the bootstrapped nodes reach 2.9 V at tt. `characterization/nrbl/stress.py`
 reads the nominal walk and reports the largest gate-oxide voltage of every device (reports/nrbl.md): the
 stage's pass diode and reset device see 2.80 V (tt) / 2.41 V (ss), nrbl_in's device 2.90 / 2.52 V, above the

@@ -22,6 +22,8 @@ output stays below Vclk / 2; no output above Vclk / 2 in the phases before and a
 | lowest output peak / Vclk | 1.000 | 1.000 |
 | highest other output / Vclk | 0.003 | 0.003 |
 | highest boot node (V) | 2.91 | 2.52 |
+| net energy from the clock and serial-input sources per clock pulse (fJ), nominal walk | 175.9 | 175.9 |
+|   as C x Vclk^2: C (fF) | 54.3 | 68.7 |
 | gate-oxide voltage, stage en (V; limit 1.95) | 1.83 | 1.63 |
 | gate-oxide voltage, stage cb (V; limit 1.95) | 1.25 | 1.07 |
 | gate-oxide voltage, stage pa (V; limit 1.95) | 2.80 **over** | 2.41 **over** |
@@ -38,7 +40,7 @@ output stays below Vclk / 2; no output above Vclk / 2 in the phases before and a
 | 125 C hold: first failing gap (us) | 391.3 | 189.9 |
 | shortest flat top that walks (ns) | 264 | 3076 |
 |   fastest clock period (us) | 0.58 | 6.20 |
-| ngspice runs / seconds | 48 / 123.2 | 44 / 112.9 |
+| ngspice runs / seconds | 48 / 94.4 | 44 / 87.7 |
 
 Searches (characterization/nrbl/search.py): the overlap sweep steps the clock overlap (the next
 clock starts rising before the previous one has fallen; 0.002, 0.01, 0.05, 0.1, 0.2, 0.4, 0.8 x the flat top) until the first failure; the minimum gap is
