@@ -147,7 +147,8 @@ Energy (`characterization/nrbl/energy.py`, net energy drawn from the clock and s
 nominal two-token walk): 176 fJ per clock pulse at tt and at ss (54 / 69 fF as C x Vclk^2; one output's load is
 128 minimum nfet gates). Area: nrbl_stage is 26.28 um2 (9.66 x 2.72 um, most of it the 5.5 um long Cb), more
 than the kit's flip-flop sky130_fd_sc_hd__dfxtp_1 (20.02 um2): at this load the bootstrap capacitor, not the
-transistor count, sets the stage's size.
+transistor count, sets the stage's size. Against 32 kit dfxtp_1 doing the same job (`reports/nrbl_vs_kit.md`,
+`python -m characterization.nrbl.kit_compare`): 176 vs 833 fJ per shift, 841 vs 641 um2 of cells.
 
 Open finding (reported, not hidden): the bootstrapped nodes reach 2.9 V at tt. `characterization/nrbl/stress.py`
 reads the nominal walk and reports the largest gate-oxide voltage of every device (reports/nrbl.md): the
