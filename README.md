@@ -196,7 +196,8 @@ instead of 2.
 
 Measured on 2 cores (`taskset -c 0,1` on an otherwise idle 8-core machine, fresh clone, `CI=true bash
 .ci/run`, at fdb913d): 780 s, 138 passed, 0 failed (unit 7, build 0, layout 72, check 47, yield 3, sim 19,
-liberty 267, resim 34, views 1, nrbl 105, block 60, slow 166). The budget is 60 minutes.
+liberty 267, resim 34, views 1, nrbl 105, block 60, slow 166); at 26a6114 (two-token NRBL walk, oxide
+stress and energy in the acceptance): 1030 s (liberty 379, nrbl 150, slow 199), 138 passed. The budget is 60 minutes.
 
 ## Packages
 
