@@ -65,33 +65,26 @@ def deck(nets: dict, corner_name: str, n: int = RESIM_STAGES, in_level: float | 
             f".tran {tmax:.4g} {t.stop(n):.6g} 0 {tmax:.4g}\n.end\n")
 
 
+def _row(lib, cell, stage, ttype, table, sim_s):
+    """One compared figure: the Liberty's scalar Q <- CK table of `cell` against the simulated value (s)."""
+    key = ("Q", "CK", ttype, table)
+    if cell not in lib or key not in lib[cell]["groups"]:
+        raise InputError(f"{cell}: Liberty has no Q {ttype} {table}")
+    ref, sim = lib[cell]["groups"][key][2][0][0], sim_s * 1e9
+    err = abs(sim - ref) / abs(sim)
+    return {"cell": cell, "stage": stage, "table": f"{ttype} {table}", "liberty_ns": ref, "sim_ns": sim,
+            "err": err, "ok": err <= TOL}
+
+
 def resim(nets: dict, lib_file: Path, corner_name: str = "tt") -> list:
     lib = libformat.read_cells(lib_file)
     names = [f"{m}{k}" for k in STAGES for m in TABLES.values()]
     v = eda.parse_meas(eda.ngspice(deck(nets, corner_name)), names + ["lvl_in"])     # a missing .meas fails
     v.update(eda.parse_meas(eda.ngspice(deck(nets, corner_name, in_level=v["lvl_in"])), ["d_in", "t_in"]))
-    rows = []
-    cell = register.full("nrbl_in")
-    for table, m in (("cell_rise", "d_in"), ("rise_transition", "t_in")):
-        key = ("Q", "CK", "rising_edge", table)
-        if cell not in lib or key not in lib[cell]["groups"]:
-            raise InputError(f"{cell}: Liberty has no Q rising_edge {table}")
-        ref, sim = lib[cell]["groups"][key][2][0][0], v[m] * 1e9
-        err = abs(sim - ref) / abs(sim)
-        rows.append({"cell": cell, "stage": 0, "table": f"rising_edge {table}", "liberty_ns": ref, "sim_ns": sim,
-                     "err": err, "ok": err <= TOL})
-    for k, short in STAGES.items():
-        cell = register.full(short)
-        if cell not in lib:
-            raise InputError(f"{cell} is not in {lib_file}")
-        for (ttype, table), m in TABLES.items():
-            key = ("Q", "CK", ttype, table)
-            if key not in lib[cell]["groups"]:
-                raise InputError(f"{cell}: Liberty has no Q {ttype} {table}")
-            ref, sim = lib[cell]["groups"][key][2][0][0], v[f"{m}{k}"] * 1e9
-            err = abs(sim - ref) / abs(sim)
-            rows.append({"cell": cell, "stage": k, "table": f"{ttype} {table}", "liberty_ns": ref, "sim_ns": sim,
-                         "err": err, "ok": err <= TOL})
+    rows = [_row(lib, register.full("nrbl_in"), 0, "rising_edge", table, v[m])
+            for table, m in (("cell_rise", "d_in"), ("rise_transition", "t_in"))]
+    rows += [_row(lib, register.full(short), k, ttype, table, v[f"{m}{k}"])
+             for k, short in STAGES.items() for (ttype, table), m in TABLES.items()]
     return rows
 
 
