@@ -90,14 +90,15 @@ def out_edge(arc, in_edge):
 
 
 def timing(cell, slew_s, load_f):
-    """(tstep, t_fall, t_end) for one point: a step fine enough for the faster of the input ramp and the
-    output edge, room to settle for slow ones. (A step set by the slower of the two, 20 ps at a 0.65 ns input,
-    made the sharp output edge of a two-stage cell 8-15 % too slow: buf_2 fall_transition at (5, 1) 41.3 ps
-    against 37.0 ps at 0.25 ps steps; issue 25.)"""
+    """(tstep, t_fall, t_end) for one point: a step fine enough for the output edge, room to settle for slow
+    ones. The step follows the output edge's own time (R_EST x load), not the input ramp: a linear input needs
+    no fine steps, while a step set by the input, 20 ps at a 0.65 ns input, sampled the sharp output edge of a
+    two-stage cell too coarsely (buf_2 fall_transition at (5, 1) 41.3 ps against 37.0 ps at 0.25 ps steps;
+    issue 25)."""
     tr = R_EST_KOHM * 1e3 / cell.drive * load_f + 20e-12
     ramp = slew_s * bench.RAMP
     settle = 8 * tr + 1.0e-9
-    tstep = min(max(min(slew_s, tr) / 20, 2e-12), 20e-12)      # 2 ps floor: < 0.5 % on the fastest points
+    tstep = min(max(tr / 20, 2e-12), 20e-12)      # 2 ps floor: < 0.5 % on the fastest points
     t_fall = T_RISE + ramp + settle
     return tstep, t_fall, t_fall + ramp + settle
 
