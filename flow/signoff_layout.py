@@ -140,8 +140,11 @@ def lvs(cell, gds: Path, work: Path):
 
 def xor_vs_kit(cell, gds: Path):
     """Compare diff/poly/li1/met1 with every kit cell of the same width: each must differ.
-    frame_only: the cell holds nothing on these layers but the row template's li1/met1 rails (a fill
-    cell): it cannot differ from the kit's fill of its width, and copies nothing."""
+    frame_only: the cell is, on every layer it or our row frame holds, exactly our generator's bare row frame
+    (cells.draw.frame: rails with their mcons, nwell, implants, hvtp, npc, boundary) of its width: our fill
+    cells. On the compared layers such a cell holds the rails alone and equals the kit's fill of its width
+    (the hd row fixes them); it copies nothing, and it still differs from the kit's fill on npc and the
+    boundary, so a renamed kit fill is not frame_only and fails (README, 'Cell sign-off')."""
     import klayout.db as db
     src = db.Layout()
     src.read(str(gds))
@@ -168,9 +171,23 @@ def xor_vs_kit(cell, gds: Path):
             diff_area += (a ^ b).area()
         if diff_area == 0:
             equal.append(kc.name)
-    rails = db.Region([db.Box(0, y - 240, wdbu, y + 240) for y in (0, ROW)])    # 0.48 met1 rails
-    content = sum((_region(src, ours, lay, kl.dbu) - rails).area() for lay in XOR_LAYERS.values())
-    return {"compared": len(same), "equal": equal, "frame_only": content == 0}
+    return {"compared": len(same), "equal": equal, "frame_only": _is_bare_frame(src, ours, wdbu)}
+
+
+def _is_bare_frame(layout, cell, width_nm) -> bool:
+    """The cell's shapes equal cells.draw.frame(width) on every layer either holds (labels aside)."""
+    import klayout.db as db
+    from cells import draw
+    cv = draw.Canvas("frame")
+    draw.frame(cv, width_nm)
+    lays = set(cv.shapes) | {(layout.get_info(li).layer, layout.get_info(li).datatype)
+                             for li in layout.layer_indexes() if not cell.bbox_per_layer(li).empty()}
+    for lay in lays:
+        ours = _region(layout, cell, lay, 0.001)
+        frame = db.Region([db.Box(*r) for r in cv.shapes.get(lay, [])]).merged()
+        if not (ours ^ frame).is_empty():
+            return False
+    return True
 
 
 def xor_ok(x):

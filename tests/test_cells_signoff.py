@@ -80,9 +80,20 @@ def test_kit_cell_under_our_name_is_caught_by_xor(tmp_path):
 
 
 def test_frame_only_fill_passes_xor_and_a_fill_with_content_is_judged(tmp_path):
+    """Our fill is our bare row frame: equal to the kit's fill on the compared layers, passed as frame_only
+    (README, Cell sign-off). A renamed kit fill is not our frame (no npc band, no prBoundary) and fails; a fill
+    with anything of its own is judged by the XOR like any cell."""
     fill = "udon_sc_hd__fill_2"
     x = so.xor_vs_kit(fill, write(catalog.CELLS[fill].draw(), tmp_path / "fill.gds"))
     assert x["equal"] == ["sky130_fd_sc_hd__fill_2"] and x["frame_only"] and so.xor_ok(x)
+    src = db.Layout()
+    src.read(str(kit.kit_gds()))
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(fill).copy_tree(src.cell("sky130_fd_sc_hd__fill_2"))
+    ly.write(str(tmp_path / "kitfill.gds"))
+    x = so.xor_vs_kit(fill, tmp_path / "kitfill.gds")
+    assert x["equal"] == ["sky130_fd_sc_hd__fill_2"] and not x["frame_only"] and not so.xor_ok(x)
     cv = catalog.CELLS[fill].draw()
     cv.add(layers.LI1, (300, 800, 620, 1100))          # something of its own beyond the frame
     x = so.xor_vs_kit(fill, write(cv, tmp_path / "fill_li.gds"))

@@ -216,7 +216,14 @@ KLayout deck (feol, beol, offgrid) on the cell between two `sky130_fd_sc_hd__tap
 array (the cell beside itself, its mirrors and kit `inv_1`, a flipped row above sharing the rail; double-height
 cells in two-row arrays), netgen LVS of the Magic extraction against the hand-written CDL (match only on
 `Circuits match uniquely.` with no property errors), and a KLayout XOR of diff, poly, li1 and met1 against every
-kit cell of the same width (a cell equal to a kit cell fails).
+kit cell of the same width (a cell equal to a kit cell fails). One exemption, stated here because the XOR would
+otherwise fail it: our four fill cells (`fill_1/2/4/8`) equal the kit's `fill_1/2/4/8` on diff, poly, li1 and
+met1 (and on nwell, mcon, hvtp, nsdm and psdm; they differ on npc and the boundary). A fill holds nothing but the
+row frame, and the hd row fixes that frame (rails with an mcon per site, wells, implants), so any sky130hd fill
+equals the kit's there. `flow.signoff_layout` passes a cell that is equal to a kit cell only when it is, on every
+layer, exactly our generator's bare row frame (`cells/draw.py` `frame`, which every one of our cells carries):
+a renamed kit fill is not (no npc band) and fails, as does a fill with anything of its own that equals a kit
+cell (`tests/test_cells_signoff.py`).
 
 `characterization/` (see its README) simulates the Magic-extracted netlist with R and C (`pex`) in ngspice with
 one model file (`libs.tech/combined/sky130.lib.spice`) for our cells and the kit cells alike. The `pex` netlist

@@ -2,7 +2,8 @@
 
 Our own standard cells for SKY130 on the sky130hd row: 2.72 um high, 0.46 um `unithd` site, origin 0,0,
 prBoundary (235/4) = cell box. Drawn from the rules by our own generator; no kit cell is copied or renamed
-(`flow.signoff_layout` XORs diff/poly/li1/met1 against every kit cell of the same width).
+(`flow.signoff_layout` XORs diff/poly/li1/met1 against every kit cell of the same width; the fill cells, our
+bare row frame, equal the kit's fills on those layers and are the one exemption: README, 'Cell sign-off').
 
 Cells (all in `cells/catalog.py`, the committed LEF `cells/views/udon_sc_hd.lef` and the built GDS):
 - core family, `cells/core.py`: `udon_sc_hd__inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 buf_16
