@@ -1,8 +1,11 @@
-"""Characterize cells at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and write one Liberty per corner.
+"""Characterize cells at every corner of corners.py and write one Liberty per corner.
 
 One ngspice process per (cell, corner), up to nproc at a time; each runs all 7x7 points of
 every arc (see nldm.py). Results are also cached as JSON under build/char/data/<corner>/.
-CLI: python -m characterization.liberty [--corners tt,ss,ff] [--jobs N] [--out cells/views/lib] [CELL ...]
+CLI: python -m characterization.liberty [--corners tt,ss,...] [--jobs N] [--out cells/views/lib]
+     [--fresh] [--compare-to DIR] [CELL ...]
+CI: --fresh --out build/char/lib --compare-to cells/views/lib (every entry of every table compared,
+libformat.differences).
 """
 import argparse
 import json
@@ -102,38 +105,6 @@ def times_table(secs, cells, corners, summary, argv) -> str:
         "| cell | arcs | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners), *rows, ""])
 
 
-SAMPLE = tuple((i, i) for i in range(7)) + (nldm.CAP_POINT,)   # the table diagonal, and the pin-cap point
-
-
-def sample_check(cells, corners, ref_dir: Path, lib: str = OUR_LIB, jobs=None, json_out: Path | None = None) -> int:
-    """Characterize only the SAMPLE points of every arc (plus leakage and pin caps) on fresh extractions and
-    compare them with the committed Liberty at those points (libformat.differences' tolerance): one
-    seventh of the simulations of a full run. Prints what differs; 0 if nothing does, else 1."""
-    nets = extract_all(cells)
-    todo = [(c, corner(k)) for k in corners for c in cells]
-    refs = {cn.name: libformat.read_cells(ref_dir / f"{lib}__{cn.name}.lib") for _, cn in todo}
-
-    def one(job):
-        cell, cn = job
-        n_arcs = len(nldm.arcs_of(cell))
-        pts = {(a, i, j) for a in range(n_arcs) for i, j in SAMPLE}
-        return cell, cn, nldm.characterize(cell, nets[cell.short], cn, pts)
-    bad = 0
-    with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as pool:
-        for cell, cn, d in pool.map(one, todo):
-            ref = refs[cn.name].get(cell.name)
-            diffs = ["not in the committed file"] if ref is None else libformat.sampled_differences(d, ref, SAMPLE)
-            for x in diffs:
-                print(f"DIFF {lib}__{cn.name} {cell.name}: {x}")
-            bad += bool(diffs)
-    print(f"{len(todo) - bad} of {len(todo)} cell-corners equal the committed Liberty at {len(SAMPLE)} points "
-          f"per table, leakage and pin caps")
-    if json_out:
-        json_out.parent.mkdir(parents=True, exist_ok=True)
-        json_out.write_text(json.dumps({"cell_corners": len(todo), "differ": bad, "points": SAMPLE}) + "\n")
-    return 1 if bad else 0
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=",".join(CORNERS), help="comma-separated (tt,ss,ff or full names)")
@@ -142,27 +113,13 @@ def main(argv=None):
     ap.add_argument("--lib", default=OUR_LIB, help="library name prefix of the files")
     ap.add_argument("--fresh", action="store_true", help="re-extract and re-simulate, ignore build/char/data")
     ap.add_argument("--compare-to", type=Path, help="after writing, compare with the files here (e.g. the "
-                    "committed cells/views/lib) within 0.1 %% / 1e-4; exit 1 on a difference")
+                    "committed cells/views/lib): every group, attribute and table entry (libformat.differences); exit 1 on a difference")
     ap.add_argument("--times-md", type=Path, help="write the wall time per cell and corner here (a benchmark "
                     "table, e.g. reports/benchmark_char.md; with --fresh, else cached cells have no time)")
-    ap.add_argument("--json", type=Path, help="with --sample: write the check's summary here")
-    ap.add_argument("--sample", action="store_true", help="with --compare-to: simulate only the table diagonal "
-                    "and the pin-cap point of every arc and compare those with the committed files (CI)")
+    ap.add_argument("--json", type=Path, help="with --compare-to: write the files compared and the result here")
     ap.add_argument("cells", nargs="*", help="short names (inv_1) or kit:inv_1; default all of ours")
     a = ap.parse_args(argv)
     t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    if a.sample:
-        if not a.compare_to:
-            print("liberty: --sample needs --compare-to", file=sys.stderr)
-            return 2
-        try:
-            rc = sample_check(select(a.cells), [corner(k).name for k in a.corners.split(",")], a.compare_to,
-                              a.lib, a.jobs, a.json)
-        except (InputError, eda.ToolFailed, subprocess.TimeoutExpired) as e:
-            print(f"liberty: {e}", file=sys.stderr)
-            return 2
-        print(f"sampled check in {time.time() - t0:.0f} s wall")
-        return rc
     try:
         cells = select(a.cells)
         if a.fresh:
@@ -184,7 +141,13 @@ def main(argv=None):
                f"ngspice, {a.jobs or default_jobs()} jobs, load average {os.getloadavg()[0]:.1f} at the end")
     if a.times_md:
         a.times_md.write_text(times_table(secs, cells, list(per_corner), summary, argv))
-    return libformat.compare_dirs(files, a.compare_to) if a.compare_to else 0
+    if not a.compare_to:
+        return 0
+    rc = libformat.compare_dirs(files, a.compare_to)
+    if a.json:
+        a.json.parent.mkdir(parents=True, exist_ok=True)
+        a.json.write_text(json.dumps({"files": [f.name for f in files], "cells": len(cells), "equal": rc == 0}) + "\n")
+    return rc
 
 
 if __name__ == "__main__":

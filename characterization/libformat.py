@@ -215,64 +215,104 @@ def read_cells(path) -> dict:
     return cells
 
 
-def differences(a_path, b_path, rel=1e-3, abs_tol=1e-4) -> list:
-    """What differs between two of our Liberty files beyond float noise (re-extraction reorders
-    pex nodes, which moves energies in the 6th digit): cells, pins, functions, every timing and
-    power table (by pin, related pin and type), indices, values, areas, leakage."""
-    a, b = read_cells(a_path), read_cells(b_path)
-    out = [f"cell {n} only in {p}" for n, p in [(n, a_path) for n in set(a) - set(b)] + [(n, b_path) for n in set(b) - set(a)]]
+REL = 1e-3        # the stated tolerance: 0.1 %
+FLOOR = 1e-6      # values within 1e-6 of their unit (ns, pF, pJ, nW) are equal: fresh pex noise is far below
 
-    def close(x, y):
-        if x is None or y is None:
-            return x is y
-        return abs(x - y) <= max(abs_tol, rel * max(abs(x), abs(y)))
-    for n in sorted(set(a) & set(b)):
-        ca, cb = a[n], b[n]
-        for k in ("area", "leakage"):
-            if not close(ca[k], cb[k]):
-                out.append(f"{n} {k}: {ca[k]} vs {cb[k]}")
-        if set(ca["pins"]) != set(cb["pins"]) or set(ca["groups"]) != set(cb["groups"]):
-            out.append(f"{n}: pins or arcs differ")
+
+def close(x: float, y: float, rel=REL, floor=FLOOR) -> bool:
+    return abs(x - y) <= max(floor, rel * max(abs(x), abs(y)))
+
+
+def _number(v):
+    try:
+        return float(v)
+    except ValueError:
+        return None
+
+
+def _key(g):
+    """How a group is matched with its counterpart: kind and name, and for an unnamed timing, power or
+    leakage group its related pin, condition and timing type."""
+    if g.kind == "library":
+        return (g.kind,)
+    return (g.kind, g.args) + (() if g.args else tuple(g.attr(k) for k in ("related_pin", "when", "timing_type")))
+
+
+def _label(g):
+    if g.kind in ("library", "cell") and g.args:
+        return g.args[0]
+    if g.args:
+        return f"{g.kind} {' '.join(g.args)}"
+    return " ".join([g.kind] + [f"{k} {v}" for k in ("related_pin", "when", "timing_type") if (v := g.attr(k))])
+
+
+def _arg_nums(args):
+    """The numbers of a complex attribute's arguments ("1, 2", "3" -> [1, 2, 3]); None if one is not a number."""
+    vals = [_number(x) for a in args for x in a.replace("\\", "").split(",") if x.strip()]
+    return None if any(v is None for v in vals) else vals
+
+
+def _diff_values(where, a, b, cols, out):
+    """A table's values: how many entries differ, the first one by its [index_1, index_2]."""
+    na, nb = _arg_nums(a), _arg_nums(b)
+    if na is None or nb is None:
+        if a != b:
+            out.append(f"{where}: {' '.join(a)} vs {' '.join(b)}")
+        return
+    if len(na) != len(nb):
+        out.append(f"{where}: {len(na)} vs {len(nb)} entries")
+        return
+    bad = [k for k, (x, y) in enumerate(zip(na, nb)) if not close(x, y)]
+    if bad:
+        k = bad[0]
+        at = f"[{k // cols}, {k % cols}]" if cols > 1 else f"[{k}]"
+        out.append(f"{where}: {len(bad)} of {len(na)} entries differ, e.g. {at} {na[k]:.6g} vs {nb[k]:.6g}")
+
+
+def _diff_group(a, b, where, out):
+    for n in sorted({n for n, _ in a.attrs} | {n for n, _ in b.attrs}):
+        x, y = a.attr(n), b.attr(n)
+        fx, fy = (None, None) if x is None or y is None else (_number(x), _number(y))
+        same = x == y if fx is None or fy is None else close(fx, fy)
+        if not same:
+            out.append(f"{where}{n}: {x} vs {y}")
+    cplx_a, cplx_b = {}, {}
+    for cx, g in ((cplx_a, a), (cplx_b, b)):
+        for n, args in g.complex:
+            cx.setdefault(n, []).append(args)
+    idx2 = cplx_a.get("index_2", [()])[0]
+    cols = len(_arg_nums(idx2) or [0]) if idx2 else 1
+    for n in sorted(set(cplx_a) | set(cplx_b)):
+        la, lb = cplx_a.get(n, []), cplx_b.get(n, [])
+        if len(la) != len(lb):
+            out.append(f"{where}{n}: {len(la)} vs {len(lb)} times")
             continue
-        out += [f"{n} pin {p} function: {f} vs {cb['functions'].get(p)}" for p, f in ca["functions"].items()
-                if cb["functions"].get(p) != f]
-        out += [f"{n} pin {p} capacitance: {ca['pins'][p]} vs {cb['pins'][p]}" for p in ca["pins"]
-                if not close(ca["pins"][p], cb["pins"][p])]
-        for key, (i1, i2, rows) in ca["groups"].items():
-            j1, j2, rows_b = cb["groups"][key]
-            bad = [(i, j) for i in range(len(rows)) for j in range(len(rows[i]))
-                   if not close(rows[i][j], rows_b[i][j])]
-            if i1 != j1 or i2 != j2 or bad:
-                out.append(f"{n} {' '.join(key)}: {len(bad)} values differ" + (", index differs" if i1 != j1 or i2 != j2 else ""))
-    return out
+        for x, y in zip(la, lb):
+            _diff_values(f"{where}{n}", x, y, cols if n == "values" else 1, out)
+    groups_a, groups_b = {}, {}
+    for gs, g in ((groups_a, a), (groups_b, b)):
+        for c in g.groups:
+            k = _key(c)
+            n = sum(1 for x in gs if x[0] == k)
+            gs[(k, n)] = c
+    for k in list(groups_a) + [k for k in groups_b if k not in groups_a]:
+        ga, gb = groups_a.get(k), groups_b.get(k)
+        if ga is None or gb is None:
+            out.append(f"{where}{_label(ga or gb)}: only in the {'first' if gb is None else 'second'} file")
+        else:
+            if ga.args != gb.args:
+                out.append(f"{where}{ga.kind} name: {' '.join(ga.args)} vs {' '.join(gb.args)}")
+            _diff_group(ga, gb, f"{where}{_label(ga)}: " if ga.kind != "library" else "", out)
 
 
-def sampled_differences(d: CellData, ref: dict, points, rel=1e-3, abs_tol=1e-4) -> list:
-    """What a characterization of only `points` ((slew, load) indices of every table, the pin-cap
-    point among them) finds different from a committed cell (read_cells): those table values, the
-    cell leakage and the pin caps, with differences()' tolerance."""
-    close = lambda x, y: abs(x - y) <= max(abs_tol, rel * max(abs(x), abs(y)))
+def differences(a_path, b_path) -> list:
+    """Everything that differs between two Liberty files, each line naming its place (cell, pin, timing group
+    by related pin, condition and type, table or attribute): every group and attribute, strings exactly,
+    numbers within REL (FLOOR near zero), every table entry by its index."""
+    from udon_audit.liberty import read_tree
     out = []
-    leak = sum(d.leakage.values()) / len(d.leakage)
-    if ref["leakage"] is None or not close(leak, ref["leakage"]):
-        out.append(f"leakage: {leak:.6g} vs {ref['leakage']}")
-    for pin in d.cell.inputs:
-        caps = [a.cap for a in d.arcs if a.pin == pin]
-        cap = sum(c["rise"] + c["fall"] for c in caps) / (2 * len(caps))
-        if pin not in ref["pins"] or not close(cap, ref["pins"][pin]):
-            out.append(f"pin {pin} capacitance: {cap:.6g} vs {ref['pins'].get(pin)}")
-    for arc in d.arcs:
-        tabs = ref["arcs"].get(arc.key)
-        if tabs is None:
-            out.append(f"arc {arc.key} not in the committed file")
-            continue
-        for name, table in arc.tables.items():
-            rows = tabs[name][2]
-            bad = [(i, j) for i, j in points if table[i][j] is not None and not close(table[i][j], rows[i][j])]
-            if bad:
-                out.append(f"{arc.key} {name}: {len(bad)} of {len(points)} points differ, e.g. "
-                           f"{bad[0]}: {table[bad[0][0]][bad[0][1]]:.6g} vs {rows[bad[0][0]][bad[0][1]]:.6g}")
-    return out
+    _diff_group(read_tree(a_path), read_tree(b_path), "", out)
+    return [x.replace(": : ", ": ") for x in out]
 
 
 def compare_dirs(files, ref_dir) -> int:
@@ -284,6 +324,6 @@ def compare_dirs(files, ref_dir) -> int:
         diffs = differences(f, ref) if ref.exists() else [f"missing in {ref_dir}"]
         for d in diffs:
             print(f"DIFF {Path(f).name}: {d}")
-        print(f"{Path(f).name}: {'same as ' + str(ref) + ' (within 0.1 %)' if not diffs else f'{len(diffs)} differences'}")
+        print(f"{Path(f).name}: {'same as ' + str(ref) + ' (numbers within 0.1 %)' if not diffs else f'{len(diffs)} differences'}")
         bad += bool(diffs)
     return 1 if bad else 0

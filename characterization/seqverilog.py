@@ -109,9 +109,8 @@ def module(s: Seq, libs) -> str:
             body = f"  always @(posedge {s.clock}) IQ <= {nxt};\n"
         paths = [f"    (posedge {s.clock} => (Q +: D)) = ({_delay(libs, cell, s.clock, 'cell_rise')}, "
                  f"{_delay(libs, cell, s.clock, 'cell_fall')});"]
-        if s.reset:
-            paths.append(f"    (negedge {s.reset} => (Q +: {s.reset})) = ({_delay(libs, cell, s.reset, 'cell_fall')}, "
-                         f"{_delay(libs, cell, s.reset, 'cell_fall')});")
+        if s.reset:        # Q only falls on the reset: one delay, the Liberty's cell_fall (it has no cell_rise)
+            paths.append(f"    (negedge {s.reset} => (Q +: {s.reset})) = ({_delay(libs, cell, s.reset, 'cell_fall')});")
     return (f"`celldefine\nmodule {cell} ({ports}\n`ifdef USE_POWER_PINS\n    , VPWR, VGND, VPB, VNB\n`endif\n);\n"
             f"  output Q;\n" + "".join(f"  input {p};\n" for p in s.inputs)
             + "`ifdef USE_POWER_PINS\n  inout VPWR, VGND, VPB, VNB;\n`endif\n"

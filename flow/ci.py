@@ -47,24 +47,28 @@ STAGES = [
      "decap capacitance, diode leakage and clamp, fill without devices (and their Liberty is current); "
      "sequential cells (kind seq) capture, hold, reset, enable and latch sequences"),
     ("liberty", ["bash", "-c",
-                 f"{PY} -m characterization.liberty --sample --compare-to {ROOT}/cells/views/lib --json {CI}/liberty_sample.json; "
-                 f"r1=$?; {PY} -m characterization.clockcells --out {B}/char/lib --compare-to {ROOT}/cells/views/lib; "
-                 f"r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
+                 f"{PY} -m characterization.liberty --fresh --out {B}/char/lib --compare-to {ROOT}/cells/views/lib "
+                 f"--json {CI}/liberty.json; r1=$?; {PY} -m characterization.clockcells --out {B}/char/lib --compare-to "
+                 f"{ROOT}/cells/views/lib; r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
                  f"{ROOT}/cells/views/lib --json {CI}/nrbl_liberty.json; r3=$?; exit $((r1 | r2 | r3))"],
      "committed Liberty of every family (core with the logic cells, clocking, NRBL) at every corner of "
-     "characterization/corners.py equals a fresh characterization (within 0.1 %; the core family sampled: the "
-     "diagonal of every table, leakage and pin caps, as make liberty writes them in full)"),
+     "characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
+     "(numbers within 0.1 %, libformat.differences)"),
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
+               f"{PY} -m characterization.resim --points {ROOT}/tests/fixtures/cases/c-libpoints1/points.json && "
                f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
                f"{PY} -m characterization.nrbl.resim_nrbl && {PY} -m characterization.seqresim"],
-     "one arc per cell re-simulated within 10 % of its table (inverters, buffers, logic cells, clocking, nrbl_in "
-     "and the two NRBL stage cells); sequential cells: CK->Q and the largest setup by an independent deck"),
+     "table points re-simulated by an independent plain deck within 10 %: one arc per cell at the middle and two "
+     "corner/edge points (inverters, buffers, logic cells, clocking), the entries of case c-libpoints1, nrbl_in and "
+     "the two NRBL stage cells; sequential cells: CK->Q and the largest setup"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check && "
-               f"{PY} -m characterization.seqverilog --check && "
+               f"{PY} -m characterization.seqverilog --check && {PY} -m characterization.specify && "
+               f"{PY} -m flow.view_damages {ROOT}/tests/fixtures/cases/c-views1/damages.json --fresh {B}/char/lib && "
                f"{PY} -m characterization.mapcheck {ROOT}/tests/cases/adder4.v {ROOT}/tests/cases/compare4.v"],
-     "OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; the sequential "
-     "models follow the sequence check's event model; yosys maps an adder and a comparator to udon_sc_hd "
-     "alone, equal to their RTL in iverilog"),
+     "OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path "
+     "delay equals its Liberty entry; case c-views1's damaged views are each caught and the undamaged pass; the "
+     "sequential models follow the sequence check's event model; yosys maps an adder and a comparator to "
+     "udon_sc_hd alone, equal to their RTL in iverilog"),
     ("nrbl", [PY, "-m", "characterization.nrbl.run", "--netlists", "extracted", "--out", str(CI / "nrbl")],
      "NRBL 32-stage acceptance on extracted netlists at tt and ss"),
     ("block", [PY, "-m", "block.run", "--threads", J],

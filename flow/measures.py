@@ -123,10 +123,10 @@ def _ppa_kit_pex(ctx, cell, col):
 def _fo4_ours(ctx, cell):
     """FO4 delay and energy of our cell on its first arc (A, A1, A0; a conditional arc where the pin has
     them) from the committed tt Liberty, which the liberty stage compares with a fresh characterization
-    in this run (build/ci/liberty_sample.json must be from this run)."""
+    in this run (build/ci/liberty.json must be from this run)."""
     from characterization import libformat, nldm, ppa
     from characterization.cellset import select
-    ctx.json("build/ci/liberty_sample.json")                   # NoData unless this run checked the file
+    ctx.json("build/ci/liberty.json")                          # NoData unless this run checked the file
     (c,) = select([cell])
     ref = libformat.read_cells(ctx.root / "cells/views/lib/udon_sc_hd__tt_025C_1v80.lib").get(c.name)
     if ref is None:

@@ -108,7 +108,7 @@ def test_liberty_differences_ignore_noise_and_catch_a_change(tmp_path):
     assert libformat.differences(a, b) == []
     b.write_text(libformat.library_text(corner("tt"), [_fake(cells[0], 0.5)], {cells[0].name: 3.75}))
     d = libformat.differences(a, b)
-    assert any("cell_rise: 49 values differ" in x for x in d)
+    assert any("cell_rise del_1_7_7: values: 49 of 49 entries differ" in x for x in d), d
 
 
 def test_non_unate_pins_get_one_arc_per_sensitizing_state(tmp_path):

@@ -1,9 +1,10 @@
-"""Our own small Liberty reader: the pins of each cell, nothing else.
+"""Our own small Liberty reader.
 
-    cells = read_liberty(path)    # {cell: LibCell}; malformed input raises InputError("file:line: ...")
+    tree = parse_tree(text, fname)     # every group and attribute, as Group objects (libformat compares two)
+    cells = read_liberty(path)         # {cell: LibCell}: the pins of each cell, nothing else
 
-Every group and attribute is parsed (so a broken file is refused), but only these are kept:
-cell -> pin / bus (direction, clock) and pg_pin (pg_type). Names may be quoted.
+Malformed input raises InputError("file:line: ..."). Names may be quoted. read_liberty keeps only
+cell -> pin / bus (direction, clock) and pg_pin (pg_type).
 """
 import re
 from dataclasses import dataclass, field
@@ -12,6 +13,20 @@ from .errors import InputError, require_file
 
 _TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}();:,]|\\\n|[^\s{}();:,"\\]+|\n|\\', re.S)
 PIN_GROUPS = ("pin", "bus")
+
+
+@dataclass
+class Group:
+    kind: str                                       # library, cell, pin, timing, cell_rise, ...
+    args: tuple
+    line: int
+    attrs: list = field(default_factory=list)       # simple attributes: (name, value), in file order
+    complex: list = field(default_factory=list)     # complex attributes: (name, (arg, ...)), e.g. values(...)
+    groups: list = field(default_factory=list)      # child groups, in file order
+
+    def attr(self, name, default=None):
+        """The attribute's value (the last one where it is set twice), else default."""
+        return next((v for n, v in reversed(self.attrs) if n == name), default)
 
 
 @dataclass
@@ -45,14 +60,11 @@ def _unquote(t):
     return t[1:-1] if t.startswith('"') else t
 
 
-def read_liberty(path):
-    text = require_file(path, "Liberty").read_text(errors="replace")
-    return parse_liberty(text, str(path))
-
-
-def parse_liberty(text, fname="<lib>"):
+def parse_tree(text, fname="<lib>") -> Group:
+    """A root Group (kind '') holding the file's top-level groups."""
     toks = _tokens(text)
-    stack, cells, line = [], {}, 1
+    root = Group("", (), 0)
+    stack, line = [root], 1
 
     def err(msg):
         return InputError(f"{fname}:{line}: {msg}")
@@ -68,11 +80,14 @@ def parse_liberty(text, fname="<lib>"):
             out.append(t)
         raise err(f"end of file inside {what}")
 
+    def close():
+        if len(stack) == 1:
+            raise err("'}' closes no group")
+        stack.pop()
+
     for t, line in toks:
         if t == "}":
-            if not stack:
-                raise err("'}' closes no group")
-            stack.pop()
+            close()
             continue
         if t in "{();:,":
             raise err(f"unexpected '{t}'")
@@ -80,45 +95,52 @@ def parse_liberty(text, fname="<lib>"):
         nxt, line = next(toks, (None, line))
         if nxt == ":":
             vals, _ = upto((";",), f"attribute {name}")
-            _attribute(stack, name, " ".join(_unquote(v) for v in vals))
+            stack[-1].attrs.append((name, " ".join(_unquote(v) for v in vals)))
         elif nxt == "(":
             args, _ = upto((")",), f"{name}(...)")
-            args = [_unquote(a) for a in args if a != ","]
+            args = tuple(_unquote(a) for a in args if a != ",")
             after, line = next(toks, (None, line))
             if after == "{":
-                stack.append(_group(stack, cells, name, args, line))
-            elif after == "}":           # a complex attribute without ';' closing its group
-                if not stack:
-                    raise err("'}' closes no group")
-                stack.pop()
+                g = Group(name, args, line)
+                stack[-1].groups.append(g)
+                stack.append(g)
+                continue
+            stack[-1].complex.append((name, args))
+            if after == "}":             # a complex attribute without ';' closing its group
+                close()
             elif after not in (";", None):
                 raise err(f"expected '{{' or ';' after {name}(...), got '{after}'")
         else:
             raise err(f"expected ':' or '(' after '{name}', got '{nxt}'")
-    if stack:
-        raise err(f"end of file inside the {stack[-1][0]} group opened at line {stack[-1][2]}")
+    if len(stack) > 1:
+        raise err(f"end of file inside the {stack[-1].kind} group opened at line {stack[-1].line}")
+    return root
+
+
+def read_tree(path) -> Group:
+    return parse_tree(require_file(path, "Liberty").read_text(errors="replace"), str(path))
+
+
+def read_liberty(path):
+    text = require_file(path, "Liberty").read_text(errors="replace")
+    return parse_liberty(text, str(path))
+
+
+def parse_liberty(text, fname="<lib>"):
+    cells = {}
+    for lib in parse_tree(text, fname).groups:
+        for g in lib.groups:
+            if g.kind == "cell" and g.args:
+                cells[g.args[0]] = _cell(g)
     return cells
 
 
-def _group(stack, cells, kind, args, line):
-    """Stack entry (kind, object kept or None, line)."""
-    parent = stack[-1][1] if stack else None
-    obj = None
-    if kind == "cell" and args:
-        obj = cells[args[0]] = LibCell(args[0], line)
-    elif kind in PIN_GROUPS and isinstance(parent, LibCell) and args:
-        obj = parent.pins[args[0]] = LibPin()
-    elif kind == "pg_pin" and isinstance(parent, LibCell) and args:
-        parent.pg_pins[args[0]] = None
-        obj = (parent, args[0])
-    return kind, obj, line
-
-
-def _attribute(stack, name, value):
-    obj = stack[-1][1] if stack else None
-    if isinstance(obj, LibPin) and name == "direction":
-        obj.direction = value
-    elif isinstance(obj, LibPin) and name == "clock":
-        obj.clock = value.lower() == "true"
-    elif isinstance(obj, tuple) and name == "pg_type":
-        obj[0].pg_pins[obj[1]] = value
+def _cell(g: Group) -> LibCell:
+    c = LibCell(g.args[0], g.line)
+    for p in g.groups:
+        if p.kind in PIN_GROUPS and p.args:
+            clock = p.attr("clock")
+            c.pins[p.args[0]] = LibPin(p.attr("direction"), clock is not None and clock.lower() == "true")
+        elif p.kind == "pg_pin" and p.args:
+            c.pg_pins[p.args[0]] = p.attr("pg_type")
+    return c
