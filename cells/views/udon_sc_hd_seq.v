@@ -74,7 +74,7 @@ module udon_sc_hd__dfrtp_1 (Q, CLK, D, RESET_B
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
     (posedge CLK => (Q +: D)) = (0.1857:0.2595:0.4102, 0.1618:0.2351:0.3739);
-    (negedge RESET_B => (Q +: RESET_B)) = (0.1388:0.1739:0.2375, 0.1388:0.1739:0.2375);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.1388:0.1739:0.2375);
     $setuphold(posedge CLK, D, 0.1294:0.1786:0.2908, 0.0000:0.0000:0.0000, notifier);
     $width(posedge CLK, 0.2356:0.2593:0.3073, 0, notifier);
     $width(negedge CLK, 0.2425:0.2695:0.3325, 0, notifier);
