@@ -46,7 +46,7 @@ audit: cells
 	$(VPY) -m udon_audit check --platform sky130hd --lef cells/views/udon_sc_hd.lef \
 	  --gds $(BUILD)/cells/udon_sc_hd.gds $(addprefix --lib ,$(wildcard cells/views/lib/*.lib)) \
 	  $(addprefix --verilog ,$(wildcard cells/views/*.v)) --jobs $(NPROC) --json $(BUILD)/audit/check.json
-	$(VPY) -m udon_audit yield --gds $(BUILD)/cells/udon_sc_hd.gds --lef cells/views/udon_sc_hd.lef \
+	$(VPY) -m udon_audit yield --strict --gds $(BUILD)/cells/udon_sc_hd.gds --lef cells/views/udon_sc_hd.lef \
 	  --json $(BUILD)/audit/yield.json
 
 # Views from our own ngspice runs (Liberty tt/ss/ff, Verilog with specify), reports, datasheets.

@@ -34,8 +34,10 @@ STAGES = [
     ("check", [PY, "-m", "udon_audit", "check", "--platform", "sky130hd", "--lef", LEF, "--gds", GDS,
                "--jobs", J, "--json", str(CI / "check.json")],
      "udon-audit check on every cell"),
-    ("yield", [PY, "-m", "udon_audit", "yield", "--gds", GDS, "--lef", LEF, "--json", str(CI / "yield.json")],
-     "udon-audit yield on every cell"),
+    ("yield", ["bash", "-c", f"{PY} -m udon_audit yield --strict --gds {GDS} --lef {LEF} --json {CI}/yield.json; r1=$?; "
+               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --json {CI}/cuts_case.json; exit $((r1 | $?))"],
+     "udon-audit yield --strict on every cell (score and no avoidable single cut); case c-cuts1: each contact "
+     "left with one cut where more fitted fails the gate, naming the cell and the cut"),
     ("sim", ["bash", "-c", f"{PY} -m characterization.functional --json {CI}/sim.json; r1=$?; "
              f"{PY} -m characterization.clkgen --corners tt ss --json {CI}/sim_clkgen.json; r2=$?; "
              f"{PY} -m characterization.tie --corners tt ss --json {CI}/sim_tie.json; r3=$?; "

@@ -222,3 +222,72 @@ def test_pdkmaster_technology_loads_without_the_package_init():
     assert out[-3:-1] == ["False", "True"] and float(out[-1]) < 3
     from udon_audit.checks import pin_access
     assert " ".join(out[:-3]) == str(pin_access.mcon_rules())      # the rules this process read
+
+
+# ---------------------------------------------------------------- --strict: our cells' gate (issue 26)
+NAND = "udon_sc_hd__nand2_1"
+
+
+@pytest.fixture(scope="module")
+def nand2_1(tmp_path_factory):
+    from cells import build
+    out = tmp_path_factory.mktemp("nand2_1")
+    build.build([NAND], out)
+    return out / "udon_sc_hd.gds"
+
+
+def gate(capsys, gds, *extra):
+    code = yield_report.main(["--gds", str(gds), "--cell", NAND, *extra])
+    return code, [ln for ln in capsys.readouterr().out.splitlines() if " single cut at " in ln]
+
+
+def um(box):
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+
+
+def test_strict_fails_each_contact_cut_down_to_one_where_the_score_passes(nand2_1, tmp_path, capsys):
+    """nand2_1 as built passes --strict. Each copy with one multi-cut licon or mcon connection cut down to its
+    first cut still passes on its score (exit 0 without --strict: issue 26), and fails --strict with one line
+    naming the cell, the via and the kept cut."""
+    import klayout.db as kdb
+    from flow import cuts_case
+    assert gate(capsys, nand2_1, "--strict") == (0, [])
+    ly = kdb.Layout()
+    ly.read(str(nand2_1))
+    n = 0
+    for via in ("licon", "mcon"):
+        for cn in (c for c in cuts_case.connections(ly, ly.cell(NAND), via) if len(c.cuts) >= 2):
+            bad = tmp_path / f"{via}{n}.gds"
+            cuts_case.damage(nand2_1, NAND, cn, bad)
+            assert gate(capsys, bad) == (0, [])
+            code, lines = gate(capsys, bad, "--strict")
+            assert code == 1 and len(lines) == 1, lines
+            assert lines[0].startswith(f"{NAND}: {via} single cut at {yield_report.box_text(um(cn.cuts[0]))} (")
+            assert lines[0].endswith(" um") and "a second cut fits" in lines[0]
+            n += 1
+    assert n >= 4
+
+
+def test_strict_fails_a_two_cut_contact_drawn_with_one_cut_in_its_middle(nand2_1, tmp_path, capsys):
+    """Each two-cut diffusion contact of nand2_1 redrawn with one cut at the middle of the two: no room for a
+    second cut beside it, so the score does not charge it, but two fit when it moves: --strict fails."""
+    import klayout.db as kdb
+    from flow import cuts_case
+    ly = kdb.Layout()
+    ly.read(str(nand2_1))
+    pairs = [c for c in cuts_case.connections(ly, ly.cell(NAND), "licon") if len(c.cuts) == 2]
+    assert pairs
+    for i, cn in enumerate(pairs):
+        bad, mid = kdb.Layout(), (cn.cuts[0].center() + cn.cuts[1].center()) / 2
+        bad.read(str(nand2_1))
+        shapes = bad.cell(NAND).shapes(bad.layer(*L.LICON))
+        for s in [s for s in shapes.each() if s.bbox() in cn.cuts]:
+            shapes.erase(s)
+        one = kdb.Box(cn.cuts[0].width(), cn.cuts[0].height()).moved(kdb.Vector(mid.x - mid.x % 5, mid.y - mid.y % 5))
+        shapes.insert(one)
+        bad.write(str(tmp_path / f"mid{i}.gds"))
+        assert gate(capsys, tmp_path / f"mid{i}.gds") == (0, [])
+        code, lines = gate(capsys, tmp_path / f"mid{i}.gds", "--strict")
+        assert code == 1 and len(lines) == 1, lines
+        assert lines[0].startswith(f"{NAND}: licon single cut at {yield_report.box_text(um(one))} (")
+        assert "two cuts fit if it moves" in lines[0]

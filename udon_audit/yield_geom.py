@@ -76,6 +76,8 @@ class Connection:
     second_cut_fits: bool | None = None
     room: list | None = None                    # bbox (um) of the centres where a second cut fits
     room_region: kdb.Region | None = None       # those centres (dbu), for a generator adding the cut
+    two_fit_moved: bool | None = None           # two cuts fit in the connection if its one cut moves
+    moved_room: list | None = None              # bbox (um) of the centres open to those two cuts
 
 
 class _Shapes:
@@ -133,7 +135,10 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     A contact on diffusion is enclosed by the whole diffusion shape (gates included, as Magic counts it),
     and its second cut must sit on the same source/drain island (another island is another node).
     1 dbu slack makes an exact fit a non-empty region; layouts are on the 5 nm grid, so a near miss is
-    >= 5 nm short."""
+    >= 5 nm short.
+    Also: would two cuts fit if the one cut moved? The centres open to a cut, the cut itself taken away,
+    hold two points one cut pitch apart in x or in y exactly when their bbox is that wide or tall (two
+    squares that far apart in x are at the cut spacing whatever their y)."""
     d = cl.d
     half = cn.cuts[0].width() // 2
     kind = bottom_kind(cl, cn)
@@ -144,9 +149,16 @@ def _second_cut_hint(cl, cn, rules: CutRules):
                                                                         rules.enclosure[cn.top], half, d)
     if cn.bottom == "sd":   # ...but the second cut must land on the same node: the cut's own sd island
         room &= cl["sd"].interacting(kdb.Region(cn.cuts[0]))
-    room -= cl.grown(rules.name, d(rules.space) + half - 1)
     for lname, space in rules.away.get(kind, {}).items():
         room -= cl.grown(lname, d(space) + half - 1)
+    own, reach = kdb.Region(cn.cuts[0]), d(rules.space) + half - 1
+    near = cl[rules.name].interacting(kdb.Region(room.bbox().enlarged(reach, reach)))   # cuts that can bite
+    moved = room - (near - own).sized(reach)
+    room = moved - own.sized(reach)
+    pitch, b = cn.cuts[0].width() + d(rules.space), moved.bbox()
+    cn.two_fit_moved = not moved.is_empty() and max(b.width(), b.height()) >= pitch
+    if cn.two_fit_moved:
+        cn.moved_room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
     cn.second_cut_fits = not room.is_empty()
     cn.room_region = room
     if cn.second_cut_fits:

@@ -1,7 +1,7 @@
 """`udon-audit yield`: a machine-readable yield (DFM) report per cell.
 
     udon-audit yield --gds CELLS.gds [--lef CELLS.lef] [--cell NAME ...] [--margin-um M]
-                     [--threshold T] [--json OUT.json]
+                     [--threshold T] [--strict] [--json OUT.json]
 
 Per cell it lists every licon and mcon connection (a distinct pair of connected shapes: source/drain
 or tap to li and poly to li for licon, li to met1 for mcon) with its number of cuts, the share of
@@ -22,8 +22,14 @@ Score (0..100) = 100 * C * M
 Threshold: 80 (--threshold). The kit's own sky130_fd_sc_hd cells, which the foundry ships at minimum
 rules, have M >= 0.817 across all 442 cells (margin 0.01 um), so no cell fails on kit-like margins
 alone; a cell of inv_1's size fails as soon as it adds one avoidable single cut (C = 6/7). The kit
-itself leaves room for a second diffusion cut in 280 cells (169 score below 80: reports/yield_kit.md). Exit 0 when every cell meets the
-threshold, 1 otherwise, 2 on bad input.
+itself leaves room for a second diffusion cut in 280 cells (169 score below 80: reports/yield_kit.md).
+
+--strict (the gate for our own cells, issue 1: "double cuts wherever they fit"): a cell also fails on any
+single cut where a second cut fits beside it, or where two cuts fit in its connection if it moves
+(reported as two_fit_if_moved, not charged in the score), each printed on a line of its own: the cell, the
+via, the cut's box in um and where the cuts fit. Without it the score and threshold alone decide (the kit
+library's report).
+Exit 0 when every cell passes, 1 otherwise, 2 on bad input.
 """
 import argparse
 import json
@@ -44,6 +50,10 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--margin-um", type=float, default=None,
                    help="margin added to every kit rule (default: the table's per-rule margin)")
     p.add_argument("--threshold", type=float, default=DEFAULT_THRESHOLD, help="pass score, 0..100")
+    p.add_argument("--strict", action="store_true",
+                   help="our cells' gate: a cell also fails on any licon or mcon connection with one cut where "
+                        "a second cut fits, beside it or with the cut moved (exit 1, one line per such cut: "
+                        "cell, via, box in um)")
     p.add_argument("--json", help="write the full report here")
 
 
@@ -58,13 +68,14 @@ def run(args) -> int:
     t_rules = time.perf_counter()
     cells = []
     for i, name in enumerate(names, 1):
-        rep = cell_report(layout.cell(name), rules, cuts, args.threshold, lef)
+        rep = cell_report(layout.cell(name), rules, cuts, args.threshold, lef, args.strict)
         cells.append(rep)
         print(f"yield [{i}/{len(names)}] {name}: score {rep['score']:.1f} {rep['verdict']}", file=sys.stderr)
     t_end = time.perf_counter()
     report = {
         "gds": str(Path(args.gds).resolve()),
         "threshold": args.threshold,
+        "strict": args.strict,
         "score": "100 * C * M (see udon_audit/yield_report.py)",
         "rules": [dict(rule=r.rule, layers=list(r.layers), kind=r.kind, kit_um=r.kit_um,
                        margin_um=r.margin_um, relaxed_um=r.relaxed_um) for r in rules],
@@ -78,6 +89,8 @@ def run(args) -> int:
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
         Path(args.json).write_text(json.dumps(report, indent=1))
     print(text_report(report))
+    for line in avoidable_lines(report) if args.strict else ():
+        print(line)
     return 0 if report["summary"]["fail"] == 0 else 1
 
 
@@ -101,7 +114,9 @@ def _inputs(args):
     return layout, names, lef
 
 
-def cell_report(cell, rules, cuts, threshold, lef=None) -> dict:
+def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
+    """The cell's report; its verdict is the score against the threshold, and with `strict` no avoidable
+    single cut as well."""
     from .yield_geom import CellLayers, connections, relaxed_pairs
     cl = CellLayers(cell)
     conns = connections(cl, cuts["licon"], cuts["mcon"])
@@ -114,7 +129,8 @@ def cell_report(cell, rules, cuts, threshold, lef=None) -> dict:
                        "share_multi_cut": round(multi / len(mine), 4) if mine else None}
     single = [{"via": c.via, "joins": f"{c.bottom}-{c.top}", "pin": pins(c),
                "cut_um": _box_um(cl, c.cuts[0]), "second_cut_fits": c.second_cut_fits,
-               "room_um": c.room} for c in conns if len(c.cuts) == 1]
+               "room_um": c.room, "two_fit_if_moved": c.two_fit_moved, "moved_room_um": c.moved_room}
+              for c in conns if len(c.cuts) == 1]
     ok = sum(len(c.cuts) >= 2 or not c.second_cut_fits for c in conns)
     cut_share = ok / len(conns) if conns else 1.0
 
@@ -130,15 +146,32 @@ def cell_report(cell, rules, cuts, threshold, lef=None) -> dict:
                            "edge_pairs": pairs}      # [x1, y1, x2, y2, distance] um
     margin_share = 1 - flagged / perimeter if perimeter else 1.0
     score = round(100 * cut_share * margin_share, 2)
-    return {"cell": cell.name, "score": score, "verdict": "pass" if score >= threshold else "fail",
+    avoidable = sum(s["second_cut_fits"] for s in single)
+    moved = sum(s["two_fit_if_moved"] and not s["second_cut_fits"] for s in single)
+    ok = score >= threshold and not (strict and avoidable + moved)
+    return {"cell": cell.name, "score": score, "verdict": "pass" if ok else "fail",
             "cut_share": round(cut_share, 4), "margin_share": round(margin_share, 4),
-            "connections": shares, "single_cut": single,
-            "avoidable_single_cut": sum(s["second_cut_fits"] for s in single),
-            "relaxed": relaxed}
+            "connections": shares, "single_cut": single, "avoidable_single_cut": avoidable,
+            "two_fit_if_moved": moved, "relaxed": relaxed}
 
 
 def _box_um(cl, b):
     return [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
+
+
+def box_text(b):
+    """[x1, y1, x2, y2] um as 'x x1..x2, y y1..y2 um'."""
+    return f"x {b[0]:g}..{b[2]:g}, y {b[1]:g}..{b[3]:g} um"
+
+
+def avoidable_lines(report) -> list[str]:
+    """One line per avoidable single cut: the cell, the via, the cut's box and where a second cut fits
+    (beside it, or where two fit when it moves)."""
+    return [f"{c['cell']}: {s['via']} single cut at {box_text(s['cut_um'])} ({s['joins']}"
+            f"{', pin ' + s['pin'] if s['pin'] else ''}): " +
+            (f"a second cut fits, centred in {box_text(s['room_um'])}" if s["second_cut_fits"] else
+             f"two cuts fit if it moves, centred in {box_text(s['moved_room_um'])}")
+            for c in report["cells"] for s in c["single_cut"] if s["second_cut_fits"] or s["two_fit_if_moved"]]
 
 
 def _pin_lookup(cl, macro):
@@ -173,7 +206,8 @@ def text_report(report) -> str:
                    f"{_frac(li):>9} {_frac(mc):>9} {len(c['single_cut']):5d} {c['avoidable_single_cut']:4d} "
                    f"{npairs:7d} {nbelow:4d}  {c['verdict']}")
     s = report["summary"]
-    out.append(f"threshold {report['threshold']}: {s['pass']} pass, {s['fail']} fail of {s['cells']} cells "
+    gate = f"threshold {report['threshold']}" + (", no avoidable single cut (--strict)" if report["strict"] else "")
+    out.append(f"{gate}: {s['pass']} pass, {s['fail']} fail of {s['cells']} cells "
                f"in {s['seconds_total']} s (rules {s['seconds_rules']} s, cells {s['seconds_cells']} s)")
     return "\n".join(out)
 
