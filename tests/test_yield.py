@@ -291,3 +291,58 @@ def test_strict_fails_a_two_cut_contact_drawn_with_one_cut_in_its_middle(nand2_1
         assert code == 1 and len(lines) == 1, lines
         assert lines[0].startswith(f"{NAND}: licon single cut at {yield_report.box_text(um(one))} (")
         assert "two cuts fit if it moves" in lines[0]
+
+
+def _ends(region, pitch):
+    """Two points on the 5 nm grid in region, one pitch or more apart in x or y (its extremes on the long side)."""
+    import klayout.db as kdb
+    b = region.bbox()
+    along_x = b.width() >= b.height()
+    axis = (lambda p: p.x) if along_x else (lambda p: p.y)
+    ends = []
+    for strip, pick in (((b.left, b.bottom, b.left + 6, b.top) if along_x else (b.left, b.bottom, b.right, b.bottom + 6), min),
+                        ((b.right - 6, b.bottom, b.right, b.top) if along_x else (b.left, b.top - 6, b.right, b.top), max)):
+        pts = [kdb.Point(x, y) for poly in (region & kdb.Region(kdb.Box(*strip))).each() for pb in [poly.bbox()]
+               for x in range(pb.left + -pb.left % 5, pb.right + 1, 5)
+               for y in range(pb.bottom + -pb.bottom % 5, pb.top + 1, 5) if poly.inside(kdb.Point(x, y))]
+        ends.append(pick(pts, key=axis))
+    assert axis(ends[1]) - axis(ends[0]) >= pitch
+    return ends
+
+
+@pytest.mark.slow
+def test_two_cuts_where_the_gate_says_they_fit_if_it_moves_are_drc_clean(tmp_path):
+    """'Two cuts fit if it moves' claims no more than the deck allows: in every kit cell that has such a single
+    cut (and no room beside it), the cut replaced by two at grid points of the room one pitch apart; Magic full
+    DRC finds no more errors, and no other rule, than on the cell as shipped."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    kit_ly = kdb.Layout()
+    kit_ly.read(str(kit.kit_gds()))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    out = kdb.Layout()
+    out.dbu = kit_ly.dbu
+    shipped = {}
+    for ci in list(kit_ly.each_top_cell()):
+        cell = kit_ly.cell(ci)
+        moved = [cn for cn in connections(CellLayers(cell), cuts["licon"], cuts["mcon"])
+                 if len(cn.cuts) == 1 and cn.two_fit_moved and not cn.second_cut_fits]
+        for k, cn in enumerate(moved):
+            copy = out.create_cell(f"{cell.name}_moved{k}")
+            copy.copy_tree(cell)
+            copy.flatten(True)
+            shapes = copy.shapes(out.layer(*(L.LICON if cn.via == "licon" else L.MCON)))
+            [one] = [s for s in shapes.each() if s.bbox() == cn.cuts[0]]
+            shapes.erase(one)
+            half = cn.cuts[0].width() // 2
+            for p in _ends(cn.moved_region, cn.cuts[0].width() + round(cuts[cn.via].space / out.dbu)):
+                shapes.insert(kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half))
+            shipped[copy.name] = cell.name
+    for name in set(shipped.values()):
+        out.create_cell(name).copy_tree(kit_ly.cell(name))
+    out.write(str(tmp_path / "moved.gds"))
+    res = eda.magic_drc_many(tmp_path / "moved.gds", [*shipped, *set(shipped.values())], flat=False)
+    assert len(shipped) >= 40
+    for copy, name in shipped.items():
+        rules = lambda r: {e["rule"] for e in r.errors}
+        assert res[copy].count <= res[name].count and rules(res[copy]) <= rules(res[name]), copy

@@ -78,6 +78,7 @@ class Connection:
     room_region: kdb.Region | None = None       # those centres (dbu), for a generator adding the cut
     two_fit_moved: bool | None = None           # two cuts fit in the connection if its one cut moves
     moved_room: list | None = None              # bbox (um) of the centres open to those two cuts
+    moved_region: kdb.Region | None = None      # those centres (dbu)
 
 
 class _Shapes:
@@ -157,6 +158,7 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     room = moved - own.sized(reach)
     pitch, b = cn.cuts[0].width() + d(rules.space), moved.bbox()
     cn.two_fit_moved = not moved.is_empty() and max(b.width(), b.height()) >= pitch
+    cn.moved_region = moved
     if cn.two_fit_moved:
         cn.moved_room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
     cn.second_cut_fits = not room.is_empty()
