@@ -13,7 +13,7 @@ The EDA tools (magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog) 
 `$PDK=sky130A`, OpenROAD-flow-scripts at `$FLOW_HOME`) must be on the machine. Everything else is installed by
 the Makefile into a local venv `.venv` (Python 3.11: klayout, gdstk, PDKMaster, c4m-pdk-sky130, pytest, matplotlib).
 
-    make audit      # main job: build our cells, run every udon-audit check and the yield report on them
+    make audit      # main job: build our cells, run every udon-audit check and the strict yield gate on them
     make test       # the tests and the whole sign-off (what .ci/run calls), ends with 'N passed, N failed'
 
 `make audit` writes `build/audit/check.json` and `build/audit/yield.json` and prints a table per command.
@@ -133,7 +133,8 @@ finding (`klayout -zz`, a LayoutView with the platform's `.lyp`). `reports/kit_r
 
 ## udon-audit yield
 
-    udon-audit yield --gds CELLS.gds [--lef CELLS.lef] [--cell NAME ...] [--margin-um M] [--threshold T] [--json OUT.json]
+    udon-audit yield --gds CELLS.gds [--lef CELLS.lef] [--cell NAME ...] [--margin-um M] [--threshold T] [--strict]
+                     [--json OUT.json]
 
 Per cell: every licon and mcon connection (a distinct pair of connected shapes on the two layers a cut
 joins) with its cut count, the share with two or more cuts, the single-cut connections with coordinates and
@@ -152,6 +153,26 @@ fails with one avoidable single cut. With the deck's second-cut rules the kit it
 cuts in 280 cells and 169 of its 442 cells score below 80 (`reports/yield_kit.md`, hints checked DRC-clean by
 adding the cut): 80 is not the floor of the production library, it marks the kit's habit of one-cut contacts.
 Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
+
+**Our cells: `--strict`, "double cuts wherever they fit" (issues 1, 26).** A score of 80 let a dropped second
+cut through: of 140 copies of our cells with one cut of a two-cut connection removed, 126 still pass on score
+(buf_16: 89.9). With `--strict` a cell also fails (exit 1) on any licon or mcon connection with one cut where a second
+cut fits beside it, or where two cuts fit if the one moves (the centres open to a cut, that cut taken away,
+span one cut pitch; reported as `two_fit_if_moved`, not charged in the score), and each such cut gets a line:
+
+    udon_sc_hd__dfxtp_1: licon single cut at x 10.295..10.465, y 0.305..0.475 um (sd-li, pin Q): a second cut fits, centred in x 10.379..10.381, y 0.729..0.731 um
+
+`make audit` and CI's yield stage run it on our cells; the kit keeps the score and threshold as its report
+(no `--strict`, the default). Measured on our 48 cells (`reports/yield_udon.md`): no avoidable single cut and
+none where two fit if it moves, 48 pass, 1.0 s. Across the kit 51 single cuts hold two only if moved; two cuts
+put in their room add no Magic error to those cells (slow test). `python -m flow.cuts_case --gds CELLS.gds
+[--case DIR]` runs a case of this kind (`tests/fixtures/cases/c-cuts1/damages.json`: cell, via, connection in
+words such as "the leftmost rail (VGND) source contact", "any li1-met1 connection with two or more cuts", "the
+source/drain contact whose cuts include x A-B, y C-D um"; the grammar is in the module's docstring): each
+connection (the cuts joining one source/drain island or poly shape to one li1 shape, or one li1 shape to one
+met1 shape, found with klayout.db) is cut down to its first cut in a copy of the cell under `build/cuts_case`,
+and the gate must fail naming the cell and that cut; the cells as built must pass. c-cuts1: 4 of 4 damages
+caught (10 copies), control passes, 8.4 s.
 
 ## Our cells (udon_sc_hd)
 
@@ -359,7 +380,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | unit | quick unit tests (no tool runs) |
 | build | every cell rebuilt from source; committed LEF equals the regenerated one |
 | layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
-| check, yield | `udon-audit check` and `udon-audit yield` on every cell |
+| check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp, fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of the core (inverters, buffers, logic), clocking and NRBL families at every corner equals a fresh characterization within 0.1 % (every timing/power table by pin, related pin, `when` and type, pin caps, functions, areas, leakage); the sequential Liberty is not regenerated in CI (a row of the unmet list) |
 | resim | one arc per cell re-simulated by an independent plain deck within 10 % of its table: inverters, buffers, logic cells (a conditional arc where there is one), clkinv_16, clkbuf_16, clkgen2ph_1 (CLK->PHI1), nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`), sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
