@@ -311,10 +311,13 @@ def _ends(region, pitch):
 
 
 @pytest.mark.slow
-def test_two_cuts_where_the_gate_says_they_fit_if_it_moves_are_drc_clean(tmp_path):
-    """'Two cuts fit if it moves' claims no more than the deck allows: in every kit cell that has such a single
-    cut (and no room beside it), the cut replaced by two at grid points of the room one pitch apart; Magic full
-    DRC finds no more errors, and no other rule, than on the cell as shipped."""
+@pytest.mark.parametrize("kind", ["moved", "grown"])
+def test_cuts_placed_where_yield_says_they_fit_are_drc_clean(tmp_path, kind):
+    """What yield reports as room claims no more than the deck allows. In every kit cell with a single cut
+    that has no room beside it but room for two if it moves ('moved', the --strict gate), or room beside it
+    if the li1/met1 above grows ('grown', reported only): two cuts at the ends of the moved room instead of
+    the one, or one more cut in the grown room with the li1/met1 grown over both (largest enclosure). Magic
+    full DRC finds no more errors, and no other rule, than on the cell as shipped."""
     import klayout.db as kdb
     from udon_audit.yield_geom import CellLayers, connections
     kit_ly = kdb.Layout()
@@ -325,24 +328,60 @@ def test_two_cuts_where_the_gate_says_they_fit_if_it_moves_are_drc_clean(tmp_pat
     shipped = {}
     for ci in list(kit_ly.each_top_cell()):
         cell = kit_ly.cell(ci)
-        moved = [cn for cn in connections(CellLayers(cell), cuts["licon"], cuts["mcon"])
-                 if len(cn.cuts) == 1 and cn.two_fit_moved and not cn.second_cut_fits]
-        for k, cn in enumerate(moved):
-            copy = out.create_cell(f"{cell.name}_moved{k}")
+        for k, cn in enumerate(cn for cn in connections(CellLayers(cell), cuts["licon"], cuts["mcon"])
+                               if len(cn.cuts) == 1 and not cn.second_cut_fits and
+                               (cn.two_fit_moved if kind == "moved" else cn.fits_if_grown and not cn.two_fit_moved)):
+            copy = out.create_cell(f"{cell.name}_{kind}{k}")
             copy.copy_tree(cell)
             copy.flatten(True)
+            rules = cuts[cn.via]
             shapes = copy.shapes(out.layer(*(L.LICON if cn.via == "licon" else L.MCON)))
-            [one] = [s for s in shapes.each() if s.bbox() == cn.cuts[0]]
-            shapes.erase(one)
             half = cn.cuts[0].width() // 2
-            for p in _ends(cn.moved_region, cn.cuts[0].width() + round(cuts[cn.via].space / out.dbu)):
+            if kind == "moved":
+                shapes.erase(next(s for s in shapes.each() if s.bbox() == cn.cuts[0]))
+                added = _ends(cn.moved_region, cn.cuts[0].width() + round(rules.space / out.dbu))
+            else:
+                added = [kdb.Point(*[round(v / out.dbu) for v in cn.grown_at])]
+                grown = kdb.Box(cn.cuts[0])
+                for p in added:
+                    grown += kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half)
+                enc = round(max(rules.enclosure[cn.top]) / out.dbu)
+                copy.shapes(out.layer(*(L.LI1 if cn.top == "li" else L.MET1))).insert(grown.enlarged(enc, enc))
+            for p in added:
                 shapes.insert(kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half))
             shipped[copy.name] = cell.name
     for name in set(shipped.values()):
         out.create_cell(name).copy_tree(kit_ly.cell(name))
-    out.write(str(tmp_path / "moved.gds"))
-    res = eda.magic_drc_many(tmp_path / "moved.gds", [*shipped, *set(shipped.values())], flat=False)
+    out.write(str(tmp_path / f"{kind}.gds"))
+    res = eda.magic_drc_many(tmp_path / f"{kind}.gds", [*shipped, *set(shipped.values())])
     assert len(shipped) >= 40
+    rules = lambda r: {e["rule"] for e in r.errors}
     for copy, name in shipped.items():
-        rules = lambda r: {e["rule"] for e in r.errors}
         assert res[copy].count <= res[name].count and rules(res[copy]) <= rules(res[name]), copy
+
+
+def test_room_if_the_li1_grows_is_reported_not_gated():
+    """A diffusion contact with one cut whose li1 ends at the cut: no room beside it or for two within the li1,
+    room for a second cut above it if the li1 grows (fits_if_grown); another li1 shape 0.1 above the grown
+    strip's reach takes that room away."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+
+    def contact(blocker):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell("short_strap")
+        put = lambda lay, *b: c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
+        put(L.DIFF, 0, 0, 420, 1000)
+        put(L.NSDM, -200, -200, 620, 1200)
+        put(L.LICON, 125, 60, 295, 230)
+        put(L.LI1, 45, 60, 375, 230)                 # 0.08 either side, none above or below
+        if blocker:
+            put(L.LI1, 45, 580, 375, 800)            # where li1 grown to a cut at y 0.40-0.57 would run
+        [cn] = [cn for cn in connections(CellLayers(c), cuts["licon"], cuts["mcon"]) if cn.via == "licon"]
+        return cn
+    open_ = contact(False)
+    assert (open_.second_cut_fits, open_.two_fit_moved, open_.fits_if_grown) == (False, False, True)
+    assert open_.grown_at == [0.21, 0.485]       # the nearest place above: 0.17 over the cut (licon.2)
+    assert contact(True).fits_if_grown is False

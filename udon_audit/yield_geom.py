@@ -79,6 +79,8 @@ class Connection:
     two_fit_moved: bool | None = None           # two cuts fit in the connection if its one cut moves
     moved_room: list | None = None              # bbox (um) of the centres open to those two cuts
     moved_region: kdb.Region | None = None      # those centres (dbu)
+    fits_if_grown: bool | None = None           # a second cut fits beside it if the upper shape grows to it
+    grown_at: list | None = None                # the centre (um) of that cut
 
 
 class _Shapes:
@@ -139,19 +141,22 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     >= 5 nm short.
     Also: would two cuts fit if the one cut moved? The centres open to a cut, the cut itself taken away,
     hold two points one cut pitch apart in x or in y exactly when their bbox is that wide or tall (two
-    squares that far apart in x are at the cut spacing whatever their y)."""
+    squares that far apart in x are at the cut spacing whatever their y).
+    And (a report, not charged): would a second cut fit beside it, in line with it, if the upper shape (li1,
+    met1) grew over both cuts with its largest enclosure, clear of every other shape of that layer?"""
     d = cl.d
     half = cn.cuts[0].width() // 2
     kind = bottom_kind(cl, cn)
     bottom = kdb.Region(cn.bottom_shape)
     if cn.bottom == "sd":
         bottom = cl["difftap"].interacting(kdb.Region(cn.cuts[0]))
-    room = _enclosed(bottom, rules.enclosure[kind], half, d) & _enclosed(kdb.Region(cn.top_shape),
-                                                                        rules.enclosure[cn.top], half, d)
+    low = _enclosed(bottom, rules.enclosure[kind], half, d)
     if cn.bottom == "sd":   # ...but the second cut must land on the same node: the cut's own sd island
-        room &= cl["sd"].interacting(kdb.Region(cn.cuts[0]))
+        low &= cl["sd"].interacting(kdb.Region(cn.cuts[0]))
     for lname, space in rules.away.get(kind, {}).items():
-        room -= cl.grown(lname, d(space) + half - 1)
+        low -= cl.grown(lname, d(space) + half - 1)
+    _grown_hint(cl, cn, rules, low - cl.grown(rules.name, d(rules.space) + half - 1))
+    room = low & _enclosed(kdb.Region(cn.top_shape), rules.enclosure[cn.top], half, d)
     own, reach = kdb.Region(cn.cuts[0]), d(rules.space) + half - 1
     near = cl[rules.name].interacting(kdb.Region(room.bbox().enlarged(reach, reach)))   # cuts that can bite
     moved = room - (near - own).sized(reach)
@@ -166,6 +171,33 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     if cn.second_cut_fits:
         b = room.bbox()
         cn.room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
+
+
+def _grown_hint(cl, cn, rules: CutRules, beside):
+    """A centre in `beside` (room in the lower shape, clear of every cut) on the row or column of the cut,
+    nearest to it on either side, where the upper shape grown over both cuts with its largest enclosure
+    is clear of the other shapes of its layer and makes no new spacing error (a notch) with its own shape."""
+    cut, half, d = cn.cuts[0], cn.cuts[0].width() // 2, cl.d
+    enc, space = d(max(rules.enclosure[cn.top])), d(rules.top_space)
+    span = (beside.bbox() + cut).enlarged(space + enc + half, space + enc + half)
+    others = cl[cn.top].interacting(kdb.Region(span)) - kdb.Region(cn.top_shape)
+    keep = others.sized(space + enc + half - 1)
+    here = kdb.Region(kdb.Box(cut.center(), cut.center()).enlarged(1, 1))
+    lines = [kdb.Box(cut.center().x - 1, span.bottom, cut.center().x + 1, span.top),
+             kdb.Box(span.left, cut.center().y - 1, span.right, cut.center().y + 1)]
+    drawn = kdb.Region(cn.top_shape) + others
+    errors = drawn.space_check(space).polygons()
+    cn.fits_if_grown, cn.grown_at = False, None
+    for piece in (beside & (kdb.Region(line) - keep).interacting(here) for line in lines):
+        for part in piece.each():
+            b, c = part.bbox(), cut.center()
+            x = c.x if b.width() <= 2 else (b.left + -b.left % 5 if b.left > c.x else b.right - b.right % 5)
+            y = c.y if b.height() <= 2 else (b.bottom + -b.bottom % 5 if b.bottom > c.y else b.top - b.top % 5)
+            new = kdb.Box(x - half, y - half, x + half, y + half)
+            grown = drawn + kdb.Region((cut + new).enlarged(enc, enc))
+            if part.inside(kdb.Point(x, y)) and (grown.space_check(space).polygons() - errors).is_empty():
+                cn.fits_if_grown, cn.grown_at = True, [cl.um(x), cl.um(y)]
+                return
 
 
 # ---------------------------------------------------------------- relaxed rules

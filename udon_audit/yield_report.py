@@ -28,7 +28,8 @@ itself leaves room for a second diffusion cut in 280 cells (169 score below 80: 
 single cut where a second cut fits beside it, or where two cuts fit in its connection if it moves
 (reported as two_fit_if_moved, not charged in the score), each printed on a line of its own: the cell, the
 via, the cut's box in um and where the cuts fit. Without it the score and threshold alone decide (the kit
-library's report).
+library's report). Reported, neither charged nor gated: fits_if_grown, a single cut where a second fits beside
+it if the li1 (licon) or met1 (mcon) above grows over both (udon_audit/yield_geom.py _grown_hint).
 Exit 0 when every cell passes, 1 otherwise, 2 on bad input.
 """
 import argparse
@@ -129,7 +130,8 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
                        "share_multi_cut": round(multi / len(mine), 4) if mine else None}
     single = [{"via": c.via, "joins": f"{c.bottom}-{c.top}", "pin": pins(c),
                "cut_um": _box_um(cl, c.cuts[0]), "second_cut_fits": c.second_cut_fits,
-               "room_um": c.room, "two_fit_if_moved": c.two_fit_moved, "moved_room_um": c.moved_room}
+               "room_um": c.room, "two_fit_if_moved": c.two_fit_moved, "moved_room_um": c.moved_room,
+               "fits_if_grown": c.fits_if_grown, "grown_at_um": c.grown_at}
               for c in conns if len(c.cuts) == 1]
     ok = sum(len(c.cuts) >= 2 or not c.second_cut_fits for c in conns)
     cut_share = ok / len(conns) if conns else 1.0
@@ -148,11 +150,12 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
     score = round(100 * cut_share * margin_share, 2)
     avoidable = sum(s["second_cut_fits"] for s in single)
     moved = sum(s["two_fit_if_moved"] and not s["second_cut_fits"] for s in single)
+    grown = sum(s["fits_if_grown"] and not (s["second_cut_fits"] or s["two_fit_if_moved"]) for s in single)
     ok = score >= threshold and not (strict and avoidable + moved)
     return {"cell": cell.name, "score": score, "verdict": "pass" if ok else "fail",
             "cut_share": round(cut_share, 4), "margin_share": round(margin_share, 4),
             "connections": shares, "single_cut": single, "avoidable_single_cut": avoidable,
-            "two_fit_if_moved": moved, "relaxed": relaxed}
+            "two_fit_if_moved": moved, "fits_if_grown": grown, "relaxed": relaxed}
 
 
 def _box_um(cl, b):

@@ -39,13 +39,15 @@ class Rule:
 
 @dataclass(frozen=True)
 class CutRules:
-    """A via's cut size, cut spacing, (min, directional) enclosures by each layer it sits in, and the
-    spacings a cut on a given bottom keeps to other layers, from the kit's Magic deck (magic_rules)."""
+    """A via's cut size, cut spacing, (min, directional) enclosures by each layer it sits in, the
+    spacings a cut on a given bottom keeps to other layers, and the spacing of the layer above it, from
+    the kit's Magic deck (magic_rules)."""
     name: str
     width: float
     space: float
     enclosure: dict    # "diff", "tap", "poly", "li", "m1" -> (on every side, on two opposite sides)
     away: dict         # bottom kind -> {CellLayers layer name: spacing um}
+    top_space: float   # li1 (licon) or met1 (mcon) spacing
 
 
 @lru_cache(maxsize=1)
@@ -143,10 +145,11 @@ def cut_rules(via: str) -> CutRules:
                      {"diff": {"gate_other": value("licon.11", "contact to gate <"),
                                "gate_sc": value("licon.11", "standard cell gate")},
                       "tap": {"diff": value("licon.5b", "N-tap contact and butting")},
-                      "poly": {"difftap": value("licon.14"), "pdiff": value("licon.9 + psdm.5a")}})
+                      "poly": {"difftap": value("licon.14"), "pdiff": value("licon.9 + psdm.5a")}},
+                     value("li.3"))
     elif via == "mcon":
         r = CutRules("mcon", value("mcon.1"), value("mcon.2"),
-                     {"li": (0.0, 0.0), "m1": (value("met1.4"), value("met1.5"))}, {"li": {}})
+                     {"li": (0.0, 0.0), "m1": (value("met1.4"), value("met1.5"))}, {"li": {}}, value("met1.2"))
     else:
         raise InputError(f"no cut rules for via '{via}'")
     if abs(r.width - float(_prim(via).width)) > 1e-9:

@@ -174,6 +174,15 @@ met1 shape, found with klayout.db) is cut down to its first cut in a copy of the
 and the gate must fail naming the cell and that cut; the cells as built must pass. c-cuts1: 4 of 4 damages
 caught (10 copies), control passes, 8.4 s.
 
+What the gate does not hold: room that needs the li1 or met1 above to grow. "A second cut fits" means inside
+the shapes as drawn, and the generator adds second cuts only there. The report's `fits_if_grown` (not gated,
+not charged) finds a second cut beside a single cut if the li1 (licon) or met1 (mcon) grows over both, clear of
+other shapes and without a notch: 26 single cuts in our cells (22 mcon, 4 poly licon, in 13 cells, the farthest
+2.2 um from the cut: `reports/yield_udon.md`), each Magic-clean with the cut added and the shape grown (cells
+alone; kit: 181, slow test). Gating it would fail those 13 cells until the generator grows its metal for them.
+So a contact drawn with one cut and an li1 strap ending at it passes the gate (a scratch build of buf_16 with
+its first VGND contact cut to one licon and its strap shortened: 0 flagged by --strict, 1 `fits_if_grown`).
+
 ## Our cells (udon_sc_hd)
 
 Generator sources are under `cells/` (see `cells/README.md`): `cells/draw.py` (row template and primitives),
