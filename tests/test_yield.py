@@ -222,3 +222,166 @@ def test_pdkmaster_technology_loads_without_the_package_init():
     assert out[-3:-1] == ["False", "True"] and float(out[-1]) < 3
     from udon_audit.checks import pin_access
     assert " ".join(out[:-3]) == str(pin_access.mcon_rules())      # the rules this process read
+
+
+# ---------------------------------------------------------------- --strict: our cells' gate (issue 26)
+NAND = "udon_sc_hd__nand2_1"
+
+
+@pytest.fixture(scope="module")
+def nand2_1(tmp_path_factory):
+    from cells import build
+    out = tmp_path_factory.mktemp("nand2_1")
+    build.build([NAND], out)
+    return out / "udon_sc_hd.gds"
+
+
+def gate(capsys, gds, *extra):
+    code = yield_report.main(["--gds", str(gds), "--cell", NAND, *extra])
+    return code, [ln for ln in capsys.readouterr().out.splitlines() if " single cut at " in ln]
+
+
+def um(box):
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+
+
+def test_strict_fails_each_contact_cut_down_to_one_where_the_score_passes(nand2_1, tmp_path, capsys):
+    """nand2_1 as built passes --strict. Each copy with one multi-cut licon or mcon connection cut down to its
+    first cut still passes on its score (exit 0 without --strict: issue 26), and fails --strict with one line
+    naming the cell, the via and the kept cut."""
+    import klayout.db as kdb
+    from flow import cuts_case
+    assert gate(capsys, nand2_1, "--strict") == (0, [])
+    ly = kdb.Layout()
+    ly.read(str(nand2_1))
+    n = 0
+    for via in ("licon", "mcon"):
+        for cn in (c for c in cuts_case.connections(ly, ly.cell(NAND), via) if len(c.cuts) >= 2):
+            bad = tmp_path / f"{via}{n}.gds"
+            cuts_case.damage(nand2_1, NAND, cn, bad)
+            assert gate(capsys, bad) == (0, [])
+            code, lines = gate(capsys, bad, "--strict")
+            assert code == 1 and len(lines) == 1, lines
+            assert lines[0].startswith(f"{NAND}: {via} single cut at {yield_report.box_text(um(cn.cuts[0]))} (")
+            assert lines[0].endswith(" um") and "a second cut fits" in lines[0]
+            n += 1
+    assert n >= 4
+
+
+def test_strict_fails_a_two_cut_contact_drawn_with_one_cut_in_its_middle(nand2_1, tmp_path, capsys):
+    """Each two-cut diffusion contact of nand2_1 redrawn with one cut at the middle of the two: no room for a
+    second cut beside it, so the score does not charge it, but two fit when it moves: --strict fails."""
+    import klayout.db as kdb
+    from flow import cuts_case
+    ly = kdb.Layout()
+    ly.read(str(nand2_1))
+    pairs = [c for c in cuts_case.connections(ly, ly.cell(NAND), "licon") if len(c.cuts) == 2]
+    assert pairs
+    for i, cn in enumerate(pairs):
+        bad, mid = kdb.Layout(), (cn.cuts[0].center() + cn.cuts[1].center()) / 2
+        bad.read(str(nand2_1))
+        shapes = bad.cell(NAND).shapes(bad.layer(*L.LICON))
+        for s in [s for s in shapes.each() if s.bbox() in cn.cuts]:
+            shapes.erase(s)
+        one = kdb.Box(cn.cuts[0].width(), cn.cuts[0].height()).moved(kdb.Vector(mid.x - mid.x % 5, mid.y - mid.y % 5))
+        shapes.insert(one)
+        bad.write(str(tmp_path / f"mid{i}.gds"))
+        assert gate(capsys, tmp_path / f"mid{i}.gds") == (0, [])
+        code, lines = gate(capsys, tmp_path / f"mid{i}.gds", "--strict")
+        assert code == 1 and len(lines) == 1, lines
+        assert lines[0].startswith(f"{NAND}: licon single cut at {yield_report.box_text(um(one))} (")
+        assert "two cuts fit if it moves" in lines[0]
+
+
+def _ends(region, pitch):
+    """Two points on the 5 nm grid in region, one pitch or more apart in x or y (its extremes on the long side)."""
+    import klayout.db as kdb
+    b = region.bbox()
+    along_x = b.width() >= b.height()
+    axis = (lambda p: p.x) if along_x else (lambda p: p.y)
+    ends = []
+    for strip, pick in (((b.left, b.bottom, b.left + 6, b.top) if along_x else (b.left, b.bottom, b.right, b.bottom + 6), min),
+                        ((b.right - 6, b.bottom, b.right, b.top) if along_x else (b.left, b.top - 6, b.right, b.top), max)):
+        pts = [kdb.Point(x, y) for poly in (region & kdb.Region(kdb.Box(*strip))).each() for pb in [poly.bbox()]
+               for x in range(pb.left + -pb.left % 5, pb.right + 1, 5)
+               for y in range(pb.bottom + -pb.bottom % 5, pb.top + 1, 5) if poly.inside(kdb.Point(x, y))]
+        ends.append(pick(pts, key=axis))
+    assert axis(ends[1]) - axis(ends[0]) >= pitch
+    return ends
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kind", ["moved", "grown"])
+def test_cuts_placed_where_yield_says_they_fit_are_drc_clean(tmp_path, kind):
+    """What yield reports as room claims no more than the deck allows. In every kit cell with a single cut
+    that has no room beside it but room for two if it moves ('moved', the --strict gate), or room beside it
+    if the li1/met1 above grows ('grown', reported only): two cuts at the ends of the moved room instead of
+    the one, or one more cut in the grown room with the li1/met1 grown over both (largest enclosure). Magic
+    full DRC finds no more errors, and no other rule, than on the cell as shipped."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    kit_ly = kdb.Layout()
+    kit_ly.read(str(kit.kit_gds()))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    out = kdb.Layout()
+    out.dbu = kit_ly.dbu
+    shipped = {}
+    for ci in list(kit_ly.each_top_cell()):
+        cell = kit_ly.cell(ci)
+        for k, cn in enumerate(cn for cn in connections(CellLayers(cell), cuts["licon"], cuts["mcon"])
+                               if len(cn.cuts) == 1 and not cn.second_cut_fits and
+                               (cn.two_fit_moved if kind == "moved" else cn.fits_if_grown and not cn.two_fit_moved)):
+            copy = out.create_cell(f"{cell.name}_{kind}{k}")
+            copy.copy_tree(cell)
+            copy.flatten(True)
+            rules = cuts[cn.via]
+            shapes = copy.shapes(out.layer(*(L.LICON if cn.via == "licon" else L.MCON)))
+            half = cn.cuts[0].width() // 2
+            if kind == "moved":
+                shapes.erase(next(s for s in shapes.each() if s.bbox() == cn.cuts[0]))
+                added = _ends(cn.moved_region, cn.cuts[0].width() + round(rules.space / out.dbu))
+            else:
+                added = [kdb.Point(*[round(v / out.dbu) for v in cn.grown_at])]
+                grown = kdb.Box(cn.cuts[0])
+                for p in added:
+                    grown += kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half)
+                enc = round(max(rules.enclosure[cn.top]) / out.dbu)
+                copy.shapes(out.layer(*(L.LI1 if cn.top == "li" else L.MET1))).insert(grown.enlarged(enc, enc))
+            for p in added:
+                shapes.insert(kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half))
+            shipped[copy.name] = cell.name
+    for name in set(shipped.values()):
+        out.create_cell(name).copy_tree(kit_ly.cell(name))
+    out.write(str(tmp_path / f"{kind}.gds"))
+    res = eda.magic_drc_many(tmp_path / f"{kind}.gds", [*shipped, *set(shipped.values())])
+    assert len(shipped) >= 40
+    rules = lambda r: {e["rule"] for e in r.errors}
+    for copy, name in shipped.items():
+        assert res[copy].count <= res[name].count and rules(res[copy]) <= rules(res[name]), copy
+
+
+def test_room_if_the_li1_grows_is_reported_not_gated():
+    """A diffusion contact with one cut whose li1 ends at the cut: no room beside it or for two within the li1,
+    room for a second cut above it if the li1 grows (fits_if_grown); another li1 shape 0.1 above the grown
+    strip's reach takes that room away."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+
+    def contact(blocker):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell("short_strap")
+        put = lambda lay, *b: c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
+        put(L.DIFF, 0, 0, 420, 1000)
+        put(L.NSDM, -200, -200, 620, 1200)
+        put(L.LICON, 125, 60, 295, 230)
+        put(L.LI1, 45, 60, 375, 230)                 # 0.08 either side, none above or below
+        if blocker:
+            put(L.LI1, 45, 580, 375, 800)            # where li1 grown to a cut at y 0.40-0.57 would run
+        [cn] = [cn for cn in connections(CellLayers(c), cuts["licon"], cuts["mcon"]) if cn.via == "licon"]
+        return cn
+    open_ = contact(False)
+    assert (open_.second_cut_fits, open_.two_fit_moved, open_.fits_if_grown) == (False, False, True)
+    assert open_.grown_at == [0.21, 0.485]       # the nearest place above: 0.17 over the cut (licon.2)
+    assert contact(True).fits_if_grown is False
