@@ -267,7 +267,9 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   state at every corner of `characterization/corners.py` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
   ss_n40C_1v60) into `cells/views/lib/` (clock cells: `characterization.clockcells`; NRBL cells:
   `characterization.nrbl.liberty_nrbl`);
-- `python -m characterization.resim`: one arc per cell re-simulated by an independent deck, within 10 %;
+- `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
+  and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every.md; `--points FILE`: listed
+  entries);
 - `python -m characterization.verilog`: `cells/views/udon_sc_hd.v` with specify blocks, checked in iverilog;
 - `python -m characterization.ppa`: `reports/ppa.md` (ours vs the kit cell of the same function and drive,
   the kit cell simulated from its own spice netlist and from its layout extracted like ours).
@@ -398,9 +400,9 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp, fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
-| liberty | the committed Liberty of the core (inverters, buffers, logic), clocking and NRBL families at every corner equals a fresh characterization within 0.1 % (every timing/power table by pin, related pin, `when` and type, pin caps, functions, areas, leakage); the sequential Liberty is not regenerated in CI (a row of the unmet list) |
-| resim | one arc per cell re-simulated by an independent plain deck within 10 % of its table: inverters, buffers, logic cells (a conditional arc where there is one), clkinv_16, clkbuf_16, clkgen2ph_1 (CLK->PHI1), nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`), sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
-| views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
+| liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute) |
+| resim | table entries re-simulated by an independent plain deck (one cell copy per point, one .tran) within 10 %: one arc per cell (a conditional arc where there is one) at the table's middle (3,3) and two of its corners and edges, taken in turn from cell to cell, for inverters, buffers, logic cells, clkinv_16, clkbuf_16 and clkgen2ph_1 (CLK->PHI1); every entry of case c-libpoints1 (`tests/fixtures/cases/`); nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
+| views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path delay of every family's Verilog equals its Liberty entry at ff:tt:ss to the digits written, with its polarity the timing_sense (`characterization.specify`); case c-views1: each damaged view caught by the check of its kind, the undamaged pass (`flow.view_damages`); the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss |
 | realblock | gcd_step and gcd through ORFS on udon_sc_hd, signed off (route, DRC 0/0, LVS, STA at 4 corners, GLS with SDF) |
