@@ -42,9 +42,12 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
 - `verilog.py`: `cells/views/udon_sc_hd.v`: `assign` model + `specify` (`A -=> Y`, min:typ:max = ff:tt:ss at
   table point (3,3); a conditional arc as `if (!B) (A +=> X)`); check: `iverilog -gspecify` compiles it with a testbench that applies every input
   combination of every cell and `vvp` must print OK for all.
-- `resim.py`: one arc per cell at table point (3,3), simulated with a plain `.tran/.meas` deck (no alter loop:
-  independent of the characterization bench), compared with the Liberty: cell_rise/fall and rise/fall
-  transition within 10 %.
+- `resim.py`: one arc per cell at table point (3,3) and two corner/edge points (`resim.OFF`, in turn from cell to
+  cell), simulated with a plain `.tran/.meas` deck (one cell copy per point, no alter loop: independent of the
+  characterization bench), compared with the Liberty: cell_rise/fall and rise/fall transition within 10 %;
+  `--every` all 49 points (reports/resim_every.md), `--points FILE` the entries a file lists (case c-libpoints1).
+- `specify.py`: every specify path delay of every family's Verilog against its Liberty entry (ff:tt:ss, table
+  point (3,3) or the scalar), polarity against timing_sense.
 - `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit);
   `datasheet.py`: `cells/datasheets/<cell>.md`.
 - `mapcheck.py`: yosys (`synth -flatten`, `abc -liberty` our tt Liberty) maps a combinational design to
@@ -83,9 +86,10 @@ KLayout) with a li1 gap grown to 0.16 um; yosys maps adder4 and compare4 to udon
 RTL, a mapped nand2 turned nor2 (or a21oi turned o21ai) is caught, and a Liberty with the logic cells cut out
 makes yosys fail.
 
-Committed == regenerated: `--compare-to` compares table by table within 0.1 % (abs 1e-4). Exact text equality
-does not hold: a fresh Magic pex extraction orders nodes differently, which moved some rise_power values in the
-6th digit (largest seen: 1.8e-5 pJ on inv_8 rise_power); delays were identical.
+Committed == regenerated: `--compare-to` compares every group, attribute and table entry of the two files
+(`libformat.differences`): strings exactly, numbers within 0.1 % (values within 1e-6 of their unit count as
+equal). Exact text equality does not hold: a fresh Magic pex extraction orders nodes differently, which moved
+some rise_power values in the 6th digit; delays were identical.
 
 ## Measured run times (8-core VM shared with other jobs; load average given)
 | step | cells | wall | notes |
