@@ -148,7 +148,7 @@ class Run:
             if not tot:
                 raise eda.ToolFailed("no Total line in report_power")
             f["power_mw"] = round(float(tot.group(1)) * 1e3, 4)
-        return rc == 0 and f["setup_slack_ns"] >= 0 and f["hold_slack_ns"] >= 0, f
+        return rc == 0 and results.sta_met(f), f
 
     def gls(self):
         sdf = self.out / f"{self.top}_{CORNERS[0]}.sdf"

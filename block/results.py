@@ -5,6 +5,7 @@ from udon_audit.eda import ToolFailed
 
 
 SUPPLIES = {"VDD", "VSS"}
+SLACK_MIN_NS = 0.0       # setup and hold are met when the worst slack is at least this
 
 
 def _one(pattern, text, what, conv=float, last=True):
@@ -35,6 +36,11 @@ def openroad(log: str, drt_report: str) -> dict:
         "die_um": [float(die[-1][0]), float(die[-1][1])],
         "steps_s": steps(log),
     }
+
+
+def sta_met(f: dict) -> bool:
+    """The STA verdict on sta()'s figures: worst setup and worst hold slack both at least SLACK_MIN_NS."""
+    return f["setup_slack_ns"] >= SLACK_MIN_NS and f["hold_slack_ns"] >= SLACK_MIN_NS
 
 
 def sta(log: str) -> dict:

@@ -109,7 +109,7 @@ class Run:
         rc, log = _sh([kit.require_tool("sta"), "-no_splash", "-exit", str(HERE / "sta.tcl")], self.out, env)
         (self.out / f"sta_{corner}.log").write_text(log)
         f = results.sta(log)
-        return rc == 0 and f["setup_slack_ns"] >= 0 and f["hold_slack_ns"] >= 0, f
+        return rc == 0 and results.sta_met(f), f
 
     # ------------------------------------------------------------ all
     def run(self, signoff=True):

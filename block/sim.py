@@ -24,6 +24,7 @@ from . import netlist
 PERIOD = 2e-6              # s (see above)
 CORNERS = ("tt", "ss")
 PRECHARGE_MAX_V = RATING_V["sky130_fd_pr__nfet_01v8"]
+WALK_VTH = 0.5             # of the supply: an output above it is high
 SETTLE = 2                 # clock periods before din rises
 DIN_PERIODS = (SETTLE + 0.25, SETTLE + 1.25)   # din high over exactly one phi2 pulse (set from the clkgen)
 STEP = PERIOD / 200         # output step and largest time step (ngspice's default TMAX is STEP)
@@ -152,8 +153,12 @@ def run(gds, out, v, corner="tt"):
     (out / f"walk_{corner}.log").write_text(log)
     if "SIM_DONE" not in log or not data.exists():
         raise ToolFailed("ngspice did not finish the token walk: " + log.strip()[-300:])
-    table = read_wrdata(data)
-    r = walk(table, get_corner(corner).vdd / 2, SETTLE * PERIOD)
+    return verdict(read_wrdata(data), get_corner(corner).vdd)
+
+
+def verdict(table: dict, vdd: float) -> tuple:
+    """(pass, figures) of one run: the walk judged at WALK_VTH x vdd, and the precharge peaks."""
+    r = walk(table, WALK_VTH * vdd, SETTLE * PERIOD)
     swing = [max(table[f"v(o{k})"]) for k in range(netlist.STAGES)]
     pre = precharge(table)
     summary = r["summary"] + (f"; precharge nodes over {PRECHARGE_MAX_V} V: {', '.join(pre['over'])}" if pre["over"] else "")

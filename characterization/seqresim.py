@@ -23,11 +23,11 @@ from .corners import corner as get_corner
 from .seqcells import Seq, default_source, netlist, select
 from .seqlib import LIB
 from .seqtests import CONSTR_LOAD, CONSTR_SLEWS
+from .seqwave import PUSH_OUT
 
 TOL = 0.10
 POINT = (3, 3)
 FAR = 3e-9          # s: setup of the reference copy
-PUSH_OUT = 0.10     # the Liberty's violation_delay_degrade_pct
 
 
 def _deck_head(s: Seq, net: Path, c, copies: dict, load_pf: float) -> str:

@@ -12,6 +12,8 @@ from . import bench
 FAIL = 1.0       # value of a delay whose measure failed (s): larger than any limit
 STEP = 20e-12    # s, largest time step (the step control refines at the edges; 5 ps moved delays < 1 %)
 END_MARGIN = 0.1e-9   # s simulated past a run's end, so that a measure 'at' its end has a point there
+PUSH_OUT = 0.10       # a delay at most this much above its value far from the edge passes (the Liberty's
+                     # violation_delay_degrade_pct)
 
 
 @dataclass
@@ -63,12 +65,12 @@ def fixed(run: Run) -> list:
 
 def bisection(tag: str, run: Run, lo: float, hi: float, steps: int, limit: str | None = None) -> list:
     """Smallest x in [lo, hi] that passes (metric <= limit and final), where passing is monotonic in x.
-    limit None: 1.1 x the metric at hi (a delay pushed out by 10 %). Prints <tag>_{ref,lim,hiok,lopass,lo,hi,mlo,mhi}."""
+    limit None: (1 + PUSH_OUT) x the metric at hi (a delay pushed out by 10 %). Prints <tag>_{ref,lim,hiok,lopass,lo,hi,mlo,mhi}."""
     body = run_lines(run)
     out = [f"set x = {_num(hi)}", *body, "let m = " + run.metric, "let ok = " + run.final,
            f'echo "{tag}_ref = $&m"', f'echo "{tag}_hiok = $&ok"']
     if limit is None:
-        out += ["let limv = 1.1 * m", 'set lim = "$&limv"']
+        out += [f"let limv = {1 + PUSH_OUT:g} * m", 'set lim = "$&limv"']
     else:
         out += [f"set lim = {limit}"]
     out += ['set mhi = "$&m"', "destroy all",
