@@ -70,7 +70,7 @@ def resim_cell(cell, lib_cells: dict, c, netlist=None, lib_name=None) -> dict:
     rows = []
     for t in CHECKED:
         lib = groups[t][2][i][j]
-        err = abs(sim[t] - lib) / abs(sim[t])
+        err = abs(sim[t] - lib) / abs(lib)        # a fraction of the table value
         rows.append({"table": t, "liberty_ns": lib, "sim_ns": sim[t], "err": err, "ok": err <= TOL})
     return {"cell": lib_name, "arc": f"{arc.pin}->{out}" + (f" when {arc.when}" if arc.when else ""), "slew": slew, "load": load,
             "rows": rows, "ok": all(r["ok"] for r in rows)}

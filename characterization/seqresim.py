@@ -110,7 +110,7 @@ def resim_cell(s: Seq, lib_cells: dict, c, net: Path) -> dict:
     sim = clock_to_q(s, net, c, idx1[i], idx2[j])
     for t, val in sim.items():
         lib = groups[("Q", s.clock, kind, t)][2][i][j]
-        err = abs(val - lib) / abs(val)
+        err = abs(val - lib) / abs(lib)
         rows.append({"what": f"{s.clock}->Q {t}", "liberty_ns": lib, "sim_ns": val, "ok": err <= TOL,
                      "note": f"{100 * err:.1f} %"})
     ttype = "setup_falling" if s.latch else "setup_rising"

@@ -71,7 +71,7 @@ def _row(lib, cell, stage, ttype, table, sim_s):
     if cell not in lib or key not in lib[cell]["groups"]:
         raise InputError(f"{cell}: Liberty has no Q {ttype} {table}")
     ref, sim = lib[cell]["groups"][key][2][0][0], sim_s * 1e9
-    err = abs(sim - ref) / abs(sim)
+    err = abs(sim - ref) / abs(ref)
     return {"cell": cell, "stage": stage, "table": f"{ttype} {table}", "liberty_ns": ref, "sim_ns": sim,
             "err": err, "ok": err <= TOL}
 
