@@ -1,7 +1,8 @@
 """Every pass/fail gate just past its limit (must fail) and just inside it (must pass), on each side the gate
-has and for each kind of quantity it judges (issue 27). Synthetic values at limit x (1 +- D) go into the
-judging functions themselves, with the limits read from the modules (so a loosened limit fails here:
-tests/test_gate_damage.py shows it on damaged copies). No tool runs."""
+has and for each kind of quantity it judges (issue 27). Synthetic values at the STATED limit x (1 +- D) go
+into the judging functions themselves; the limits are written here with where they are stated, never read
+from the code, so a limit loosened or tightened in the code fails a case here (tests/test_gate_damage.py
+shows it on damaged copies). No tool runs but in the one slow test at the end."""
 import copy
 import functools
 from pathlib import Path
@@ -14,6 +15,24 @@ LIB = ROOT / "cells" / "views" / "lib"
 D = 0.01                       # "just": 1 % of the limit
 PAST, INSIDE = 1 + D, 1 - D
 
+# The stated limits and where they are stated
+RESIM_TOL = 0.10        # README, CI table, resim: "within 10 % of its table" (resim, resim_nrbl, seqresim)
+LIB_REL = 1e-3          # README, CI table, liberty: "equals a fresh characterization within 0.1 %"
+LIB_ABS = 1e-4          # issue 27: libformat's absolute floor 1e-4 (ns, pF, pJ, nW) for values below 0.1
+NRBL_OWN = 0.9          # reports/nrbl.md, pass criteria: "stage k's output reaches 0.9 x Vclk in phase k;
+NRBL_OTHER = 0.5        #   every other output stays below Vclk / 2"
+OXIDE_V = 1.95          # README: "within the 1.95 V rating of nfet_01v8 and nfet_01v8_lvt"; block: "above 1.95 V"
+PUSH_OUT = 0.10         # characterization/seqtests.py: the kit's violation_delay_degrade_pct 10 (committed seq Liberty)
+GLITCH = 0.2            # characterization/seqtests.py GLITCH: Q may move 0.2 x VDD where it must hold
+LEVEL = 0.2             # seqsim docstring: "level within 20 % of a rail" (functional.py alike)
+STATIC_A = 1e-6         # seqsim docstring and STATIC_A: mean supply current above 1 uA in a settled state
+GAP_PS = {"tt": 150.0, "ss": 250.0, "ff": 100.0}   # cells/datasheets/udon_sc_hd__clkgen2ph_1.md "stated min gap"
+TIE_MV = 20.0           # cells/datasheets/udon_sc_hd__conb_1.md: "within 20 mV of its rail at tt and ss"
+DIODE_PA, DIODE_KIT, CLAMP_V = 10.0, 1.10, 0.9   # characterization/physical.py docstring: LEAK_LIMIT_PA,
+                                                  # LEAK_KIT_RATIO, CLAMP_LIMIT_V at 38b06c0
+YIELD = 80.0            # README, udon-audit yield: "Threshold 80"
+TAP_UM = 14.0           # $FLOW_HOME/platforms/sky130hd/tapcell.tcl -distance 14 (README: from tapcell.tcl)
+
 
 @functools.cache
 def _lib(name):
@@ -25,9 +44,9 @@ def _lib_copy(name):
     return copy.deepcopy(_lib(name))
 
 
-# ---------------------------------------------------------------- resim: within TOL of the table
+# ---------------------------------------------------------------- resim: within 10 % of the table
 RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-# off: how far the simulation is from the table, in units of TOL: slower (+) or faster (-)
+# off: how far the simulation is from the table, in units of RESIM_TOL: slower (+) or faster (-)
 OFF = [(s * f, ok) for s in (1, -1) for f, ok in ((PAST, False), (INSIDE, True))]
 
 
@@ -42,7 +61,7 @@ def test_resim_tolerance_on_each_table_both_ways(monkeypatch, table, off, ok):
     groups = {t: v for (o, rel, _, t), v in lib[cell.name]["groups"].items() if o == "Y" and rel == "A"}
     i, j = resim.POINT
     sim = {t: groups[t][2][i][j] for t in RESIM_TABLES}
-    sim[table] *= 1 + off * resim.TOL
+    sim[table] *= 1 + off * RESIM_TOL
     monkeypatch.setattr(resim, "simulate_point", lambda *a: sim)
     r = resim.resim_cell(cell, lib, corner("tt"), netlist="unused")
     assert [x["ok"] for x in r["rows"] if x["table"] == table] == [ok]
@@ -59,7 +78,7 @@ def test_nrbl_resim_tolerance(cell, ttype, table, off, ok):
     lib = _lib("udon_sc_hd_nrbl")
     full = f"udon_sc_hd__{cell}"
     ref = lib[full]["groups"][("Q", "CK", ttype, table)][2][0][0]
-    row = resim_nrbl._row(lib, full, 1, ttype, table, ref * (1 + off * resim_nrbl.TOL) * 1e-9)
+    row = resim_nrbl._row(lib, full, 1, ttype, table, ref * (1 + off * RESIM_TOL) * 1e-9)
     assert row["ok"] is ok
 
 
@@ -76,7 +95,7 @@ def _seq_resim(monkeypatch, ckq_factor=None, p=None, m=None):
     ckq = {t: lib[s.name]["groups"][("Q", s.clock, "rising_edge", t)][2][i][j] * (ckq_factor or {}).get(t, 1.0)
            for t in RESIM_TABLES}
     ref = 0.4
-    lim = (1 + seqresim.PUSH_OUT) * ref
+    lim = (1 + PUSH_OUT) * ref
     monkeypatch.setattr(seqresim, "clock_to_q", lambda *a: ckq)
     monkeypatch.setattr(seqresim, "setup_check", lambda *a: {
         "ref": ref, "p": None if p is None else p * lim, "m": None if m is None else m * lim})
@@ -86,8 +105,7 @@ def _seq_resim(monkeypatch, ckq_factor=None, p=None, m=None):
 @pytest.mark.parametrize("table", RESIM_TABLES)
 @pytest.mark.parametrize("off, ok", OFF)
 def test_seq_resim_clock_to_q_tolerance(monkeypatch, table, off, ok):
-    from characterization import seqresim
-    r = _seq_resim(monkeypatch, {table: 1 + off * seqresim.TOL}, p=0.9)
+    r = _seq_resim(monkeypatch, {table: 1 + off * RESIM_TOL}, p=0.9)
     assert [x["ok"] for x in r["rows"] if x["what"].endswith(table)] == [ok] and r["ok"] is ok
 
 
@@ -169,8 +187,7 @@ VCLKS = (1.8, 1.6)
 @pytest.mark.parametrize("vclk", VCLKS)
 @pytest.mark.parametrize("f, ok", [(INSIDE, False), (1.0, True), (PAST, True)])
 def test_nrbl_own_output_must_reach_the_fraction(vclk, f, ok):
-    from characterization.nrbl.judge import FRACTION
-    r = _judge(vclk, lambda k, ph: f * FRACTION * vclk if k == ph else 0.0)
+    r = _judge(vclk, lambda k, ph: f * NRBL_OWN * vclk if k == ph else 0.0)
     assert r["pass"] is ok and (ok or "reaches" in r["reasons"][0])
 
 
@@ -180,7 +197,7 @@ OTHER = [(PAST, False), (1.0, False), (INSIDE, True)]      # "stays below Vclk /
 @pytest.mark.parametrize("vclk", VCLKS)
 @pytest.mark.parametrize("f, ok", OTHER)
 def test_nrbl_other_output_in_a_stage_phase(vclk, f, ok):
-    r = _judge(vclk, lambda k, ph: vclk if k == ph else f * vclk / 2 if k == ph + 2 else 0.0)
+    r = _judge(vclk, lambda k, ph: vclk if k == ph else f * NRBL_OTHER * vclk if k == ph + 2 else 0.0)
     assert r["pass"] is ok and (ok or "also high" in r["reasons"][0])
 
 
@@ -189,14 +206,14 @@ def test_nrbl_other_output_in_a_stage_phase(vclk, f, ok):
 def test_nrbl_outputs_before_and_after_the_register(phase, f, ok):
     from test_nrbl_unit import N
     ph = 0 if phase == "before" else N + 1
-    r = _judge(1.8, lambda k, p: 1.8 if k == p else f * 0.9 if (p, k) == (ph, 2) else 0.0)
+    r = _judge(1.8, lambda k, p: 1.8 if k == p else f * NRBL_OTHER * 1.8 if (p, k) == (ph, 2) else 0.0)
     assert r["pass"] is ok
 
 
 @pytest.mark.parametrize("f, ok", OTHER)
 def test_nrbl_refire_after_its_turn(f, ok):
     from test_nrbl_unit import N
-    r = _judge(1.6, lambda k, ph: 1.6 if k == ph else f * 0.8 if (k, ph) == (1, N + 3) else 0.0)
+    r = _judge(1.6, lambda k, ph: 1.6 if k == ph else f * NRBL_OTHER * 1.6 if (k, ph) == (1, N + 3) else 0.0)
     assert r["pass"] is ok and (ok or any("o1 fires again" in x for x in r["reasons"]))
 
 
@@ -228,18 +245,15 @@ def _stress(tmp_path, node, v):
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("f, n_findings", [(PAST, 1), (1.0, 0), (INSIDE, 0)])
 def test_oxide_rating_of_each_model_both_polarities(tmp_path, node, device, sign, f, n_findings):
-    from characterization.nrbl.stress import RATING_V
-    model = "sky130_fd_pr__nfet_01v8_lvt" if device.startswith("nrbl_stage") else "sky130_fd_pr__nfet_01v8"
-    s, found = _stress(tmp_path, node, sign * f * RATING_V[model])
-    assert s[device]["v"] == pytest.approx(f * RATING_V[model], abs=1e-3)
+    s, found = _stress(tmp_path, node, sign * f * OXIDE_V)
+    assert s[device]["v"] == pytest.approx(f * OXIDE_V, abs=1e-3)
     assert len([x for x in found if x.startswith(device)]) == n_findings
 
 
 @pytest.mark.parametrize("f, ok", [(PAST, False), (1.0, True), (INSIDE, True)])
 def test_block_precharge_nodes_against_the_rating(f, ok):
     from block import sim
-    from characterization.nrbl.stress import RATING_V
-    peak = f * RATING_V["sky130_fd_pr__nfet_01v8"]
+    peak = f * OXIDE_V
     r = sim.precharge({"time": [0.0, 1e-9, 2e-9], "v(b0)": [0.0, 1.2, 0.0], "v(b7)": [0.0, peak, 0.0]})
     assert r["pass"] is ok and r["peak_v"][1] == pytest.approx(peak, abs=1e-3)
 
@@ -268,7 +282,7 @@ def _walk_table(level, vdd):
 @pytest.mark.parametrize("f, ok", [(PAST, True), (INSIDE, False)])
 def test_block_walk_counts_an_output_high_above_half_the_supply(vdd, f, ok):
     from block import sim
-    ok_, figs = sim.verdict(_walk_table(f * vdd / 2, vdd), vdd)
+    ok_, figs = sim.verdict(_walk_table(f * NRBL_OTHER * vdd, vdd), vdd)
     assert ok_ is ok and (ok or "no pulse on q0" in figs["summary"])
 
 
@@ -277,7 +291,7 @@ def test_block_walk_counts_an_output_high_above_half_the_supply(vdd, f, ok):
 @pytest.mark.parametrize("f, ok", [(INSIDE, False), (1.0, True), (PAST, True)])
 def test_clkgen_gap_at_its_minimum_per_corner(gap, f, ok):
     from characterization import clkgen
-    for c, lim in clkgen.MIN_GAP_PS.items():
+    for c, lim in GAP_PS.items():
         res = {c: {g: 10 * lim for g in ("gap12", "gap21", "ckgap12", "ckgap21")}}
         res[c][gap] = f * lim
         assert (clkgen.failures(res) == []) is ok, c
@@ -297,7 +311,7 @@ def tie_netlist(tmp_path):
 def test_tie_dc_drop_limit(tie_netlist, corner, side, f, ok):
     from characterization import tie
     res = {c: {"dhi": 0.1, "dlo": 0.1} for c in ("tt", "ss")}
-    res[corner][side] = f * tie.MAX_DROP_MV
+    res[corner][side] = f * TIE_MV
     assert (tie.failures(res, tie_netlist) == []) is ok
 
 
@@ -324,15 +338,13 @@ def test_decap_needs_some_capacitance_where_there_is_no_kit_figure():
 
 @pytest.mark.parametrize("f, ok", [(PAST, False), (1.0, True), (INSIDE, True)])
 def test_diode_leakage_limits(f, ok):
-    from characterization import physical as P
-    assert _physical(leak_diode_2=f * P.LEAK_LIMIT_PA, leak_kit_diode_2=100.0)[1] is ok       # absolute
-    assert _physical(leak_diode_2=f * P.LEAK_KIT_RATIO * 2.0, leak_kit_diode_2=2.0)[1] is ok    # x the kit's
+    assert _physical(leak_diode_2=f * DIODE_PA, leak_kit_diode_2=100.0)[1] is ok       # absolute
+    assert _physical(leak_diode_2=f * DIODE_KIT * 2.0, leak_kit_diode_2=2.0)[1] is ok    # x the kit's
 
 
 @pytest.mark.parametrize("f, ok", [(PAST, False), (1.0, True), (INSIDE, True)])
 def test_diode_clamp_limit(f, ok):
-    from characterization import physical as P
-    assert _physical(vf_diode_2=-f * P.CLAMP_LIMIT_V)[1] is ok
+    assert _physical(vf_diode_2=-f * CLAMP_V)[1] is ok
 
 
 # ---------------------------------------------------------------- logic levels, static current, glitch
@@ -346,7 +358,7 @@ def _levels_log(values, currents=None):
 def test_sequence_check_levels_within_20_percent_of_a_rail(vdd, expected, f, ok):
     """Q within 20 % of its rail: a 1 at 0.8 vdd - 1 %, a 0 at 0.2 vdd + 1 % are no longer levels."""
     from characterization import seqsim
-    off = f * 0.2 * vdd
+    off = f * LEVEL * vdd
     v = vdd - off if expected else off
     assert seqsim.judge(0, SimpleNamespace(name="x"), [expected], _levels_log([v]), vdd)["ok"] is ok
 
@@ -355,7 +367,7 @@ def test_sequence_check_levels_within_20_percent_of_a_rail(vdd, expected, f, ok)
 @pytest.mark.parametrize("f, ok", [(PAST, False), (1.0, True), (INSIDE, True)])
 def test_sequence_check_static_current(sign, f, ok):
     from characterization import seqsim
-    log = _levels_log([1.8], [sign * f * seqsim.STATIC_A])
+    log = _levels_log([1.8], [sign * f * STATIC_A])
     assert seqsim.judge(0, SimpleNamespace(name="x"), [1], log, 1.8)["ok"] is ok
 
 
@@ -363,7 +375,7 @@ def test_sequence_check_static_current(sign, f, ok):
 @pytest.mark.parametrize("expected, f, ok", [(1, PAST, False), (1, INSIDE, True), (0, PAST, False), (0, INSIDE, True)])
 def test_logic_check_levels_within_20_percent_of_a_rail(vdd, expected, f, ok):
     from characterization import functional
-    off = f * 0.2 * vdd
+    off = f * LEVEL * vdd
     log = f"s0 = {vdd - off if expected else off:.9g}\n"
     plan = [{"sample": "s0", "state": {"A": 0}, "expected": expected}]
     assert functional.judge(SimpleNamespace(name="x"), plan, log, vdd)["ok"] is ok
@@ -372,13 +384,13 @@ def test_logic_check_levels_within_20_percent_of_a_rail(vdd, expected, f, ok):
 @pytest.mark.parametrize("f, ok", [(PAST, False), (1.0, True), (INSIDE, True)])
 def test_seq_characterization_fails_when_q_moves_past_the_glitch_limit(f, ok):
     """Q may move GLITCH x VDD while an input is toggled for its capacitance; more is a failed run."""
-    from characterization import seqchar, seqtests
+    from characterization import seqchar
     from characterization.corners import corner
     from characterization.seqcells import select
     from udon_audit.eda import ToolFailed
     c = corner("tt")
     plan = {"leak": [({}, 1)], "arcs": [], "pins": [("D", 0, None, {"r": (0.0, 1e-9)})], "searches": []}
-    log = f"lk0 = -1e-12\nlq0 = 1.79\nerD0 = -1e-15\ncrD0 = 1e-15\nqpD0 = {f * seqtests.GLITCH * c.vdd:.9g}\n"
+    log = f"lk0 = -1e-12\nlq0 = 1.79\nerD0 = -1e-15\ncrD0 = 1e-15\nqpD0 = {f * GLITCH * c.vdd:.9g}\n"
     s = select(["dfxtp_1"])[0]
     if ok:
         assert seqchar.parse(s, plan, log, c)["cell"] == "dfxtp_1"
@@ -396,7 +408,7 @@ def test_keep_searches_are_judged_at_the_glitch_limit_and_captures_at_the_push_o
         for vdd in VCLKS:
             for x in seqtests.searches(s, vdd):
                 keep = any("qx" in m for m in x.run.meas) or x.run.metric == "qe"
-                assert x.limit == (f"{seqtests.GLITCH * vdd:.4g}" if keep else None), (s.name, x.tag)
+                assert x.limit == (f"{GLITCH * vdd:.4g}" if keep else None), (s.name, x.tag)
 
 
 # ---------------------------------------------------------------- yield threshold 80
@@ -496,3 +508,21 @@ def test_pin_on_a_track_crossing_by_one_nanometre(lefgrid, rect, off):
 def test_grid_size_and_origin_off_by_one_nanometre(lefgrid, edit, rule):
     from udon_audit.checks import grid
     assert [f.rule for f in grid.run(lefgrid(lef_edit=[edit]), "lefgrid_inv")] == [rule]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("limit", [None, "7e-09"])
+def test_seq_bisection_boundary_is_the_push_out_or_the_given_limit(limit):
+    """ngspice runs seqwave.bisection on a metric d = A - x (an edge at A - x): with no limit the boundary
+    is where d = (1 + PUSH_OUT) x d(hi), x = hi - PUSH_OUT (A - hi); with a limit L (GLITCH x VDD for the
+    keep searches), where d = L."""
+    from characterization import seqwave
+    from udon_audit import eda
+    a, hi = 10e-9, 5e-9
+    run = seqwave.Run({"D": (0.0, [(a, -1, 0.1e-9, 1.0)])}, 20e-9, meas=["meas tran d when v(in_d)=0.5 rise=1"],
+                      metric="d", presets={"d": seqwave.FAIL})
+    deck = ("* bisection\nVD in_d 0 pwl(0 0 1n 0)\nR1 in_d 0 1k\n.control\n"
+            + "\n".join(seqwave.bisection("b", run, 0.0, hi, 12, limit)) + "\nquit\n.endc\n.end\n")
+    x = seqwave.result(eda.parse_meas(eda.ngspice(deck), seqwave.names("b")), "b")
+    want = hi - PUSH_OUT * (a - hi) if limit is None else a - float(limit)
+    assert x == pytest.approx(want, abs=5e-12)

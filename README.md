@@ -310,7 +310,8 @@ ABC driver, CTS buffers and antenna diode are ours) and the kit's sky130hd. Desi
 ss_n40C_1v60 and hold at ff_n40C_1v95 (`block/realblock_corners.mk`). Then, on ORFS's merged `6_final.gds`:
 Magic full DRC, the kit's KLayout deck, netgen LVS of the Magic extraction against the routed power-aware
 Verilog with our CDLs (block/lvs.py), OpenSTA with ORFS's SPEF at tt, ss_100C_1v60, ss_n40C_1v60 and
-ff_n40C_1v95 (setup and hold met, power at tt, SDF), an Icarus simulation of the routed netlist (our Verilog
+ff_n40C_1v95 (setup and hold met, power at tt, SDF; one SPEF for all four corners, extracted with the
+sky130hd rules' one RC set, no derate), an Icarus simulation of the routed netlist (our Verilog
 models, SDF from OpenSTA) against the RTL on 28 input pairs, a PNG. `reports/realblock.md` puts both
 platforms side by side.
 
@@ -360,7 +361,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | build | every cell rebuilt from source; committed LEF equals the regenerated one |
 | layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
 | check, yield | `udon-audit check` and `udon-audit yield` on every cell |
-| sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp, fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
+| sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of the core (inverters, buffers, logic), clocking and NRBL families at every corner equals a fresh characterization within 0.1 % (every timing/power table by pin, related pin, `when` and type, pin caps, functions, areas, leakage); the sequential Liberty is not regenerated in CI (a row of the unmet list) |
 | resim | one arc per cell re-simulated by an independent plain deck within 10 % of its table: inverters, buffers, logic cells (a conditional arc where there is one), clkinv_16, clkbuf_16, clkgen2ph_1 (CLK->PHI1), nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`), sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
 | views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
