@@ -224,15 +224,16 @@ def test_liberty_operating_conditions_are_its_corner(f):
 
 def test_core_liberty_tables_are_7x7_on_the_stated_index():
     """Every NLDM table of the core family: index_1 the kit's slews, 0.01 to 1.5 ns; index_2 seven loads from
-    0.0005 pF to 0.13 pF x drive, geometric."""
+    0.0005 pF to 0.13 pF x drive, geometric; the bench (nldm.loads_pf) makes the same loads."""
     from characterization import libformat, nldm
     from characterization.cellset import our_cells
-    drive = {c.name: c.drive for c in our_cells().values()}
+    cells = {c.name: c for c in our_cells().values()}
     kit_slews = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)   # sky130_fd_sc_hd del_1_7_7
     assert nldm.SLEWS_NS == kit_slews
     for name in CORNERS:
         for cell, data in libformat.read_cells(ROOT / "cells" / "views" / "lib" / f"udon_sc_hd__{name}.lib").items():
-            top = 0.13 * drive[cell]
+            top = 0.13 * cells[cell].drive
+            assert nldm.loads_pf(cells[cell]) == pytest.approx(next(iter(data["arcs"].values()))["cell_rise"][1])
             for key, (i1, i2, rows) in data["groups"].items():
                 assert tuple(i1) == kit_slews and len(i2) == 7 and [len(r) for r in rows] == [7] * 7, (cell, key)
                 assert i2[0] == pytest.approx(0.0005) and i2[-1] == pytest.approx(top, rel=1e-4), (cell, key)
