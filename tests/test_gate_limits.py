@@ -265,6 +265,16 @@ def test_nrbl_acceptance_enforces_the_oxides_at_tt_and_ss():
         {"tt": False, "ss": False, "ff": True}
 
 
+@pytest.mark.parametrize("change, ok", [({}, True), ({"walk": {"pass": False}}, False),
+                                        ({"one_token": {"walk_fails": False}}, False),
+                                        ({"stated": {"min clock height": {"pass": False}}}, False)])
+def test_nrbl_corner_needs_walk_stated_figures_and_the_one_token_limit(change, ok):
+    from characterization.nrbl import run
+    d = {"walk": {"pass": True}, "stress_enforced": True, "stress_findings": [],
+         "stated": {"min clock height": {"pass": True}}, "one_token": {"walk_fails": True}}
+    assert run.corner_ok({**d, **change}) is ok
+
+
 # ---------------------------------------------------------------- routed register: outputs high above vdd / 2
 def _walk_table(level, vdd):
     """32 outputs in order, 1 ns each, after the settling time, at `level`; precharge nodes at 1 V."""
@@ -313,6 +323,7 @@ def test_tie_dc_drop_limit(tie_netlist, corner, side, f, ok):
     res = {c: {"dhi": 0.1, "dlo": 0.1} for c in ("tt", "ss")}
     res[corner][side] = f * TIE_MV
     assert (tie.failures(res, tie_netlist) == []) is ok
+    assert (tie.failures({**res, "ff": {"dhi": 99.0, "dlo": 99.0}}, tie_netlist) == []) is ok   # ff: reported only
 
 
 def _physical(**r):
@@ -526,3 +537,51 @@ def test_seq_bisection_boundary_is_the_push_out_or_the_given_limit(limit):
     x = seqwave.result(eda.parse_meas(eda.ngspice(deck), seqwave.names("b")), "b")
     want = hi - PUSH_OUT * (a - hi) if limit is None else a - float(limit)
     assert x == pytest.approx(want, abs=5e-12)
+
+
+# ---------------------------------------------------------------- counts: route DRC, GLS pairs, antenna areas
+@pytest.mark.parametrize("log_count, report_lines, ok", [(0, 0, True), (1, 0, False), (0, 1, False)])
+def test_block_route_passes_only_with_zero_drc_violations(monkeypatch, tmp_path, log_count, report_lines, ok):
+    from block import run
+    from test_block import DRT_RPT, OR_LOG
+
+    def openroad(cmd, cwd, env=None, **k):
+        (tmp_path / "drt.rpt").write_text(DRT_RPT * report_lines)
+        return 0, OR_LOG.replace("DRT_VIOLATIONS 0", f"DRT_VIOLATIONS {log_count}") + "STEP write 0.10\n"
+    monkeypatch.setattr(run, "_sh", openroad)
+    monkeypatch.setattr(run.kit, "require_tool", lambda name: name)
+    monkeypatch.setattr(run.kit, "platform_dir", lambda name: tmp_path)
+    blk = object.__new__(run.Run)
+    blk.design, blk.out, blk.threads = "nrbl32", tmp_path, 1
+    blk.v = SimpleNamespace(standin=False, standin_cells=set(), tech_lef="t.lef", lefs=[], libs={"tt": []})
+    assert blk.pnr()[0] is ok
+
+
+SAME, DROP = (lambda w: w), (lambda w: w[:-1])
+
+
+@pytest.mark.parametrize("rtl, routed, ok", [
+    (SAME, SAME, True), (SAME, DROP, False), (DROP, DROP, False),                   # a pair without a result
+    (SAME, lambda w: w[:3] + [(*w[3][:2], w[3][2] + 1, w[3][3])] + w[4:], False)])  # one result wrong
+@pytest.mark.parametrize("cycles, cycles_ok", [(69999, True), (70000, False)])    # LIMIT cycles per pair
+def test_gls_needs_every_pair_right_within_the_cycle_limit(monkeypatch, rtl, routed, ok, cycles, cycles_ok):
+    import math
+    from block import realblock_gls as gls
+    want = [(a, b, math.gcd(a, b), cycles) for a, b in gls.PAIRS]
+    monkeypatch.setattr(gls, "simulate", lambda src, defs, tb, work, name: ((rtl if name == "rtl" else routed)(want), ""))
+    assert gls.run("gcd", "sky130hd", Path("x.v"), None, Path("unused"), period=10.0)[0] is (ok and cycles_ok)
+
+
+@pytest.mark.parametrize("attr", ["antenna_gate", "antenna_diff"])
+@pytest.mark.parametrize("gds, lef, ok", [(1.0, 1 + 1e-3 * PAST, False), (1.0, 1 + 1e-3 * INSIDE, True),
+                                          (1.0, 1 - 1e-3 * PAST, False), (1.0, 1 - 1e-3 * INSIDE, True),
+                                          (0.01, 0.01 + 1e-4 * PAST, False), (0.01, 0.01 - 1e-4 * INSIDE, True)])
+def test_lef_antenna_areas_equal_the_gds_within_a_tenth_of_a_percent(monkeypatch, attr, gds, lef, ok):
+    """lef_gds: ANTENNAGATEAREA / ANTENNADIFFAREA against the GDS, 0.1 % (at least 1e-4 um2)."""
+    from udon_audit.checks import lef_gds
+    areas = {"antenna_gate": (gds, 0.5), "antenna_diff": (0.5, gds)}[attr]
+    monkeypatch.setattr(lef_gds.antenna, "pin_areas", lambda layout, cell, nets: {"A": areas})
+    pin = SimpleNamespace(name="A", use="SIGNAL", antenna_gate=areas[0], antenna_diff=areas[1])
+    setattr(pin, attr, lef)
+    ctx = SimpleNamespace(layout=None, cell=lambda name: None)
+    assert (lef_gds._antenna(ctx, SimpleNamespace(pins={"A": pin}), "c", None) == []) is ok

@@ -36,6 +36,7 @@ SOURCES = [
     (README, "walks at tt, ss, ff; oxides within rating at tt and ss"),
     (README, "STA tt/ss, token walk on the routed register at tt and ss"),
     (README, "at 2 us periods"),
+    (README, "against the RTL on 28 input pairs"),
 ]
 
 
@@ -169,6 +170,11 @@ def test_signoff_clock_is_10_ns_in_the_sdc_the_flow_reads(design):
     assert re.search(r"^export SDC_FILE = \$\(abspath \$\(dir \$\(DESIGN_CONFIG\)\)\)/constraint\.sdc$", cfg, re.M)
     assert _sdc_period(ROOT / "block" / design / "constraint.sdc") == 10.0
     assert realblock_gls.period_ns(design) == 10.0
+
+
+def test_gls_runs_the_stated_28_pairs():
+    from block import realblock_gls
+    assert len(realblock_gls.PAIRS) == 28 and len(set(realblock_gls.PAIRS)) == 28
 
 
 def test_orfs_and_signoff_corners():
