@@ -93,6 +93,8 @@ DAMAGES = [
      C + "test_one_typical_rc_and_no_derate_at_every_sta_corner"),
     ("block/sta.tcl", "read_spef $::env(SPEF)\n", "read_spef $::env(SPEF)\nset_timing_derate -late 1.05\n",
      C + "test_one_typical_rc_and_no_derate_at_every_sta_corner"),
+    ("udon_audit/platform.py", "return float(m.group(1))", "return 2 * float(m.group(1))",
+     C + "test_platform_facts_the_check_judges_by"),
     ("characterization/nldm.py", "LOAD_MAX_PF_PER_DRIVE = 0.13", "LOAD_MAX_PF_PER_DRIVE = 0.15",
      C + "test_core_liberty_tables_are_7x7_on_the_stated_index"),
     ("characterization/physical.py", "TEST_V = 1.80", "TEST_V = 1.60", C + "test_physical_cells_are_tested_at_1v80_on_both_model_corners"),

@@ -132,10 +132,10 @@ def _set(cells, what, value):
 
 
 # (committed value, fresh value, same?): 0.1 % of the larger value up or down; below 0.1 the floor 1e-4
-CLOSE = [(1.0, 1 + 1e-3 * PAST, False), (1.0, 1 + 1e-3 * INSIDE, True),
-         (1.0, 1 - 1e-3 * PAST, False), (1.0, 1 - 1e-3 * INSIDE, True),
-         (0.01, 0.01 + 1e-4 * PAST, False), (0.01, 0.01 + 1e-4 * INSIDE, True),
-         (0.01, 0.01 - 1e-4 * PAST, False), (0.01, 0.01 - 1e-4 * INSIDE, True)]
+CLOSE = [(1.0, 1 + LIB_REL * PAST, False), (1.0, 1 + LIB_REL * INSIDE, True),
+         (1.0, 1 - LIB_REL * PAST, False), (1.0, 1 - LIB_REL * INSIDE, True),
+         (0.01, 0.01 + LIB_ABS * PAST, False), (0.01, 0.01 + LIB_ABS * INSIDE, True),
+         (0.01, 0.01 - LIB_ABS * PAST, False), (0.01, 0.01 - LIB_ABS * INSIDE, True)]
 
 
 @pytest.mark.parametrize("what", ["cell_rise", "fall_transition", "rise_power", "capacitance", "leakage", "area"])
@@ -423,10 +423,12 @@ def test_keep_searches_are_judged_at_the_glitch_limit_and_captures_at_the_push_o
 
 
 # ---------------------------------------------------------------- yield threshold 80
-@pytest.mark.parametrize("flagged, ok", [(2001, False), (2000, True), (1999, True)])
-def test_yield_score_threshold(monkeypatch, flagged, ok):
-    """Score 100 x C x M with C = 1 and M = 1 - flagged / 10000 perimeter: 79.99 fails, 80.00 and 80.01 pass."""
+@pytest.mark.parametrize("off, ok", [(1, False), (0, True), (-1, True)])
+def test_yield_score_threshold(monkeypatch, off, ok):
+    """Score 100 x C x M with C = 1 and M = 1 - flagged / 10000 perimeter: 0.01 below 80 fails, 80 and
+    0.01 above pass."""
     from udon_audit import yield_geom, yield_report
+    flagged = round((100 - YIELD) * 100) + off
     region = SimpleNamespace(perimeter=lambda: 10000, length=lambda: flagged)
     edges = SimpleNamespace(edges=lambda: SimpleNamespace(merged=lambda: region), each=lambda: [])
     monkeypatch.setattr(yield_geom, "CellLayers", lambda cell: {"li1": region})
@@ -483,13 +485,13 @@ def _wells(diff_box, nwell_y=1305, width=40000):
     c = ly.create_cell("c")
     c.shapes(ly.layer(*layers.NWELL)).insert(db.Box(0, nwell_y, width, 2720))
     c.shapes(ly.layer(*layers.DIFF)).insert(db.Box(*diff_box))
-    return sorted(f.rule for f in wells.check_wells(ly, c, width, 2720, 2720, 1305, 14000, False))
+    return sorted(f.rule for f in wells.check_wells(ly, c, width, 2720, 2720, 1305, round(TAP_UM * 1000), False))
 
 
 @pytest.mark.parametrize("past", [1, 0])
 def test_diff_at_the_tap_distance_from_either_side(past):
     """A diffusion edge 14.000 um from the nearest cell side passes, 14.001 um fails (left and right)."""
-    w, far = 40000, 14000 + past
+    w, far = 40000, round(TAP_UM * 1000) + past
     want = ["wells.tap_distance"] if past else []
     assert _wells((far - 200, 500, far, 900), width=w) == want
     assert _wells((w - far, 500, w - far + 200, 900), width=w) == want
@@ -577,7 +579,8 @@ def test_gls_needs_every_pair_right_within_the_cycle_limit(monkeypatch, rtl, rou
                                           (1.0, 1 - 1e-3 * PAST, False), (1.0, 1 - 1e-3 * INSIDE, True),
                                           (0.01, 0.01 + 1e-4 * PAST, False), (0.01, 0.01 - 1e-4 * INSIDE, True)])
 def test_lef_antenna_areas_equal_the_gds_within_a_tenth_of_a_percent(monkeypatch, attr, gds, lef, ok):
-    """lef_gds: ANTENNAGATEAREA / ANTENNADIFFAREA against the GDS, 0.1 % (at least 1e-4 um2)."""
+    """lef_gds: ANTENNAGATEAREA / ANTENNADIFFAREA against the GDS, 0.1 % (at least 1e-4 um2; README: "equal
+    the GDS", the tolerance is udon_audit/checks/lef_gds.py's at 38b06c0)."""
     from udon_audit.checks import lef_gds
     areas = {"antenna_gate": (gds, 0.5), "antenna_diff": (0.5, gds)}[attr]
     monkeypatch.setattr(lef_gds.antenna, "pin_areas", lambda layout, cell, nets: {"A": areas})

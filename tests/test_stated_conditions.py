@@ -37,6 +37,9 @@ SOURCES = [
     (README, "STA tt/ss, token walk on the routed register at tt and ss"),
     (README, "at 2 us periods"),
     (README, "against the RTL on 28 input pairs"),
+    (README, "the nwell lower edge (hd 1.305, hs 1.66)"),
+    (README, "`unithd` 0.46 x 2.72"),
+    (README, "the tap distance from `tapcell.tcl`"),
 ]
 
 
@@ -175,6 +178,16 @@ def test_signoff_clock_is_10_ns_in_the_sdc_the_flow_reads(design):
 def test_gls_runs_the_stated_28_pairs():
     from block import realblock_gls
     assert len(realblock_gls.PAIRS) == 28 and len(set(realblock_gls.PAIRS)) == 28
+
+
+def test_platform_facts_the_check_judges_by(platform):
+    """udon-audit check's wells and grid limits come from the platform: tap distance (tapcell.tcl), nwell
+    lower edge (measured on the tap cell), site; and our ORFS platform takes sky130hd's tapcell.tcl."""
+    tcl = (Path(platform.dir) / "tapcell.tcl").read_text()
+    assert re.search(r"-distance 14\b", tcl) and platform.tap_distance == 14.0
+    assert platform.nwell_y == pytest.approx(1.305) and platform.row_height == pytest.approx(2.72)
+    ours = (ROOT / "platform" / "udon_sc_hd" / "tapcell.tcl").read_text()
+    assert "source $::env(FLOW_HOME)/platforms/sky130hd/tapcell.tcl" in ours
 
 
 def test_orfs_and_signoff_corners():
