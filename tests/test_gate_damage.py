@@ -64,6 +64,8 @@ DAMAGES = [
     ("flow/unmet.py", '"<=": operator.le', '"<=": operator.lt', G + "test_unmet_goal_comparison"),
     ("udon_audit/checks/wells.py", "if far > tap_distance:", "if far > tap_distance + 100:",
      G + "test_diff_at_the_tap_distance_from_either_side"),
+    ("udon_audit/checks/abutment.py", "WINDOW_UM = 1.0", "WINDOW_UM = 1.2", G + "test_abutment_error_within_1_um_of_a_shared_edge"),
+    ("udon_audit/checks/abutment.py", "WINDOW_UM = 1.0", "WINDOW_UM = 0.9", G + "test_abutment_error_within_1_um_of_a_shared_edge"),
     ("udon_audit/checks/grid.py", "EPS = 1e-6", "EPS = 2e-3", G + "test_grid_size_and_origin_off_by_one_nanometre"),
     ("udon_audit/checks/grid.py", "_has_crossing(ctx, p, tracks, db)", "_has_crossing(ctx, p.sized(2), tracks, db)",
      G + "test_pin_on_a_track_crossing_by_one_nanometre"),

@@ -32,6 +32,7 @@ DIODE_PA, DIODE_KIT, CLAMP_V = 10.0, 1.10, 0.9   # characterization/physical.py 
                                                   # LEAK_KIT_RATIO, CLAMP_LIMIT_V at 38b06c0
 YIELD = 80.0            # README, udon-audit yield: "Threshold 80"
 TAP_UM = 14.0           # $FLOW_HOME/platforms/sky130hd/tapcell.tcl -distance 14 (README: from tapcell.tcl)
+WINDOW_UM = 1.0         # README, abutment: "errors within 1 um of a shared edge are findings"
 
 
 @functools.cache
@@ -500,6 +501,32 @@ def test_diff_at_the_tap_distance_from_either_side(past):
 @pytest.mark.parametrize("dy, want", [(1, ["wells.nwell_gap"]), (0, []), (-1, ["wells.nwell_edge"])])
 def test_nwell_lower_edge_at_the_platform_y(dy, want):
     assert _wells((100, 500, 300, 900), nwell_y=1305 + dy) == want
+
+
+@pytest.fixture(scope="module")
+def abutment_array():
+    """The abutment check's array of an empty 4.60 x 2.72 um DUT (windows of neighbouring edges apart)."""
+    import klayout.db as db
+    from udon_audit.checks import abutment
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cells = {"tap": ly.create_cell("tap"), "inv": ly.create_cell("inv"), (abutment.DUT, "dut"): ly.create_cell("dut")}
+    return abutment.draw_array(ly.create_cell("top"), cells, "dut", (4600, 2720), ["X", "Y"], "tap", "inv",
+                               {"tap": (460, 2720), "inv": (1380, 2720)}, 2720)
+
+
+@pytest.mark.parametrize("side", ["left", "right", "above"])
+@pytest.mark.parametrize("f, found", [(INSIDE, True), (PAST, False)])
+def test_abutment_error_within_1_um_of_a_shared_edge(abutment_array, side, f, found):
+    """README: errors within 1 um of a shared edge are findings: a 10 nm error box whose far side is 1 um
+    x (1 -+ 1 %) from the DUT|DUT edge (either side, or above the row's top) is one, or is not."""
+    from udon_audit.checks import abutment
+    at = next(e for e in abutment_array.edges if e.label == "dut|dut").at * 1e-3
+    d = f * WINDOW_UM
+    box = {"left": [at - d, 1.3, at - d + 0.01, 1.31], "right": [at + d - 0.01, 1.3, at + d, 1.31],
+           "above": [at - 0.005, 2.72 + d - 0.01, at + 0.005, 2.72 + d]}[side]
+    res = [SimpleNamespace(tool="magic", errors=[{"rule": "li.3", "box": box}])]
+    assert len(abutment.drc_findings(res, abutment_array, 0.001)) == (1 if found else 0)
 
 
 A_LEF = "RECT 0.520 1.020 0.860 1.360 ;"

@@ -59,6 +59,28 @@ def test_corners_are_the_stated_ones_and_their_names_say_so():
         {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 
 
+def test_the_gate_tests_limits_are_the_stated_ones():
+    """The limits tests/test_gate_limits.py places its cases at, read back from where they are stated."""
+    import test_gate_limits as G
+    sheet = lambda cell: (ROOT / "cells" / "datasheets" / f"udon_sc_hd__{cell}.md").read_text()
+    num = lambda pattern, text: float(re.search(pattern, text)[1])
+    assert num(r"plain deck within (\d+) % of its table", README) / 100 == G.RESIM_TOL
+    assert num(r"equals a fresh characterization within ([0-9.]+) %", README) / 100 == G.LIB_REL
+    assert num(r"output reaches ([0-9.]+) x Vclk in phase k", NRBL_REPORT) == G.NRBL_OWN
+    assert "every other\noutput stays below Vclk / 2" in NRBL_REPORT and G.NRBL_OTHER == 0.5
+    assert num(r"within the ([0-9.]+) V rating of nfet_01v8 and nfet_01v8_lvt", README) == G.OXIDE_V
+    assert num(r"if a precharge node rises above ([0-9.]+) V", README) == G.OXIDE_V
+    assert num(r"\*\*Threshold (\d+)\*\*", README) == G.YIELD
+    from characterization import seqsim
+    assert num(r"level within (\d+) % of a rail", seqsim.__doc__.replace("\n", " ")) / 100 == G.LEVEL
+    assert num(r"errors within (\d+) um of a shared edge", README) == G.WINDOW_UM
+    assert num(r"Limit: within (\d+) mV of its rail at tt and ss", sheet("conb_1")) == G.TIE_MV
+    gaps = re.findall(r"^\| (tt|ss|ff) \|.*\| (\d+) \|$", sheet("clkgen2ph_1"), re.M)
+    assert {c: float(g) for c, g in gaps} == G.GAP_PS
+    seq_lib = (ROOT / "cells" / "views" / "lib" / "udon_sc_hd_seq__tt_025C_1v80.lib").read_text()
+    assert set(re.findall(r"violation_delay_degrade_pct : ([0-9.]+);", seq_lib)) == {f"{100 * G.PUSH_OUT:.9f}"}
+
+
 def _deck_conditions(text):
     """(model section, .temp, every DC supply source's value) of an ngspice deck."""
     lib = re.findall(r'^\.lib "[^"]+" (\w+)$', text, re.M)
