@@ -215,8 +215,11 @@ def read_cells(path) -> dict:
     return cells
 
 
-REL = 1e-3        # the stated tolerance: 0.1 %
-FLOOR = 1e-6      # values within 1e-6 of their unit (ns, pF, pJ, nW) are equal: fresh pex noise is far below
+REL = 1e-3            # the stated tolerance: 0.1 %
+FLOOR = 1e-6          # numbers within 1e-6 of their unit (ns, pF, nW) are equal: delays, transitions, caps and
+                      # leakage of a fresh extraction came out bit-equal
+ENERGY_FLOOR = 1e-4   # pJ, in *_power tables: a fresh pex extraction orders nodes differently, which moved
+                      # energies by up to 1.8e-5 pJ (buf_16 rise_power, 4 cells x 49 points at tt)
 
 
 def close(x: float, y: float, rel=REL, floor=FLOOR) -> bool:
@@ -252,7 +255,7 @@ def _arg_nums(args):
     return None if any(v is None for v in vals) else vals
 
 
-def _diff_values(where, a, b, cols, out):
+def _diff_values(where, a, b, cols, out, floor=FLOOR):
     """A table's values: how many entries differ, the first one by its [index_1, index_2]."""
     na, nb = _arg_nums(a), _arg_nums(b)
     if na is None or nb is None:
@@ -262,7 +265,7 @@ def _diff_values(where, a, b, cols, out):
     if len(na) != len(nb):
         out.append(f"{where}: {len(na)} vs {len(nb)} entries")
         return
-    bad = [k for k, (x, y) in enumerate(zip(na, nb)) if not close(x, y)]
+    bad = [k for k, (x, y) in enumerate(zip(na, nb)) if not close(x, y, floor=floor)]
     if bad:
         k = bad[0]
         at = f"[{k // cols}, {k % cols}]" if cols > 1 else f"[{k}]"
@@ -288,7 +291,8 @@ def _diff_group(a, b, where, out):
             out.append(f"{where}{n}: {len(la)} vs {len(lb)} times")
             continue
         for x, y in zip(la, lb):
-            _diff_values(f"{where}{n}", x, y, cols if n == "values" else 1, out)
+            _diff_values(f"{where}{n}", x, y, cols if n == "values" else 1, out,
+                         ENERGY_FLOOR if a.kind.endswith("power") and n == "values" else FLOOR)
     groups_a, groups_b = {}, {}
     for gs, g in ((groups_a, a), (groups_b, b)):
         for c in g.groups:

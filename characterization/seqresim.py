@@ -23,11 +23,11 @@ from .corners import corner as get_corner
 from .seqcells import Seq, default_source, netlist, select
 from .seqlib import LIB
 from .seqtests import CONSTR_LOAD, CONSTR_SLEWS
+from .seqwave import PUSH_OUT
 
 TOL = 0.10
 POINT = (3, 3)
 FAR = 3e-9          # s: setup of the reference copy
-PUSH_OUT = 0.10     # the Liberty's violation_delay_degrade_pct
 
 
 def _deck_head(s: Seq, net: Path, c, copies: dict, load_pf: float) -> str:
@@ -110,7 +110,7 @@ def resim_cell(s: Seq, lib_cells: dict, c, net: Path) -> dict:
     sim = clock_to_q(s, net, c, idx1[i], idx2[j])
     for t, val in sim.items():
         lib = groups[("Q", s.clock, kind, t)][2][i][j]
-        err = abs(val - lib) / abs(val)
+        err = abs(val - lib) / abs(lib)
         rows.append({"what": f"{s.clock}->Q {t}", "liberty_ns": lib, "sim_ns": val, "ok": err <= TOL,
                      "note": f"{100 * err:.1f} %"})
     ttype = "setup_falling" if s.latch else "setup_rising"
