@@ -73,8 +73,9 @@ def leakage_nw(corners, netlist: Path) -> list:
 
 def failures(res: dict, netlist: Path) -> list:
     bad = [f"gate on a rail: {d}" for d in gates_on_rails(netlist)]
-    for c, r in res.items():
-        if c in ("tt", "ss") and max(r["dhi"], r["dlo"]) > MAX_DROP_MV:
+    from .corners import short
+    for c, r in res.items():     # judged at tt and ss, named short or full (ff is reported only)
+        if short(c) in ("tt", "ss") and max(r["dhi"], r["dlo"]) > MAX_DROP_MV:
             bad.append(f"{c}: HI {r['dhi']:.1f} mV below VPWR, LO {r['dlo']:.1f} mV above VGND "
                        f"(limit {MAX_DROP_MV:g} mV at {LOAD_A * 1e6:g} uA)")
     return bad

@@ -312,6 +312,8 @@ def test_tie_dc_drop_limit(tie_netlist, corner, side, f, ok):
     res[corner][side] = f * TIE_MV
     assert (tie.failures(res, tie_netlist) == []) is ok
     assert (tie.failures({**res, "ff": {"dhi": 99.0, "dlo": 99.0}}, tie_netlist) == []) is ok   # ff: reported only
+    full = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}                  # corners named in full: judged alike
+    assert (tie.failures({full[c]: r for c, r in res.items()}, tie_netlist) == []) is ok
 
 
 def _physical(**r):
@@ -411,10 +413,10 @@ def test_keep_searches_are_judged_at_the_glitch_limit_and_captures_at_the_push_o
 
 
 # ---------------------------------------------------------------- yield threshold 80
-@pytest.mark.parametrize("off, ok", [(1, False), (0, True), (-1, True)])
+@pytest.mark.parametrize("off, ok", [(1, False), (0.5, False), (0, True), (-1, True)])
 def test_yield_score_threshold(monkeypatch, off, ok):
-    """Score 100 x C x M with C = 1 and M = 1 - flagged / 10000 perimeter: 0.01 below 80 fails, 80 and
-    0.01 above pass."""
+    """Score 100 x C x M with C = 1 and M = 1 - flagged / 10000 perimeter: 0.01 below 80 fails, and so does
+    0.005 below (79.995, which rounds to 80.00 in the report), 80 and 0.01 above pass."""
     from udon_audit import yield_geom, yield_report
     flagged = round((100 - YIELD) * 100) + off
     region = SimpleNamespace(perimeter=lambda: 10000, length=lambda: flagged)
@@ -425,7 +427,7 @@ def test_yield_score_threshold(monkeypatch, off, ok):
     rule = SimpleNamespace(rule="li.3", layers=("li1",), kit_um=0.17)
     rep = yield_report.cell_report(SimpleNamespace(name="c"), [rule], {"licon": None, "mcon": None},
                                    yield_report.DEFAULT_THRESHOLD)
-    assert rep["score"] == pytest.approx(100 - flagged / 100) and (rep["verdict"] == "pass") is ok
+    assert rep["score"] == pytest.approx(100 - flagged / 100, abs=0.006) and (rep["verdict"] == "pass") is ok
 
 
 # ---------------------------------------------------------------- STA slack >= 0

@@ -147,11 +147,12 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
                            "min_um": min((p[4] for p in pairs), default=None),
                            "edge_pairs": pairs}      # [x1, y1, x2, y2, distance] um
     margin_share = 1 - flagged / perimeter if perimeter else 1.0
-    score = round(100 * cut_share * margin_share, 2)
+    raw = 100 * cut_share * margin_share
+    score = round(raw, 2)
     avoidable = sum(s["second_cut_fits"] for s in single)
     moved = sum(s["two_fit_if_moved"] and not s["second_cut_fits"] for s in single)
     grown = sum(s["fits_if_grown"] and not (s["second_cut_fits"] or s["two_fit_if_moved"]) for s in single)
-    ok = score >= threshold and not (strict and avoidable + moved)
+    ok = raw >= threshold and not (strict and avoidable + moved)      # the unrounded score: 79.995 fails
     return {"cell": cell.name, "score": score, "verdict": "pass" if ok else "fail",
             "cut_share": round(cut_share, 4), "margin_share": round(margin_share, 4),
             "connections": shares, "single_cut": single, "avoidable_single_cut": avoidable,
