@@ -20,9 +20,9 @@ Score (0..100) = 100 * C * M
                      (perimeter of the layers each rule checks, summed over the rules).
                      It is a critical-area proxy: edge length drawn closer than kit rule + margin.
 Threshold: 80 (--threshold). The kit's own sky130_fd_sc_hd cells, which the foundry ships at minimum
-rules, have M >= 0.817 across all 442 cells (margin 0.01 um), so no cell fails on kit-like margins
-alone; a cell of inv_1's size fails as soon as it adds one avoidable single cut (C = 6/7). The kit
-itself leaves room for a second diffusion cut in 280 cells (169 score below 80: reports/yield_kit.md). Exit 0 when every cell meets the
+rules, keep M high enough (margin 0.01 um) that no cell fails on kit-like margins alone; a cell of inv_1's
+size fails as soon as it adds one avoidable single cut (C = 6/7). The kit's own figures (M's minimum, its
+avoidable single cuts, the cells below 80): reports/yield_kit.md. Exit 0 when every cell meets the
 threshold, 1 otherwise, 2 on bad input.
 """
 import argparse

@@ -1,71 +1,97 @@
-# udon-audit yield on the kit's sky130_fd_sc_hd library
+# udon-audit yield on the kit's sky130_fd_sc_hd library (GDS read from the kit, not copied)
 
-Command (GDS read from the kit, not copied; JSON kept under build/, not committed):
+Written by `python -m flow.yield_reports` from the JSON of this command (CI stage `figures` runs it
+again and compares this file and its digest beside it, which the README's figures read):
 
     udon-audit yield --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds --json build/yield_kit.json
 
-Time: 36.9 s wall, 218 MB RSS for all 442 top cells, run at load average 12-18 on the shared 8-core machine
-(12.0 s loading the PDKMaster rules, 23.7 s for the cells); at 16.5 s on an idle machine before. Exit 1.
-Code at branch checker after the fix of the gate split (second-cut room from the kit's Magic deck).
-
-Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + 0.01 um margin (two grid steps).
-Score = 100 * C * M (C: share of licon/mcon connections with >= 2 cuts or no room for a second;
-M: 1 - edge length in relaxed-rule pairs / perimeter checked). Threshold 80.
+Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin 0.01 um. Score = 100 x C x M (C: share of licon/mcon connections with two or more cuts or no room for a second; M: 1 - edge length in relaxed-rule pairs / perimeter checked; udon_audit/yield_report.py). Threshold 80.
 
 ## Verdict
-- **273 pass, 169 fail** (before the second-cut change: 440 pass, 2 fail). Every failing cell has C < 1:
-  M alone is never below 0.818, so no kit cell fails on margins; 169 cells fail on avoidable single cuts.
-- Score min / p10 / median / max: 40.5 / 67.5 / 82.8 / 99.4 (before: 70.2 / 84.7 / 87.5 / 99.4). Lowest:
-  mux2i_4 40.5 (C 0.47, 25 avoidable single cuts), a221oi_4 44.5, a32oi_4 46.5, a41oi_4 46.5, o211ai_4 46.5.
-- M (margin share) min / p10 / median / max: 0.818 / 0.848 / 0.875 / 0.994 (unchanged).
 
-Why it changed: the second-cut room was computed with PDKMaster's difftap enclosure (0.04, 0.12), which is
-the kit's *tap* rule (licon.7); the kit's Magic deck asks 0.04 on every side and 0.06 in one direction for a
-contact on diffusion (licon.5a/5c), 0.050 um from standard-cell gates (licon.11, inside areaid.sc; 0.055
-elsewhere). With the deck's values (udon_audit/magic_rules.py reads them from sky130A.tech), 1322 of the
-kit's 5241 single-cut diffusion contacts have room for a second cut. Checked, not assumed: in 90 of them
-(every hint of 17 cells: clkdlybuf4s18_1, sdfrtp_4, a311oi_2, dlxbp_1, and4bb_2, o311a_4, nor4b_1, o211a_4, einvp_1,
-dlygate4sd3_1, decap_4, mux2i_4, a22o_4, dfsbp_2, nand3b_2, dlxtn_1, dfrtn_1) a cut of the same
-size was added at a 5 nm grid point of the room found and the cell between a tap cell checked with Magic
-drc(full) and the kit KLayout deck: 0 errors in every one (scratch script, results not committed).
-The threshold is left at 80: its old reason ("the floor of the production library") no longer holds,
-since the kit itself leaves second cuts out where they fit; 80 now reads as "no more than about one
-avoidable single cut in five connections on kit-like margins".
+**436 pass, 6 fail** of 442 cells; 0 fail on M alone (C = 1).
+
+- Score min / p10 / median / max: 70.2 / 84.1 / 87.3 / 99.4.
+- M min / p10 / median / max: 0.8177 / 0.8482 / 0.8753 / 0.9938.
 
 ## Connections
+
 | via | connections | with >= 2 cuts | share |
 |---|---|---|---|
 | licon | 12104 | 4486 | 0.371 |
 | mcon | 1691 | 931 | 0.551 |
 
-Single-cut connections: 8378; a second cut would fit (DFM hint) in 1327 of them (sd-li 1322, poly-li 5:
-decap_4 2, lpflow_decapkapwr_4 2, dlygate4sd3_1 1), in 280 cells. The other 7051 (sd-li 3919, poly-li 2372,
-li-m1 760) have no room inside the deck's enclosures at the cut spacing (and, for licon, the gate,
-diffusion and p-diffusion spacings licon.11/14/9).
+Single-cut connections: 8378 (li-m1 760, poly-li 2377, sd-li 5241); a second cut of the same size would fit (an avoidable single cut) in 64 of them (poly-li 5, sd-li 59), in 50 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node).
+
+## Cells that fail or have an avoidable single cut
+
+| cell | score | C | M | licon >= 2 cuts | mcon >= 2 cuts | single cuts | avoidable | relaxed pairs | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a211o_4 | 87.2 | 0.97 | 0.90 | 12/30 | 2/2 | 18 | 1 | 108 | pass |
+| sky130_fd_sc_hd__a211oi_4 | 84.4 | 0.98 | 0.86 | 12/38 | 2/4 | 28 | 1 | 168 | pass |
+| sky130_fd_sc_hd__a21bo_2 | 84.7 | 0.95 | 0.89 | 6/20 | 2/2 | 14 | 1 | 87 | pass |
+| sky130_fd_sc_hd__a21boi_4 | 85.5 | 0.97 | 0.88 | 13/34 | 2/2 | 21 | 1 | 129 | pass |
+| sky130_fd_sc_hd__a21oi_4 | 85.3 | 0.97 | 0.88 | 12/30 | 2/2 | 18 | 1 | 111 | pass |
+| sky130_fd_sc_hd__a221o_4 | 83.4 | 0.98 | 0.85 | 21/39 | 2/4 | 20 | 1 | 160 | pass |
+| sky130_fd_sc_hd__a221oi_4 | 84.0 | 0.98 | 0.86 | 22/50 | 2/2 | 28 | 1 | 156 | pass |
+| sky130_fd_sc_hd__a2bb2oi_4 | 84.7 | 0.98 | 0.86 | 33/49 | 2/2 | 16 | 1 | 210 | pass |
+| sky130_fd_sc_hd__a311o_4 | 85.0 | 0.98 | 0.87 | 19/39 | 2/2 | 20 | 1 | 171 | pass |
+| sky130_fd_sc_hd__a311oi_4 | 85.7 | 0.98 | 0.87 | 20/49 | 2/2 | 29 | 1 | 149 | pass |
+| sky130_fd_sc_hd__a32o_4 | 85.3 | 0.98 | 0.87 | 12/39 | 2/2 | 27 | 1 | 129 | pass |
+| sky130_fd_sc_hd__a32oi_2 | 84.6 | 0.97 | 0.87 | 18/29 | 2/2 | 11 | 1 | 127 | pass |
+| sky130_fd_sc_hd__a32oi_4 | 84.4 | 0.96 | 0.88 | 20/49 | 2/2 | 29 | 2 | 152 | pass |
+| sky130_fd_sc_hd__a41oi_4 | 82.7 | 0.94 | 0.88 | 20/49 | 2/2 | 29 | 3 | 169 | pass |
+| sky130_fd_sc_hd__and4b_4 | 85.6 | 0.96 | 0.89 | 2/23 | 2/2 | 21 | 1 | 67 | pass |
+| sky130_fd_sc_hd__and4bb_2 | 83.3 | 0.96 | 0.87 | 1/23 | 2/2 | 22 | 1 | 92 | pass |
+| sky130_fd_sc_hd__and4bb_4 | 85.3 | 0.97 | 0.88 | 3/27 | 2/2 | 24 | 1 | 95 | pass |
+| sky130_fd_sc_hd__clkdlybuf4s15_1 | 82.8 | 0.94 | 0.88 | 8/16 | 2/2 | 8 | 1 | 66 | pass |
+| sky130_fd_sc_hd__clkdlybuf4s18_1 | 82.9 | 0.94 | 0.88 | 8/16 | 2/2 | 8 | 1 | 68 | pass |
+| sky130_fd_sc_hd__clkdlybuf4s25_1 | 83.3 | 0.94 | 0.88 | 7/16 | 2/2 | 9 | 1 | 67 | pass |
+| sky130_fd_sc_hd__decap_4 | 71.2 | 0.75 | 0.95 | 2/6 | 2/2 | 4 | 2 | 16 | fail |
+| sky130_fd_sc_hd__dfrbp_1 | 83.8 | 0.98 | 0.85 | 8/52 | 4/10 | 50 | 1 | 238 | pass |
+| sky130_fd_sc_hd__dfrbp_2 | 83.1 | 0.98 | 0.84 | 7/55 | 4/10 | 54 | 1 | 258 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | 82.8 | 0.98 | 0.84 | 4/46 | 4/10 | 48 | 1 | 217 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | 82.8 | 0.98 | 0.84 | 4/46 | 4/10 | 48 | 1 | 217 | pass |
+| sky130_fd_sc_hd__dfrtp_2 | 83.2 | 0.98 | 0.85 | 5/48 | 4/10 | 49 | 1 | 224 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | 82.8 | 0.98 | 0.84 | 11/52 | 4/10 | 47 | 1 | 255 | pass |
+| sky130_fd_sc_hd__dlclkp_4 | 86.2 | 0.98 | 0.88 | 10/39 | 2/6 | 33 | 1 | 166 | pass |
+| sky130_fd_sc_hd__dlygate4sd3_1 | 78.3 | 0.89 | 0.88 | 0/16 | 2/2 | 16 | 2 | 53 | fail |
+| sky130_fd_sc_hd__ebufn_8 | 82.4 | 0.98 | 0.84 | 10/46 | 2/4 | 38 | 1 | 187 | pass |
+| sky130_fd_sc_hd__einvp_4 | 81.7 | 0.96 | 0.85 | 9/25 | 2/2 | 16 | 1 | 111 | pass |
+| sky130_fd_sc_hd__einvp_8 | 81.6 | 0.98 | 0.84 | 17/41 | 2/2 | 24 | 1 | 198 | pass |
+| sky130_fd_sc_hd__fah_1 | 79.8 | 0.97 | 0.82 | 12/59 | 2/18 | 63 | 2 | 284 | fail |
+| sky130_fd_sc_hd__fahcin_1 | 82.2 | 0.99 | 0.83 | 16/57 | 2/16 | 55 | 1 | 291 | pass |
+| sky130_fd_sc_hd__fahcon_1 | 82.3 | 0.99 | 0.83 | 19/56 | 2/17 | 52 | 1 | 271 | pass |
+| sky130_fd_sc_hd__inv_4 | 75.2 | 0.85 | 0.89 | 5/11 | 2/2 | 6 | 2 | 46 | fail |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | 82.8 | 0.93 | 0.89 | 2/10 | 2/4 | 10 | 1 | 31 | pass |
+| sky130_fd_sc_hd__lpflow_decapkapwr_4 | 70.2 | 0.78 | 0.90 | 2/6 | 3/3 | 4 | 2 | 17 | fail |
+| sky130_fd_sc_hd__mux2_8 | 80.5 | 0.94 | 0.85 | 10/46 | 2/8 | 42 | 3 | 174 | pass |
+| sky130_fd_sc_hd__mux2i_4 | 84.6 | 0.98 | 0.86 | 7/43 | 2/4 | 38 | 1 | 112 | pass |
+| sky130_fd_sc_hd__mux4_1 | 82.9 | 0.98 | 0.84 | 0/48 | 2/11 | 57 | 1 | 224 | pass |
+| sky130_fd_sc_hd__nand4bb_4 | 84.9 | 0.98 | 0.87 | 21/48 | 2/4 | 29 | 1 | 180 | pass |
+| sky130_fd_sc_hd__o2111a_4 | 85.3 | 0.97 | 0.88 | 11/36 | 2/2 | 25 | 1 | 149 | pass |
+| sky130_fd_sc_hd__o211a_4 | 82.6 | 0.94 | 0.88 | 12/30 | 2/2 | 18 | 2 | 116 | pass |
+| sky130_fd_sc_hd__o21a_2 | 87.3 | 0.94 | 0.92 | 7/16 | 2/2 | 9 | 1 | 45 | pass |
+| sky130_fd_sc_hd__o311a_4 | 83.5 | 0.98 | 0.86 | 17/40 | 2/2 | 23 | 1 | 192 | pass |
+| sky130_fd_sc_hd__o32a_4 | 84.1 | 0.98 | 0.86 | 18/41 | 2/2 | 23 | 1 | 169 | pass |
+| sky130_fd_sc_hd__sdfstp_4 | 84.7 | 0.99 | 0.86 | 9/69 | 2/13 | 71 | 1 | 307 | pass |
+| sky130_fd_sc_hd__sdlclkp_2 | 82.7 | 0.98 | 0.85 | 4/38 | 2/6 | 38 | 1 | 188 | pass |
+| sky130_fd_sc_hd__sdlclkp_4 | 78.4 | 0.92 | 0.85 | 6/42 | 2/8 | 42 | 4 | 206 | fail |
 
 ## Edge pairs closer than the relaxed rule (projection metrics)
-| rule | relaxed um | pairs |
-|---|---|---|
-| li.space | 0.18 | 16129 |
-| li.width | 0.18 | 10848 |
-| licon.enc.difftap | 0.05 | 5747 |
-| licon.space | 0.18 | 5187 |
-| licon.enc.poly | 0.06 | 4142 |
-| licon.space.difftap | 0.20 | 2465 |
-| poly.space | 0.22 | 1853 |
-| mcon.enc.m1 | 0.04 | 1528 |
-| poly.space.difftap | 0.085 | 1216 |
-| difftap.space | 0.28 | 731 |
-| m1.width | 0.15 | 425 |
-| mcon.space | 0.20 | 29 |
-| m1.space | 0.15 | 23 |
-| difftap.width | 0.16 | 0 |
 
-Below the PDKMaster kit value: 118 pairs (unchanged), all licon.enc.difftap at 0.0 um, all in tap cells (tap_1,
-tap_2, tapvgnd_1, tapvgnd2_1, tapvpwrvgnd_1, the six lpflow_lsbuf_*_isowell_tap_*): 0.17 um wide taps around
-0.17 um licons. The kit's Magic deck has no every-side enclosure for tap contacts, only 0.12 in one direction
-(licon.7), which these meet. Reported as found, not waived.
-
-Not checked (see the table header): licon.space.gate (PDKMaster 0.055 um; the kit's Magic deck allows
-0.050 um for standard-cell gates and the kit cells use 0.050, so every cell would be "below kit"),
-li/mcon enclosures whose kit value is 0, the asymmetric end enclosures.
+| rule | pairs |
+|---|---|
+| li.space | 16129 |
+| li.width | 10848 |
+| licon.enc.difftap | 5747 |
+| licon.space | 5187 |
+| licon.enc.poly | 4142 |
+| licon.space.difftap | 2465 |
+| poly.space | 1853 |
+| mcon.enc.m1 | 1528 |
+| poly.space.difftap | 1216 |
+| difftap.space | 731 |
+| m1.width | 425 |
+| mcon.space | 29 |
+| m1.space | 23 |
