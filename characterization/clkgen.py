@@ -23,7 +23,7 @@ from pathlib import Path
 from udon_audit import eda
 from udon_audit.errors import InputError
 
-from . import bench
+from . import bench, datasheet_devices
 from .corners import corner as get_corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,12 +121,14 @@ CLK is low, PHI2 high while CLK is high), never high together.
 
 - Circuit: clkb = !CLK; na = NOR(CLK, PHI2) -> 2 inverters -> PHI1; nb = NOR(clkb, PHI1) -> 2
   inverters -> PHI2. Each phase rises only after the other has fallen through its NOR input
-  (cross-coupling) and through the delay chain: that is the non-overlap gap. NOR pfets 0.42 um
-  in series (slow rise widens the gap); output inverters 2 fingers (n 2x0.42, hvt p 2x1.00 um).
+  (cross-coupling) and through the delay chain: that is the non-overlap gap. The NOR's series
+  pfets are narrow (slow rise widens the gap); output inverters of two fingers (Devices below).
 - Size: {size_um[0]:.2f} x {size_um[1]:.2f} um (SITE unithd), narrower than the platform's 14 um tap pitch.
 - Pins: CLK (input, clock), PHI1, PHI2 (outputs); VPWR, VGND, VPB, VNB.
 - Drive: each phase drives one udon_sc_hd__clkbuf_16, which drives one phase of the 32-stage
   register ({REG_LOAD * 1e15:.0f} fF).
+
+{datasheet_devices.section(GEN)}
 
 ## Measured (extracted netlist with R and C, ngspice, model file kit.spice_models())
 

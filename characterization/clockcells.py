@@ -22,7 +22,7 @@ from pathlib import Path
 from udon_audit import eda
 from udon_audit.errors import InputError
 
-from . import bench, clkgen, libformat, nldm, tie
+from . import bench, clkgen, datasheet_devices, libformat, nldm, tie
 from .cellset import Cell
 from .corners import CORNERS, corner, short as short_name
 
@@ -187,8 +187,8 @@ PPA_HEAD = ("| cell | library | area (um2) | delay rise / fall (ps) | mean | tra
             "area x drive (um2 ps/fF) |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
 PPA_NOTE = ("drive: the delay's slope over the load at this slew (ps per fF, mean of rise and fall, loads "
             "{lo:.0f} to {hi:.0f} fF): the output resistance the cell shows a load; area x drive is area per "
-            "unit of drive (lower is better). Output fingers: the output stage's nfets and pfets (nfet 0.42 um, "
-            "hvt pfet 1.00 um each in both libraries). kit: the kit's spice netlist (no wiring, no diffusion "
+            "unit of drive (lower is better). Output fingers: the output stage's nfets and pfets (their sizes: our "
+            "CDL, the kit's spice netlist). kit: the kit's spice netlist (no wiring, no diffusion "
             "areas); kit pex: the kit's GDS extracted exactly as ours (like for like).")
 
 
@@ -211,10 +211,12 @@ def comb_sheet(k, res: dict, ppa: list) -> str:
   rows with `initialize_floorplan ... -additional_sites unithddbl`, and also by itself when a
   linked instance uses it). VGND on the outer rails (y = 0 and 5.44), VPWR on the middle rail
   (y = 2.72), one nwell across the middle rail (upper row flipped MX).
-- Devices: {_devices_text(k)}.
+- Layout: {_layout_text(k)}.
   The rows share their gates through the poly under the middle rail; their outputs are joined by
   met2 straps over it (met2 OBS in the LEF).
 - Pins: A (input), {out} (output); VPWR, VGND, VPB, VNB.
+
+{datasheet_devices.section(name)}
 
 ## Measured (extracted netlist with R and C; input slew {nldm.SLEWS_NS[POINT[0]] * 1e3:.0f} ps, load {datas[name].loads[POINT[1]] * 1e3:.0f} fF)
 
@@ -229,12 +231,12 @@ def comb_sheet(k, res: dict, ppa: list) -> str:
 """
 
 
-def _devices_text(k) -> str:
+def _layout_text(k) -> str:
     from cells import clocking
     stages, _, feed = clocking.DOUBLE[k]
     per = " then ".join(f"{st.fingers} finger{'s' * (st.fingers > 1)}" for st in stages)
     tot = " and ".join(str(2 * st.fingers) for st in stages)
-    return (f"each row {per} (nfet 0.42 um, hvt pfet 1.00 um each; both rows full),\n  {tot} fingers in all"
+    return (f"each row {per} (both rows full), {tot} fingers in all"
             + ("; the input reaches the gates' poly bar at its left end and, on met1,\n  at its middle" if feed else ""))
 
 
@@ -250,6 +252,8 @@ Tie cell: HI (tie-high) and LO (tie-low) in one cell, as the kit's conb_1 offers
   HI; a pfet diode (gate = drain = y) holds y near VPWR and drives the nfet pull-down of LO.
   No gate is tied to a rail; one DC state (no latch), whatever the loads do at power-up.
 - Size: {w:.2f} x {h:.2f} um (SITE unithd). Pins: HI, LO (outputs); VPWR, VGND, VPB, VNB.
+
+{datasheet_devices.section(TIE)}
 
 ## DC test (instead of a logic test)
 

@@ -1,7 +1,7 @@
 """cells/datasheets/<cell>.md: function, size, pins, drive, delay/energy table, comparison with the kit cell.
 
-Reads the committed Liberty files (cells/views/lib) and the PPA comparison (build/char/ppa.json,
-made by characterization.ppa; run here when missing).
+Reads the committed Liberty files (cells/views/lib), the PPA comparison (reports/ppa.json, made by
+characterization.ppa; run here for a cell it lacks) and the cell's CDL (the Devices section).
 CLI: python -m characterization.datasheet [--lib-dir cells/views/lib] [CELL ...]
 """
 import argparse
@@ -12,7 +12,7 @@ from pathlib import Path
 from udon_audit import eda
 from udon_audit.errors import InputError
 
-from . import ppa
+from . import datasheet_devices, ppa
 from .cellset import ROOT, select, size_um
 from .libformat import liberty_function
 from .nldm import arcs_of
@@ -37,7 +37,7 @@ def sheet(cell, libs: dict, cmp: dict) -> str:
              f"**Drive:** {cell.drive}x; max load {max(tt['arcs'][arcs[0].key]['cell_rise'][1]):.4f} pF; "
              f"FO4 delay {o['fo4_ps']:.1f} ps at tt  ",
              f"**Kit cell of the same function and drive:** {kit_name}\n",
-             "## Pins\n", "| pin | direction | capacitance (tt) |", "|---|---|---|"]
+             datasheet_devices.section(cell.name) + "\n", "## Pins\n", "| pin | direction | capacitance (tt) |", "|---|---|---|"]
     lines += [f"| {pin} | input | {tt['pins'][pin] * 1e3:.2f} fF |" for pin in cell.inputs]
     lines += [f"| {out} | output | - |", "| VPWR, VGND | power, ground | - |", "| VPB, VNB | nwell, pwell bias | - |", ""]
     lines += ["## Delay and energy\n",

@@ -24,7 +24,7 @@ from pathlib import Path
 from udon_audit import eda
 from udon_audit.errors import InputError
 
-from . import bench, libformat
+from . import bench, datasheet_devices, libformat
 from .cellset import KIT_LIB, OUR_LIB, Cell, our_cells
 from .corners import CORNERS, corner as get_corner
 from .extract import extract
@@ -190,10 +190,10 @@ def write_libs(out_dir: Path, corners=tuple(CORNERS), nets=None) -> list:
 # ---------------------------------------------------------------- datasheets and PPA
 ROOT = WORK.parent.parent.parent
 WHAT = {"fill": "Filler: row frame only (rails, nwell, implants), no device. LEF CLASS CORE SPACER.",
-        "decap": "Decoupling capacitor: nfet_01v8 gate on VPWR (source/drain VGND) and pfet_01v8_hvt gate on "
-                 "VGND (source/drain VPWR), channel length across the cell. LEF CLASS CORE SPACER (as the kit).",
-        "diode": "Antenna diode: n+ diffusion 0.65 x 0.69 um in the pwell (sky130_fd_pr__diode_pw2nd_05v5, "
-                 "anode VNB, cathode DIODE). LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.4485 um2."}
+        "decap": "Decoupling capacitor: an nfet with its gate on VPWR (source/drain VGND) and an hvt pfet with its "
+                 "gate on VGND (source/drain VPWR), channel length across the cell. LEF CLASS CORE SPACER (as the kit).",
+        "diode": "Antenna diode: n+ diffusion in the pwell (anode VNB, cathode DIODE). LEF CLASS CORE ANTENNACELL, "
+                 "its ANTENNADIFFAREA the diode's area (udon-audit check lef_gds compares them)."}
 
 
 def _rows(short, v):
@@ -231,7 +231,7 @@ def write_reports(res: dict):
             f"# {name}\n\n{WHAT[kind]}\n\n- Size: {_area(short) / 2.72:.2f} x 2.72 um (SITE unithd), "
             f"{_area(short):.4f} um2, as sky130_fd_sc_hd__{short}.\n- Pins: "
             f"{'DIODE (input), ' if kind == 'diode' else ''}VPWR, VGND, VPB, VNB. No tap: the kit tap cell gives them.\n"
-            f"\n## Measured (characterization/physical.py; stated limits in its docstring)\n\n" + "\n".join(body) + "\n")
+            f"\n{datasheet_devices.section(name)}\n\n## Measured (characterization/physical.py; stated limits in its docstring)\n\n" + "\n".join(body) + "\n")
         if kind != "fill":
             ppa += ["", f"## {short}", ""] + body
     (ROOT / "reports" / "ppa_physical.md").write_text("\n".join(ppa) + "\n")

@@ -5,7 +5,7 @@ Kit cells are run twice: from the kit's own spice netlist (the comparison the is
 no wiring parasitics and no diffusion areas) and from a Magic pex extraction of the kit GDS made exactly
 as ours (like for like). FO4: load = 4 x the cell's own input capacitance, input slew = the cell's own
 output transition at that load (fixed point), values interpolated in the 7x7 tables.
-CLI: python -m characterization.ppa [--out reports/ppa.md] [--jobs N] [CELL ...]
+CLI: python -m characterization.ppa [--out reports/ppa.md] [--jobs N] [CELL ...]   (and its rows as JSON beside it)
 """
 import argparse
 import json
@@ -17,12 +17,13 @@ from udon_audit import eda
 from udon_audit.errors import InputError
 
 from . import bench, liberty, nldm
+from .datasheet_devices import widths
 from .cellset import BUILD, ROOT, Cell, select, size_um
 from .corners import corner
 from .extract import extract
 
 OUT = ROOT / "reports" / "ppa.md"
-JSON = BUILD / "char" / "ppa.json"
+JSON = ROOT / "reports" / "ppa.json"   # the rows of ppa.md: datasheets and README figures read them
 TT = "tt_025C_1v80"
 
 
@@ -93,21 +94,32 @@ def report(rows) -> str:
                    f"{o['cin_ff']:.2f} ({k['cin_ff']:.2f}) | {o['fo4_ps']:.1f} | {k['fo4_ps']:.1f} | {p['fo4_ps']:.1f} | "
                    f"{_pct(o['fo4_ps'], p['fo4_ps'])} | {o['energy_fj']:.2f} | {k['energy_fj']:.2f} | "
                    f"{p['energy_fj']:.2f} | {o['leak_nw']:.4f} | {k['leak_nw']:.4f} | {p['leak_nw']:.4f} |")
-    return "\n".join(out + misses(rows) + NOTES) + "\n"
+    return "\n".join(out + misses(rows) + notes(rows)) + "\n"
 
 
-NOTES = ["", "## Inverters and buffers at the kit's width (issue 18)", "",
-         "Every core cell is at or under the kit cell's area. The gate pitch over a shared contact is 0.43 um "
+def notes(rows) -> list:
+    """The notes under the tables; their figures and cell lists from the rows and the CDL."""
+    from cells import core
+    by = {r["ours"]["cell"].split("__")[1]: r for r in rows}
+    over = lambda k, cells, ref="kit_pex": [c for c in cells if c in by and by[c]["ours"][k] > by[c][ref][k] + 0.005]
+    big = over("area_um2", [c.name.split("__")[1] for c in core.CELLS], "kit")
+    slow_or2 = [f"or2_1: FO4 {_pct(by[c]['ours']['fo4_ps'], by[c]['kit_pex']['fo4_ps'])}, input capacitance "
+                f"{_pct(by[c]['ours']['cin_ff'], by[c]['kit_pex']['cin_ff'])}." for c in ("or2_1",) if c in by]
+    missed = [o["cell"].split("__")[1] for o, p in ((r["ours"], r["kit_pex"]) for r in rows)
+              if o["fo4_ps"] > 1.05 * p["fo4_ps"] or o["energy_fj"] > p["energy_fj"]]
+    return ["", "## Inverters and buffers at the kit's width (issue 18)", "",
+         ("Every core cell is at or under the kit cell's area." if not big else
+          f"Core cells over the kit cell's area: {', '.join(big)}.") + " The gate pitch over a shared contact is 0.43 um "
          "(licons 0.055 from the gates, licon.11 without areaid.sc; the kit has 0.42 inside its areaid.sc) and the "
          "end columns' diffusion ends 0.04 beside their licons: inv_2/4/8, clkbuf_8 and buf_16 fit the kit's width "
          "as inverter chains (cells/core.py TIGHT), buf_1/2/4 and clkbuf_4 with their one-finger first stage as "
          "`wrap_buffer` (cells/README.md). A first stage narrower than the second at their shared rail column "
          "would need 0.475 um between the two gates there (diffusion 0.075 from one, 0.25 beyond the other: "
          "poly.7, Magic and the KLayout deck), 0.045 more than buf_1 (no slack) and buf_2 (0.03) have, so each "
-         "has one nfet and one pfet width: buf_1 0.42/0.79 um (the kit's output stage: 0.52/0.79; g1 moves 0.025 "
-         "left in the band, which needs the 0.42 nfet) and buf_2 0.58/0.90 (kit: 0.65/1.00 on a 0.42/0.64 "
-         "first stage; at 0.65/1.00 ours drew 15.28 fJ against 14.43, at 0.60/0.92 14.39). The double-height "
-         "clkbuf_16 and clkinv_16: reports/ppa_clocking.md.",
+         f"has one nfet and one pfet width (cells/cdl): buf_1 {widths('udon_sc_hd__buf_1')} um (the kit's output stage: 0.52/0.79; "
+         "g1 moves 0.025 left in the band, which needs the narrower nfet) and buf_2 "
+         f"{widths('udon_sc_hd__buf_2')} (kit: 0.65/1.00 on a 0.42/0.64 first stage, which drew more energy than the kit's "
+         "extracted cell when ours had it). The double-height clkbuf_16 and clkinv_16: reports/ppa_clocking.md.",
          "", "## Why the logic cells miss (issue 12)", "",
          "Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the "
          "kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island "
@@ -117,8 +129,8 @@ NOTES = ["", "## Inverters and buffers at the kit's width (issue 18)", "",
          "line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but "
          "or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' "
          "mcons and the detours add wiring capacitance to the internal and output nets, and where the input "
-         "capacitance is higher than the kit's (nand2_4, nor2_4, xnor2_1: Cin column) the gate wiring adds to "
-         "it too. or2_1 is 6 % slower with a 4 % larger input."]
+         f"capacitance is higher than the kit's ({', '.join(over('cin_ff', missed)) or 'none'}: Cin column) the gate "
+         "wiring adds to it too. " + "".join(slow_or2)]
 
 
 def misses(rows) -> list:
@@ -154,8 +166,7 @@ def main(argv=None):
         return 2
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(report(rows))
-    JSON.parent.mkdir(parents=True, exist_ok=True)
-    JSON.write_text(json.dumps(rows, indent=1))
+    a.out.with_suffix(".json").write_text(json.dumps(rows, indent=1))
     print(a.out.read_text())
     return 0
 

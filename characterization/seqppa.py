@@ -9,13 +9,14 @@ Q-fall clock edges + the clock fall, at the smallest load), leakage (mean over s
 CLI: python -m characterization.seqppa [--netlist cdl|pex] [--jobs N]
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from udon_audit import eda
 from udon_audit.errors import InputError
 
-from . import seqchar
+from . import datasheet_devices, seqchar
 from .cellset import ROOT, size_um
 from .corners import CORNERS
 from .seqcells import Seq, default_source, described, netlist, select, source_of
@@ -77,15 +78,20 @@ def report(pairs, source, robust=()) -> str:
     return "\n".join(lines + list(robust))
 
 
+def circuit(name) -> str:
+    """The CDL's header comment as prose, without the device sizes it quotes (the Devices section has them)."""
+    cdl = (ROOT / "cells" / "cdl" / f"{name}.cdl").read_text().split(".subckt")[0]
+    text = " ".join(ln.lstrip("* ").strip() for ln in cdl.splitlines() if not ln.startswith("* Hand-written"))
+    return re.sub(r" \([^()]*\d/\d[^()]*\)", "", text)
+
+
 def datasheet(s: Seq, datas: dict, area: tuple, kit: dict, ours_tt: dict, source) -> str:
-    cdl = (ROOT / "cells" / "cdl" / f"{s.name}.cdl").read_text().split(".subckt")[0]
-    circuit = " ".join(ln.lstrip("* ").strip() for ln in cdl.splitlines() if not ln.startswith("* Hand-written"))
     fn = (f"latch, Q = D while {s.clock} is high" if s.latch else
           f"Q = {'DE ? D : Q' if s.enable else 'D'} at {s.clock} rise" + (f"; {s.reset} = 0 clears Q" if s.reset else ""))
     out = [f"# {s.name}", "", f"**Function:** {fn}  ", f"**Size:** {area[0]:.2f} um2 ({area[1]})  ",
            f"**Kit cell of the same function and drive:** {s.kit_twin().name}  ",
            f"**Characterized on:** {described(source_of(s, source))}", "",
-           "## Circuit", "", circuit, "", "## Pins (capacitance at tt)", "", "| pin | direction | fF |", "|---|---|---|"]
+           "## Circuit", "", circuit(s.name), "", datasheet_devices.section(s.name), "", "## Pins (capacitance at tt)", "", "| pin | direction | fF |", "|---|---|---|"]
     d = datas[TT]
     out += [f"| {p} | input{' (clock)' if p == s.clock else ''} | {sum(d['caps'][p].values()) / 2 * 1e3:.3f} |"
             for p in s.inputs] + ["| Q | output | - |", ""]

@@ -2,6 +2,7 @@
 and the acceptance report (reports/nrbl.json)."""
 import json
 
+from .. import datasheet_devices
 from . import register
 
 SHEETS = register.ROOT / "cells" / "datasheets"
@@ -24,8 +25,8 @@ STAGE_SCHEMATIC = r"""
      SO -------------+---------------------------+----------- SO (next stage's D)
                                                               rs   drain D, gate SO, source Q
 ```
-Six nfet_01v8_lvt on VNB: en W 0.515, Cb W 0.515 / L 5.885, iso, rs, pa, di W 0.42, all L 0.15 but
-Cb. G is internal (the bootstrapped node); VPWR only biases iso's gate (no DC current)."""
+Devices XEN (en), XCB (Cb), XISO (iso), XPA (pa), XRS (rs), XDI (di), on VNB: models and sizes under Devices.
+G is internal (the bootstrapped node); VPWR only biases iso's gate (no DC current)."""
 
 OPERATION = """Operation (Lee, Al-Sarawi, Abbott, Electronics Letters 2003, with an isolation device on the boot
 node): while the previous stage's phase is high, its pass diode charges D to about Vclk - Vt and iso
@@ -101,6 +102,8 @@ lands on the same site. Hand-written schematic: cells/cdl/{name}.cdl.
 ## Schematic
 {STAGE_SCHEMATIC}
 
+{datasheet_devices.section(name)}
+
 {OPERATION}
 
 ## Operating conditions (read this before using the pins)
@@ -144,9 +147,10 @@ def single_sheet(name, ms, width_um, what):
     return f"""# {name}
 
 {what}
-Size {width_um:.2f} x 2.72 um (SITE unithd). Two nfet_01v8 (W 0.42 / L 0.15 and the W 0.42 / L {"1" if cap == "in" else "0.5"} capacitor); no supply.
+Size {width_um:.2f} x 2.72 um (SITE unithd).
 One token at a time (udon_sc_hd__nrbl_stage.md, operating conditions).
-Hand-written schematic: cells/cdl/{name}.cdl.
+
+{datasheet_devices.section(name)}
 
 Pin capacitance D / {second.upper()} (fF), {' / '.join(ms)}: {caps}
 {timing}
@@ -164,17 +168,17 @@ def write(ms, widths):
     texts = {register.full("nrbl_in"):
              "Input clocking transistor of the NRBL register: passes the serial input D to the first stage's\n"
              "precharge node Q while CK (the phase before stage 1) is high; Q holds it (dynamic, reduced swing\n"
-             "Vclk - Vt) until stage 1 fires. Schematic: D -- d[nfet]s -- Q, gate CK; a capacitor (nfet gate\n"
-             "on Q, W 0.42 / L 1, source and drain on VGND) holds Q against its routed neighbours (a routed\n"
+             "Vclk - Vt) until stage 1 fires. Schematic: D -- d[XIN]s -- Q, gate CK; a capacitor XCP (an nfet's\n"
+             "gate on Q, source and drain on VGND) holds Q against its routed neighbours (a routed\n"
              "block without it lifted Q to 2.07 V while CK was at 0 V). Timer view: latch (enable CK, data D).\n"
              "Q's contact is a double cut.",
              register.full("nrbl_end"):
              "End of the NRBL register, on the last stage's SO node D (the precharge node a next stage would have).\n"
              "Inside the register that node is held by the next stage and keeps the stage's reset device\n"
-             "on through the next phase, which empties the stage's own boot node. Here a capacitor (nfet gate,\n"
-             "W 0.42 / L 0.5, source and drain on VGND) holds D through that phase, and R (the serial input)\n"
-             "empties D when the next token is loaded. Schematic: D -- d[nfet]s -- VGND, gate R; capacitor\n"
-             "gate D. No output; D and R are loads only. Study and overlap figures: reports/nrbl_end.md."}
+             "on through the next phase, which empties the stage's own boot node. Here a capacitor XCP (an nfet's\n"
+             "gate on D, source and drain on VGND) holds D through that phase, and R (the serial input)\n"
+             "empties D when the next token is loaded. Schematic: D -- d[XRS]s -- VGND, gate R. No output;\n"
+             "D and R are loads only. Study and overlap figures: reports/nrbl_end.md."}
     for n, what in texts.items():
         out.append(SHEETS / f"{n}.md")
         out[-1].write_text(single_sheet(n, ms, widths[n], what))

@@ -45,8 +45,11 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
 - `resim.py`: one arc per cell at table point (3,3), simulated with a plain `.tran/.meas` deck (no alter loop:
   independent of the characterization bench), compared with the Liberty: cell_rise/fall and rise/fall
   transition within 10 %.
-- `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit);
-  `datasheet.py`: `cells/datasheets/<cell>.md`.
+- `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit) and
+  its rows `reports/ppa.json`; `datasheet.py`: `cells/datasheets/<cell>.md` from the Liberty and
+  `reports/ppa.json`. Every datasheet writer puts in the Devices section `datasheet_devices.py` reads from the
+  cell's CDL (model, size, count per gate net); `python -m flow.figures` rewrites the core sheets and every
+  Devices section from the committed data, CI's stage `figures` compares them.
 - `mapcheck.py`: yosys (`synth -flatten`, `abc -liberty` our tt Liberty) maps a combinational design to
   udon_sc_hd alone (any other cell type is a failure), then iverilog runs the mapped netlist with
   `cells/views/udon_sc_hd.v` beside the RTL on every input combination (tests/cases/adder4.v: 22 cells,

@@ -59,8 +59,8 @@ A when !B), for ours and the kit alike.
 
 ## Inverters and buffers at the kit's width (issue 18)
 
-Every core cell is at or under the kit cell's area. The gate pitch over a shared contact is 0.43 um (licons 0.055 from the gates, licon.11 without areaid.sc; the kit has 0.42 inside its areaid.sc) and the end columns' diffusion ends 0.04 beside their licons: inv_2/4/8, clkbuf_8 and buf_16 fit the kit's width as inverter chains (cells/core.py TIGHT), buf_1/2/4 and clkbuf_4 with their one-finger first stage as `wrap_buffer` (cells/README.md). A first stage narrower than the second at their shared rail column would need 0.475 um between the two gates there (diffusion 0.075 from one, 0.25 beyond the other: poly.7, Magic and the KLayout deck), 0.045 more than buf_1 (no slack) and buf_2 (0.03) have, so each has one nfet and one pfet width: buf_1 0.42/0.79 um (the kit's output stage: 0.52/0.79; g1 moves 0.025 left in the band, which needs the 0.42 nfet) and buf_2 0.58/0.90 (kit: 0.65/1.00 on a 0.42/0.64 first stage; at 0.65/1.00 ours drew 15.28 fJ against 14.43, at 0.60/0.92 14.39). The double-height clkbuf_16 and clkinv_16: reports/ppa_clocking.md.
+Every core cell is at or under the kit cell's area. The gate pitch over a shared contact is 0.43 um (licons 0.055 from the gates, licon.11 without areaid.sc; the kit has 0.42 inside its areaid.sc) and the end columns' diffusion ends 0.04 beside their licons: inv_2/4/8, clkbuf_8 and buf_16 fit the kit's width as inverter chains (cells/core.py TIGHT), buf_1/2/4 and clkbuf_4 with their one-finger first stage as `wrap_buffer` (cells/README.md). A first stage narrower than the second at their shared rail column would need 0.475 um between the two gates there (diffusion 0.075 from one, 0.25 beyond the other: poly.7, Magic and the KLayout deck), 0.045 more than buf_1 (no slack) and buf_2 (0.03) have, so each has one nfet and one pfet width (cells/cdl): buf_1 0.42/0.79 um (the kit's output stage: 0.52/0.79; g1 moves 0.025 left in the band, which needs the narrower nfet) and buf_2 0.58/0.90 (kit: 0.65/1.00 on a 0.42/0.64 first stage, which drew more energy than the kit's extracted cell when ours had it). The double-height clkbuf_16 and clkinv_16: reports/ppa_clocking.md.
 
 ## Why the logic cells miss (issue 12)
 
-Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, xnor2_1: Cin column) the gate wiring adds to it too. or2_1 is 6 % slower with a 4 % larger input.
+Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, or2_1, xor2_1, xnor2_1: Cin column) the gate wiring adds to it too. or2_1: FO4 +6%, input capacitance +4%.

@@ -5,6 +5,19 @@
 **Drive:** 16x; max load 2.0800 pF; FO4 delay 134.0 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__buf_16
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+44 devices in cells/cdl/udon_sc_hd__buf_16.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 6 | XMN0 ... XMN5 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 6 | XMP0 ... XMP5 |
+| nfet_01v8 | W 0.65 / L 0.15 | n1 | 16 | XMN6 ... XMN21 |
+| pfet_01v8_hvt | W 1 / L 0.15 | n1 | 16 | XMP6 ... XMP21 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,19 @@
 **Drive:** 2x; max load 0.2600 pF; FO4 delay 130.0 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__buf_2
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__buf_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.58 / L 0.15 | A | 1 | XMN0 |
+| pfet_01v8_hvt | W 0.9 / L 0.15 | A | 1 | XMP0 |
+| nfet_01v8 | W 0.58 / L 0.15 | n1 | 2 | XMN1 XMN2 |
+| pfet_01v8_hvt | W 0.9 / L 0.15 | n1 | 2 | XMP1 XMP2 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,19 @@
 **Drive:** 8x; max load 1.0400 pF; FO4 delay 134.2 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__buf_8
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+20 devices in cells/cdl/udon_sc_hd__buf_8.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 2 | XMN0 XMN1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 2 | XMP0 XMP1 |
+| nfet_01v8 | W 0.65 / L 0.15 | n1 | 8 | XMN2 ... XMN9 |
+| pfet_01v8_hvt | W 1 / L 0.15 | n1 | 8 | XMP2 ... XMP9 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |
@@ -33,7 +46,7 @@ Arc A -> X
 | ff_n40C_1v95 | 0.0005 | 69.5 | 113.3 | 17.9 | 24.1 | 47.91 | 70.24 |
 | ff_n40C_1v95 | 0.0064 | 77.5 | 119.8 | 25.4 | 27.9 | 48.51 | 69.58 |
 | ff_n40C_1v95 | 0.0815 | 151.8 | 163.4 | 120.8 | 60.4 | 53.13 | 72.99 |
-| ff_n40C_1v95 | 1.0400 | 1021.7 | 481.8 | 1375.3 | 461.6 | 57.50 | 75.60 |
+| ff_n40C_1v95 | 1.0400 | 1021.7 | 481.8 | 1375.3 | 461.6 | 57.48 | 75.60 |
 
 Leakage (tt, mean over input states): 0.0470 nW
 

@@ -6,11 +6,23 @@ Clock buffer, X = A, double height.
   rows with `initialize_floorplan ... -additional_sites unithddbl`, and also by itself when a
   linked instance uses it). VGND on the outer rails (y = 0 and 5.44), VPWR on the middle rail
   (y = 2.72), one nwell across the middle rail (upper row flipped MX).
-- Devices: each row 2 fingers then 7 fingers (nfet 0.42 um, hvt pfet 1.00 um each; both rows full),
-  4 and 14 fingers in all.
+- Layout: each row 2 fingers then 7 fingers (both rows full), 4 and 14 fingers in all.
   The rows share their gates through the poly under the middle rail; their outputs are joined by
   met2 straps over it (met2 OBS in the LEF).
 - Pins: A (input), X (output); VPWR, VGND, VPB, VNB.
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+36 devices in cells/cdl/udon_sc_hd__clkbuf_16.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 4 | XMN0 XMN1 XMN2 XMN3 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 4 | XMP0 XMP1 XMP2 XMP3 |
+| nfet_01v8 | W 0.42 / L 0.15 | n1 | 14 | XMN4 ... XMN17 |
+| pfet_01v8_hvt | W 1 / L 0.15 | n1 | 14 | XMP4 ... XMP17 |
+<!-- /devices -->
 
 ## Measured (extracted netlist with R and C; input slew 122 ps, load 129 fF)
 

@@ -5,6 +5,19 @@
 **Drive:** 4x; max load 0.5200 pF; FO4 delay 143.2 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__clkbuf_4
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+10 devices in cells/cdl/udon_sc_hd__clkbuf_4.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 1 | XMN0 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 1 | XMP0 |
+| nfet_01v8 | W 0.42 / L 0.15 | n1 | 4 | XMN1 XMN2 XMN3 XMN4 |
+| pfet_01v8_hvt | W 1 / L 0.15 | n1 | 4 | XMP1 XMP2 XMP3 XMP4 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,19 @@
 **Drive:** 8x; max load 1.0400 pF; FO4 delay 137.7 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__clkbuf_8
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+20 devices in cells/cdl/udon_sc_hd__clkbuf_8.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 2 | XMN0 XMN1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 2 | XMP0 XMP1 |
+| nfet_01v8 | W 0.42 / L 0.15 | n1 | 8 | XMN2 ... XMN9 |
+| pfet_01v8_hvt | W 1 / L 0.15 | n1 | 8 | XMP2 ... XMP9 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,12 +5,38 @@ CLK is low, PHI2 high while CLK is high), never high together.
 
 - Circuit: clkb = !CLK; na = NOR(CLK, PHI2) -> 2 inverters -> PHI1; nb = NOR(clkb, PHI1) -> 2
   inverters -> PHI2. Each phase rises only after the other has fallen through its NOR input
-  (cross-coupling) and through the delay chain: that is the non-overlap gap. NOR pfets 0.42 um
-  in series (slow rise widens the gap); output inverters 2 fingers (n 2x0.42, hvt p 2x1.00 um).
+  (cross-coupling) and through the delay chain: that is the non-overlap gap. The NOR's series
+  pfets are narrow (slow rise widens the gap); output inverters of two fingers (Devices below).
 - Size: 11.50 x 2.72 um (SITE unithd), narrower than the platform's 14 um tap pitch.
 - Pins: CLK (input, clock), PHI1, PHI2 (outputs); VPWR, VGND, VPB, VNB.
 - Drive: each phase drives one udon_sc_hd__clkbuf_16, which drives one phase of the 32-stage
   register (80 fF).
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+22 devices in cells/cdl/udon_sc_hd__clkgen2ph_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | CLK | 2 | XI0N XA1N |
+| pfet_01v8_hvt | W 1 / L 0.15 | CLK | 1 | XI0P |
+| nfet_01v8 | W 0.42 / L 0.15 | PHI2 | 1 | XA2N |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | CLK | 1 | XA1P |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | PHI2 | 1 | XA2P |
+| nfet_01v8 | W 0.42 / L 0.15 | clkb | 1 | XB1N |
+| nfet_01v8 | W 0.42 / L 0.15 | PHI1 | 1 | XB2N |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | clkb | 1 | XB1P |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | PHI1 | 1 | XB2P |
+| nfet_01v8 | W 0.42 / L 0.15 | na | 1 | XA3N |
+| pfet_01v8_hvt | W 1 / L 0.15 | na | 1 | XA3P |
+| nfet_01v8 | W 0.42 / L 0.15 | a1 | 2 | XA4N XA5N |
+| pfet_01v8_hvt | W 1 / L 0.15 | a1 | 2 | XA4P XA5P |
+| nfet_01v8 | W 0.42 / L 0.15 | nb | 1 | XB3N |
+| pfet_01v8_hvt | W 1 / L 0.15 | nb | 1 | XB3P |
+| nfet_01v8 | W 0.42 / L 0.15 | b1 | 2 | XB4N XB5N |
+| pfet_01v8_hvt | W 1 / L 0.15 | b1 | 2 | XB4P XB5P |
+<!-- /devices -->
 
 ## Measured (extracted netlist with R and C, ngspice, model file kit.spice_models())
 

@@ -6,12 +6,22 @@ Clock inverter, Y = !A, double height.
   rows with `initialize_floorplan ... -additional_sites unithddbl`, and also by itself when a
   linked instance uses it). VGND on the outer rails (y = 0 and 5.44), VPWR on the middle rail
   (y = 2.72), one nwell across the middle rail (upper row flipped MX).
-- Devices: each row 11 fingers (nfet 0.42 um, hvt pfet 1.00 um each; both rows full),
-  22 fingers in all; the input reaches the gates' poly bar at its left end and, on met1,
+- Layout: each row 11 fingers (both rows full), 22 fingers in all; the input reaches the gates' poly bar at its left end and, on met1,
   at its middle.
   The rows share their gates through the poly under the middle rail; their outputs are joined by
   met2 straps over it (met2 OBS in the LEF).
 - Pins: A (input), Y (output); VPWR, VGND, VPB, VNB.
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+44 devices in cells/cdl/udon_sc_hd__clkinv_16.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 22 | XMN0 ... XMN21 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 22 | XMP0 ... XMP21 |
+<!-- /devices -->
 
 ## Measured (extracted netlist with R and C; input slew 122 ps, load 129 fF)
 

@@ -5,6 +5,17 @@
 **Drive:** 2x; max load 0.2600 pF; FO4 delay 103.5 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__clkinv_2
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+4 devices in cells/cdl/udon_sc_hd__clkinv_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 2 | XMN0 XMN1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 2 | XMP0 XMP1 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

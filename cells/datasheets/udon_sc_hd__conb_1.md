@@ -7,6 +7,19 @@ Tie cell: HI (tie-high) and LO (tie-low) in one cell, as the kit's conb_1 offers
   No gate is tied to a rail; one DC state (no latch), whatever the loads do at power-up.
 - Size: 1.84 x 2.72 um (SITE unithd). Pins: HI, LO (outputs); VPWR, VGND, VPB, VNB.
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+4 devices in cells/cdl/udon_sc_hd__conb_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | x | 1 | XND |
+| pfet_01v8_hvt | W 1 / L 0.15 | x | 1 | XP |
+| pfet_01v8_hvt | W 1 / L 0.15 | y | 1 | XPD |
+| nfet_01v8 | W 0.42 / L 0.15 | y | 1 | XN |
+<!-- /devices -->
+
 ## DC test (instead of a logic test)
 
 Each output loaded by a resistor drawing 1 uA at the full rail (HI to VGND, VPWR to

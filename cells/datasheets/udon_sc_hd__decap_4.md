@@ -1,9 +1,20 @@
 # udon_sc_hd__decap_4
 
-Decoupling capacitor: nfet_01v8 gate on VPWR (source/drain VGND) and pfet_01v8_hvt gate on VGND (source/drain VPWR), channel length across the cell. LEF CLASS CORE SPACER (as the kit).
+Decoupling capacitor: an nfet with its gate on VPWR (source/drain VGND) and an hvt pfet with its gate on VGND (source/drain VPWR), channel length across the cell. LEF CLASS CORE SPACER (as the kit).
 
 - Size: 1.84 x 2.72 um (SITE unithd), 5.0048 um2, as sky130_fd_sc_hd__decap_4.
 - Pins: VPWR, VGND, VPB, VNB. No tap: the kit tap cell gives them.
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+2 devices in cells/cdl/udon_sc_hd__decap_4.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 1.04 | VPWR | 1 | XN |
+| pfet_01v8_hvt | W 0.805 / L 1.04 | VGND | 1 | XP |
+<!-- /devices -->
 
 ## Measured (characterization/physical.py; stated limits in its docstring)
 

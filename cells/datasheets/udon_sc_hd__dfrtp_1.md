@@ -9,6 +9,39 @@
 
 udon_sc_hd__dfrtp_1: positive-edge D flip-flop with asynchronous active-low reset: Q = D sampled at CLK rise; RESET_B = 0 forces Q = 0 at once, whatever CLK does. dfxtp_1's two latches (each with its own clock inverters) with NAND feedbacks: the master's clocked feedback m1 = !(m2 & RESET_B) (on while CLK is high: pfet ckm in series with the parallel pfets m2 / RESET_B; nfets CLK - m2 - RESET_B in series); the slave's s2 = !(s1 & RESET_B). Reset with CLK high: m1 = 1, m2 = 0, s1 = 0 through the open slave TG, s2 = 1, Q = 0; with CLK low: s2 = 1 by its NAND, the slave feedback (on while CLK is low) keeps s1 = 0. Q = !s2. CLK, RESET_B and m2 run from the master to the slave.
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+30 devices in cells/cdl/udon_sc_hd__dfrtp_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | D | 1 | XMND |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | D | 1 | XMPD |
+| nfet_01v8 | W 0.42 / L 0.15 | CLK | 3 | XMNCM XMNFM XMNCS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | CLK | 3 | XMPCM XMPTM XMPCS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckm | 1 | XMNTM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckm | 1 | XMPFM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m2 | 1 | XMPFM2 |
+| nfet_01v8 | W 0.42 / L 0.15 | m1 | 1 | XMNM |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | m1 | 1 | XMPM |
+| nfet_01v8 | W 0.42 / L 0.15 | cks | 2 | XMNKS XMNFS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | cks | 2 | XMPKS XMPTS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckd | 1 | XMNTS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckd | 1 | XMPFS |
+| nfet_01v8 | W 0.42 / L 0.15 | s2 | 1 | XMNFS2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | s2 | 1 | XMPFS2 |
+| nfet_01v8 | W 0.65 / L 0.15 | s2 | 1 | XMNQ |
+| pfet_01v8_hvt | W 1 / L 0.15 | s2 | 1 | XMPQ |
+| nfet_01v8 | W 0.42 / L 0.15 | m2 | 1 | XMNFM2 |
+| nfet_01v8 | W 0.42 / L 0.15 | RESET_B | 1 | XMNRM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | RESET_B | 1 | XMPRM |
+| nfet_01v8 | W 0.65 / L 0.15 | s1 | 1 | XMNS |
+| nfet_01v8 | W 0.65 / L 0.15 | RESET_B | 1 | XMNRS |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | s1 | 1 | XMPS |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | RESET_B | 1 | XMPRS |
+<!-- /devices -->
+
 ## Pins (capacitance at tt)
 
 | pin | direction | fF |

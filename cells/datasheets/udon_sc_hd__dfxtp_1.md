@@ -9,6 +9,35 @@
 
 udon_sc_hd__dfxtp_1: positive-edge D flip-flop, Q = D sampled at CLK rise. Two transmission-gate latches with clocked-inverter feedback, each with its own clock inverters beside it, so that only CLK and m2 run from the master to the slave (the cell is drawn as three blocks: master, slave, output inverter). Master, transparent while CLK is low: ckm = !CLK, dn = !D; TG dn -> m1 (nfet ckm, pfet CLK); m2 = !m1; feedback m2 -> m1 on while CLK is high (pfet ckm, nfet CLK). Slave, transparent while CLK is high: cks = !CLK, ckd = !cks; TG m2 -> s1 (nfet ckd, pfet cks); s2 = !s1; feedback s2 -> s1 on while CLK is low (pfet ckd, nfet cks). Q = !s2. A TG and the feedback driving its node are never on together; the columns pair the TG nfet with the feedback pfet of its node.
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+26 devices in cells/cdl/udon_sc_hd__dfxtp_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | D | 1 | XMND |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | D | 1 | XMPD |
+| nfet_01v8 | W 0.42 / L 0.15 | CLK | 3 | XMNCM XMNFM XMNCS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | CLK | 3 | XMPCM XMPTM XMPCS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckm | 1 | XMNTM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckm | 1 | XMPFM |
+| nfet_01v8 | W 0.42 / L 0.15 | m2 | 1 | XMNFM2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m2 | 1 | XMPFM2 |
+| nfet_01v8 | W 0.42 / L 0.15 | m1 | 1 | XMNM |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | m1 | 1 | XMPM |
+| nfet_01v8 | W 0.42 / L 0.15 | cks | 2 | XMNKS XMNFS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | cks | 2 | XMPKS XMPTS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckd | 1 | XMNTS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckd | 1 | XMPFS |
+| nfet_01v8 | W 0.42 / L 0.15 | s2 | 1 | XMNFS2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | s2 | 1 | XMPFS2 |
+| nfet_01v8 | W 0.42 / L 0.15 | s1 | 1 | XMNS |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | s1 | 1 | XMPS |
+| nfet_01v8 | W 0.65 / L 0.15 | s2 | 1 | XMNQ |
+| pfet_01v8_hvt | W 1 / L 0.15 | s2 | 1 | XMPQ |
+<!-- /devices -->
+
 ## Pins (capacitance at tt)
 
 | pin | direction | fF |

@@ -7,7 +7,36 @@
 
 ## Circuit
 
-udon_sc_hd__dfxtp_2: dfxtp_1 with an output inverter of two fingers (and the slave's s2 inverter 0.65/1): positive-edge D flip-flop, Q = D sampled at CLK rise. Two transmission-gate latches with clocked-inverter feedback, each with its own clock inverters (only CLK and m2 cross from the master to the slave); see udon_sc_hd__dfxtp_1.cdl for the nodes.
+udon_sc_hd__dfxtp_2: dfxtp_1 with an output inverter of two fingers: positive-edge D flip-flop, Q = D sampled at CLK rise. Two transmission-gate latches with clocked-inverter feedback, each with its own clock inverters (only CLK and m2 cross from the master to the slave); see udon_sc_hd__dfxtp_1.cdl for the nodes.
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+28 devices in cells/cdl/udon_sc_hd__dfxtp_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | D | 1 | XMND |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | D | 1 | XMPD |
+| nfet_01v8 | W 0.42 / L 0.15 | CLK | 3 | XMNCM XMNFM XMNCS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | CLK | 3 | XMPCM XMPTM XMPCS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckm | 1 | XMNTM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckm | 1 | XMPFM |
+| nfet_01v8 | W 0.42 / L 0.15 | m2 | 1 | XMNFM2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m2 | 1 | XMPFM2 |
+| nfet_01v8 | W 0.42 / L 0.15 | m1 | 1 | XMNM |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | m1 | 1 | XMPM |
+| nfet_01v8 | W 0.42 / L 0.15 | cks | 2 | XMNKS XMNFS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | cks | 2 | XMPKS XMPTS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckd | 1 | XMNTS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckd | 1 | XMPFS |
+| nfet_01v8 | W 0.42 / L 0.15 | s2 | 1 | XMNFS2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | s2 | 1 | XMPFS2 |
+| nfet_01v8 | W 0.65 / L 0.15 | s1 | 1 | XMNS |
+| pfet_01v8_hvt | W 1 / L 0.15 | s1 | 1 | XMPS |
+| nfet_01v8 | W 0.65 / L 0.15 | s2 | 2 | XMNQ0 XMNQ1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | s2 | 2 | XMPQ0 XMPQ1 |
+<!-- /devices -->
 
 ## Pins (capacitance at tt)
 

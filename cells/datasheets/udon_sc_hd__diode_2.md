@@ -1,9 +1,21 @@
 # udon_sc_hd__diode_2
 
-Antenna diode: n+ diffusion 0.65 x 0.69 um in the pwell (sky130_fd_pr__diode_pw2nd_05v5, anode VNB, cathode DIODE). LEF CLASS CORE ANTENNACELL, ANTENNADIFFAREA 0.4485 um2.
+Antenna diode: n+ diffusion in the pwell (anode VNB, cathode DIODE). LEF CLASS CORE ANTENNACELL, its ANTENNADIFFAREA the diode's area (udon-audit check lef_gds compares them).
 
 - Size: 0.92 x 2.72 um (SITE unithd), 2.5024 um2, as sky130_fd_sc_hd__diode_2.
 - Pins: DIODE (input), VPWR, VGND, VPB, VNB. No tap: the kit tap cell gives them.
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+1 device in cells/cdl/udon_sc_hd__diode_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| diode_pw2nd_05v5 | area 0.4485 um2, perimeter 2.68 um | - | 1 | XD |
+
+Ports no device connects to: VGND, VPB, VPWR.
+<!-- /devices -->
 
 ## Measured (characterization/physical.py; stated limits in its docstring)
 

@@ -9,6 +9,30 @@
 
 udon_sc_hd__dlxtp_1: positive latch: Q follows D while GATE is high, holds while GATE is low. gn = !GATE, gp = !gn; dn = !D. TG dn -> m1 open while GATE is high (nfet gp, pfet gn); m2 = !m1; feedback m2 -> m1 a clocked inverter on while GATE is low (pfet gp, nfet gn); Q = !m1. The TG and the feedback are never on together (no contention).
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+16 devices in cells/cdl/udon_sc_hd__dlxtp_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | GATE | 1 | XMNG |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | GATE | 1 | XMPG |
+| nfet_01v8 | W 0.42 / L 0.15 | gn | 2 | XMNK XMNF |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | gn | 1 | XMPK |
+| nfet_01v8 | W 0.42 / L 0.15 | D | 1 | XMND |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | D | 1 | XMPD |
+| nfet_01v8 | W 0.42 / L 0.15 | gp | 1 | XMNT |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | gp | 1 | XMPF |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | gn | 1 | XMPT |
+| nfet_01v8 | W 0.42 / L 0.15 | m2 | 1 | XMNF2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m2 | 1 | XMPF2 |
+| nfet_01v8 | W 0.42 / L 0.15 | m1 | 1 | XMNM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m1 | 1 | XMPM |
+| nfet_01v8 | W 0.65 / L 0.15 | m1 | 1 | XMNQ |
+| pfet_01v8_hvt | W 1 / L 0.15 | m1 | 1 | XMPQ |
+<!-- /devices -->
+
 ## Pins (capacitance at tt)
 
 | pin | direction | fF |

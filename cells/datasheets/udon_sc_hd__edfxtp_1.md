@@ -9,6 +9,41 @@
 
 udon_sc_hd__edfxtp_1: positive-edge D flip-flop with enable: at CLK rise Q = DE ? D : Q. dfxtp_1 (two latches, each with its own clock inverters) with its input inverter made an inverting mux of two series legs: dn = !(DE ? D : s1), where s1 (the slave's TG node, equal to Q) is the hold input (not the master's m2: while the master is open m2 follows D, and DE falling before the edge would keep that new D): deb = !DE; leg D: nfets D - DE, pfets deb - D; leg s1: nfets s1 - deb, pfets DE - s1. The enable mux is drawn between the master and the slave: dn runs to the master, s1 comes from the slave.
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+34 devices in cells/cdl/udon_sc_hd__edfxtp_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | DE | 2 | XMNE XMNDE |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | DE | 1 | XMPE |
+| nfet_01v8 | W 0.42 / L 0.15 | D | 1 | XMND |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | D | 1 | XMPD |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | deb | 1 | XMPHE |
+| nfet_01v8 | W 0.42 / L 0.15 | s1 | 2 | XMNH XMNS |
+| nfet_01v8 | W 0.42 / L 0.15 | deb | 1 | XMNHE |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | s1 | 1 | XMPH |
+| pfet_01v8_hvt | W 0.64 / L 0.15 | DE | 1 | XMPDE |
+| nfet_01v8 | W 0.42 / L 0.15 | CLK | 3 | XMNCM XMNFM XMNCS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | CLK | 3 | XMPCM XMPTM XMPCS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckm | 1 | XMNTM |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckm | 1 | XMPFM |
+| nfet_01v8 | W 0.42 / L 0.15 | m2 | 1 | XMNFM2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | m2 | 1 | XMPFM2 |
+| nfet_01v8 | W 0.42 / L 0.15 | m1 | 1 | XMNM |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | m1 | 1 | XMPM |
+| nfet_01v8 | W 0.42 / L 0.15 | cks | 2 | XMNKS XMNFS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | cks | 2 | XMPKS XMPTS |
+| nfet_01v8 | W 0.42 / L 0.15 | ckd | 1 | XMNTS |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | ckd | 1 | XMPFS |
+| nfet_01v8 | W 0.42 / L 0.15 | s2 | 1 | XMNFS2 |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | s2 | 1 | XMPFS2 |
+| pfet_01v8_hvt | W 0.65 / L 0.15 | s1 | 1 | XMPS |
+| nfet_01v8 | W 0.65 / L 0.15 | s2 | 1 | XMNQ |
+| pfet_01v8_hvt | W 1 / L 0.15 | s2 | 1 | XMPQ |
+<!-- /devices -->
+
 ## Pins (capacitance at tt)
 
 | pin | direction | fF |

@@ -5,6 +5,12 @@ Filler: row frame only (rails, nwell, implants), no device. LEF CLASS CORE SPACE
 - Size: 3.68 x 2.72 um (SITE unithd), 10.0096 um2, as sky130_fd_sc_hd__fill_8.
 - Pins: VPWR, VGND, VPB, VNB. No tap: the kit tap cell gives them.
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+No device in cells/cdl/udon_sc_hd__fill_8.cdl (the hand-written schematic LVS compares the layout with).
+<!-- /devices -->
+
 ## Measured (characterization/physical.py; stated limits in its docstring)
 
 Extracted netlist: no device, ports VGND VNB VPB VPWR on four nets (not shorted).

@@ -5,6 +5,17 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 107.2 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__inv_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+2 devices in cells/cdl/udon_sc_hd__inv_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 1 | XMN0 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 1 | XMP0 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,17 @@
 **Drive:** 8x; max load 1.0400 pF; FO4 delay 107.6 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__inv_8
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+16 devices in cells/cdl/udon_sc_hd__inv_8.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 8 | XMN0 ... XMN7 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 8 | XMP0 ... XMP7 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

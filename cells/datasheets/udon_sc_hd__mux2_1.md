@@ -5,6 +5,27 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 192.9 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__mux2_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+14 devices in cells/cdl/udon_sc_hd__mux2_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | S | 2 | XMNS XMN1S |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | S | 2 | XMPS XMP1S |
+| nfet_01v8 | W 0.42 / L 0.15 | A0 | 1 | XMN0A |
+| nfet_01v8 | W 0.42 / L 0.15 | sb | 1 | XMN0S |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | A0 | 1 | XMP0A |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | sb | 1 | XMP0S |
+| nfet_01v8 | W 0.42 / L 0.15 | A1 | 1 | XMN1A |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | A1 | 1 | XMP1A |
+| nfet_01v8 | W 0.65 / L 0.15 | p0 | 1 | XMNX0 |
+| nfet_01v8 | W 0.65 / L 0.15 | p1 | 1 | XMNX1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | p0 | 1 | XMPX0 |
+| pfet_01v8_hvt | W 1 / L 0.15 | p1 | 1 | XMPX1 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,19 @@
 **Drive:** 2x; max load 0.2600 pF; FO4 delay 133.4 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__nand2_2
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+8 devices in cells/cdl/udon_sc_hd__nand2_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 2 | XMNA0 XMNA1 |
+| nfet_01v8 | W 0.65 / L 0.15 | B | 2 | XMNB0 XMNB1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 2 | XMPA0 XMPA1 |
+| pfet_01v8_hvt | W 1 / L 0.15 | B | 2 | XMPB0 XMPB1 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,19 @@
 **Drive:** 4x; max load 0.5200 pF; FO4 delay 217.9 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__nor2_4
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+16 devices in cells/cdl/udon_sc_hd__nor2_4.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 4 | XMNA0 XMNA1 XMNA2 XMNA3 |
+| nfet_01v8 | W 0.65 / L 0.15 | B | 4 | XMNB0 XMNB1 XMNB2 XMNB3 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 4 | XMPA0 XMPA1 XMPA2 XMPA3 |
+| pfet_01v8_hvt | W 1 / L 0.15 | B | 4 | XMPB0 XMPB1 XMPB2 XMPB3 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

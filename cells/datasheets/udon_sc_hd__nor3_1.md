@@ -5,6 +5,21 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 297.9 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__nor3_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__nor3_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 1 | XMNA |
+| nfet_01v8 | W 0.65 / L 0.15 | B | 1 | XMNB |
+| nfet_01v8 | W 0.65 / L 0.15 | C | 1 | XMNC |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 1 | XMPA |
+| pfet_01v8_hvt | W 1 / L 0.15 | B | 1 | XMPB |
+| pfet_01v8_hvt | W 1 / L 0.15 | C | 1 | XMPC |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -24,8 +24,25 @@ lands on the same site. Hand-written schematic: cells/cdl/udon_sc_hd__nrbl_stage
      SO -------------+---------------------------+----------- SO (next stage's D)
                                                               rs   drain D, gate SO, source Q
 ```
-Six nfet_01v8_lvt on VNB: en W 0.515, Cb W 0.515 / L 5.885, iso, rs, pa, di W 0.42, all L 0.15 but
-Cb. G is internal (the bootstrapped node); VPWR only biases iso's gate (no DC current).
+Devices XEN (en), XCB (Cb), XISO (iso), XPA (pa), XRS (rs), XDI (di), on VNB: models and sizes under Devices.
+G is internal (the bootstrapped node); VPWR only biases iso's gate (no DC current).
+
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__nrbl_stage.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8_lvt | W 0.42 / L 0.15 | VPWR | 1 | XISO |
+| nfet_01v8_lvt | W 0.515 / L 0.15 | G | 1 | XEN |
+| nfet_01v8_lvt | W 0.515 / L 5.885 | G | 1 | XCB |
+| nfet_01v8_lvt | W 0.42 / L 0.15 | Q | 1 | XPA |
+| nfet_01v8_lvt | W 0.42 / L 0.15 | SO | 1 | XRS |
+| nfet_01v8_lvt | W 0.42 / L 0.15 | CKB | 1 | XDI |
+
+Ports no device connects to: VPB.
+<!-- /devices -->
 
 Operation (Lee, Al-Sarawi, Abbott, Electronics Letters 2003, with an isolation device on the boot
 node): while the previous stage's phase is high, its pass diode charges D to about Vclk - Vt and iso

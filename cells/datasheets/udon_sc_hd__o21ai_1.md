@@ -5,6 +5,21 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 229.0 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__o21ai_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__o21ai_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A1 | 1 | XMNA10 |
+| nfet_01v8 | W 0.65 / L 0.15 | A2 | 1 | XMNA20 |
+| nfet_01v8 | W 0.65 / L 0.15 | B1 | 1 | XMNB10 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A1 | 1 | XMPA10 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A2 | 1 | XMPA20 |
+| pfet_01v8_hvt | W 1 / L 0.15 | B1 | 1 | XMPB10 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

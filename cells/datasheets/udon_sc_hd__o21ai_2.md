@@ -5,6 +5,21 @@
 **Drive:** 2x; max load 0.2600 pF; FO4 delay 241.5 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__o21ai_2
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+12 devices in cells/cdl/udon_sc_hd__o21ai_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A1 | 2 | XMNA10 XMNA11 |
+| nfet_01v8 | W 0.65 / L 0.15 | A2 | 2 | XMNA20 XMNA21 |
+| nfet_01v8 | W 0.65 / L 0.15 | B1 | 2 | XMNB10 XMNB11 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A1 | 2 | XMPA10 XMPA11 |
+| pfet_01v8_hvt | W 1 / L 0.15 | A2 | 2 | XMPA20 XMPA21 |
+| pfet_01v8_hvt | W 1 / L 0.15 | B1 | 2 | XMPB10 XMPB11 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

@@ -5,6 +5,21 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 229.8 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__or2_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__or2_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.42 / L 0.15 | A | 1 | XMNA |
+| nfet_01v8 | W 0.42 / L 0.15 | B | 1 | XMNB |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | A | 1 | XMPA |
+| pfet_01v8_hvt | W 0.42 / L 0.15 | B | 1 | XMPB |
+| nfet_01v8 | W 0.65 / L 0.15 | y | 1 | XMNX |
+| pfet_01v8_hvt | W 1 / L 0.15 | y | 1 | XMPX |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |

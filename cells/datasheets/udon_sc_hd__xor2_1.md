@@ -5,6 +5,21 @@
 **Drive:** 1x; max load 0.1300 pF; FO4 delay 414.7 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__xor2_1
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+10 devices in cells/cdl/udon_sc_hd__xor2_1.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.65 / L 0.15 | A | 2 | XMNOA XMNA |
+| nfet_01v8 | W 0.65 / L 0.15 | B | 2 | XMNOB XMNB |
+| pfet_01v8_hvt | W 1 / L 0.15 | A | 2 | XMPOA XMPA |
+| pfet_01v8_hvt | W 1 / L 0.15 | B | 2 | XMPOB XMPB |
+| nfet_01v8 | W 0.65 / L 0.15 | o | 1 | XMNO |
+| pfet_01v8_hvt | W 1 / L 0.15 | o | 1 | XMPO |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |
