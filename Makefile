@@ -56,6 +56,13 @@ liberty: cells
 	$(VPY) -m characterization.clockcells
 	$(MAKE) nrbl-views
 
+# The yield reports from their commands, then every README figure, the core datasheets and every datasheet's
+# Devices section from the committed data (flow/figures.py); CI's stage `figures` compares them.
+.PHONY: figures
+figures: cells
+	$(VPY) -m flow.yield_reports
+	$(VPY) -m flow.figures
+
 include mk/nrbl.mk mk/block.mk mk/realblock.mk
 
 # Versioned library files in dist/udon_sc_hd-<version>/ (LEF, Liberty, Verilog, CDL, GDS) and the tag

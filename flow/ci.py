@@ -36,6 +36,9 @@ STAGES = [
      "udon-audit check on every cell"),
     ("yield", [PY, "-m", "udon_audit", "yield", "--gds", GDS, "--lef", LEF, "--json", str(CI / "yield.json")],
      "udon-audit yield on every cell"),
+    ("figures", [PY, "-m", "flow.figures", "--check"],
+     "the yield reports equal a fresh run of their commands; README figures, reports and datasheets made from "
+     "committed data (reports, Liberty, CDL, LEF) equal what that data gives"),
     ("sim", ["bash", "-c", f"{PY} -m characterization.functional --json {CI}/sim.json; r1=$?; "
              f"{PY} -m characterization.clkgen --corners tt ss --json {CI}/sim_clkgen.json; r2=$?; "
              f"{PY} -m characterization.tie --corners tt ss --json {CI}/sim_tie.json; r3=$?; "

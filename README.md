@@ -1,9 +1,10 @@
 # udon-audit
 
 A Python 3.11 QA kit for SkyWater SKY130 standard-cell libraries, proved on our own cell library
-**udon_sc_hd** (cells `udon_sc_hd__inv_1` and so on): inverters, buffers, clock cells (single and double
-height), a two-phase non-overlapping clock generator, a tie cell, logic cells (nand2/nor2 in three drives,
-a21oi, o21ai, nand3, nor3, and2, or2, xor2, xnor2, mux2) and a latch drawn by a netlist-driven generator,
+**udon_sc_hd** (<!--fig cells-->48<!--/fig--> cells, `udon_sc_hd__inv_1` and so on): inverters, buffers, clock cells (single
+and double height), a two-phase non-overlapping clock generator, a tie cell, logic cells (nand2/nor2 in three
+drives, a21oi, o21ai, nand3, nor3, and2, or2, xor2, xnor2, mux2), a latch and D flip-flops drawn by a
+netlist-driven generator,
 fill/decap/antenna-diode cells, and the cells of a bootstrapped serial-to-parallel register in non-ratioed
 bootstrap logic (NRBL), with a 32-stage register block placed and routed by OpenROAD.
 
@@ -20,7 +21,8 @@ the Makefile into a local venv `.venv` (Python 3.11: klayout, gdstk, PDKMaster, 
 A missing tool or kit gives one line naming it (exit 2), not a traceback.
 
 Other targets: `make cells` (GDS + LEF into `build/cells`), `make signoff [CELLS="inv_1 buf_2"]` (layout
-sign-off per cell), `make unit` (quick tests only), `make liberty`, `make nrbl-sim`, `make block`.
+sign-off per cell), `make unit` (quick tests only), `make liberty`, `make nrbl-sim`, `make block`, `make figures`
+(the figures of this README and the reports made from committed data, below).
 
 ## udon-audit check
 
@@ -47,20 +49,19 @@ and the sky130hs library as its platform ships it:
     udon-audit check --platform sky130hs --lef $P/lef/sky130_fd_sc_hs_merged.lef --gds $P/gds/sky130_fd_sc_hs.gds \
         --lib $P/lib/sky130_fd_sc_hs__tt_025C_1v80.lib --lib $P/lib/sky130_fd_sc_hs__tt_100C_1v80.lib --jobs 8 --json hs.json
 
-(`reports/kit_check.md`: 404 of 437 hd cells pass, 82 s with --jobs 8 on the shared machine (others held
-about 3 cores; the goal of 120 s on 8 cores is met as measured; 146-159 s when others ran 5-12 processes;
-before: 143 s with --jobs 8, 623-692 s with --jobs 3). `reports/kit_check_hs.md`: 4 of 390 hs cells pass
-(every other cell has the platform LEF's VNB/VPB met1 squares beyond the rails; 204 s with --jobs 8). Our
-46 cells: 18.4 s with --jobs 8 (goal 30 s; 31 s before, same load), the longest part OpenROAD's 17 s on
-dlxtp_1's chunk (the shape of its li1/met1, not the number of OBS rectangles: `cells/lef_writer.py` writes the fewest
-rectangles that tile the same metal, 171 -> 158 li1/met1 for dlxtp_1, and the time did not move).
-`reports/benchmark_check.md`.)
+Measured, each figure from the committed `--digest` of the run (`reports/*.json`; the commit, the load of the
+shared machine and the earlier runs beside each: `reports/kit_check.md`, `reports/benchmark_check.md`):
+`reports/kit_check.json`: <!--fig json | kit_check | summary/cells_pass-->404<!--/fig--> of <!--fig json | kit_check | summary/cells-->437<!--/fig--> hd cells pass, <!--fig json | kit_check | summary/seconds | .0f-->82<!--/fig--> s with
+--jobs <!--fig json | kit_check | summary/jobs-->8<!--/fig--> (issue 15's goal: 120 s on 8 cores). `reports/kit_check_hs.json`: <!--fig json | kit_check_hs | summary/cells_pass-->4<!--/fig--> of <!--fig json | kit_check_hs | summary/cells-->390<!--/fig--> hs
+cells pass (every other cell has the platform LEF's VNB/VPB met1 squares beyond the rails), <!--fig json | kit_check_hs | summary/seconds | .0f-->239<!--/fig--> s with
+--jobs <!--fig json | kit_check_hs | summary/jobs-->4<!--/fig-->. `reports/check_udon.json`, our library as `make audit` checks it: <!--fig json | check_udon | summary/cells_pass-->48<!--/fig--> of <!--fig json | check_udon | summary/cells-->48<!--/fig--> cells
+pass, <!--fig json | check_udon | summary/seconds | .1f-->84.3<!--/fig--> s with --jobs <!--fig json | check_udon | summary/jobs-->2<!--/fig--> (issue 15's goal: 30 s).
 
 Platform facts come from the platform's own files (`$FLOW_HOME/platforms/PLATFORM`), never typed in:
-sites from its tech LEF (config.mk `TECH_LEF`: `unithd` 0.46 x 2.72, `unit` 0.48 x 3.33 for sky130hs),
+sites from its tech LEF (config.mk `TECH_LEF`: `unithd` <!--fig platform | sky130hd | site_width-->0.46<!--/fig--> x <!--fig platform | sky130hd | row_height-->2.72<!--/fig-->, `unit` <!--fig platform | sky130hs | site_width-->0.48<!--/fig--> x <!--fig platform | sky130hs | row_height-->3.33<!--/fig--> for sky130hs),
 li1/met1..met5 tracks from `make_tracks.tcl`, the tap distance from `tapcell.tcl`, the tap cell
 (`TAP_CELL_NAME`), the fill cells (`FILL_CELLS`) and the library's cell LEF (`SC_LEF`) from `config.mk`;
-the GDS is the one of `GDS_FILES` that holds the tap cell; the nwell lower edge (hd 1.305, hs 1.66) and the
+the GDS is the one of `GDS_FILES` that holds the tap cell; the nwell lower edge (hd <!--fig platform | sky130hd | nwell_y-->1.305<!--/fig-->, hs <!--fig platform | sky130hs | nwell_y-->1.66<!--/fig-->) and the
 met1/li1 rails (the full-width bands of the tap cell's merged met1 and li1) are measured on the tap cell in
 that GDS. The abutment neighbours are the platform library's own tap cell and `LIBRARY__inv_1` (the tap
 cell's prefix), sized by `SC_LEF`. The LEF reader is our own (`udon_audit/lef.py`), with line-numbered errors.
@@ -71,16 +72,16 @@ cell's prefix), sized by `SC_LEF`. The LEF reader is our own (`udon_audit/lef.py
 | `grid` | width a multiple of the site, height one of the tech LEF's CORE site heights, origin 0,0; every li1 pin holds a crossing of the li1 x and y tracks |
 | `wells` | nwell from the platform's fixed y to the row top across the whole width (cells without pfet too); tap policy: taps only from the kit tap cells at the tapcell.tcl distance, a cell with its own tap is reported |
 | `pin_access` | per signal pin, the met1-track points where an mcon with its li1/met1 enclosures fits inside the pin without a spacing error (rules from PDKMaster); cross-checked with OpenROAD `pin_access`: both counts per pin, fail where either finds none |
-| `lef_gds` | SIZE equals the GDS boundary (prBoundary 235/4, else areaid.sc), SITE exists and fits, SYMMETRY X Y, every PIN shape inside a GDS shape of its layer on the net labelled with the pin's name (by connectivity, `udon_audit/nets.py`: poly, diff, tap, nwell, licon, li1, mcon, met1, via, met2; a net labelled once on li1 passes for its met1 shapes; another net's label is `pin_label_other`, no label `pin_unlabelled`), OBS covers the rest of the metal, ANTENNAGATEAREA/ANTENNADIFFAREA of each signal pin equal the GDS (poly∩diff and diff−poly area on the pin's net, `udon_audit/antenna.py`; kit: 1763 signal pins compared (probe_p_8/probec_p_8 X have no li1/met1 label), 2 differ: `diode_2` DIODE gate, `macro_sparecell` LO diff) |
+| `lef_gds` | SIZE equals the GDS boundary (prBoundary 235/4, else areaid.sc), SITE exists and fits, SYMMETRY X Y, every PIN shape inside a GDS shape of its layer on the net labelled with the pin's name (by connectivity, `udon_audit/nets.py`: poly, diff, tap, nwell, licon, li1, mcon, met1, via, met2; a net labelled once on li1 passes for its met1 shapes; another net's label is `pin_label_other`, no label `pin_unlabelled`), OBS covers the rest of the metal, ANTENNAGATEAREA/ANTENNADIFFAREA of each signal pin equal the GDS (poly∩diff and diff−poly area on the pin's net, `udon_audit/antenna.py`; on the kit: `reports/kit_check.md`) |
 | `double_height` | cells two rows high: a SITE of their own, VGND on both outer rails, VPWR on the middle one (LEF and GDS) |
 | `views` | with `--lib` / `--verilog` (else not applicable): LEF pins against every Liberty file that holds the cell (signal pin set, DIRECTION, Liberty `clock : true` against LEF `USE CLOCK`, each pg_pin's pg_type against LEF `USE POWER`/`GROUND`) and against every definition of its Verilog module (ports other than LEF power pins, direction); a cell in no Liberty (except CORE SPACER/WELLTAP cells) or no Verilog given is a finding; readers `udon_audit/liberty.py`, `udon_audit/verilog_ports.py` (line-numbered errors) |
 
 **Batches and `--jobs`.** The tools run for many cells at once (`tasks`/`run_task`/`absorb` in
-`udon_audit/checks/__init__.py`): abutment writes up to 25 (Magic) or 50 (KLayout) cells' arrays into one
-GDS, each array flattened into a cell of its own and stacked 20 um apart (beyond every rule's reach,
+`udon_audit/checks/__init__.py`): abutment writes up to <!--fig const | udon_audit.checks.abutment | BATCH_CELLS | magic-->25<!--/fig--> (Magic) or <!--fig const | udon_audit.checks.abutment | BATCH_CELLS | klayout-->50<!--/fig--> (KLayout) cells' arrays into one
+GDS, each array flattened into a cell of its own and stacked <!--fig const | udon_audit.checks.abutment | BATCH_GAP_UM-->20<!--/fig--> um apart (beyond every rule's reach,
 Magic's LU.2/LU.3 look 15 um for a tap); Magic loads each array cell in turn in one process, the KLayout
 deck runs once on the flattened batch and each error box goes back to its array by position, then to its
-pair as before (a box outside every array fails the batch). pin_access runs OpenROAD on chunks of up to 25
+pair as before (a box outside every array fails the batch). pin_access runs OpenROAD on chunks of up to <!--fig const | udon_audit.checks.pin_access | OR_CHUNK-->25<!--/fig-->
 cells. There is at least one batch per job and tool (two OpenROAD chunks per job). `--jobs N` bounds every
 process the check starts: N workers run the batches (longest first), each starting one single-threaded tool
 at a time (Magic; KLayout with `thr=1`; OpenROAD with `set_thread_count 1`), and a cell's own checks run in
@@ -90,7 +91,7 @@ precompute) and sends each cell its part. A batch that fails (a tool without a r
 check (`<check>.error`), never passes it. A batch finds what the arrays alone find (test on three kit cells).
 OpenROAD and KLayout run with jemalloc preloaded where Debian's libjemalloc2 is installed, else with glibc's
 per-thread cache raised (`udon_audit/eda.py` `alloc_env`: both spend much of their time in malloc; the same
-results, OpenROAD ~1.5-2x faster); Magic reads a batch of flat arrays without queueing it for DRC (`gds
+results, faster: `reports/benchmark_check.md`); Magic reads a batch of flat arrays without queueing it for DRC (`gds
 drccheck false`), so each array is checked once. Progress on stderr says when each batch and cell finished.
 
 ### udon-audit rank
@@ -146,12 +147,20 @@ checks with projection metrics.
 
 **Score = 100 x C x M.** C is the share of connections with two or more cuts or one cut and no room for a
 second (an avoidable single cut counts 0). M = 1 - (edge length in pairs closer than the relaxed rule) /
-(perimeter of the layers each rule checks), a stand-in for critical area. **Threshold 80**: across the 442 kit
-cells M is never below 0.818, so no cell drawn no tighter than the kit fails on margins; an inv_1-sized cell
-fails with one avoidable single cut. With the deck's second-cut rules the kit itself has 1327 avoidable single
-cuts in 280 cells and 169 of its 442 cells score below 80 (`reports/yield_kit.md`, hints checked DRC-clean by
-adding the cut): 80 is not the floor of the production library, it marks the kit's habit of one-cut contacts.
-Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
+(perimeter of the layers each rule checks), a stand-in for critical area. **Threshold 80**: across the <!--fig json | yield_kit | cells-->442<!--/fig--> kit
+cells M is never below <!--fig json | yield_kit | margin_share/min | .4f-->0.8177<!--/fig-->, so no cell drawn no tighter than the kit fails on margins; an inv_1-sized
+cell fails with one avoidable single cut. Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
+
+The kit itself (`reports/yield_kit.md`, written from the command it names and rerun in CI): <!--fig yield_avoidable | kit-->64<!--/fig-->
+avoidable single cuts in <!--fig json | yield_kit | cells_with_avoidable-->50<!--/fig--> cells; <!--fig json | yield_kit | pass-->436<!--/fig--> pass and <!--fig json | yield_kit | fail-->6<!--/fig--> of its <!--fig json | yield_kit | cells-->442<!--/fig--> cells score below 80. These
+counts are right. The 1327 avoidable single cuts in 280 cells and 169 cells below 80 stated here before are what
+the same command gave before c26aa72 (rerun at its parent: 273 pass / 169 fail, 1327 in 280 cells): the room
+for a second diffusion cut was the whole diffusion shape less the gates' spacing, so it reached across a gate
+onto the next source/drain island. A cut there is DRC-clean (the 90 hints that were checked by adding the cut),
+but it joins the contact's li1 to another node: another circuit, not a second cut of the same connection.
+c26aa72 keeps the room on the cut's own island (`udon_audit/yield_geom.py`;
+`tests/test_yield.py::test_room_for_a_second_cut_on_another_node_does_not_count`) and the report was not rerun
+then; the kit's fails are now the cells listed in its report.
 
 ## Our cells (udon_sc_hd)
 
@@ -165,11 +174,10 @@ routing, second cuts where the yield geometry finds room); the search (`python -
 second per cell. Hand-written schematics in `cells/cdl/`; committed views in `cells/views/` (LEF, Liberty,
 Verilog) and datasheets in `cells/datasheets/`.
 
-State of the generated cells (48 cells in the library; every one: Magic/KLayout DRC 0/0 between taps and in
+State of the generated cells (<!--fig cells-->48<!--/fig--> cells in the library; every one: Magic/KLayout DRC 0/0 between taps and in
 abutment arrays, LVS match, udon-audit check and yield pass): nand2_1/2/4, nor2_1/2/4, a21oi_1/2, o21ai_1/2,
-nand3_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, mux2_1, dlxtp_1, dfxtp_1 and dfxtp_2. At the kit's width: all
-but nand2_4 (4.60 vs 4.14 um), xor2_1 (3.68 vs 3.22), mux2_1 (4.60 vs 4.14, NAND-NAND), dlxtp_1 (6.44 vs 5.52)
-and the flip-flops (11.50 vs 7.36 / 7.82). Cells whose li1 alone does not close use met1 hops (declared as pin
+nand3_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, mux2_1 (NAND-NAND), dlxtp_1, dfxtp_1 and dfxtp_2. At the kit's
+width (LEF SIZE) all but <!--fig wider | logic sequential-->dfxtp_1 (11.50 vs 7.36 um), dfxtp_2 (11.50 vs 7.82 um), dlxtp_1 (6.44 vs 5.52 um), mux2_1 (4.60 vs 4.14 um), nand2_4 (4.60 vs 4.14 um), xor2_1 (3.68 vs 3.22 um)<!--/fig-->. Cells whose li1 alone does not close use met1 hops (declared as pin
 where the net is a pin, else OBS): nand2_2/4, nor2_2/4, a21oi_2, o21ai_1/2, xor2_1, xnor2_1, mux2_1, dlxtp_1 and
 the flip-flops. The flip-flops are drawn in blocks (master latch with its clock inverter, slave latch with its
 two, output inverter), each searched and routed as a small cell in the router's "hv" style (li1 vertical,
@@ -177,26 +185,29 @@ met1 horizontal), then joined one site apart (cells/README.md). dfrtp_1 and edfx
 and CDL-level Liberty committed) are not drawn: their blocks route but the join does not (reports/unmet.tsv).
 Sequential views (`characterization.seqlib`, `seqverilog`, `seqresim`, `seqppa`): Liberty at the four corners
 from `characterization.seqchar` on the Magic R+C extraction of dlxtp_1, dfxtp_1 and dfxtp_2 (on the CDL for
-dfrtp_1 and edfxtp_1, stated per cell in the file; 20 cell-corners, 1290 s wall on 7 jobs), Verilog models
-with specify and timing checks, `reports/ppa_seq.md` and the datasheets. dfxtp_1 against the kit's (its
-schematic, no parasitics) at tt: area 31.28 vs 20.02 um2, CK->Q 0.40/0.41 vs 0.26/0.22 ns, setup 0.27 vs
-0.08 ns, clock energy 33 vs 17 fJ, CLK pin 5.3 vs 1.3 fF (each latch's transmission gate and feedback take
-CLK itself beside its own clock inverter).
+dfrtp_1 and edfxtp_1, stated per cell in the file), Verilog models with specify and timing checks,
+`reports/ppa_seq.md` and the datasheets. dfxtp_1 against the kit's (its schematic, no parasitics) at tt
+(`reports/ppa_seq.md`): area <!--fig table | ppa_seq.md | dfxtp_1 vs | area um2 | ours-->31.28<!--/fig--> vs <!--fig table | ppa_seq.md | dfxtp_1 vs | area um2 | kit-->20.02<!--/fig--> um2, CK->Q <!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q rise ns | ours | .2f-->0.40<!--/fig-->/<!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q fall ns | ours | .2f-->0.41<!--/fig--> vs
+<!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q rise ns | kit | .2f-->0.26<!--/fig-->/<!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q fall ns | kit | .2f-->0.22<!--/fig--> ns, setup <!--fig table | ppa_seq.md | dfxtp_1 vs | setup ns | ours | .2f-->0.27<!--/fig--> vs <!--fig table | ppa_seq.md | dfxtp_1 vs | setup ns | kit | .2f-->0.08<!--/fig--> ns, clock energy <!--fig table | ppa_seq.md | dfxtp_1 vs | energy/clock, Q held fJ | ours | .0f-->33<!--/fig--> vs <!--fig table | ppa_seq.md | dfxtp_1 vs | energy/clock, Q held fJ | kit | .0f-->17<!--/fig--> fJ,
+CLK pin <!--fig table | ppa_seq.md | dfxtp_1 vs | clock pin cap fF | ours | .1f-->5.3<!--/fig--> vs <!--fig table | ppa_seq.md | dfxtp_1 vs | clock pin cap fF | kit | .1f-->1.3<!--/fig--> fF (each latch's transmission gate and feedback take CLK itself beside its own
+clock inverter).
 Generator search time per cell: `reports/benchmark_generator.md`.
 
-**Inverters, buffers and clock cells at the kit's area (issue 18).** All 13 core cells and both
-double-height clock cells are at or under the area of the kit cell of the same function and drive
-(`reports/ppa.md`, `reports/ppa_clocking.md`). The inverter chains use a 0.43 um gate pitch over a shared
+**Inverters, buffers and clock cells at the kit's area (issue 18).** Core cells over the area of the kit cell of
+the same function and drive (`reports/ppa.md`): <!--fig ppa_over | area_um2 | core-->none<!--/fig-->; clkbuf_16 and clkinv_16 have the kit's area
+(<!--fig table | ppa_clocking.md | Issue-5 | clkbuf_16 ; udon | area (um2)-->25.02<!--/fig--> and <!--fig table | ppa_clocking.md | Issue-5 | clkinv_16 ; udon | area (um2)-->30.03<!--/fig--> um2, `reports/ppa_clocking.md`). The inverter chains use a 0.43 um gate pitch over a shared
 contact (licon.11's 0.055 without areaid.sc; the kit's 0.42 is inside its areaid.sc) and end their diffusion
 0.04 beside the end contacts; buf_1/2/4 and clkbuf_4 (one-finger first stage) have a layout of their own
-(`cells/README.md`). FO4 at most 0.5 % over the kit cell extracted like ours (buf_16, +9 % before, now
-with a 6-finger first stage; the others 0 to 12 % under it); internal energy at FO4 under the kit's extracted cell for every one
-(buf_1 7.91 vs 8.49, buf_2 14.10 vs 14.43, buf_4 26.39 vs 26.50 fJ). buf_1 and buf_2 have one nfet and one pfet
-width each (0.42/0.79, 0.58/0.90 um): a narrower first stage at the shared contact column needs 0.475 um between
-the two gates (poly.7), which their kit widths do not leave. clkbuf_16 (4.60 x 5.44 um, 4 + 14 fingers) and
-clkinv_16 (5.52 x 5.44 um, 22 + 22 fingers, input fed at the middle on met1) fill both rows; at 122 ps / 129
-fF they are faster than the kit cells extracted like ours (220.2 vs 234.2 ps, 108.2 vs 113.3 ps mean) but not
-than the kit's spice netlists (186.0, 100.3 ps: no wiring, no diffusion areas; rows of the unmet list).
+(`cells/README.md`). FO4 against the kit cell extracted like ours (`reports/ppa.md`, column `ours vs kit pex`),
+over the core cells: <!--fig ppa_range | fo4_ps | core-->-11.9 % (clkinv_4) to +1.9 % (buf_8)<!--/fig-->; slower than it: <!--fig ppa_over | fo4_ps | core-->inv_1, buf_8, buf_16<!--/fig--> (buf_8
+<!--fig ppa | buf_8 | fo4_ps-->134.2 vs 131.7<!--/fig--> ps, input capacitance <!--fig ppa | buf_8 | cin_ff | .2f-->4.79 vs 7.34<!--/fig--> fF). Internal energy at FO4 against the kit's extracted cell:
+<!--fig ppa_range | energy_fj | core-->-33.2 % (clkinv_2) to -0.0 % (inv_1)<!--/fig-->. buf_1 and buf_2 have one nfet and one pfet width each (<!--fig widths | buf_1-->0.42/0.79<!--/fig-->,
+<!--fig widths | buf_2-->0.58/0.90<!--/fig--> um, cells/cdl): a narrower first stage at the shared contact column needs 0.475 um between
+the two gates (poly.7), which their kit widths do not leave. clkbuf_16 (<!--fig size | clkbuf_16-->4.60 x 5.44<!--/fig--> um, <!--fig fingers | clkbuf_16-->4 + 14<!--/fig--> nfets per
+stage) and clkinv_16 (<!--fig size | clkinv_16-->5.52 x 5.44<!--/fig--> um, <!--fig fingers | clkinv_16-->22<!--/fig--> nfets, input fed at the middle on met1) fill both rows; at
+122 ps / 129 fF (`reports/ppa_clocking.md`, mean delay) they take <!--fig table | ppa_clocking.md | Issue-5 | clkbuf_16 ; udon | mean-->220.2<!--/fig--> and <!--fig table | ppa_clocking.md | Issue-5 | clkinv_16 ; udon | mean-->108.2<!--/fig--> ps,
+the kit cells extracted like ours <!--fig table | ppa_clocking.md | Issue-5 | clkbuf_16 ; kit pex | mean-->234.2<!--/fig--> and <!--fig table | ppa_clocking.md | Issue-5 | clkinv_16 ; kit pex | mean-->113.3<!--/fig--> ps, the kit's spice netlists <!--fig table | ppa_clocking.md | Issue-5 | clkbuf_16 ; kit | mean-->186.0<!--/fig--> and
+<!--fig table | ppa_clocking.md | Issue-5 | clkinv_16 ; kit | mean-->100.3<!--/fig--> ps (no wiring, no diffusion areas; rows of the unmet list).
 
 **Generator: gdstk, not c4m-flexcell.** The first choice was PDKMaster with c4m-flexcell on a canvas
 retemplated to 2.72 um rows and the 0.46 um site. `python -m cells.flexcell_probe` builds that canvas and puts
@@ -206,7 +217,7 @@ lower diffusion that Magic reads as a tap, implant bands unlike the kit's), so r
 the frame and the compaction. We draw with gdstk in our own flexcell-style finger generator instead.
 
 Row template: 2.72 um (5.44 um double height), `unithd` site 0.46 um, met1 rails 0.48 um centred on the cell
-edges, nwell from y=1.305 (measured on the kit tap cell), pfet_01v8_hvt pull-ups, nfet_01v8 pull-downs, no
+edges, nwell from y=<!--fig platform | sky130hd | nwell_y-->1.305<!--/fig--> (measured on the kit tap cell), <!--fig model | inv_1 | XMP0-->pfet_01v8_hvt<!--/fig--> pull-ups, <!--fig model | inv_1 | XMN0-->nfet_01v8<!--/fig--> pull-downs, no
 taps inside the cells (the kit's `tapvpwrvgnd_1` provides them).
 
 ## Cell sign-off, views and characterization
@@ -249,45 +260,46 @@ and `reports/nrbl_outputs.png`. The circuit and figures are in `reports/nrbl.md`
 The stage is the letter's with an isolation device: iso (gate VPWR) between the precharge node D and the
 bootstrapped enable gate G, so only G (en's and Cb's gates, iso's source) goes above the clock; D, SO and the
 pass and reset devices stay below it (issue 16: before, pa and the reset saw 2.80 V at tt). VPWR biases iso's
-gate only (no DC current). The stage is nfet_01v8_lvt (lvtn over both strips, raised to y 0.37 so that lvtn
-keeps 0.38 um from a mirrored row's; no hvtp), 10.12 x 2.72 um; nrbl_in's switch is low-Vt too (without it
-the register does not walk at ss_n40C_1v60) and it has a hold capacitor on its Q (in the routed block its Q
-wire beside stage 0's output lifted it to 2.07 V while its gate was at 0 V; now 1.48 V). Thick-oxide devices
+gate only (no DC current). The stage's devices are <!--fig model | nrbl_stage-->nfet_01v8_lvt<!--/fig--> (lvtn over both strips, raised to y 0.37 so that
+lvtn keeps 0.38 um from a mirrored row's; no hvtp), <!--fig size | nrbl_stage-->10.12 x 2.72<!--/fig--> um; nrbl_in's switch is low-Vt too
+(<!--fig model | nrbl_in | XIN-->nfet_01v8_lvt<!--/fig-->; without it the register did not walk at ss_n40C_1v60) and it has a hold capacitor on its Q
+(issue 16: in the routed block its Q wire beside stage 0's output lifted it to 2.07 V while its gate was at 0 V). Thick-oxide devices
 (nfet_g5v0d10v5), the first way out, do not fit the row: Magic's full deck wants a 5 V diffusion 0.825 um
 from any 1.8 V nwell (`MV diffusion to LV nwell spacing`, 12 boxes on a drawn stage with hvi abutting the
 nwell, with and without `gds maskhints`), i.e. below y 0.48, where 0.42 um of diffusion and its 0.3/0.36 um
 spacings to a mirrored row's diffusion do not fit.
 
-Measured on extracted cells (tt / ss): walk passes (ff and ss_n40C_1v60 too); gate-oxide voltage at most
-1.84 / 1.64 V (iso), within the 1.95 V rating of nfet_01v8 and nfet_01v8_lvt (SkyWater PDK device pages, V_GS
-range where the models are valid), and within it at ss_n40C_1v60; at ff (clock, sin and VPWR at 1.95 V, the
-rating itself) iso reaches 1.995 V and en 1.964 V: reported, not met (reports/unmet.tsv). Why, measured by
-`make nrbl-ff-study` (`python -m characterization.nrbl.ff_study`, reports/nrbl_ff.md, 3 min on 3 cores): an
-idle stage's G and D keep the charge they had when the reset device let them go, at the end of the phase after
-the stage's own, as CKB and SO fall together: 45 mV below ground, lowest in the gaps between the clocks, and
-iso's gate is VPWR. Without any wire capacitance between the stage's nets they still fall to 27 mV below ground
-(the devices' own overlaps); a regular-Vt reset device or a reset into CK instead of Q leaves them as deep; iso's
-gate 40 mV below VPWR stops the walk at ss_n40C_1v60 (it walks at 20 mV below); no kit device clamps a node
-above about -0.5 V (junction) or -Vt (diode-connected nfet), and no net of the stage is high only while it is
-idle (a keeper's gate). The nominal walk (oxides, energy) runs at reltol 1e-5: at ngspice's default 1e-3 the
-trapezoidal rule rang for a time step where a strong device empties a node within a clock ramp, and at ff
-nrbl_in's switch, di and nrbl_end's reset read 1.960-1.970 V and iso 2.003 V (1.950 and 1.995 V at 1e-5 and
-1e-6). Stated figures (bisection boundary with guard band, passing on 2 ns / 20 ns-gap and
-10 ns / 100 ns-gap clocks): minimum clock height 1.29 / 1.22 V, overlap tolerance 1245 / 1215 ns (minimum
-gap -1245 / -1215 ns), 125 C hold low phase 58.6 / 107 us, shortest flat top 40 / 250 ns. Margin: at
-ss_100C_1v60 the walk passes with a 1.50 V clock and +2 fF on every boot node G and every precharge node, on
-both clock shapes. One token at a time: a second token loaded 8 phases behind the first makes the walk fail
-(datasheets: an operating condition). Letter comparison: see reports/nrbl.md (at tt the letter's Vboot =
-Cp/(Cb+Cp) Vclk is 0.16 V against a simulated bootstrap step of about 1.6 V, close to Cb/(Cb+Cp) Vclk).
+Measured on extracted cells (`reports/nrbl.json`): the walk passes at <!--fig nrbl_walks-->tt, ss, ff, ss_n40C_1v60<!--/fig-->; largest gate-oxide voltage
+at tt <!--fig oxide | tt-->1.84 V (nrbl_stage XISO)<!--/fig-->, at ss <!--fig oxide | ss-->1.64 V (nrbl_stage XISO)<!--/fig-->, at ss_n40C_1v60 <!--fig oxide | ss_n40C_1v60-->1.64 V (nrbl_stage XISO)<!--/fig-->, against the <!--fig json | nrbl | corners/tt/stress/nrbl_stage XISO/rating | .2f-->1.95<!--/fig--> V rating of
+nfet_01v8 and nfet_01v8_lvt (SkyWater PDK device pages, V_GS range where the models are valid); at ff (clock,
+sin and VPWR at 1.95 V, the rating itself) iso reaches <!--fig json | nrbl | corners/ff/stress/nrbl_stage XISO/v | .3f-->1.995<!--/fig--> V and en <!--fig json | nrbl | corners/ff/stress/nrbl_stage XEN/v | .3f-->1.964<!--/fig--> V: reported, not met
+(reports/unmet.tsv). Why, measured by `make nrbl-ff-study` (`python -m characterization.nrbl.ff_study`,
+reports/nrbl_ff.md and .json): an idle stage's G and D keep the charge they had when the reset device let them
+go, at the end of the phase after the stage's own, as CKB and SO fall together: <!--fig json | nrbl_ff | variants/0/lowest/0 | neg.0f-->45<!--/fig--> mV below ground, lowest in
+the gaps between the clocks, and iso's gate is VPWR. Without any wire capacitance between the stage's nets they
+still fall to <!--fig json | nrbl_ff | variants/2/lowest/0 | neg.0f-->27<!--/fig--> mV below ground (the devices' own overlaps); with a regular-Vt reset device to <!--fig json | nrbl_ff | variants/3/lowest/0 | neg.0f-->46<!--/fig--> mV, with
+the reset into CK instead of Q to <!--fig json | nrbl_ff | variants/4/lowest/0 | neg.0f-->32<!--/fig--> mV; at ss_n40C_1v60 the walk stops with iso's gate (VPWR) at
+<!--fig json | nrbl_ff | vpwr/2/vpwr | .2f-->1.56<!--/fig--> V and walks at <!--fig json | nrbl_ff | vpwr/1/vpwr | .2f-->1.58<!--/fig--> V; no kit device clamps a node above about -0.5 V (junction) or -Vt (diode-connected
+nfet), and no net of the stage is high only while it is idle (a keeper's gate). The nominal walk (oxides,
+energy) runs at reltol <!--fig json | nrbl | nominal_reltol | g-->1e-05<!--/fig-->: at ngspice's default 1e-3 the trapezoidal rule rang for a time step where a
+strong device empties a node within a clock ramp, and at ff nrbl_in's switch, di and nrbl_end's reset read
+<!--fig json | nrbl_ff | tolerance/0/stress/nrbl_in XIN/v | .3f-->1.960<!--/fig-->, <!--fig json | nrbl_ff | tolerance/0/stress/nrbl_stage XDI/v | .3f-->1.970<!--/fig--> and <!--fig json | nrbl_ff | tolerance/0/stress/nrbl_end XRS/v | .3f-->1.967<!--/fig--> V and iso <!--fig json | nrbl_ff | tolerance/0/stress/nrbl_stage XISO/v | .3f-->2.003<!--/fig--> V (<!--fig json | nrbl_ff | tolerance/2/stress/nrbl_in XIN/v | .3f-->1.950<!--/fig-->, <!--fig json | nrbl_ff | tolerance/2/stress/nrbl_stage XDI/v | .3f-->1.950<!--/fig-->, <!--fig json | nrbl_ff | tolerance/2/stress/nrbl_end XRS/v | .3f-->1.950<!--/fig--> and <!--fig json | nrbl_ff | tolerance/2/stress/nrbl_stage XISO/v | .3f-->1.995<!--/fig--> V at 1e-5). Stated
+figures tt / ss (bisection boundary with guard band, passing on 2 ns / 20 ns-gap and 10 ns / 100 ns-gap
+clocks): minimum clock height <!--fig json | nrbl | corners/tt/stated/min clock height/value | g-->1.29<!--/fig--> / <!--fig json | nrbl | corners/ss/stated/min clock height/value | g-->1.22<!--/fig--> V, overlap tolerance <!--fig json | nrbl | corners/tt/stated/overlap tolerance/value | g-->1245<!--/fig--> / <!--fig json | nrbl | corners/ss/stated/overlap tolerance/value | g-->1215<!--/fig--> ns,
+125 C hold low phase <!--fig json | nrbl | corners/tt/stated/125 C hold: low phase/value | .1f-->58.6<!--/fig--> / <!--fig json | nrbl | corners/ss/stated/125 C hold: low phase/value | .1f-->107.1<!--/fig--> us, shortest flat top <!--fig json | nrbl | corners/tt/stated/shortest flat top/value | g-->40<!--/fig--> / <!--fig json | nrbl | corners/ss/stated/shortest flat top/value | g-->250<!--/fig--> ns. Margin: at
+<!--fig json | nrbl | margin/corner-->ss_100C_1v60<!--/fig--> the walk passes with a <!--fig json | nrbl | margin/vclk | .2f-->1.50<!--/fig--> V clock and +<!--fig json | nrbl | margin/boot_cap_ff | g-->2<!--/fig--> fF on every boot node G and every
+precharge node, on both clock shapes. One token at a time: a second token loaded <!--fig json | nrbl | corners/tt/one_token/spacing-->8<!--/fig--> phases behind the
+first makes the walk fail (datasheets: an operating condition). Letter comparison: see reports/nrbl.md (at tt
+the letter's Vboot = Cp/(Cb+Cp) Vclk is <!--fig json | nrbl | parasitics/tt/letter_vboot | .2f-->0.16<!--/fig--> V against a simulated bootstrap step of <!--fig json | nrbl | parasitics/tt/sim_step | .2f-->1.60<!--/fig--> V, close to
+Cb/(Cb+Cp) Vclk = <!--fig json | nrbl | parasitics/tt/divider_cb | .2f-->1.64<!--/fig--> V).
 
 The register's end: `nrbl_end` sits on the last stage's SO node, a capacitor holding it through the next
 phase and an nfet that empties it when the serial input loads the next token (`reports/nrbl_end.md`, made on
 the issue-6 stage, `python -m characterization.nrbl.end_variants`).
 
 Energy (`characterization/nrbl/energy.py`, net energy from the clocks, serial input and VPWR in the nominal
-two-token walk): see reports/nrbl.md (110 / 114 fJ per clock pulse at tt / ss; 117 / 123 at ngspice's default
-tolerance). Area: nrbl_stage is 27.53 um2 (10.12 x 2.72 um), the
-kit's flip-flop sky130_fd_sc_hd__dfxtp_1 20.02 um2 (`reports/nrbl_vs_kit.md`).
+two-token walk): <!--fig json | nrbl | corners/tt/energy/per_phase_fj | .0f-->110<!--/fig--> / <!--fig json | nrbl | corners/ss/energy/per_phase_fj | .0f-->114<!--/fig--> fJ per clock pulse at tt / ss (reports/nrbl.md). Area: nrbl_stage is <!--fig area | nrbl_stage-->27.53<!--/fig--> um2
+(<!--fig size | nrbl_stage-->10.12 x 2.72<!--/fig--> um), the kit's flip-flop sky130_fd_sc_hd__dfxtp_1 <!--fig area | dfxtp_1 | kit-->20.02<!--/fig--> um2 (`reports/nrbl_vs_kit.md`).
 
 ## Blocks (issue 7)
 
@@ -296,7 +308,7 @@ kit's flip-flop sky130_fd_sc_hd__dfxtp_1 20.02 um2 (`reports/nrbl_vs_kit.md`).
 (`block/flow.tcl`: `-additional_sites unithddbl`, platform tapcell and pdn, no CTS or resizing on our cells),
 merges with the kit tap/fill cells in KLayout, and runs Magic and KLayout DRC, netgen LVS against the Verilog
 with our CDLs, OpenSTA at tt and ss, and a token walk on the extracted routed register at tt and ss (it fails
-too if a precharge node rises above 1.95 V: at 2 us periods they peak at 1.63 / 1.38 V). `reports/block.md`
+too if a precharge node rises above 1.95 V; their peaks at tt and ss: `reports/block.md`). `reports/block.md`
 and `reports/block.png` give the figures. Nothing routed is committed.
 
 ## A real block through OpenROAD-flow-scripts (issue 14)
@@ -367,6 +379,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss |
 | realblock | gcd_step and gcd through ORFS on udon_sc_hd, signed off (route, DRC 0/0, LVS, STA at 4 corners, GLS with SDF) |
+| figures | `reports/yield_kit.md`, `reports/yield_udon.md` and their digests equal a fresh run of the command each names (`python -m flow.yield_reports --check`); every README figure (a marked span, below) equals what its data gives; `reports/ppa.md` and the core datasheets equal what their writers make of `reports/ppa.json` and the committed Liberty; every datasheet's Devices section is its CDL's and no datasheet states a device model or size outside it |
 | slow | every damaged copy caught (tool-running tests) |
 
 The sim column of the summary table comes from the sim stage (logic, clkgen2ph_1, conb_1) and from the nrbl
@@ -378,25 +391,26 @@ ngspice runs one process per usable core, each with `OMP_NUM_THREADS=1` and `OMP
 sharing 2 cores took over 100 s each on a deck that takes 15 s, and the NRBL acceptance ran 14 minutes
 instead of 2.
 
-Measured on 2 cores (`taskset -c 0,1` on an otherwise idle 8-core machine, fresh clone, `CI=true bash
-.ci/run`, at fdb913d): 780 s, 138 passed, 0 failed (unit 7, build 0, layout 72, check 47, yield 3, sim 19,
-liberty 267, resim 34, views 1, nrbl 105, block 60, slow 166); at 26a6114 (two-token NRBL walk, oxide
-stress and energy in the acceptance): 1030 s (liberty 379, nrbl 150, slow 199), 138 passed. The budget is 60 minutes.
-Issue 16's stages alone, `taskset -c 0,1` on the shared machine (not idle): nrbl 245 s, block 172 s, the NRBL
-Liberty 16 s and resim 8 s; its new slow tests about 75 s.
-The corner ss_n40C_1v60 adds to the liberty stage 158 s on 2 cores (taskset -c 0,1, the three families at
-that corner alone, machine load ~5: core 87 s, clocking 64 s, NRBL 7 s); the three commands of the stage took
-536 s for three corners and 779 s for four on 2 cores while the machine's load rose from 3 to 17, so no idle
-figure. The list of unmet figures takes about 2 s at the end of the run.
+**Figures in this README** are marked spans (an HTML comment `fig NAME | ARG ...` before the value and `/fig`
+after it, invisible when rendered) that `python -m flow.figures` rewrites from committed data: a report's JSON (`reports/*.json`) or
+Markdown table, the LEF, the CDL, a constant of the code, the platform's files (`flow/figures.py` names each
+kind). `tests/test_figures.py` and the CI stage `figures` fail on a span that differs from its data. A figure
+that takes an expensive command (the kit check, ppa with the kit's extraction, the NRBL acceptance, ORFS)
+stays in its report, with the command and commit named there, and is quoted here only through a span.
+
+Stage times: `reports/benchmark_ci.md`, each run with its commit, cores and machine load (the budget is 60
+minutes on 2 cores). The stage `figures` reruns the yield reports' commands (the kit's 442 cells and ours) and
+compares every README figure, report and datasheet made from committed data (`python -m flow.figures --check`).
 
 ## Corner ss_n40C_1v60 (issue 17)
 
-At 1.60 V cold is slower than hot: OpenSTA's chain of the 13 core cells takes 2.098 ns at ss_n40C_1v60
-against 1.759 ns at ss_100C_1v60 (+19 %). Corners are data (`characterization/corners.py`): every family's
-Liberty is written and compared in CI for every corner there, new cells included. Core and clocking have
-`*__ss_n40C_1v60.lib`; the NRBL register does not walk at ss_n40C_1v60 (stage 1's output reaches 1.12 V of
-1.60 V; `python -m characterization.nrbl.run --corners ss_n40C_1v60`), so `liberty_nrbl` writes no Liberty
-there, says so, and the list below carries the row. tt_100C_1v80 and ff_100C_1v95 are not added: each corner
+At 1.60 V cold is slower than hot: OpenSTA's chain of every cell of a Liberty file
+(`python -m characterization.stacheck` prints its arrival per file) is slower in `udon_sc_hd__ss_n40C_1v60.lib`
+than in `udon_sc_hd__ss_100C_1v60.lib`. Corners are data (`characterization/corners.py`): every family's
+Liberty is written and compared in CI for every corner there, new cells included (the sequential family is
+written, not compared: a row of the list below). Every family has its `*__ss_n40C_1v60.lib`: the NRBL
+register walks there since nrbl_in's switch is low-Vt (`reports/nrbl.json`); `liberty_nrbl` writes no
+Liberty at a corner where it does not walk and says so (`flow/measures.py` `nrbl_liberty_missing` measures it). tt_100C_1v80 and ff_100C_1v95 are not added: each corner
 costs the liberty stage about as much again as this one (see the CI section).
 
 ## Unmet figures and `make release` (issue 17)

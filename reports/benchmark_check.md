@@ -191,3 +191,19 @@ depend a little on the neighbours a chunk gives a cell: against one all-cell run
 | a6b9ab0 | grid, wells, lef_gds, double_height | 1 | 3.1 s | includes reading LEF (0.3 s), GDS and platform |
 
 `make audit` (our 13 cells then, build + check --jobs 8 + yield): 38.9 s wall, check 32.5 s, load 10.5-17.9.
+
+## Our library with 48 cells (issue 24)
+
+The README's figure for our library (18.4 s, 46 cells, --jobs 8 at 02f9d3f) was for two cells fewer. Rerun
+at 38b06c0 (branch figures; nothing under `udon_audit/` changed), the check `make audit` runs, on 2 cores:
+
+    taskset -c 6,7 .venv/bin/python -m udon_audit check --platform sky130hd --lef cells/views/udon_sc_hd.lef \
+      --gds build/cells/udon_sc_hd.gds --lib cells/views/lib/*.lib (each) --verilog cells/views/*.v (each) \
+      --jobs 2 --json build/fig/check_udon_full.json --digest reports/check_udon.json
+
+| library | cells | --jobs | code | wall | CPU (user + sys) | load during the run | result |
+|---|---|---|---|---|---|---|---|
+| udon_sc_hd (ours) | 48 | 2 (`taskset -c 6,7`) | 38b06c0 | 84.6 s (`summary.seconds` 84.3) | 57 s | 13.3 rising to 18.4 (others' ngspice and tests) | 48 pass; batch tasks: pin_access 65.7 s, abutment 95.9 s summed |
+
+Not comparable with the 8-job runs above (2 cores here, load 13-18); no 8-job run of the 48 cells was made.
+The README quotes this run through `reports/check_udon.json`.

@@ -1,0 +1,23 @@
+# CI stage times
+
+`.ci/run` (`make test`, `python -m flow.ci`) prints each stage's wall time and the total at the end of the
+run. The runs below are the ones measured so far, each with its commit and machine; the machine is shared, so
+only runs on an otherwise idle machine compare. Moved here from the README (issue 24), unchanged:
+
+Measured on 2 cores (`taskset -c 0,1` on an otherwise idle 8-core machine, fresh clone, `CI=true bash
+.ci/run`, at fdb913d): 780 s, 138 passed, 0 failed (unit 7, build 0, layout 72, check 47, yield 3, sim 19,
+liberty 267, resim 34, views 1, nrbl 105, block 60, slow 166); at 26a6114 (two-token NRBL walk, oxide
+stress and energy in the acceptance): 1030 s (liberty 379, nrbl 150, slow 199), 138 passed. The budget is 60 minutes.
+Issue 16's stages alone, `taskset -c 0,1` on the shared machine (not idle): nrbl 245 s, block 172 s, the NRBL
+Liberty 16 s and resim 8 s; its new slow tests about 75 s.
+The corner ss_n40C_1v60 adds to the liberty stage 158 s on 2 cores (taskset -c 0,1, the three families at
+that corner alone, machine load ~5: core 87 s, clocking 64 s, NRBL 7 s); the three commands of the stage took
+536 s for three corners and 779 s for four on 2 cores while the machine's load rose from 3 to 17, so no idle
+figure. The list of unmet figures takes about 2 s at the end of the run.
+
+## Stage `figures` (issue 24)
+
+`python -m flow.figures --check` (`python -m flow.ci --only figures`), `taskset -c 6,7` on the shared machine
+at load 6.6-6.8, branch figures: 10.1 s wall, 9.7 s user (the kit's yield command on 442 cells about 6 s, ours
+about 1 s, the README spans, ppa.md, the core datasheets and every Devices section about 3 s). Its tests in
+the other stages: `tests/test_figures.py` 10 quick tests in unit (5 s in all), 1 slow test (2 s).
