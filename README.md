@@ -216,7 +216,7 @@ flexcell's fixed cell frame (li1 rails inside the cell, no met1 rails centred on
 lower diffusion that Magic reads as a tap, implant bands unlike the kit's), so reaching zero means rewriting
 the frame and the compaction. We draw with gdstk in our own flexcell-style finger generator instead.
 
-Row template: 2.72 um (5.44 um double height), `unithd` site 0.46 um, met1 rails 0.48 um centred on the cell
+Row template: <!--fig platform | sky130hd | row_height-->2.72<!--/fig--> um (5.44 um double height), `unithd` site <!--fig platform | sky130hd | site_width-->0.46<!--/fig--> um, met1 rails 0.48 um centred on the cell
 edges, nwell from y=<!--fig platform | sky130hd | nwell_y-->1.305<!--/fig--> (measured on the kit tap cell), <!--fig model | inv_1 | XMP0-->pfet_01v8_hvt<!--/fig--> pull-ups, <!--fig model | inv_1 | XMN0-->nfet_01v8<!--/fig--> pull-downs, no
 taps inside the cells (the kit's `tapvpwrvgnd_1` provides them).
 
@@ -397,9 +397,13 @@ Markdown table, the LEF, the CDL, a constant of the code, the platform's files (
 kind). `tests/test_figures.py` and the CI stage `figures` fail on a span that differs from its data. A figure
 that takes an expensive command (the kit check, ppa with the kit's extraction, the NRBL acceptance, ORFS)
 stays in its report, with the command and commit named there, and is quoted here only through a span.
+When the Liberty, the characterization or the cells change, rerun the commands whose reports move (each
+family's Liberty writer also writes its datasheets; `python -m characterization.ppa` for `reports/ppa.md` and
+`.json`, `python -m characterization.seqppa`, `make nrbl-sim`, `make block-signoff`, `make realblock`), then
+`make figures`; `python -m flow.figures --check` says what still differs.
 
 Stage times: `reports/benchmark_ci.md`, each run with its commit, cores and machine load (the budget is 60
-minutes on 2 cores). The stage `figures` reruns the yield reports' commands (the kit's 442 cells and ours) and
+minutes on 2 cores). The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
 compares every README figure, report and datasheet made from committed data (`python -m flow.figures --check`).
 
 ## Corner ss_n40C_1v60 (issue 17)
