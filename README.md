@@ -55,7 +55,8 @@ shared machine and the earlier runs beside each: `reports/kit_check.md`, `report
 --jobs <!--fig json | kit_check | summary/jobs-->8<!--/fig--> (issue 15's goal: 120 s on 8 cores). `reports/kit_check_hs.json`: <!--fig json | kit_check_hs | summary/cells_pass-->4<!--/fig--> of <!--fig json | kit_check_hs | summary/cells-->390<!--/fig--> hs
 cells pass (every other cell has the platform LEF's VNB/VPB met1 squares beyond the rails), <!--fig json | kit_check_hs | summary/seconds | .0f-->239<!--/fig--> s with
 --jobs <!--fig json | kit_check_hs | summary/jobs-->4<!--/fig-->. `reports/check_udon.json`, our library as `make audit` checks it: <!--fig json | check_udon | summary/cells_pass-->48<!--/fig--> of <!--fig json | check_udon | summary/cells-->48<!--/fig--> cells
-pass, <!--fig json | check_udon | summary/seconds | .1f-->84.3<!--/fig--> s with --jobs <!--fig json | check_udon | summary/jobs-->2<!--/fig--> (issue 15's goal: 30 s).
+pass, <!--fig json | check_udon | summary/seconds | .1f-->84.3<!--/fig--> s with --jobs <!--fig json | check_udon | summary/jobs-->2<!--/fig--> (issue 15's goal, 30 s with --jobs 8,
+was met at 02f9d3f on the 46 cells of then: `reports/benchmark_check.md`).
 
 Platform facts come from the platform's own files (`$FLOW_HOME/platforms/PLATFORM`), never typed in:
 sites from its tech LEF (config.mk `TECH_LEF`: `unithd` <!--fig platform | sky130hd | site_width-->0.46<!--/fig--> x <!--fig platform | sky130hd | row_height-->2.72<!--/fig-->, `unit` <!--fig platform | sky130hs | site_width-->0.48<!--/fig--> x <!--fig platform | sky130hs | row_height-->3.33<!--/fig--> for sky130hs),
@@ -152,7 +153,7 @@ cells M is never below <!--fig json | yield_kit | margin_share/min | .4f-->0.817
 cell fails with one avoidable single cut. Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
 
 The kit itself (`reports/yield_kit.md`, written from the command it names and rerun in CI): <!--fig yield_avoidable | kit-->64<!--/fig-->
-avoidable single cuts in <!--fig json | yield_kit | cells_with_avoidable-->50<!--/fig--> cells; <!--fig json | yield_kit | pass-->436<!--/fig--> pass and <!--fig json | yield_kit | fail-->6<!--/fig--> of its <!--fig json | yield_kit | cells-->442<!--/fig--> cells score below 80. These
+avoidable single cuts in <!--fig json | yield_kit | cells_with_avoidable-->50<!--/fig--> cells; of its <!--fig json | yield_kit | cells-->442<!--/fig--> cells <!--fig json | yield_kit | pass-->436<!--/fig--> pass and <!--fig json | yield_kit | fail-->6<!--/fig--> score below 80. These
 counts are right. The 1327 avoidable single cuts in 280 cells and 169 cells below 80 stated here before are what
 the same command gave before c26aa72 (rerun at its parent: 273 pass / 169 fail, 1327 in 280 cells): the room
 for a second diffusion cut was the whole diffusion shape less the gates' spacing, so it reached across a gate
