@@ -38,6 +38,9 @@ STAGES = [
                f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --json {CI}/cuts_case.json; exit $((r1 | $?))"],
      "udon-audit yield --strict on every cell (score and no avoidable single cut); case c-cuts1: each contact "
      "left with one cut where more fitted fails the gate, naming the cell and the cut"),
+    ("figures", [PY, "-m", "flow.figures", "--check"],
+     "the yield reports equal a fresh run of their commands; README figures, reports and datasheets made from "
+     "committed data (reports, Liberty, CDL, LEF) equal what that data gives"),
     ("sim", ["bash", "-c", f"{PY} -m characterization.functional --json {CI}/sim.json; r1=$?; "
              f"{PY} -m characterization.clkgen --corners tt ss --json {CI}/sim_clkgen.json; r2=$?; "
              f"{PY} -m characterization.tie --corners tt ss --json {CI}/sim_tie.json; r3=$?; "
