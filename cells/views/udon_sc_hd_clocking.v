@@ -15,7 +15,7 @@ module udon_sc_hd__clkbuf_16 (X, A
 `endif
   assign X = A;
   specify
-    (A +=> X) = (0.1156:0.1512:0.2181, 0.1496:0.1800:0.2440);
+    (A +=> X) = (0.1155:0.1512:0.2181, 0.1496:0.1800:0.2441);
   endspecify
 endmodule
 `endcelldefine
@@ -33,7 +33,7 @@ module udon_sc_hd__clkinv_16 (Y, A
 `endif
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0699:0.0822:0.0999, 0.0374:0.0564:0.0839);
+    (A -=> Y) = (0.0699:0.0823:0.1000, 0.0374:0.0565:0.0839);
   endspecify
 endmodule
 `endcelldefine
@@ -52,8 +52,8 @@ module udon_sc_hd__clkgen2ph_1 (PHI1, PHI2, CLK
   assign PHI1 = ~CLK;
   assign PHI2 = CLK;
   specify
-    (CLK -=> PHI1) = (0.4884:0.6643:1.0638, 0.1476:0.1987:0.2976);
-    (CLK +=> PHI2) = (0.4208:0.5888:0.9623, 0.2183:0.2771:0.4034);
+    (CLK -=> PHI1) = (0.4884:0.6642:1.0638, 0.1476:0.1987:0.2976);
+    (CLK +=> PHI2) = (0.4208:0.5888:0.9624, 0.2183:0.2771:0.4033);
   endspecify
 endmodule
 `endcelldefine

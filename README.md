@@ -278,7 +278,11 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
 - `python -m characterization.liberty`: NLDM 7x7 delay/transition/internal power, pin capacitance and leakage per
   state at every corner of `characterization/corners.py` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95,
   ss_n40C_1v60) into `cells/views/lib/` (clock cells: `characterization.clockcells`; NRBL cells:
-  `characterization.nrbl.liberty_nrbl`);
+  `characterization.nrbl.liberty_nrbl`). The transient step follows each point's output edge (`nldm.timing`):
+  before issue 25 it followed the input ramp, 20 ps at a 0.65 ns input, and two-stage cells' sharp output
+  edges at slow inputs and small loads came out up to 13 % slow in the transition tables (buf_16 rise_transition
+  at (5,1) 42.4 ps against 37.4 ps); the tables now agree with a 0.5 ps-step run of the same bench within 0.5 %
+  (5 cells, 16 slow-input points) and with the independent deck as reports/resim_every.md gives;
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
   and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every.md; `--points FILE`: listed
   entries);

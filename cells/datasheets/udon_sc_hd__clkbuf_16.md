@@ -28,15 +28,15 @@ Clock buffer, X = A, double height.
 
 | corner | delay rise / fall (ps) | transition rise / fall (ps) | internal energy rise / fall (fJ) | input cap (fF) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 213.1 / 227.4 | 128.6 / 89.0 | 71.7 / 97.0 | 8.28 |
-| ss_100C_1v60 | 303.6 / 317.8 | 175.2 / 141.0 | 58.7 / 77.7 | 8.11 |
-| ff_n40C_1v95 | 169.5 / 184.8 | 112.2 / 66.3 | 81.4 / 112.5 | 8.41 |
+| tt_025C_1v80 | 213.1 / 227.4 | 128.5 / 88.9 | 71.7 / 97.0 | 8.28 |
+| ss_100C_1v60 | 303.6 / 317.9 | 175.2 / 141.0 | 58.7 / 77.7 | 8.11 |
+| ff_n40C_1v95 | 169.5 / 184.8 | 112.2 / 66.2 | 81.4 / 112.4 | 8.40 |
 | ss_n40C_1v60 | 338.6 / 349.8 | 223.6 / 123.1 | 55.3 / 73.9 | 7.63 |
 
 ## Against the kit (tt, same bench; the kit cell from its own spice netlist and extracted as ours)
 
 | cell | library | area (um2) | delay rise / fall (ps) | mean | transition rise / fall (ps) | internal energy rise / fall (fJ) | input cap (fF) | output fingers | drive (ps/fF) | area x drive (um2 ps/fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| clkbuf_16 | udon | 25.02 | 213.1 / 227.4 | 220.2 | 128.6 / 89.0 | 71.7 / 97.0 | 8.28 | 14 n + 14 p | 0.509 | 12.73 |
-| clkbuf_16 | kit | 25.02 | 176.0 / 196.0 | 186.0 | 94.0 / 67.4 | 63.7 / 79.0 | 6.84 | 16 n + 16 p | 0.406 | 10.17 |
-| clkbuf_16 | kit pex | 25.02 | 226.6 / 241.7 | 234.2 | 137.2 / 95.4 | 83.8 / 107.6 | 8.17 | 16 n + 16 p | 0.511 | 12.79 |
+| clkbuf_16 | udon | 25.02 | 213.1 / 227.4 | 220.2 | 128.5 / 88.9 | 71.7 / 97.0 | 8.28 | 14 n + 14 p | 0.509 | 12.74 |
+| clkbuf_16 | kit | 25.02 | 176.0 / 196.0 | 186.0 | 94.0 / 67.3 | 63.7 / 79.0 | 6.83 | 16 n + 16 p | 0.406 | 10.17 |
+| clkbuf_16 | kit pex | 25.02 | 226.6 / 241.7 | 234.2 | 137.2 / 95.4 | 83.7 / 107.6 | 8.17 | 16 n + 16 p | 0.511 | 12.79 |
