@@ -39,11 +39,11 @@ def simulate_points(cell, netlist: Path, c, arc, points) -> list:
     ports = bench.ports_of(netlist, cell.name)
     h, lo, hi = vdd / 2, bench.SLEW_LO * vdd, bench.SLEW_HI * vdd
     text = bench.header(c, f"resim {cell.name}") + f".include \"{netlist.resolve()}\"\n"
-    names, t_stop, step = [], 0.0, 1e-10
+    names, t_stop, step = [], 0.0, 5e-12
     for k, (slew_ns, load_pf) in enumerate(points):
         slew = slew_ns * 1e-9
         _, t_fall, t_end = nldm.timing(cell, slew, load_pf * 1e-12)
-        t_stop, step = max(t_stop, t_end), min(step, slew * bench.RAMP / 20)
+        t_stop, step = max(t_stop, t_end), min(step, slew * bench.RAMP / 20)   # <= 5 ps
         pins = {p: f"in{k}_{p}" for p in cell.inputs}
         text += (f"Vd{k} vd{k} 0 {vdd:g}\n" + bench.instance(f"dut{k}", cell.name, ports, {**pins, cell.outputs[0]: f"out{k}"},
                                                          vdd=f"vd{k}") + f"CL{k} out{k} 0 {load_pf}p\n")

@@ -230,7 +230,7 @@ the same function and drive (`reports/ppa.md`): <!--fig ppa_over | area_um2 | co
 contact (licon.11's 0.055 without areaid.sc; the kit's 0.42 is inside its areaid.sc) and end their diffusion
 0.04 beside the end contacts; buf_1/2/4 and clkbuf_4 (one-finger first stage) have a layout of their own
 (`cells/README.md`). FO4 against the kit cell extracted like ours (`reports/ppa.md`, column `ours vs kit pex`),
-over the core cells: <!--fig ppa_range | fo4_ps | core-->-11.9 % (clkinv_4) to +1.9 % (buf_8)<!--/fig-->; slower than it: <!--fig ppa_over | fo4_ps | core-->inv_1, buf_8, buf_16<!--/fig--> (buf_8
+over the core cells: <!--fig ppa_range | fo4_ps | core-->-12.0 % (clkinv_4) to +1.9 % (buf_8)<!--/fig-->; slower than it: <!--fig ppa_over | fo4_ps | core-->inv_1, buf_8, buf_16<!--/fig--> (buf_8
 <!--fig ppa | buf_8 | fo4_ps-->134.2 vs 131.7<!--/fig--> ps, input capacitance <!--fig ppa | buf_8 | cin_ff | .2f-->4.79 vs 7.34<!--/fig--> fF). Internal energy at FO4 against the kit's extracted cell:
 <!--fig ppa_range | energy_fj | core-->-33.2 % (clkinv_2) to -0.0 % (inv_1)<!--/fig-->. buf_1 and buf_2 have one nfet and one pfet width each (<!--fig widths | buf_1-->0.42/0.79<!--/fig-->,
 <!--fig widths | buf_2-->0.58/0.90<!--/fig--> um, cells/cdl): a narrower first stage at the shared contact column needs 0.475 um between
