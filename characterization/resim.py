@@ -164,7 +164,7 @@ def resim_listed(path: Path, lib_dir: Path, jobs=None) -> list:
 def summary_md(results, a, argv) -> str:
     """Per table kind: entries, the largest deviation and where, entries beyond 2 % and beyond TOL."""
     rows = [(r["cell"], x) for r in results for x in r["rows"]]
-    out = ["# Liberty entries against an independent plain deck", "",
+    out = [f"# Liberty entries against an independent plain deck at {get_corner(a.corner).name}", "",
            f"`python -m characterization.resim {' '.join(argv if argv is not None else sys.argv[1:])}`: each cell's "
            "resim arc (see characterization/resim.py) at every listed point, re-simulated with one cell copy per point "
            "in a plain .tran deck (not the characterization bench), same netlist and model file; deviation = "
@@ -187,7 +187,7 @@ def main(argv=None):
     ap.add_argument("--lib", default=OUR_LIB)
     ap.add_argument("--points", type=Path, help="re-simulate the entries this JSON file lists")
     ap.add_argument("--every", action="store_true", help="all 49 points of each cell's arc (a report, not CI)")
-    ap.add_argument("--md", type=Path, help="write a Markdown summary here (with --every: reports/resim_every.md)")
+    ap.add_argument("--md", type=Path, help="write a Markdown summary here (with --every: reports/resim_every_<corner>.md)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:

@@ -282,9 +282,11 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   before issue 25 it followed the input ramp, 20 ps at a 0.65 ns input, and two-stage cells' sharp output
   edges at slow inputs and small loads came out up to 13 % slow in the transition tables (buf_16 rise_transition
   at (5,1) 42.4 ps against 37.4 ps); the tables now agree with a 0.5 ps-step run of the same bench within 0.5 %
-  (5 cells, 16 slow-input points) and with the independent deck as reports/resim_every.md gives;
+  (5 cells, 16 slow-input points), and every entry of the 30 core cells' resim arcs (49 points x 4 tables) lies
+  within 10 % of the independent deck at tt and ss (`reports/resim_every_tt.md`, `_ss.md`: the largest deviations
+  and how many entries exceed 2 %);
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
-  and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every.md; `--points FILE`: listed
+  and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every_<corner>.md; `--points FILE`: listed
   entries);
 - `python -m characterization.verilog`: `cells/views/udon_sc_hd.v` with specify blocks, checked in iverilog;
 - `python -m characterization.ppa`: `reports/ppa.md` (ours vs the kit cell of the same function and drive,

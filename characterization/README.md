@@ -45,7 +45,7 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
 - `resim.py`: one arc per cell at table point (3,3) and two corner/edge points (`resim.OFF`, in turn from cell to
   cell), simulated with a plain `.tran/.meas` deck (one cell copy per point, no alter loop: independent of the
   characterization bench), compared with the Liberty: cell_rise/fall and rise/fall transition within 10 %;
-  `--every` all 49 points (reports/resim_every.md), `--points FILE` the entries a file lists (case c-libpoints1).
+  `--every` all 49 points (reports/resim_every_tt.md, _ss.md), `--points FILE` the entries a file lists (case c-libpoints1).
 - `specify.py`: every specify path delay of every family's Verilog against its Liberty entry (ff:tt:ss, table
   point (3,3) or the scalar), polarity against timing_sense.
 - `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit) and
