@@ -42,7 +42,10 @@ PAD_FOREIGN = PAD_HALF_POLY + R["poly_s"] + R["poly_w"] // 2               # 420
 PAD_PITCH = 2 * PAD_HALF_LI + R["li_s"]                                    # 500: pad to pad
 PAD_EDGE = max(PAD_HALF_POLY + R["poly_s"] // 2, PAD_HALF_LI + R["li_w"] // 2)   # 250: pad from cell edge
 STEP = 50                 # nm the gates move apart per try where the pads do not fit
-N_CANDIDATES = 8          # column orders tried by the router, narrowest first
+N_CANDIDATES = 16         # column orders tried by the router, narrowest first (xnor2_1: its 3.22 um one is 11th)
+# pin-access points (route.hit_points) a searched layout gives every pin: o21ai_1 and xnor2_1 were the only
+# generated cells with a one-point pin, and ORFS's detailed router did not finish around them
+MIN_ACCESS = 2
 
 
 @dataclass(frozen=True)
@@ -578,6 +581,9 @@ def _attempt(sub, ports, access, seq, extra, mode, lead, met1, style):
         route.route(cv, terms, ports, met1, ext, access, style)
     except route.Unroutable as e:
         return False, str(e)
+    few = [p for p in ports if len(route.hit_points(cv, p)) < MIN_ACCESS]
+    if few:
+        return False, f"under {MIN_ACCESS} pin-access points on {', '.join(few)}"
     return True, {"order": encode(seq), "extra_sites": extra, "pads": mode, "lead_wide": lead, "met1": met1,
                   "width_um": cv.width / 1000, **({"style": style} if style != "plain" else {})}
 
