@@ -1,36 +1,39 @@
-"""Structural Verilog of the two blocks, written from the cell pin tables below.
+"""Structural Verilog of the two blocks: the NRBL register from the pin table below, and allcells from the
+library's own LEF (every MACRO that nrbl32 does not instance, so that a cell added to the LEF lands there).
 
 `python -m block.netlist` rewrites block/nrbl32.v and block/allcells.v (committed; a test checks they equal
 this output). `--standin` maps every cell (or, from block/run.py --mixed, each cell whose views are missing) onto a
-kit cell of similar shape, used to debug the flow before our own views exist; the stand-in netlists go to
-build/, never to block/.
+kit cell (the kit's cell of the same name, or the one of similar shape below), used to debug the flow before our
+own views exist; the stand-in netlists go to build/, never to block/.
 """
 import argparse
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
+from udon_audit.errors import InputError
+from udon_audit.lef import read_cell_lef
+
+HERE = Path(__file__).resolve().parent
+LEF = HERE.parent / "cells" / "views" / "udon_sc_hd.lef"     # the committed LEF: the library's cells
 LIB = "udon_sc_hd__"
 STAGES = 32
 
-# Our cells and their signal pins, role -> pin name (from the cells' Verilog/LEF).
+# The register's cells and their signal pins, role -> pin name (from the cells' Verilog/LEF).
 PINS = {
     "clkgen2ph_1": {"clk": "CLK", "phi1": "PHI1", "phi2": "PHI2"},
     "nrbl_in": {"d": "D", "ck": "CK", "q": "Q"},
     "nrbl_stage": {"d": "D", "ck": "CK", "ckn": "CKB", "q": "Q", "so": "SO"},
     "nrbl_stage_mirrored": {"d": "D", "ck": "CK", "ckn": "CKB", "q": "Q", "so": "SO"},
     "nrbl_end": {"d": "D", "r": "R"},
-    "conb_1": {"hi": "HI", "lo": "LO"},
+    "buf_2": {"a": "A", "y": "X"},
+    "clkbuf_16": {"a": "A", "y": "X"},
 }
-BUFFERS = ["buf_1", "buf_2", "buf_4", "buf_8", "buf_16", "clkbuf_4", "clkbuf_8", "clkbuf_16"]
-INVERTERS = ["inv_1", "inv_2", "inv_4", "inv_8", "clkinv_2", "clkinv_4", "clkinv_16"]
-for _c in BUFFERS:
-    PINS[_c] = {"a": "A", "y": "X"}
-for _c in INVERTERS:
-    PINS[_c] = {"a": "A", "y": "Y"}
-
 OUT_BUF = "buf_2"        # output buffer on each of the 32 register outputs
 CLOCK_BUF = "clkbuf_16"  # one per phase
 
-# Kit stand-ins (name, {our pin: kit pin}); a pin may map to several kit pins (tied together).
+# Kit stand-ins of the cells the kit has no cell of the same name for (name, {our pin: kit pins}); a pin may
+# map to several kit pins (tied together).
 K = "sky130_fd_sc_hd__"
 STANDIN = {
     "clkgen2ph_1": (K + "ha_1", {"CLK": ["A", "B"], "PHI1": ["COUT"], "PHI2": ["SUM"]}),
@@ -38,22 +41,20 @@ STANDIN = {
     "nrbl_stage": (K + "ha_1", {"D": ["A"], "CK": ["B"], "CKB": [], "Q": ["SUM"], "SO": ["COUT"]}),
     "nrbl_stage_mirrored": (K + "fa_1", {"D": ["A"], "CK": ["B"], "CKB": ["CIN"], "Q": ["SUM"], "SO": ["COUT"]}),
     "nrbl_end": (K + "diode_2", {"D": ["DIODE"], "R": []}),
-    "conb_1": (K + "conb_1", {"HI": ["HI"], "LO": ["LO"]}),
 }
-for _c in BUFFERS + INVERTERS:
-    _kit = {"buf_16": "buf_16", "clkinv_16": "clkinv_16", "clkbuf_16": "clkbuf_16"}.get(_c, _c)
-    STANDIN[_c] = (K + _kit, {p: [p] for p in PINS[_c].values()})
 
 
-def _inst(cell, name, conns, standin):
-    """One instance; conns maps role -> net; standin: True (all cells) or the set of cells to replace."""
-    pins = {PINS[cell][r]: n for r, n in conns.items()}
+def _inst(cell, name, pins, standin):
+    """One instance, pins {pin: net}; standin: True (all cells) or the set of cells to replace."""
+    master = LIB + cell
     if standin is True or (standin and cell in standin):
-        master, pmap = STANDIN[cell]
-        pins = {kp: n for p, n in pins.items() for kp in pmap[p]}
-    else:
-        master = LIB + cell
+        master, pmap = STANDIN.get(cell, (K + cell, None))
+        pins = {kp: n for p, n in pins.items() for kp in (pmap[p] if pmap else [p])}
     return f"  {master} {name} (" + ", ".join(f".{p}({n or ''})" for p, n in pins.items()) + ");"
+
+
+def _reg(cell, name, conns, standin):
+    return _inst(cell, name, {PINS[cell][r]: n for r, n in conns.items()}, standin)
 
 
 def nrbl32(standin=False):
@@ -69,32 +70,73 @@ def nrbl32(standin=False):
              "  wire phi1_g, phi2_g, phi1, phi2;",
              "  wire " + ", ".join(f"b{k}" for k in range(STAGES + 1)) + ";",
              "  wire " + ", ".join(f"o{k}" for k in range(STAGES)) + ";",
-             _inst("clkgen2ph_1", "u_clkgen", {"clk": "clk", "phi1": "phi1_g", "phi2": "phi2_g"}, standin),
-             _inst(CLOCK_BUF, "u_phi1_buf", {"a": "phi1_g", "y": "phi1"}, standin),
-             _inst(CLOCK_BUF, "u_phi2_buf", {"a": "phi2_g", "y": "phi2"}, standin),
-             _inst("nrbl_in", "u_in", {"d": "din", "ck": "phi2", "q": "b0"}, standin)]
+             _reg("clkgen2ph_1", "u_clkgen", {"clk": "clk", "phi1": "phi1_g", "phi2": "phi2_g"}, standin),
+             _reg(CLOCK_BUF, "u_phi1_buf", {"a": "phi1_g", "y": "phi1"}, standin),
+             _reg(CLOCK_BUF, "u_phi2_buf", {"a": "phi2_g", "y": "phi2"}, standin),
+             _reg("nrbl_in", "u_in", {"d": "din", "ck": "phi2", "q": "b0"}, standin)]
     for k in range(STAGES):
         cell = "nrbl_stage" if k % 2 == 0 else "nrbl_stage_mirrored"
         ck, ckn = ("phi1", "phi2") if k % 2 == 0 else ("phi2", "phi1")
-        lines.append(_inst(cell, f"u_stage{k}", {"d": f"b{k}", "ck": ck, "ckn": ckn, "q": f"o{k}",
-                                                 "so": f"b{k + 1}"}, standin))
-        lines.append(_inst(OUT_BUF, f"u_obuf{k}", {"a": f"o{k}", "y": f"q{k}"}, standin))
-    lines.append(_inst("nrbl_end", "u_end", {"d": f"b{STAGES}", "r": "din"}, standin))
+        lines.append(_reg(cell, f"u_stage{k}", {"d": f"b{k}", "ck": ck, "ckn": ckn, "q": f"o{k}",
+                                                "so": f"b{k + 1}"}, standin))
+        lines.append(_reg(OUT_BUF, f"u_obuf{k}", {"a": f"o{k}", "y": f"q{k}"}, standin))
+    lines.append(_reg("nrbl_end", "u_end", {"d": f"b{STAGES}", "r": "din"}, standin))
     return "\n".join(lines + ["endmodule", ""])
 
 
-def allcells(standin=False):
-    """Every cell not in nrbl32: one chain a -> buffers and inverters -> y, and the tie cell's HI and LO as ports."""
-    used = {"clkgen2ph_1", "nrbl_in", "nrbl_stage", "nrbl_stage_mirrored", "nrbl_end", OUT_BUF, CLOCK_BUF}
-    chain = [c for c in BUFFERS + INVERTERS if c not in used]
-    nets = ["a"] + [f"n{k}" for k in range(1, len(chain))] + ["y"]
-    lines = ["// Generated by block/netlist.py: every cell that nrbl32 does not use.",
-             "module allcells (a, y, hi, lo);", "  input a;", "  output y, hi, lo;",
-             "  wire " + ", ".join(nets[1:-1]) + ";"]
-    for k, c in enumerate(chain):
-        lines.append(_inst(c, f"u{k}_{c}", {"a": nets[k], "y": nets[k + 1]}, standin))
-    lines.append(_inst("conb_1", "u_tie", {"hi": "hi", "lo": "lo"}, standin))
-    return "\n".join(lines + ["endmodule", ""])
+@dataclass
+class Cell:
+    name: str          # short name (inv_1)
+    inputs: list       # signal inputs, LEF order
+    clocks: list       # inputs with USE CLOCK
+    outputs: list      # every other signal pin (OUTPUT, INOUT)
+
+
+def library(lef=LEF) -> list:
+    """Every MACRO of the LEF in file order, with its signal pins by LEF DIRECTION and USE."""
+    cells = []
+    for name, m in read_cell_lef(lef).macros.items():
+        if not name.startswith(LIB):
+            raise InputError(f"{lef}:{m.line}: MACRO {name} is not a {LIB} cell")
+        sig = [p for p in m.pins.values() if (p.use or "SIGNAL").upper() not in ("POWER", "GROUND")]
+        ins = [p for p in sig if (p.direction or "").upper() == "INPUT"]
+        cells.append(Cell(name[len(LIB):], [p.name for p in ins if (p.use or "").upper() != "CLOCK"],
+                          [p.name for p in ins if (p.use or "").upper() == "CLOCK"],
+                          [p.name for p in sig if p not in ins]))
+    return cells
+
+
+def masters(verilog: str) -> set:
+    """The cells (short names) a block's structural Verilog instances."""
+    return set(re.findall(rf"^\s*{LIB}(\w+)\s", verilog, re.M))
+
+
+def allcells(standin=False, lef=LEF):
+    """Every cell of the LEF that nrbl32 does not use, once, in LEF order: each cell's first data input on the
+    newest net of a chain from port a, its further inputs on the nets before that, its clock inputs on port
+    clk, its first output the next net (the last one is port y); outputs of a cell with no data input, and
+    further outputs, are ports of their own; cells without signal pins (fill, decap) stand alone."""
+    cells = [c for c in library(lef) if c.name not in masters(nrbl32())]
+    nets, ports, body = ["a"], [], []
+    for k, c in enumerate(cells):
+        pins = {p: nets[max(0, len(nets) - 1 - j)] for j, p in enumerate(c.inputs)}
+        pins.update({p: "clk" for p in c.clocks})
+        outs = list(c.outputs)
+        if c.inputs and outs:
+            nets.append(f"n{len(nets)}")
+            pins[outs.pop(0)] = nets[-1]
+        for p in outs:
+            ports.append(f"{c.name}_{p.lower()}")
+            pins[p] = ports[-1]
+        body.append(_inst(c.name, f"u{k}_{c.name}", pins, standin))
+    last = nets[-1]
+    body = [re.sub(rf"\({last}\)", "(y)", b) for b in body]
+    lines = ["// Generated by block/netlist.py from cells/views/udon_sc_hd.lef: every cell that nrbl32 does not use.",
+             f"module allcells (a, clk, y{''.join(', ' + p for p in ports)});", "  input a, clk;",
+             "  output " + ", ".join(["y", *ports]) + ";"]
+    if len(nets) > 2:
+        lines.append("  wire " + ", ".join(nets[1:-1]) + ";")
+    return "\n".join(lines + body + ["endmodule", ""])
 
 
 DESIGNS = {"nrbl32": nrbl32, "allcells": allcells}
@@ -108,7 +150,7 @@ def write(out: Path, standin=False):
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", type=Path, default=Path(__file__).parent)
+    ap.add_argument("--out", type=Path, default=HERE)
     ap.add_argument("--standin", action="store_true")
     a = ap.parse_args()
     write(a.out, a.standin)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from udon_audit import kit
 
-from . import views
+from . import netlist, views
 
 REPORTS = views.ROOT / "reports"
 PNG_PX = 640
@@ -17,13 +17,14 @@ def _fmt(check, *keys):
     return ("pass" if check["pass"] else "FAIL") + (f" ({', '.join(vals)})" if vals else "")
 
 
-def write(runs, total_s, v, threads):
+def write(runs, total_s, v, threads, cells=None):
     lines = ["# Placed-and-routed blocks (issue 7)", "",
              f"Cells: {runs[0]['cells']}. Written by `python -m block.run --report` (`make block-signoff`); "
              f"OpenROAD {_version()}, {threads} threads, {_cores()} cores available, {total_s:.0f} s in all.", "",
              "| | " + " | ".join(r["design"] for r in runs) + " |", "|---" * (len(runs) + 1) + "|"]
     pnr = [r["checks"].get("pnr", {}) for r in runs]
-    rows = [("die (um)", [" x ".join(f"{d:.2f}" for d in p.get("die_um", [])) for p in pnr]),
+    rows = [("instances placed (tap and fill cells included)", [sum(r.get("placed", {}).values()) for r in runs]),
+            ("die (um)", [" x ".join(f"{d:.2f}" for d in p.get("die_um", [])) for p in pnr]),
             ("cell area (um2)", [p.get("cell_area_um2") for p in pnr]),
             ("utilisation (%)", [p.get("utilisation_pct") for p in pnr]),
             ("wirelength (um)", [p.get("wirelength_um") for p in pnr]),
@@ -47,14 +48,29 @@ def write(runs, total_s, v, threads):
     for k in dict.fromkeys(keys):
         vals = [r["checks"].get("pnr", {}).get("steps_s", {}).get(k, r["steps_s"].get(k, "")) for r in runs]
         lines.append(f"| {k} | " + " | ".join(str(x) for x in vals) + " |")
-    lines += ["", "Verdict: " + ", ".join(f"{r['design']} {'PASS' if r['pass'] else 'FAIL'}" for r in runs), "",
-              NOTES]
+    lines += ["", "Verdict: " + ", ".join(f"{r['design']} {'PASS' if r['pass'] else 'FAIL'}" for r in runs), ""]
+    lines += _cells(runs, cells) + [NOTES]
     (REPORTS / "block.md").write_text("\n".join(lines))
     gds = Path(runs[0]["gds"])
     if gds.exists():
         subprocess.run([kit.require_tool("klayout"), "-zz", "-r", str(Path(__file__).with_name("png.py")),
                         "-rd", f"gds={gds}", "-rd", f"lyp={v.lyp}", "-rd", f"out={REPORTS / 'block.png'}",
                         "-rd", f"px={PNG_PX}"], check=True, capture_output=True, timeout=120)
+
+
+def _cells(runs, cells):
+    """What each routed block holds (its DEF COMPONENTS) and the library's cells in none of them."""
+    out = ["## Cells placed and routed (the routed DEF COMPONENTS, instances per cell)", ""]
+    if cells:
+        out += [f"{cells['library'] - len(cells['missing'])} of the {cells['library']} MACROs of "
+                f"`{Path(cells['lef']).relative_to(views.ROOT)}` are placed in the routed blocks (whether each block "
+                f"routed and signed off: its verdict above)"
+                + (f"; in none: {', '.join(cells['missing'])}." if cells["missing"] else "."), ""]
+    for r in runs:
+        placed = r.get("placed", {})
+        out.append(f"- {r['design']}: " + ", ".join(f"{m.split('__', 1)[1]} {n}" if m.startswith(netlist.LIB)
+                                                     else f"{m} {n}" for m, n in sorted(placed.items())))
+    return out + [""]
 
 
 def _walk(c):
@@ -69,12 +85,19 @@ NOTES = """## How the blocks are made (block/flow.tcl, block/run.py)
 
 - Netlists: block/nrbl32.v and block/allcells.v, written by block/netlist.py (nrbl_in, 32 stages alternating
   nrbl_stage on phi1 / nrbl_stage_mirrored on phi2, nrbl_end; clkgen2ph_1 -> one clkbuf_16 per phase; a buf_2
-  on each output; allcells: every other cell in one chain, and conb_1).
-- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + kit tap/fill LEF from $FLOW_HOME, our LEF and Liberty.
+  on each output). allcells is derived from the committed LEF: one instance of every MACRO that nrbl32 does
+  not use, in LEF order, by the pins' LEF DIRECTION and USE: a chain from port a through each cell's first data
+  input and first output (its further inputs on the nets before, clock inputs on port clk, outputs of a cell
+  with no data input such as conb_1 on ports of their own); fill and decap cells stand alone, diode_2 sits on
+  the chain. A cell added to the LEF lands there with no edit. The block stage then checks that every MACRO of
+  the committed LEF is among the COMPONENTS of the two routed DEFs (build/block/cells.json).
+- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + the platform's merged kit LEF (for the tap cell) from
+  $FLOW_HOME, our LEF and Liberty.
   `initialize_floorplan -site unithd -additional_sites unithddbl` (the tech LEF's double-height site, which
   our clkbuf_16/clkinv_16 use; a SITE declared in a cell LEF is accepted too). Kit tap cells by the platform's
   tapcell.tcl (distance 14 um), the platform's pdn.tcl (met1 rails, met4/met5 straps), global and detailed
-  placement, global and detailed route (0 violations required, read from the log and the DRC report), kit fill.
+  placement, global and detailed route (0 violations required, read from the log and the DRC report; at most 16
+  iterations), our fill cells (fill_1/2/4/8) by the filler.
 - Our clock cells stay ours: no CTS, repair_design, repair_timing, remove_buffers or buffer_ports is called;
   the clock nets (clk, phi1_g, phi2_g, phi1, phi2) and, after the power connections, every instance are
   dont_touch; the routed netlist must match the source in LVS.
@@ -87,8 +110,14 @@ NOTES = """## How the blocks are made (block/flow.tcl, block/run.py)
 - GDS: the DEF merged with build/cells/udon_sc_hd.gds and the kit GDS read from $PDK_ROOT (block/merge.py,
   klayout.db; block pin shapes drawn as metal). Magic DRC (full) and the kit's KLayout deck on it; Magic
   `extract no all` + netgen against OpenROAD's power-aware Verilog converted to SPICE with our CDLs (kit
-  spice for tap/fill). OpenSTA at tt and ss with OpenROAD's SPEF. Token walk: Magic rc extraction of the
+  spice for the tap cell). OpenSTA at tt and ss with OpenROAD's SPEF (allcells: a 20 ns clock on port clk, a
+  changing on its falling edge; block/allcells.sdc). Token walk: Magic rc extraction of the
   routed block, ngspice at tt; the clock keeps running after the walk and every output must pulse once.
+- allcells fails at dlxtp_1 (a defect of that cell, not mended here): its Q is a li1 bar that the cell's own
+  met1 (OBS) hems in above, below and on the right; the router's access via to Q (x 4.31, y 1.53 in the cell)
+  has its via1 met1 pad 0.125 um from that met1 at x 4.595 (m1.2: 0.14), and no other way out was found: the
+  detailed router ends with that one violation (Magic and KLayout find it too). A lone dlxtp_1 with Q on a
+  wire to a port gives the same violation (10 iterations, 34 s).
 - The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
   register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
 

@@ -1,5 +1,6 @@
 """Parsers for the block flow's logs (OpenROAD, OpenSTA). Each raises ToolFailed when its figure is missing."""
 import re
+from collections import Counter
 
 from udon_audit.eda import ToolFailed
 
@@ -35,6 +36,17 @@ def openroad(log: str, drt_report: str) -> dict:
         "die_um": [float(die[-1][0]), float(die[-1][1])],
         "steps_s": steps(log),
     }
+
+
+def components(def_text: str) -> dict:
+    """{master: instances} of a DEF's COMPONENTS section (as placed by the flow, fill cells included)."""
+    m = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    if not m:
+        raise ToolFailed("no COMPONENTS section in the DEF")
+    found = re.findall(r"^\s*-\s+\S+\s+(\S+)", m.group(2), re.M)
+    if len(found) != int(m.group(1)):
+        raise ToolFailed(f"DEF COMPONENTS says {m.group(1)}, lists {len(found)}")
+    return dict(Counter(found))
 
 
 def sta(log: str) -> dict:

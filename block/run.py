@@ -4,8 +4,10 @@
 
 Per design, in build/block/<design>/: OpenROAD (block/flow.tcl), KLayout GDS merge, Magic DRC, the kit's
 KLayout DRC, Magic extraction + netgen LVS, OpenSTA at tt and ss; for nrbl32 also the transistor-level run
-of the extracted register at tt and ss (block/sim.py). Exit 0 only when every check passed, 1 on any failure, 2 on bad
-input. --report writes reports/block.md and reports/block.png from the results.
+of the extracted register at tt and ss (block/sim.py). When every design ran on our cells, "cells": every MACRO of
+the committed LEF must be placed in some routed block (the masters of the DEF COMPONENTS, fill cells included;
+build/block/cells.json). Exit 0 only when every check passed, 1 on any failure, 2 on bad input. --report writes
+reports/block.md and reports/block.png from the results.
 """
 import argparse
 import json
@@ -17,6 +19,7 @@ from pathlib import Path
 
 from udon_audit import eda, kit
 from udon_audit.errors import InputError
+from udon_audit.lef import read_cell_lef
 
 from . import lvs, netlist, report, results, sim, views
 
@@ -24,7 +27,7 @@ HERE = Path(__file__).resolve().parent
 BUILD = views.ROOT / "build" / "block"
 UTIL = {"nrbl32": 65, "allcells": 30}   # placement utilisation, percent
 MIN_CORE_UM = 32.64                      # see flow.tcl: room for the met4/met5 straps
-DONT_TOUCH = {"nrbl32": "phi1 phi2 phi1_g phi2_g clk", "allcells": "a"}
+DONT_TOUCH = {"nrbl32": "phi1 phi2 phi1_g phi2_g clk", "allcells": "a clk"}
 CHAIN = {"nrbl32": ["u_in", *(f"u_stage{k}" for k in range(netlist.STAGES)), "u_end"]}   # see flow.tcl
 
 
@@ -71,7 +74,7 @@ class Run:
                    OUT=str(self.out), PLATFORM_DIR=str(p), TECH_LEF=str(self.v.tech_lef),
                    LEFS=" ".join(map(str, self.v.lefs)), LIBS=" ".join(map(str, self.v.libs["tt"])),
                    UTIL=str(UTIL[self.design]), MIN_CORE=str(MIN_CORE_UM), ADDITIONAL_SITES="unithddbl", TAP_CELL_NAME=views.TAP,
-                   FILL_CELLS=" ".join(views.FILLS), DONT_TOUCH_NETS=DONT_TOUCH[self.design],
+                   FILL_CELLS=" ".join(self.v.fills), DONT_TOUCH_NETS=DONT_TOUCH[self.design],
                    THREADS=str(self.threads), CHAIN=" ".join(CHAIN.get(self.design, [])))
         (self.out / "drt.rpt").unlink(missing_ok=True)
         rc, log = _sh([kit.require_tool("openroad"), "-no_splash", "-exit", str(HERE / "flow.tcl")], self.out, env)
@@ -79,6 +82,7 @@ class Run:
         if rc != 0 or "STEP write" not in log:
             raise eda.ToolFailed(f"openroad rc={rc}: " + log.strip()[-300:])
         f = results.openroad(log, (self.out / "drt.rpt").read_text())
+        self.res["placed"] = results.components((self.out / f"{self.design}.def").read_text())
         return f["drt_violations"] == 0, f
 
     def merge(self):
@@ -115,7 +119,8 @@ class Run:
     def run(self, signoff=True):
         self.gds = self.out / f"{self.design}.gds"
         self.res["gds"] = str(self.gds)
-        ok = self.step("pnr", self.pnr) and self.step("merge", self.merge)
+        self.step("pnr", self.pnr)      # routed with violations: still signed off, for the figures
+        ok = "placed" in self.res and self.step("merge", self.merge)
         if ok and signoff:
             for name, fn in (("magic_drc", self.magic_drc), ("klayout_drc", self.klayout_drc), ("lvs", self.lvs),
                              ("sta_tt", lambda: self.sta("tt")), ("sta_ss", lambda: self.sta("ss"))):
@@ -126,6 +131,14 @@ class Run:
         self.res["pass"] = ok and all(c["pass"] for c in self.res["checks"].values())
         (self.out / "result.json").write_text(json.dumps(self.res, indent=1))
         return self.res
+
+
+def coverage(lef: Path, runs: list) -> dict:
+    """Every MACRO of the library's LEF against the cells placed in the routed blocks (their DEF COMPONENTS)."""
+    library = list(read_cell_lef(lef).macros)
+    placed = set().union(*(r.get("placed", {}) for r in runs))
+    missing = [m for m in library if m not in placed]
+    return {"pass": not missing, "lef": str(lef), "library": len(library), "missing": missing}
 
 
 def main(argv=None):
@@ -143,14 +156,22 @@ def main(argv=None):
         v = views.load(a.standin, a.cells_build, mixed=a.mixed).require()
         t0 = time.monotonic()
         runs = [Run(d, v, a.threads).run(not a.no_signoff) for d in a.design]
+        cells = None
+        if not v.standin and set(a.design) == set(netlist.DESIGNS):
+            cells = coverage(netlist.LEF, runs)
+            (BUILD / "cells.json").write_text(json.dumps(cells, indent=1))
+            print(f"block: {cells['library'] - len(cells['missing'])} of the {cells['library']} MACROs of "
+                  f"{netlist.LEF.name} placed in the routed blocks" + (f"; in none: {' '.join(cells['missing'])}"
+                                                             if cells["missing"] else ""), file=sys.stderr)
         total = time.monotonic() - t0
         if a.report:
-            report.write(runs, total, v, a.threads)
+            report.write(runs, total, v, a.threads, cells)
     except InputError as e:
         print(f"block: {e}", file=sys.stderr)
         return 2
-    failed = [r["design"] for r in runs if not r["pass"]]
-    print(f"block: {len(runs) - len(failed)} passed, {len(failed)} failed ({total:.0f} s)"
+    verdicts = {r["design"]: r["pass"] for r in runs} | ({"cells": cells["pass"]} if cells else {})
+    failed = [k for k, ok in verdicts.items() if not ok]
+    print(f"block: {len(verdicts) - len(failed)} passed, {len(failed)} failed ({total:.0f} s)"
           + (f": {' '.join(failed)}" if failed else ""), file=sys.stderr)
     return 1 if failed else 0
 

@@ -11,7 +11,7 @@ from udon_audit.errors import InputError
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-FILLS = [f"sky130_fd_sc_hd__fill_{n}" for n in (1, 2, 4, 8)]
+KIT_FILLS = [f"sky130_fd_sc_hd__fill_{n}" for n in (1, 2, 4, 8)]
 
 
 @dataclass
@@ -24,6 +24,7 @@ class Views:
     spice: list           # cell netlists for the LVS reference
     lyt: Path             # KLayout tech with the DEF layer map
     lyp: Path             # layer colours for the picture
+    fills: list = field(default_factory=lambda: list(KIT_FILLS))   # what the filler places
     missing: list = field(default_factory=list)
     standin_cells: set = field(default_factory=set)   # mixed mode: cells drawn by the kit stand-in
 
@@ -62,13 +63,15 @@ def load(standin: bool = False, cells_build: Path = ROOT / "build" / "cells", mi
     cdl = _need((ROOT / "cells" / "cdl").glob("*.cdl"), "cells/cdl/*.cdl", missing)
     libs = {c: _need((ROOT / "cells" / "views" / "lib").glob(f"*__{n}.lib"), f"Liberty {n}", missing)
             for c, n in CORNERS.items()}
+    fills = sorted(m for m in macros(lefs) if "__fill_" in m)     # our fill cells, as the ORFS platform's
     v = Views(False, lefs=[kit_lef, *lefs], gds=[*gds, kit.kit_gds()], spice=[*cdl, kit.kit_spice()],
-              libs=libs, missing=missing, **common)
+              libs=libs, missing=missing, fills=fills or list(KIT_FILLS), **common)
     if mixed:
-        from .netlist import LIB, PINS
+        from .netlist import DESIGNS, LIB, masters
         ours = sorted(Path(cells_build).glob("*.lef")) or v.lefs[1:]   # the LEF built beside the GDS
         v.lefs = [kit_lef, *ours]
-        v.standin_cells = {c for c in PINS if LIB + c not in macros(ours)}
+        v.standin_cells = {c for fn in DESIGNS.values() for c in masters(fn()) if LIB + c not in macros(ours)}
+        v.fills = list(KIT_FILLS)
         v.libs = {c: [*v.libs[c], kit_lib / f"sky130_fd_sc_hd__{n}.lib"] for c, n in CORNERS.items()}
         v.missing = []
     return v

@@ -1,9 +1,12 @@
 """Quick tests of the block flow's netlists and parsers (no EDA tool runs)."""
+import re
+
 import pytest
 
-from block import lvs, netlist, results
+from block import lvs, netlist, results, run
 from udon_audit.eda import ToolFailed
 from udon_audit.errors import InputError
+from udon_audit.lef import read_cell_lef
 
 
 def test_committed_netlists_are_generated(tmp_path):
@@ -12,12 +15,60 @@ def test_committed_netlists_are_generated(tmp_path):
         assert (tmp_path / f"{name}.v").read_text() == (netlist.Path(netlist.__file__).parent / f"{name}.v").read_text()
 
 
-def test_the_two_blocks_use_every_cell():
-    used = set()
-    for fn in netlist.DESIGNS.values():
-        _, _, insts = lvs.parse_verilog(fn())
-        used |= {m for m, _, _ in insts}
-    assert used == {netlist.LIB + c for c in netlist.PINS}
+def _lef_macros(lef):
+    return set(read_cell_lef(lef).macros)
+
+
+def _as_placed(*verilog):
+    """A routed block's COMPONENTS as OpenROAD writes them, from structural Verilog (plus a tap and a filler)."""
+    insts = [(i, m) for v in verilog for m, i, _ in lvs.parse_verilog(v)[2]]
+    insts += [("TAP_0", "sky130_fd_sc_hd__tapvpwrvgnd_1"), ("FILLER_0_0", "udon_sc_hd__fill_8")]
+    return f"COMPONENTS {len(insts)} ;\n" + "".join(f"    - {i} {m} + PLACED ( 0 0 ) N ;\n" for i, m in insts) \
+        + "END COMPONENTS\n"
+
+
+def test_the_two_blocks_hold_every_cell_of_the_lef():
+    used = {m for fn in netlist.DESIGNS.values() for m, _, _ in lvs.parse_verilog(fn())[2]}
+    assert used == _lef_macros(netlist.LEF) and len(used) >= 48
+
+
+def _lef_with_extra_macro(tmp_path):
+    """A copy of the committed LEF with one more MACRO (nand2_1 again, as nand2_9)."""
+    text = netlist.LEF.read_text()
+    macro = re.search(r"^MACRO udon_sc_hd__nand2_1\n.*?^END udon_sc_hd__nand2_1\n", text, re.M | re.S).group(0)
+    lef = tmp_path / "extra.lef"
+    lef.write_text(text.replace("END LIBRARY", macro.replace("nand2_1", "nand2_9") + "END LIBRARY"))
+    return lef
+
+
+def test_a_cell_added_to_the_lef_lands_in_allcells_with_no_edit(tmp_path):
+    lef = _lef_with_extra_macro(tmp_path)
+    insts = lvs.parse_verilog(netlist.allcells(lef=lef))[2]
+    added = [p for m, _, p in insts if m == "udon_sc_hd__nand2_9"]
+    assert len(added) == 1 and set(added[0]) == {"A", "B", "Y"} and all(added[0].values())
+
+
+def test_every_cell_check_fails_on_a_cell_in_no_block(tmp_path):
+    """The block stage's check (block.run.coverage) on the routed DEF COMPONENTS: every MACRO of the LEF placed;
+    damaged: a LEF with an extra MACRO, or a block netlist without one cell."""
+    placed = [{"placed": results.components(_as_placed(netlist.nrbl32(), netlist.allcells()))}]
+    assert run.coverage(netlist.LEF, placed) == {"pass": True, "lef": str(netlist.LEF),
+                                                 "library": len(_lef_macros(netlist.LEF)), "missing": []}
+    assert run.coverage(_lef_with_extra_macro(tmp_path), placed)["missing"] == ["udon_sc_hd__nand2_9"]
+    short = re.sub(r"^  udon_sc_hd__dlxtp_1 .*\n", "", netlist.allcells(), flags=re.M)
+    assert short != netlist.allcells()
+    damaged = [{"placed": results.components(_as_placed(netlist.nrbl32(), short))}]
+    assert run.coverage(netlist.LEF, damaged)["missing"] == ["udon_sc_hd__dlxtp_1"]
+    assert not run.coverage(netlist.LEF, [])["pass"]
+
+
+def test_def_components_reader_fails_closed():
+    text = _as_placed(netlist.allcells())
+    assert results.components(text)["udon_sc_hd__fill_8"] == 2
+    with pytest.raises(ToolFailed, match="lists"):
+        results.components(re.sub(r"^    - .*\n", "", text, count=1, flags=re.M))
+    with pytest.raises(ToolFailed, match="no COMPONENTS"):
+        results.components(text.replace("COMPONENTS", "NETS"))
 
 
 def test_register_alternates_phases_and_walks_all_stages():

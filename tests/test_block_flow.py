@@ -5,7 +5,7 @@ import re
 import klayout.db as db
 import pytest
 
-from block import lvs, merge, run, views
+from block import lvs, merge, netlist, results, run, views
 from udon_audit import eda, layers
 
 pytestmark = pytest.mark.slow
@@ -65,7 +65,9 @@ def test_merge_without_cell_gds_fails(routed, tmp_path):
 
 def test_unreachable_clock_fails_sta(routed, tmp_path):
     sdc = tmp_path / "fast.sdc"
-    sdc.write_text(run.HERE.joinpath("allcells.sdc").read_text().replace("-period 5.0", "-period 0.05"))
+    text = run.HERE.joinpath("allcells.sdc").read_text()
+    sdc.write_text(re.sub(r"-period \S+", "-period 0.05", text))
+    assert sdc.read_text() != text
     ok, f = routed.sta("tt", sdc)
     assert not ok and f["setup_slack_ns"] < 0
 
@@ -80,6 +82,20 @@ def register_layout(tmp_path_factory):
     r.run(signoff=False)
     assert r.res["checks"]["pnr"]["drt_violations"] == 0
     return eda.magic_extract(r.gds, "nrbl32", tmp_path_factory.mktemp("ext") / "nrbl32.spice", "lvs")
+
+
+def test_every_cell_of_the_lef_is_in_the_routed_blocks_and_a_missing_one_is_caught(routed, register_layout, tmp_path):
+    """The block stage's check on the two routed DEFs; damaged: one allcells instance left out of its DEF."""
+    defs = [routed.out / "allcells.def", run.BUILD / "nrbl32" / "ours" / "nrbl32.def"]
+    placed = [{"placed": results.components(f.read_text())} for f in defs]
+    assert run.coverage(netlist.LEF, placed)["pass"]
+    text = defs[0].read_text()
+    n = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M).group(1))
+    cut = re.sub(r"^\s*- u\d+_dlxtp_1 udon_sc_hd__dlxtp_1 .*\n", "", text, count=1, flags=re.M)
+    cut = cut.replace(f"COMPONENTS {n} ;", f"COMPONENTS {n - 1} ;")
+    assert cut != text
+    placed[0] = {"placed": results.components(cut)}
+    assert run.coverage(netlist.LEF, placed)["missing"] == ["udon_sc_hd__dlxtp_1"]
 
 
 def test_register_chain_is_found_and_a_cut_boot_net_is_caught(register_layout, tmp_path):

@@ -292,12 +292,24 @@ kit's flip-flop sky130_fd_sc_hd__dfxtp_1 20.02 um2 (`reports/nrbl_vs_kit.md`).
 ## Blocks (issue 7)
 
 `make block-signoff` places and routes `block/nrbl32.v` (clock generator, clkbuf_16 clock buffers, nrbl_in,
-32 alternating stages, nrbl_end, buf_2 on every output) and `block/allcells.v` (every other cell) with OpenROAD
-(`block/flow.tcl`: `-additional_sites unithddbl`, platform tapcell and pdn, no CTS or resizing on our cells),
-merges with the kit tap/fill cells in KLayout, and runs Magic and KLayout DRC, netgen LVS against the Verilog
+32 alternating stages, nrbl_end, buf_2 on every output) and `block/allcells.v` with OpenROAD (`block/flow.tcl`:
+`-additional_sites unithddbl`, platform tapcell and pdn, no CTS or resizing on our cells, our fill_1/2/4/8 by the
+filler), merges with the kit tap cell in KLayout, and runs Magic and KLayout DRC, netgen LVS against the Verilog
 with our CDLs, OpenSTA at tt and ss, and a token walk on the extracted routed register at tt and ss (it fails
-too if a precharge node rises above 1.95 V: at 2 us periods they peak at 1.63 / 1.38 V). `reports/block.md`
-and `reports/block.png` give the figures. Nothing routed is committed.
+too if a precharge node rises above 1.95 V: at 2 us periods they peak at 1.68 / 1.42 V). `block/netlist.py`
+writes `block/allcells.v` from the committed LEF: one instance of each MACRO that nrbl32 does not use (41 of
+the 48: core, logic, clocking with the double-height clkinv_16, dlxtp_1, dfxtp_1/2, conb_1, decap, diode,
+fill), chained from port a by the pins' LEF direction, clocked pins on port clk (`block/allcells.sdc`); a MACRO
+added to the LEF lands there with no edit. The stage then checks that every MACRO of the committed LEF is among
+the COMPONENTS of the two routed DEFs and fails if one is not (48 of 48 now). `reports/block.md` and
+`reports/block.png` give the figures. Nothing routed is committed.
+
+Measured (`python -m block.run --threads 2 --report`, 2 cores, 341 s): nrbl32 passes every step. **allcells does
+not sign off**: every cell is placed and LVS matches (STA setup 5.33 / 3.21 ns at tt / ss), but the detailed
+router ends with one met1 spacing violation at dlxtp_1's Q (the cell's own met1 hems the pin in; its access
+via1 pad comes 0.125 um from it, rule 0.14), which Magic (2) and KLayout (1) find too; a lone dlxtp_1 gives the
+same. dlxtp_1 is not mended here. Without it the other 40 cells route with 0 violations, DRC 0/0, LVS and STA
+pass (the block in 20 s). The detailed router stops after 16 iterations (the blocks finish by the 3rd-6th).
 
 ## A real block through OpenROAD-flow-scripts (issue 14)
 

@@ -1,60 +1,75 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 3 threads, 3 cores available, 200 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 341 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
-| die (um) | 48.96 x 48.96 | 38.08 x 38.08 |
-| cell area (um2) | 1171.0 | 165.0 |
-| utilisation (%) | 62.0 | 16.0 |
-| wirelength (um) | 1121.0 | 110.0 |
-| detailed-route DRC violations | 0 | 0 |
+| instances placed (tap and fill cells included) | 233 | 217 |
+| die (um) | 48.96 x 48.96 | 43.52 x 43.52 |
+| cell area (um2) | 1171.0 | 375.0 |
+| utilisation (%) | 62.0 | 26.0 |
+| wirelength (um) | 1120.0 | 234.0 |
+| detailed-route DRC violations | 0 | 1 |
 | antenna violations (reported) | 0 | 0 |
-| Magic DRC | pass (0) | pass (0) |
-| KLayout DRC (kit deck) | pass (0) | pass (0) |
+| Magic DRC | pass (0) | FAIL (2) |
+| KLayout DRC (kit deck) | pass (0) | FAIL (1) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (898.634, 101.065) | pass (2.801, 2.011) |
-| STA ss: setup / hold slack (ns) | pass (897.311, 101.585) | pass (2.231, 2.528) |
+| STA tt: setup / hold slack (ns) | pass (898.634, 101.064) | pass (5.332, 0.304) |
+| STA ss: setup / hold slack (ns) | pass (897.311, 101.584) | pass (3.213, 0.505) |
 | token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
-|   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.81-1.82 / 1.45-1.60 |  |
+|   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.81-1.82 / 1.45-1.68 |  |
 | token walk, extracted, ss | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
-|   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.60-1.61 / 1.28-1.39 |  |
+|   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.60-1.61 / 1.28-1.42 |  |
 
 Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.12 | 0.12 |
+| read | 0.14 | 0.11 |
 | floorplan | 0.0 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.12 | 0.0 |
-| pdn | 0.04 | 0.02 |
-| grt | 0.06 | 0.06 |
-| drt | 6.01 | 1.54 |
-| fill | 0.01 | 0.01 |
-| write | 0.08 | 0.03 |
-| pnr | 6.61 | 1.98 |
-| merge | 0.27 | 0.11 |
-| magic_drc | 1.67 | 1.2 |
-| klayout_drc | 4.38 | 3.23 |
-| lvs | 1.3 | 1.13 |
-| sta_tt | 0.07 | 0.07 |
-| sta_ss | 0.08 | 0.06 |
-| sim_tt | 87.38 |  |
-| sim_ss | 90.53 |  |
+| place | 0.1 | 0.14 |
+| pdn | 0.04 | 0.03 |
+| grt | 0.08 | 0.07 |
+| drt | 8.83 | 157.72 |
+| fill | 0.01 | 0.0 |
+| write | 0.17 | 0.08 |
+| pnr | 10.11 | 158.39 |
+| merge | 0.39 | 0.17 |
+| magic_drc | 1.97 | 1.99 |
+| klayout_drc | 4.33 | 5.07 |
+| lvs | 1.26 | 1.76 |
+| sta_tt | 0.08 | 0.1 |
+| sta_ss | 0.08 | 0.09 |
+| sim_tt | 94.67 |  |
+| sim_ss | 60.68 |  |
 
-Verdict: nrbl32 PASS, allcells PASS
+Verdict: nrbl32 PASS, allcells FAIL
+
+## Cells placed and routed (the routed DEF COMPONENTS, instances per cell)
+
+48 of the 48 MACROs of `cells/views/udon_sc_hd.lef` are placed in the routed blocks (whether each block routed and signed off: its verdict above).
+
+- nrbl32: sky130_fd_sc_hd__tapvpwrvgnd_1 27, buf_2 32, clkbuf_16 2, clkgen2ph_1 1, fill_1 32, fill_2 38, fill_4 19, fill_8 48, nrbl_end 1, nrbl_in 1, nrbl_stage 16, nrbl_stage_mirrored 16
+- allcells: sky130_fd_sc_hd__tapvpwrvgnd_1 16, a21oi_1 1, a21oi_2 1, and2_1 1, buf_1 1, buf_16 1, buf_4 1, buf_8 1, clkbuf_4 1, clkbuf_8 1, clkinv_16 1, clkinv_2 1, clkinv_4 1, conb_1 1, decap_4 1, decap_8 1, dfxtp_1 1, dfxtp_2 1, diode_2 1, dlxtp_1 1, fill_1 30, fill_2 21, fill_4 35, fill_8 78, inv_1 1, inv_2 1, inv_4 1, inv_8 1, mux2_1 1, nand2_1 1, nand2_2 1, nand2_4 1, nand3_1 1, nor2_1 1, nor2_2 1, nor2_4 1, nor3_1 1, o21ai_1 1, o21ai_2 1, or2_1 1, xnor2_1 1, xor2_1 1
 
 ## How the blocks are made (block/flow.tcl, block/run.py)
 
 - Netlists: block/nrbl32.v and block/allcells.v, written by block/netlist.py (nrbl_in, 32 stages alternating
   nrbl_stage on phi1 / nrbl_stage_mirrored on phi2, nrbl_end; clkgen2ph_1 -> one clkbuf_16 per phase; a buf_2
-  on each output; allcells: every other cell in one chain, and conb_1).
-- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + kit tap/fill LEF from $FLOW_HOME, our LEF and Liberty.
+  on each output). allcells is derived from the committed LEF: one instance of every MACRO that nrbl32 does
+  not use, in LEF order, by the pins' LEF DIRECTION and USE: a chain from port a through each cell's first data
+  input and first output (its further inputs on the nets before, clock inputs on port clk, outputs of a cell
+  with no data input such as conb_1 on ports of their own); fill and decap cells stand alone, diode_2 sits on
+  the chain. A cell added to the LEF lands there with no edit. The block stage then checks that every MACRO of
+  the committed LEF is among the COMPONENTS of the two routed DEFs (build/block/cells.json).
+- OpenROAD Tcl, no ORFS Makefile: platform tech LEF + the platform's merged kit LEF (for the tap cell) from
+  $FLOW_HOME, our LEF and Liberty.
   `initialize_floorplan -site unithd -additional_sites unithddbl` (the tech LEF's double-height site, which
   our clkbuf_16/clkinv_16 use; a SITE declared in a cell LEF is accepted too). Kit tap cells by the platform's
   tapcell.tcl (distance 14 um), the platform's pdn.tcl (met1 rails, met4/met5 straps), global and detailed
-  placement, global and detailed route (0 violations required, read from the log and the DRC report), kit fill.
+  placement, global and detailed route (0 violations required, read from the log and the DRC report; at most 16
+  iterations), our fill cells (fill_1/2/4/8) by the filler.
 - Our clock cells stay ours: no CTS, repair_design, repair_timing, remove_buffers or buffer_ports is called;
   the clock nets (clk, phi1_g, phi2_g, phi1, phi2) and, after the power connections, every instance are
   dont_touch; the routed netlist must match the source in LVS.
@@ -67,8 +82,14 @@ Verdict: nrbl32 PASS, allcells PASS
 - GDS: the DEF merged with build/cells/udon_sc_hd.gds and the kit GDS read from $PDK_ROOT (block/merge.py,
   klayout.db; block pin shapes drawn as metal). Magic DRC (full) and the kit's KLayout deck on it; Magic
   `extract no all` + netgen against OpenROAD's power-aware Verilog converted to SPICE with our CDLs (kit
-  spice for tap/fill). OpenSTA at tt and ss with OpenROAD's SPEF. Token walk: Magic rc extraction of the
+  spice for the tap cell). OpenSTA at tt and ss with OpenROAD's SPEF (allcells: a 20 ns clock on port clk, a
+  changing on its falling edge; block/allcells.sdc). Token walk: Magic rc extraction of the
   routed block, ngspice at tt; the clock keeps running after the walk and every output must pulse once.
+- allcells fails at dlxtp_1 (a defect of that cell, not mended here): its Q is a li1 bar that the cell's own
+  met1 (OBS) hems in above, below and on the right; the router's access via to Q (x 4.31, y 1.53 in the cell)
+  has its via1 met1 pad 0.125 um from that met1 at x 4.595 (m1.2: 0.14), and no other way out was found: the
+  detailed router ends with that one violation (Magic and KLayout find it too). A lone dlxtp_1 with Q on a
+  wire to a port gives the same violation (10 iterations, 34 s).
 - The NRBL clock is 2 us (block/nrbl32.sdc, block/sim.py): at 20 ns (the letter's 50 MHz) the extracted
   register stops at q0 (stage output 1.27 V, next boot node 0.51 V), at 400 ns at q3.
 
