@@ -330,20 +330,22 @@ Before the flow `block/realblock_views.py` writes into `build/realblock/views` t
 Liberty per corner of every usable cell, and the cells kept out of the flow (DONT_USE) with the reason,
 measured each run: a pin OpenROAD cannot reach or no access pattern (`block/realblock_access.py`), metal above
 met1 under the PDN's met1-met4 via stacks (clkbuf_16, clkinv_16: 4 of 22 clkinv_16 shorted Y to VDD in an
-earlier gcd_step), and `platform/udon_sc_hd/unroutable.mk` (o21ai_1, xnor2_1: the detailed router still had
-14 violations after 45 min with them, 0 after 68 s without). The merged Liberty holds only cells with a LEF
+earlier gcd_step), and `platform/udon_sc_hd/unroutable.mk` (cells the detailed router does not finish around:
+none now; o21ai_1 and xnor2_1 were there, 14 violations after 45 min in gcd_step, until they were relaid with two
+or more pin-access points per pin, issue 23). The merged Liberty holds only cells with a LEF
 macro (dfrtp_1 and edfxtp_1 have CDL-level Liberty but no layout) and every file's table templates (without
 the sequential file's, OpenSTA dropped the flip-flops' setup/hold checks). Our LEF lists each cell's own
 mcons as OBS (a router mcon 0.03 um from mux2_1's internal one was mcon.2 in gcd_step). The gate-level
 simulation renames escaped instance names in netlist and SDF alike and leaves SDF TIMINGCHECK to the models'
 `$setuphold`/`$width` (Icarus reads neither).
 
-Measured (NUM_CORES=2, `reports/realblock.md`): **gcd on udon_sc_hd alone passes every step**: 498 cells
-(35 dfxtp_1; gcd's enable flip-flops as mux2_1 + dfxtp_1), 3591 um2 of cells (kit 351 cells, 3272 um2), core
-7888 um2 (kit 6061), wirelength 8053 um (kit 6694), detailed-route DRC 0, Magic/KLayout 0/0, LVS match,
-setup and hold met at all four corners at 10 ns (worst setup slack 1.911 ns at ss_n40C_1v60, kit 0.607;
-worst hold 0.468 ns at ff), power at tt 0.578 mW (kit 0.609), GLS with SDF 28/28 pairs, ORFS 154 s (kit
-112 s). gcd_step passes every step too (285 cells, 1394 um2; kit 245, 1805 um2). On sky130hd both pass all
+Measured (NUM_CORES=2, `reports/realblock.md`): **gcd on udon_sc_hd alone passes every step**: 502 cells
+(34 dfxtp_1 + 1 dfxtp_2, 69 o21ai_1, 21 xnor2_1; gcd's enable flip-flops as mux2_1 + dfxtp_1), 3470 um2 of cells
+(kit 351 cells, 3272 um2), core 7767 um2 (kit 6061), wirelength 7825 um (kit 6694), detailed-route DRC 0,
+Magic/KLayout 0/0, LVS match, setup and hold met at all four corners at 10 ns (worst setup slack 2.033 ns at
+ss_n40C_1v60, kit 0.607; worst hold 0.467 ns at ff), power at tt 0.558 mW (kit 0.609), GLS with SDF 28/28
+pairs, ORFS 121 s (kit 105 s). gcd_step passes every step too (276 cells with 36 o21ai_1 and 23 xnor2_1,
+1303 um2; kit 245, 1805 um2). On sky130hd both pass all
 but Magic DRC, where the kit's clkdlybuf4s15_1 gives 106 licon.8a errors (133 in gcd_step).
 
 ### Your own design

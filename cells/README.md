@@ -43,7 +43,8 @@ is drawn from the CDL, in the spirit of c4m-flexcell's factory but our own code:
    Euclidean spacing of the DRC decks; negotiated (PathFinder) rounds: other nets' wires cost more each
    round where nets still come too close; met1 through mcons only when li1 alone does not close (then OBS
    in the LEF). Every pin reaches a li1 track crossing (grid check) and a met1 track point where an mcon
-   and its pad fit (the pin-access check's own `hit_points` confirms it). Each net's li1 is merged, its
+   and its pad fit (the pin-access check's own `hit_points` confirms it; the search keeps only layouts with
+   two such points per pin: o21ai_1 and xnor2_1 with one stopped ORFS's detailed router). Each net's li1 is merged, its
    notches and necks filled on the 5 nm grid, and cut into rectangles.
 5. **Placements**: the search (`python -m cells.generator --search [CELL ...]`, parallel, minutes) stores
    what it found in `cells/placements.json` (column order and orientations, pad mode, contact trim, strap
