@@ -151,8 +151,8 @@ step grt {
   global_route -verbose
 }
 
-# The blocks finish by the 6th iteration; a cell the router cannot finish around (a lone dlxtp_1: its Q)
-# fails by the 16th rather than after 64 (about 11 min on 2 cores).
+# nrbl32, and allcells without dlxtp_1, finish at the 3rd iteration; a cell the router cannot finish around
+# (dlxtp_1: its Q) fails after the 16th rather than after 64 (11 min on 2 cores).
 step drt {
   detailed_route -output_drc [env OUT]/drt.rpt -verbose 1 -droute_end_iter 16
   set n [detailed_route_num_drvs]

@@ -309,7 +309,8 @@ not sign off**: every cell is placed and LVS matches (STA setup 5.33 / 3.21 ns a
 router ends with one met1 spacing violation at dlxtp_1's Q (the cell's own met1 hems the pin in; its access
 via1 pad comes 0.125 um from it, rule 0.14), which Magic (2) and KLayout (1) find too; a lone dlxtp_1 gives the
 same. dlxtp_1 is not mended here. Without it the other 40 cells route with 0 violations, DRC 0/0, LVS and STA
-pass (the block in 20 s). The detailed router stops after 16 iterations (the blocks finish by the 3rd-6th).
+pass (the block in 20 s); the whole netlist on the kit's cells of the same names (`--standin`) routes with 0 in 5 s. The
+detailed router stops after 16 iterations (nrbl32 and allcells without dlxtp_1 finish at the 3rd).
 
 ## A real block through OpenROAD-flow-scripts (issue 14)
 
