@@ -305,12 +305,12 @@ the COMPONENTS of the two routed DEFs and fails if one is not (48 of 48 now). `r
 `reports/block.png` give the figures. Nothing routed is committed.
 
 Measured (`python -m block.run --threads 2 --report`, 2 cores, 341 s): nrbl32 passes every step. **allcells does
-not sign off**: every cell is placed and LVS matches (STA setup 5.33 / 3.21 ns at tt / ss), but the detailed
-router ends with one met1 spacing violation at dlxtp_1's Q (the cell's own met1 hems the pin in; its access
-via1 pad comes 0.125 um from it, rule 0.14), which Magic (2) and KLayout (1) find too; a lone dlxtp_1 gives the
-same. dlxtp_1 is not mended here. Without it the other 40 cells route with 0 violations, DRC 0/0, LVS and STA
-pass (the block in 20 s); the whole netlist on the kit's cells of the same names (`--standin`) routes with 0 in 5 s. The
-detailed router stops after 16 iterations (nrbl32 and allcells without dlxtp_1 finish at the 3rd).
+not sign off**: every cell is placed and LVS matches (STA setup 5.33 / 3.21 ns at tt / ss), but the detailed router
+ends with one met1 spacing violation at dlxtp_1's Q (the cell's own met1 hems the pin in; its access via1 pad comes
+0.125 um from it, rule 0.14), which Magic (2) and KLayout (1) find too; a lone dlxtp_1 gives the same. dlxtp_1 is
+not mended here. Without it the other 40 cells route with 0 violations, DRC 0/0, LVS and STA pass (the block in 20
+s); the whole netlist on the kit's cells of the same names (`--standin`) routes with 0 in 5 s. The detailed router
+stops after 16 iterations (nrbl32 and allcells without dlxtp_1 finish at the 3rd).
 
 ## A real block through OpenROAD-flow-scripts (issue 14)
 
