@@ -123,7 +123,7 @@ def deck(cell: Cell, netlist: Path, c: Corner, points=None) -> tuple:
             + "".join(f"V{p} in_{p} 0 pwl(0 0 1n 0)\n" for p in cell.inputs))
     plan = {"arcs": arcs_of(cell), "loads": loads_pf(cell), "windows": {}}
     h, lo, hi = vdd / 2, bench.SLEW_LO * vdd, bench.SLEW_HI * vdd
-    ctl = [".control", "set noaskquit"]
+    ctl = [".control", "set noaskquit", "set num_threads=1"]    # ngspice's own default is 2 threads: one per process
     for n, st in enumerate(states(cell)):
         ctl += [f"alter @V{p}[pwl] = {_const(vdd * b)}" for p, b in zip(cell.inputs, st)]
         ctl += ["op", f"let lk{n} = i(Vd)", f'echo "lk{n} = $&lk{n}"', "destroy all"]

@@ -168,7 +168,7 @@ def summary_md(results, a, argv) -> str:
            f"`python -m characterization.resim {' '.join(argv if argv is not None else sys.argv[1:])}`: each cell's "
            "resim arc (see characterization/resim.py) at every listed point, re-simulated with one cell copy per point "
            "in a plain .tran deck (not the characterization bench), same netlist and model file; deviation = "
-           "|Liberty - sim| / sim.", "",
+           "|Liberty - sim| / Liberty.", "",
            "| table | entries | largest deviation | where | beyond 2 % | beyond 10 % |", "|---|---|---|---|---|---|"]
     for t in CHECKED:
         xs = [(c, x) for c, x in rows if x["table"] == t]

@@ -33,14 +33,14 @@ A when !B), for ours and the kit alike.
 | nor2_4 | 11.26 (11.26) | 9.85 (8.09) | 217.9 | 143.1 | 201.8 | +8% | 22.04 | 14.23 | 20.48 | 0.0268 | 0.0269 | 0.0268 |
 | a21oi_1 | 5.00 (5.00) | 2.42 (2.02) | 224.6 | 162.4 | 238.5 | -6% | 6.01 | 3.88 | 6.14 | 0.0075 | 0.0075 | 0.0075 |
 | a21oi_2 | 8.76 (8.76) | 4.64 (4.05) | 224.0 | 162.1 | 224.5 | -0% | 11.30 | 7.73 | 11.26 | 0.0149 | 0.0150 | 0.0149 |
-| o21ai_1 | 5.00 (5.00) | 2.31 (1.98) | 229.0 | 168.6 | 228.5 | +0% | 7.54 | 4.97 | 7.31 | 0.0078 | 0.0078 | 0.0078 |
+| o21ai_1 | 5.00 (5.00) | 2.46 (1.98) | 250.3 | 168.6 | 228.5 | +10% | 8.31 | 4.97 | 7.31 | 0.0078 | 0.0078 | 0.0078 |
 | o21ai_2 | 8.76 (8.76) | 4.96 (3.95) | 241.5 | 169.3 | 249.3 | -3% | 14.53 | 10.17 | 14.50 | 0.0156 | 0.0157 | 0.0156 |
 | nand3_1 | 5.00 (5.00) | 2.46 (2.06) | 168.5 | 116.3 | 169.7 | -1% | 4.81 | 2.57 | 5.24 | 0.0077 | 0.0077 | 0.0077 |
 | nor3_1 | 5.00 (5.00) | 2.43 (2.02) | 297.9 | 212.5 | 306.8 | -3% | 7.96 | 5.45 | 8.30 | 0.0078 | 0.0079 | 0.0078 |
 | and2_1 | 6.26 (6.26) | 1.52 (1.09) | 170.5 | 104.4 | 172.7 | -1% | 9.47 | 5.98 | 9.76 | 0.0127 | 0.0127 | 0.0127 |
 | or2_1 | 6.26 (6.26) | 1.69 (1.08) | 229.8 | 138.4 | 217.4 | +6% | 10.31 | 6.63 | 10.30 | 0.0114 | 0.0114 | 0.0114 |
 | xor2_1 | 10.01 (8.76) | 4.44 (3.83) | 414.5 | 278.0 | 403.2 | +3% | 14.68 | 8.89 | 14.26 | 0.0155 | 0.0156 | 0.0155 |
-| xnor2_1 | 8.76 (8.76) | 4.91 (3.79) | 422.9 | 279.7 | 368.5 | +15% | 8.64 | 5.12 | 7.54 | 0.0169 | 0.0170 | 0.0169 |
+| xnor2_1 | 8.76 (8.76) | 5.04 (3.79) | 431.4 | 279.7 | 368.5 | +17% | 8.55 | 5.12 | 7.54 | -91.0876 | 0.0170 | 0.0169 |
 | mux2_1 | 12.51 (11.26) | 1.60 (1.09) | 193.0 | 150.8 | 256.4 | -25% | 10.28 | 6.88 | 11.22 | 0.0289 | 0.0221 | 0.0220 |
 
 ## Where ours misses the kit (area > kit, FO4 > kit pex + 5 %, energy > kit pex)
@@ -50,11 +50,11 @@ A when !B), for ours and the kit alike.
 | nand2_4 | 12.51 vs 11.26 (+11%) | 145.6 vs 138.5 (+5%) | 13.99 vs 12.81 (+9%) | 10.11 vs 9.40 |
 | nor2_4 |  | 217.9 vs 201.8 (+8%) | 22.04 vs 20.48 (+8%) | 9.85 vs 9.36 |
 | a21oi_2 |  |  | 11.30 vs 11.26 (+0%) | 4.64 vs 4.65 |
-| o21ai_1 |  |  | 7.54 vs 7.31 (+3%) | 2.31 vs 2.34 |
+| o21ai_1 |  | 250.3 vs 228.5 (+10%) | 8.31 vs 7.31 (+14%) | 2.46 vs 2.34 |
 | o21ai_2 |  |  | 14.53 vs 14.50 (+0%) | 4.96 vs 5.14 |
 | or2_1 |  | 229.8 vs 217.4 (+6%) | 10.31 vs 10.30 (+0%) | 1.69 vs 1.62 |
 | xor2_1 | 10.01 vs 8.76 (+14%) |  | 14.68 vs 14.26 (+3%) | 4.44 vs 4.42 |
-| xnor2_1 |  | 422.9 vs 368.5 (+15%) | 8.64 vs 7.54 (+15%) | 4.91 vs 4.46 |
+| xnor2_1 |  | 431.4 vs 368.5 (+17%) | 8.55 vs 7.54 (+13%) | 5.04 vs 4.46 |
 | mux2_1 | 12.51 vs 11.26 (+11%) |  |  | 1.60 vs 1.80 |
 
 ## Inverters and buffers at the kit's width (issue 18)
@@ -63,4 +63,4 @@ Every core cell is at or under the kit cell's area. The gate pitch over a shared
 
 ## Why the logic cells miss (issue 12)
 
-Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, or2_1, xor2_1, xnor2_1: Cin column) the gate wiring adds to it too. or2_1: FO4 +6%, input capacitance +4%.
+Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, o21ai_1, or2_1, xor2_1, xnor2_1: Cin column) the gate wiring adds to it too. or2_1: FO4 +6%, input capacitance +4%.

@@ -19,9 +19,9 @@ Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin
 | via | connections | with >= 2 cuts | share |
 |---|---|---|---|
 | licon | 738 | 286 | 0.388 |
-| mcon | 285 | 99 | 0.347 |
+| mcon | 283 | 99 | 0.350 |
 
-Single-cut connections: 638 (li-m1 186, poly-li 139, sd-li 313); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 26 single cuts in 13 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
+Single-cut connections: 636 (li-m1 184, poly-li 139, sd-li 313); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 30 single cuts in 14 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
 
 ## Every cell
 
@@ -70,25 +70,25 @@ Single-cut connections: 638 (li-m1 186, poly-li 139, sd-li 313); a second cut of
 | nrbl_in | 89.6 | 1.00 | 0.90 | 0/6 | 2/2 | 6 | 0 | 17 | pass |
 | nrbl_stage | 84.0 | 1.00 | 0.84 | 3/13 | 3/9 | 16 | 0 | 70 | pass |
 | nrbl_stage_mirrored | 84.4 | 1.00 | 0.84 | 3/13 | 3/9 | 16 | 0 | 70 | pass |
-| o21ai_1 | 90.3 | 1.00 | 0.90 | 3/10 | 2/4 | 9 | 0 | 53 | pass |
+| o21ai_1 | 90.2 | 1.00 | 0.90 | 3/10 | 2/4 | 9 | 0 | 50 | pass |
 | o21ai_2 | 90.6 | 1.00 | 0.91 | 7/16 | 2/6 | 13 | 0 | 82 | pass |
 | or2_1 | 91.7 | 1.00 | 0.92 | 2/10 | 2/2 | 8 | 0 | 40 | pass |
-| xnor2_1 | 87.8 | 1.00 | 0.88 | 3/16 | 2/10 | 21 | 0 | 93 | pass |
+| xnor2_1 | 89.1 | 1.00 | 0.89 | 3/16 | 2/8 | 19 | 0 | 91 | pass |
 | xor2_1 | 89.0 | 1.00 | 0.89 | 5/16 | 2/6 | 15 | 0 | 91 | pass |
 
 ## Edge pairs closer than the relaxed rule (projection metrics)
 
 | rule | pairs |
 |---|---|
-| li.width | 1238 |
-| mcon.enc.m1 | 457 |
-| licon.space | 441 |
-| licon.enc.difftap | 422 |
-| li.space | 274 |
-| licon.enc.poly | 182 |
-| m1.width | 103 |
+| li.width | 1240 |
+| mcon.enc.m1 | 452 |
+| licon.space | 442 |
+| licon.enc.difftap | 424 |
+| li.space | 271 |
+| licon.enc.poly | 181 |
+| m1.width | 102 |
 | m1.space | 73 |
-| licon.space.difftap | 71 |
-| poly.space | 45 |
+| licon.space.difftap | 70 |
+| poly.space | 46 |
 | difftap.space | 4 |
 | mcon.space | 3 |
