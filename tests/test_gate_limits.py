@@ -565,13 +565,14 @@ def test_block_route_passes_only_with_zero_drc_violations(monkeypatch, tmp_path,
 
     def openroad(cmd, cwd, env=None, **k):
         (tmp_path / "drt.rpt").write_text(DRT_RPT * report_lines)
+        (tmp_path / "nrbl32.def").write_text("COMPONENTS 1 ;\n - u1 udon_sc_hd__inv_1 ;\nEND COMPONENTS\n")
         return 0, OR_LOG.replace("DRT_VIOLATIONS 0", f"DRT_VIOLATIONS {log_count}") + "STEP write 0.10\n"
     monkeypatch.setattr(run, "_sh", openroad)
     monkeypatch.setattr(run.kit, "require_tool", lambda name: name)
     monkeypatch.setattr(run.kit, "platform_dir", lambda name: tmp_path)
     blk = object.__new__(run.Run)
-    blk.design, blk.out, blk.threads = "nrbl32", tmp_path, 1
-    blk.v = SimpleNamespace(standin=False, standin_cells=set(), tech_lef="t.lef", lefs=[], libs={"tt": []})
+    blk.design, blk.out, blk.threads, blk.res = "nrbl32", tmp_path, 1, {}
+    blk.v = SimpleNamespace(standin=False, standin_cells=set(), tech_lef="t.lef", lefs=[], libs={"tt": []}, fills=[])
     assert blk.pnr()[0] is ok
 
 

@@ -12,7 +12,8 @@ import pytest
 from characterization.corners import CORNERS, corner
 
 ROOT = Path(__file__).resolve().parent.parent
-README = (ROOT / "README.md").read_text()
+# the README with its figure spans (flow.figures) reduced to their values, as a reader sees it
+README = re.sub(r"<!--/?fig[^>]*-->", "", (ROOT / "README.md").read_text())
 CHAR_README = (ROOT / "characterization" / "README.md").read_text()
 NRBL_REPORT = (ROOT / "reports" / "nrbl.md").read_text()
 
@@ -71,7 +72,7 @@ def test_the_gate_tests_limits_are_the_stated_ones():
     assert num(r"an energy within ([0-9.e-]+) pJ", liberty_row) == G.LIB_ENERGY_FLOOR
     assert num(r"output reaches ([0-9.]+) x Vclk in phase k", NRBL_REPORT) == G.NRBL_OWN
     assert "every other\noutput stays below Vclk / 2" in NRBL_REPORT and G.NRBL_OTHER == 0.5
-    assert num(r"within the ([0-9.]+) V rating of nfet_01v8 and nfet_01v8_lvt", README) == G.OXIDE_V
+    assert num(r"against the ([0-9.]+) V rating of\s+nfet_01v8 and nfet_01v8_lvt", README) == G.OXIDE_V
     assert num(r"if a precharge node rises above ([0-9.]+) V", README) == G.OXIDE_V
     assert num(r"\*\*Threshold (\d+)\*\*", README) == G.YIELD
     from characterization import seqsim

@@ -353,7 +353,7 @@ two-token walk): <!--fig json | nrbl | corners/tt/energy/per_phase_fj | .0f-->11
 32 alternating stages, nrbl_end, buf_2 on every output) and `block/allcells.v` with OpenROAD (`block/flow.tcl`:
 `-additional_sites unithddbl`, platform tapcell and pdn, no CTS or resizing on our cells, our fill_1/2/4/8 by the
 filler), merges with the kit tap cell in KLayout, and runs Magic and KLayout DRC, netgen LVS against the Verilog
-with our CDLs, OpenSTA at tt and ss, and a token walk on the extracted routed register at tt and ss (it fails
+with our CDLs, OpenSTA at tt and ss, and a token walk on the extracted routed register at tt and ss at 2 us periods (it fails
 too if a precharge node rises above 1.95 V; their peaks at tt and ss: `reports/block.md`). `block/netlist.py`
 writes `block/allcells.v` from the committed LEF: one instance of each MACRO that nrbl32 does not use (41 of
 the 48: core, logic, clocking with the double-height clkinv_16, dlxtp_1, dfxtp_1/2, conb_1, decap, diode,
