@@ -323,13 +323,34 @@ def ngspice(deck_text: str, workdir: Path | None = None, timeout: int = 900) -> 
 
 def parse_meas(log: str, names) -> dict:
     """Values of .meas results; a missing or failed measure raises (fail closed)."""
+    found, failed = _meas_index(log)
     vals = {}
     for n in names:
-        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
-        if not m or re.search(rf"^\s*{re.escape(n)}\b.*failed", log, re.M | re.I):
+        v = found.get(n.lower())
+        if v is None or n.lower() in failed:
             raise ToolFailed(f"ngspice measure '{n}' failed or missing")
-        vals[n] = float(m.group(1))
+        vals[n] = v
     return vals
+
+
+@lru_cache(maxsize=8)
+def _meas_index(log: str) -> tuple:
+    """({name: first value}, {names on a line that says failed}), lower case, from one pass over the log (a
+    characterization log holds thousands of measures: a search per name took minutes of Python per cell)."""
+    found, failed = {}, set()
+    for m in re.finditer(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+0-9.eE]+)", log, re.M):
+        found.setdefault(m.group(1).lower(), m.group(2))
+    for m in re.finditer(r"^[ \t]*(\w+)\b.*failed", log, re.M | re.I):
+        failed.add(m.group(1).lower())
+    return {k: float(v) for k, v in found.items() if _is_float(v)}, failed
+
+
+def _is_float(v: str) -> bool:
+    try:
+        float(v)
+        return True
+    except ValueError:
+        return False
 
 
 @lru_cache(maxsize=1)
