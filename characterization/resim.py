@@ -27,23 +27,25 @@ from .extract import extract
 
 TOL = 0.10
 POINT = (3, 3)
-OFF = ((0, 0), (6, 6), (0, 6), (6, 0), (5, 1), (1, 5), (6, 3), (3, 6), (0, 3), (3, 0))   # corners and edges
+# corners and edges, in pairs of like windows (a deck runs at its finest point's step to its longest point's end)
+OFF = (((0, 0), (6, 0)), ((5, 1), (3, 0)), ((6, 6), (0, 6)), ((1, 5), (3, 6)), ((0, 3), (6, 3)))
 CHECKED = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def simulate_points(cell, netlist: Path, c, arc, points) -> list:
-    """Delays and transitions (ns) of one arc at each (slew_ns, load_pf) of points, from one plain deck: one
-    copy of the cell per point, each with its own supply, input ramp and load, one .tran for all (the step
-    of the fastest point)."""
+    """Delays and transitions (ns) of one arc at each (slew_ns, load_pf, edge_ns) of points, from one plain deck:
+    one copy of the cell per point, each with its own supply, input ramp and load, one .tran for all. The step:
+    a twentieth of the fastest output edge expected (edge_ns: the table's shorter transition there; a linear
+    input needs no fine steps, its corners are breakpoints), at most 5 ps, at least 0.25 ps."""
     vdd = c.vdd
     ports = bench.ports_of(netlist, cell.name)
     h, lo, hi = vdd / 2, bench.SLEW_LO * vdd, bench.SLEW_HI * vdd
     text = bench.header(c, f"resim {cell.name}") + f".include \"{netlist.resolve()}\"\n"
     names, t_stop, step = [], 0.0, 5e-12
-    for k, (slew_ns, load_pf) in enumerate(points):
+    for k, (slew_ns, load_pf, edge_ns) in enumerate(points):
         slew = slew_ns * 1e-9
         _, t_fall, t_end = nldm.timing(cell, slew, load_pf * 1e-12)
-        t_stop, step = max(t_stop, t_end), min(step, slew * bench.RAMP / 20)   # <= 5 ps
+        t_stop, step = max(t_stop, t_end), min(step, max(edge_ns * 1e-9 / 20, 0.25e-12))
         pins = {p: f"in{k}_{p}" for p in cell.inputs}
         text += (f"Vd{k} vd{k} 0 {vdd:g}\n" + bench.instance(f"dut{k}", cell.name, ports, {**pins, cell.outputs[0]: f"out{k}"},
                                                          vdd=f"vd{k}") + f"CL{k} out{k} 0 {load_pf}p\n")
@@ -65,13 +67,13 @@ def simulate_points(cell, netlist: Path, c, arc, points) -> list:
     return [{t: v[m] * 1e9 for t, m in got.items()} for got in names]
 
 
-def simulate_point(cell, netlist: Path, c, arc, slew_ns: float, load_pf: float) -> dict:
-    return simulate_points(cell, netlist, c, arc, [(slew_ns, load_pf)])[0]
+def simulate_point(cell, netlist: Path, c, arc, slew_ns: float, load_pf: float, edge_ns: float = 0.005) -> dict:
+    return simulate_points(cell, netlist, c, arc, [(slew_ns, load_pf, edge_ns)])[0]
 
 
 def points_for(k: int) -> list:
-    """The middle and two corner/edge points for the k-th cell."""
-    return [POINT, OFF[2 * k % len(OFF)], OFF[(2 * k + 1) % len(OFF)]]
+    """The middle and a pair of corner/edge points for the k-th cell."""
+    return [POINT, *OFF[k % len(OFF)]]
 
 
 def resim_cell(cell, lib_cells: dict, c, netlist=None, lib_name=None, points=(POINT,), pin=None, by_row=False) -> dict:
@@ -92,7 +94,8 @@ def resim_cell(cell, lib_cells: dict, c, netlist=None, lib_name=None, points=(PO
     idx1, idx2, _ = groups["cell_rise"]
     net = Path(netlist or extract(cell))
     decks = [points] if not by_row else [[p for p in points if p[0] == i] for i in sorted({p[0] for p in points})]
-    sims = [x for d in decks for x in simulate_points(cell, net, c, arc, [(idx1[i], idx2[j]) for i, j in d])]
+    edge = lambda i, j: min(groups["rise_transition"][2][i][j], groups["fall_transition"][2][i][j])
+    sims = [x for d in decks for x in simulate_points(cell, net, c, arc, [(idx1[i], idx2[j], edge(i, j)) for i, j in d])]
     points = [p for d in decks for p in d]
     rows = []
     for (i, j), sim in zip(points, sims):
