@@ -81,7 +81,7 @@ STAGES = [
     ("realblock", [PY, "-m", "block.realblock", "--design", "gcdstep", "gcd", "--platform", "udon_sc_hd",
                    "--threads", J],
      "gcd_step and gcd through OpenROAD-flow-scripts on udon_sc_hd: route, DRC, LVS, STA at 4 corners, GLS vs RTL"),
-    ("slow", [PY, "-m", "pytest", "-q", "-m", "slow", "tests"],
+    ("slow", [PY, "-m", "pytest", "-q", "-m", "slow", "--durations=20", "tests"],
      "damaged copies caught by each check (tool-running tests)"),
 ]
 
