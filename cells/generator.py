@@ -48,6 +48,16 @@ N_CANDIDATES = 16         # column orders tried by the router, narrowest first (
 MIN_ACCESS = 2
 
 
+def access_faults(cv, pins):
+    """Why the pins of a drawn cell are hard to reach ("" if they are not): under MIN_ACCESS
+    pin-access points, or no point where the router's mcon and via1 stack fits (route.via_points:
+    dlxtp_1's Q had none, and its via1 pad came 0.125 um from the cell's met1 in block allcells)."""
+    few = [p for p in pins if len(route.hit_points(cv, p)) < MIN_ACCESS]
+    hemmed = [p for p in pins if not route.via_points(cv, p)]
+    return "; ".join(([f"under {MIN_ACCESS} pin-access points on {', '.join(few)}"] if few else [])
+                     + ([f"no via1 stack point on {', '.join(hemmed)}"] if hemmed else []))
+
+
 @dataclass(frozen=True)
 class Column:
     gate: str
@@ -437,6 +447,9 @@ def draw(name, spec_inputs, spec_outputs, cdl=None, blocks=None):
     except (route.Unroutable, RuntimeError, AssertionError) as e:
         raise InputError(f"{name}: its stored placement no longer routes ({e}); "
                          f"run python -m cells.generator --search {name}") from e
+    fault = access_faults(cv, ports)
+    if fault:
+        raise InputError(f"{name}: its stored placement leaves {fault}; run python -m cells.generator --search {name}")
     CACHE.mkdir(parents=True, exist_ok=True)
     for old in CACHE.glob(f"{name}.*.pickle"):
         old.unlink()
@@ -570,6 +583,9 @@ def search(name, spec_inputs, spec_outputs, cdl=None, extra_sites=(0, 1, 2), li_
             except route.Unroutable as e:
                 err = str(e)
                 continue
+            err = access_faults(cv, ports)
+            if err:
+                continue
             return {"blocks": found, "gap": gap, "width_um": cv.width / 1000, "met1": True, "style": style}
     raise InputError(f"{name}: the blocks do not join ({err})")
 
@@ -581,9 +597,9 @@ def _attempt(sub, ports, access, seq, extra, mode, lead, met1, style):
         route.route(cv, terms, ports, met1, ext, access, style)
     except route.Unroutable as e:
         return False, str(e)
-    few = [p for p in ports if len(route.hit_points(cv, p)) < MIN_ACCESS]
-    if few:
-        return False, f"under {MIN_ACCESS} pin-access points on {', '.join(few)}"
+    fault = access_faults(cv, ports)
+    if fault:
+        return False, fault
     return True, {"order": encode(seq), "extra_sites": extra, "pads": mode, "lead_wide": lead, "met1": met1,
                   "width_um": cv.width / 1000, **({"style": style} if style != "plain" else {})}
 

@@ -9,7 +9,10 @@ crossing whose mcon-sized box lies in its li1. Each net's li1 is closed (gaps un
 filled) and cut into rectangles for the LEF.
 """
 import heapq
+import re
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
 import numpy as np
 
@@ -524,14 +527,9 @@ def _commit(cv, rt, nets, pins):
             raise Unroutable(f"{net}: no pin-access hit point")
 
 
-def hit_points(cv, net):
-    """The pin-access check's hit points of pin `net` (udon_audit.checks.pin_access.hit_points on
-    the canvas: met1 tracks, mcon + li enclosure inside the pin, met1 pad clear of other met1 and the
-    rails extended past the cell, mcon spacing)."""
+def _pin_regions(cv, net):
+    """(pin li1, other met1 with the rails extended 1 um past the cell, other mcons) of pin `net`, merged."""
     import klayout.db as db
-    from udon_audit.checks import pin_access
-    rules = tuple(round(v * 1000) if not isinstance(v, tuple) else tuple(round(e * 1000) for e in v)
-                  for v in pin_access.mcon_rules())
     pin = [r for lay, r in cv.pins.get(net, []) if lay == L.LI1]
     li = db.Region([db.Box(*r) for r in pin]).merged()
     own = {r for lay, r in cv.pins.get(net, []) if lay == L.MET1}
@@ -539,7 +537,75 @@ def hit_points(cv, net):
     for y in (0, D.ROW_H):
         other.insert(db.Box(-1000, y - D.RAIL_M1_HW, cv.width + 1000, y + D.RAIL_M1_HW))
     mcon = db.Region([db.Box(*r) for r in cv.shapes.get(L.MCON, [])])
+    return li, other.merged(), mcon - mcon.interacting(li)
+
+
+def _mcon_rules():
+    from udon_audit.checks import pin_access
+    return tuple(round(v * 1000) if not isinstance(v, tuple) else tuple(round(e * 1000) for e in v)
+                 for v in pin_access.mcon_rules())
+
+
+def hit_points(cv, net):
+    """The pin-access check's hit points of pin `net` (udon_audit.checks.pin_access.hit_points on
+    the canvas: met1 tracks, mcon + li enclosure inside the pin, met1 pad clear of other met1 and the
+    rails extended past the cell, mcon spacing)."""
+    import klayout.db as db
+    from udon_audit.checks import pin_access
+    li, other, mcon = _pin_regions(cv, net)
+    pin = [r for lay, r in cv.pins.get(net, []) if lay == L.LI1]
     xs = sorted(set(range(170, cv.width, 340)) | set(range(0, cv.width + 1, 340))
                 | {(r[0] + r[2]) // 2 // 5 * 5 for r in pin})
     ys = list(range(170, D.ROW_H, 340))
-    return pin_access.hit_points(li, db.Region(), other.merged(), mcon - mcon.interacting(li), xs, ys, rules)
+    return pin_access.hit_points(li, db.Region(), other, mcon, xs, ys, _mcon_rules())
+
+
+@lru_cache(maxsize=1)
+def via_stack():
+    """The router's way up from a li1 pin, from the sky130hd platform (in nm): the met1 pad of the
+    tech LEF's default via1 M1M2_PR (half sizes x, y; config.mk TECH_LEF), and the met2 x and met1 y
+    tracks (offset, pitch) of make_tracks.tcl, on which that via lands."""
+    from udon_audit import kit
+    from udon_audit.errors import InputError
+    from udon_audit.platform import read_config_mk, read_make_tracks
+    pdir = kit.platform_dir("sky130hd")
+    tlef = Path(read_config_mk(pdir / "config.mk")["TECH_LEF"])
+    m = re.search(r"^VIA M1M2_PR\b.*?LAYER met1 ;\s*RECT ([-\d. ]+) ;.*?^END M1M2_PR", tlef.read_text(), re.M | re.S)
+    if not m:
+        raise InputError(f"{tlef}: no met1 RECT in VIA M1M2_PR")
+    x0, y0, x1, y1 = (round(float(v) * 1000) for v in m.group(1).split())
+    tracks = read_make_tracks(pdir / "make_tracks.tcl")
+    nm = lambda off, pitch: (round(off * 1000), round(pitch * 1000))
+    return ((x1 - x0) // 2, (y1 - y0) // 2), nm(tracks["met2"].x_offset, tracks["met2"].x_pitch), \
+        nm(tracks["met1"].y_offset, tracks["met1"].y_pitch)
+
+
+STUB = 3 * R["m1_w"]       # OpenROAD's planar check from an access point: a met1 wire 3 widths long
+
+
+def via_points(cv, net):
+    """Points of pin `net` where the router's whole via stack lands (stack_points on the canvas)."""
+    return stack_points(*_pin_regions(cv, net), cv.width, D.ROW_H)
+
+
+def stack_points(li, other_met1, other_mcon, width, height):
+    """[(x, y)] nm where a router reaches the li1 pin `li` and goes up to met2 on the spot: on the met2
+    x and met1 y tracks (via_stack), an mcon with its li1 enclosure inside the pin and its met1 pad
+    (pin_access.hit_points), the tech LEF's via1 met1 pad, and a met1 wire STUB long in one of the
+    four directions from the point (what OpenROAD's pin access asks of an access point), each clear of
+    other_met1 by the met1 spacing. A pin without one gets a via1 whose pad the cell's own met1 hems
+    in (dlxtp_1's Q in block allcells: 0.125 um from it)."""
+    import klayout.db as db
+    from udon_audit.checks import pin_access
+    (hx, hy), (x0, px), (y0, py) = via_stack()
+    clear = lambda *b: ((r := db.Region(db.Box(*b))) & other_met1).is_empty() and \
+        r.separation_check(other_met1, SPACE[1]).is_empty()
+    hw, end = HW[1], STUB + HW[1]
+    out = []
+    for x, y in pin_access.hit_points(li, db.Region(), other_met1, other_mcon, range(x0, width, px),
+                                      range(y0, height, py), _mcon_rules()):
+        stubs = ((x, y - hw, x + end, y + hw), (x - end, y - hw, x, y + hw),
+                 (x - hw, y, x + hw, y + end), (x - hw, y - end, x + hw, y))
+        if clear(x - hx, y - hy, x + hx, y + hy) and any(clear(*s) for s in stubs):
+            out.append((x, y))
+    return out

@@ -16,10 +16,11 @@ MASTER = r"XM[NP](CM|TM|FM|FM2|M|RM)"
 SLAVE = r"XM[NP](CS|KS|TS|FS|FS2|S|RS)"
 OUT = r"XM[NP]Q\d*"
 INPUT = r"XM[NP]D"                       # the input inverter, drawn with the master
+LATCH = r"XM[NP](G|K|D|T|F|F2|M)"         # dlxtp_1: its gate inverters, input inverter and latch
 
 # short name -> (inputs, output, clock pin, blocks or None)
 DEFS = {
-    "dlxtp_1": (("D", "GATE"), "Q", "GATE", None),
+    "dlxtp_1": (("D", "GATE"), "Q", "GATE", [[LATCH], [OUT]]),
     "dfxtp_1": (("CLK", "D"), "Q", "CLK", [[INPUT, MASTER], [SLAVE], [OUT]]),
     "dfxtp_2": (("CLK", "D"), "Q", "CLK", [[INPUT, MASTER], [SLAVE], [OUT]]),
 }

@@ -2,6 +2,7 @@
 column pairing and order search, pads, the stored placements, and the router's own checks.
 Quick tests; the drawn cells' DRC/LVS are in the layout sign-off (flow.signoff_layout)."""
 import json
+from pathlib import Path
 
 import pytest
 
@@ -126,3 +127,55 @@ def test_gap_between_two_pieces_of_one_net_is_filled():
     assert not reg.merged().space_check(140).is_empty()
     fixed = route._fill_necks(reg, 140, 140)
     assert fixed.space_check(140).is_empty() and fixed.count() == 1
+
+
+def _lef_pin(macro, pin):
+    """(pin li1, other met1 with the rails extended, other mcons) of a LEF macro's pin, in nm (what the
+    router sees of the cell)."""
+    import klayout.db as db
+    nm = lambda shapes: db.Region([db.Box(*(round(v * 1000) for v in s.bbox)) for s in shapes]).merged()
+    li = nm(macro.pins[pin].shapes("li1"))
+    other = nm(macro.obs_shapes("met1") + [s for n, p in macro.pins.items() if n != pin for s in p.shapes("met1")])
+    for y in (0, draw.ROW_H):
+        other.insert(db.Box(-1000, y - draw.RAIL_M1_HW, round(macro.size[0] * 1000) + 1000, y + draw.RAIL_M1_HW))
+    mcon = nm(macro.obs_shapes("mcon"))
+    return li, other.merged(), mcon - mcon.interacting(li)
+
+
+def test_via1_rule_passes_the_committed_cells_and_refuses_a_pad_hemmed_in():
+    """Every signal pin of every generated cell in the committed LEF has a point where the router's mcon
+    and via1 (M1M2_PR) stack fits; a met1 box 0.125 um from that via1 pad (dlxtp_1's Q in block allcells)
+    takes the point away, while the mcon alone still fits there."""
+    import klayout.db as db
+    from udon_audit.lef import read_cell_lef
+    lef = read_cell_lef(Path(__file__).parents[1] / "cells" / "views" / "udon_sc_hd.lef")
+    gen = [n for n, s in catalog.CELLS.items() if getattr(s.draw, "generated", False)]
+    for name in gen:
+        m, spec = lef.macros[name], catalog.CELLS[name]
+        w = round(m.size[0] * 1000)
+        for pin in (*spec.inputs, *spec.outputs):
+            assert route.stack_points(*_lef_pin(m, pin), w, draw.ROW_H), (name, pin)
+    m = lef.macros["udon_sc_hd__dlxtp_1"]
+    li, other, mcon = _lef_pin(m, "Q")
+    (hx, hy), _, _ = route.via_stack()
+    damaged = other.dup()
+    for x, y in route.stack_points(li, other, mcon, round(m.size[0] * 1000), draw.ROW_H):
+        damaged.insert(db.Box(x + hx + 125, y - hy, x + hx + 400, y + hy))
+    assert route.stack_points(li, damaged.merged(), mcon, round(m.size[0] * 1000), draw.ROW_H) == []
+    from udon_audit.checks import pin_access
+    xs, ys = range(230, round(m.size[0] * 1000), 460), range(170, draw.ROW_H, 340)
+    assert pin_access.hit_points(li, db.Region(), damaged.merged(), mcon, xs, ys, route._mcon_rules())
+
+
+def test_search_refuses_a_layout_whose_via1_pad_is_hemmed_in():
+    """access_faults (the search's verdict on a routed candidate) on nand2_1 and on a copy with a met1
+    box 0.125 um right of each via1 pad of pin A."""
+    import copy
+    cv = catalog.CELLS[NAND2].draw()
+    assert generator.access_faults(cv, ["A", "B", "Y"]) == ""
+    (hx, hy), _, _ = route.via_stack()
+    bad = copy.deepcopy(cv)
+    for x, y in route.via_points(cv, "A"):
+        bad.add(draw.L.MET1, (x + hx + 125, y - hy, x + hx + 400, y + hy))
+    assert route.hit_points(bad, "A") and not route.via_points(bad, "A")
+    assert generator.access_faults(bad, ["A", "B", "Y"]) == "no via1 stack point on A"
