@@ -45,22 +45,34 @@ is drawn from the CDL, in the spirit of c4m-flexcell's factory but our own code:
    round where nets still come too close; met1 through mcons only when li1 alone does not close (then OBS
    in the LEF). Every pin reaches a li1 track crossing (grid check) and a met1 track point where an mcon
    and its pad fit (the pin-access check's own `hit_points` confirms it; the search keeps only layouts with
-   two such points per pin: o21ai_1 and xnor2_1 with one stopped ORFS's detailed router). Each net's li1 is merged, its
-   notches and necks filled on the 5 nm grid, and cut into rectangles.
+   two such points per pin: o21ai_1 and xnor2_1 with one stopped ORFS's detailed router), and at least
+   one point where the router's whole way up fits (`route.via_points`): on the met2 x and met1 y tracks of
+   make_tracks.tcl (x 0.23 + 0.46k, y 0.17 + 0.34k in the cell, as the rows start on the site grid), the
+   mcon with its pad, the met1 pad of the tech LEF's via1 `M1M2_PR` (0.32 x 0.26) and a 0.42 um met1 stub
+   in one of the four directions (OpenROAD's own test of an access point), each 0.14 from the cell's other
+   met1 and the rails. dlxtp_1's Q had none: OpenROAD reached it at the centre of one of its li1 rectangles
+   (x 4.31, off-track) and stacked its via1 there, 0.125 um from the cell's met1; nor2_2 (B) and xor2_1 (A,
+   X) had none either and were searched again (`generator.access_faults`: the search, the join and the
+   build refuse a layout without). Each net's li1 is merged, its notches and necks filled on the 5 nm
+   grid, and cut into rectangles.
 5. **Placements**: the search (`python -m cells.generator --search [CELL ...]`, parallel, minutes) stores
    what it found in `cells/placements.json` (column order and orientations, pad mode, contact trim, strap
    style, extra sites, met1): the build draws from it in about a second per cell and fails with one line
-   if a stored placement no longer routes. Drawn cells are cached under `build/cells/generated`.
+   if a stored placement no longer routes or no longer meets the access rules above. Drawn cells are
+   cached under `build/cells/generated`.
 
-## Flip-flops: blocks and a join (`cells/sequential.py`)
+## Flip-flops and the latch: blocks and a join (`cells/sequential.py`)
 A 24-device flip-flop in one row of columns leaves the router no room: every node of the master and slave
 crosses the middle band where all gate pads sit, and the search found no placement up to 3 sites wider. The
 flip-flops are therefore drawn from their CDL in blocks, each a small cell for the same search and router:
 the master latch with its clock inverter, the slave latch with its two, the output inverter (edfxtp_1: the
 enable mux between master and slave). Each latch has its own clock inverters, so that only CLK, the master's
-storage node m2 (and RESET_B, dn, s1 where the cell has them) run between blocks. `generator.join` sets the
-blocks side by side 0-2 sites apart in one row frame and routes the nets they share on top, the blocks'
-shapes fixed; pins keep the points their block gave them and the pin-access check still guards them.
+storage node m2 (and RESET_B, dn, s1 where the cell has them) run between blocks. The latch dlxtp_1 (16
+devices) was one row of columns (6.44 um) until the via1 rule above, which the search finds in no such
+layout up to 2 sites wider (765 s); it is drawn in two blocks as well, the latch with its gate and input
+inverters and the output inverter, joined 1 site apart: 7.82 um (the kit's: 5.52; search 320 s on 2
+cores). `generator.join` sets the blocks side by side 0-2 sites apart in one row frame and routes the nets
+they share on top, the blocks' shapes fixed; pins keep the points their block gave them and the pin-access check still guards them.
 Blocks and join are routed in the "hv" style of `cells/route.py` (li1 steps cost 4 horizontally and 1
 vertically, met1 1 and 10, a via 10: li1 runs between the diffusions and met1 along the row, as in a
 channel; the logic cells keep the "plain" style they were searched with). The join judges a pin point on
