@@ -208,7 +208,7 @@ Verilog) and datasheets in `cells/datasheets/`.
 State of the generated cells (<!--fig cells-->48<!--/fig--> cells in the library; every one: Magic/KLayout DRC 0/0 between taps and in
 abutment arrays, LVS match, udon-audit check and yield pass): nand2_1/2/4, nor2_1/2/4, a21oi_1/2, o21ai_1/2,
 nand3_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, mux2_1 (NAND-NAND), dlxtp_1, dfxtp_1 and dfxtp_2. At the kit's
-width (LEF SIZE) all but <!--fig wider | logic sequential-->dfxtp_1 (11.50 vs 7.36 um), dfxtp_2 (11.50 vs 7.82 um), dlxtp_1 (6.44 vs 5.52 um), mux2_1 (4.60 vs 4.14 um), nand2_4 (4.60 vs 4.14 um), xor2_1 (3.68 vs 3.22 um)<!--/fig-->. Cells whose li1 alone does not close use met1 hops (declared as pin
+width (LEF SIZE) all but <!--fig wider | logic sequential-->dfxtp_1 (11.50 vs 7.36 um), dfxtp_2 (11.50 vs 7.82 um), dlxtp_1 (7.82 vs 5.52 um), mux2_1 (4.60 vs 4.14 um), nand2_4 (4.60 vs 4.14 um), xor2_1 (3.68 vs 3.22 um)<!--/fig-->. Cells whose li1 alone does not close use met1 hops (declared as pin
 where the net is a pin, else OBS): nand2_2/4, nor2_2/4, a21oi_2, o21ai_1/2, xor2_1, xnor2_1, mux2_1, dlxtp_1 and
 the flip-flops. The flip-flops are drawn in blocks (master latch with its clock inverter, slave latch with its
 two, output inverter), each searched and routed as a small cell in the router's "hv" style (li1 vertical,

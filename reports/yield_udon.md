@@ -18,10 +18,10 @@ Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin
 
 | via | connections | with >= 2 cuts | share |
 |---|---|---|---|
-| licon | 738 | 286 | 0.388 |
-| mcon | 285 | 99 | 0.347 |
+| licon | 739 | 295 | 0.399 |
+| mcon | 291 | 100 | 0.344 |
 
-Single-cut connections: 638 (li-m1 186, poly-li 139, sd-li 313); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 26 single cuts in 13 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
+Single-cut connections: 635 (li-m1 191, poly-li 139, sd-li 305); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 36 single cuts in 15 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
 
 ## Every cell
 
@@ -48,7 +48,7 @@ Single-cut connections: 638 (li-m1 186, poly-li 139, sd-li 313); a second cut of
 | dfxtp_1 | 86.5 | 1.00 | 0.86 | 2/47 | 3/42 | 84 | 0 | 348 | pass |
 | dfxtp_2 | 87.1 | 1.00 | 0.87 | 3/49 | 2/43 | 87 | 0 | 345 | pass |
 | diode_2 | 88.3 | 1.00 | 0.88 | 1/1 | 2/2 | 0 | 0 | 10 | pass |
-| dlxtp_1 | 88.3 | 1.00 | 0.88 | 1/30 | 2/16 | 43 | 0 | 164 | pass |
+| dlxtp_1 | 86.8 | 1.00 | 0.87 | 6/31 | 3/24 | 46 | 0 | 210 | pass |
 | fill_1 | 90.3 | 1.00 | 0.90 | 0/0 | 0/2 | 2 | 0 | 2 | pass |
 | fill_2 | 88.1 | 1.00 | 0.88 | 0/0 | 2/2 | 0 | 0 | 2 | pass |
 | fill_4 | 86.6 | 1.00 | 0.87 | 0/0 | 2/2 | 0 | 0 | 2 | pass |
@@ -63,32 +63,32 @@ Single-cut connections: 638 (li-m1 186, poly-li 139, sd-li 313); a second cut of
 | nand2_4 | 89.6 | 1.00 | 0.90 | 6/19 | 2/8 | 19 | 0 | 91 | pass |
 | nand3_1 | 90.5 | 1.00 | 0.90 | 3/9 | 2/2 | 6 | 0 | 43 | pass |
 | nor2_1 | 91.0 | 1.00 | 0.91 | 3/7 | 2/2 | 4 | 0 | 31 | pass |
-| nor2_2 | 91.0 | 1.00 | 0.91 | 2/11 | 2/4 | 11 | 0 | 53 | pass |
+| nor2_2 | 90.8 | 1.00 | 0.91 | 4/11 | 2/4 | 9 | 0 | 52 | pass |
 | nor2_4 | 88.6 | 1.00 | 0.89 | 6/19 | 2/11 | 22 | 0 | 111 | pass |
 | nor3_1 | 89.9 | 1.00 | 0.90 | 2/9 | 2/2 | 7 | 0 | 46 | pass |
 | nrbl_end | 87.6 | 1.00 | 0.88 | 0/5 | 2/2 | 5 | 0 | 17 | pass |
 | nrbl_in | 89.6 | 1.00 | 0.90 | 0/6 | 2/2 | 6 | 0 | 17 | pass |
 | nrbl_stage | 84.0 | 1.00 | 0.84 | 3/13 | 3/9 | 16 | 0 | 70 | pass |
 | nrbl_stage_mirrored | 84.4 | 1.00 | 0.84 | 3/13 | 3/9 | 16 | 0 | 70 | pass |
-| o21ai_1 | 90.3 | 1.00 | 0.90 | 3/10 | 2/4 | 9 | 0 | 53 | pass |
+| o21ai_1 | 90.2 | 1.00 | 0.90 | 3/10 | 2/4 | 9 | 0 | 50 | pass |
 | o21ai_2 | 90.6 | 1.00 | 0.91 | 7/16 | 2/6 | 13 | 0 | 82 | pass |
 | or2_1 | 91.7 | 1.00 | 0.92 | 2/10 | 2/2 | 8 | 0 | 40 | pass |
-| xnor2_1 | 87.8 | 1.00 | 0.88 | 3/16 | 2/10 | 21 | 0 | 93 | pass |
-| xor2_1 | 89.0 | 1.00 | 0.89 | 5/16 | 2/6 | 15 | 0 | 91 | pass |
+| xnor2_1 | 89.1 | 1.00 | 0.89 | 3/16 | 2/8 | 19 | 0 | 91 | pass |
+| xor2_1 | 90.2 | 1.00 | 0.90 | 7/16 | 2/6 | 13 | 0 | 89 | pass |
 
 ## Edge pairs closer than the relaxed rule (projection metrics)
 
 | rule | pairs |
 |---|---|
-| li.width | 1238 |
-| mcon.enc.m1 | 457 |
-| licon.space | 441 |
-| licon.enc.difftap | 422 |
-| li.space | 274 |
-| licon.enc.poly | 182 |
-| m1.width | 103 |
-| m1.space | 73 |
-| licon.space.difftap | 71 |
-| poly.space | 45 |
+| li.width | 1226 |
+| mcon.enc.m1 | 480 |
+| licon.space | 451 |
+| licon.enc.difftap | 436 |
+| li.space | 272 |
+| licon.enc.poly | 188 |
+| m1.width | 105 |
+| m1.space | 75 |
+| licon.space.difftap | 70 |
+| poly.space | 41 |
 | difftap.space | 4 |
 | mcon.space | 3 |
