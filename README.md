@@ -362,13 +362,14 @@ added to the LEF lands there with no edit. The stage then checks that every MACR
 the COMPONENTS of the two routed DEFs and fails if one is not (48 of 48 now). `reports/block.md` and
 `reports/block.png` give the figures. Nothing routed is committed.
 
-Measured (`python -m block.run --threads 2 --report`, 2 cores, 341 s): nrbl32 passes every step. **allcells does
-not sign off**: every cell is placed and LVS matches (STA setup 5.33 / 3.21 ns at tt / ss), but the detailed router
-ends with one met1 spacing violation at dlxtp_1's Q (the cell's own met1 hems the pin in; its access via1 pad comes
-0.125 um from it, rule 0.14), which Magic (2) and KLayout (1) find too; a lone dlxtp_1 gives the same. dlxtp_1 is
-not mended here. Without it the other 40 cells route with 0 violations, DRC 0/0, LVS and STA pass (the block in 20
-s); the whole netlist on the kit's cells of the same names (`--standin`) routes with 0 in 5 s. The detailed router
-stops after 16 iterations (nrbl32 and allcells without dlxtp_1 finish at the 3rd).
+Measured (`python -m block.run --threads 2 --report`, 2 cores, 154 s): both designs pass every step. allcells:
+detailed route 0 violations (3 iterations), Magic and KLayout DRC 0/0, LVS match, STA setup 5.32 / 3.20 ns at tt /
+ss. Before, it failed at dlxtp_1 alone: its Q was a li1 bar hemmed in by the cell's own met1, and OpenROAD's via1
+at it (x 4.31, y 1.53 in the cell, the centre of one of the pin's li1 rectangles) put its met1 pad 0.125 um from
+that met1 (rule 0.14; the router gave up after 16 iterations). The generator now gives every pin a point where the
+router's mcon and via1 fit, on the met2 and met1 tracks (cells/README.md, Routing); of its 20 cells dlxtp_1, nor2_2
+and xor2_1 had none and were searched again, dlxtp_1 in two blocks at 7.82 um (was 6.44). The whole netlist on the
+kit's cells of the same names (`--standin`) routes with 0 violations too (pnr 6 s).
 
 ## A real block through OpenROAD-flow-scripts (issue 14)
 

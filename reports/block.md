@@ -1,21 +1,21 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 341 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 154 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
-| instances placed (tap and fill cells included) | 233 | 217 |
+| instances placed (tap and fill cells included) | 233 | 221 |
 | die (um) | 48.96 x 48.96 | 43.52 x 43.52 |
-| cell area (um2) | 1171.0 | 375.0 |
+| cell area (um2) | 1171.0 | 379.0 |
 | utilisation (%) | 62.0 | 26.0 |
-| wirelength (um) | 1120.0 | 234.0 |
-| detailed-route DRC violations | 0 | 1 |
+| wirelength (um) | 1120.0 | 242.0 |
+| detailed-route DRC violations | 0 | 0 |
 | antenna violations (reported) | 0 | 0 |
-| Magic DRC | pass (0) | FAIL (2) |
-| KLayout DRC (kit deck) | pass (0) | FAIL (1) |
+| Magic DRC | pass (0) | pass (0) |
+| KLayout DRC (kit deck) | pass (0) | pass (0) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (898.634, 101.064) | pass (5.332, 0.304) |
-| STA ss: setup / hold slack (ns) | pass (897.311, 101.584) | pass (3.213, 0.505) |
+| STA tt: setup / hold slack (ns) | pass (898.634, 101.064) | pass (5.323, 0.304) |
+| STA ss: setup / hold slack (ns) | pass (897.311, 101.584) | pass (3.198, 0.504) |
 | token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
 |   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.81-1.82 / 1.45-1.68 |  |
 | token walk, extracted, ss | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
@@ -25,33 +25,33 @@ Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.14 | 0.11 |
+| read | 0.1 | 0.1 |
 | floorplan | 0.0 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.1 | 0.14 |
-| pdn | 0.04 | 0.03 |
-| grt | 0.08 | 0.07 |
-| drt | 8.83 | 157.72 |
-| fill | 0.01 | 0.0 |
-| write | 0.17 | 0.08 |
-| pnr | 10.11 | 158.39 |
-| merge | 0.39 | 0.17 |
-| magic_drc | 1.97 | 1.99 |
-| klayout_drc | 4.33 | 5.07 |
-| lvs | 1.26 | 1.76 |
-| sta_tt | 0.08 | 0.1 |
-| sta_ss | 0.08 | 0.09 |
-| sim_tt | 94.67 |  |
-| sim_ss | 60.68 |  |
+| place | 0.14 | 0.11 |
+| pdn | 0.03 | 0.03 |
+| grt | 0.07 | 0.07 |
+| drt | 4.5 | 9.45 |
+| fill | 0.0 | 0.0 |
+| write | 0.07 | 0.04 |
+| pnr | 5.11 | 10.01 |
+| merge | 0.2 | 0.13 |
+| magic_drc | 1.19 | 1.51 |
+| klayout_drc | 3.18 | 3.15 |
+| lvs | 1.13 | 1.39 |
+| sta_tt | 0.07 | 0.07 |
+| sta_ss | 0.07 | 0.09 |
+| sim_tt | 62.45 |  |
+| sim_ss | 64.66 |  |
 
-Verdict: nrbl32 PASS, allcells FAIL
+Verdict: nrbl32 PASS, allcells PASS
 
 ## Cells placed and routed (the routed DEF COMPONENTS, instances per cell)
 
 48 of the 48 MACROs of `cells/views/udon_sc_hd.lef` are placed in the routed blocks (whether each block routed and signed off: its verdict above).
 
 - nrbl32: sky130_fd_sc_hd__tapvpwrvgnd_1 27, buf_2 32, clkbuf_16 2, clkgen2ph_1 1, fill_1 32, fill_2 38, fill_4 19, fill_8 48, nrbl_end 1, nrbl_in 1, nrbl_stage 16, nrbl_stage_mirrored 16
-- allcells: sky130_fd_sc_hd__tapvpwrvgnd_1 16, a21oi_1 1, a21oi_2 1, and2_1 1, buf_1 1, buf_16 1, buf_4 1, buf_8 1, clkbuf_4 1, clkbuf_8 1, clkinv_16 1, clkinv_2 1, clkinv_4 1, conb_1 1, decap_4 1, decap_8 1, dfxtp_1 1, dfxtp_2 1, diode_2 1, dlxtp_1 1, fill_1 30, fill_2 21, fill_4 35, fill_8 78, inv_1 1, inv_2 1, inv_4 1, inv_8 1, mux2_1 1, nand2_1 1, nand2_2 1, nand2_4 1, nand3_1 1, nor2_1 1, nor2_2 1, nor2_4 1, nor3_1 1, o21ai_1 1, o21ai_2 1, or2_1 1, xnor2_1 1, xor2_1 1
+- allcells: sky130_fd_sc_hd__tapvpwrvgnd_1 16, a21oi_1 1, a21oi_2 1, and2_1 1, buf_1 1, buf_16 1, buf_4 1, buf_8 1, clkbuf_4 1, clkbuf_8 1, clkinv_16 1, clkinv_2 1, clkinv_4 1, conb_1 1, decap_4 1, decap_8 1, dfxtp_1 1, dfxtp_2 1, diode_2 1, dlxtp_1 1, fill_1 27, fill_2 33, fill_4 31, fill_8 77, inv_1 1, inv_2 1, inv_4 1, inv_8 1, mux2_1 1, nand2_1 1, nand2_2 1, nand2_4 1, nand3_1 1, nor2_1 1, nor2_2 1, nor2_4 1, nor3_1 1, o21ai_1 1, o21ai_2 1, or2_1 1, xnor2_1 1, xor2_1 1
 
 ## How the blocks are made (block/flow.tcl, block/run.py)
 
