@@ -10,7 +10,8 @@ from .core import LIB
 from .spec import CellSpec
 
 # Flip-flops are drawn in blocks (cells.generator.join), named by the device names of their CDLs: the
-# master latch with its clock inverter, the slave latch with its two, the output inverter. Each block and
+# master latch with its clock inverter, the slave latch with its two, the output inverter; the latch
+# dlxtp_1 too (as one row no layout gave its Q room for the router's via1: cells/README.md). Each block and
 # the join are routed in the "hv" style (li1 vertical, met1 horizontal: cells.route.STYLES).
 MASTER = r"XM[NP](CM|TM|FM|FM2|M|RM)"
 SLAVE = r"XM[NP](CS|KS|TS|FS|FS2|S|RS)"
