@@ -10,16 +10,18 @@ from .core import LIB
 from .spec import CellSpec
 
 # Flip-flops are drawn in blocks (cells.generator.join), named by the device names of their CDLs: the
-# master latch with its clock inverter, the slave latch with its two, the output inverter. Each block and
+# master latch with its clock inverter, the slave latch with its two, the output inverter; the latch
+# dlxtp_1 too (as one row no layout gave its Q room for the router's via1: cells/README.md). Each block and
 # the join are routed in the "hv" style (li1 vertical, met1 horizontal: cells.route.STYLES).
 MASTER = r"XM[NP](CM|TM|FM|FM2|M|RM)"
 SLAVE = r"XM[NP](CS|KS|TS|FS|FS2|S|RS)"
 OUT = r"XM[NP]Q\d*"
 INPUT = r"XM[NP]D"                       # the input inverter, drawn with the master
+LATCH = r"XM[NP](G|K|D|T|F|F2|M)"         # dlxtp_1: its gate inverters, input inverter and latch
 
 # short name -> (inputs, output, clock pin, blocks or None)
 DEFS = {
-    "dlxtp_1": (("D", "GATE"), "Q", "GATE", None),
+    "dlxtp_1": (("D", "GATE"), "Q", "GATE", [[LATCH], [OUT]]),
     "dfxtp_1": (("CLK", "D"), "Q", "CLK", [[INPUT, MASTER], [SLAVE], [OUT]]),
     "dfxtp_2": (("CLK", "D"), "Q", "CLK", [[INPUT, MASTER], [SLAVE], [OUT]]),
 }
