@@ -187,9 +187,10 @@ caught (10 copies), control passes, 8.4 s.
 What the gate does not hold: room that needs the li1 or met1 above to grow. "A second cut fits" means inside
 the shapes as drawn, and the generator adds second cuts only there. The report's `fits_if_grown` (not gated,
 not charged) finds a second cut beside a single cut if the li1 (licon) or met1 (mcon) grows over both, clear of
-other shapes and without a notch: 26 single cuts in our cells (22 mcon, 4 poly licon, in 13 cells, the farthest
-2.2 um from the cut: `reports/yield_udon.md`), each Magic-clean with the cut added and the shape grown (cells
-alone; kit: 181, slow test). Gating it would fail those 13 cells until the generator grows its metal for them.
+other shapes and without a notch: <!--fig json | yield_udon | fits_if_grown-->36<!--/fig--> single cuts in our cells, in
+<!--fig json | yield_udon | cells_fits_if_grown-->15<!--/fig--> cells (`reports/yield_udon.md`; the 26 found before dlxtp_1, nor2_2 and xor2_1 were redrawn were each
+Magic-clean with the cut added and the shape grown, cells alone; kit: 181, slow test). Gating it would fail those cells until the
+generator grows its metal for them.
 So a contact drawn with one cut and an li1 strap ending at it passes the gate (a scratch build of buf_16 with
 its first VGND contact cut to one licon and its strap shortened: 0 flagged by --strict, 1 `fits_if_grown`).
 
@@ -211,7 +212,8 @@ nand3_1, nor3_1, and2_1, or2_1, xor2_1, xnor2_1, mux2_1 (NAND-NAND), dlxtp_1, df
 width (LEF SIZE) all but <!--fig wider | logic sequential-->dfxtp_1 (11.50 vs 7.36 um), dfxtp_2 (11.50 vs 7.82 um), dlxtp_1 (7.82 vs 5.52 um), mux2_1 (4.60 vs 4.14 um), nand2_4 (4.60 vs 4.14 um), xor2_1 (3.68 vs 3.22 um)<!--/fig-->. Cells whose li1 alone does not close use met1 hops (declared as pin
 where the net is a pin, else OBS): nand2_2/4, nor2_2/4, a21oi_2, o21ai_1/2, xor2_1, xnor2_1, mux2_1, dlxtp_1 and
 the flip-flops. The flip-flops are drawn in blocks (master latch with its clock inverter, slave latch with its
-two, output inverter), each searched and routed as a small cell in the router's "hv" style (li1 vertical,
+two, output inverter), and dlxtp_1 in two (the latch with its gate and input inverters, the output inverter),
+each searched and routed as a small cell in the router's "hv" style (li1 vertical,
 met1 horizontal), then joined one site apart (cells/README.md). dfrtp_1 and edfxtp_1 (CDLs in the same style
 and CDL-level Liberty committed) are not drawn: their blocks route but the join does not (reports/unmet.tsv).
 Sequential views (`characterization.seqlib`, `seqverilog`, `seqresim`, `seqppa`): Liberty at the four corners
