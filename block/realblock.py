@@ -117,13 +117,28 @@ class Run:
             raise eda.ToolFailed("openroad write_verilog: " + log.strip()[-300:])
         return True, {}
 
+    def drawn_gds(self):
+        """6_final.gds with the top cell's pin shapes also on the drawing layers (ORFS writes a block pin on the
+        pin purpose, xx/16, only; it is metal: gcd's req_msg[10] route lands on its met3 pin in 0.23 um, and
+        KLayout's m3.6 minimum area counted that stub without the pin)."""
+        import klayout.db as db
+        from .merge import _draw_block_pins
+        out = self.out / "6_final_drawn.gds"
+        ly = db.Layout()
+        ly.read(str(self.f("6_final.gds")))
+        _draw_block_pins(ly, ly.cell(self.top))
+        ly.write(str(out))
+        return out
+
     def magic_drc(self):
-        r = eda.magic_drc(self.f("6_final.gds"), self.top)
-        return r.clean, {"count": r.count, "first": r.errors[:3], "where": _where(self.f("6_final.gds"), r.errors)}
+        gds = self.drawn_gds()
+        r = eda.magic_drc(gds, self.top)
+        return r.clean, {"count": r.count, "first": r.errors[:3], "where": _where(gds, r.errors)}
 
     def klayout_drc(self):
-        r = eda.klayout_drc(self.f("6_final.gds"), self.top, threads=self.threads)
-        return r.clean, {"count": r.count, "first": r.errors[:3], "where": _where(self.f("6_final.gds"), r.errors)}
+        gds = self.drawn_gds()
+        r = eda.klayout_drc(gds, self.top, threads=self.threads)
+        return r.clean, {"count": r.count, "first": r.errors[:3], "where": _where(gds, r.errors)}
 
     def lvs(self, gds=None, out=None):
         gds, out = gds or self.f("6_final.gds"), out or self.out / "lvs"

@@ -133,3 +133,24 @@ def test_timingchecks_leave_the_sdf_and_the_rest_stays():
     text, n = realblock_gls.without_timingchecks(sdf)
     assert n == 2 and "TIMINGCHECK" not in text and "SETUP" not in text
     assert "(IOPATH CLK Q (1:1:1) (1:1:1))" in text and text.count("(") == text.count(")")
+
+
+def test_drc_sees_a_pin_as_metal(tmp_path):
+    """ORFS writes a block pin on met3's pin purpose (70/16) only: the DRC copy has it on 70/20 as well, so a
+    short route landing on it is not a lone sliver (m3.6), while the route's own shapes stay as they were."""
+    import klayout.db as db
+    ly = db.Layout()
+    top = ly.create_cell("gcd")
+    pin, route = db.Box(91470, 57310, 92270, 57610), db.Box(91145, 57295, 91540, 57625)
+    top.shapes(ly.layer(70, 16)).insert(pin)
+    top.shapes(ly.layer(70, 20)).insert(route)
+    (tmp_path / "r").mkdir()
+    ly.write(str(tmp_path / "r" / "6_final.gds"))
+    run = object.__new__(realblock.Run)
+    run.out, run.top = tmp_path, "gcd"
+    run.f = lambda name: tmp_path / "r" / name
+    got = db.Layout()
+    got.read(str(run.drawn_gds()))
+    drawing = db.Region(got.cell("gcd").shapes(got.layer(70, 20))).merged()
+    assert route.area() < 240000 and drawing.area() == db.Region([pin, route]).merged().area() >= 240000   # 0.24 um2
+    assert db.Region(got.cell("gcd").shapes(got.layer(70, 16))).area() == pin.area()
