@@ -4,7 +4,8 @@
 
 Per design and platform, in build/realblock/<design>/<platform>/: ORFS's own Makefile with
 DESIGN_CONFIG=block/<design>/config.mk (synth, floorplan, place, CTS, route, final GDS); then on ORFS's merged
-6_final.gds: Magic full DRC, the kit's KLayout deck, Magic extraction + netgen LVS against the routed
+6_final.gds with the block's pin shapes drawn (6_final_drawn.gds: ORFS writes them on the pin purpose only): Magic
+full DRC, the kit's KLayout deck, Magic extraction + netgen LVS against the routed
 power-aware Verilog with the cells' CDL/spice, OpenSTA with ORFS's SPEF at four corners (setup and hold, power
 at tt, SDF), a gate-level simulation of the routed netlist against the design's RTL, a PNG. Exit 0 only when
 every step of every run passed, 1 otherwise, 2 on bad input. --report writes reports/realblock.md.
@@ -124,6 +125,8 @@ class Run:
         import klayout.db as db
         from .merge import _draw_block_pins
         out = self.out / "6_final_drawn.gds"
+        if out.is_file() and out.stat().st_mtime >= self.f("6_final.gds").stat().st_mtime:
+            return out
         ly = db.Layout()
         ly.read(str(self.f("6_final.gds")))
         _draw_block_pins(ly, ly.cell(self.top))
@@ -141,7 +144,7 @@ class Run:
         return r.clean, {"count": r.count, "first": r.errors[:3], "where": _where(gds, r.errors)}
 
     def lvs(self, gds=None, out=None):
-        gds, out = gds or self.f("6_final.gds"), out or self.out / "lvs"
+        gds, out = gds or self.drawn_gds(), out or self.out / "lvs"
         out.mkdir(exist_ok=True)
         ext = eda.magic_extract(gds, self.top, out / f"{self.top}.lvs.spice", "lvs")
         ref = lvs.reference(self.f("6_final_pwr.v"), cell_spice(self.platform), out / f"{self.top}.ref.spice")

@@ -381,7 +381,9 @@ the kit's tech LEF and sky130hd rules by path, the kit tap cell, our LEF/Liberty
 ABC driver, CTS buffers and antenna diode are ours) and the kit's sky130hd. Designs: gcd
 (`$FLOW_HOME/designs/src/gcd`, its constraint at a stated 10 ns clock, `block/gcd/`) and gcd_step
 (`block/gcdstep/`, gcd's datapath step, combinational). ORFS repairs setup at
-ss_n40C_1v60 and hold at ff_n40C_1v95 (`block/realblock_corners.mk`). Then, on ORFS's merged `6_final.gds`:
+ss_n40C_1v60 and hold at ff_n40C_1v95 (`block/realblock_corners.mk`). Then, on ORFS's merged `6_final.gds` with the block's pin shapes also on the drawing layers (ORFS writes
+them on the pin purpose only; a route landing on a met3 pin in 0.23 um failed KLayout's m3.6 minimum area without
+the pin's metal):
 Magic full DRC, the kit's KLayout deck, netgen LVS of the Magic extraction against the routed power-aware
 Verilog with our CDLs (block/lvs.py), OpenSTA with ORFS's SPEF at tt, ss_100C_1v60, ss_n40C_1v60 and
 ff_n40C_1v95 (setup and hold met, power at tt, SDF; one SPEF for all four corners, extracted with the
