@@ -146,25 +146,61 @@ def leak_run(s: Seq, st: dict, q: int, vdd, k: int) -> Run:
                meas=[f"meas tran lk{k} avg i(Vsupply) from={LEAK_SETTLE - LEAK_AVG:.6g} to={LEAK_SETTLE:.6g}", f"meas tran lq{k} find v(q) at={LEAK_SETTLE:.6g}"])
 
 
-def deck(s: Seq, net: Path, c) -> tuple:
-    vdd = c.vdd
+def _head(s: Seq, net: Path, c) -> str:
     pins = {p: f"in_{p}" for p in s.inputs}
-    text = (bench.header(c, f"sequential characterization {s.name}") + f".include \"{Path(net).resolve()}\"\n"
-            + f"Vsupply vd 0 {vdd:g}\n" + bench.instance("dut", s.name, bench.ports_of(net, s.name), {**pins, "Q": "q"}, "vd")
+    return (bench.header(c, f"sequential characterization {s.name}") + f".include \"{Path(net).resolve()}\"\n"
+            + f"Vsupply vd 0 {c.vdd:g}\n" + bench.instance("dut", s.name, bench.ports_of(net, s.name), {**pins, "Q": "q"}, "vd")
             + "CL q 0 1f\n" + "".join(f"V{p} in_{p} 0 pwl(0 0 1n 0)\n" for p in s.inputs))
+
+
+def _control(lines) -> str:
+    return "\n".join([".control", "set noaskquit", *lines, "quit", ".endc"]) + "\n.end\n"
+
+
+def _search_lines(x, seed=None) -> list:
+    lo, hi = x.bounds
+    if seed is None:
+        return seqwave.bisection(x.tag, x.run, lo, hi, x.limit)
+    return seqwave.seeded(x.tag, x.run, seed, hi, x.limit)
+
+
+def deck(s: Seq, net: Path, c, seeds=None) -> tuple:
+    """Deck text and plan; seeds {search tag: k} start those searches from the bracket [k, k + 1]."""
+    vdd, seeds = c.vdd, seeds or {}
     plan = {"arcs": arc_runs(s, vdd), "pins": pin_runs(s, vdd), "leak": leak_states(s),
-            "searches": seqtests.searches(s, vdd)}
-    ctl = [".control", "set noaskquit"]
+            "searches": seqtests.searches(s, vdd), "seeds": seeds}
+    ctl = []
     for k, (st, q) in enumerate(plan["leak"]):
         ctl += seqwave.fixed(leak_run(s, st, q, vdd, k))
-    for *_, run, _ in plan["arcs"]:
-        ctl += seqwave.fixed(run)
-    for *_, run, _ in plan["pins"]:
+    for *_, run, _ in plan["arcs"] + plan["pins"]:
         ctl += seqwave.fixed(run)
     for x in plan["searches"]:
-        ctl += seqwave.bisection(x.tag, x.run, x.lo, x.hi, x.steps, x.limit)
-    ctl += ["quit", ".endc"]
-    return text + "\n".join(ctl) + "\n.end\n", plan
+        ctl += _search_lines(x, seeds.get(x.tag))
+    return _head(s, net, c) + _control(ctl), plan
+
+
+def seeds_from(s: Seq, vdd, groups: dict) -> dict:
+    """{search tag: k}: the bracket [k, k + 1] (grid steps) holding each committed constraint value (a
+    read_cells "groups" dict of the cell), for every search whose table point is there and inside its
+    bounds. A value on a grid point k + 1 is the end of [k, k + 1] (interpolation gives (k, k + 1]),
+    or, for a pulse that may pass at its narrowest, lo itself."""
+    out = {}
+    for x in seqtests.searches(s, vdd):
+        tab = groups.get((x.pin, x.related, x.ttype, x.table))
+        if tab is None:
+            continue
+        rows = tab[2]
+        try:
+            t = rows[x.index[0]][x.index[1] if len(x.index) == 2 else 0] * 1e-9
+        except IndexError:
+            continue
+        lo, hi = x.bounds
+        g = seqwave.grid(t, up=False)
+        on_grid = abs(t / seqwave.GRID - g) < 1e-6
+        k = lo if on_grid and g == lo and x.lo_may_pass else g - 1 if on_grid else g
+        if lo <= k < hi:
+            out[x.tag] = k
+    return out
 
 
 def _energy(charge, vdd, leak_w, t0, t1):
@@ -203,44 +239,88 @@ def parse(s: Seq, plan, log: str, c) -> dict:
                 clock_power[f"{'rise' if e == 'r' else 'fall'}_power"][i] = _energy(m[f"e{e}{pin}{i}"], vdd, leak_w, t0, t1) * 1e12
         if i == CAP_SLEW:
             caps[pin] = {("rise" if e == "r" else "fall"): abs(m[f"c{e}{pin}{i}"]) / vdd * 1e12 for e in win}
-    constraints = {}
-    for x in plan["searches"]:
-        vals = eda.parse_meas(log, seqwave.names(x.tag))
-        t = seqwave.result(vals, x.tag, x.lo_may_pass) * 1e9
-        key = f"{x.pin}|{x.related}|{x.ttype}|{x.table}"
-        tab = constraints.setdefault(key, [None] * 3 if len(x.index) == 1 else [[None] * 3 for _ in range(3)])
-        if len(x.index) == 1:
-            tab[x.index[0]] = t if tab[x.index[0]] is None else max(tab[x.index[0]], t)
-        else:
-            i, j = x.index
-            tab[i][j] = t if tab[i][j] is None else max(tab[i][j], t)
+    found = {x.tag: _outcome(x, log, plan["seeds"].get(x.tag)) for x in plan["searches"]}
     return {"cell": s.short, "corner": c.name, "slews": [x * 1e9 for x in SLEWS], "loads": [x * 1e12 for x in lds],
             "constr_slews": [x * 1e9 for x in seqtests.CONSTR_SLEWS], "arcs": list(arcs.values()),
-            "clock_power": clock_power, "caps": caps, "leakage": leakage, "constraints": constraints}
+            "clock_power": clock_power, "caps": caps, "leakage": leakage, "found": found}
 
 
-def characterize(s: Seq, net: Path, corner: str) -> dict:
+def _outcome(x, log: str, seed) -> tuple:
+    """("value", ns) | ("below", None) | ("unknown", None) of one search (seqwave.seeded_result)."""
+    vals = eda.parse_meas(log, seqwave.names(x.tag, seed is not None))
+    if seed is None:
+        return "value", seqwave.result(vals, x.tag, x.lo_may_pass) * 1e9
+    what, t = seqwave.seeded_result(vals, x.tag, x.bounds[0], x.lo_may_pass)
+    return what, t and t * 1e9
+
+
+def _points(searches) -> dict:
+    """Table point (pin, related, type, table, index) -> its searches (one per data value)."""
+    out = {}
+    for x in searches:
+        out.setdefault((x.pin, x.related, x.ttype, x.table, x.index), []).append(x)
+    return out
+
+
+def unresolved(searches, found) -> list:
+    """Searches to run whole: every one not found exactly at a table point that no exact value holds, or
+    where one was found beyond its seed (the other data values found below a seed are at most the exact
+    one, which is the point's maximum)."""
+    out = []
+    for xs in _points(searches).values():
+        what = [found[x.tag][0] for x in xs]
+        if "unknown" in what or "value" not in what:
+            out += [x for x in xs if found[x.tag][0] != "value"]
+    return out
+
+
+def constraint_tables(searches, found) -> dict:
+    """{"pin|related|type|table": 3x3 (or 3) ns}: the largest value of each point's data values."""
+    tabs = {}
+    for (pin, rel, ttype, table, idx), xs in _points(searches).items():
+        t = max(found[x.tag][1] for x in xs if found[x.tag][0] == "value")
+        tab = tabs.setdefault(f"{pin}|{rel}|{ttype}|{table}", [None] * 3 if len(idx) == 1 else [[None] * 3 for _ in range(3)])
+        if len(idx) == 1:
+            tab[idx[0]] = t
+        else:
+            tab[idx[0]][idx[1]] = t
+    return tabs
+
+
+def characterize(s: Seq, net: Path, corner: str, seeds=None) -> dict:
+    """Every table of the cell at one corner; seeded searches whose bracket does not hold are run whole
+    in a second process."""
     c = get_corner(corner)
-    text, plan = deck(s, net, c)
-    return parse(s, plan, eda.ngspice(text, timeout=TIMEOUT), c)
+    text, plan = deck(s, net, c, seeds)
+    d = parse(s, plan, eda.ngspice(text, timeout=TIMEOUT), c)
+    found = d.pop("found")
+    redo = unresolved(plan["searches"], found)
+    if redo:
+        log = eda.ngspice(_head(s, net, c) + _control(sum((_search_lines(x) for x in redo), [])), timeout=TIMEOUT)
+        found.update({x.tag: _outcome(x, log, None) for x in redo})
+    d["constraints"] = constraint_tables(plan["searches"], found)
+    d["seeded"], d["rerun"] = len(plan["seeds"]), [x.tag for x in redo]
+    return d
 
 
-def cache_path(s: Seq, corner: str, source: str) -> Path:
-    return DATA / get_corner(corner).name / f"{s.name}.{source}.json"
+def cache_path(s: Seq, corner: str, source: str, seeded=False) -> Path:
+    return DATA / get_corner(corner).name / f"{s.name}.{source}{'.seeded' if seeded else ''}.json"
 
 
-def run_set(cells, corners, source, jobs=None, fresh=False) -> dict:
-    """{(cell short, corner name): data}; cached JSON newer than the netlist is reused unless fresh."""
+def run_set(cells, corners, source, jobs=None, fresh=False, seed_groups=None) -> dict:
+    """{(cell short, corner name): data}; cached JSON newer than the netlist is reused unless fresh.
+    seed_groups {(cell name, corner name): read_cells "groups"}: searches seeded from those tables."""
     todo = [(s, get_corner(k).name) for k in corners for s in cells]
     nets = {s.short: netlist(s, source) for s in cells}
 
     def one(job):
         s, cn = job
-        f = cache_path(s, cn, source_of(s, source))
+        groups = (seed_groups or {}).get((s.name, cn))
+        f = cache_path(s, cn, source_of(s, source), seed_groups is not None)
         if not fresh and f.exists() and f.stat().st_mtime >= nets[s.short].stat().st_mtime:
             return json.loads(f.read_text())
         t0 = time.time()
-        d = characterize(s, nets[s.short], cn)
+        d = characterize(s, nets[s.short], cn, groups and seeds_from(s, get_corner(cn).vdd, groups))
         d["seconds"], d["netlist"] = round(time.time() - t0, 1), source_of(s, source)
         f.parent.mkdir(parents=True, exist_ok=True)
         f.write_text(json.dumps(d))
@@ -266,7 +346,8 @@ def main(argv=None):
         print(f"seqchar: {e}", file=sys.stderr)
         return 2
     for (cell, cn), d in res.items():
-        print(f"{cell:10} {cn:14} {d['netlist']:4} {d['seconds']:7.1f} s  {len(d['constraints'])} constraint tables")
+        print(f"{cell:10} {cn:14} {d['netlist']:4} {d['seconds']:7.1f} s  {len(d['constraints'])} constraint tables"
+              + (f", {d['seeded']} searches seeded, {len(d['rerun'])} run whole" if d["seeded"] else ""))
     return 0
 
 

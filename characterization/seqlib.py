@@ -1,7 +1,13 @@
 """Liberty of the sequential cells: cells/views/lib/udon_sc_hd_seq__<corner>.lib, one per corner of
 characterization/corners.py, from characterization.seqchar (kit-shaped: ff/latch groups, clock pins,
 setup/hold/recovery/removal vio_3_3_1 tables, min_pulse_width constraint_3_0_1, CK->Q del_1_7_7).
-CLI: python -m characterization.seqlib [--netlist cdl|pex] [--corners ...] [--out DIR] [--compare-to DIR]
+Committed == fresh (compare()): every statement of the two files, text equal and numbers within 0.1 %
+(abs 1e-4), a difference named by its cell, pin, group and attribute. --seed-from starts each constraint
+search from the bracket of the value in those files (characterization.seqchar.seeds_from).
+CLI: python -m characterization.seqlib [--netlist cdl|pex] [--corners ...] [--out DIR] [--fresh]
+                                       [--seed-from DIR] [--compare-to DIR] [--jobs N]
+     python -m characterization.seqlib --check     # = --fresh --seed-from cells/views/lib --compare-to
+                                                   #   cells/views/lib --out build/char/lib
 """
 import argparse
 import re
@@ -12,7 +18,7 @@ from udon_audit import eda
 from udon_audit.errors import InputError
 
 from . import libformat, seqchar
-from .cellset import OUR_LIB, ROOT, size_um
+from .cellset import BUILD, OUR_LIB, ROOT, size_um
 from .corners import CORNERS
 from .seqcells import Seq, default_source, described, in_catalog, select, source_of
 from .seqtests import GLITCH
@@ -162,8 +168,19 @@ def library_text(corner_name: str, cells, datas: dict, areas: dict, source: str)
             + "".join(cell_group(s, datas[(s.short, corner_name)], areas[s.short]) for s in cells) + "}\n")
 
 
-def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False) -> list:
-    datas = seqchar.run_set(cells, corners, source, jobs, fresh)
+def _seed_groups(seed_dir: Path, corners) -> dict:
+    """{(cell, corner): read_cells "groups"} of the Liberty files in seed_dir (a missing file seeds nothing)."""
+    out = {}
+    for k in corners:
+        f = seed_dir / f"{LIB}__{seqchar.get_corner(k).name}.lib"
+        if f.exists():
+            out.update({(n, seqchar.get_corner(k).name): c["groups"] for n, c in libformat.read_cells(f).items()})
+    return out
+
+
+def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False, seed_dir=None) -> list:
+    seeds = _seed_groups(seed_dir, corners) if seed_dir else None
+    datas = seqchar.run_set(cells, corners, source, jobs, fresh, seeds)
     areas = {s.short: area_um2(s) for s in cells}
     out_dir.mkdir(parents=True, exist_ok=True)
     files = []
@@ -175,6 +192,112 @@ def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False) -> list
     return files
 
 
+_NUM = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?(?![\w.])")
+_KEYS = ("related_pin", "timing_type", "when")
+
+
+def _tree(text: str) -> dict:
+    """Groups of a Liberty text: {"head", "stmts" (attributes and comments, whitespace-normalized), "kids"}."""
+    root = {"head": "library file", "stmts": [], "kids": []}
+    stack, buf = [root], ""
+    for m in re.finditer(r"/\*.*?\*/|[{};]|[^{};/]+|/", text, re.S):
+        tok = m.group(0)
+        if tok in "{};" or tok.startswith("/*"):
+            item = " ".join((tok if tok.startswith("/*") else buf).split())
+            if tok == "{":
+                stack[-1]["kids"].append({"head": item, "stmts": [], "kids": []})
+                stack.append(stack[-1]["kids"][-1])
+            elif tok == "}":
+                stack.pop()
+            elif item:
+                stack[-1]["stmts"].append(item)
+            buf = "" if not tok.startswith("/*") else buf
+        else:
+            buf += tok
+    return root
+
+
+def _attr(stmt: str) -> tuple:
+    name, _, value = stmt.partition(":")
+    return name.strip() if value else re.split(r"[ (]", stmt, 1)[0], value.strip()
+
+
+def statements(path) -> dict:
+    """{(group path, statement name, n-th of that name): (statement with its numbers as #, numbers, index_2
+    length)}. A group is named by its header and, where it has them, its related_pin, timing_type and when
+    (a second group of the same name gets #2)."""
+    out = {}
+
+    def walk(node, where):
+        n2 = next((len(_NUM.findall(s)) for s in node["stmts"] if s.startswith("index_2")), 0)
+        seen = {}
+        for s in node["stmts"]:
+            name = _attr(s)[0] if not s.startswith("/*") else "comment"
+            seen[name] = seen.get(name, 0) + 1
+            out[(where, name, seen[name])] = (_NUM.sub("#", s), [float(x) for x in _NUM.findall(s)], n2)
+        labels = {}
+        for k in node["kids"]:
+            attrs = dict(_attr(s) for s in k["stmts"] if not s.startswith("/*"))
+            label = " ".join([k["head"]] + [f"{a} {attrs[a]}" for a in _KEYS if a in attrs])
+            labels[label] = labels.get(label, 0) + 1
+            walk(k, where + (label + (f" #{labels[label]}" if labels[label] > 1 else ""),))
+    walk(_tree(Path(path).read_text()), ())
+    return out
+
+
+def compare(fresh, committed, rel=1e-3, abs_tol=1e-4) -> list:
+    """Lines naming what differs between two sequential Liberty files: a group or attribute in one only,
+    an attribute's text (timing_sense, function, ff/latch, units ...), or numbers beyond rel/abs_tol."""
+    a, b = statements(fresh), statements(committed)
+    groups = [{k[0][:n] for k in x for n in range(len(k[0]) + 1)} for x in (a, b)]
+    out = []
+    for x, other, name in ((groups[0], groups[1], "fresh"), (groups[1], groups[0], "committed")):
+        out += [f"{_path(g)}: only in the {name} file" for g in sorted(x - other) if g[:-1] in other]
+    close = lambda u, v: abs(u - v) <= max(abs_tol, rel * max(abs(u), abs(v)))
+    for key in sorted(set(a) | set(b)):
+        where, name = _path(key[0]), key[1]
+        if key[0] not in groups[0] or key[0] not in groups[1]:
+            continue
+        if key not in a or key not in b:
+            out.append(f"{where}: {name} only in the {'fresh' if key in a else 'committed'} file")
+        elif a[key][0] != b[key][0] or len(a[key][1]) != len(b[key][1]):
+            out.append(f"{where}: {name}: '{_cut(a[key])}' (fresh) vs '{_cut(b[key])}' (committed)")
+        else:
+            (_, u, n2), v = a[key], b[key][1]
+            bad = [i for i in range(len(u)) if not close(u[i], v[i])]
+            if bad:
+                at = f"[{bad[0] // n2},{bad[0] % n2}]" if n2 and name == "values" else f"[{bad[0]}]"
+                out.append(f"{where}: {name}: {len(bad)} of {len(u)} differ, e.g. {at} {u[bad[0]]:.6g} (fresh) vs "
+                           f"{v[bad[0]]:.6g} (committed)")
+    return out
+
+
+def _path(groups) -> str:
+    """A group path as printed: without the library group (the file is named beside it)."""
+    return " / ".join(groups[1:] if len(groups) > 1 else groups)
+
+
+def _cut(stmt) -> str:
+    text, nums, _ = stmt
+    for x in nums:
+        text = text.replace("#", f"{x:g}", 1)
+    return text if len(text) < 90 else text[:87] + "..."
+
+
+def compare_files(files, ref_dir: Path) -> int:
+    """compare() each written file with the one of the same name in ref_dir; prints every difference."""
+    bad = 0
+    for f in files:
+        ref = Path(ref_dir) / Path(f).name
+        diffs = compare(f, ref) if ref.exists() else [f"no {ref}"]
+        for d in diffs:
+            print(f"DIFF {Path(f).name}: {d}")
+        print(f"{Path(f).name}: " + (f"same as {ref} (every statement; numbers within 0.1 %)" if not diffs
+                                     else f"{len(diffs)} differences"))
+        bad += bool(diffs)
+    return 1 if bad else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", choices=["cdl", "pex"])
@@ -183,17 +306,21 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--fresh", action="store_true")
     ap.add_argument("--compare-to", type=Path)
+    ap.add_argument("--seed-from", type=Path)
+    ap.add_argument("--check", action="store_true", help="CI: fresh, seeded from and compared to the committed files")
     a = ap.parse_args(argv)
+    if a.check:
+        a.fresh, a.seed_from, a.compare_to, a.out = True, LIB_DIR, LIB_DIR, BUILD / "char" / "lib"
     try:
         cells = select()
         src = a.netlist or default_source(cells)
-        files = write(cells, a.corners.split(","), src, a.out, a.jobs, a.fresh)
+        files = write(cells, a.corners.split(","), src, a.out, a.jobs, a.fresh, a.seed_from)
     except (InputError, eda.ToolFailed) as e:
         print(f"seqlib: {e}", file=sys.stderr)
         return 2
     for f in files:
         print(f"wrote {f} ({src})")
-    return libformat.compare_dirs(files, a.compare_to) if a.compare_to else 0
+    return compare_files(files, a.compare_to) if a.compare_to else 0
 
 
 if __name__ == "__main__":

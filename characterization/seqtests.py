@@ -9,17 +9,15 @@ Criteria (the same as the kit's violation_delay_degrade_pct 10):
 - removal, a latch's hold, the enable's 'must not load' sides and the reset pulse: the smallest time with
   which Q stays within GLITCH x VDD of the value it must keep.
 """
-import math
 from dataclasses import dataclass
 
 from .seqcells import Seq
-from .seqwave import FAIL, Run, ramp
+from .seqwave import FAIL, Run, grid, ramp
 
 CONSTR_SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)       # s: the kit's vio_3_3_1 / constraint_3_0_1 index
 CONSTR_LOAD = 5e-15                             # F on Q while constraints are searched
 GLITCH = 0.2                                    # fraction of VDD Q may move where it must hold
 DATA_SLEW = 0.05e-9                             # s: inputs that are not the measured one
-RESOLUTION = 1e-12                              # s: bisection bracket at the end (then interpolated in it)
 
 
 @dataclass
@@ -38,8 +36,9 @@ class Search:
     lo_may_pass: bool = False      # pulse widths: the narrowest pulse the ramps allow
 
     @property
-    def steps(self):
-        return max(1, math.ceil(math.log2((self.hi - self.lo) / RESOLUTION)))
+    def bounds(self):
+        """(lo, hi) in whole seqwave.GRID steps (both rounded up: a pulse stays no narrower than lo)."""
+        return grid(self.lo, up=True), grid(self.hi, up=True)
 
     @property
     def tag(self):

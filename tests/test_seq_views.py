@@ -29,13 +29,24 @@ def test_liberty_at_every_corner_holds_every_cell_and_check():
             assert set(cells[s.name]["pins"]) == set(s.inputs)
 
 
-def test_verilog_limits_are_the_liberty_ones():
+def test_verilog_delays_and_limits_are_the_liberty_ones(tmp_path):
     libs = seqverilog.load_libs(LIB_DIR)
     text = seqverilog.OUT.read_text()
     for s in seqcells.select():
         for line in seqverilog.checks(s, libs):
             assert line.strip() in text, line
     assert text.count("$recrem(") == 1 and text.count("$setuphold(") == 6
+    assert seqverilog.differences(seqcells.select(), seqverilog.OUT, LIB_DIR) == []
+    # a copy with dfxtp_1's CLK->Q delays times 3, and one with a setup limit changed, are named
+    delay = re.search(r"module udon_sc_hd__dfxtp_1 .*?\(posedge CLK => \(Q \+: D\)\) = \(([^)]*)\)", text, re.S).group(1)
+    tripled = ", ".join(":".join(f"{3 * float(v):.4f}" for v in mtm.split(":")) for mtm in delay.split(", "))
+    bad = tmp_path / "delay.v"
+    bad.write_text(text.replace(delay, tripled, 1))
+    diffs = seqverilog.differences(seqcells.select(), bad, LIB_DIR)
+    assert len(diffs) == 1 and diffs[0].startswith("udon_sc_hd__dfxtp_1 line") and tripled in diffs[0], diffs
+    limit = re.search(r"\$setuphold\(posedge CLK, D, ([0-9.]+):", text).group(1)
+    bad.write_text(text.replace(f"D, {limit}:", f"D, {float(limit) + 0.01:.4f}:", 1))
+    assert len(seqverilog.differences(seqcells.select(), bad, LIB_DIR)) == 1
 
 
 def _sta(tcl: str, tmp_path):
