@@ -9,6 +9,7 @@ CLI: python -m characterization.seqchar [--netlist cdl|pex] [--corners tt,ss] [-
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -31,6 +32,12 @@ CAP_SLEW = 3                      # slew index where pin capacitance is taken (a
 LEAK_SETTLE = 100e-6              # s: the state is set by 5 ns; series nodes between off devices settle
 LEAK_AVG = 25e-6                  # over tens of us (at 20 ns the mean current was still 2-30x the DC one)
 TIMEOUT = 3 * 3600
+T0 = 0.1e-9                       # s: the first (state-setting) edge of an arc run
+INIT = 1e-9                       # s: clock high after it (Q settles within)
+LEAD = 2e-9                       # s: data change to a measured edge's ramp. dfxtp_1 at ss_n40C (0, 0): CK->Q
+                                  # fall 611.6 / 606.7 / 606.7 / 606.8 ps and its energy 18.4 / 16.2 / 16.1 /
+                                  # 16.1 fJ at 0.6 (before) / 1 / 2 / 4 ns; CK->Q rise 558.3 / 553.5 / 554.2 /
+                                  # 554.6 ps (setup there: 0.56 ns)
 
 
 def loads(s: Seq):
@@ -54,30 +61,37 @@ def _meas_edge(tag, trig, t_edge, ramp_t, q_edge, t_to, vdd):
 
 
 def arc_runs(s: Seq, vdd):
-    """(arc, i, j, run, windows): arc = (related pin, timing_type, sense, edges); windows per Q edge."""
+    """(arc, i, j, run, windows): arc = (related pin, timing_type, sense, edges); windows per Q edge.
+    Only the measured edges have the table's slew; the others are fast and the data changes LEAD before
+    a measured edge's ramp."""
     out = []
+    ds = ramp(seqtests.DATA_SLEW)
     for (i, sl), (j, ld) in product(enumerate(SLEWS), enumerate(loads(s))):
         r = ramp(sl)
-        p = r + _settle(s, ld) + 0.5e-9
-        e0 = 0.1e-9 + r / 2
-        ds = ramp(seqtests.DATA_SLEW)
+        settle = _settle(s, ld)
+        p = r + settle + 0.5e-9         # a measured edge's window: its ramp, then Q and the cell settle
         tag = f"{i}{j}"
-        step = nldm.timing(s.cell(), sl, ld)[0]     # as the combinational tables: 2-20 ps
+        step = nldm.timing(s.cell(), sl, ld)[0]     # as the combinational tables
         sides = {q: (vdd, []) for q in (s.reset, s.enable) if q}
-        # clock (or latch gate) to Q: edges at e0 (Q = 0), e0 + 2p (Q rises), e0 + 4p (Q falls)
-        ck = (0.0, [(e0 + k * p, 0, r, vdd if k % 2 == 0 else 0.0) for k in range(5)])
-        d = (0.0, [(e0 + 1.5 * p, 0, ds, vdd), (e0 + 3.5 * p, 0, ds, 0.0)])
-        e1, e2 = e0 + 2 * p, e0 + 4 * p
-        run = Run({**sides, s.clock: ck, "D": d}, e0 + 5 * p, load=ld, step=step,
-                  meas=_meas_edge(f"rc{tag}", (s.clock, 1), e1, r, "rise", e1 + p - r / 2, vdd)
-                  + _meas_edge(f"fc{tag}", (s.clock, 1), e2, r, "fall", e2 + p - r / 2, vdd))
-        out.append(((s.clock, "rising_edge", "non_unate"), i, j, run, {"rc": (e1 - r / 2, e1 + p - r / 2),
-                                                                      "fc": (e2 - r / 2, e2 + p - r / 2)}))
-        if s.reset:   # Q = 1 at e0, RESET_B falls at e0 + p
-            run = Run({s.clock: (0.0, [(e0, 0, ds, vdd)]), "D": (vdd, []), s.reset: (vdd, [(e0 + p, 0, r, 0.0)])},
-                      e0 + 2 * p, load=ld, step=step, meas=_meas_edge(f"fx{tag}", (s.reset, 0), e0 + p, r, "fall", e0 + 2 * p, vdd))
-            out.append(((s.reset, "clear", "positive_unate"), i, j, run, {"fx": (e0 + p - r / 2, e0 + 2 * p)}))
+        # clock (or latch gate) to Q: a fast edge at T0 sets Q = 0; D rises, the edge at e1 (ramp from s1)
+        # raises Q; the clock falls at the window's end, D falls, the edge at e2 lowers Q
+        s1 = max(T0 + INIT + 0.1e-9 + LEAD, T0 + settle + 0.5e-9)
+        f1 = s1 + p + ds / 2
+        s2 = f1 + 0.1e-9 + LEAD
+        e1, e2 = s1 + r / 2, s2 + r / 2
+        ck = (0.0, [(T0, 0, ds, vdd), (T0 + INIT, 0, ds, 0.0), (e1, 0, r, vdd), (f1, 0, ds, 0.0), (e2, 0, r, vdd)])
+        d = (0.0, [(T0 + INIT + 0.1e-9, 0, ds, vdd), (f1 + 0.1e-9, 0, ds, 0.0)])
+        run = Run({**sides, s.clock: ck, "D": d}, s2 + p, load=ld, step=step,
+                  meas=_meas_edge(f"rc{tag}", (s.clock, 1), e1, r, "rise", s1 + p, vdd)
+                  + _meas_edge(f"fc{tag}", (s.clock, 1), e2, r, "fall", s2 + p, vdd))
+        out.append(((s.clock, "rising_edge", "non_unate"), i, j, run, {"rc": (s1, s1 + p), "fc": (s2, s2 + p)}))
+        if s.reset:   # Q = 1 from a fast edge at T0, RESET_B falls from s1
+            s1 = T0 + max(INIT, settle + 0.5e-9)
+            run = Run({s.clock: (0.0, [(T0, 0, ds, vdd)]), "D": (vdd, []), s.reset: (vdd, [(s1 + r / 2, 0, r, 0.0)])},
+                      s1 + p, load=ld, step=step, meas=_meas_edge(f"fx{tag}", (s.reset, 0), s1 + r / 2, r, "fall", s1 + p, vdd))
+            out.append(((s.reset, "clear", "positive_unate"), i, j, run, {"fx": (s1, s1 + p)}))
         if s.latch:   # transparent: D rises at e0, falls at e0 + p
+            e0 = T0 + r / 2
             run = Run({s.clock: (vdd, []), "D": (0.0, [(e0, 0, r, vdd), (e0 + p, 0, r, 0.0)])}, e0 + 2 * p, load=ld, step=step,
                       meas=_meas_edge(f"rl{tag}", ("D", 1), e0, r, "rise", e0 + p - r / 2, vdd)
                       + _meas_edge(f"fl{tag}", ("D", 0), e0 + p, r, "fall", e0 + 2 * p, vdd))
@@ -247,7 +261,7 @@ def parse(s: Seq, plan, log: str, c) -> dict:
 
 def _outcome(x, log: str, seed) -> tuple:
     """("value", ns) | ("below", None) | ("unknown", None) of one search (seqwave.seeded_result)."""
-    vals = eda.parse_meas(log, seqwave.names(x.tag, seed is not None))
+    vals = eda.parse_meas(log, seqwave.names(x.tag, seed is not None, x.limit is None))
     if seed is None:
         return "value", seqwave.result(vals, x.tag, x.lo_may_pass) * 1e9
     what, t = seqwave.seeded_result(vals, x.tag, x.bounds[0], x.lo_may_pass)
@@ -287,17 +301,26 @@ def constraint_tables(searches, found) -> dict:
     return tabs
 
 
+def _work(log: str) -> list:
+    """[transients, time points] of an ngspice log: the work done, whatever the machine's load."""
+    rows = [int(n) for n in re.findall(r"^No\. of Data Rows : (\d+)", log, re.M)]
+    return [len(rows), sum(rows)]
+
+
 def characterize(s: Seq, net: Path, corner: str, seeds=None) -> dict:
     """Every table of the cell at one corner; seeded searches whose bracket does not hold are run whole
     in a second process."""
     c = get_corner(corner)
     text, plan = deck(s, net, c, seeds)
-    d = parse(s, plan, eda.ngspice(text, timeout=TIMEOUT), c)
+    log = eda.ngspice(text, timeout=TIMEOUT)
+    d = parse(s, plan, log, c)
+    d["work"] = _work(log)
     found = d.pop("found")
     redo = unresolved(plan["searches"], found)
     if redo:
         log = eda.ngspice(_head(s, net, c) + _control(sum((_search_lines(x) for x in redo), [])), timeout=TIMEOUT)
         found.update({x.tag: _outcome(x, log, None) for x in redo})
+        d["work"] = [a + b for a, b in zip(d["work"], _work(log))]
     d["constraints"] = constraint_tables(plan["searches"], found)
     d["seeded"], d["rerun"] = len(plan["seeds"]), [x.tag for x in redo]
     return d
@@ -330,6 +353,14 @@ def run_set(cells, corners, source, jobs=None, fresh=False, seed_groups=None) ->
         return {(s.short, cn): d for (s, cn), d in zip(todo, pool.map(one, todo))}
 
 
+def summary(res: dict) -> str:
+    """One line per cell-corner: netlist, seconds, the work done, the seeded searches."""
+    return "\n".join(f"{cell:10} {cn:14} {d['netlist']:4} {d['seconds']:7.1f} s  {d['work'][0]:5} transients "
+                     f"{d['work'][1]:8} time points  {len(d['constraints'])} constraint tables"
+                     + (f", {d['seeded']} searches seeded, {len(d['rerun'])} run whole" if d["seeded"] else "")
+                     for (cell, cn), d in res.items())
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", choices=["cdl", "pex"])
@@ -345,9 +376,7 @@ def main(argv=None):
     except (InputError, eda.ToolFailed) as e:
         print(f"seqchar: {e}", file=sys.stderr)
         return 2
-    for (cell, cn), d in res.items():
-        print(f"{cell:10} {cn:14} {d['netlist']:4} {d['seconds']:7.1f} s  {len(d['constraints'])} constraint tables"
-              + (f", {d['seeded']} searches seeded, {len(d['rerun'])} run whole" if d["seeded"] else ""))
+    print(summary(res))
     return 0
 
 

@@ -181,6 +181,7 @@ def _seed_groups(seed_dir: Path, corners) -> dict:
 def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False, seed_dir=None) -> list:
     seeds = _seed_groups(seed_dir, corners) if seed_dir else None
     datas = seqchar.run_set(cells, corners, source, jobs, fresh, seeds)
+    print(seqchar.summary(datas), flush=True)
     areas = {s.short: area_um2(s) for s in cells}
     out_dir.mkdir(parents=True, exist_ok=True)
     files = []

@@ -97,12 +97,15 @@ def bisection(tag: str, run: Run, lo: int, hi: int, limit: str | None = None) ->
 
 
 def seeded(tag: str, run: Run, k: int, hi: int, limit: str | None = None) -> list:
-    """The reference run at hi and the two grid points k, k + 1 of a bracket taken from a committed
-    value: prints <tag>_{ref,hiok,kpass,k1pass,lim,lo,hi,mlo,mhi}; seeded_result() reads them."""
-    out = _reference(tag, run, hi, limit)
-    out += _probe(run, str(k)) + ['set mlo = "$&m"', f'echo "{tag}_kpass = $&pass"', "destroy all"]
-    out += _probe(run, str(k + 1)) + ['set mhi = "$&m"', f'echo "{tag}_k1pass = $&pass"', "destroy all",
-                                      f"set lo = {k}", f"set hi = {k + 1}"]
+    """The grid points k and (when k fails) k + 1 of a bracket taken from a committed value, after the
+    reference run at hi that sets the limit (none with a fixed limit: a passing k + 1 shows the passing end
+    as well as hi would). Prints <tag>_{ref,hiok (with the reference),kpass,k1pass (-1: not run),lim,lo,hi,
+    mlo,mhi}; seeded_result() reads them."""
+    out = _reference(tag, run, hi, limit) if limit is None else [f"set lim = {limit}"]
+    out += _probe(run, str(k)) + ['set mlo = "$&m"', 'set kpass = "$&pass"', f'echo "{tag}_kpass = $&pass"',
+                                  "destroy all", "set k1pass = -1", "set mhi = -1", "if $kpass eq 0"]
+    out += _probe(run, str(k + 1)) + ['set mhi = "$&m"', 'set k1pass = "$&pass"', "destroy all", "end",
+                                      f'echo "{tag}_k1pass = $k1pass"', f"set lo = {k}", f"set hi = {k + 1}"]
     return out + _report(tag)
 
 
@@ -133,7 +136,7 @@ def seeded_result(vals: dict, tag: str, lo: int, lo_may_pass: bool = False):
     (what the whole bisection finds there, as passing is monotonic), or k is the search's lo and may
     pass; ("below", None) when k passes (the boundary is at most k); ("unknown", None) when k + 1 fails."""
     from udon_audit.eda import ToolFailed
-    if vals[f"{tag}_hiok"] != 1:
+    if vals.get(f"{tag}_hiok", 1) != 1:
         raise ToolFailed(f"{tag}: the safe end of the search fails")
     if vals[f"{tag}_kpass"] == 1:
         return ("value", lo * GRID) if lo_may_pass and vals[f"{tag}_lo"] == lo else ("below", None)
@@ -142,9 +145,10 @@ def seeded_result(vals: dict, tag: str, lo: int, lo_may_pass: bool = False):
     return "unknown", None
 
 
-def names(tag: str, seed: bool = False) -> list:
+def names(tag: str, seed: bool = False, reference: bool = True) -> list:
+    """What bisection() (seed False) or seeded() prints; seeded() runs no reference with a fixed limit."""
     mid = ("kpass", "k1pass") if seed else ("lopass",)
-    return [f"{tag}_{k}" for k in ("ref", "hiok") + mid + ("lim", "lo", "hi", "mlo", "mhi")]
+    return [f"{tag}_{k}" for k in ("ref", "hiok")[:2 if reference or not seed else 0] + mid + ("lim", "lo", "hi", "mlo", "mhi")]
 
 
 def grid(t: float, up: bool) -> int:

@@ -68,6 +68,7 @@ def test_seeded_result_is_the_bisection_result_or_says_why_not():
     assert seqwave.seeded_result(_vals("t", kpass=1), "t", 0) == ("below", None)
     assert seqwave.seeded_result(_vals("t", kpass=1), "t", 10, lo_may_pass=True) == ("value", 10e-12)
     assert seqwave.seeded_result(_vals("t", k1pass=0), "t", 0) == ("unknown", None)
+    assert seqwave.seeded_result({k: v for k, v in _vals("t").items() if not k.endswith(("ref", "hiok"))}, "t", 0)[0] == "value"
     with pytest.raises(ToolFailed):
         seqwave.seeded_result(_vals("t", hiok=0), "t", 0)
 
@@ -83,6 +84,9 @@ def test_bisection_and_seeded_text_print_what_results_read():
     for name in seqwave.names(x.tag, seed=True):
         assert f'echo "{name} = ' in text
     assert "repeat" not in text and all(f"set x = {v}" in text for v in (hi, lo + 7, lo + 8))
+    text = "\n".join(seqwave.seeded(x.tag, x.run, lo + 7, hi, "0.36"))      # a fixed limit: no reference run
+    assert seqwave.names(x.tag, True, False) == [n for n in seqwave.names(x.tag, True) if not n.endswith(("_ref", "_hiok"))]
+    assert f"set x = {hi}" not in text and "set lim = 0.36" in text
 
 
 def test_grid():
