@@ -168,7 +168,9 @@ def _head(s: Seq, net: Path, c) -> str:
 
 
 def _control(lines) -> str:
-    return "\n".join([".control", "set noaskquit", *lines, "quit", ".endc"]) + "\n.end\n"
+    """The .control block; num_threads 1: ngspice's own default is 2 OpenMP threads whatever OMP_NUM_THREADS
+    says (dfxtp_1's 49 arc runs on one core: 36.8 s against 41.6 s, the same numbers)."""
+    return "\n".join([".control", "set noaskquit", "set num_threads=1", *lines, "quit", ".endc"]) + "\n.end\n"
 
 
 def _search_lines(x, seed=None) -> list:
@@ -334,6 +336,7 @@ def run_set(cells, corners, source, jobs=None, fresh=False, seed_groups=None) ->
     """{(cell short, corner name): data}; cached JSON newer than the netlist is reused unless fresh.
     seed_groups {(cell name, corner name): read_cells "groups"}: searches seeded from those tables."""
     todo = [(s, get_corner(k).name) for k in corners for s in cells]
+    todo.sort(key=lambda j: (source_of(j[0], source) != "pex", -len(seqtests.searches(j[0], 1.8))))   # longest first
     nets = {s.short: netlist(s, source) for s in cells}
 
     def one(job):

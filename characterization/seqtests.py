@@ -7,7 +7,8 @@ Criteria (the same as the kit's violation_delay_degrade_pct 10):
   takes the new value with its clock-to-Q (or D-to-Q) delay at most 10 % above the same delay with the
   time far from the edge;
 - removal, a latch's hold, the enable's 'must not load' sides and the reset pulse: the smallest time with
-  which Q stays within GLITCH x VDD of the value it must keep.
+  which Q stays within GLITCH x VDD of the value it must keep (a latch's hold: from the start of the gate's
+  closing ramp; from half a frame before the edge, Q was still falling at ss_n40C and no time passed).
 """
 from dataclasses import dataclass
 
@@ -102,7 +103,7 @@ def data_searches(s: Seq, vdd) -> list:
                 if s.latch:
                     g = (0.0, [(t1, 0, rc, vdd), (t2, 0, rc, 0.0)])
                     su = _capture_run({s.clock: g, "D": (a, [(t2, -1, rd, b)])}, v, "D", edge, t1 + w / 2, tend, vdd)
-                    ho = _keep_run({s.clock: g, "D": (a, [(t2 - w, 0, rd, b), (t2, 1, rd, a)])}, v, t2 - w / 2, tend, vdd)
+                    ho = _keep_run({s.clock: g, "D": (a, [(t2 - w, 0, rd, b), (t2, 1, rd, a)])}, v, t2 - rc / 2, tend, vdd)
                     out += [Search("D", s.clock, "setup_falling", f"{edge}_constraint", (i, j), v, su, lo_setup, w),
                             Search("D", s.clock, "hold_falling", f"{other}_constraint", (i, j), v, ho, -w / 2, hi_hold,
                                    limit=f"{GLITCH * vdd:.4g}")]

@@ -70,11 +70,13 @@ def _probe(run: Run, x: str, pass_test: bool = True) -> list:
 
 
 def _reference(tag: str, run: Run, hi: int, limit: str | None) -> list:
-    """The run at the safe end hi: prints <tag>_ref and <tag>_hiok, sets $lim (limit None: 1.1 x the
-    metric there, a delay pushed out by 10 %) and $mhi."""
-    out = _probe(run, str(hi), pass_test=False) + [f'echo "{tag}_ref = $&m"', f'echo "{tag}_hiok = $&ok"']
+    """The run at the safe end hi: prints <tag>_ref and <tag>_hiok (hi passes: its metric within the limit, a
+    delay measured, the final check true), sets $lim (limit None: 1.1 x the metric there, a delay pushed out
+    by 10 %) and $mhi."""
+    out = _probe(run, str(hi), pass_test=False) + [f'echo "{tag}_ref = $&m"']
     out += ["let limv = 1.1 * m", 'set lim = "$&limv"'] if limit is None else [f"set lim = {limit}"]
-    return out + ['set mhi = "$&m"', "destroy all"]
+    return out + [f"let hiok = (m le $lim) & ok & (m lt {FAIL / 2:g})", f'echo "{tag}_hiok = $&hiok"',
+                  'set mhi = "$&m"', "destroy all"]
 
 
 def _report(tag: str) -> list:

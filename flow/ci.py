@@ -50,7 +50,8 @@ STAGES = [
                  f"{PY} -m characterization.liberty --sample --compare-to {ROOT}/cells/views/lib --json {CI}/liberty_sample.json; "
                  f"r1=$?; {PY} -m characterization.clockcells --out {B}/char/lib --compare-to {ROOT}/cells/views/lib; "
                  f"r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
-                 f"{ROOT}/cells/views/lib --json {CI}/nrbl_liberty.json; r3=$?; exit $((r1 | r2 | r3))"],
+                 f"{ROOT}/cells/views/lib --json {CI}/nrbl_liberty.json; r3=$?; "
+                 f"{PY} -m characterization.seqlib --check; r4=$?; exit $((r1 | r2 | r3 | r4))"],
      "committed Liberty of every family (core with the logic cells, clocking, NRBL) at every corner of "
      "characterization/corners.py equals a fresh characterization (within 0.1 %; the core family sampled: the "
      "diagonal of every table, leakage and pin caps, as make liberty writes them in full)"),
