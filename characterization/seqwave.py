@@ -14,6 +14,8 @@ FAIL = 1.0       # value of a delay whose measure failed (s): larger than any li
 STEP = 20e-12    # s, largest time step (the step control refines at the edges; 5 ps moved delays < 1 %)
 END_MARGIN = 0.1e-9   # s simulated past a run's end, so that a measure 'at' its end has a point there
 GRID = 1e-12     # s: a searched x is a whole number of these, so every probed time is a grid point
+PUSH_OUT = 0.10       # a delay at most this much above its value far from the edge passes (the Liberty's
+                     # violation_delay_degrade_pct)
 
 
 @dataclass
@@ -71,10 +73,10 @@ def _probe(run: Run, x: str, pass_test: bool = True) -> list:
 
 def _reference(tag: str, run: Run, hi: int, limit: str | None) -> list:
     """The run at the safe end hi: prints <tag>_ref and <tag>_hiok (hi passes: its metric within the limit, a
-    delay measured, the final check true), sets $lim (limit None: 1.1 x the metric there, a delay pushed out
-    by 10 %) and $mhi."""
+    delay measured, the final check true), sets $lim (limit None: (1 + PUSH_OUT) x the metric there, a delay
+    pushed out by 10 %) and $mhi."""
     out = _probe(run, str(hi), pass_test=False) + [f'echo "{tag}_ref = $&m"']
-    out += ["let limv = 1.1 * m", 'set lim = "$&limv"'] if limit is None else [f"set lim = {limit}"]
+    out += [f"let limv = {1 + PUSH_OUT:g} * m", 'set lim = "$&limv"'] if limit is None else [f"set lim = {limit}"]
     return out + [f"let hiok = (m le $lim) & ok & (m lt {FAIL / 2:g})", f'echo "{tag}_hiok = $&hiok"',
                   'set mhi = "$&m"', "destroy all"]
 

@@ -1,12 +1,12 @@
-"""The sequential Liberty's CI check (characterization.seqlib --check): the comparison names every kind of
-damage to a committed file by cell, pin, group and attribute and passes the file itself; a seeded
-constraint search gives the whole bisection's value exactly, and a seed moved off its bracket does not hold
-(slow: ngspice)."""
+"""The sequential Liberty's CI check (characterization.seqlib --check): libformat.differences names every
+kind of damage to a committed sequential file by cell, pin, group and attribute and passes the file itself;
+the seeds come from the committed values; a seeded constraint search gives the whole bisection's value
+exactly, and a seed moved off its bracket does not hold (slow: ngspice)."""
 import re
 
 import pytest
 
-from characterization import seqchar, seqcells, seqlib, seqtests, seqwave
+from characterization import libformat, seqchar, seqcells, seqlib, seqtests, seqwave
 from characterization.cellset import ROOT
 from characterization.corners import corner
 
@@ -27,7 +27,7 @@ def _damaged(tmp_path, how):
     assert cell != text[i:j]
     f = tmp_path / SS.name
     f.write_text(text[:i] + cell + text[j:])
-    return seqlib.compare(SS, f)
+    return libformat.differences(SS, f)
 
 
 def _halve_clk_q_cell_rise(cell):
@@ -44,37 +44,43 @@ def _bump_setup_entry(cell):
 
 
 DAMAGES = {   # damage -> what the line must name
-    "clk_q_cell_rise_halved": (_halve_clk_q_cell_rise, 'pin ("Q") / timing () related_pin "CLK" timing_type "rising_edge" / cell_rise'),
-    "setup_entry": (_bump_setup_entry, 'pin ("D") / timing () related_pin "CLK" timing_type "setup_rising" / rise_constraint'),
+    "clk_q_cell_rise_halved": (_halve_clk_q_cell_rise, "pin Q: timing related_pin CLK timing_type rising_edge: cell_rise"),
+    "setup_entry": (_bump_setup_entry, "pin D: timing related_pin CLK timing_type setup_rising: rise_constraint"),
     "timing_sense": (lambda c: c.replace('timing_sense : "non_unate"', 'timing_sense : "positive_unate"', 1), "timing_sense"),
-    "timing_type": (lambda c: c.replace('"hold_rising"', '"hold_falling"', 1), 'timing_type "hold_falling": only in the committed'),
+    "timing_type": (lambda c: c.replace('"hold_rising"', '"hold_falling"', 1), "hold_falling: only in the second"),
     "leakage": (lambda c: re.sub(r"(value : )([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.01:.10f}", c, 1),
-                "leakage_power () when"),
-    "ff_group": (lambda c: c.replace('next_state : "D"', 'next_state : "!D"'), 'ff ("IQ","IQ_N"): next_state'),
+                "leakage_power when"),
+    "ff_group": (lambda c: c.replace('next_state : "D"', 'next_state : "!D"'), "next_state"),
     "pin_cap": (lambda c: re.sub(r"(rise_capacitance : )([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.1:.10f}", c, 1),
-                'pin ("CLK"): rise_capacitance'),
-    "clock_power": (lambda c: c.replace("values(\"", "values(\"9", 1), 'pin ("CLK") / internal_power () / fall_power'),
-    "missing_cell": (lambda c: "", 'cell ("udon_sc_hd__dfxtp_1"): only in the fresh file'),
+                "pin CLK: rise_capacitance"),
+    "clock_power": (lambda c: c.replace("values(\"", "values(\"9", 1), "pin CLK: internal_power: fall_power"),
+    "missing_cell": (lambda c: "", "udon_sc_hd__dfxtp_1: only in the first"),
 }
 
 
-def test_compare_passes_the_committed_files():
+def test_differences_pass_the_committed_files():
     for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ss_n40C_1v60"):
         f = SS.with_name(f"{seqlib.LIB}__{c}.lib")
-        assert seqlib.compare(f, f) == []
+        assert libformat.differences(f, f) == []
 
 
 @pytest.mark.parametrize("damage", DAMAGES)
-def test_compare_names_each_damage(tmp_path, damage):
+def test_differences_name_each_damage(tmp_path, damage):
     how, named = DAMAGES[damage]
     lines = _damaged(tmp_path, how)
     assert len(lines) >= 1 and any(named in x for x in lines), lines
     assert all("udon_sc_hd__dfxtp_1" in x for x in lines), lines
 
 
-def test_compare_tolerance_is_libformat_s(tmp_path):
-    within = lambda c: re.sub(r"(cell_leakage_power : )([0-9.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.0009:.10f}", c)
-    assert _damaged(tmp_path, within) == []
+def test_seeds_are_the_committed_values_brackets():
+    s = seqcells.SEQ["dfxtp_1"]
+    groups = libformat.read_cells(SS)[s.name]["groups"]
+    seeds = seqchar.seeds_from(s, corner("ss").vdd, groups)
+    assert len(seeds) == len(seqtests.searches(s, corner("ss").vdd))
+    for x in seqtests.searches(s, corner("ss").vdd):
+        rows = groups[(x.pin, x.related, x.ttype, x.table)][2]
+        t = rows[x.index[0]][x.index[1] if len(x.index) == 2 else 0]
+        assert seeds[x.tag] < t * 1e3 <= seeds[x.tag] + 1 or (x.lo_may_pass and seeds[x.tag] == round(t * 1e3)), x.tag
 
 
 @pytest.mark.slow

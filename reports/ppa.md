@@ -12,55 +12,55 @@ A when !B), for ours and the kit alike.
 
 | cell | area um2 (kit) | Cin fF (kit) | FO4 ps ours | kit | kit pex | ours vs kit pex | energy fJ ours | kit | kit pex | leakage nW ours | kit | kit pex |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 3.75 (3.75) | 2.43 (2.05) | 107.2 | 79.3 | 107.1 | +0% | 3.08 | 1.65 | 3.08 | 0.0047 | 0.0047 | 0.0047 |
-| inv_2 | 3.75 (3.75) | 4.67 (4.11) | 100.4 | 79.3 | 101.6 | -1% | 4.61 | 3.22 | 4.73 | 0.0094 | 0.0094 | 0.0094 |
-| inv_4 | 6.26 (6.26) | 9.25 (8.23) | 103.0 | 79.2 | 111.6 | -8% | 9.32 | 6.40 | 9.82 | 0.0188 | 0.0189 | 0.0188 |
-| inv_8 | 11.26 (11.26) | 18.40 (16.46) | 107.6 | 79.2 | 112.0 | -4% | 18.81 | 12.96 | 20.22 | 0.0376 | 0.0377 | 0.0376 |
+| inv_1 | 3.75 (3.75) | 2.43 (2.06) | 107.3 | 79.4 | 107.2 | +0% | 3.08 | 1.65 | 3.08 | 0.0047 | 0.0047 | 0.0047 |
+| inv_2 | 3.75 (3.75) | 4.66 (4.11) | 100.4 | 79.3 | 101.6 | -1% | 4.61 | 3.22 | 4.73 | 0.0094 | 0.0094 | 0.0094 |
+| inv_4 | 6.26 (6.26) | 9.24 (8.22) | 103.0 | 79.1 | 111.6 | -8% | 9.32 | 6.41 | 9.82 | 0.0188 | 0.0189 | 0.0188 |
+| inv_8 | 11.26 (11.26) | 18.39 (16.45) | 107.6 | 79.1 | 112.0 | -4% | 18.81 | 12.97 | 20.22 | 0.0376 | 0.0377 | 0.0376 |
 | buf_1 | 3.75 (3.75) | 2.08 (1.64) | 167.5 | 105.6 | 168.0 | -0% | 7.91 | 5.19 | 8.49 | 0.0092 | 0.0093 | 0.0092 |
 | buf_2 | 5.00 (5.00) | 2.38 (1.33) | 130.0 | 92.8 | 137.4 | -5% | 14.10 | 10.70 | 14.43 | 0.0140 | 0.0140 | 0.0139 |
-| buf_4 | 7.51 (7.51) | 2.55 (2.05) | 138.3 | 99.1 | 139.8 | -1% | 26.39 | 20.52 | 26.50 | 0.0235 | 0.0236 | 0.0235 |
+| buf_4 | 7.51 (7.51) | 2.56 (2.06) | 138.4 | 99.1 | 139.9 | -1% | 26.39 | 20.52 | 26.50 | 0.0235 | 0.0236 | 0.0235 |
 | buf_8 | 15.01 (15.01) | 4.79 (6.17) | 134.2 | 89.3 | 131.7 | +2% | 51.80 | 44.04 | 56.56 | 0.0470 | 0.0518 | 0.0517 |
-| buf_16 | 27.53 (27.53) | 13.92 (12.34) | 134.0 | 88.8 | 133.3 | +0% | 107.60 | 87.51 | 113.33 | 0.1033 | 0.1037 | 0.1033 |
-| clkinv_2 | 5.00 (5.00) | 4.06 (4.49) | 103.5 | 82.0 | 117.5 | -12% | 4.05 | 3.56 | 6.07 | 0.0092 | 0.0123 | 0.0122 |
-| clkinv_4 | 7.51 (8.76) | 7.97 (8.97) | 105.1 | 81.8 | 119.3 | -12% | 8.04 | 7.10 | 11.93 | 0.0185 | 0.0245 | 0.0244 |
+| buf_16 | 27.53 (27.53) | 13.91 (12.34) | 134.0 | 88.8 | 133.3 | +0% | 107.60 | 87.51 | 113.33 | 0.1033 | 0.1037 | 0.1033 |
+| clkinv_2 | 5.00 (5.00) | 4.06 (4.49) | 103.5 | 82.1 | 117.5 | -12% | 4.05 | 3.56 | 6.07 | 0.0092 | 0.0123 | 0.0122 |
+| clkinv_4 | 7.51 (8.76) | 7.97 (8.99) | 105.1 | 82.0 | 119.4 | -12% | 8.04 | 7.10 | 11.93 | 0.0185 | 0.0245 | 0.0244 |
 | clkbuf_4 | 7.51 (7.51) | 2.26 (1.71) | 143.2 | 100.2 | 148.6 | -4% | 22.77 | 17.05 | 23.67 | 0.0231 | 0.0232 | 0.0231 |
-| clkbuf_8 | 13.76 (13.76) | 4.13 (3.41) | 137.7 | 99.9 | 144.2 | -5% | 43.95 | 34.08 | 46.04 | 0.0462 | 0.0464 | 0.0462 |
-| nand2_1 | 3.75 (3.75) | 2.47 (2.06) | 131.6 | 97.7 | 133.3 | -1% | 3.61 | 2.13 | 3.73 | 0.0068 | 0.0068 | 0.0068 |
-| nand2_2 | 6.26 (6.26) | 4.72 (4.11) | 133.4 | 97.6 | 136.5 | -2% | 6.29 | 4.18 | 6.62 | 0.0136 | 0.0136 | 0.0136 |
-| nand2_4 | 12.51 (11.26) | 10.11 (8.22) | 145.7 | 97.3 | 138.6 | +5% | 13.98 | 8.33 | 12.81 | 0.0272 | 0.0273 | 0.0272 |
-| nor2_1 | 3.75 (3.75) | 2.37 (2.02) | 188.6 | 144.1 | 190.0 | -1% | 5.19 | 3.57 | 5.28 | 0.0067 | 0.0067 | 0.0067 |
-| nor2_2 | 6.26 (6.26) | 4.56 (4.05) | 203.0 | 143.5 | 194.4 | +4% | 10.41 | 7.12 | 10.45 | 0.0134 | 0.0135 | 0.0134 |
-| nor2_4 | 11.26 (11.26) | 9.85 (8.11) | 217.9 | 143.2 | 201.9 | +8% | 22.04 | 14.22 | 20.48 | 0.0268 | 0.0269 | 0.0268 |
-| a21oi_1 | 5.00 (5.00) | 2.42 (2.03) | 224.8 | 162.6 | 238.6 | -6% | 6.01 | 3.88 | 6.14 | 0.0075 | 0.0075 | 0.0075 |
-| a21oi_2 | 8.76 (8.76) | 4.64 (4.05) | 224.1 | 162.2 | 224.5 | -0% | 11.30 | 7.73 | 11.26 | 0.0149 | 0.0150 | 0.0149 |
-| o21ai_1 | 5.00 (5.00) | 2.31 (1.98) | 229.0 | 168.7 | 228.5 | +0% | 7.54 | 4.97 | 7.31 | 0.0078 | 0.0078 | 0.0078 |
-| o21ai_2 | 8.76 (8.76) | 4.96 (3.96) | 241.5 | 169.4 | 249.3 | -3% | 14.53 | 10.17 | 14.50 | 0.0156 | 0.0157 | 0.0156 |
-| nand3_1 | 5.00 (5.00) | 2.46 (2.06) | 168.6 | 116.4 | 169.7 | -1% | 4.81 | 2.57 | 5.23 | 0.0077 | 0.0077 | 0.0077 |
-| nor3_1 | 5.00 (5.00) | 2.43 (2.02) | 297.9 | 212.6 | 306.9 | -3% | 7.96 | 5.45 | 8.30 | 0.0078 | 0.0079 | 0.0078 |
-| and2_1 | 6.26 (6.26) | 1.52 (1.09) | 170.5 | 104.4 | 172.7 | -1% | 9.46 | 5.98 | 9.76 | 0.0127 | 0.0127 | 0.0127 |
+| clkbuf_8 | 13.76 (13.76) | 4.13 (3.42) | 137.7 | 99.9 | 144.2 | -5% | 43.95 | 34.08 | 46.04 | 0.0462 | 0.0464 | 0.0462 |
+| nand2_1 | 3.75 (3.75) | 2.47 (2.06) | 131.6 | 97.6 | 133.3 | -1% | 3.61 | 2.13 | 3.73 | 0.0068 | 0.0068 | 0.0068 |
+| nand2_2 | 6.26 (6.26) | 4.72 (4.11) | 133.3 | 97.6 | 136.4 | -2% | 6.29 | 4.19 | 6.62 | 0.0136 | 0.0136 | 0.0136 |
+| nand2_4 | 12.51 (11.26) | 10.11 (8.22) | 145.6 | 97.4 | 138.5 | +5% | 13.99 | 8.33 | 12.81 | 0.0272 | 0.0273 | 0.0272 |
+| nor2_1 | 3.75 (3.75) | 2.37 (2.02) | 188.5 | 144.2 | 189.9 | -1% | 5.20 | 3.57 | 5.28 | 0.0067 | 0.0067 | 0.0067 |
+| nor2_2 | 6.26 (6.26) | 4.56 (4.05) | 202.9 | 143.4 | 194.4 | +4% | 10.41 | 7.12 | 10.45 | 0.0134 | 0.0135 | 0.0134 |
+| nor2_4 | 11.26 (11.26) | 9.85 (8.09) | 217.9 | 143.1 | 201.8 | +8% | 22.04 | 14.23 | 20.48 | 0.0268 | 0.0269 | 0.0268 |
+| a21oi_1 | 5.00 (5.00) | 2.42 (2.02) | 224.6 | 162.4 | 238.5 | -6% | 6.01 | 3.88 | 6.14 | 0.0075 | 0.0075 | 0.0075 |
+| a21oi_2 | 8.76 (8.76) | 4.64 (4.05) | 224.0 | 162.1 | 224.5 | -0% | 11.30 | 7.73 | 11.26 | 0.0149 | 0.0150 | 0.0149 |
+| o21ai_1 | 5.00 (5.00) | 2.31 (1.98) | 229.0 | 168.6 | 228.5 | +0% | 7.54 | 4.97 | 7.31 | 0.0078 | 0.0078 | 0.0078 |
+| o21ai_2 | 8.76 (8.76) | 4.96 (3.95) | 241.5 | 169.3 | 249.3 | -3% | 14.53 | 10.17 | 14.50 | 0.0156 | 0.0157 | 0.0156 |
+| nand3_1 | 5.00 (5.00) | 2.46 (2.06) | 168.5 | 116.3 | 169.7 | -1% | 4.81 | 2.57 | 5.24 | 0.0077 | 0.0077 | 0.0077 |
+| nor3_1 | 5.00 (5.00) | 2.43 (2.02) | 297.9 | 212.5 | 306.8 | -3% | 7.96 | 5.45 | 8.30 | 0.0078 | 0.0079 | 0.0078 |
+| and2_1 | 6.26 (6.26) | 1.52 (1.09) | 170.5 | 104.4 | 172.7 | -1% | 9.47 | 5.98 | 9.76 | 0.0127 | 0.0127 | 0.0127 |
 | or2_1 | 6.26 (6.26) | 1.69 (1.08) | 229.8 | 138.4 | 217.4 | +6% | 10.31 | 6.63 | 10.30 | 0.0114 | 0.0114 | 0.0114 |
-| xor2_1 | 10.01 (8.76) | 4.44 (3.84) | 414.7 | 278.3 | 403.3 | +3% | 14.67 | 8.87 | 14.27 | 0.0155 | 0.0156 | 0.0155 |
-| xnor2_1 | 8.76 (8.76) | 4.91 (3.79) | 422.9 | 279.8 | 368.5 | +15% | 8.64 | 5.12 | 7.54 | 0.0169 | 0.0170 | 0.0169 |
-| mux2_1 | 12.51 (11.26) | 1.60 (1.09) | 192.9 | 150.8 | 256.4 | -25% | 10.28 | 6.88 | 11.22 | 0.0289 | 0.0221 | 0.0220 |
+| xor2_1 | 10.01 (8.76) | 4.44 (3.83) | 414.5 | 278.0 | 403.2 | +3% | 14.68 | 8.89 | 14.26 | 0.0155 | 0.0156 | 0.0155 |
+| xnor2_1 | 8.76 (8.76) | 4.91 (3.79) | 422.9 | 279.7 | 368.5 | +15% | 8.64 | 5.12 | 7.54 | 0.0169 | 0.0170 | 0.0169 |
+| mux2_1 | 12.51 (11.26) | 1.60 (1.09) | 193.0 | 150.8 | 256.4 | -25% | 10.28 | 6.88 | 11.22 | 0.0289 | 0.0221 | 0.0220 |
 
 ## Where ours misses the kit (area > kit, FO4 > kit pex + 5 %, energy > kit pex)
 
 | cell | area um2 | FO4 ps | energy fJ | Cin fF vs kit pex |
 |---|---|---|---|---|
-| nand2_4 | 12.51 vs 11.26 (+11%) | 145.7 vs 138.6 (+5%) | 13.98 vs 12.81 (+9%) | 10.11 vs 9.41 |
-| nor2_4 |  | 217.9 vs 201.9 (+8%) | 22.04 vs 20.48 (+8%) | 9.85 vs 9.36 |
+| nand2_4 | 12.51 vs 11.26 (+11%) | 145.6 vs 138.5 (+5%) | 13.99 vs 12.81 (+9%) | 10.11 vs 9.40 |
+| nor2_4 |  | 217.9 vs 201.8 (+8%) | 22.04 vs 20.48 (+8%) | 9.85 vs 9.36 |
 | a21oi_2 |  |  | 11.30 vs 11.26 (+0%) | 4.64 vs 4.65 |
 | o21ai_1 |  |  | 7.54 vs 7.31 (+3%) | 2.31 vs 2.34 |
 | o21ai_2 |  |  | 14.53 vs 14.50 (+0%) | 4.96 vs 5.14 |
 | or2_1 |  | 229.8 vs 217.4 (+6%) | 10.31 vs 10.30 (+0%) | 1.69 vs 1.62 |
-| xor2_1 | 10.01 vs 8.76 (+14%) |  | 14.67 vs 14.27 (+3%) | 4.44 vs 4.42 |
+| xor2_1 | 10.01 vs 8.76 (+14%) |  | 14.68 vs 14.26 (+3%) | 4.44 vs 4.42 |
 | xnor2_1 |  | 422.9 vs 368.5 (+15%) | 8.64 vs 7.54 (+15%) | 4.91 vs 4.46 |
 | mux2_1 | 12.51 vs 11.26 (+11%) |  |  | 1.60 vs 1.80 |
 
 ## Inverters and buffers at the kit's width (issue 18)
 
-Every core cell is at or under the kit cell's area. The gate pitch over a shared contact is 0.43 um (licons 0.055 from the gates, licon.11 without areaid.sc; the kit has 0.42 inside its areaid.sc) and the end columns' diffusion ends 0.04 beside their licons: inv_2/4/8, clkbuf_8 and buf_16 fit the kit's width as inverter chains (cells/core.py TIGHT), buf_1/2/4 and clkbuf_4 with their one-finger first stage as `wrap_buffer` (cells/README.md). A first stage narrower than the second at their shared rail column would need 0.475 um between the two gates there (diffusion 0.075 from one, 0.25 beyond the other: poly.7, Magic and the KLayout deck), 0.045 more than buf_1 (no slack) and buf_2 (0.03) have, so each has one nfet and one pfet width: buf_1 0.42/0.79 um (the kit's output stage: 0.52/0.79; g1 moves 0.025 left in the band, which needs the 0.42 nfet) and buf_2 0.58/0.90 (kit: 0.65/1.00 on a 0.42/0.64 first stage; at 0.65/1.00 ours drew 15.28 fJ against 14.43, at 0.60/0.92 14.39). The double-height clkbuf_16 and clkinv_16: reports/ppa_clocking.md.
+Every core cell is at or under the kit cell's area. The gate pitch over a shared contact is 0.43 um (licons 0.055 from the gates, licon.11 without areaid.sc; the kit has 0.42 inside its areaid.sc) and the end columns' diffusion ends 0.04 beside their licons: inv_2/4/8, clkbuf_8 and buf_16 fit the kit's width as inverter chains (cells/core.py TIGHT), buf_1/2/4 and clkbuf_4 with their one-finger first stage as `wrap_buffer` (cells/README.md). A first stage narrower than the second at their shared rail column would need 0.475 um between the two gates there (diffusion 0.075 from one, 0.25 beyond the other: poly.7, Magic and the KLayout deck), 0.045 more than buf_1 (no slack) and buf_2 (0.03) have, so each has one nfet and one pfet width (cells/cdl): buf_1 0.42/0.79 um (the kit's output stage: 0.52/0.79; g1 moves 0.025 left in the band, which needs the narrower nfet) and buf_2 0.58/0.90 (kit: 0.65/1.00 on a 0.42/0.64 first stage, which drew more energy than the kit's extracted cell when ours had it). The double-height clkbuf_16 and clkinv_16: reports/ppa_clocking.md.
 
 ## Why the logic cells miss (issue 12)
 
-Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, xnor2_1: Cin column) the gate wiring adds to it too. or2_1 is 6 % slower with a 4 % larger input.
+Area: the generator's search (reports/benchmark_generator.md) found no placement that routes at the kit's width for nand2_4 (9 sites; 10 route), xor2_1 (7 sites: the one that routed left a li1 island under li.6's minimum area, refused) and mux2_1 (9 sites as a NAND-NAND; the AOI22 and transmission-gate forms did not route up to 2 sites wider). The kit reaches those widths with poly jogs, split gates and gate contacts off the middle band, which our generator does not draw: one poly line per column, its pad in the band, li1 and met1 wires. FO4 and energy: every cell of the table but or2_1 is one whose li1 does not close alone and that carries met1 hops (cells/README.md); the hops' mcons and the detours add wiring capacitance to the internal and output nets, and where the input capacitance is higher than the kit's (nand2_4, nor2_4, or2_1, xor2_1, xnor2_1: Cin column) the gate wiring adds to it too. or2_1: FO4 +6%, input capacitance +4%.

@@ -5,6 +5,19 @@
 **Drive:** 2x; max load 0.2600 pF; FO4 delay 130.0 ps at tt  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__buf_2
 
+<!-- devices: from the CDL by python -m characterization.datasheet_devices -->
+## Devices
+
+6 devices in cells/cdl/udon_sc_hd__buf_2.cdl (the hand-written schematic LVS compares the layout with), grouped by model, size (um) and gate net:
+
+| model | size um | gate | count | instances |
+|---|---|---|---|---|
+| nfet_01v8 | W 0.58 / L 0.15 | A | 1 | XMN0 |
+| pfet_01v8_hvt | W 0.9 / L 0.15 | A | 1 | XMP0 |
+| nfet_01v8 | W 0.58 / L 0.15 | n1 | 2 | XMN1 XMN2 |
+| pfet_01v8_hvt | W 0.9 / L 0.15 | n1 | 2 | XMP1 XMP2 |
+<!-- /devices -->
+
 ## Pins
 
 | pin | direction | capacitance (tt) |
@@ -22,7 +35,7 @@ Arc A -> X
 
 | corner | load pF | rise ps | fall ps | rise tr ps | fall tr ps | energy rise fJ | energy fall fJ |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.0005 | 75.9 | 103.9 | 19.9 | 18.5 | 9.72 | 17.13 |
+| tt_025C_1v80 | 0.0005 | 75.9 | 103.9 | 19.8 | 18.5 | 9.71 | 17.14 |
 | tt_025C_1v80 | 0.0040 | 94.8 | 118.6 | 41.3 | 29.0 | 10.10 | 17.60 |
 | tt_025C_1v80 | 0.0323 | 222.6 | 186.8 | 221.2 | 102.4 | 10.76 | 18.23 |
 | tt_025C_1v80 | 0.2600 | 1229.2 | 646.9 | 1679.9 | 721.0 | 10.83 | 18.31 |
@@ -30,8 +43,8 @@ Arc A -> X
 | ss_100C_1v60 | 0.0040 | 134.3 | 164.9 | 57.4 | 41.6 | 8.43 | 14.12 |
 | ss_100C_1v60 | 0.0323 | 309.6 | 264.7 | 299.2 | 152.2 | 8.89 | 14.65 |
 | ss_100C_1v60 | 0.2600 | 1689.3 | 952.9 | 2262.0 | 1085.6 | 9.04 | 14.72 |
-| ff_n40C_1v95 | 0.0005 | 57.4 | 83.9 | 16.2 | 15.5 | 10.87 | 19.94 |
-| ff_n40C_1v95 | 0.0040 | 73.3 | 95.3 | 34.9 | 23.3 | 11.21 | 20.35 |
+| ff_n40C_1v95 | 0.0005 | 57.4 | 83.9 | 16.1 | 15.4 | 10.88 | 19.94 |
+| ff_n40C_1v95 | 0.0040 | 73.2 | 95.3 | 34.9 | 23.3 | 11.22 | 20.35 |
 | ff_n40C_1v95 | 0.0323 | 184.5 | 146.3 | 193.6 | 75.9 | 11.88 | 21.07 |
 | ff_n40C_1v95 | 0.2600 | 1066.1 | 475.9 | 1478.9 | 519.7 | 11.90 | 21.15 |
 
