@@ -161,8 +161,11 @@ def leak_run(s: Seq, st: dict, q: int, vdd, k: int) -> Run:
 
 
 def _head(s: Seq, net: Path, c) -> str:
+    """Deck header and the cell. noinit: no node table printed per transient (dfxtp_1's 49 arc runs logged
+    620 kB and reading their measures back took 2.3 s; 32 kB and 0.15 s without; the same numbers)."""
     pins = {p: f"in_{p}" for p in s.inputs}
-    return (bench.header(c, f"sequential characterization {s.name}") + f".include \"{Path(net).resolve()}\"\n"
+    return (bench.header(c, f"sequential characterization {s.name}") + ".option noinit\n"
+            + f".include \"{Path(net).resolve()}\"\n"
             + f"Vsupply vd 0 {c.vdd:g}\n" + bench.instance("dut", s.name, bench.ports_of(net, s.name), {**pins, "Q": "q"}, "vd")
             + "CL q 0 1f\n" + "".join(f"V{p} in_{p} 0 pwl(0 0 1n 0)\n" for p in s.inputs))
 

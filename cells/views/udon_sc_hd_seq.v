@@ -21,10 +21,10 @@ module udon_sc_hd__dfxtp_1 (Q, CLK, D
   always @(posedge CLK) IQ <= D;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (posedge CLK => (Q +: D)) = (0.2927:0.4037:0.6410, 0.2899:0.4113:0.6509);
+    (posedge CLK => (Q +: D)) = (0.2927:0.4037:0.6409, 0.2899:0.4113:0.6508);
     $setuphold(posedge CLK, D, 0.2391:0.3448:0.5650, 0.0000:0.0000:0.0000, notifier);
-    $width(posedge CLK, 0.2747:0.3161:0.4071, 0, notifier);
-    $width(negedge CLK, 0.3193:0.3736:0.4888, 0, notifier);
+    $width(posedge CLK, 0.2749:0.3163:0.4073, 0, notifier);
+    $width(negedge CLK, 0.3195:0.3739:0.4891, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -46,10 +46,10 @@ module udon_sc_hd__dfxtp_2 (Q, CLK, D
   always @(posedge CLK) IQ <= D;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (posedge CLK => (Q +: D)) = (0.2834:0.3946:0.6191, 0.2921:0.4033:0.6354);
+    (posedge CLK => (Q +: D)) = (0.2833:0.3946:0.6191, 0.2921:0.4033:0.6350);
     $setuphold(posedge CLK, D, 0.2394:0.3453:0.5657, 0.0000:0.0000:0.0000, notifier);
-    $width(posedge CLK, 0.2850:0.3301:0.4230, 0, notifier);
-    $width(negedge CLK, 0.3118:0.3702:0.4889, 0, notifier);
+    $width(posedge CLK, 0.2852:0.3302:0.4231, 0, notifier);
+    $width(negedge CLK, 0.3120:0.3703:0.4892, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -73,13 +73,13 @@ module udon_sc_hd__dfrtp_1 (Q, CLK, D, RESET_B
     if (!RESET_B) IQ <= 1'b0; else IQ <= D;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (posedge CLK => (Q +: D)) = (0.1857:0.2595:0.4102, 0.1618:0.2351:0.3739);
+    (posedge CLK => (Q +: D)) = (0.1857:0.2595:0.4101, 0.1617:0.2351:0.3739);
     (negedge RESET_B => (Q +: RESET_B)) = (0.1388:0.1739:0.2375);
     $setuphold(posedge CLK, D, 0.1294:0.1786:0.2908, 0.0000:0.0000:0.0000, notifier);
-    $width(posedge CLK, 0.2356:0.2593:0.3073, 0, notifier);
-    $width(negedge CLK, 0.2425:0.2695:0.3325, 0, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.0000:0.0000:0.0000, 0.1071:0.1537:0.2460, notifier);
-    $width(negedge RESET_B, 0.2884:0.3292:0.4191, 0, notifier);
+    $width(posedge CLK, 0.2358:0.2593:0.3075, 0, notifier);
+    $width(negedge CLK, 0.2426:0.2695:0.3326, 0, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0000:0.0000:0.0000, 0.1071:0.1541:0.2460, notifier);
+    $width(negedge RESET_B, 0.2887:0.3296:0.4197, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -102,11 +102,11 @@ module udon_sc_hd__edfxtp_1 (Q, CLK, D, DE
   always @(posedge CLK) IQ <= DE ? D : IQ;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (posedge CLK => (Q +: D)) = (0.1943:0.2720:0.4405, 0.1621:0.2365:0.3784);
-    $setuphold(posedge CLK, D, 0.1759:0.2462:0.3845, 0.0000:0.0000:0.0000, notifier);
-    $setuphold(posedge CLK, DE, 0.1698:0.2382:0.3995, 0.0000:0.0000:0.0000, notifier);
-    $width(posedge CLK, 0.2415:0.2690:0.3314, 0, notifier);
-    $width(negedge CLK, 0.2428:0.2717:0.3349, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.1942:0.2719:0.4402, 0.1620:0.2364:0.3784);
+    $setuphold(posedge CLK, D, 0.1760:0.2463:0.3845, 0.0000:0.0000:0.0000, notifier);
+    $setuphold(posedge CLK, DE, 0.1697:0.2385:0.3996, 0.0000:0.0000:0.0000, notifier);
+    $width(posedge CLK, 0.2417:0.2695:0.3316, 0, notifier);
+    $width(negedge CLK, 0.2430:0.2717:0.3351, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -128,10 +128,10 @@ module udon_sc_hd__dlxtp_1 (Q, GATE, D
   always @* if (GATE) IQ = D;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (D +=> Q) = (0.1947:0.2618:0.4052, 0.2467:0.3508:0.5483);
-    (posedge GATE => (Q +: D)) = (0.2458:0.3354:0.5174, 0.2512:0.3743:0.6070);
-    $setuphold(negedge GATE, D, 0.1277:0.2043:0.3415, 0.0267:0.0182:0.0000, notifier);
-    $width(posedge GATE, 0.2951:0.3586:0.4868, 0, notifier);
+    (D +=> Q) = (0.1947:0.2617:0.4052, 0.2468:0.3508:0.5484);
+    (posedge GATE => (Q +: D)) = (0.2458:0.3354:0.5175, 0.2512:0.3743:0.6071);
+    $setuphold(negedge GATE, D, 0.1275:0.2043:0.3415, 0.0267:0.0181:0.0000, notifier);
+    $width(posedge GATE, 0.2953:0.3588:0.4869, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

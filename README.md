@@ -456,8 +456,7 @@ compares every README figure, report and datasheet made from committed data (`py
 At 1.60 V cold is slower than hot: OpenSTA's chain of every cell of a Liberty file
 (`python -m characterization.stacheck` prints its arrival per file) is slower in `udon_sc_hd__ss_n40C_1v60.lib`
 than in `udon_sc_hd__ss_100C_1v60.lib`. Corners are data (`characterization/corners.py`): every family's
-Liberty is written and compared in CI for every corner there, new cells included (the sequential family is
-written, not compared: a row of the list below). Every family has its `*__ss_n40C_1v60.lib`: the NRBL
+Liberty is written and compared in CI for every corner there, new cells included. Every family has its `*__ss_n40C_1v60.lib`: the NRBL
 register walks there since nrbl_in's switch is low-Vt (`reports/nrbl.json`); `liberty_nrbl` writes no
 Liberty at a corner where it does not walk and says so (`flow/measures.py` `nrbl_liberty_missing` measures it). tt_100C_1v80 and ff_100C_1v95 are not added: each corner
 costs the liberty stage about as much again as this one (see the CI section).

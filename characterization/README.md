@@ -62,6 +62,30 @@ The core family (`udon_sc_hd__<corner>.lib`, the default cell set of every comma
 inverters and buffers (cells.core) and the logic cells (cells.logic, issue 12): the CI liberty stage
 regenerates and compares all 30 at every corner; resim, verilog, ppa and datasheet cover them by default.
 
+## Sequential cells (issue 13; issue 22: in CI)
+`seqcells.py` says what each cell is (dfxtp_1/2, dfrtp_1, edfxtp_1, dlxtp_1) and which netlist a bench uses
+(the Magic R+C extraction once drawn, else the CDL). `seqchar.py` characterizes one cell at one corner in one
+ngspice process: leakage per state (100 us), CLK->Q (RESET_B->Q, latch D->Q) 7x7 delay, transition and
+energy (time step from `nldm.timing`; only the measured edges have the table's slew, the state-setting edges
+are fast, and the data changes `LEAD` = 2 ns before a measured edge's ramp: with the data half a period
+ahead, as before, dfxtp_1's CLK->Q fall at ss_n40C (0,0) came out 619.3 ps against 606.7 ps with it 1.1 ns
+ahead, and with it 0.6 ns ahead the fall energy held the master latch's switching, 18.4 against 16.1 fJ at
+2 ns), clock pin energy, pin caps, and every constraint
+table entry by a search (`seqtests.py`: setup/hold/recovery/removal 3x3 per data edge, min_pulse_width;
+CLK->Q pushed out 10 %, or Q within 20 % of VDD where it must hold). A search is a bisection on a 1 ps grid
+(`seqwave.py`: x a whole number of picoseconds, floor midpoints), so it ends on two neighbouring grid points
+[k, k + 1] whatever its path, and the value is interpolated in that bracket; the safe end must pass (its
+metric within the limit), else the search fails. `seqlib.py` writes `cells/views/lib/udon_sc_hd_seq__<corner>.lib`.
+
+CI (`python -m characterization.seqlib --check`, stage liberty) characterizes every cell at every corner
+afresh and compares the files with the committed ones (`libformat.compare_dirs`): every NLDM entry, clock
+power, pin cap, leakage and every attribute and group are simulated and compared as when written. Each
+constraint search starts from the bracket its committed value lies in (`seqchar.seeds_from`): the run at
+the safe end (it sets the 10 % limit), then k and k + 1; when k fails and k + 1 passes that is the bracket the
+whole bisection ends in (passing is monotonic in x), and the same decks at the same grid points give the
+same numbers, so the value is the whole search's. A point whose seeds do not hold (a changed netlist, bench
+or committed value) is searched whole in a second process, and the fresh value is compared like any other.
+
 ## Commands for the Makefile (PYTHONPATH=$(CURDIR), $(VPY) = .venv/bin/python; all exit non-zero on failure)
 ```make
 # views (after python -m cells.build --out build/cells); the whole set, not a subset (the .lib holds what it ran)
