@@ -12,7 +12,7 @@
 | setup ns | 0.2667 | 0.0815 | 3.27 |
 | hold ns | -0.0620 | -0.0207 | 3.00 |
 | energy/clock, Q held fJ | 33.05 | 16.72 | 1.98 |
-| energy/clock, Q toggling fJ | 53.09 | 29.07 | 1.83 |
+| energy/clock, Q toggling fJ | 52.96 | 29.03 | 1.82 |
 | leakage nW | 0.0661 | 0.0597 | 1.11 |
 | clock pin cap fF | 5.297 | 1.321 | 4.01 |
 
@@ -21,12 +21,12 @@
 | figure | ours | kit | ours / kit |
 |---|---|---|---|
 | area um2 | 31.28 | 21.27 | 1.47 |
-| CK->Q rise ns | 0.3946 | 0.2608 | 1.51 |
+| CK->Q rise ns | 0.3946 | 0.2606 | 1.51 |
 | CK->Q fall ns | 0.4033 | 0.2322 | 1.74 |
 | setup ns | 0.2672 | 0.0812 | 3.29 |
-| hold ns | -0.0614 | -0.0208 | 2.96 |
+| hold ns | -0.0613 | -0.0207 | 2.96 |
 | energy/clock, Q held fJ | 33.06 | 16.73 | 1.98 |
-| energy/clock, Q toggling fJ | 59.53 | 33.57 | 1.77 |
+| energy/clock, Q toggling fJ | 59.37 | 33.55 | 1.77 |
 | leakage nW | 0.0709 | 0.0644 | 1.10 |
 | clock pin cap fF | 5.297 | 1.321 | 4.01 |
 
@@ -37,10 +37,10 @@
 | area um2 | 28.78 | 25.02 | 1.15 |
 | CK->Q rise ns | 0.2595 | 0.2639 | 0.98 |
 | CK->Q fall ns | 0.2351 | 0.2620 | 0.90 |
-| setup ns | 0.1135 | 0.0827 | 1.37 |
-| hold ns | -0.0266 | -0.0222 | 1.20 |
+| setup ns | 0.1136 | 0.0833 | 1.36 |
+| hold ns | -0.0266 | -0.0221 | 1.20 |
 | energy/clock, Q held fJ | 14.74 | 16.70 | 0.88 |
-| energy/clock, Q toggling fJ | 26.98 | 27.22 | 0.99 |
+| energy/clock, Q toggling fJ | 26.99 | 27.19 | 0.99 |
 | leakage nW | 0.0698 | 0.0639 | 1.09 |
 | clock pin cap fF | 2.902 | 1.321 | 2.20 |
 
@@ -49,12 +49,12 @@
 | figure | ours | kit | ours / kit |
 |---|---|---|---|
 | area um2 | 33.78 | 30.03 | 1.12 |
-| CK->Q rise ns | 0.2720 | 0.2432 | 1.12 |
-| CK->Q fall ns | 0.2365 | 0.3206 | 0.74 |
-| setup ns | 0.1819 | 0.1656 | 1.10 |
-| hold ns | -0.0525 | -0.0555 | 0.95 |
+| CK->Q rise ns | 0.2719 | 0.2431 | 1.12 |
+| CK->Q fall ns | 0.2364 | 0.3205 | 0.74 |
+| setup ns | 0.1820 | 0.1656 | 1.10 |
+| hold ns | -0.0524 | -0.0554 | 0.95 |
 | energy/clock, Q held fJ | 14.73 | 16.83 | 0.88 |
-| energy/clock, Q toggling fJ | 27.99 | 30.04 | 0.93 |
+| energy/clock, Q toggling fJ | 27.97 | 29.99 | 0.93 |
 | leakage nW | 0.0814 | 0.0710 | 1.15 |
 | clock pin cap fF | 2.902 | 1.320 | 2.20 |
 
@@ -63,12 +63,12 @@
 | figure | ours | kit | ours / kit |
 |---|---|---|---|
 | area um2 | 17.52 | 15.01 | 1.17 |
-| CK->Q rise ns | 0.3354 | 0.2770 | 1.21 |
-| CK->Q fall ns | 0.3743 | 0.2124 | 1.76 |
+| CK->Q rise ns | 0.3354 | 0.2768 | 1.21 |
+| CK->Q fall ns | 0.3743 | 0.2123 | 1.76 |
 | setup ns | 0.1803 | 0.1451 | 1.24 |
-| hold ns | 0.0041 | -0.0274 | - |
+| hold ns | 0.0040 | -0.0270 | - |
 | energy/clock, Q held fJ | 23.19 | 12.22 | 1.90 |
-| energy/clock, Q toggling fJ | 41.99 | 24.41 | 1.72 |
+| energy/clock, Q toggling fJ | 41.97 | 24.41 | 1.72 |
 | leakage nW | 0.0433 | 0.0373 | 1.16 |
 | clock pin cap fF | 1.904 | 1.325 | 1.44 |
 

@@ -57,12 +57,12 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.2595 | 0.2351 | 0.1135 | -0.0266 | 0.0880 | 0.0698 |
-| ss_100C_1v60 | 0.4102 | 0.3739 | 0.2020 | -0.0425 | 0.1503 | 0.0488 |
-| ff_n40C_1v95 | 0.1857 | 0.1618 | 0.0745 | -0.0196 | 0.0572 | 0.1072 |
-| ss_n40C_1v60 | 0.4662 | 0.3989 | 0.2342 | -0.0348 | 0.1736 | 0.0428 |
+| tt_025C_1v80 | 0.2595 | 0.2351 | 0.1136 | -0.0266 | 0.0877 | 0.0698 |
+| ss_100C_1v60 | 0.4101 | 0.3739 | 0.2020 | -0.0425 | 0.1503 | 0.0488 |
+| ff_n40C_1v95 | 0.1857 | 0.1617 | 0.0745 | -0.0195 | 0.0572 | 0.1072 |
+| ss_n40C_1v60 | 0.4662 | 0.3989 | 0.2339 | -0.0348 | 0.1736 | 0.0428 |
 
-RESET_B (tt): recovery 0.2839 ns, removal 0.5387 ns (largest over the 3x3 slews).
+RESET_B (tt): recovery 0.2839 ns, removal 0.5380 ns (largest over the 3x3 slews).
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
@@ -71,9 +71,9 @@ RESET_B (tt): recovery 0.2839 ns, removal 0.5387 ns (largest over the 3x3 slews)
 | area um2 | 28.78 | 25.02 |
 | CK->Q rise ns | 0.2595 | 0.2639 |
 | CK->Q fall ns | 0.2351 | 0.2620 |
-| setup ns | 0.1135 | 0.0827 |
-| hold ns | -0.0266 | -0.0222 |
+| setup ns | 0.1136 | 0.0833 |
+| hold ns | -0.0266 | -0.0221 |
 | energy/clock, Q held fJ | 14.74 | 16.70 |
-| energy/clock, Q toggling fJ | 26.98 | 27.22 |
+| energy/clock, Q toggling fJ | 26.99 | 27.19 |
 | leakage nW | 0.0698 | 0.0639 |
 | clock pin cap fF | 2.902 | 1.321 |

@@ -53,9 +53,9 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.4037 | 0.4113 | 0.2667 | -0.0620 | 0.1618 | 0.0661 |
-| ss_100C_1v60 | 0.6410 | 0.6509 | 0.4754 | -0.0998 | 0.2798 | 0.0674 |
+| ss_100C_1v60 | 0.6409 | 0.6508 | 0.4754 | -0.0998 | 0.2798 | 0.0674 |
 | ff_n40C_1v95 | 0.2927 | 0.2899 | 0.1752 | -0.0436 | 0.1080 | 0.1021 |
-| ss_n40C_1v60 | 0.7368 | 0.7214 | 0.5638 | -0.0859 | 0.3285 | 0.0409 |
+| ss_n40C_1v60 | 0.7370 | 0.7213 | 0.5638 | -0.0858 | 0.3286 | 0.0409 |
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
@@ -67,6 +67,6 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 | setup ns | 0.2667 | 0.0815 |
 | hold ns | -0.0620 | -0.0207 |
 | energy/clock, Q held fJ | 33.05 | 16.72 |
-| energy/clock, Q toggling fJ | 53.09 | 29.07 |
+| energy/clock, Q toggling fJ | 52.96 | 29.03 |
 | leakage nW | 0.0661 | 0.0597 |
 | clock pin cap fF | 5.297 | 1.321 |

@@ -52,21 +52,21 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.3946 | 0.4033 | 0.2672 | -0.0614 | 0.1798 | 0.0709 |
-| ss_100C_1v60 | 0.6191 | 0.6354 | 0.4761 | -0.0985 | 0.3004 | 0.0744 |
-| ff_n40C_1v95 | 0.2834 | 0.2921 | 0.1754 | -0.0434 | 0.1213 | 0.1100 |
-| ss_n40C_1v60 | 0.7092 | 0.6943 | 0.5644 | -0.0847 | 0.3602 | 0.0435 |
+| tt_025C_1v80 | 0.3946 | 0.4033 | 0.2672 | -0.0613 | 0.1798 | 0.0709 |
+| ss_100C_1v60 | 0.6191 | 0.6350 | 0.4761 | -0.0985 | 0.3004 | 0.0744 |
+| ff_n40C_1v95 | 0.2833 | 0.2921 | 0.1755 | -0.0433 | 0.1214 | 0.1100 |
+| ss_n40C_1v60 | 0.7095 | 0.6939 | 0.5644 | -0.0847 | 0.3602 | 0.0435 |
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
 | figure | ours | kit |
 |---|---|---|
 | area um2 | 31.28 | 21.27 |
-| CK->Q rise ns | 0.3946 | 0.2608 |
+| CK->Q rise ns | 0.3946 | 0.2606 |
 | CK->Q fall ns | 0.4033 | 0.2322 |
 | setup ns | 0.2672 | 0.0812 |
-| hold ns | -0.0614 | -0.0208 |
+| hold ns | -0.0613 | -0.0207 |
 | energy/clock, Q held fJ | 33.06 | 16.73 |
-| energy/clock, Q toggling fJ | 59.53 | 33.57 |
+| energy/clock, Q toggling fJ | 59.37 | 33.55 |
 | leakage nW | 0.0709 | 0.0644 |
 | clock pin cap fF | 5.297 | 1.321 |

@@ -47,21 +47,21 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.3354 | 0.3743 | 0.1803 | 0.0041 | 0.2169 | 0.0433 |
-| ss_100C_1v60 | 0.5174 | 0.6070 | 0.3183 | -0.0070 | 0.3832 | 0.0466 |
-| ff_n40C_1v95 | 0.2458 | 0.2512 | 0.1110 | 0.0081 | 0.1345 | 0.0641 |
-| ss_n40C_1v60 | 0.5807 | 0.7103 | 0.4343 | 1.0333 | 0.4736 | 0.0265 |
+| tt_025C_1v80 | 0.3354 | 0.3743 | 0.1803 | 0.0040 | 0.2170 | 0.0433 |
+| ss_100C_1v60 | 0.5175 | 0.6071 | 0.3183 | -0.0070 | 0.3833 | 0.0466 |
+| ff_n40C_1v95 | 0.2458 | 0.2512 | 0.1111 | 0.0081 | 0.1345 | 0.0641 |
+| ss_n40C_1v60 | 0.5807 | 0.7105 | 0.4350 | 0.0335 | 0.4740 | 0.0265 |
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
 | figure | ours | kit |
 |---|---|---|
 | area um2 | 17.52 | 15.01 |
-| CK->Q rise ns | 0.3354 | 0.2770 |
-| CK->Q fall ns | 0.3743 | 0.2124 |
+| CK->Q rise ns | 0.3354 | 0.2768 |
+| CK->Q fall ns | 0.3743 | 0.2123 |
 | setup ns | 0.1803 | 0.1451 |
-| hold ns | 0.0041 | -0.0274 |
+| hold ns | 0.0040 | -0.0270 |
 | energy/clock, Q held fJ | 23.19 | 12.22 |
-| energy/clock, Q toggling fJ | 41.99 | 24.41 |
+| energy/clock, Q toggling fJ | 41.97 | 24.41 |
 | leakage nW | 0.0433 | 0.0373 |
 | clock pin cap fF | 1.904 | 1.325 |

@@ -59,21 +59,21 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.2720 | 0.2365 | 0.1819 | -0.0525 | 0.1005 | 0.0814 |
-| ss_100C_1v60 | 0.4405 | 0.3784 | 0.3010 | -0.0900 | 0.1816 | 0.0566 |
-| ff_n40C_1v95 | 0.1943 | 0.1621 | 0.1198 | -0.0359 | 0.0649 | 0.1206 |
-| ss_n40C_1v60 | 0.5164 | 0.3980 | 0.4127 | -0.0687 | 0.2206 | 0.0486 |
+| tt_025C_1v80 | 0.2719 | 0.2364 | 0.1820 | -0.0524 | 0.1010 | 0.0814 |
+| ss_100C_1v60 | 0.4402 | 0.3784 | 0.3011 | -0.0900 | 0.1816 | 0.0566 |
+| ff_n40C_1v95 | 0.1942 | 0.1620 | 0.1198 | -0.0359 | 0.0649 | 0.1206 |
+| ss_n40C_1v60 | 0.5162 | 0.3979 | 0.4127 | -0.0687 | 0.2206 | 0.0486 |
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
 | figure | ours | kit |
 |---|---|---|
 | area um2 | 33.78 | 30.03 |
-| CK->Q rise ns | 0.2720 | 0.2432 |
-| CK->Q fall ns | 0.2365 | 0.3206 |
-| setup ns | 0.1819 | 0.1656 |
-| hold ns | -0.0525 | -0.0555 |
+| CK->Q rise ns | 0.2719 | 0.2431 |
+| CK->Q fall ns | 0.2364 | 0.3205 |
+| setup ns | 0.1820 | 0.1656 |
+| hold ns | -0.0524 | -0.0554 |
 | energy/clock, Q held fJ | 14.73 | 16.83 |
-| energy/clock, Q toggling fJ | 27.99 | 30.04 |
+| energy/clock, Q toggling fJ | 27.97 | 29.99 |
 | leakage nW | 0.0814 | 0.0710 |
 | clock pin cap fF | 2.902 | 1.320 |
