@@ -2,8 +2,9 @@
 clock-to-Q (and reset-to-Q, latch D-to-Q) NLDM 7x7 delay/transition/internal energy, clock pin energy
 and every pin's capacitance, leakage per state (inputs and Q), and the constraint searches of
 characterization.seqtests (setup/hold 3x3 per data edge, recovery/removal, min_pulse_width) by
-bisection in the same process (.control loops: the model file is loaded once).
-Results are cached as JSON in build/char/seq/<corner>/<cell>.<netlist>.json.
+bisection on a 1 ps grid in the same process (.control loops: the model file is loaded once), or seeded
+from committed values (seeds_from; what does not hold is searched whole in a second process).
+Results are cached as JSON in build/char/seq/<corner>/<cell>.<netlist>[.seeded].json.
 CLI: python -m characterization.seqchar [--netlist cdl|pex] [--corners tt,ss] [--jobs N] [CELL ...]
 """
 import argparse
