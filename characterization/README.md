@@ -85,6 +85,10 @@ the safe end (it sets the 10 % limit), then k and k + 1; when k fails and k + 1 
 whole bisection ends in (passing is monotonic in x), and the same decks at the same grid points give the
 same numbers, so the value is the whole search's. A point whose seeds do not hold (a changed netlist, bench
 or committed value) is searched whole in a second process, and the fresh value is compared like any other.
+A clean clone with dfxtp_1's ss_100C CLK->Q cell_rise halved, a dfrtp_1 setup entry +50 ps, a dlxtp_1
+timing_sense and a dfxtp_2 timing_type changed at ff, an edfxtp_1 leakage value +1 % at ss_n40C and dfxtp_2
+cut from the tt file: exit 1, one DIFF line naming cell, pin, group and table or attribute for each (the
+setup entry's point searched whole: 0.125514 fresh vs 0.175514), 13.4 min on 2 cores; undamaged: exit 0.
 
 ## Commands for the Makefile (PYTHONPATH=$(CURDIR), $(VPY) = .venv/bin/python; all exit non-zero on failure)
 ```make
