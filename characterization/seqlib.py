@@ -1,7 +1,13 @@
 """Liberty of the sequential cells: cells/views/lib/udon_sc_hd_seq__<corner>.lib, one per corner of
 characterization/corners.py, from characterization.seqchar (kit-shaped: ff/latch groups, clock pins,
 setup/hold/recovery/removal vio_3_3_1 tables, min_pulse_width constraint_3_0_1, CK->Q del_1_7_7).
-CLI: python -m characterization.seqlib [--netlist cdl|pex] [--corners ...] [--out DIR] [--compare-to DIR]
+Committed == fresh: libformat.compare_dirs (every group, attribute and table entry, named by its cell, pin,
+group and attribute). --seed-from starts each constraint search from the bracket of the value in those files
+(characterization.seqchar.seeds_from).
+CLI: python -m characterization.seqlib [--netlist cdl|pex] [--corners ...] [--out DIR] [--fresh]
+                                       [--seed-from DIR] [--compare-to DIR] [--jobs N]
+     python -m characterization.seqlib --check     # = --fresh --seed-from cells/views/lib --compare-to
+                                                   #   cells/views/lib --out build/char/lib
 """
 import argparse
 import re
@@ -12,7 +18,7 @@ from udon_audit import eda
 from udon_audit.errors import InputError
 
 from . import libformat, seqchar
-from .cellset import OUR_LIB, ROOT, size_um
+from .cellset import BUILD, OUR_LIB, ROOT, size_um
 from .corners import CORNERS
 from .seqcells import Seq, default_source, described, in_catalog, select, source_of
 from .seqtests import GLITCH
@@ -162,8 +168,20 @@ def library_text(corner_name: str, cells, datas: dict, areas: dict, source: str)
             + "".join(cell_group(s, datas[(s.short, corner_name)], areas[s.short]) for s in cells) + "}\n")
 
 
-def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False) -> list:
-    datas = seqchar.run_set(cells, corners, source, jobs, fresh)
+def _seed_groups(seed_dir: Path, corners) -> dict:
+    """{(cell, corner): read_cells "groups"} of the Liberty files in seed_dir (a missing file seeds nothing)."""
+    out = {}
+    for k in corners:
+        f = seed_dir / f"{LIB}__{seqchar.get_corner(k).name}.lib"
+        if f.exists():
+            out.update({(n, seqchar.get_corner(k).name): c["groups"] for n, c in libformat.read_cells(f).items()})
+    return out
+
+
+def write(cells, corners, source, out_dir: Path, jobs=None, fresh=False, seed_dir=None) -> list:
+    seeds = _seed_groups(seed_dir, corners) if seed_dir else None
+    datas = seqchar.run_set(cells, corners, source, jobs, fresh, seeds)
+    print(seqchar.summary(datas), flush=True)
     areas = {s.short: area_um2(s) for s in cells}
     out_dir.mkdir(parents=True, exist_ok=True)
     files = []
@@ -183,11 +201,15 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--fresh", action="store_true")
     ap.add_argument("--compare-to", type=Path)
+    ap.add_argument("--seed-from", type=Path)
+    ap.add_argument("--check", action="store_true", help="CI: fresh, seeded from and compared to the committed files")
     a = ap.parse_args(argv)
+    if a.check:
+        a.fresh, a.seed_from, a.compare_to, a.out = True, LIB_DIR, LIB_DIR, BUILD / "char" / "lib"
     try:
         cells = select()
         src = a.netlist or default_source(cells)
-        files = write(cells, a.corners.split(","), src, a.out, a.jobs, a.fresh)
+        files = write(cells, a.corners.split(","), src, a.out, a.jobs, a.fresh, a.seed_from)
     except (InputError, eda.ToolFailed) as e:
         print(f"seqlib: {e}", file=sys.stderr)
         return 2

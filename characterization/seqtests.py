@@ -7,19 +7,18 @@ Criteria (the same as the kit's violation_delay_degrade_pct 10):
   takes the new value with its clock-to-Q (or D-to-Q) delay at most 10 % above the same delay with the
   time far from the edge;
 - removal, a latch's hold, the enable's 'must not load' sides and the reset pulse: the smallest time with
-  which Q stays within GLITCH x VDD of the value it must keep.
+  which Q stays within GLITCH x VDD of the value it must keep (a latch's hold: from the start of the gate's
+  closing ramp; from half a frame before the edge, Q was still falling at ss_n40C and no time passed).
 """
-import math
 from dataclasses import dataclass
 
 from .seqcells import Seq
-from .seqwave import FAIL, Run, ramp
+from .seqwave import FAIL, Run, grid, ramp
 
 CONSTR_SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)       # s: the kit's vio_3_3_1 / constraint_3_0_1 index
 CONSTR_LOAD = 5e-15                             # F on Q while constraints are searched
 GLITCH = 0.2                                    # fraction of VDD Q may move where it must hold
 DATA_SLEW = 0.05e-9                             # s: inputs that are not the measured one
-RESOLUTION = 1e-12                              # s: bisection bracket at the end (then interpolated in it)
 
 
 @dataclass
@@ -38,8 +37,9 @@ class Search:
     lo_may_pass: bool = False      # pulse widths: the narrowest pulse the ramps allow
 
     @property
-    def steps(self):
-        return max(1, math.ceil(math.log2((self.hi - self.lo) / RESOLUTION)))
+    def bounds(self):
+        """(lo, hi) in whole seqwave.GRID steps (both rounded up: a pulse stays no narrower than lo)."""
+        return grid(self.lo, up=True), grid(self.hi, up=True)
 
     @property
     def tag(self):
@@ -103,7 +103,7 @@ def data_searches(s: Seq, vdd) -> list:
                 if s.latch:
                     g = (0.0, [(t1, 0, rc, vdd), (t2, 0, rc, 0.0)])
                     su = _capture_run({s.clock: g, "D": (a, [(t2, -1, rd, b)])}, v, "D", edge, t1 + w / 2, tend, vdd)
-                    ho = _keep_run({s.clock: g, "D": (a, [(t2 - w, 0, rd, b), (t2, 1, rd, a)])}, v, t2 - w / 2, tend, vdd)
+                    ho = _keep_run({s.clock: g, "D": (a, [(t2 - w, 0, rd, b), (t2, 1, rd, a)])}, v, t2 - rc / 2, tend, vdd)
                     out += [Search("D", s.clock, "setup_falling", f"{edge}_constraint", (i, j), v, su, lo_setup, w),
                             Search("D", s.clock, "hold_falling", f"{other}_constraint", (i, j), v, ho, -w / 2, hi_hold,
                                    limit=f"{GLITCH * vdd:.4g}")]
