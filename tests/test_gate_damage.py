@@ -74,7 +74,7 @@ DAMAGES = [
      G + "test_gls_needs_every_pair_right_within_the_cycle_limit"),
     ("udon_audit/checks/lef_gds.py", "max(1e-4, 1e-3 * gds)", "max(1e-4, 2e-3 * gds)",
      G + "test_lef_antenna_areas_equal_the_gds_within_a_tenth_of_a_percent"),
-    ("characterization/tie.py", 'if c in ("tt", "ss") and', 'if c in ("tt",) and', G + "test_tie_dc_drop_limit"),
+    ("characterization/tie.py", 'if short(c) in ("tt", "ss") and', 'if short(c) in ("tt",) and', G + "test_tie_dc_drop_limit"),
     ("characterization/nrbl/run.py", 'and d.get("one_token", {}).get("walk_fails", True))', ")",
      G + "test_nrbl_corner_needs_walk_stated_figures_and_the_one_token_limit"),
     # stated conditions

@@ -128,10 +128,10 @@ module udon_sc_hd__dlxtp_1 (Q, GATE, D
   always @* if (GATE) IQ = D;
   always @(notifier) IQ <= 1'bx;   // a timing check violated: the state is unknown
   specify
-    (D +=> Q) = (0.1947:0.2617:0.4052, 0.2468:0.3508:0.5484);
-    (posedge GATE => (Q +: D)) = (0.2458:0.3354:0.5175, 0.2512:0.3743:0.6071);
-    $setuphold(negedge GATE, D, 0.1275:0.2043:0.3415, 0.0267:0.0181:0.0000, notifier);
-    $width(posedge GATE, 0.2953:0.3588:0.4869, 0, notifier);
+    (D +=> Q) = (0.2079:0.2773:0.4239, 0.2492:0.3533:0.5529);
+    (posedge GATE => (Q +: D)) = (0.2635:0.3565:0.5469, 0.2584:0.3838:0.6228);
+    $setuphold(negedge GATE, D, 0.1243:0.2037:0.3408, 0.0235:0.0151:0.0000, notifier);
+    $width(posedge GATE, 0.2970:0.3622:0.4933, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

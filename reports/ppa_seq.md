@@ -62,15 +62,15 @@
 
 | figure | ours | kit | ours / kit |
 |---|---|---|---|
-| area um2 | 17.52 | 15.01 | 1.17 |
-| CK->Q rise ns | 0.3354 | 0.2768 | 1.21 |
-| CK->Q fall ns | 0.3743 | 0.2123 | 1.76 |
-| setup ns | 0.1803 | 0.1451 | 1.24 |
-| hold ns | 0.0040 | -0.0270 | - |
-| energy/clock, Q held fJ | 23.19 | 12.22 | 1.90 |
-| energy/clock, Q toggling fJ | 41.97 | 24.41 | 1.72 |
-| leakage nW | 0.0433 | 0.0373 | 1.16 |
-| clock pin cap fF | 1.904 | 1.325 | 1.44 |
+| area um2 | 21.27 | 15.01 | 1.42 |
+| CK->Q rise ns | 0.3565 | 0.2768 | 1.29 |
+| CK->Q fall ns | 0.3838 | 0.2123 | 1.81 |
+| setup ns | 0.1800 | 0.1451 | 1.24 |
+| hold ns | 0.0007 | -0.0270 | - |
+| energy/clock, Q held fJ | 25.70 | 12.22 | 2.10 |
+| energy/clock, Q toggling fJ | 45.10 | 24.41 | 1.85 |
+| leakage nW | 0.0409 | 0.0373 | 1.09 |
+| clock pin cap fF | 1.769 | 1.325 | 1.33 |
 
 ## Robustness of the circuits (characterization.seqsim, every corner)
 
@@ -82,19 +82,19 @@ Capture of 0 and 1, hold between edges, reset mid-sequence, enable, transparency
 | dfxtp_2 | tt | pass | 46 | 0.039 |
 | dfrtp_1 | tt | pass | 48 | 0.024 |
 | edfxtp_1 | tt | pass | 46 | 0.023 |
-| dlxtp_1 | tt | pass | 46 | 0.095 |
+| dlxtp_1 | tt | pass | 46 | 0.083 |
 | dfxtp_1 | ss | pass | 46 | 0.465 |
 | dfxtp_2 | ss | pass | 46 | 0.471 |
 | dfrtp_1 | ss | pass | 48 | 0.038 |
 | edfxtp_1 | ss | pass | 46 | 0.043 |
-| dlxtp_1 | ss | pass | 46 | 0.859 |
+| dlxtp_1 | ss | pass | 46 | 0.832 |
 | dfxtp_1 | ff | pass | 46 | 0.033 |
 | dfxtp_2 | ff | pass | 46 | 0.033 |
 | dfrtp_1 | ff | pass | 48 | 0.015 |
 | edfxtp_1 | ff | pass | 46 | 0.015 |
-| dlxtp_1 | ff | pass | 46 | 0.037 |
+| dlxtp_1 | ff | pass | 46 | 0.027 |
 | dfxtp_1 | ss_n40C_1v60 | pass | 46 | 0.694 |
 | dfxtp_2 | ss_n40C_1v60 | pass | 46 | 0.703 |
 | dfrtp_1 | ss_n40C_1v60 | pass | 48 | 0.031 |
 | edfxtp_1 | ss_n40C_1v60 | pass | 46 | 0.104 |
-| dlxtp_1 | ss_n40C_1v60 | FAIL | 46 | 1.944 |
+| dlxtp_1 | ss_n40C_1v60 | FAIL | 46 | 1.924 |

@@ -1,7 +1,7 @@
 # udon_sc_hd__dlxtp_1
 
 **Function:** latch, Q = D while GATE is high  
-**Size:** 17.52 um2 (LEF)  
+**Size:** 21.27 um2 (LEF)  
 **Kit cell of the same function and drive:** sky130_fd_sc_hd__dlxtp_1  
 **Characterized on:** the Magic R+C extraction
 
@@ -37,8 +37,8 @@ udon_sc_hd__dlxtp_1: positive latch: Q follows D while GATE is high, holds while
 
 | pin | direction | fF |
 |---|---|---|
-| GATE | input (clock) | 1.904 |
-| D | input | 1.760 |
+| GATE | input (clock) | 1.769 |
+| D | input | 1.757 |
 | Q | output | - |
 
 ## Timing per corner
@@ -47,21 +47,21 @@ CK->Q at slew 0.122 ns and load table point 3; constraints at 0.01 ns slews (wor
 
 | corner | CK->Q rise ns | CK->Q fall ns | setup ns | hold ns | min pulse high ns | leakage nW |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.3354 | 0.3743 | 0.1803 | 0.0040 | 0.2170 | 0.0433 |
-| ss_100C_1v60 | 0.5175 | 0.6071 | 0.3183 | -0.0070 | 0.3833 | 0.0466 |
-| ff_n40C_1v95 | 0.2458 | 0.2512 | 0.1111 | 0.0081 | 0.1345 | 0.0641 |
-| ss_n40C_1v60 | 0.5807 | 0.7105 | 0.4350 | 0.0335 | 0.4740 | 0.0265 |
+| tt_025C_1v80 | 0.3565 | 0.3838 | 0.1800 | 0.0007 | 0.2214 | 0.0409 |
+| ss_100C_1v60 | 0.5469 | 0.6228 | 0.3173 | -0.0101 | 0.3915 | 0.0483 |
+| ff_n40C_1v95 | 0.2635 | 0.2584 | 0.1085 | 0.0047 | 0.1367 | 0.0640 |
+| ss_n40C_1v60 | 0.6189 | 0.7268 | 0.4300 | 0.0353 | 0.4750 | 0.0255 |
 
 ## Against the kit (tt, same bench; reports/ppa_seq.md)
 
 | figure | ours | kit |
 |---|---|---|
-| area um2 | 17.52 | 15.01 |
-| CK->Q rise ns | 0.3354 | 0.2768 |
-| CK->Q fall ns | 0.3743 | 0.2123 |
-| setup ns | 0.1803 | 0.1451 |
-| hold ns | 0.0040 | -0.0270 |
-| energy/clock, Q held fJ | 23.19 | 12.22 |
-| energy/clock, Q toggling fJ | 41.97 | 24.41 |
-| leakage nW | 0.0433 | 0.0373 |
-| clock pin cap fF | 1.904 | 1.325 |
+| area um2 | 21.27 | 15.01 |
+| CK->Q rise ns | 0.3565 | 0.2768 |
+| CK->Q fall ns | 0.3838 | 0.2123 |
+| setup ns | 0.1800 | 0.1451 |
+| hold ns | 0.0007 | -0.0270 |
+| energy/clock, Q held fJ | 25.70 | 12.22 |
+| energy/clock, Q toggling fJ | 45.10 | 24.41 |
+| leakage nW | 0.0409 | 0.0373 |
+| clock pin cap fF | 1.769 | 1.325 |
