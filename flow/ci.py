@@ -57,9 +57,9 @@ STAGES = [
                  f"{ROOT}/cells/views/lib; r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
                  f"{ROOT}/cells/views/lib --json {CI}/nrbl_liberty.json; r3=$?; "
                  f"{PY} -m characterization.seqlib --check; r4=$?; exit $((r1 | r2 | r3 | r4))"],
-     "committed Liberty of every family (core with the logic cells, clocking, NRBL) at every corner of "
-     "characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
-     "(numbers within 0.1 %, libformat.differences)"),
+     "committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential) at every corner "
+     "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
+     "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
                f"{PY} -m characterization.resim --points {ROOT}/tests/fixtures/cases/c-libpoints1/points.json && "
                f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
