@@ -551,7 +551,7 @@ def test_seq_bisection_boundary_is_the_push_out_or_the_given_limit(limit):
     run = seqwave.Run({"D": (0.0, [(a, -1, 0.1e-9, 1.0)])}, 20e-9, meas=["meas tran d when v(in_d)=0.5 rise=1"],
                       metric="d", presets={"d": seqwave.FAIL})
     deck = ("* bisection\nVD in_d 0 pwl(0 0 1n 0)\nR1 in_d 0 1k\n.control\n"
-            + "\n".join(seqwave.bisection("b", run, 0.0, hi, 12, limit)) + "\nquit\n.endc\n.end\n")
+            + "\n".join(seqwave.bisection("b", run, 0, seqwave.grid(hi, False), limit)) + "\nquit\n.endc\n.end\n")
     x = seqwave.result(eda.parse_meas(eda.ngspice(deck), seqwave.names("b")), "b")
     want = hi - PUSH_OUT * (a - hi) if limit is None else a - float(limit)
     assert x == pytest.approx(want, abs=5e-12)
