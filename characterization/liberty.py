@@ -1,7 +1,7 @@
 """Characterize cells at every corner of corners.py and write one Liberty per corner.
 
-One ngspice process per (cell, corner), up to nproc at a time; each runs all 7x7 points of
-every arc (see nldm.py). Results are also cached as JSON under build/char/data/<corner>/.
+One ngspice process per cell and model section (ss_100C_1v60 and ss_n40C_1v60 share one), up to nproc at a
+time; each runs all 7x7 points of every arc (see nldm.py). Results are also cached as JSON under build/char/data/<corner>/.
 CLI: python -m characterization.liberty [--corners tt,ss,...] [--jobs N] [--out cells/views/lib]
      [--fresh] [--compare-to DIR] [CELL ...]
 CI: --fresh --out build/char/lib --compare-to cells/views/lib (every entry of every table compared,
@@ -56,27 +56,33 @@ def default_jobs():
 
 
 def run_set(cells, corners, jobs=None, fresh=False):
-    """{corner: [CellData]}, and per-job seconds {(cell, corner): s}; cached results newer than
-    the netlist are reused unless fresh."""
+    """{corner: [CellData]}, and per-job seconds {(cell, corner names): s}; cached results newer than
+    the netlist are reused unless fresh. Corners of one model section and supply run in one process."""
     nets = {c.name: extract(c) for c in cells}
-    todo = [(c, corner(k)) for k in corners for c in cells]
+    groups = {}
+    for k in corners:
+        cn = corner(k)
+        groups.setdefault((cn.model, cn.vdd), []).append(cn)
+    todo = [(c, tuple(g)) for g in groups.values() for c in cells]
     secs = {}
 
     def one(job):
-        cell, cn = job
-        d = None if fresh else load(cell, cn.name, nets[cell.name])
-        if d is None:
+        cell, cns = job
+        cached = [None if fresh else load(cell, cn.name, nets[cell.name]) for cn in cns]
+        if None in cached:
             t = time.time()
-            d = nldm.characterize(cell, nets[cell.name], cn)
-            secs[(cell.name, cn.name)] = time.time() - t
-            save(d)
-        return d
+            cached = nldm.characterize(cell, nets[cell.name], list(cns))
+            secs[(cell.name, "+".join(cn.name for cn in cns))] = time.time() - t
+            for d in cached:
+                save(d)
+        return cached
 
     with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as pool:
         datas = list(pool.map(one, todo))
-    out = {}
-    for (cell, cn), d in zip(todo, datas):
-        out.setdefault(cn.name, []).append(d)
+    out = {corner(k).name: [] for k in corners}
+    for (cell, cns), ds in zip(todo, datas):
+        for d in ds:
+            out[d.corner.name].append(d)
     return out, secs
 
 
@@ -91,18 +97,20 @@ def write(per_corner: dict, out_dir: Path, lib: str = OUR_LIB) -> list:
     return files
 
 
-def times_table(secs, cells, corners, summary, argv) -> str:
-    """Markdown: seconds per (cell, corner), one ngspice process each, and the arcs per cell."""
+def times_table(secs, cells, summary, argv) -> str:
+    """Markdown: seconds per (cell, process), one ngspice process per cell and model section, and the arcs per
+    cell."""
     from .nldm import arcs_of
     cmd = " ".join(["python -m characterization.liberty"] + list(argv if argv is not None else sys.argv[1:]))
+    cols = list(dict.fromkeys(k for _, k in secs))
     rows = [f"| {c.short} | {len(arcs_of(c))} | " + " | ".join(
-        f"{secs[(c.name, k)]:.1f}" if (c.name, k) in secs else "cached" for k in corners) + " |" for c in cells]
+        f"{secs[(c.name, k)]:.1f}" if (c.name, k) in secs else "cached" for k in cols) + " |" for c in cells]
     return "\n".join([
-        "# Characterization time per cell and corner", "",
-        f"`{cmd}` (one ngspice process per cell and corner: 7x7 points per arc, both edges per run, an `op` per "
-        "input state). Wall seconds of each process while the others ran beside it; the machine is shared, so "
-        "these grow with its load.", "", summary, "",
-        "| cell | arcs | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners), *rows, ""])
+        "# Characterization time per cell and process", "",
+        f"`{cmd}` (one ngspice process per cell and model section, the corners of one section and supply in turn: "
+        "7x7 points per arc, both edges per run, an `op` per input state). Wall seconds of each process while the "
+        "others ran beside it; the machine is shared, so these grow with its load.", "", summary, "",
+        "| cell | arcs | " + " | ".join(cols) + " |", "|---|---|" + "---|" * len(cols), *rows, ""])
 
 
 def main(argv=None):
@@ -140,7 +148,7 @@ def main(argv=None):
     summary = (f"{len(cells)} cells x {len(per_corner)} corners in {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU in "
                f"ngspice, {a.jobs or default_jobs()} jobs, load average {os.getloadavg()[0]:.1f} at the end")
     if a.times_md:
-        a.times_md.write_text(times_table(secs, cells, list(per_corner), summary, argv))
+        a.times_md.write_text(times_table(secs, cells, summary, argv))
     if not a.compare_to:
         return 0
     rc = libformat.compare_dirs(files, a.compare_to)

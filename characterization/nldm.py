@@ -111,8 +111,15 @@ def _const(v):
     return _pwl([(0, v), (1e-9, v), (2e-9, v), (3e-9, v), (4e-9, v)])
 
 
-def deck(cell: Cell, netlist: Path, c: Corner, points=None) -> tuple:
-    """Deck text and plan; points limits the (arc index, slew index, load index) triples run."""
+def deck(cell: Cell, netlist: Path, c, points=None) -> tuple:
+    """Deck text and plan; points limits the (arc index, slew index, load index) triples run. c: a Corner, or
+    corners of one model section and supply (ss_100C_1v60 and ss_n40C_1v60): one process runs them all,
+    `option temp` before each pass, measures prefixed k0_, k1_, ... (the model file loads once: 4.2 s of a
+    process that takes 4.4 s for inv_1)."""
+    corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
+    if len({(x.model, x.vdd) for x in corners}) != 1:
+        raise ValueError(f"one deck needs one model section and supply: {[x.name for x in corners]}")
+    c = corners[0]
     vdd = c.vdd
     ports = bench.ports_of(Path(netlist), cell.name)
     out = cell.outputs[0]
@@ -124,46 +131,53 @@ def deck(cell: Cell, netlist: Path, c: Corner, points=None) -> tuple:
     plan = {"arcs": arcs_of(cell), "loads": loads_pf(cell), "windows": {}}
     h, lo, hi = vdd / 2, bench.SLEW_LO * vdd, bench.SLEW_HI * vdd
     ctl = [".control", "set noaskquit", "set num_threads=1"]    # ngspice's own default is 2 threads: one per process
-    for n, st in enumerate(states(cell)):
-        ctl += [f"alter @V{p}[pwl] = {_const(vdd * b)}" for p, b in zip(cell.inputs, st)]
-        ctl += ["op", f"let lk{n} = i(Vd)", f'echo "lk{n} = $&lk{n}"', "destroy all"]
-    for a, arc in enumerate(plan["arcs"]):
-        ctl += [f"alter @V{p}[pwl] = {_const(vdd * arc.side[p])}" for p in cell.inputs if p != arc.pin]
-        for i, slew_ns in enumerate(SLEWS_NS):
-            for j, load in enumerate(plan["loads"]):
-                if points is not None and (a, i, j) not in points:
-                    continue
-                tag = f"a{a}s{i}l{j}"
-                slew = slew_ns * 1e-9
-                ramp = slew * bench.RAMP
-                tstep, t_fall, t_end = timing(cell, slew, load * 1e-12)
-                plan["windows"][tag] = (t_fall, t_end)
-                ctl += [f"alter CL = {load * 1e-12:.6g}",
-                        f"alter @V{arc.pin}[pwl] = " + _pwl([(0, 0), (T_RISE, 0), (T_RISE + ramp, vdd),
-                                                             (t_fall, vdd), (t_fall + ramp, 0)]),
-                        f"tran {tstep:.3g} {t_end:.6g}"]
-                for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
-                    oe, e = out_edge(arc, edge), edge[0]
-                    a1, a2 = (lo, hi) if oe == "rise" else (hi, lo)
-                    ctl += [f"meas tran d{e}{tag} trig v(in_{arc.pin}) val={h:.4g} td={t0:.6g} {edge}=1 "
-                            f"targ v(out) val={h:.4g} td={t0:.6g} {oe}=1",
-                            f"meas tran t{e}{tag} trig v(out) val={a1:.4g} td={t0:.6g} {oe}=1 "
-                            f"targ v(out) val={a2:.4g} td={t0:.6g} {oe}=1",
-                            f"meas tran e{e}{tag} integ i(Vd) from={t0:.6g} to={t1:.6g}",
-                            f"meas tran q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}"]
-                ctl.append("destroy all")
+    for n_c, corner in enumerate(corners):
+        k = f"k{n_c}_" if len(corners) > 1 else ""
+        if k:
+            ctl.append(f"option temp={corner.temp:g}")
+        for n, st in enumerate(states(cell)):
+            ctl += [f"alter @V{p}[pwl] = {_const(vdd * b)}" for p, b in zip(cell.inputs, st)]
+            ctl += ["op", f"let {k}lk{n} = i(Vd)", f'echo "{k}lk{n} = $&{k}lk{n}"', "destroy all"]
+        for a, arc in enumerate(plan["arcs"]):
+            ctl += [f"alter @V{p}[pwl] = {_const(vdd * arc.side[p])}" for p in cell.inputs if p != arc.pin]
+            for i, slew_ns in enumerate(SLEWS_NS):
+                for j, load in enumerate(plan["loads"]):
+                    if points is not None and (a, i, j) not in points:
+                        continue
+                    tag = f"a{a}s{i}l{j}"
+                    slew = slew_ns * 1e-9
+                    ramp = slew * bench.RAMP
+                    tstep, t_fall, t_end = timing(cell, slew, load * 1e-12)
+                    plan["windows"][tag] = (t_fall, t_end)
+                    ctl += [f"alter CL = {load * 1e-12:.6g}",
+                            f"alter @V{arc.pin}[pwl] = " + _pwl([(0, 0), (T_RISE, 0), (T_RISE + ramp, vdd),
+                                                                 (t_fall, vdd), (t_fall + ramp, 0)]),
+                            f"tran {tstep:.3g} {t_end:.6g}"]
+                    for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
+                        oe, e = out_edge(arc, edge), edge[0]
+                        a1, a2 = (lo, hi) if oe == "rise" else (hi, lo)
+                        ctl += [f"meas tran {k}d{e}{tag} trig v(in_{arc.pin}) val={h:.4g} td={t0:.6g} {edge}=1 "
+                                f"targ v(out) val={h:.4g} td={t0:.6g} {oe}=1",
+                                f"meas tran {k}t{e}{tag} trig v(out) val={a1:.4g} td={t0:.6g} {oe}=1 "
+                                f"targ v(out) val={a2:.4g} td={t0:.6g} {oe}=1",
+                                f"meas tran {k}e{e}{tag} integ i(Vd) from={t0:.6g} to={t1:.6g}",
+                                f"meas tran {k}q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}"]
+                    ctl.append("destroy all")
     ctl += ["quit", ".endc"]
     return text + "\n".join(ctl) + "\n.end\n", plan
 
 
-def parse(cell, plan, log, c: Corner, points=None) -> CellData:
-    """Tables from the log; any missing or failed measure raises ToolFailed (fail closed)."""
+def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
+    """Tables from the log (k: the corner's measure prefix in a deck of several); any missing or failed
+    measure raises ToolFailed (fail closed)."""
+    import copy
     vdd = c.vdd
     st = states(cell)
-    lk = eda.parse_meas(log, [f"lk{n}" for n in range(len(st))])
-    leak_nw = {s: -lk[f"lk{n}"] * vdd * 1e9 for n, s in enumerate(st)}
+    lk = eda.parse_meas(log, [f"{k}lk{n}" for n in range(len(st))])
+    leak_nw = {s: -lk[f"{k}lk{n}"] * vdd * 1e9 for n, s in enumerate(st)}
+    arcs = copy.deepcopy(plan["arcs"])
     loads = plan["loads"]
-    for a, arc in enumerate(plan["arcs"]):
+    for a, arc in enumerate(arcs):
         s_lo = tuple(arc.side.get(q, 0) for q in cell.inputs)
         s_hi = tuple(arc.side.get(q, 1) for q in cell.inputs)
         p_leak_w = (leak_nw[s_lo] + leak_nw[s_hi]) / 2 * 1e-9
@@ -173,7 +187,7 @@ def parse(cell, plan, log, c: Corner, points=None) -> CellData:
                 if points is not None and (a, i, j) not in points:
                     continue
                 tag = f"a{a}s{i}l{j}"
-                v = eda.parse_meas(log, [f"{m}{e}{tag}" for m in "dteq" for e in "rf"])
+                v = {n[len(k):]: x for n, x in eda.parse_meas(log, [f"{k}{m}{e}{tag}" for m in "dteq" for e in "rf"]).items()}
                 t_fall, t_end = plan["windows"][tag]
                 for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
                     e, oe = edge[0], out_edge(arc, edge)
@@ -185,12 +199,16 @@ def parse(cell, plan, log, c: Corner, points=None) -> CellData:
                     arc.tables[f"{oe}_power"][i][j] = energy * 1e12        # pJ
                     if (i, j) == CAP_POINT:
                         arc.cap[edge] = abs(v[f"q{e}{tag}"]) / vdd * 1e12  # pF
-    return CellData(cell, c, SLEWS_NS, loads, plan["arcs"], leak_nw)
+    return CellData(cell, c, SLEWS_NS, loads, arcs, leak_nw)
 
 
-def characterize(cell: Cell, netlist: Path, c: Corner, points=None) -> CellData:
-    text, plan = deck(cell, netlist, c, points)
-    return parse(cell, plan, eda.ngspice(text, timeout=TIMEOUT), c, points)
+def characterize(cell: Cell, netlist: Path, c, points=None):
+    """CellData at corner c, or a list of them for corners of one model section and supply (one process)."""
+    corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
+    text, plan = deck(cell, netlist, corners, points)
+    log = eda.ngspice(text, timeout=TIMEOUT)
+    datas = [parse(cell, plan, log, x, points, f"k{n}_" if len(corners) > 1 else "") for n, x in enumerate(corners)]
+    return datas if isinstance(c, (tuple, list)) else datas[0]
 
 
 def lookup(data: CellData, table: list, slew_ns: float, load_pf: float) -> float:
