@@ -4,7 +4,7 @@
 
 | table | entries | largest deviation | where | beyond 2 % | beyond 10 % |
 |---|---|---|---|---|---|
-| cell_rise | 1470 | 0.41 % | inv_2 (0, 4) | 0 | 0 |
+| cell_rise | 1470 | 0.42 % | inv_2 (0, 4) | 0 | 0 |
 | cell_fall | 1470 | 0.71 % | inv_2 (0, 4) | 0 | 0 |
-| rise_transition | 1470 | 1.58 % | clkinv_2 (2, 0) | 0 | 0 |
-| fall_transition | 1470 | 3.09 % | inv_2 (2, 0) | 3 | 0 |
+| rise_transition | 1470 | 0.27 % | inv_2 (2, 0) | 0 | 0 |
+| fall_transition | 1470 | 1.50 % | inv_4 (1, 0) | 0 | 0 |

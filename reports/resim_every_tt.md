@@ -6,5 +6,5 @@
 |---|---|---|---|---|---|
 | cell_rise | 1470 | 0.53 % | inv_2 (0, 4) | 0 | 0 |
 | cell_fall | 1470 | 4.26 % | inv_4 (6, 2) | 1 | 0 |
-| rise_transition | 1470 | 1.83 % | clkbuf_8 (3, 0) | 0 | 0 |
-| fall_transition | 1470 | 4.52 % | inv_8 (2, 0) | 11 | 0 |
+| rise_transition | 1470 | 0.46 % | inv_8 (1, 0) | 0 | 0 |
+| fall_transition | 1470 | 3.40 % | inv_4 (0, 0) | 6 | 0 |
