@@ -407,14 +407,14 @@ mcons as OBS (a router mcon 0.03 um from mux2_1's internal one was mcon.2 in gcd
 simulation renames escaped instance names in netlist and SDF alike and leaves SDF TIMINGCHECK to the models'
 `$setuphold`/`$width` (Icarus reads neither).
 
-Measured (NUM_CORES=2, `reports/realblock.md`): **gcd on udon_sc_hd alone passes every step**: 502 cells
-(34 dfxtp_1 + 1 dfxtp_2, 69 o21ai_1, 21 xnor2_1; gcd's enable flip-flops as mux2_1 + dfxtp_1), 3470 um2 of cells
-(kit 351 cells, 3272 um2), core 7767 um2 (kit 6061), wirelength 7825 um (kit 6694), detailed-route DRC 0,
-Magic/KLayout 0/0, LVS match, setup and hold met at all four corners at 10 ns (worst setup slack 2.033 ns at
-ss_n40C_1v60, kit 0.607; worst hold 0.467 ns at ff), power at tt 0.558 mW (kit 0.609), GLS with SDF 28/28
-pairs, ORFS 121 s (kit 105 s). gcd_step passes every step too (276 cells with 36 o21ai_1 and 23 xnor2_1,
-1303 um2; kit 245, 1805 um2). On sky130hd both pass all
-but Magic DRC, where the kit's clkdlybuf4s15_1 gives 106 licon.8a errors (133 in gcd_step).
+Measured (NUM_CORES=4, `reports/realblock.md`, made by `python -m block.realblock --design gcd gcdstep --report`):
+**gcd on udon_sc_hd alone passes every step**: 503 cells (34 dfxtp_1 + 1 dfxtp_2, 62 o21ai_1, 21 xnor2_1;
+gcd's enable flip-flops as mux2_1 + dfxtp_1), 3501 um2 of cells (kit 351 cells, 3272 um2), core 7808 um2 (kit
+6061), wirelength 8245 um (kit 6694), detailed-route DRC 0, Magic/KLayout 0/0, LVS match, setup and hold met at
+all four corners at 10 ns (worst setup slack 1.929 ns at ss_n40C_1v60, kit 0.607; worst hold 0.46 ns at ff),
+power at tt 0.566 mW (kit 0.609), GLS with SDF 28/28 pairs, ORFS 110 s (kit 79 s). gcd_step passes every step
+too (276 cells with 36 o21ai_1 and 23 xnor2_1, 1300 um2; kit 245, 1805 um2). On sky130hd both pass all but
+Magic DRC, where the kit's clkdlybuf4s15_1 gives 106 licon.8a errors (133 in gcd_step).
 
 ### Your own design
 

@@ -1,6 +1,6 @@
 # Placed-and-routed blocks (issue 7)
 
-Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 154 s in all.
+Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signoff`); OpenROAD 26Q2, 2 threads, 2 cores available, 124 s in all.
 
 | | nrbl32 | allcells |
 |---|---|---|
@@ -14,8 +14,8 @@ Cells: udon_sc_hd. Written by `python -m block.run --report` (`make block-signof
 | Magic DRC | pass (0) | pass (0) |
 | KLayout DRC (kit deck) | pass (0) | pass (0) |
 | netgen LVS | pass (Circuits match uniquely.) | pass (Circuits match uniquely.) |
-| STA tt: setup / hold slack (ns) | pass (898.634, 101.064) | pass (5.323, 0.304) |
-| STA ss: setup / hold slack (ns) | pass (897.311, 101.584) | pass (3.198, 0.504) |
+| STA tt: setup / hold slack (ns) | pass (898.634, 101.064) | pass (5.295, 0.323) |
+| STA ss: setup / hold slack (ns) | pass (897.311, 101.584) | pass (3.16, 0.533) |
 | token walk, extracted, tt | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
 |   clock period (us) / stage output peaks (V) / precharge node peaks (V) | 2 / 1.81-1.82 / 1.45-1.68 |  |
 | token walk, extracted, ss | pass (32/32 outputs pulse, q0 at 6.00 us, q31 at 37.00 us; in order, one at a time) | not run |
@@ -25,24 +25,24 @@ Runtimes (s), OpenROAD steps from block/flow.tcl:
 
 | step | nrbl32 | allcells |
 |---|---|---|
-| read | 0.1 | 0.1 |
-| floorplan | 0.0 | 0.0 |
+| read | 0.14 | 0.09 |
+| floorplan | 0.01 | 0.0 |
 | tapcell | 0.0 | 0.0 |
-| place | 0.14 | 0.11 |
-| pdn | 0.03 | 0.03 |
-| grt | 0.07 | 0.07 |
-| drt | 4.5 | 9.45 |
+| place | 0.17 | 0.1 |
+| pdn | 0.04 | 0.03 |
+| grt | 0.07 | 0.06 |
+| drt | 4.55 | 8.49 |
 | fill | 0.0 | 0.0 |
-| write | 0.07 | 0.04 |
-| pnr | 5.11 | 10.01 |
-| merge | 0.2 | 0.13 |
-| magic_drc | 1.19 | 1.51 |
-| klayout_drc | 3.18 | 3.15 |
-| lvs | 1.13 | 1.39 |
-| sta_tt | 0.07 | 0.07 |
-| sta_ss | 0.07 | 0.09 |
-| sim_tt | 62.45 |  |
-| sim_ss | 64.66 |  |
+| write | 0.09 | 0.03 |
+| pnr | 5.3 | 8.96 |
+| merge | 0.2 | 0.08 |
+| magic_drc | 1.25 | 1.11 |
+| klayout_drc | 3.25 | 2.66 |
+| lvs | 1.22 | 1.14 |
+| sta_tt | 0.08 | 0.06 |
+| sta_ss | 0.09 | 0.06 |
+| sim_tt | 53.16 |  |
+| sim_ss | 45.02 |  |
 
 Verdict: nrbl32 PASS, allcells PASS
 
