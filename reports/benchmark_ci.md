@@ -21,3 +21,16 @@ figure. The list of unmet figures takes about 2 s at the end of the run.
 at load 6.6-6.8, branch figures: 10.1 s wall, 9.7 s user (the kit's yield command on 442 cells about 6 s, ours
 about 1 s, the README spans, ppa.md, the core datasheets and every Devices section about 3 s). Its tests in
 the other stages: `tests/test_figures.py` 10 quick tests in unit (5 s in all), 1 slow test (2 s).
+
+## Issues 22-28: every family's Liberty regenerated in CI (2026-12-17)
+
+Fresh clone at 276758b, `CI=true taskset -c 0,1 bash .ci/run` on the shared 8-core machine (the other six cores
+busy with other jobs, load 3-8): **3289 s, "302 passed, 0 failed"** (unit 56, build 1, layout 173, check 17,
+yield 4, figures 14, sim 67, liberty 1735, resim 178, views 4, nrbl 227, block 117, realblock 216, slow 478). The
+liberty stage: the core family (30 cells x 4 corners, every entry compared) 883 s of it in the run before (1731 s
+CPU), the clocking family 182 s, NRBL about 30 s, the sequential check (`seqlib --check`, 5 cells x 4 corners,
+seeded searches) the rest. Since this run the core family runs ss_100C_1v60 and ss_n40C_1v60 in one process
+(the model file loaded 90 times instead of 120, about 4 s of CPU each). Before this work (38b06c0, the same
+machine and pinning): 2324 s, the core family sampled at 8 points per table and the sequential Liberty not
+regenerated. What made the full run fit: `eda.parse_meas` read a log once instead of once per measure (19.9 s
+of Python for xor2_1 at tt, now 0.03 s); ngspice on one thread (its default is 2).
