@@ -407,14 +407,15 @@ mcons as OBS (a router mcon 0.03 um from mux2_1's internal one was mcon.2 in gcd
 simulation renames escaped instance names in netlist and SDF alike and leaves SDF TIMINGCHECK to the models'
 `$setuphold`/`$width` (Icarus reads neither).
 
-Measured (NUM_CORES=4, `reports/realblock.md`, made by `python -m block.realblock --design gcd gcdstep --report`):
-**gcd on udon_sc_hd alone passes every step**: 503 cells (34 dfxtp_1 + 1 dfxtp_2, 62 o21ai_1, 21 xnor2_1;
-gcd's enable flip-flops as mux2_1 + dfxtp_1), 3501 um2 of cells (kit 351 cells, 3272 um2), core 7808 um2 (kit
-6061), wirelength 8245 um (kit 6694), detailed-route DRC 0, Magic/KLayout 0/0, LVS match, setup and hold met at
-all four corners at 10 ns (worst setup slack 1.929 ns at ss_n40C_1v60, kit 0.607; worst hold 0.46 ns at ff),
-power at tt 0.566 mW (kit 0.609), GLS with SDF 28/28 pairs, ORFS 110 s (kit 79 s). gcd_step passes every step
-too (276 cells with 36 o21ai_1 and 23 xnor2_1, 1300 um2; kit 245, 1805 um2). On sky130hd both pass all but
-Magic DRC, where the kit's clkdlybuf4s15_1 gives 106 licon.8a errors (133 in gcd_step).
+Measured (`reports/realblock.md`, made by `python -m block.realblock --design gcd gcdstep --report`; its run's
+cores and times are there): **gcd on udon_sc_hd alone passes every step**: <!--fig table | realblock.md | gcd (top | cells (no tap/fill) | udon_sc_hd-->503<!--/fig--> cells
+(gcd's enable flip-flops as mux2_1 + dfxtp_1), <!--fig table | realblock.md | gcd (top | cell area (um2, no tap/fill) | udon_sc_hd-->3500.86<!--/fig--> um2 of cells (kit <!--fig table | realblock.md | gcd (top | cells (no tap/fill) | sky130hd-->351<!--/fig--> cells,
+<!--fig table | realblock.md | gcd (top | cell area (um2, no tap/fill) | sky130hd-->3271.88<!--/fig--> um2), core <!--fig table | realblock.md | gcd (top | core area (um2) | udon_sc_hd-->7807.5<!--/fig--> um2 (kit <!--fig table | realblock.md | gcd (top | core area (um2) | sky130hd-->6060.8<!--/fig-->), wirelength <!--fig table | realblock.md | gcd (top | wirelength (um, detailed route) | udon_sc_hd-->8245<!--/fig--> um (kit
+<!--fig table | realblock.md | gcd (top | wirelength (um, detailed route) | sky130hd-->6694<!--/fig-->), detailed-route DRC <!--fig table | realblock.md | gcd (top | detailed-route DRC | udon_sc_hd-->0<!--/fig-->, Magic/KLayout 0/0, LVS match,
+setup and hold met at all four corners at 10 ns (the slacks per corner: the report), power at tt <!--fig table | realblock.md | gcd (top | power at tt (mW, OpenSTA, SPEF) | udon_sc_hd-->0.5662<!--/fig--> mW (kit <!--fig table | realblock.md | gcd (top | power at tt (mW, OpenSTA, SPEF) | sky130hd-->0.6087<!--/fig-->), GLS with SDF
+28/28 pairs. gcd_step passes every step too (<!--fig table | realblock.md | gcdstep (top | cells (no tap/fill) | udon_sc_hd-->276<!--/fig--> cells, <!--fig table | realblock.md | gcdstep (top | cell area (um2, no tap/fill) | udon_sc_hd-->1300.0<!--/fig--> um2; kit <!--fig table | realblock.md | gcdstep (top | cells (no tap/fill) | sky130hd-->245<!--/fig-->,
+<!--fig table | realblock.md | gcdstep (top | cell area (um2, no tap/fill) | sky130hd-->1805.48<!--/fig--> um2). On sky130hd both pass all but Magic DRC, where the kit's clkdlybuf4s15_1 has licon.8a
+errors: gcd <!--fig table | realblock.md | gcd (top | Magic full DRC | sky130hd-->**FAIL** (106)<!--/fig-->, gcd_step <!--fig table | realblock.md | gcdstep (top | Magic full DRC | sky130hd-->**FAIL** (133)<!--/fig-->.
 
 ### Your own design
 
