@@ -367,9 +367,9 @@ added to the LEF lands there with no edit. The stage then checks that every MACR
 the COMPONENTS of the two routed DEFs and fails if one is not (48 of 48 now). `reports/block.md` and
 `reports/block.png` give the figures. Nothing routed is committed.
 
-Measured (`python -m block.run --threads 2 --report`, 2 cores, 154 s): both designs pass every step. allcells:
-detailed route 0 violations (3 iterations), Magic and KLayout DRC 0/0, LVS match, STA setup 5.32 / 3.20 ns at tt /
-ss. Before, it failed at dlxtp_1 alone: its Q was a li1 bar hemmed in by the cell's own met1, and OpenROAD's via1
+Measured (`python -m block.run --threads 2 --report`, 2 cores, 124 s; `reports/block.md`): both designs pass every
+step. allcells: detailed route 0 violations, Magic and KLayout DRC 0/0, LVS match, STA setup and hold met at tt and
+ss (slacks in the report). Before, it failed at dlxtp_1 alone: its Q was a li1 bar hemmed in by the cell's own met1, and OpenROAD's via1
 at it (x 4.31, y 1.53 in the cell, the centre of one of the pin's li1 rectangles) put its met1 pad 0.125 um from
 that met1 (rule 0.14; the router gave up after 16 iterations). The generator now gives every pin a point where the
 router's mcon and via1 fit, on the met2 and met1 tracks (cells/README.md, Routing); of its 20 cells dlxtp_1, nor2_2
