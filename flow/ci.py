@@ -20,6 +20,13 @@ CI = B / "ci"
 PY = sys.executable
 J = str(len(os.sched_getaffinity(0)))   # the cores this run may use, not the machine's
 GDS = str(B / "cells" / "udon_sc_hd.gds")
+
+
+def case(name: str) -> Path:
+    """An issue's case: ../shared/cases/<name> where that folder is beside the project (the issues point there),
+    else the copy in tests/fixtures/cases/<name>."""
+    shared = ROOT.parent / "shared" / "cases" / name
+    return shared if shared.is_dir() else ROOT / "tests" / "fixtures" / "cases" / name
 LEF = str(ROOT / "cells" / "views" / "udon_sc_hd.lef")
 
 # name, command, what it proves
@@ -35,7 +42,8 @@ STAGES = [
                "--jobs", J, "--json", str(CI / "check.json")],
      "udon-audit check on every cell"),
     ("yield", ["bash", "-c", f"{PY} -m udon_audit yield --strict --gds {GDS} --lef {LEF} --json {CI}/yield.json; r1=$?; "
-               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --json {CI}/cuts_case.json; exit $((r1 | $?))"],
+               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --case {case('c-cuts1')} --json {CI}/cuts_case.json; "
+               "exit $((r1 | $?))"],
      "udon-audit yield --strict on every cell (score and no avoidable single cut); case c-cuts1: each contact "
      "left with one cut where more fitted fails the gate, naming the cell and the cut"),
     ("figures", [PY, "-m", "flow.figures", "--check"],
@@ -61,7 +69,7 @@ STAGES = [
      "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
-               f"{PY} -m characterization.resim --points {ROOT}/tests/fixtures/cases/c-libpoints1/points.json && "
+               f"{PY} -m characterization.resim --points {case('c-libpoints1')}/points.json && "
                f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
                f"{PY} -m characterization.nrbl.resim_nrbl && {PY} -m characterization.seqresim"],
      "table points re-simulated by an independent plain deck within 10 %: one arc per cell at the middle and two "
@@ -69,7 +77,7 @@ STAGES = [
      "the two NRBL stage cells; sequential cells: CK->Q and the largest setup"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check && "
                f"{PY} -m characterization.seqverilog --check && {PY} -m characterization.specify && "
-               f"{PY} -m flow.view_damages {ROOT}/tests/fixtures/cases/c-views1/damages.json --fresh {B}/char/lib && "
+               f"{PY} -m flow.view_damages {case('c-views1')}/damages.json --fresh {B}/char/lib && "
                f"{PY} -m characterization.mapcheck {ROOT}/tests/cases/adder4.v {ROOT}/tests/cases/compare4.v"],
      "OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path "
      "delay equals its Liberty entry; case c-views1's damaged views are each caught and the undamaged pass; the "

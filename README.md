@@ -453,6 +453,10 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | figures | `reports/yield_kit.md`, `reports/yield_udon.md` and their digests equal a fresh run of the command each names (`python -m flow.yield_reports --check`); every README figure (a marked span, below) equals what its data gives; `reports/ppa.md` and the core datasheets equal what their writers make of `reports/ppa.json` and the committed Liberty; every datasheet's Devices section is its CDL's and no datasheet states a device model or size outside it |
 | slow | every damaged copy caught (tool-running tests) |
 
+The issues' cases (c-cuts1, c-libpoints1, c-views1) are read from `../shared/cases/<name>` when that folder
+is beside the project (where the issues point), else from their copies in `tests/fixtures/cases/`
+(`flow/ci.py` `case`).
+
 The sim column of the summary table comes from the sim stage (logic, clkgen2ph_1, conb_1) and from the nrbl
 stage (the four NRBL cells pass when the register walks at tt and ss). The run ends with a table cell x
 DRC/LVS/XOR/sim/check/yield and the line `N passed, N failed`.
