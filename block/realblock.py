@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udon_audit import eda, kit
@@ -235,6 +236,7 @@ def main(argv=None):
     ap.add_argument("--no-signoff", action="store_true", help="ORFS only")
     ap.add_argument("--report", action="store_true", help="write reports/realblock.md and the PNGs")
     ap.add_argument("--threads", type=int, default=min(2, os.cpu_count() or 1))
+    ap.add_argument("--jobs", type=int, default=1, help="design/platform runs at once (their runtimes then overlap)")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
@@ -244,7 +246,9 @@ def main(argv=None):
             characterized = realblock_views.make(jobs=a.threads)
             print(f"realblock: views in {time.monotonic() - t0:.0f} s; Liberty made for: "
                   f"{' '.join(characterized) or 'none'}", file=sys.stderr)
-        runs = [Run(d, p, a.threads).run(not a.no_signoff) for d in a.design for p in a.platform]
+        with ThreadPoolExecutor(max(1, a.jobs)) as pool:
+            runs = list(pool.map(lambda dp: Run(*dp, a.threads).run(not a.no_signoff),
+                                 [(d, p) for d in a.design for p in a.platform]))
     except (InputError, ToolMissing) as e:
         print(f"realblock: {e}", file=sys.stderr)
         return 2

@@ -4,7 +4,7 @@
 
 Per design, in build/block/<design>/: OpenROAD (block/flow.tcl), KLayout GDS merge, Magic DRC, the kit's
 KLayout DRC, Magic extraction + netgen LVS, OpenSTA at tt and ss; for nrbl32 also the transistor-level run
-of the extracted register at tt and ss (block/sim.py). When every design ran on our cells, "cells": every MACRO of
+of the extracted register at tt and ss, the two at once (block/sim.py). When every design ran on our cells, "cells": every MACRO of
 the committed LEF must be placed in some routed block (the masters of the DEF COMPONENTS, fill cells included;
 build/block/cells.json). Exit 0 only when every check passed, 1 on any failure, 2 on bad input. --report writes
 reports/block.md and reports/block.png from the results.
@@ -15,6 +15,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from udon_audit import eda, kit
@@ -125,9 +126,10 @@ class Run:
             for name, fn in (("magic_drc", self.magic_drc), ("klayout_drc", self.klayout_drc), ("lvs", self.lvs),
                              ("sta_tt", lambda: self.sta("tt")), ("sta_ss", lambda: self.sta("ss"))):
                 self.step(name, fn)
-            if self.design == "nrbl32":
-                for c in sim.CORNERS:
-                    self.step(f"sim_{c}", lambda c=c: sim.run(self.gds, self.out, self.v, c))
+            if self.design == "nrbl32":      # one ngspice each, the corners at once
+                with ThreadPoolExecutor(len(sim.CORNERS)) as pool:
+                    list(pool.map(lambda c: self.step(f"sim_{c}", lambda: sim.run(self.gds, self.out, self.v, c)),
+                                  sim.CORNERS))
         self.res["pass"] = ok and all(c["pass"] for c in self.res["checks"].values())
         (self.out / "result.json").write_text(json.dumps(self.res, indent=1))
         return self.res

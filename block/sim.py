@@ -11,6 +11,7 @@ rating of the 1.8 V gate oxides that face it (nrbl_in's and the previous pass di
 at 0 V while the stage fires; characterization/nrbl/stress.py).
 """
 import re
+import threading
 from pathlib import Path
 
 from udon_audit import eda, kit
@@ -29,6 +30,7 @@ SETTLE = 2                 # clock periods before din rises
 DIN_PERIODS = (SETTLE + 0.25, SETTLE + 1.25)   # din high over exactly one phi2 pulse (set from the clkgen)
 STEP = PERIOD / 200         # output step and largest time step (ngspice's default TMAX is STEP)
 LOAD_F = 5e-15             # on each q port
+_EXTRACT = threading.Lock()
 SUPPLIES = {"VDD": "vdd", "VPWR": "vdd", "VSS": "0", "VGND": "0", "VSUBS": "0"}
 
 
@@ -145,8 +147,9 @@ def run(gds, out, v, corner="tt"):
         raise ToolFailed("the token walk needs our NRBL cells and clock generator (mixed run without them)")
     out = Path(out).resolve()
     ext = out / "nrbl32.rc.spice"
-    if not ext.exists() or ext.stat().st_mtime < Path(gds).stat().st_mtime:
-        eda.magic_extract(gds, "nrbl32", ext, "rc")
+    with _EXTRACT:      # the corners run at once (block/run.py): one extraction for both
+        if not ext.exists() or ext.stat().st_mtime < Path(gds).stat().st_mtime:
+            eda.magic_extract(gds, "nrbl32", ext, "rc")
     data = out / f"walk_{corner}.txt"
     data.unlink(missing_ok=True)
     log = eda.ngspice(deck(ext, eda.subckt_ports(ext, "nrbl32"), data, chain(ext), corner))

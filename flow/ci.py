@@ -88,10 +88,10 @@ STAGES = [
     ("block", [PY, "-m", "block.run", "--threads", J],
      "32-stage register block and all-cells block: OpenROAD route, DRC, LVS, STA, token walk"),
     ("realblock", [PY, "-m", "block.realblock", "--design", "gcdstep", "gcd", "--platform", "udon_sc_hd",
-                   "--threads", J],
+                   "--threads", J, "--jobs", "2"],
      "gcd_step and gcd through OpenROAD-flow-scripts on udon_sc_hd: route, DRC, LVS, STA at 4 corners, GLS vs RTL"),
-    ("slow", [PY, "-m", "pytest", "-q", "-m", "slow", "--durations=20", "tests"],
-     "damaged copies caught by each check (tool-running tests)"),
+    ("slow", [PY, "-m", "flow.testqueue", "--jobs", J, "-m", "slow", "tests"],
+     "damaged copies caught by each check (tool-running tests, one module per pytest process, J at a time)"),
 ]
 
 

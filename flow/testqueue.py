@@ -1,0 +1,80 @@
+"""Run a pytest selection one test module per process, up to N modules at a time (CI's slow stage: most of
+its tests run one single-threaded tool after another, so one pytest process leaves a core idle).
+
+    python -m flow.testqueue [--jobs N] [-m MARK] [TESTS_DIR]
+
+Modules with more selected tests start first. Each module's output is printed whole when it ends; the last
+line is 'N passed, N failed' over the tests of every module. Exit 0 only when every module's pytest exited 0.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+PYTEST = [sys.executable, "-m", "pytest", "-p", "no:cacheprovider"]
+
+
+def modules(mark: str, tests: str) -> list:
+    """[(module, selected tests)], most tests first; raises RuntimeError if pytest cannot collect."""
+    p = subprocess.run(PYTEST + ["-q", "--collect-only", "-m", mark, tests], capture_output=True, text=True)
+    ids = [line.split("::", 1)[0] for line in p.stdout.splitlines() if "::" in line]
+    if p.returncode != 0 or not ids:
+        raise RuntimeError(f"pytest could not collect '{mark}' in {tests} (exit {p.returncode}): "
+                           + (p.stdout + p.stderr).strip()[-400:])
+    count = {}
+    for m in ids:
+        count[m] = count.get(m, 0) + 1
+    return sorted(((_path(m, tests), n) for m, n in count.items()), key=lambda mn: (-mn[1], mn[0]))
+
+
+def _path(module: str, tests: str) -> str:
+    """A collected module's path as this process can open it (pytest names it from its rootdir, an ancestor
+    of the tests folder or the folder itself)."""
+    for root in [Path.cwd(), *(lambda t: [t, *t.parents])(Path(tests).resolve())]:
+        if (root / module).is_file():
+            return str(root / module) if root != Path.cwd() else module
+    raise RuntimeError(f"collected module {module} not found under {tests}")
+
+
+def counts(summary: str) -> tuple:
+    """(passed, failed) from pytest's last line ('3 passed, 1 failed in 2.1s'; errors count as failed)."""
+    n = {k: int(v) for v, k in re.findall(r"(\d+) (passed|failed|errors?)", summary)}
+    return n.get("passed", 0), n.get("failed", 0) + n.get("error", 0) + n.get("errors", 0)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="flow.testqueue")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("-m", dest="mark", default="slow")
+    ap.add_argument("tests", nargs="?", default="tests")
+    a = ap.parse_args(argv)
+    try:
+        todo = modules(a.mark, a.tests)
+    except RuntimeError as e:
+        print(f"flow.testqueue: {e}", file=sys.stderr)
+        return 2
+    print(f"{sum(n for _, n in todo)} tests in {len(todo)} modules, {a.jobs} at a time", flush=True)
+
+    def one(mod, n):
+        t0 = time.monotonic()
+        p = subprocess.run(PYTEST + ["-q", "-m", a.mark, "--durations=3", mod], capture_output=True, text=True)
+        out = p.stdout + p.stderr
+        passed, failed = counts(out.strip().splitlines()[-1] if out.strip() else "")
+        ok = p.returncode == 0 and failed == 0 and passed == n      # every collected test ran and passed
+        print(f"--- {mod}: {'ok' if ok else f'FAILED (exit {p.returncode})'}, {passed} passed, {failed} failed, "
+              f"{time.monotonic() - t0:.0f} s\n{out.rstrip()}", flush=True)
+        return ok, passed, failed or (0 if ok else 1)
+
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        done = list(pool.map(lambda mn: one(*mn), todo))
+    passed, failed = sum(d[1] for d in done), sum(d[2] for d in done)
+    print(f"{passed} passed, {failed} failed")
+    return 0 if all(d[0] for d in done) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

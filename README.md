@@ -448,10 +448,10 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | resim | table entries re-simulated by an independent plain deck (one cell copy per point, one .tran) within 10 %: one arc per cell (a conditional arc where there is one) at the table's middle (3,3) and two of its corners and edges, taken in turn from cell to cell, for inverters, buffers, logic cells, clkinv_16, clkbuf_16 and clkgen2ph_1 (CLK->PHI1); every entry of case c-libpoints1 (`tests/fixtures/cases/`); nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
 | views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path delay of every family's Verilog equals its Liberty entry at ff:tt:ss to the digits written, with its polarity the timing_sense (`characterization.specify`); case c-views1: each damaged view caught by the check of its kind, the undamaged pass (`flow.view_damages`); the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
-| block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss |
-| realblock | gcd_step and gcd through ORFS on udon_sc_hd, signed off (route, DRC 0/0, LVS, STA at 4 corners, GLS with SDF) |
+| block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss (the two corners at once) |
+| realblock | gcd_step and gcd through ORFS on udon_sc_hd, signed off (route, DRC 0/0, LVS, STA at 4 corners, GLS with SDF); the two designs at once (`--jobs 2`), so their ORFS runtimes overlap: `reports/realblock.md` (`make realblock`) runs one at a time |
 | figures | `reports/yield_kit.md`, `reports/yield_udon.md` and their digests equal a fresh run of the command each names (`python -m flow.yield_reports --check`); every README figure (a marked span, below) equals what its data gives; `reports/ppa.md` and the core datasheets equal what their writers make of `reports/ppa.json` and the committed Liberty; every datasheet's Devices section is its CDL's and no datasheet states a device model or size outside it |
-| slow | every damaged copy caught (tool-running tests) |
+| slow | every damaged copy caught (tool-running tests; `python -m flow.testqueue`: one pytest process per test module, as many at once as the run has cores, and a module passes only when every test it holds ran and passed) |
 
 The issues' cases (c-cuts1, c-libpoints1, c-views1) are read from `../shared/cases/<name>` when that folder
 is beside the project (where the issues point), else from their copies in `tests/fixtures/cases/`
