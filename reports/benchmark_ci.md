@@ -34,3 +34,24 @@ seeded searches) the rest. Since this run the core family runs ss_100C_1v60 and 
 machine and pinning): 2324 s, the core family sampled at 8 points per table and the sequential Liberty not
 regenerated. What made the full run fit: `eda.parse_meas` read a log once instead of once per measure (19.9 s
 of Python for xor2_1 at tt, now 0.03 s); ngspice on one thread (its default is 2).
+
+## CI time: the slow stage one module per process, blocks at once (2026-12-17)
+
+Fresh clone at 2586ab8, `CI=true taskset -c 0,1 bash .ci/run`, the other six cores idle: **4345 s, "302 passed,
+0 failed"**, over the budget (unit 59, build 1, layout 171, check 18, yield 4, figures 15, sim 63, liberty 1882,
+resim 289, views 6, nrbl 442, block 242, realblock 327, slow 798). The liberty stage: core family 776 s (1519 s
+CPU), clocking 185 s, NRBL about 30 s, `seqlib --check` about 890 s (1658 s of jobs on 2 workers). The slow
+stage was one pytest process on 2 cores, the block stage ran its two token walks one after the other, the
+realblock stage its two designs one after the other.
+
+Then (39858a2) `flow/testqueue.py` runs the slow stage one pytest process per test module, as many at once as
+the run has cores; the block stage runs the nrbl32 walks at tt and ss at once; the realblock stage runs gcd_step
+and gcd at once (`--jobs 2`; `make realblock`'s report still runs one at a time). Fresh clone at 39858a2, the
+same command: **3522 s wall with the venv install (flow.ci total 3484 s), "302 passed, 0 failed"** (unit 78,
+build 1, layout 227, check 23, yield 8, figures 18, sim 93, liberty 1770, resim 229, views 6, nrbl 252, block 99,
+realblock 212, slow 470). Within the 60 minutes, by 78 s.
+
+This machine's speed moved by more than the change itself during the day: the kit's model file alone
+(`ngspice -b` on a deck that only loads `sky130.lib.spice tt`) took 3.2-3.4 s on an idle core at 08:40, 6.6-9.3 s
+at 09:25; nrbl took 442 s in the first run and 252 s in the second on the same code. Stage times compare only
+within one run.
