@@ -478,7 +478,7 @@ family's Liberty writer also writes its datasheets; `python -m characterization.
 `make figures`; `python -m flow.figures --check` says what still differs.
 
 Stage times: `reports/benchmark_ci.md`, each run with its commit, cores and machine load (the budget is 60
-minutes on 2 cores). The last full run, a fresh clone on 2 cores, took 3522 s (58.7 minutes, within the budget
+minutes on 2 cores). The full run at 39858a2, a fresh clone on 2 cores, took 3522 s (58.7 minutes, within the budget
 by 78 s); the same code took 4345 s earlier on the same day before the slow stage and the blocks ran in parallel,
 and this shared machine's speed moves by up to 2x over a day, so on a slow day the run can pass 60 minutes (the
 CI limit is 90). The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
