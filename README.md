@@ -479,9 +479,9 @@ family's Liberty writer also writes its datasheets; `python -m characterization.
 
 Stage times: `reports/benchmark_ci.md`, each run with its commit, cores and machine load (the budget is 60
 minutes on 2 cores). The full run at 39858a2, a fresh clone on 2 cores, took 3522 s (58.7 minutes, within the budget
-by 78 s); the same code took 4345 s earlier on the same day before the slow stage and the blocks ran in parallel,
-and this shared machine's speed moves by up to 2x over a day, so on a slow day the run can pass 60 minutes (the
-CI limit is 90). The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
+by 78 s); the same code took 5796 s (96.6 minutes) an hour later while this shared machine ran at about half
+its speed: **the budget, and CI's 90-minute limit, hold only while the machine runs at its usual speed**
+(`reports/benchmark_ci.md`; before the slow stage and the blocks ran in parallel: 4345 s). The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
 compares every README figure, report and datasheet made from committed data (`python -m flow.figures --check`).
 
 ## Corner ss_n40C_1v60 (issue 17)

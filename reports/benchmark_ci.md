@@ -55,3 +55,11 @@ This machine's speed moved by more than the change itself during the day: the ki
 (`ngspice -b` on a deck that only loads `sky130.lib.spice tt`) took 3.2-3.4 s on an idle core at 08:40, 6.6-9.3 s
 at 09:25; nrbl took 442 s in the first run and 252 s in the second on the same code. Stage times compare only
 within one run.
+
+Fresh clone at 996ed48 (39858a2's code; README and this file only after it), the same command, started at
+09:24 while this machine ran at about half that speed (the model-file load 7.4 s on an idle core at 10:15):
+**5796 s wall (flow.ci total 5756 s), "302 passed, 0 failed"**: past the 60-minute budget and past CI's 90-minute
+limit (unit 91, build 1, layout 308, check 32, yield 9, figures 28, sim 130, liberty 3028, resim 348, views 7,
+nrbl 546, block 233, realblock 366, slow 628; the core family's Liberty 1356 s wall, 2655 s CPU, against 777 s
+and 1509 s in the run before). The work is the same in both runs; the run holds the budget only while the
+machine runs at its usual speed.
