@@ -4,7 +4,8 @@ its tests run one single-threaded tool after another, so one pytest process leav
     python -m flow.testqueue [--jobs N] [-m MARK] [TESTS_DIR]
 
 Modules with more selected tests start first. Each module's output is printed whole when it ends; the last
-line is 'N passed, N failed' over the tests of every module. Exit 0 only when every module's pytest exited 0.
+line is 'N passed, N failed' over the tests of every module. Exit 0 only when every module's pytest exited 0
+and ran every test collected for it; 1 otherwise; 2 when the selection cannot be collected.
 """
 import argparse
 import os
@@ -12,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,18 +27,18 @@ def modules(mark: str, tests: str) -> list:
     if p.returncode != 0 or not ids:
         raise RuntimeError(f"pytest could not collect '{mark}' in {tests} (exit {p.returncode}): "
                            + (p.stdout + p.stderr).strip()[-400:])
-    count = {}
-    for m in ids:
-        count[m] = count.get(m, 0) + 1
-    return sorted(((_path(m, tests), n) for m, n in count.items()), key=lambda mn: (-mn[1], mn[0]))
+    return sorted(((_path(m, tests), n) for m, n in Counter(ids).items()), key=lambda mn: (-mn[1], mn[0]))
 
 
 def _path(module: str, tests: str) -> str:
     """A collected module's path as this process can open it (pytest names it from its rootdir, an ancestor
     of the tests folder or the folder itself)."""
-    for root in [Path.cwd(), *(lambda t: [t, *t.parents])(Path(tests).resolve())]:
+    if Path(module).is_file():
+        return module
+    folder = Path(tests).resolve()
+    for root in (folder, *folder.parents):
         if (root / module).is_file():
-            return str(root / module) if root != Path.cwd() else module
+            return str(root / module)
     raise RuntimeError(f"collected module {module} not found under {tests}")
 
 
