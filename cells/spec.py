@@ -14,3 +14,12 @@ class CellSpec:
     kind: str                 # "comb"
     draw: Callable = None     # () -> cells.draw.Canvas
     clocks: tuple = ()        # input pins that are clocks (LEF USE CLOCK, Liberty clock : true)
+
+    @property
+    def ports(self) -> tuple:
+        """The cell's declared SPICE port order, the one a netlist that instantiates it by position relies on:
+        its inputs, its outputs, then the supplies. Every CDL's .subckt line (and its '* Ports:' line) holds it."""
+        return self.inputs + self.outputs + SUPPLY_PORTS
+
+
+SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")

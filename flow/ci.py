@@ -90,6 +90,10 @@ STAGES = [
     ("realblock", [PY, "-m", "block.realblock", "--design", "gcdstep", "gcd", "--platform", "udon_sc_hd",
                    "--threads", J, "--jobs", "2"],
      "gcd_step and gcd through OpenROAD-flow-scripts on udon_sc_hd: route, DRC, LVS, STA at 4 corners, GLS vs RTL"),
+    ("lvscase", [PY, "-m", "flow.lvs_case", "--case", str(case("c-lvs1")), "--gds", GDS, "-j", J,
+                 "--json", str(CI / "lvs_case.json")],
+     "case c-lvs1: each schematic damage (a W or L past netgen's tolerance, two ports swapped) fails the cell's "
+     "LVS, and a W or L damage the LVS of every routed block of this run that places the cell; undamaged pass"),
     ("slow", [PY, "-m", "flow.testqueue", "--jobs", J, "-m", "slow", "tests"],
      "damaged copies caught by each check (tool-running tests, one module per pytest process, J at a time)"),
 ]

@@ -123,19 +123,38 @@ def drc_abutment_array(cell, gds: Path, work: Path):
     return _drc(out, array_gds(gds, cell, out, "abut"))
 
 
-def lvs(cell, gds: Path, work: Path):
-    cdl = CDL_DIR / f"{cell}.cdl"
+def lvs(cell, gds: Path, work: Path, cdl_dir: Path = CDL_DIR):
+    """netgen LVS of the Magic extraction against the hand-written CDL, and the CDL's port order: netgen pairs
+    pins by name, so a .subckt line with two ports swapped would pass it, while a netlist that instantiates
+    the cell by position would then drive its input and read its output."""
+    cdl = cdl_dir / f"{cell}.cdl"
     if not cdl.exists():
         raise InputError(f"no hand-written schematic {cdl}")
     ext = eda.magic_extract(gds, cell, work / f"{cell}.lvs.spice", mode="lvs")
     ports = eda.subckt_ports(ext, cell)
+    order = port_order(cell, cdl)
     if not eda.subckt_devices(cdl, cell):   # netgen checks nothing without devices ("Not checked")
         devs = eda.subckt_devices(ext, cell)
         same = sorted(ports) == sorted(eda.subckt_ports(cdl, cell))
         final = f"no device: extracted {len(devs)} devices, ports {' '.join(ports)}"
-        return {"match": same and not devs, "final": final, "ports": ports}
+        return {"match": same and not devs and not order, "final": "; ".join([final, *order]), "ports": ports}
     r = eda.netgen_lvs(ext, cell, cdl, cell)
-    return {"match": r.match, "final": r.final, "ports": ports}
+    return {"match": r.match and not order, "final": "; ".join([r.final, *order]), "ports": ports}
+
+
+def port_order(cell, cdl: Path) -> list:
+    """What is wrong with the CDL's port order against the cell's declared one (cells.spec CellSpec.ports):
+    the .subckt line, and the '* Ports:' comment where the file has one. [] when both hold it."""
+    from cells import catalog
+    if cell not in catalog.CELLS:
+        raise InputError(f"{cell} is not a cell of the catalog: no declared port order")
+    want = list(catalog.CELLS[cell].ports)
+    got = eda.subckt_ports(cdl, cell)
+    out = [] if got == want else [f"port order: .subckt lists {' '.join(got)}, declared {' '.join(want)}"]
+    for line in cdl.read_text().splitlines():
+        if line.startswith("* Ports:") and line.split()[2:] != want:
+            out.append(f"port order: '* Ports:' lists {' '.join(line.split()[2:])}, declared {' '.join(want)}")
+    return out
 
 
 def xor_vs_kit(cell, gds: Path):

@@ -101,6 +101,8 @@ def main(argv=None):
     bad = 0
     try:
         damages = json.loads(a.damages.read_text())["damages"]
+        if not damages:
+            raise InputError(f"{a.damages}: the case holds no entry: nothing would be checked")
         files = sorted({d["file"] for d in damages})
         for f in files:        # the control: the undamaged files pass the same checks
             p = ROOT / f

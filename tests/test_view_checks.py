@@ -72,3 +72,10 @@ def test_a_damage_that_changes_nothing_is_not_caught(tmp_path, monkeypatch):
     bad = tmp_path / "d.json"
     bad.write_text(json.dumps({"damages": [d]}))
     assert view_damages.main([str(bad), "--fresh", str(VIEWS / "lib")]) == 1
+
+
+def test_a_case_with_no_damage_is_bad_input(tmp_path, capsys):
+    empty = tmp_path / "d.json"
+    empty.write_text(json.dumps({"about": "x", "damages": []}))
+    assert view_damages.main([str(empty), "--fresh", str(VIEWS / "lib")]) == 2
+    assert "holds no entry" in capsys.readouterr().err

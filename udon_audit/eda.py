@@ -292,7 +292,7 @@ class LvsResult:
 
 
 def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str) -> LvsResult:
-    """Match only on 'Circuits match uniquely.' with no property errors (netgen exits 0 either way)."""
+    """netgen with the kit's setup; the verdict is lvs_verdict's (netgen exits 0 either way)."""
     kit.require_tool("netgen")
     with tempfile.TemporaryDirectory() as w:
         out = Path(w) / "lvs.out"
@@ -301,11 +301,39 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
         if not out.exists():
             raise ToolFailed(f"netgen wrote no report: {(p.stdout + p.stderr).strip()[-300:]}")
         text = out.read_text()
+    ok, final = lvs_verdict(text)
+    return LvsResult(ok, final, text)
+
+
+def lvs_verdict(text: str) -> tuple:
+    """(match, what) from a netgen report. Match only when the one final result is 'Circuits match uniquely.',
+    every subcircuit compared says 'Netlists match uniquely.' and no line names a property error. A hierarchical
+    report puts a subcell's W/L error only in that subcell's block ('Netlists match uniquely with property
+    errors.') and after the final result ('The following cells had property errors:'); a flat one adds
+    'Property errors were found.'. `what` names the final result and every subcircuit that is not clean."""
     finals = re.findall(r"^Final result: (.*)$", text, re.M)
     final = finals[-1].strip() if finals else "no final result"
-    ok = (len(finals) == 1 and final == "Circuits match uniquely."
-          and "Property errors were found" not in text)
-    return LvsResult(ok, final, text)
+    bad, circuit = [], "?"
+    for line in text.splitlines():
+        m = re.match(r"^Circuit 1: (\S+)\s*\|", line)
+        if m:
+            circuit = m.group(1)
+        elif line.startswith("Netlists ") and line.strip() != "Netlists match uniquely.":
+            bad.append(f"{circuit}: {line.strip()}")
+    tail = text.split("The following cells had property errors:", 1)
+    if len(tail) == 2:
+        cells = []
+        for line in tail[1].lstrip("\n").splitlines():      # the names follow, one per indented line
+            if not re.match(r"^\s+\S+\s*$", line):
+                break
+            cells.append(line.strip())
+        bad.append(f"property errors in {' '.join(cells) or 'cells netgen did not name'}")
+    elif re.search(r"property error", text, re.I) and not bad:
+        bad.append("property errors")
+    n_compared = len(re.findall(r"^Netlists ", text, re.M))
+    ok = len(finals) == 1 and final == "Circuits match uniquely." and not bad and n_compared > 0
+    what = final if ok else "; ".join([final] + bad + ([] if n_compared else ["no subcircuit compared"]))
+    return ok, what
 
 
 # ---------------------------------------------------------------- ngspice

@@ -261,8 +261,13 @@ taps inside the cells (the kit's `tapvpwrvgnd_1` provides them).
 Per cell (`make signoff [CELLS=...]`, `python -m flow.signoff_layout`): Magic `drc(full)` and the kit's
 KLayout deck (feol, beol, offgrid) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment
 array (the cell beside itself, its mirrors and kit `inv_1`, a flipped row above sharing the rail; double-height
-cells in two-row arrays), netgen LVS of the Magic extraction against the hand-written CDL (match only on
-`Circuits match uniquely.` with no property errors), and a KLayout XOR of diff, poly, li1 and met1 against every
+cells in two-row arrays), netgen LVS of the Magic extraction against the hand-written CDL (match only when
+netgen's one final result is `Circuits match uniquely.`, every subcircuit it compares says `Netlists match
+uniquely.` and no line names a property error: in a block's hierarchical report a subcell's W or L error shows
+only in that subcell's block and after the final result, `udon_audit/eda.py` `lvs_verdict`; the same verdict
+judges the blocks' LVS), with the CDL's `.subckt` line, and its `* Ports:` line, in the cell's declared port
+order: inputs, outputs, VGND VNB VPB VPWR (`cells/spec.py` `ports`; netgen pairs pins by name and passes two
+swapped ports, which a netlist instantiating the cell by position would wire wrongly), and a KLayout XOR of diff, poly, li1 and met1 against every
 kit cell of the same width (a cell equal to a kit cell fails). One exemption, stated here because the XOR would
 otherwise fail it: our four fill cells (`fill_1/2/4/8`) equal the kit's `fill_1/2/4/8` on diff, poly, li1 and
 met1 (and on nwell, mcon, hvtp, nsdm and psdm; they differ on npc and the boundary). A fill holds nothing but the
@@ -441,7 +446,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 |---|---|
 | unit | quick unit tests (no tool runs) |
 | build | every cell rebuilt from source; committed LEF equals the regenerated one |
-| layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
+| layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL and its declared port order, XOR vs every kit cell of the same width |
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (a number within 1e-6 of its unit, an energy within 1e-4 pJ, counts as equal: a fresh extraction moved energies by up to 1.8e-5 pJ and nothing else) (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute); the sequential family by `python -m characterization.seqlib --check`: every entry simulated afresh, each constraint search started from the 1 ps bracket its committed value lies in and searched whole where that bracket does not hold (`characterization/README.md`) |
@@ -451,11 +456,13 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss (the two corners at once) |
 | realblock | gcd_step and gcd through ORFS on udon_sc_hd, signed off (route, DRC 0/0, LVS, STA at 4 corners, GLS with SDF); the two designs at once (`--jobs 2`), so their ORFS runtimes overlap: `reports/realblock.md` (`make realblock`) runs one at a time |
 | figures | `reports/yield_kit.md`, `reports/yield_udon.md` and their digests equal a fresh run of the command each names (`python -m flow.yield_reports --check`); every README figure (a marked span, below) equals what its data gives; `reports/ppa.md` and the core datasheets equal what their writers make of `reports/ppa.json` and the committed Liberty; every datasheet's Devices section is its CDL's and no datasheet states a device model or size outside it |
+| lvscase | case c-lvs1 (`python -m flow.lvs_case`): each schematic damage applied alone to a copy of `cells/cdl` (a W and an L just past netgen's 1 % tolerance, two ports swapped in a `.subckt` line) fails the cell's LVS, and the W and L damages fail the LVS of every routed block of this run that places the cell (allcells, nrbl32, gcd, gcd_step), its reference rebuilt with the damaged CDLs against the block's own extraction; the undamaged cells and blocks pass |
 | slow | every damaged copy caught (tool-running tests; `python -m flow.testqueue`: one pytest process per test module, as many at once as the run has cores, and a module passes only when every test it holds ran and passed) |
 
-The issues' cases (c-cuts1, c-libpoints1, c-views1) are read from `../shared/cases/<name>` when that folder
-is beside the project (where the issues point), else from their copies in `tests/fixtures/cases/`
-(`flow/ci.py` `case`).
+The issues' cases (c-cuts1, c-libpoints1, c-lvs1, c-views1) are read from `../shared/cases/<name>` when that
+folder is beside the project (where the issues point), else from their copies in `tests/fixtures/cases/`
+(`flow/ci.py` `case`). A case runner given a case that holds no entry fails (exit 2, a line saying so): a case
+with nothing in it checks nothing.
 
 The sim column of the summary table comes from the sim stage (logic, clkgen2ph_1, conb_1) and from the nrbl
 stage (the four NRBL cells pass when the register walks at tt and ss). The run ends with a table cell x
