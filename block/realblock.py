@@ -221,7 +221,12 @@ def _where(gds, errors) -> dict:
         cells = sorted({n for box, n in boxes if box.contains(p)}) or ["top"]
         key = f"{e['rule'][:60]} @ {'/'.join(cells)}"
         out[key] = out.get(key, 0) + 1
-    return dict(sorted(out.items(), key=lambda kv: -kv[1])[:5])
+    return most_frequent(out)
+
+
+def most_frequent(counts: dict, n=5) -> dict:
+    """The n entries of {key: count} with the largest counts, largest first (ties in their given order)."""
+    return dict(sorted(counts.items(), key=lambda kv: -kv[1])[:n])
 
 
 def _cell_types(verilog: str) -> dict:

@@ -116,6 +116,11 @@ def plain_names(verilog: str, sdf: str) -> tuple:
     return verilog, sdf
 
 
+def slower_as_typical(sdf: str) -> str:
+    """OpenSTA writes (min::max); Icarus reads the typical value: the max (the slower) as typical."""
+    return re.sub(r"([-0-9.]+)::([-0-9.]+)", r"\1:\2:\2", sdf)
+
+
 def without_timingchecks(sdf: str) -> tuple:
     """(sdf without its TIMINGCHECK groups, how many): Icarus does not read them ("TIMINGCHECK not
     supported"); the cell models check setup, hold and width themselves ($setuphold, $width in their
@@ -140,9 +145,9 @@ def run(design: str, platform: str, routed_v: Path, sdf: Path | None, work: Path
     use_sdf, checks = (sdf if platform == "udon_sc_hd" else None), 0
     ref, ref_log = simulate(rtl(design), [], testbench(design, period, None), work, "rtl")
     cells, defines = models(platform)
-    if use_sdf:     # OpenSTA writes (min::max); Icarus reads the typical value: the max (the slower) as typical
+    if use_sdf:
         work.mkdir(parents=True, exist_ok=True)
-        text = re.sub(r"([-0-9.]+)::([-0-9.]+)", r"\1:\2:\2", use_sdf.read_text())
+        text = slower_as_typical(use_sdf.read_text())
         netlist, text = plain_names(routed_v.read_text(), text)
         text, checks = without_timingchecks(text)
         use_sdf, routed_v = work / use_sdf.name, work / routed_v.name

@@ -24,6 +24,11 @@ LOAD_J = (0, 2, 4, 6)
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
+def max_load(arc: dict) -> float:
+    """The largest load (pF) of an arc's tables as read back from the Liberty (libformat.read_cells)."""
+    return max(arc["cell_rise"][1])
+
+
 def sheet(cell, libs: dict, cmp: dict) -> str:
     w, h = size_um(cell)
     tt = libs["tt_025C_1v80"][cell.name]
@@ -34,7 +39,7 @@ def sheet(cell, libs: dict, cmp: dict) -> str:
     lines = [f"# {cell.name}\n",
              f"**Function:** `{out} = {cell.function}` (Liberty `{liberty_function(cell.function)}`)  ",
              f"**Size:** {w:.2f} x {h:.2f} um = {w * h:.4f} um2 ({round(w / 0.46)} unithd sites)  ",
-             f"**Drive:** {cell.drive}x; max load {max(tt['arcs'][arcs[0].key]['cell_rise'][1]):.4f} pF; "
+             f"**Drive:** {cell.drive}x; max load {max_load(tt['arcs'][arcs[0].key]):.4f} pF; "
              f"FO4 delay {o['fo4_ps']:.1f} ps at tt  ",
              f"**Kit cell of the same function and drive:** {kit_name}\n",
              datasheet_devices.section(cell.name) + "\n", "## Pins\n", "| pin | direction | capacitance (tt) |", "|---|---|---|"]

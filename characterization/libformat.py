@@ -97,6 +97,16 @@ def _when(arc, ind) -> str:
     return f'{ind}when : "{arc.when}";\n' if arc.when else ""
 
 
+def max_transition(tables) -> float:
+    """An output pin's max_transition: the largest entry of its transition tables (rows of numbers)."""
+    return max(v for rows in tables for r in rows for v in r)
+
+
+def max_capacitance(loads) -> float:
+    """An output pin's max_capacitance: the largest load of its tables' index."""
+    return max(loads)
+
+
 def cell_group(d: CellData, area: float) -> str:
     cell = d.cell
     out = [f'    cell ("{cell.name}") {{\n']
@@ -130,8 +140,8 @@ def cell_group(d: CellData, area: float) -> str:
         out.append(f'{i12}related_pin : "{arc.pin}";\n')
         out.append(_table("rise_power", POWER_TEMPLATE, d, arc.tables["rise_power"], i12))
         out.append(_when(arc, i12) + f"{i8}}}\n")
-    max_tr = max(max(max(r) for r in a.tables[t]) for a in d.arcs for t in ("rise_transition", "fall_transition"))
-    out.append(f"{i8}max_capacitance : {_n(d.loads[-1])};\n{i8}max_transition : {_n(max_tr)};\n"
+    max_tr = max_transition(a.tables[t] for a in d.arcs for t in ("rise_transition", "fall_transition"))
+    out.append(f"{i8}max_capacitance : {_n(max_capacitance(d.loads))};\n{i8}max_transition : {_n(max_tr)};\n"
                f'{i8}power_down_function : "(!VPWR + VGND)";\n'
                f'{i8}related_ground_pin : "VGND";\n{i8}related_power_pin : "VPWR";\n')
     for arc in d.arcs:

@@ -117,9 +117,10 @@ def _output_pin(s: Seq, d):
             if t in a["tables"]:
                 out.append(_tab(t, "power_outputs_1", d["slews"], a["tables"][t], i2, d["loads"]))
         out.append(f'{i2}related_pin : "{a["related"]}";\n{ind}}}\n')
-    max_tr = max(max(r) for a in d["arcs"] for t in ("rise_transition", "fall_transition") if t in a["tables"]
-                 for r in a["tables"][t])
-    out.append(f"{ind}max_capacitance : {_n(d['loads'][-1])};\n{ind}max_transition : {_n(max_tr)};\n"
+    max_tr = libformat.max_transition(a["tables"][t] for a in d["arcs"]
+                                      for t in ("rise_transition", "fall_transition") if t in a["tables"])
+    max_cap = libformat.max_capacitance(d["loads"])
+    out.append(f"{ind}max_capacitance : {_n(max_cap)};\n{ind}max_transition : {_n(max_tr)};\n"
                f'{ind}power_down_function : "(!VPWR + VGND)";\n{ind}related_ground_pin : "VGND";\n'
                f'{ind}related_power_pin : "VPWR";\n')
     for a in d["arcs"]:

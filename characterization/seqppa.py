@@ -85,6 +85,11 @@ def circuit(name) -> str:
     return re.sub(r" \([^()]*\d/\d[^()]*\)", "", text)
 
 
+def largest(table) -> float:
+    """The largest entry of a 3x3 constraint table (the datasheet's recovery and removal)."""
+    return max(map(max, table))
+
+
 def datasheet(s: Seq, datas: dict, area: tuple, kit: dict, ours_tt: dict, source) -> str:
     fn = (f"latch, Q = D while {s.clock} is high" if s.latch else
           f"Q = {'DE ? D : Q' if s.enable else 'D'} at {s.clock} rise" + (f"; {s.reset} = 0 clears Q" if s.reset else ""))
@@ -105,9 +110,8 @@ def datasheet(s: Seq, datas: dict, area: tuple, kit: dict, ours_tt: dict, source
         out.append(f"| {cn} | {f['ck_q_rise']:.4f} | {f['ck_q_fall']:.4f} | {f['setup']:.4f} | {f['hold']:.4f} | "
                    f"{mpw:.4f} | {f['leak']:.4f} |")
     if s.reset:
-        out += ["", f"{s.reset} (tt): recovery {max(map(max, d['constraints'][f'{s.reset}|{s.clock}|recovery_rising|rise_constraint'])):.4f} ns, "
-                f"removal {max(map(max, d['constraints'][f'{s.reset}|{s.clock}|removal_rising|rise_constraint'])):.4f} ns "
-                "(largest over the 3x3 slews)."]
+        rr = [largest(d["constraints"][f"{s.reset}|{s.clock}|{k}_rising|rise_constraint"]) for k in ("recovery", "removal")]
+        out += ["", f"{s.reset} (tt): recovery {rr[0]:.4f} ns, removal {rr[1]:.4f} ns (largest over the 3x3 slews)."]
     out += ["", "## Against the kit (tt, same bench; reports/ppa_seq.md)", "", "| figure | ours | kit |", "|---|---|---|"]
     out += [f"| {label} | {fmt.format(ours_tt[k])} | {fmt.format(kit[k])} |" for k, label, fmt in ROWS]
     return "\n".join(out) + "\n"

@@ -201,8 +201,8 @@ def _cells(names):
 
 def f_ppa_range(d, field, cells):
     """Range of ours against the kit cell extracted like ours over `cells`, and the cell at each end."""
-    pct = sorted((_pct(d.ppa[c]["ours"][field], d.ppa[c]["kit_pex"][field]), c) for c in _cells(cells))
-    (lo, c_lo), (hi, c_hi) = pct[0], pct[-1]
+    pct = [(_pct(d.ppa[c]["ours"][field], d.ppa[c]["kit_pex"][field]), c) for c in _cells(cells)]
+    (lo, c_lo), (hi, c_hi) = min(pct), max(pct)
     return f"{lo:+.1f} % ({c_lo}) to {hi:+.1f} % ({c_hi})"
 
 

@@ -43,20 +43,24 @@ def _short(cell):
     return cell.split("__", 1)[1] if cell.startswith(("udon_sc_hd__", "sky130_fd_sc_hd__")) else cell
 
 
+def quartiles(xs) -> dict:
+    """{"min", "p10", "median", "max"} of the values xs (in any order): the figures the reports quote."""
+    return dict(zip(("min", "p10", "median", "max"),
+                    (min(xs), sorted(xs)[len(xs) // 10], statistics.median(xs), max(xs))))
+
+
 def digest(name: str, rep: dict) -> dict:
     """The figures the Markdown report and the README quote, from the command's JSON."""
     cells = rep["cells"]
     single = [s for c in cells for s in c["single_cut"]]
     avoid = [s for s in single if s["second_cut_fits"]]
     kinds = sorted({s["joins"] for s in single})
-    quart = lambda xs: dict(zip(("min", "p10", "median", "max"),
-                                (min(xs), sorted(xs)[len(xs) // 10], statistics.median(xs), max(xs))))
     return {
         "command": RUNS[name][1], "threshold": rep["threshold"],
         "cells": len(cells), "pass": rep["summary"]["pass"], "fail": rep["summary"]["fail"],
         "rules": len(rep["rules"]), "margins_um": sorted({r["margin_um"] for r in rep["rules"]}),
-        "score": {k: round(v, 2) for k, v in quart([c["score"] for c in cells]).items()},
-        "margin_share": {k: round(v, 4) for k, v in quart([c["margin_share"] for c in cells]).items()},
+        "score": {k: round(v, 2) for k, v in quartiles([c["score"] for c in cells]).items()},
+        "margin_share": {k: round(v, 4) for k, v in quartiles([c["margin_share"] for c in cells]).items()},
         "fail_on_margin_alone": sum(c["verdict"] == "fail" and c["cut_share"] == 1 for c in cells),
         "connections": {v: {k: sum(c["connections"][v][k] for c in cells) for k in ("connections", "multi_cut")}
                         for v in ("licon", "mcon")},

@@ -114,14 +114,15 @@ def klayout_drc(gds: Path, top: str, workdir: Path | None = None, threads: int =
         errors = []
         for item in db.each_item():
             cat = db.category_by_id(item.category_id()).name()
-            box = None
-            for v in item.each_value():
-                b = _value_box(v)
-                if b:
-                    box = b if box is None else [min(box[0], b[0]), min(box[1], b[1]),
-                                                 max(box[2], b[2]), max(box[3], b[3])]
-            errors.append({"rule": cat, "box": box})
+            errors.append({"rule": cat, "box": union_box([b for b in map(_value_box, item.each_value()) if b])})
     return DrcResult("klayout", len(errors), errors)
+
+
+def union_box(boxes):
+    """[x1, y1, x2, y2] spanning every box (None for none): where a DRC error with several values is."""
+    if not boxes:
+        return None
+    return [min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)]
 
 
 def _flat_copy(gds, top, out: Path) -> Path:

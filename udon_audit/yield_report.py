@@ -140,11 +140,8 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
         ep = relaxed_pairs(cl, r)
         flagged += ep.edges().merged().length()
         perimeter += sum(cl[name].perimeter() for name in set(r.layers))
-        pairs = [[*_box_um(cl, e.bbox()), cl.um(e.distance())] for e in ep.each()]
-        relaxed[r.rule] = {"pairs": len(pairs),
-                           "below_kit": sum(p[4] < r.kit_um - 1e-9 for p in pairs),
-                           "min_um": min((p[4] for p in pairs), default=None),
-                           "edge_pairs": pairs}      # [x1, y1, x2, y2, distance] um
+        relaxed[r.rule] = relaxed_summary([[*_box_um(cl, e.bbox()), cl.um(e.distance())] for e in ep.each()],
+                                          r.kit_um)
     margin_share = 1 - flagged / perimeter if perimeter else 1.0
     raw = 100 * cut_share * margin_share
     score = round(raw, 2)
@@ -156,6 +153,13 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
             "cut_share": round(cut_share, 4), "margin_share": round(margin_share, 4),
             "connections": shares, "single_cut": single, "avoidable_single_cut": avoidable,
             "two_fit_if_moved": moved, "fits_if_grown": grown, "relaxed": relaxed}
+
+
+def relaxed_summary(pairs, kit_um) -> dict:
+    """One rule's edge pairs ([x1, y1, x2, y2, distance] um): how many, how many below the kit value, and the
+    smallest distance (None without pairs)."""
+    return {"pairs": len(pairs), "below_kit": sum(p[4] < kit_um - 1e-9 for p in pairs),
+            "min_um": min((p[4] for p in pairs), default=None), "edge_pairs": pairs}
 
 
 def _box_um(cl, b):

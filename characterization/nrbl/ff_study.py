@@ -85,6 +85,16 @@ def lowest_boot(tab, n):
     return round(v * 1e3, 1), node[2:-1]
 
 
+def lowest_output_mv(tab, n):
+    """The lowest value (mV) of any stage output o1..on over the run."""
+    return round(min(min(tab[f"v(o{k})"]) for k in range(1, n + 1)) * 1e3, 1)
+
+
+def stress_drift(finer, nom):
+    """The largest change of any device's oxide voltage between the nominal run and the finer ones (V)."""
+    return max((abs(x["stress"][d]["v"] - nom["stress"][d]["v"]) for x in finer for d in nom["stress"]), default=0)
+
+
 def idle_trace(tab, timing, k):
     """Stage k's G, D, Q, SO (mV) in the middle of each flat top and of the gap after it."""
     t = tab["time"]
@@ -128,10 +138,9 @@ def variant_run(nets, n, kind, work):
     cc = search.open_corner(vn, get_corner(CORNER), n)
     try:
         r, tab, st = _walk(cc, run.nominal(CORNER).with_(tokens=run.WALK_TOKENS), vn, n, run.NOMINAL_RELTOL)
-        outs = min((min(tab[f"v(o{k})"]), k) for k in range(1, n + 1))
         over = {d: s["v"] for d, s in st.items() if s["v"] > s["rating"]}
         return {"variant": kind, "walk": r["pass"], "lowest": lowest_boot(tab, n),
-                "lowest_output_mv": round(outs[0] * 1e3, 1),
+                "lowest_output_mv": lowest_output_mv(tab, n),
                 "iso": st["nrbl_stage XISO"]["v"], "en": st["nrbl_stage XEN"]["v"], "over": over}
     finally:
         cc.close()
@@ -186,7 +195,7 @@ def markdown(res):
     ringing = [d for d in devs if over(tol[0], d) and not over(nom, d)]
     still = [d for d in devs if over(nom, d)]
     finer = [x for x in tol if x["reltol"] < run.NOMINAL_RELTOL]
-    drift = max((abs(x["stress"][d]["v"] - nom["stress"][d]["v"]) for x in finer for d in nom["stress"]), default=0)
+    drift = stress_drift(finer, nom)
     var = {v["variant"]: v for v in res["variants"]}
     dev_only = var["devices only"]
     fail = next((v["vpwr"] for v in res["vpwr"] if not v["walk"]), None)

@@ -93,15 +93,20 @@ def overlap_sweep(c: Corner, nominal):
     return pts
 
 
+def sweep_bracket(sweep):
+    """(largest passing overlap or None, smallest failing overlap or None) of an overlap sweep (ns)."""
+    passing = [p["overlap_ns"] for p in sweep if p["pass"]]
+    failing = [p["overlap_ns"] for p in sweep if not p["pass"]]
+    return max(passing, default=None), min(failing, default=None)
+
+
 def min_gap(c: Corner, nominal, sweep):
-    """Gap < 0 is overlap. Bracket from the sweep: last pass, first fail."""
-    passing = [p for p in sweep if p["pass"]]
-    failing = [p for p in sweep if not p["pass"]]
-    if not failing:
-        return {"min_gap_ns": -sweep[-1]["overlap_ns"], "bracket_ns": None, "steps": 0,
-                "note": "no failure within the sweep"}
-    lo = -passing[-1]["overlap_ns"] * 1e-9 if passing else nominal.gap
-    hi = -failing[0]["overlap_ns"] * 1e-9
+    """Gap < 0 is overlap. Bracket from the sweep: the largest passing overlap, the smallest failing one."""
+    passed, failed = sweep_bracket(sweep)
+    if failed is None:
+        return {"min_gap_ns": -passed, "bracket_ns": None, "steps": 0, "note": "no failure within the sweep"}
+    lo = -passed * 1e-9 if passed is not None else nominal.gap
+    hi = -failed * 1e-9
     # bisection on the gap: lo (larger gap) passes, hi (smaller gap) fails; search on -gap
     a, b, steps = bisect(lambda x: c.ok(nominal.with_(gap=-x)), -lo, -hi, GAP_TOL)
     return {"min_gap_ns": -a * 1e9, "bracket_ns": [-a * 1e9, -b * 1e9], "steps": steps}

@@ -1,0 +1,1043 @@
+"""Every pick of a largest, smallest or worst value that is judged, reported (README spans, reports,
+datasheets) or written to Liberty or a view, held to the right extreme (issue 35).
+
+Each test gives its function unequal inputs in both orders and checks the extreme it picks, and where the
+function says where the extreme is (a device, a cell, a table point), that place. Where the figure is also
+in committed data, the figure is recomputed here from the data itself.
+
+The inventory at the end (PICKS) names every min()/max() call, .min()/.max() and sorted(...)[0]/[-1] of the
+project's Python, per function: the tests that hold it, or why it is not a figure. A new pick fails
+test_every_pick_is_in_the_inventory until it is listed, and test_each_pick_fails_its_tests_when_min_and_max_
+change_places exchanges min and max in each listed pick, one at a time (in memory, on the function
+recompiled from its source), and requires one of its tests to fail. Tests named in PICKS take no fixtures."""
+import ast
+import importlib
+import json
+import re
+import statistics
+import tempfile
+from contextlib import contextmanager
+from pathlib import Path
+from types import SimpleNamespace
+from unittest import mock
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB = ROOT / "cells" / "views" / "lib"
+
+
+def both(xs):
+    """The inputs in their order and reversed (a list or the items of a dict)."""
+    if isinstance(xs, dict):
+        return [dict(xs), dict(reversed(list(xs.items())))]
+    return [list(xs), list(reversed(xs))]
+
+
+# ---------------------------------------------------------------- README figures and the unmet list
+def test_oxide_figure_is_the_largest_voltage_and_its_device():
+    from flow import figures
+    for stress in both({"nrbl_stage XCB": {"v": 1.36}, "nrbl_stage XISO": {"v": 1.84}, "nrbl_in XA": {"v": 0.9}}):
+        d = SimpleNamespace(json=lambda name, s=stress: {"corners": {"tt": {"stress": s}}})
+        assert figures.f_oxide(d, "tt") == "1.84 V (nrbl_stage XISO)"
+
+
+def test_oxide_over_rating_is_the_largest_excess_and_its_device():
+    """The largest v - rating, not the largest v: XG (5.1 V of 5.5) is the highest voltage, XISO the most over."""
+    from flow import measures
+    for stress in both({"nrbl_stage XISO": {"v": 1.99, "rating": 1.95}, "nrbl_stage XCB": {"v": 1.90, "rating": 1.95},
+                        "nrbl_end XG": {"v": 5.1, "rating": 5.5}}):
+        ctx = SimpleNamespace(json=lambda rel, s=stress: {"corners": {"ff": {"stress": s}}})
+        over, text = measures.nrbl_oxide_over_v(ctx, "ff")
+        assert over == pytest.approx(0.04) and text.startswith("+0.040 V (nrbl_stage XISO: 1.990 V")
+
+
+def test_ppa_range_runs_from_the_smallest_to_the_largest_difference():
+    from flow import figures
+    rows = {"a1": (90.0, 100.0), "b2": (105.0, 100.0), "c3": (120.0, 100.0), "d4": (99.0, 100.0)}
+    for cells in both(list(rows)):
+        d = SimpleNamespace(ppa={c: {"ours": {"fo4_ps": o}, "kit_pex": {"fo4_ps": k}} for c, (o, k) in rows.items()})
+        assert figures.f_ppa_range(d, "fo4_ps", " ".join(cells)) == "-10.0 % (a1) to +20.0 % (c3)"
+
+
+def test_yield_quartiles():
+    from flow import yield_reports
+    xs = [0.91, 0.8177, 0.95, 0.99, 0.85, 0.93, 0.97, 0.88, 0.9938, 0.90, 0.86, 0.96]
+    for order in both(xs):
+        q = yield_reports.quartiles(order)
+        assert (q["min"], q["p10"], q["max"]) == (0.8177, 0.85, 0.9938) and q["median"] == pytest.approx(0.92)
+
+
+def _readme_spans(name):
+    text = (ROOT / "README.md").read_text()
+    return [(m[1].split(" | "), m[2]) for m in re.finditer(r"<!--fig (.*?)-->(.*?)<!--/fig-->", text)
+            if m[1].split(" | ")[0] == name]
+
+
+def test_readme_oxide_spans_are_the_largest_of_the_nrbl_report():
+    nrbl = json.loads((ROOT / "reports" / "nrbl.json").read_text())
+    spans = _readme_spans("oxide")
+    assert len(spans) >= 2
+    for (_, corner), text in spans:
+        stress = nrbl["corners"][corner]["stress"]
+        top = max(x["v"] for x in stress.values())
+        m = re.fullmatch(r"(\S+) V \((.+)\)", text)
+        assert m and float(m[1]) == round(top, 2) and stress[m[2]]["v"] == top, (corner, text)
+
+
+def test_readme_ppa_ranges_are_the_extremes_of_the_ppa_report():
+    from flow import figures
+    ppa = {r["ours"]["cell"].split("__")[1]: r for r in json.loads((ROOT / "reports" / "ppa.json").read_text())}
+    spans = _readme_spans("ppa_range")
+    assert len(spans) >= 2
+    for (_, field, cells), text in spans:
+        pct = {c: 100 * (ppa[c]["ours"][field] / ppa[c]["kit_pex"][field] - 1) for c in figures._cells(cells)}
+        lo, hi = min(pct.values()), max(pct.values())
+        m = re.fullmatch(r"(\S+) % \((\S+)\) to (\S+) % \((\S+)\)", text)
+        assert m and float(m[1]) == round(lo, 1) and float(m[3]) == round(hi, 1), (field, text)
+        assert pct[m[2]] == lo and pct[m[4]] == hi, (field, text)
+
+
+def test_yield_report_of_our_cells_states_the_extremes_of_its_cells():
+    """reports/yield_udon.json lists every cell: its min, p10, median and max are those of the rows."""
+    d = json.loads((ROOT / "reports" / "yield_udon.json").read_text())
+    assert d["cells"] == len(d["cells_listed"])
+    for key, col, nd in (("score", "score", 2), ("margin_share", "M", 4)):
+        xs = sorted(r[col] for r in d["cells_listed"])
+        assert d[key]["min"] == xs[0] and d[key]["max"] == xs[-1] and d[key]["p10"] == xs[len(xs) // 10], key
+        assert d[key]["median"] == pytest.approx(statistics.median(xs), abs=10 ** -nd), key
+
+
+# ---------------------------------------------------------------- Liberty
+def test_output_limits_are_the_largest_transition_and_load():
+    from characterization import libformat
+    rise, fall = [[0.02, 0.3, 1.1], [0.05, 0.4, 1.3]], [[0.01, 0.2, 0.9], [0.03, 0.25, 0.8]]
+    for tables in both([rise, fall]):
+        assert libformat.max_transition(tables) == 1.3
+    for loads in both([0.0005, 0.013, 0.0017, 0.13]):
+        assert libformat.max_capacitance(loads) == 0.13
+
+
+def _stated(text, attr):
+    """Values of `attr` in the output pin of a written cell (the input pins state max_transition 1.5)."""
+    out = text[text.index('direction : "output"'):]
+    return [float(v) for v in re.findall(rf"\b{attr} : ([-0-9.e]+);", out)]
+
+
+def _tables(rise_peak, fall_peak):
+    base = [[0.01, 0.1, 0.5], [0.02, 0.2, 0.6]]
+    return {"rise_transition": [base[0], base[1][:2] + [rise_peak]], "fall_transition": [base[0], [fall_peak, 0.2, 0.6]],
+            "cell_rise": base, "cell_fall": base, "rise_power": base, "fall_power": base}
+
+
+def test_core_liberty_writer_states_the_largest_transition_and_load():
+    from characterization import libformat, nldm
+    from characterization.cellset import select
+    (cell,) = select(["nand2_1"])
+    for peaks in both([(1.2, 0.7), (0.9, 1.4)]):        # the largest in B's fall table, then in A's
+        arcs = [nldm.Arc(p, {}, "negative_unate", _tables(*pk), {"rise": 0.002, "fall": 0.002})
+                for p, pk in zip(cell.inputs, peaks)]
+        d = nldm.CellData(cell, None, (0.01, 0.5), (0.0005, 0.0017, 0.0101), arcs,
+                          {s: 1.0 for s in nldm.states(cell)})
+        text = libformat.cell_group(d, 3.75)
+        assert _stated(text, "max_transition") == [1.4] and _stated(text, "max_capacitance") == [0.0101]
+
+
+def test_seq_liberty_writer_states_the_largest_transition_and_load():
+    from characterization import seqlib
+    for peaks in both([(1.2, 0.7), (0.9, 1.4)]):
+        arcs = [{"tables": _tables(*pk), "related": "CLK", "sense": "non_unate", "type": t}
+                for pk, t in zip(peaks, ("rising_edge", "clear"))]
+        text = seqlib._output_pin(None, {"arcs": arcs, "slews": [0.01, 0.5], "loads": [0.0005, 0.0017, 0.0101]})
+        assert _stated(text, "max_transition") == [1.4] and _stated(text, "max_capacitance") == [0.0101]
+
+
+def test_committed_liberty_output_limits_are_the_largest_of_their_tables():
+    """Every output pin of the committed Liberty files that states max_transition / max_capacitance states
+    the largest entry of its rise/fall_transition tables and the largest load of their index."""
+    from udon_audit.liberty import read_tree
+    nums = lambda s: [float(x) for x in s.split(",")]
+    checked = 0
+    for f in sorted(LIB.glob("*.lib")):
+        for cell in (c for lib in read_tree(f).groups for c in lib.groups if c.kind == "cell"):
+            for pin in (p for p in cell.groups if p.kind == "pin" and p.attr("direction") == "output"):
+                tabs = [dict(t.complex) for g in pin.groups if g.kind == "timing" for t in g.groups
+                        if t.kind in ("rise_transition", "fall_transition") and "index_2" in dict(t.complex)]
+                if pin.attr("max_transition") is None and not tabs:
+                    continue
+                where = f"{f.name} {cell.args[0]} {pin.args[0]}"
+                assert tabs and float(pin.attr("max_transition")) == max(v for t in tabs for r in t["values"]
+                                                                         for v in nums(r)), where
+                assert float(pin.attr("max_capacitance")) == max(v for t in tabs for v in nums(t["index_2"][0])), where
+                checked += 1
+    assert checked > 100
+
+
+def test_seq_constraint_table_takes_the_largest_value_of_each_point():
+    """Several searches at one table point (e.g. Q rising and falling): the table holds the largest value
+    found; a search that found no value does not count."""
+    from characterization import seqchar
+    found = {"a0": ("value", 0.11), "b0": ("value", 0.31), "a1": ("value", -0.05), "b1": ("value", -0.02),
+             "a2": ("value", 0.2), "b2": ("none", 9.0)}
+    searches = [SimpleNamespace(pin="D", related="CLK", ttype="setup_rising", table="rise_constraint", index=(k,),
+                                tag=f"{s}{k}") for k in range(3) for s in "ab"]
+    for order in both(searches):
+        assert seqchar.constraint_tables(order, found) == {"D|CLK|setup_rising|rise_constraint": [0.31, -0.02, 0.2]}
+
+
+def test_liberty_compare_tolerance_is_relative_to_the_larger_number():
+    """0.1 % of the larger of the two: 1.0010005 is within it of 1.0 (0.1 % of 1.0 alone would not be);
+    near zero the floor: 1e-6 apart passes however small both are."""
+    from characterization import libformat
+    for near, far in (([1.0, 1.0010005], [1.0, 1.0010015]), ([1e-9, 1.0e-6], [1e-9, 1.002e-6])):
+        assert all(libformat.close(x, y) for x, y in both(near))
+        assert not any(libformat.close(x, y) for x, y in both(far))
+
+
+def test_physical_decap_leakage_is_never_below_zero():
+    """A decap's supply power (nW) is written as its leakage, a negative measurement as 0."""
+    from characterization import physical as P
+    for pw in both([0.7, -0.5]):
+        r = {f"pw_{s}": v for s, v in zip(P.DECAPS, pw)}
+        r.update({f"leak_{P.DIODE}": 1.0, f"cpin_{P.DIODE}": 1.0})
+        text = P.liberty("tt_025C_1v80", r)
+        leak = [float(x) for x in re.findall(r"^\s*cell_leakage_power : (\S+);", text, re.M)]
+        assert leak[:2] == [max(v, 0.0) for v in pw]
+
+
+# ---------------------------------------------------------------- reports, datasheets, views
+def _seq_data(setup, hold):
+    z = [[0.0] * 7 for _ in range(7)]
+    con = {f"D|CLK|{k}_rising|{e}_constraint": [[v] + [0.0] * 2] + [[0.0] * 3] * 2
+           for k, vals in (("setup", setup), ("hold", hold)) for e, v in zip(("rise", "fall"), vals)}
+    tables = {t: z for t in ("cell_rise", "cell_fall", "rise_power", "fall_power")}
+    return {"arcs": [{"type": "rising_edge", "tables": tables}],
+            "constraints": con, "clock_power": {"rise_power": [0.0] * 7, "fall_power": [0.0] * 7},
+            "leakage": [{"nw": 1.0}], "caps": {"CLK": {"rise": 0.001, "fall": 0.001}}}
+
+
+def test_seq_setup_and_hold_figures_are_the_worse_data_edge():
+    from characterization import seqppa
+    from characterization.seqcells import Seq
+    s = Seq("dfxtp_1", "CLK")
+    for setup, hold in zip(both([0.12, 0.27]), both([-0.04, -0.09])):
+        f = seqppa.figures(s, _seq_data(setup, hold), 20.0)
+        assert (f["setup"], f["hold"]) == (0.27, -0.04)
+
+
+def test_seq_datasheet_recovery_and_removal_are_the_largest_entries():
+    from characterization import seqppa
+    table = [[0.10, 0.12, 0.08], [0.21, 0.19, 0.11], [0.05, 0.02, 0.17]]
+    for rows in both(table):
+        assert seqppa.largest(rows) == seqppa.largest([r[::-1] for r in rows]) == 0.21
+
+
+def _seq_tt():
+    from characterization import libformat
+    return libformat.read_cells(LIB / "udon_sc_hd_seq__tt_025C_1v80.lib")
+
+
+def test_seq_report_setup_and_hold_are_the_worse_edge_in_the_liberty():
+    """reports/ppa_seq.md, ours: setup and hold are the larger of the rise and fall constraint at the
+    smallest slews (entry [0][0]) of the committed tt Liberty."""
+    lib = _seq_tt()
+    text = (ROOT / "reports" / "ppa_seq.md").read_text()
+    sections = re.findall(r"^## (\S+) vs .*?\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    assert len(sections) >= 5
+    for short, body in sections:
+        groups = lib[f"udon_sc_hd__{short}"]["groups"]
+        for kind in ("setup", "hold"):
+            worst = max(v[2][0][0] for k, v in groups.items() if k[0] == "D" and k[2].startswith(kind + "_"))
+            assert re.search(rf"^\| {kind} ns \| (\S+) \|", body, re.M)[1] == f"{worst:.4f}", (short, kind)
+
+
+def test_seq_datasheet_recovery_and_removal_are_the_largest_in_the_liberty():
+    lib, n = _seq_tt(), 0
+    for name, cell in lib.items():
+        for k, v in cell["groups"].items():
+            if k[2] in ("recovery_rising", "removal_rising"):
+                sheet = (ROOT / "cells" / "datasheets" / f"{name}.md").read_text()
+                assert f"{k[2].split('_')[0]} {max(map(max, v[2])):.4f} ns" in sheet, (name, k)
+                n += 1
+    assert n >= 2
+
+
+def test_core_datasheets_state_the_largest_load_of_the_liberty():
+    from characterization import libformat
+    lib = libformat.read_cells(LIB / "udon_sc_hd__tt_025C_1v80.lib")
+    sheets = sorted((ROOT / "cells" / "datasheets").glob("udon_sc_hd__*.md"))
+    stated = {f.stem: re.search(r"max load (\S+) pF", f.read_text()) for f in sheets}
+    stated = {c: float(m[1]) for c, m in stated.items() if m}
+    assert len(stated) > 20
+    for cell, load in stated.items():
+        lib_cell = lib.get(cell) or libformat.read_cells(LIB / "udon_sc_hd_clocking__tt_025C_1v80.lib")[cell]
+        assert load == round(max(v for a in lib_cell["arcs"].values() for v in a["cell_rise"][1]), 4), cell
+
+
+def test_datasheet_max_load_is_the_largest_load():
+    from characterization import datasheet
+    for loads in both([0.0005, 0.0017, 0.0101, 0.0033]):
+        assert datasheet.max_load({"cell_rise": ([0.01, 0.5], loads, [])}) == 0.0101
+
+
+def test_seq_verilog_limit_is_the_largest_table_and_never_negative():
+    """$setuphold and the like: the larger of the rise and fall tables at the point read, 0 when both are < 0."""
+    from characterization import seqverilog
+    idx = (0.01, 0.1224745, 0.5)
+
+    def limit(rise, fall):
+        tables = {"rise_constraint": rise, "fall_constraint": fall}
+        groups = {("D", "CLK", "setup_rising", t): (idx, idx, [[v] * 3] * 3) for t, v in tables.items()}
+        return seqverilog.constraint({"tt": {"c": {"groups": groups}}}, "tt", "c", "D", "CLK", "setup_rising")
+    for rise, fall in both([0.12, 0.3]):
+        assert limit(rise, fall) == pytest.approx(0.3)
+    for rise, fall in both([-0.12, -0.3]):
+        assert limit(rise, fall) == 0.0
+
+
+def test_resim_report_names_the_largest_deviation_and_where():
+    from characterization import resim
+    rows = [("udon_sc_hd__inv_1", [3, 3], 0.012), ("udon_sc_hd__buf_2", [6, 0], 0.071),
+            ("udon_sc_hd__inv_4", [0, 6], 0.03)]
+    for order in both(rows):
+        res = [{"cell": c, "rows": [{"table": "cell_rise", "point": p, "err": e, "ok": True}]} for c, p, e in order]
+        md = resim.summary_md(res, SimpleNamespace(corner="tt"), [])
+        assert "| cell_rise | 3 | 7.10 % | buf_2 (6, 0) | 2 | 0 |" in md
+
+
+@contextmanager
+def _deck_caught():
+    """eda.ngspice replaced: the deck text is kept (box["deck"]) and the run stops there."""
+    box = {}
+
+    def keep(text, **kw):
+        box["deck"] = text
+        raise RuntimeError("deck kept")
+    with mock.patch("udon_audit.eda.ngspice", keep):
+        yield box
+
+
+def test_resim_deck_runs_to_the_latest_end_at_the_finest_step():
+    """One deck for several points: its .tran runs to the latest end of any point at the step of the
+    fastest output edge (a twentieth of it, at least 0.25 ps)."""
+    from characterization import nldm, resim
+    from characterization.cellset import select
+    (cell,) = select(["inv_1"])
+    arc = nldm.arcs_of(cell)[0]
+    net = ROOT / "cells" / "cdl" / f"{cell.name}.cdl"
+    points = [(0.01, 0.0005, 0.2), (1.5, 0.05, 0.02)]
+    end = max(nldm.timing(cell, s * 1e-9, ld * 1e-12)[2] for s, ld, _ in points)
+    for order in both(points):
+        with _deck_caught() as box, pytest.raises(RuntimeError, match="deck kept"):
+            resim.simulate_points(cell, net, _corner(), arc, order)
+        assert re.search(r"^\.tran (\S+) (\S+)$", box["deck"], re.M).groups() == ("1e-12", f"{end:.6g}")
+
+
+def _corner():
+    from characterization.corners import corner
+    return corner("tt_025C_1v80")
+
+
+def test_resim_takes_the_step_from_the_shorter_transition_of_the_point():
+    from characterization import libformat, resim
+    from characterization.cellset import select
+    (cell,) = select(["inv_1"])
+    lib = libformat.read_cells(LIB / "udon_sc_hd__tt_025C_1v80.lib")[cell.name]
+    for rise, fall in both([0.031, 0.087]):
+        groups = dict(lib["groups"])
+        for t, v in (("rise_transition", rise), ("fall_transition", fall)):
+            key = ("Y", "A", "combinational", t)
+            rows = [list(r) for r in groups[key][2]]
+            rows[3][3] = v
+            groups[key] = (*groups[key][:2], rows)
+        got = {}
+
+        def sim(cell_, net, c, arc, pts):
+            got["edges"] = [p[2] for p in pts]
+            return [{t: 1.0 for t in resim.CHECKED} for _ in pts]
+        with mock.patch.object(resim, "simulate_points", sim):
+            resim.resim_cell(cell, {cell.name: {**lib, "groups": groups}}, _corner(), netlist="x")
+        assert got["edges"] == [0.031]
+
+
+def test_seq_resim_checks_the_largest_setup_entry_and_where_it_is():
+    from characterization import seqresim
+    from characterization.seqcells import Seq
+    s = Seq("dfxtp_1", "CLK")
+    q = {("Q", "CLK", "rising_edge", "cell_rise"): ([0.1] * 7, [0.01] * 7, [[0.2] * 7] * 7)}
+    for (t, a, b), other in both([("rise_constraint", 2, 1), ("fall_constraint", 0, 2)]):
+        tables = {k: [[0.1, 0.12, 0.05], [0.08, 0.11, 0.09], [0.07, 0.1, 0.06]]
+                  for k in ("rise_constraint", "fall_constraint")}
+        tables[t][a][b], tables[other[0]][other[1]][other[2]] = 0.42, 0.30
+        groups = {**q, **{("D", "CLK", "setup_rising", k): ([0.01] * 3, [0.01] * 3, v) for k, v in tables.items()}}
+        seen = {}
+
+        def setup_check(s_, net, c, t_ns, edge, slew_a, slew_b):
+            seen.update(t_ns=t_ns, edge=edge)
+            return {"ref": 1.0, "p": 1.0, "m": None}
+        with mock.patch.object(seqresim, "clock_to_q", lambda *x: {}), \
+                mock.patch.object(seqresim, "setup_check", setup_check):
+            r = seqresim.resim_cell(s, {s.name: {"groups": groups}}, None, None)
+        assert seen == {"t_ns": 0.42, "edge": t.split("_")[0]} and r["rows"][-1]["what"].endswith(f"{t} [{a}][{b}]")
+
+
+def test_seq_sequence_check_reports_the_largest_settled_current():
+    from characterization import seqsim
+    from characterization.seqcells import Seq
+    s = Seq("dfxtp_1", "CLK")
+    for cur in both([2e-7, -5e-7, 1e-7]):
+        log = "\n".join(f"q0_{k} = 1.79\ni0_{k} = {i:g}" for k, i in enumerate(cur))
+        r = seqsim.judge(0, s, [1, 1, 1], log, 1.8)
+        assert r["ok"] and r["max_static_ua"] == pytest.approx(0.5)
+
+
+# ---------------------------------------------------------------- NRBL acceptance
+def _stage_nets(tmp):
+    """One-device cells (tests/test_gate_limits.py CELL_DEVICE) written to tmp."""
+    from characterization.nrbl import register
+    from test_gate_limits import CELL_DEVICE
+    nets = {}
+    for c, dev in CELL_DEVICE.items():
+        ports = register.eda.subckt_ports(register.schematic_netlists()[c], register.full(c))
+        nets[c] = Path(tmp) / f"{c}.spice"
+        nets[c].write_text(f".subckt {register.full(c)} {' '.join(ports)}\n{dev}\n.ends\n")
+    return nets
+
+
+def _stress(**waves):
+    """Oxide stress of a 2-stage register of one-device cells: every node 0 V over 4 samples but `waves`.
+    Each stage's device XB has its gate on the stage clock, drain on its output, source on its precharge node."""
+    from characterization.nrbl import stress
+    names = ["phi1", "phi2", "sin", "vpwr", "o1", "o2", "b1", "b2", "b3"]
+    tab = {"time": [0.0, 1e-6, 2e-6, 3e-6], **{f"v({n})": waves.get(n, [0.0] * 4) for n in names}}
+    with tempfile.TemporaryDirectory() as tmp:
+        return stress.device_stress(tab, _stage_nets(tmp), 2)
+
+
+def test_oxide_stress_is_the_largest_over_the_run_and_the_instances():
+    """Stage 1's device at 1.0 V (t = 1 us), stage 2's at 1.5 V (t = 3 us), and the other way round: the role
+    carries the larger, with the instance and time where it is."""
+    for (v1, v2), (where, t) in zip(both([1.0, 1.5]), (("s2", 3.0), ("s1", 1.0))):
+        s = _stress(o1=[0.0, v1, 0.0, 0.0], o2=[0.0, 0.0, 0.0, v2])["nrbl_stage XB"]
+        assert (s["v"], s["where"], s["time_us"]) == (1.5, where, t)
+
+
+def test_oxide_stress_takes_the_larger_of_drain_and_source():
+    for d, s in both([0.8, 1.3]):
+        assert _stress(o1=[0.0, d, 0.0, 0.0], b1=[0.0, s, 0.0, 0.0])["nrbl_stage XB"]["v"] == 1.3
+
+
+def test_window_max_is_the_highest_value_in_the_window():
+    from characterization.nrbl import judge
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    for v in both([0.0, 0.4, 2.0, 1.0, 0.0]):
+        assert judge.window_max(t, v, (0.5, 3.5)) == 2.0
+    assert judge.window_max(t, [0.0, 1.0, 3.0, 1.0, 0.0], (1.5, 1.75)) == pytest.approx(2.5)   # no sample inside
+
+
+def test_walk_reports_the_lowest_own_output():
+    from characterization.nrbl import judge
+    from test_nrbl_unit import N, T, table
+    for hi, lo in both([1.8, 1.65]):
+        r = judge.judge(table(lambda k, ph: (hi if k % 2 else lo) if k == ph else 0.0), T, N)
+        assert r["pass"] and r["min_swing"] == pytest.approx(1.65 / 1.8)
+
+
+def test_walk_reports_the_highest_other_output():
+    from characterization.nrbl import judge
+    from test_nrbl_unit import N, T, table
+    for a, b in both([0.3, 0.6]):
+        level = lambda k, ph: 1.8 if k == ph else a if k == ph + 1 else b if k == ph + 2 else 0.0
+        r = judge.judge(table(level), T, N)
+        assert r["pass"] and r["worst_other"] == pytest.approx(0.6 / 1.8)
+
+
+def test_walk_reports_the_highest_other_output_after_its_turn():
+    """Nothing else in the stage phases: output 2 at 0.5 V two phases after its turn (below Vclk / 2)."""
+    from characterization.nrbl import judge
+    from test_nrbl_unit import N, T, table
+    r = judge.judge(table(lambda k, ph: 1.8 if k == ph else 0.5 if (k, ph) == (2, N + 2) else 0.0), T, N)
+    assert r["pass"] and r["worst_other"] == pytest.approx(0.5 / 1.8)
+
+
+def test_walk_reports_the_highest_boot_node():
+    from characterization.nrbl import judge
+    from test_nrbl_unit import N, T, table
+    for g, b in both([2.8, 3.1]):
+        tab = table()
+        tab["v(xs2.g)"] = [g if i == 4 else 1.0 for i in range(len(tab["time"]))]
+        tab["v(b3)"] = [b if i == 7 else x for i, x in enumerate(tab["v(b3)"])]
+        assert judge.judge(tab, T, N)["boot_max"] == 3.1
+
+
+def test_log_bisection_narrows_to_its_ratio_either_way():
+    from characterization.nrbl import search
+    lo, hi, steps = search.bisect(lambda x: x <= 3.0, 1.0, 100.0, 1.25, log=True)
+    assert lo <= 3.0 < hi and hi / lo <= 1.25 and steps > 0
+    lo, hi, steps = search.bisect(lambda x: x >= 3.0, 100.0, 1.0, 1.25, log=True)
+    assert hi < 3.0 <= lo and lo / hi <= 1.25 and steps > 0
+
+
+def test_overlap_bracket_is_the_largest_pass_and_the_smallest_failure():
+    from characterization.nrbl import search
+    sweep = [{"overlap_ns": ov, "pass": ov < 100} for ov in (0.0, 10.0, 50.0, 250.0, 500.0)]
+    for order in both(sweep):
+        assert search.sweep_bracket(order) == (50.0, 250.0)
+        assert search.min_gap(None, None, [p for p in order if p["pass"]])["min_gap_ns"] == -50.0
+
+
+def test_ff_study_lowest_nodes_and_largest_drift():
+    from characterization.nrbl import ff_study
+    n = 2
+    for lows in both([-0.030, -0.045, 0.01, -0.002]):
+        tab = {f"v({x})": [0.5, v, 1.0] for x, v in zip(("xs1.g", "xs2.g", "b1", "b2"), lows)}
+        node = ("xs1.g", "xs2.g", "b1", "b2")[lows.index(-0.045)]
+        assert ff_study.lowest_boot(tab, n) == (-45.0, node)
+    for outs in both([-0.0125, 0.003]):
+        assert ff_study.lowest_output_mv({"v(o1)": [1.8, outs[0]], "v(o2)": [outs[1], 1.7]}, n) == -12.5
+    nom = {"stress": {"a": {"v": 1.90}, "b": {"v": 1.80}}}
+    runs = [{"stress": {"a": {"v": 1.902}, "b": {"v": 1.80}}}, {"stress": {"a": {"v": 1.90}, "b": {"v": 1.79}}}]
+    for finer in both(runs):
+        assert ff_study.stress_drift(finer, nom) == pytest.approx(0.01)
+
+
+def test_timing_period_takes_the_longest_low_gap():
+    from characterization.nrbl.clocks import Timing
+    for gap, stretch in both([20e-9, 1e-6]):
+        t = Timing(vclk=1.8, th=5e-6, gap=gap, tr=2e-9, stretch=stretch)
+        assert t.period == pytest.approx(2 * (5e-6 + 4e-9 + 1e-6))
+
+
+# ---------------------------------------------------------------- pass/fail judges
+def test_clkgen_judged_on_its_smallest_gap():
+    from characterization import clkgen
+    gaps = ("gap12", "gap21", "ckgap12", "ckgap21")
+    for g in gaps:
+        for low, high in both([140.0, 400.0]):
+            r = {k: (low if k == g else high) for k in gaps}
+            assert (clkgen.failures({"tt": r}) != []) is (min(r.values()) < 150.0), (g, r)
+
+
+def test_tie_judged_on_its_larger_drop():
+    from characterization import tie
+    net = ROOT / "cells" / "cdl" / "udon_sc_hd__conb_1.cdl"
+    for dhi, dlo in both([3.0, 25.0]):
+        assert len(tie.failures({"tt": {"dhi": dhi, "dlo": dlo}}, net)) == 1
+    assert tie.failures({"tt": {"dhi": 3.0, "dlo": 19.0}}, net) == []
+
+
+def test_tap_distance_judged_at_the_diff_point_farthest_from_its_nearest_side():
+    """A diff from 13.5 to 14.5 um in a 40 um cell (or its mirror image) reaches 14.5 um from its nearest
+    side: a finding; one from 13.0 to 13.9 um does not."""
+    from test_gate_limits import _wells
+    w = 40000
+    for a, b in ((13500, 14500), (w - 14500, w - 13500)):
+        assert _wells((a, 500, b, 900), width=w) == ["wells.tap_distance"]
+    for a, b in ((13000, 13900), (w - 13900, w - 13000)):
+        assert _wells((a, 500, b, 900), width=w) == []
+
+
+def test_lef_antenna_tolerance_is_the_larger_of_its_floor_and_its_share():
+    """0.1 % of the GDS area or 1e-4 um2, whichever is larger: both cases within, both just past."""
+    from udon_audit.checks import lef_gds
+    for gds, lef, ok in ((1.0, 1.0009, True), (1.0, 1.0011, False), (0.01, 0.01009, True), (0.01, 0.01011, False)):
+        pin = SimpleNamespace(name="A", use="SIGNAL", antenna_gate=lef, antenna_diff=0.5)
+        with mock.patch.object(lef_gds.antenna, "pin_areas", lambda *a: {"A": (gds, 0.5)}):
+            found = lef_gds._antenna(SimpleNamespace(layout=None, cell=lambda n: None),
+                                     SimpleNamespace(pins={"A": pin}), "c", None)
+        assert (found == []) is ok, (gds, lef)
+
+
+def test_lef_reader_keeps_the_largest_antenna_area_and_orders_rect_corners():
+    from udon_audit.lef import parse_lef
+    base = ("MACRO m\n  PIN A\n    USE SIGNAL ;\n    {}\n    PORT\n      LAYER li1 ;\n        RECT {} ;\n    END\n"
+            "  END A\nEND m\n")
+    for lines in both(["ANTENNAGATEAREA 0.1 ;", "ANTENNAGATEAREA 0.3 LAYER met1 ;", "ANTENNAGATEAREA 0.2 ;"]):
+        for rect in ("0.1 0.2 0.5 0.9", "0.5 0.9 0.1 0.2"):
+            pin = parse_lef(base.format(" ".join(lines), rect)).macros["m"].pins["A"]
+            assert pin.antenna_gate == 0.3 and pin.shapes("li1")[0].bbox == (0.1, 0.2, 0.5, 0.9)
+
+
+def test_rank_worst_class_is_the_smallest_and_worst_cells_come_first():
+    from udon_audit import rank
+    cells = {"a": ["grid.pin_off_track", "magic:met5.2", "lef_gds.antenna_gate"],   # classes 4, 1, 3
+             "b": ["lef_gds.antenna_gate", "grid.pin_off_track"]}                    # classes 3, 4
+    for names in both(list(cells)):
+        for flip in (False, True):
+            rules = {c: cells[c][::-1] if flip else cells[c] for c in names}
+            doc = {"cells": {c: {"checks": {"x": {"findings": [{"rule": r} for r in rs]}}} for c, rs in rules.items()}}
+            assert [(r["cell"], r["worst"]) for r in rank.rank_cells(doc)] == [("a", 1), ("b", 3)]
+
+
+def test_yield_rule_states_its_smallest_distance():
+    from udon_audit import yield_report
+    pairs = [[0, 0, 1, 1, 0.20], [0, 0, 1, 1, 0.15], [0, 0, 1, 1, 0.30]]
+    for order in both(pairs):
+        r = yield_report.relaxed_summary(order, 0.17)
+        assert (r["pairs"], r["below_kit"], r["min_um"]) == (3, 1, 0.15)
+    assert yield_report.relaxed_summary([], 0.17)["min_um"] is None
+
+
+def _one_cut_strip(vertical):
+    """A diffusion strip 1.0 x 0.29 um (or 0.29 x 1.0) with one licon, li1 over all of it."""
+    import klayout.db as kdb
+    from udon_audit import layers as L
+    from udon_audit import yield_rules
+    from udon_audit.yield_geom import CellLayers, connections
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("strip")
+    box = (lambda x1, y1, x2, y2: kdb.Box(y1, x1, y2, x2)) if vertical else kdb.Box
+    for lay, b in ((L.DIFF, (0, 0, 1000, 290)), (L.NSDM, (-200, -200, 1200, 490)), (L.LICON, (60, 60, 230, 230)),
+                   (L.LI1, (-100, -100, 1100, 390))):
+        c.shapes(ly.layer(*lay)).insert(box(*b))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    [cn] = [cn for cn in connections(CellLayers(c), cuts["licon"], cuts["mcon"]) if cn.via == "licon"]
+    return cn
+
+
+def test_two_cuts_fit_if_moved_when_the_room_is_long_enough_either_way():
+    """The room for the cut's centre runs along the strip: as long as two cuts at their spacing, either way."""
+    for vertical in (False, True):
+        cn = _one_cut_strip(vertical)
+        assert cn.two_fit_moved is True, vertical
+
+
+def test_room_if_the_li1_grows_takes_its_largest_enclosure():
+    """One licon whose li1 ends at the cut, room for a second cut above it (centre y 0.485) if the li1 grows
+    over both with its largest enclosure of licon (0.08, either order of the deck's pair): another li1 shape
+    whose edge is 0.14 above the grown li1 (at y 0.79) takes that room away, one 0.21 above (0.86) does not."""
+    import dataclasses
+    import klayout.db as kdb
+    from udon_audit import layers as L
+    from udon_audit import yield_rules
+    from udon_audit.yield_geom import CellLayers, connections
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    for li in both(list(cuts["licon"].enclosure["li"])):
+        rules = dataclasses.replace(cuts["licon"], enclosure={**cuts["licon"].enclosure, "li": tuple(li)})
+        for y, fits in ((790, False), (860, True)):
+            ly = kdb.Layout()
+            ly.dbu = 0.001
+            c = ly.create_cell("short_strap")
+            for lay, b in ((L.DIFF, (0, 0, 420, 1000)), (L.NSDM, (-200, -200, 620, 1200)),
+                           (L.LICON, (125, 60, 295, 230)), (L.LI1, (45, 60, 375, 230)), (L.LI1, (45, y, 375, y + 220))):
+                c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
+            [cn] = [cn for cn in connections(CellLayers(c), rules, cuts["mcon"]) if cn.via == "licon"]
+            assert (cn.fits_if_grown, cn.grown_at) == ((True, [0.21, 0.485]) if fits else (False, None)), (li, y)
+
+
+def test_kit_values_of_enclosure_and_gate_space_rules():
+    """An enclosure rule's kit value is the smaller of PDKMaster's two enclosures (licon in poly: 0.05 and
+    0.08; mcon in met1: 0.03 and 0.06); a gate space the largest of the gates' contact spaces."""
+    from udon_audit import yield_rules
+    assert (yield_rules.kit_value("licon.enc.poly"), yield_rules.kit_value("mcon.enc.m1")) == (0.05, 0.03)
+    for spaces in both([0.05, 0.055, 0.04]):
+        gates = [SimpleNamespace(contact=SimpleNamespace(name="licon"), min_contactgate_space=s) for s in spaces]
+        tech = SimpleNamespace(primitives=SimpleNamespace(__iter_type__=lambda cls, g=gates: g))
+        with mock.patch.object(yield_rules, "tech", lambda: tech):
+            assert yield_rules._gate_space("licon") == 0.055
+
+
+def test_tap_cell_rails_are_named_by_the_nearest_label():
+    import klayout.db as kdb
+    from udon_audit import layers as L
+    from udon_audit import platform
+    for labels in both([("VGND", 0), ("VPWR", 2720)]):
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell("tap")
+        for lay, b in ((L.AREAID_SC, (0, 0, 460, 2720)), (L.NWELL, (-190, 1305, 650, 2910)),
+                       (L.MET1, (0, -240, 460, 240)), (L.MET1, (0, 2480, 460, 2960))):
+            c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
+        for net, y in labels:
+            c.shapes(ly.layer(*L.MET1_LABEL)).insert(kdb.Text(net, 230, y))
+        with tempfile.TemporaryDirectory() as tmp:
+            ly.write(f"{tmp}/tap.gds")
+            _, rails = platform.measure_tap_cell(Path(f"{tmp}/tap.gds"), "tap")
+        assert sorted((r.net, r.y1) for r in rails) == [("VGND", -0.24), ("VPWR", 2.48)]
+
+
+def test_abutment_error_goes_to_the_nearest_shared_edge():
+    import klayout.db as kdb
+    from udon_audit.checks import abutment
+    edges = [abutment.Edge(f"e{x}", kdb.Box(x - 1000, 0, x + 1000, 2720), True, x, kdb.Trans(x - 500, 0), None)
+             for x in (5000, 5600)]
+    for order in both(edges):
+        arr = abutment.Array("top", order, kdb.Trans(), kdb.Box(-10000, -10000, -9000, -9000))
+        res = [SimpleNamespace(tool="magic", errors=[{"rule": "r (met1.2)", "box": [5.45, 1.0, 5.5, 1.1]}])]
+        [f] = abutment.drc_findings(res, arr, 0.001)
+        assert f.extra["pair"] == "e5600"
+
+
+def test_drc_marker_box_spans_all_its_values():
+    from udon_audit import eda
+    for boxes in both([[1.0, 2.0, 1.5, 2.2], [0.5, 2.1, 1.2, 3.0], [0.9, 1.5, 1.0, 1.6]]):
+        assert eda.union_box(boxes) == [0.5, 1.5, 1.5, 3.0]
+
+
+def test_extracted_caps_spread_by_positive_weight_before_the_last_ends():
+    """A net's substrate capacitance of the C-only netlist spread over its nodes in proportion to their
+    substrate caps in the R+C one (a negative one weighs nothing), inside the top subckt (the last one)."""
+    from udon_audit import eda
+    for ca, cb in both([1.0, 3.0]):
+        pex = (".subckt sub a b\nR0 a b 1\n.ends\n.subckt top A VSUBS\nR1 A.t0 A.n1 10\n"
+               f"C1 A.t0 VSUBS {ca}f\nC2 A.n1 VSUBS {cb}f\nC3 A.n2 VSUBS -0.5f\nR2 A.n1 A.n2 5\n.ends\n")
+        out = eda._pex_caps(pex, ".subckt top A VSUBS\nC0 A VSUBS 8f\n.ends\n", "VSUBS")
+        cards = {ln.split()[1]: float(ln.split()[3][:-1]) for ln in out.splitlines() if ln.startswith("C")}
+        assert cards == {"A.t0": 8 * ca / 4, "A.n1": 8 * cb / 4}
+        assert out.index("C0 ") > out.index(".subckt top")
+
+
+# ---------------------------------------------------------------- block flows
+def test_block_precharge_and_output_peaks():
+    from block import netlist, sim
+    n = netlist.STAGES
+    for peaks in both([1.2 + 0.01 * k for k in range(n)]):
+        tab = {"time": [0.0, 1e-9, 2e-9]}
+        for k in range(n):
+            tab[f"v(q{k})"] = [0.0] * 3
+            tab[f"v(o{k})"] = [0.0, peaks[k] + 0.3, 0.1]
+            tab[f"v(b{k})"] = [0.0, peaks[k], 0.0]
+        assert sim.precharge(tab)["peak_v"] == [1.2, 1.51]
+        _, figs = sim.verdict(tab, 1.8)
+        assert figs["stage_output_peak_v"] == [1.5, 1.81] and figs["precharge_peak_v"] == [1.2, 1.51]
+
+
+def test_route_drc_count_is_the_larger_of_log_and_report():
+    from block import results
+    log = ("DRT_VIOLATIONS {}\nANTENNA 0\nTotal wire length = 10.0 um.\nDesign area 5.0 um^2 50% utilization.\n"
+           "DIE_UM 10 10\n")
+    for in_log, in_report in both([3, 7]):
+        f = results.openroad(log.format(in_log), "  violation type: x\n" * in_report)
+        assert f["drt_violations"] == 7
+
+
+def test_realblock_drc_places_are_the_most_frequent_first():
+    from block import realblock
+    counts = {"a": 3, "b": 9, "c": 1, "d": 7, "e": 2, "f": 5, "g": 4}
+    for order in both(counts):
+        assert list(realblock.most_frequent(order).items()) == [("b", 9), ("d", 7), ("f", 5), ("g", 4), ("a", 3)]
+
+
+def test_gls_takes_the_slower_sdf_value_as_typical():
+    from block import realblock_gls
+    assert realblock_gls.slower_as_typical("(IOPATH A X (0.101::0.134) (0.090::0.121))") == \
+        "(IOPATH A X (0.101:0.134:0.134) (0.090:0.121:0.121))"
+
+
+def test_cuts_case_extreme_connections():
+    """'the leftmost' connection: the one whose leftmost cut is left of every other's, and so on for each
+    quantifier; a connection's own cuts in either order."""
+    import klayout.db as kdb
+    from flow import cuts_case
+    a = cuts_case.Connection("licon", "sd", [kdb.Box(100, 400, 270, 570), kdb.Box(900, 100, 1070, 270)], set())
+    b = cuts_case.Connection("licon", "sd", [kdb.Box(300, 300, 470, 470), kdb.Box(500, 800, 670, 970)], set())
+    want = {"the leftmost": a, "the rightmost": a, "the lowest": a, "the topmost": b}
+    for conns in both([a, b]):
+        for c in conns:
+            c.cuts.reverse()
+        for quant, conn in want.items():
+            sel = cuts_case.Selector(quant, "licon", "sd", None, 2, None)
+            assert cuts_case.select(conns, sel, 0.001, "x") == [conn], quant
+
+
+def test_seq_area_estimate_is_the_narrowest_order():
+    """A sequential cell not drawn yet: its area is estimated from the narrowest of the generator's orders."""
+    from characterization import seqlib
+    from characterization.seqcells import Seq
+    for widths in both([4140, 3680, 5060]):
+        with mock.patch.object(seqlib, "in_catalog", lambda s: False), \
+                mock.patch("cells.netlist.read", lambda name: None), \
+                mock.patch("cells.generator.orders", lambda sub: widths), \
+                mock.patch("cells.generator.layout", lambda sub, q, extra: [SimpleNamespace(width=q)]):
+            assert seqlib.area_um2(Seq("dfxtp_9", "CLK"))[0] == 3.68 * 2.72
+
+
+# ---------------------------------------------------------------- the inventory of picks
+DIRS = ("flow", "udon_audit", "characterization", "block", "cells")
+JOBS = "a count: workers, batches, rows, stages or steps of a run"
+SIM = "a simulation's length, time step or stimulus time"
+TEXT = "text layout: a column width, a line number"
+SHAPES = "geometry of shapes read: merged spans, the box around a finding"
+LAYOUT = "layout drawing: what is drawn is judged by DRC, LVS, XOR and the committed LEF (build stage)"
+
+
+def _picks_of(node):
+    """The picks in a function's own body (not in the functions or classes defined inside it): calls of min()
+    and max(), .min() and .max() without arguments, and sorted(...)[k] with a constant k."""
+    out = []
+
+    def walk(n):
+        for ch in ast.iter_child_nodes(n):
+            if isinstance(ch, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                continue
+            if _is_pick(ch):
+                out.append(ch)
+            walk(ch)
+    walk(node)
+    return out
+
+
+def _is_pick(n):
+    if isinstance(n, ast.Call):
+        f = n.func
+        return (isinstance(f, ast.Name) and f.id in ("min", "max")) or \
+            (isinstance(f, ast.Attribute) and f.attr in ("min", "max") and not n.args)
+    return (isinstance(n, ast.Subscript) and isinstance(n.value, ast.Call) and isinstance(n.value.func, ast.Name)
+            and n.value.func.id == "sorted" and isinstance(n.slice, (ast.Constant, ast.UnaryOp)))
+
+
+def _scopes(tree):
+    """(qualified name, node) of the module and of every function and class in it, nested ones too."""
+    def visit(node, q):
+        for ch in ast.iter_child_nodes(node):
+            if isinstance(ch, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                name = f"{q}.{ch.name}" if q else ch.name
+                yield name, ch
+                yield from visit(ch, name)
+            else:
+                yield from visit(ch, q)
+    yield "<module>", tree
+    yield from visit(tree, "")
+
+
+def _found():
+    """{"path:function": number of picks} over the project's Python."""
+    out = {}
+    for d in DIRS:
+        for p in sorted((ROOT / d).rglob("*.py")):
+            for q, node in _scopes(ast.parse(p.read_text())):
+                if n := len(_picks_of(node)):
+                    out[f"{p.relative_to(ROOT)}:{q}"] = n
+    return out
+
+
+# "path:function" (or "path" for every function of a file): (its picks, the tests that hold them or why none)
+PICKS = {
+    # README spans, reports/, the unmet list
+    "flow/figures.py:f_oxide": (1, [test_oxide_figure_is_the_largest_voltage_and_its_device]),
+    "flow/figures.py:f_ppa_range": (2, [test_ppa_range_runs_from_the_smallest_to_the_largest_difference]),
+    "flow/measures.py:nrbl_oxide_over_v": (1, [test_oxide_over_rating_is_the_largest_excess_and_its_device]),
+    "flow/yield_reports.py:quartiles": (2, [test_yield_quartiles]),
+    "flow/cuts_case.py:select": (2, [test_cuts_case_extreme_connections]),
+    "flow/testqueue.py:main": (1, JOBS),
+    # Liberty and views
+    "characterization/libformat.py:max_transition": (1, [test_output_limits_are_the_largest_transition_and_load,
+                                                         test_core_liberty_writer_states_the_largest_transition_and_load,
+                                                         test_seq_liberty_writer_states_the_largest_transition_and_load]),
+    "characterization/libformat.py:max_capacitance": (1, [test_output_limits_are_the_largest_transition_and_load,
+                                                          test_core_liberty_writer_states_the_largest_transition_and_load]),
+    "characterization/libformat.py:close": (2, [test_liberty_compare_tolerance_is_relative_to_the_larger_number]),
+    "characterization/seqchar.py:constraint_tables": (1, [test_seq_constraint_table_takes_the_largest_value_of_each_point]),
+    "characterization/seqchar.py:arc_runs": (2, SIM),
+    "characterization/physical.py:liberty": (1, [test_physical_decap_leakage_is_never_below_zero]),
+    "characterization/seqverilog.py:constraint": (2, [test_seq_verilog_limit_is_the_largest_table_and_never_negative]),
+    "characterization/seqverilog.py:differences": (1, TEXT),
+    "udon_audit/eda.py:_pex_caps": (2, [test_extracted_caps_spread_by_positive_weight_before_the_last_ends]),
+    # reports and datasheets
+    "characterization/seqppa.py:figures": (2, [test_seq_setup_and_hold_figures_are_the_worse_data_edge]),
+    "characterization/seqppa.py:largest": (1, [test_seq_datasheet_recovery_and_removal_are_the_largest_entries]),
+    "characterization/seqlib.py:area_um2": (1, [test_seq_area_estimate_is_the_narrowest_order]),
+    "characterization/datasheet.py:max_load": (1, [test_datasheet_max_load_is_the_largest_load]),
+    "characterization/resim.py:summary_md": (1, [test_resim_report_names_the_largest_deviation_and_where]),
+    "characterization/resim.py:resim_cell": (1, [test_resim_takes_the_step_from_the_shorter_transition_of_the_point]),
+    "characterization/resim.py:simulate_points": (3, [test_resim_deck_runs_to_the_latest_end_at_the_finest_step]),
+    "characterization/seqresim.py:resim_cell": (1, [test_seq_resim_checks_the_largest_setup_entry_and_where_it_is]),
+    "characterization/seqresim.py:resim": (1, JOBS),
+    "characterization/seqsim.py:judge": (1, [test_seq_sequence_check_reports_the_largest_settled_current]),
+    "characterization/seqsim.py:deck": (1, SIM),
+    "characterization/seqsim.py:check_corners": (1, JOBS),
+    # the NRBL acceptance
+    "characterization/nrbl/stress.py:device_stress": (2, [test_oxide_stress_is_the_largest_over_the_run_and_the_instances,
+                                                          test_oxide_stress_takes_the_larger_of_drain_and_source]),
+    "characterization/nrbl/judge.py:window_max": (1, [test_window_max_is_the_highest_value_in_the_window]),
+    "characterization/nrbl/judge.py:judge": (5, [test_walk_reports_the_lowest_own_output,
+                                                test_walk_reports_the_highest_other_output,
+                                                test_walk_reports_the_highest_other_output_after_its_turn,
+                                                test_walk_reports_the_highest_boot_node]),
+    "characterization/nrbl/search.py:bisect": (2, [test_log_bisection_narrows_to_its_ratio_either_way]),
+    "characterization/nrbl/search.py:sweep_bracket": (2, [test_overlap_bracket_is_the_largest_pass_and_the_smallest_failure]),
+    "characterization/nrbl/search.py:hold": (1, JOBS),
+    "characterization/nrbl/ff_study.py:lowest_boot": (2, [test_ff_study_lowest_nodes_and_largest_drift]),
+    "characterization/nrbl/ff_study.py:lowest_output_mv": (2, [test_ff_study_lowest_nodes_and_largest_drift]),
+    "characterization/nrbl/ff_study.py:stress_drift": (1, [test_ff_study_lowest_nodes_and_largest_drift]),
+    "characterization/nrbl/ff_study.py:main": (1, JOBS),
+    "characterization/nrbl/clocks.py:Timing.period": (1, [test_timing_period_takes_the_longest_low_gap]),
+    "characterization/nrbl/kit_compare.py:main": (3, JOBS),
+    "characterization/nrbl/run.py:main": (1, JOBS),
+    # pass/fail judges
+    "characterization/clkgen.py:failures": (1, [test_clkgen_judged_on_its_smallest_gap]),
+    "characterization/tie.py:failures": (1, [test_tie_judged_on_its_larger_drop]),
+    "udon_audit/checks/wells.py:check_wells": (3, [test_tap_distance_judged_at_the_diff_point_farthest_from_its_nearest_side]),
+    "udon_audit/checks/lef_gds.py:_antenna": (1, [test_lef_antenna_tolerance_is_the_larger_of_its_floor_and_its_share]),
+    "udon_audit/checks/abutment.py:drc_findings": (1, [test_abutment_error_goes_to_the_nearest_shared_edge]),
+    "udon_audit/eda.py:union_box": (4, [test_drc_marker_box_spans_all_its_values]),
+    "udon_audit/lef.py:_pin": (1, [test_lef_reader_keeps_the_largest_antenna_area_and_orders_rect_corners]),
+    "udon_audit/lef.py:_geometry": (4, [test_lef_reader_keeps_the_largest_antenna_area_and_orders_rect_corners]),
+    "udon_audit/lef.py:Shape.bbox": (4, [test_lef_reader_keeps_the_largest_antenna_area_and_orders_rect_corners]),
+    "udon_audit/platform.py:measure_tap_cell": (1, [test_tap_cell_rails_are_named_by_the_nearest_label]),
+    "udon_audit/rank.py:rank_cells": (1, [test_rank_worst_class_is_the_smallest_and_worst_cells_come_first]),
+    "udon_audit/yield_report.py:relaxed_summary": (1, [test_yield_rule_states_its_smallest_distance]),
+    "udon_audit/yield_geom.py:_second_cut_hint": (1, [test_two_cuts_fit_if_moved_when_the_room_is_long_enough_either_way]),
+    "udon_audit/yield_geom.py:_grown_hint": (1, [test_room_if_the_li1_grows_takes_its_largest_enclosure]),
+    "udon_audit/yield_rules.py:_gate_space": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
+    "udon_audit/yield_rules.py:kit_value": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
+    "block/sim.py:precharge": (3, [test_block_precharge_and_output_peaks]),
+    "block/sim.py:verdict": (3, [test_block_precharge_and_output_peaks]),
+    "block/results.py:openroad": (1, [test_route_drc_count_is_the_larger_of_log_and_report]),
+    # not figures
+    "udon_audit/checks/_geom.py": (2, SHAPES),
+    "udon_audit/checks/abutment.py:geometry_findings": (3, SHAPES),
+    "udon_audit/checks/abutment.py:draw_array": (1, JOBS),
+    "udon_audit/checks/abutment.py:draw_array.place": (1, JOBS),
+    "udon_audit/checks/abutment.py:tasks": (3, JOBS),
+    "udon_audit/checks/pin_access.py": (4, JOBS),
+    "udon_audit/checks/wells.py:nwell_bands": (1, JOBS),
+    "udon_audit/cli.py:_run_cells": (1, JOBS),
+    "udon_audit/lef.py:_Tokens.error": (1, TEXT),
+    "udon_audit/lef.py:read_cell_lef": (1, TEXT),
+    "udon_audit/rank.py:_distinct_first": (1, JOBS),
+    "udon_audit/report.py:table": (2, TEXT),
+    "characterization/bench.py:run_all": (2, JOBS),
+    "characterization/functional.py:deck": (1, SIM),
+    "characterization/liberty.py:default_jobs": (1, JOBS),
+    "characterization/nldm.py:timing": (2, SIM),
+    "characterization/seqwave.py": (2, SIM),
+    "block/netlist.py:allcells": (1, "the net an input takes, an index into the chain"),
+    "block/realblock.py:main": (2, JOBS),
+    "block/run.py:main": (1, JOBS),
+    "cells/build.py": (1, JOBS),
+    "cells/generator.py:main": (3, JOBS),
+    **{f"cells/{f}.py": (n, LAYOUT) for f, n in (("clocking", 8), ("core", 26), ("draw", 2), ("lef_writer", 4), ("nrbl", 4),
+                                                  ("physical", 3), ("route", 32))},
+    **{f"cells/generator.py:{f}": (n, LAYOUT) for f, n in (("<module>", 1), ("orders", 1), ("density", 3), ("gate_xs", 2),
+                                                           ("contact_columns", 1), ("_cuts", 3), ("strap.cover", 2),
+                                                           ("place_pads", 4), ("layout", 3), ("search_sub", 1))},
+}
+
+# picks that are no min()/max() call: (path:function, text, the text with the extremes exchanged, tests)
+OTHER_PICKS = [
+    ("characterization/nrbl/stress.py:device_stress", 'worst > out[key]["v"]', 'worst < out[key]["v"]',
+     [test_oxide_stress_is_the_largest_over_the_run_and_the_instances]),
+    ("flow/yield_reports.py:quartiles", "sorted(xs)[len(xs) // 10]", "sorted(xs, reverse=True)[len(xs) // 10]",
+     [test_yield_quartiles]),
+    ("udon_audit/rank.py:rank_cells", 'key=lambda r: (r["worst"],', 'key=lambda r: (-r["worst"],',
+     [test_rank_worst_class_is_the_smallest_and_worst_cells_come_first]),
+    ("block/realblock.py:most_frequent", "-kv[1]", "kv[1]", [test_realblock_drc_places_are_the_most_frequent_first]),
+    ("block/realblock_gls.py:slower_as_typical", r"\1:\2:\2", r"\1:\1:\2", [test_gls_takes_the_slower_sdf_value_as_typical]),
+]
+
+
+def unlisted(found, picks):
+    """Where the picks found ({"path:function": n}) differ from the inventory (a "path" key counts the file)."""
+    listed = {k: v[0] for k, v in picks.items()}
+    per_file = {}
+    for key, n in found.items():
+        path = key.split(":")[0]
+        if path in listed:
+            per_file[path] = per_file.get(path, 0) + n
+    have = {k: n for k, n in found.items() if k.split(":")[0] not in listed} | per_file
+    return [f"{k}: {have.get(k, 0)} picks, PICKS says {listed.get(k, 0)} (list it with its test, or why it is no figure)"
+            for k in sorted(set(have) | set(listed)) if have.get(k) != listed.get(k)]
+
+
+def test_every_pick_is_in_the_inventory():
+    """Each min()/max() (and .min(), .max(), sorted(...)[k]) of the project's Python is in PICKS, with as many
+    picks per function (or per file) as there are: a new one is listed with its test, or why it is no figure."""
+    bad = unlisted(_found(), PICKS)
+    assert not bad, "\n".join(bad)
+
+
+def test_inventory_fails_on_a_pick_added_or_gone():
+    found = _found()
+    assert unlisted({**found, "flow/figures.py:f_new": 1}, PICKS) == \
+        ["flow/figures.py:f_new: 1 picks, PICKS says 0 (list it with its test, or why it is no figure)"]
+    assert unlisted({**found, "cells/route.py:_gap": found["cells/route.py:_gap"] + 1}, PICKS) == \
+        ["cells/route.py: 33 picks, PICKS says 32 (list it with its test, or why it is no figure)"]
+    assert unlisted({k: v for k, v in found.items() if k != "flow/figures.py:f_oxide"}, PICKS) == \
+        ["flow/figures.py:f_oxide: 0 picks, PICKS says 1 (list it with its test, or why it is no figure)"]
+
+
+def _target(path, qual):
+    mod = importlib.import_module(path[:-3].replace("/", "."))
+    owner, name = (getattr(mod, qual.split(".")[0]), qual.split(".")[1]) if "." in qual else (mod, qual)
+    return mod, owner, name
+
+
+def _def_node(tree, qual):
+    node = tree
+    for part in qual.split("."):
+        node = next(n for n in ast.iter_child_nodes(node)
+                    if isinstance(n, (ast.FunctionDef, ast.ClassDef)) and n.name == part)
+    return node
+
+
+def _swap(n):
+    """Exchange min and max in one pick (sorted(...)[0] and [-1])."""
+    if isinstance(n, ast.Subscript):
+        v = ast.literal_eval(n.slice)
+        n.slice = ast.Constant(-1 if v == 0 else 0)
+    elif isinstance(n.func, ast.Name):
+        n.func.id = {"min": "max", "max": "min"}[n.func.id]
+    else:
+        n.func.attr = {"min": "max", "max": "min"}[n.func.attr]
+
+
+def _caught(path, qual, node, tests):
+    """Whether one of tests fails with the function path:qual compiled from node in place of its own."""
+    mod, owner, name = _target(path, qual)
+    ns, orig = {}, owner.__dict__[name]
+    exec(compile(ast.fix_missing_locations(ast.Module([node], [])), str(ROOT / path), "exec"), vars(mod), ns)
+    setattr(owner, name, ns[name])
+    try:
+        for t in tests:
+            try:
+                t()
+            except Exception:      # an assertion, or the swapped function failing outright
+                return True
+        return False
+    finally:
+        setattr(owner, name, orig)
+
+
+TESTED = [k for k, (_, why) in PICKS.items() if not isinstance(why, str)]
+
+
+def test_swap_check_fails_where_no_test_holds_the_pick_and_restores_the_function():
+    """f_oxide with min for max: its own test fails; a test of something else does not (a miss is seen)."""
+    from flow import figures
+    before = figures.f_oxide
+    node = _def_node(ast.parse((ROOT / "flow/figures.py").read_text()), "f_oxide")
+    _swap(_picks_of(node)[0])
+    assert _caught("flow/figures.py", "f_oxide", node, [test_oxide_figure_is_the_largest_voltage_and_its_device])
+    assert not _caught("flow/figures.py", "f_oxide", node, [test_yield_quartiles])
+    assert figures.f_oxide is before
+
+
+@pytest.mark.parametrize("key", TESTED)
+def test_each_pick_fails_its_tests_when_min_and_max_change_places(key):
+    path, qual = key.split(":")
+    src = (ROOT / path).read_text()
+    n = len(_picks_of(_def_node(ast.parse(src), qual)))
+    assert n == PICKS[key][0]
+    missed = []
+    for k in range(n):
+        node = _def_node(ast.parse(src), qual)
+        pick = _picks_of(node)[k]
+        _swap(pick)
+        if not _caught(path, qual, node, PICKS[key][1]):
+            missed.append(f"line {pick.lineno}: {ast.unparse(pick)[:80]}")
+    assert not missed, f"{key}: no test fails with min and max exchanged at " + "; ".join(missed)
+
+
+@pytest.mark.parametrize("key, text, swapped, tests", OTHER_PICKS, ids=[d[0] for d in OTHER_PICKS])
+def test_each_other_pick_fails_its_tests_when_its_extremes_change_places(key, text, swapped, tests):
+    path, qual = key.split(":")
+    src = (ROOT / path).read_text()
+    node = _def_node(ast.parse(src), qual)
+    first = min([node.lineno] + [d.lineno for d in getattr(node, "decorator_list", [])])
+    lines = src.splitlines(keepends=True)
+    body = "".join(lines[first - 1:node.end_lineno])
+    assert body.count(text) == 1, f"{key}: '{text}' is not there once"
+    damaged = "".join(lines[:first - 1]) + body.replace(text, swapped) + "".join(lines[node.end_lineno:])
+    assert _caught(path, qual, _def_node(ast.parse(damaged), qual), tests), f"{key}: no test fails with '{swapped}'"
