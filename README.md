@@ -469,9 +469,15 @@ instead of 2.
 **Figures in this README** are marked spans (an HTML comment `fig NAME | ARG ...` before the value and `/fig`
 after it, invisible when rendered) that `python -m flow.figures` rewrites from committed data: a report's JSON (`reports/*.json`) or
 Markdown table, the LEF, the CDL, a constant of the code, the platform's files (`flow/figures.py` names each
-kind). `tests/test_figures.py` and the CI stage `figures` fail on a span that differs from its data. A figure
-that takes an expensive command (the kit check, ppa with the kit's extraction, the NRBL acceptance, ORFS)
-stays in its report, with the command and commit named there, and is quoted here only through a span.
+kind). `tests/test_figures.py` and the CI stage `figures` fail on a span that differs from what its function makes
+of its data; a function that takes the wrong extreme (a smallest for a largest) is caught by `tests/test_extremes.py`
+(unit stage). It lists every min(), max() and sorted(...)[0] / [-1] of the project's Python with the tests that
+hold it or why it is no figure (a job count, a drawn shape) and fails on one not listed; each pick whose value is
+judged, reported or written to Liberty (and the few such picks written otherwise, as a `>` between two oxide
+voltages) has a test on unequal inputs, in both orders where they can come in either, shown there to fail with
+min and max exchanged in it; and the README's oxide and PPA-range spans and the reported yield, sequential and
+Liberty extremes are recomputed from their data. A figure that takes an expensive command (the kit check, ppa with
+the kit's extraction, the NRBL acceptance, ORFS) stays in its report, with the command and commit named there, and is quoted here only through a span.
 When the Liberty, the characterization or the cells change, rerun the commands whose reports move (each
 family's Liberty writer also writes its datasheets; `python -m characterization.ppa` for `reports/ppa.md` and
 `.json`, `python -m characterization.seqppa`, `make nrbl-sim`, `make block-signoff`, `make realblock`), then
