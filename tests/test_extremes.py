@@ -821,6 +821,7 @@ PICKS = {
     "flow/yield_reports.py:quartiles": (2, [test_yield_quartiles]),
     "flow/cuts_case.py:select": (2, [test_cuts_case_extreme_connections]),
     "flow/testqueue.py:main": (1, JOBS),
+    "flow/lvs_case.py:run": (1, JOBS),
     # Liberty and views
     "characterization/libformat.py:max_transition": (1, [test_output_limits_are_the_largest_transition_and_load,
                                                          test_core_liberty_writer_states_the_largest_transition_and_load,
