@@ -31,8 +31,8 @@ LEF = str(ROOT / "cells" / "views" / "udon_sc_hd.lef")
 
 # name, command, what it proves
 STAGES = [
-    ("unit", [PY, "-m", "pytest", "-q", "-m", "not slow", "tests"],
-     "quick unit tests"),
+    ("unit", [PY, "-m", "flow.testqueue", "--jobs", J, "--groups", "-m", "not slow", "tests"],
+     "quick unit tests (the modules in as many pytest processes as the run has cores)"),
     ("build", [PY, "-m", "cells.build", "--out", str(B / "cells"), "--check-committed"],
      "every cell rebuilt from source; committed LEF equals the regenerated one"),
     ("layout", [PY, "-m", "flow.signoff_layout", "--gds", GDS, "--work", str(B / "signoff"), "-j", J,

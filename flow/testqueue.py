@@ -1,9 +1,11 @@
 """Run a pytest selection one test module per process, up to N modules at a time (CI's slow stage: most of
 its tests run one single-threaded tool after another, so one pytest process leaves a core idle).
 
-    python -m flow.testqueue [--jobs N] [-m MARK] [TESTS_DIR]
+    python -m flow.testqueue [--jobs N] [--groups] [-m MARK] [TESTS_DIR]
 
-Modules with more selected tests start first. Each module's output is printed whole when it ends; the last
+Modules with more selected tests start first. --groups: the modules dealt into N groups instead (each module
+to the group with the fewest tests so far), one pytest process per group: for quick tests, where a process's
+start-up would cost more than the module. Each module's output is printed whole when it ends; the last
 line is 'N passed, N failed' over the tests of every module. Exit 0 only when every module's pytest exited 0
 and ran every test collected for it; 1 otherwise; 2 when the selection cannot be collected.
 """
@@ -42,6 +44,15 @@ def _path(module: str, tests: str) -> str:
     raise RuntimeError(f"collected module {module} not found under {tests}")
 
 
+def groups(todo: list, n: int) -> list:
+    """[(modules, tests)]: each module, most tests first, to the group with the fewest tests so far."""
+    out = [((), 0) for _ in range(max(1, min(n, len(todo))))]
+    for mods, k in todo:
+        i = min(range(len(out)), key=lambda g: out[g][1])
+        out[i] = (out[i][0] + mods, out[i][1] + k)
+    return out
+
+
 def counts(summary: str) -> tuple:
     """(passed, failed) from pytest's last line ('3 passed, 1 failed in 2.1s'; errors count as failed)."""
     n = {k: int(v) for v, k in re.findall(r"(\d+) (passed|failed|errors?)", summary)}
@@ -51,6 +62,7 @@ def counts(summary: str) -> tuple:
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="flow.testqueue")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--groups", action="store_true", help="one pytest process per group of modules, N groups")
     ap.add_argument("-m", dest="mark", default="slow")
     ap.add_argument("tests", nargs="?", default="tests")
     a = ap.parse_args(argv)
@@ -60,14 +72,17 @@ def main(argv=None):
         print(f"flow.testqueue: {e}", file=sys.stderr)
         return 2
     print(f"{sum(n for _, n in todo)} tests in {len(todo)} modules, {a.jobs} at a time", flush=True)
+    todo = [((mod,), n) for mod, n in todo]
+    if a.groups:
+        todo = groups(todo, a.jobs)
 
-    def one(mod, n):
+    def one(mods, n):
         t0 = time.monotonic()
-        p = subprocess.run(PYTEST + ["-q", "-m", a.mark, "--durations=3", mod], capture_output=True, text=True)
+        p = subprocess.run(PYTEST + ["-q", "-m", a.mark, "--durations=3", *mods], capture_output=True, text=True)
         out = p.stdout + p.stderr
         passed, failed = counts(out.strip().splitlines()[-1] if out.strip() else "")
         ok = p.returncode == 0 and failed == 0 and passed == n      # every collected test ran and passed
-        print(f"--- {mod}: {'ok' if ok else f'FAILED (exit {p.returncode})'}, {passed} passed, {failed} failed, "
+        print(f"--- {' '.join(mods)}: {'ok' if ok else f'FAILED (exit {p.returncode})'}, {passed} passed, {failed} failed, "
               f"{time.monotonic() - t0:.0f} s\n{out.rstrip()}", flush=True)
         return ok, passed, failed or (0 if ok else 1)
 

@@ -38,3 +38,14 @@ def test_a_module_that_does_not_import_fails(tmp_path, capsys):
 def test_counts_read_from_pytest_summary():
     assert testqueue.counts("3 passed, 1 failed, 2 errors in 1.2s") == (3, 3)
     assert testqueue.counts("5 passed, 2 deselected in 0.3s") == (5, 0)
+
+
+def test_groups_deal_modules_and_a_failure_in_a_group_fails_the_run(tmp_path, capsys):
+    assert testqueue.groups([(("a",), 5), (("b",), 3), (("c",), 2), (("d",), 1)], 2) == [(("a", "d"), 6), (("b", "c"), 5)]
+    d = _tests(tmp_path, one=PASSING, two=PASSING, three=FAILING)
+    assert testqueue.main(["--jobs", "2", "--groups", "-m", "slow", str(d)]) == 1
+    out = capsys.readouterr().out
+    assert out.count("\n--- ") == 2 and out.rstrip().endswith("5 passed, 1 failed")
+    (tmp_path / "ok").mkdir()
+    d = _tests(tmp_path / "ok", one=PASSING, two=PASSING, three=PASSING)
+    assert testqueue.main(["--jobs", "2", "--groups", "-m", "slow", str(d)]) == 0

@@ -444,7 +444,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 
 | stage | what it proves |
 |---|---|
-| unit | quick unit tests (no tool runs) |
+| unit | quick unit tests (no tool runs), the modules dealt into as many pytest processes as the run has cores (`python -m flow.testqueue --groups`) |
 | build | every cell rebuilt from source; committed LEF equals the regenerated one |
 | layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL and its declared port order, XOR vs every kit cell of the same width |
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
