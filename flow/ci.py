@@ -12,6 +12,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,22 +50,22 @@ STAGES = [
     ("figures", [PY, "-m", "flow.figures", "--check"],
      "the yield reports equal a fresh run of their commands; README figures, reports and datasheets made from "
      "committed data (reports, Liberty, CDL, LEF) equal what that data gives"),
-    ("sim", ["bash", "-c", f"{PY} -m characterization.functional --json {CI}/sim.json; r1=$?; "
-             f"{PY} -m characterization.clkgen --corners tt ss --json {CI}/sim_clkgen.json; r2=$?; "
-             f"{PY} -m characterization.tie --corners tt ss --json {CI}/sim_tie.json; r3=$?; "
-             f"{PY} -m characterization.physical --json {CI}/sim_physical.json --lib-out {B}/char/lib "
-             f"--compare-to {ROOT}/cells/views/lib; r4=$?; "
-             f"{PY} -m characterization.seqsim --catalog --json {CI}/sim_seq.json; r5=$?; exit $((r1 | r2 | r3 | r4 | r5))"],
+    ("sim", ([PY, "-m", "characterization.functional", "--json", f"{CI}/sim.json"],
+             [PY, "-m", "characterization.clkgen", "--corners", "tt", "ss", "--json", f"{CI}/sim_clkgen.json"],
+             [PY, "-m", "characterization.tie", "--corners", "tt", "ss", "--json", f"{CI}/sim_tie.json"],
+             [PY, "-m", "characterization.physical", "--json", f"{CI}/sim_physical.json", "--lib-out", f"{B}/char/lib",
+              "--compare-to", f"{ROOT}/cells/views/lib"],
+             [PY, "-m", "characterization.seqsim", "--catalog", "--json", f"{CI}/sim_seq.json"]),
      "extracted (R+C) netlists at tt and ss: logic cells match the Verilog function on every input "
      "combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; "
      "decap capacitance, diode leakage and clamp, fill without devices (and their Liberty is current); "
      "sequential cells (kind seq) capture, hold, reset, enable and latch sequences"),
-    ("liberty", ["bash", "-c",
-                 f"{PY} -m characterization.liberty --fresh --out {B}/char/lib --compare-to {ROOT}/cells/views/lib "
-                 f"--json {CI}/liberty.json; r1=$?; {PY} -m characterization.clockcells --out {B}/char/lib --compare-to "
-                 f"{ROOT}/cells/views/lib; r2=$?; {PY} -m characterization.nrbl.liberty_nrbl --out {B}/char/lib --compare-to "
-                 f"{ROOT}/cells/views/lib --json {CI}/nrbl_liberty.json; r3=$?; "
-                 f"{PY} -m characterization.seqlib --check; r4=$?; exit $((r1 | r2 | r3 | r4))"],
+    ("liberty", ([PY, "-m", "characterization.liberty", "--fresh", "--out", f"{B}/char/lib", "--compare-to",
+                  f"{ROOT}/cells/views/lib", "--json", f"{CI}/liberty.json"],
+                 [PY, "-m", "characterization.clockcells", "--out", f"{B}/char/lib", "--compare-to", f"{ROOT}/cells/views/lib"],
+                 [PY, "-m", "characterization.nrbl.liberty_nrbl", "--out", f"{B}/char/lib", "--compare-to",
+                  f"{ROOT}/cells/views/lib", "--json", f"{CI}/nrbl_liberty.json"],
+                 [PY, "-m", "characterization.seqlib", "--check"]),
      "committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential) at every corner "
      "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
@@ -97,6 +98,24 @@ STAGES = [
     ("slow", [PY, "-m", "flow.testqueue", "--jobs", J, "-m", "slow", "tests"],
      "damaged copies caught by each check (tool-running tests, one module per pytest process, J at a time)"),
 ]
+
+
+def run_stage(cmd, env) -> int:
+    """A stage's command, or a tuple of independent commands run at once: each keeps the run's cores busy while
+    another ends its last job, and its output is printed whole when it ends. The stage's exit status is the
+    first non-zero one of its commands."""
+    if not isinstance(cmd, tuple):
+        print(f"$ {' '.join(cmd)}", flush=True)
+        return subprocess.run(cmd, cwd=ROOT, env=env).returncode
+
+    def one(c):
+        t0 = time.time()
+        p = subprocess.run(c, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(f"$ {' '.join(c)}\n{p.stdout.rstrip()}\n(exit {p.returncode}, {time.time() - t0:.0f} s)", flush=True)
+        return p.returncode
+    with ThreadPoolExecutor(max_workers=len(cmd)) as pool:
+        rcs = list(pool.map(one, cmd))
+    return next((rc for rc in rcs if rc), 0)
 
 
 def short(n: str) -> str:
@@ -167,9 +186,9 @@ def main(argv=None):
         cmd = _select_cells(name, cmd, a.cells)
         if cmd is None:
             continue
-        print(f"\n=== stage {name}: {what}\n$ {' '.join(cmd)}", flush=True)
+        print(f"\n=== stage {name}: {what}", flush=True)
         t0 = time.time()
-        rc = subprocess.run(cmd, cwd=ROOT, env=env).returncode
+        rc = run_stage(cmd, env)
         dt = time.time() - t0
         results.append((name, rc, dt))
         print(f"=== stage {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {dt:.0f} s", flush=True)

@@ -121,7 +121,7 @@ def test_ci_sim_stage_runs_tt_and_ss():
     default, which is tt and ss."""
     from characterization import functional, physical, seqsim
     from flow import ci
-    sim = next(cmd for name, cmd, _ in ci.STAGES if name == "sim")[-1]
+    sim = "\n".join(" ".join(c) + " " for c in next(cmd for name, cmd, _ in ci.STAGES if name == "sim"))
     assert "characterization.clkgen --corners tt ss " in sim and "characterization.tie --corners tt ss " in sim
     for mod in (functional, physical, seqsim):
         assert f"{mod.__name__} --corners" not in sim and f"{mod.__name__} " in sim

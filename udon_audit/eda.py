@@ -3,10 +3,12 @@
 These tools exit 0 on many failures, so every verdict here is parsed from the
 tool's own report, and a missing or unreadable report is a failure, never a pass.
 """
+import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -242,27 +244,33 @@ def _pex_caps(pex: str, c_only: str, substrate: str) -> str:
 
 
 def magic_extract(gds: Path, top: str, out: Path, mode: str = "lvs") -> Path:
+    """Magic's netlist of top, written to out in one step (made in a work folder, then renamed into place): a
+    process reading out while another extracts the same cell sees the old or the new netlist, never a part, and
+    a failed extraction leaves no file behind that passes for this one."""
     kit.require_tool("magic")
     out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as w:
         tcl = Path(w) / "ext.tcl"
         tcl.write_text(_MAGIC_EXT_TCL % _EXT_MODES[mode].replace("; ", "\n"))
-        c_only = Path(w) / "c_only.spice"
+        c_only, made = Path(w) / "c_only.spice", Path(w) / "netlist.spice"
         p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)], w,
-                 env=_env(GDS=str(Path(gds).resolve()), TOP=top, OUT=str(out), OUT_C=str(c_only)))
+                 env=_env(GDS=str(Path(gds).resolve()), TOP=top, OUT=str(made), OUT_C=str(c_only)))
         if "NO_CELL" in p.stdout:
             raise InputError(f"cell '{top}' not found in {gds}")
-        if "EXT_DONE" not in p.stdout or not out.exists():
+        if "EXT_DONE" not in p.stdout or not made.exists():
             raise ToolFailed(f"magic extraction failed for {top}: {p.stderr.strip()[-300:]}")
         if mode == "pex":
             ext = Path(w) / f"{top}.ext"
             sub = re.search(r'^substrate "([^"]+)"', ext.read_text(), re.M) if ext.exists() else None
             if not sub or not c_only.exists():
                 raise ToolFailed(f"magic extraction of {top}: no substrate node or C-only netlist")
-            out.write_text(_pex_caps(out.read_text(), c_only.read_text(), sub[1]))
-    if not re.search(rf"^\.subckt {re.escape(top)}\b", out.read_text(), re.M):
-        raise ToolFailed(f"magic extraction of {top} has no .subckt {top}")
+            made.write_text(_pex_caps(made.read_text(), c_only.read_text(), sub[1]))
+        if not re.search(rf"^\.subckt {re.escape(top)}\b", made.read_text(), re.M):
+            raise ToolFailed(f"magic extraction of {top} has no .subckt {top}")
+        part = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}")
+        shutil.copyfile(made, part)
+        os.replace(part, out)
     return out
 
 
