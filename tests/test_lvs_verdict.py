@@ -96,3 +96,19 @@ def test_lvs_case_input_errors(tmp_path, capsys):
 def test_the_fixture_case_reads():
     ids = [d["id"] for d in lvs_case.load(lvs_case.ROOT / "tests" / "fixtures" / "cases" / "c-lvs1")]
     assert ids == ["w-past-tolerance", "l-past-tolerance", "ports-swapped"]
+
+
+@pytest.mark.slow
+def test_a_match_with_symmetries_is_clean_and_its_property_errors_are_not(tmp_path):
+    """A multi-finger cell's parallel fingers are interchangeable: netgen says 'Netlists match with 3
+    symmetries.' for o21ai_2, a match; with a W damage '... with 3 symmetries with property errors.'."""
+    name = "udon_sc_hd__o21ai_2"
+    src = (signoff_layout.CDL_DIR / f"{name}.cdl").read_text()
+    lay, ref = tmp_path / "lay.spice", tmp_path / "ref.spice"
+    lay.write_text(src)
+    ref.write_text(src)
+    ok = eda.netgen_lvs(lay, name, ref, name)
+    assert "Netlists match with 3 symmetries." in ok.report and ok.match
+    ref.write_text(src.replace("w=0.65", "w=0.70", 1))    # one finger of two in parallel: 3.8 % on their sum
+    bad = eda.netgen_lvs(lay, name, ref, name)
+    assert not bad.match and "Netlists match with 3 symmetries with property errors." in bad.final

@@ -314,12 +314,19 @@ def netgen_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: 
     return LvsResult(ok, final, text)
 
 
+# a subcircuit's clean match: unique, or with symmetries (parallel fingers of a multi-finger cell are
+# interchangeable); "... with property errors." and every other result line are not
+_CLEAN_MATCH = re.compile(r"Netlists match (uniquely|with \d+ symmetr(y|ies))\.")
+
+
 def lvs_verdict(text: str) -> tuple:
     """(match, what) from a netgen report. Match only when the one final result is 'Circuits match uniquely.',
-    every subcircuit compared says 'Netlists match uniquely.' and no line names a property error. A hierarchical
+    every subcircuit compared says 'Netlists match uniquely.' (or '... with N symmetries.') and no line names a
+    property error. A hierarchical
     report puts a subcell's W/L error only in that subcell's block ('Netlists match uniquely with property
     errors.') and after the final result ('The following cells had property errors:'); a flat one adds
-    'Property errors were found.'. `what` names the final result and every subcircuit that is not clean."""
+    'Property errors were found.'. A subcircuit matched with symmetries (a multi-finger cell's parallel fingers)
+    is clean. `what` names the final result and every subcircuit that is not clean."""
     finals = re.findall(r"^Final result: (.*)$", text, re.M)
     final = finals[-1].strip() if finals else "no final result"
     bad, circuit = [], "?"
@@ -327,7 +334,7 @@ def lvs_verdict(text: str) -> tuple:
         m = re.match(r"^Circuit 1: (\S+)\s*\|", line)
         if m:
             circuit = m.group(1)
-        elif line.startswith("Netlists ") and line.strip() != "Netlists match uniquely.":
+        elif line.startswith("Netlists ") and not _CLEAN_MATCH.fullmatch(line.strip()):
             bad.append(f"{circuit}: {line.strip()}")
     tail = text.split("The following cells had property errors:", 1)
     if len(tail) == 2:

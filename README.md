@@ -263,7 +263,9 @@ KLayout deck (feol, beol, offgrid) on the cell between two `sky130_fd_sc_hd__tap
 array (the cell beside itself, its mirrors and kit `inv_1`, a flipped row above sharing the rail; double-height
 cells in two-row arrays), netgen LVS of the Magic extraction against the hand-written CDL (match only when
 netgen's one final result is `Circuits match uniquely.`, every subcircuit it compares says `Netlists match
-uniquely.` and no line names a property error: in a block's hierarchical report a subcell's W or L error shows
+uniquely.` (or `... with N symmetries.`: a multi-finger cell's parallel fingers are interchangeable; netgen,
+with the kit's setup, also adds their W before comparing, so the 1 % tolerance applies to the sum of fingers
+in parallel) and no line names a property error: in a block's hierarchical report a subcell's W or L error shows
 only in that subcell's block and after the final result, `udon_audit/eda.py` `lvs_verdict`; the same verdict
 judges the blocks' LVS), with the CDL's `.subckt` line, and its `* Ports:` line, in the cell's declared port
 order: inputs, outputs, VGND VNB VPB VPWR (`cells/spec.py` `ports`; netgen pairs pins by name and passes two
