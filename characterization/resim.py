@@ -144,6 +144,8 @@ def resim_listed(path: Path, lib_dir: Path, jobs=None) -> list:
         listed = json.loads(Path(path).read_text())["points"]
     except (OSError, ValueError, KeyError) as e:
         raise InputError(f"{path}: not a points file ({e})")
+    if not listed:
+        raise InputError(f"{path}: the point list holds no entry")
     groups = {}
     for p in listed:
         groups.setdefault((p["lib"], p["cell"], p["arc"]), []).append(p)

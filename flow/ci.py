@@ -68,13 +68,17 @@ STAGES = [
      "committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential) at every corner "
      "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
-    ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
-               f"{PY} -m characterization.resim --points {case('c-libpoints1')}/points.json && "
-               f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
-               f"{PY} -m characterization.nrbl.resim_nrbl && {PY} -m characterization.seqresim"],
-     "table points re-simulated by an independent plain deck within 10 %: one arc per cell at the middle and two "
-     "corner/edge points (inverters, buffers, logic cells, clocking), the entries of case c-libpoints1, nrbl_in and "
-     "the two NRBL stage cells; sequential cells: CK->Q and the largest setup"),
+    ("resim", ["bash", "-c", f"{PY} -m characterization.resim_entries --points {case('c-power1')}/points.json; r1=$?; "
+               f"{PY} -m characterization.resim --points {case('c-libpoints1')}/points.json; r2=$?; "
+               f"{PY} -m characterization.nrbl.resim_nrbl; r3=$?; {PY} -m characterization.seqresim; r4=$?; "
+               "exit $((r1 | r2 | r3 | r4))"],
+     "Liberty entries against independent plain decks (not the characterization bench), at tt: core, clocking and "
+     "physical families, every entry type (delay, transition, internal power, timing_sense, pin capacitance, "
+     "max_transition, max_capacitance, leakage per state, cell leakage, function; the resim arc at three points, "
+     "every arc at (3,0) and at its largest point), each also compared doubled, halved, rise/fall exchanged, sense "
+     "exchanged and a maximum set to the smallest (a control that does not fail fails the stage); case c-power1; "
+     "the entries of case c-libpoints1; NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; "
+     "sequential cells: CK->Q and the largest setup"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check && "
                f"{PY} -m characterization.seqverilog --check && {PY} -m characterization.specify && "
                f"{PY} -m flow.view_damages {case('c-views1')}/damages.json --fresh {B}/char/lib && "

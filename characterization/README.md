@@ -45,7 +45,27 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
 - `resim.py`: one arc per cell at table point (3,3) and two corner/edge points (`resim.OFF`, in turn from cell to
   cell), simulated with a plain `.tran/.meas` deck (one cell copy per point, no alter loop: independent of the
   characterization bench), compared with the Liberty: cell_rise/fall and rise/fall transition within 10 %;
-  `--every` all 49 points (reports/resim_every_tt.md, _ss.md), `--points FILE` the entries a file lists (case c-libpoints1).
+  `--every` all 49 points (reports/resim_every_tt.md, _ss.md), `--points FILE` the entries a file lists (case
+  c-libpoints1; a file with no entry fails).
+- `resim_entries.py` (issue 34, what CI's resim stage runs for the core, clocking and physical families): every
+  entry type of their Liberty against decks of its own, built from the Liberty (udon_audit's reader) and the
+  extracted netlists; nothing of nldm.py, libformat.py, clockcells.py's or physical.py's decks but bench.header,
+  bench.instance and the netlists. Copies (one per cell, arc and point, each with its own supply, sources and load)
+  of many cells share a deck; decks are cut where their estimated time (longest window / finest step x netlist size)
+  is least. At tt: the resim arc's points as resim.py, every arc at (3,0) (pin capacitance: |input charge| / Vdd,
+  a pin with two arcs the mean) and at its input max_transition and output max_capacitance (the output's
+  max_transition: the largest simulated transition there): delay (input 50 % to the output's first 50 % crossing,
+  either way), 20-80 % transition, energy (supply energy over the window, less the leakage of the two states from
+  the `.dc` deck, less C_load*Vdd^2 on a rising output), timing_sense (from which way the output went). Each window
+  is at least the bench's (8 x (11 kohm / drive x C_load + 20 ps) + 1 ns after the ramp: after a series pfet
+  stack's output falls the supply current decays over nanoseconds, so the energy depends on the window, and the
+  entry's is that one) and long enough for the output to settle (6 x its longest transition + 0.5 ns). A `.dc` deck
+  per corner (tt, ss, ff, ss_n40C): each cell once, its inputs behavioural sources on a swept dummy source, leakage
+  per state and the output levels (function); the physical cells in a `.tran` deck per corner (gmin 1e-18 as
+  physical.py): decap supply current, diode current at DIODE = Vdd and 0 V, DIODE charge over a 20 mV ramp about
+  Vdd/2. Tolerance: 10 % of the simulated value or 0.1 fJ / 0.05 fF / 1e-5 nW (measured agreement: delays and
+  transitions within 2.3 %, pin capacitance within 0.1 %, leakage within 0.12 %, energies within 3.3 % or 1 fJ where
+  the bench's window holds the edge). The damaged-copy control and what it cannot tell apart: README.md.
 - `specify.py`: every specify path delay of every family's Verilog against its Liberty entry (ff:tt:ss, table
   point (3,3) or the scalar), polarity against timing_sense.
 - `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit) and
@@ -110,6 +130,11 @@ Liberty write/read round trip, table lookup. `tests/test_char_tools.py` (slow): 
 A and X swapped in the `.subckt` line and with an output-stage gate cut off the inner node; OpenSTA
 reads a fresh Liberty and rejects a damaged copy; resim passes and fails with cell_rise halved; the
 Verilog compiles and every combination passes, a negated function and a syntax error fail.
+`tests/test_resim_entries.py`, `tests/test_resim_nrbl.py` (quick, no ngspice): the comparisons at their tolerance
+both ways, the damaged copies and the control (a damage that moves no entry far enough, or a comparison that lets
+everything through, fails it), reading a Liberty, a deck's measures (edge and sense from the waveform, a switch that
+does not happen fails), the `.dc` states, the NRBL pin capacitance, min_pulse_width walks and control; a points file
+with no entry fails.
 `tests/test_logic_proof.py` (slow, issue 12 proof, ~30 s): a21oi_1 passes at tt/ss and fails exactly on the
 states where A1 and B1 matter once their labels are swapped; nand2_1 passes LVS and fails with its nfet
 diffusion split at the uncontacted series node; nand2_1 is DRC-clean between taps and fails li.3 (Magic and
