@@ -13,44 +13,48 @@ low bit, in which the output follows the pin: the convention characterization/RE
 arc's from its `when`.
 
 Copies: one cell copy per (cell, output, arc, point), each with its own supply, input sources and load; the copies
-of all cells share a few decks (the model file takes ~5 s to load per ngspice process), grouped by the length of
-their window (a deck runs at its finest copy's step to its longest copy's end):
+of all cells share a few decks (the model file takes ~5 s to load per ngspice process): sorted by time step and cut
+where the estimated time of all decks is least (deck_cost; a deck runs at its finest copy's step to its longest
+copy's end). At --corner (tt):
 - the resim arc of each cell (its first conditional arc, else its first; the clkgen: CLK->PHI1) at the table's
   middle (3,3) and two corner or edge points (resim.OFF, in turn from cell to cell), as characterization.resim
 - every arc at CAP_POINT (3,0), where the bench takes pin capacitance
 - every arc at its input pin's max_transition and its output's max_capacitance (the table's (6,6) when those
   equal the largest indices)
-- a .dc deck per corner: one copy per cell (per output of the clkgen, through its phase wrappers) whose inputs
-  step through every state, driven by behavioural sources on a swept dummy source.
+- a .dc deck: one copy per cell (per output of the clkgen, through its phase wrappers) whose inputs step through
+  every state, driven by behavioural sources on a swept dummy source; also at each of --dc-corners
+- the physical cells in a .tran deck of their own (gmin 1e-18: fA leakage); also at each of --dc-corners.
 Per copy and input edge: the delay (input 50 % to the output's first 50 % crossing, whichever way), the 20-80 %
 transition (signed: which way the output went), the output level before the edge and at the window's end, the
-supply charge and the input charge over the window, and the supply current at the window's two ends. Which way
+supply charge and the input charge over the window (windows: see windows()). Which way
 the output went is read from the waveform: it decides timing_sense and which table (cell_rise or cell_fall,
 rise_power or fall_power, ...) an edge belongs to; the Liberty's timing_sense and the function are never used
 for it.
 Entries: cell_rise, cell_fall, rise_transition, fall_transition at every simulated point; rise_power and fall_power
-(energy from the supply over the window, less leakage: the mean supply current at the window's ends times the
-window, less C_load*Vdd^2 on a rising output: the convention of characterization/README.md); rise_capacitance and
+(energy from the supply over the window, less leakage: the mean of the two states' leakage from the .dc deck times
+the window, less C_load*Vdd^2 on a rising output: the convention of characterization/README.md); rise_capacitance and
 fall_capacitance (|input charge over the edge| / Vdd at (3,0); a pin with two arcs: the mean) and capacitance (the
 mean of the two); timing_sense of every arc; the output's max_transition (the largest simulated transition of its
 arcs at the largest point), max_capacitance and the input's max_transition (the tables' largest index, and the
 largest point is simulated at them); leakage_power per `when` state, cell_leakage_power (their mean), function of
 every output (the simulated levels in every input state); the physical family: decap cell_leakage_power, diode
 leakage per DIODE state, cell_leakage_power and DIODE capacitance (charge over a 20 mV ramp about half the supply).
-A Liberty entry passes when |Liberty - sim| <= max(TOL * |sim|, its unit's FLOOR); a string entry when equal.
+A Liberty entry passes when |Liberty - sim| <= max(TOL * |sim|, its unit's FLOOR) (max_capacitance and the input
+max_transition: within INDEX_TOL of the tables' largest index); a string entry when equal.
 
 Controls (same run, no further simulation): every compared entry is also compared in memory as damaged copies
 of itself (DAMAGES: x2, x0.5, rise and fall exchanged, timing_sense exchanged, a maximum or mean set to the
 smallest value, the function negated). A damaged entry that moves by more than twice its tolerance band must
 fail; for each family, entry type and damage in REQUIRED at least one entry must move that far; the entries that
 cannot be told apart (too small, or rise and fall too close) are counted and named. A control that does not hold
-fails the run.
+fails the run (a damaged copy of an entry that fails already is not held to it).
 --points FILE (a case: c-power1): the table entries ({"table", "index", "arc", "when_state"}) and pin
 capacitances ({"attribute", "pin", "other_inputs"}) it lists, each against its own copy, with each entry's
 reference value shown; every entry must hold, a point list with no entry fails, and every entry doubled and
 halved is compared as above.
-CLI: python -m characterization.resim_entries [--corner tt] [--families core clocking physical] [--points FILE ...]
-     [--lib-dir cells/views/lib] [--md OUT]   (exit 1 on a failed entry or control, 2 on bad input)
+CLI: python -m characterization.resim_entries [--corner tt] [--dc-corners ss ff ss_n40C_1v60] [--families core
+     clocking physical] [--points FILE ...] [--lib-dir cells/views/lib] [--jobs N] [--md OUT]
+     (exit 1 on a failed entry or control, 2 on bad input)
 """
 import argparse
 import json
@@ -100,6 +104,14 @@ REQUIRED = {(d, k) for d, ks in DAMAGES.items() for k in ks} - {("swap", "rise_c
                                                                 ("swap", "fall_capacitance")}
 # the physical family's leakage entries are fW (a decap's is numerical noise, below the floor): compared, reported
 NOT_REQUIRED = {("physical", "leakage_power"), ("physical", "cell_leakage_power")}
+
+
+def required(family: str, kind: str, damage: str) -> bool:
+    """Must the damage be shown on at least one entry of this family and type? A case's entries (family "case")
+    are another's choice: doubled and halved only."""
+    if family == "case":
+        return damage in ("x2", "x0.5")
+    return (damage, kind) in REQUIRED and (family, kind) not in NOT_REQUIRED
 
 
 # ---------------------------------------------------------------- the Liberty under test
@@ -157,7 +169,14 @@ def first_side(function: str, inputs, pin) -> dict:
 
 
 def read_lib(path: Path) -> dict:
-    """{cell name: LCell} of a Liberty file."""
+    """{cell name: LCell} of a Liberty file; a value that is not a number is bad input."""
+    try:
+        return _read_lib(path)
+    except ValueError as e:
+        raise InputError(f"{path}: {e}")
+
+
+def _read_lib(path: Path) -> dict:
     cells = {}
     for lib in read_tree(path).groups:
         for g in (x for x in lib.groups if x.kind == "cell"):
@@ -443,7 +462,7 @@ def control(rows: list) -> dict:
             else:
                 s["unresolved"].append(r)
     for (fam, kind, d), s in out.items():
-        s["ok"] = not s["missed"] and (s["resolvable"] > 0 or (d, kind) not in REQUIRED or (fam, kind) in NOT_REQUIRED)
+        s["ok"] = not s["missed"] and (s["resolvable"] > 0 or not required(fam, kind, d))
     return out
 
 
@@ -570,8 +589,8 @@ def copy_leakage(plan: Plan, dc: dict, x: Copy) -> tuple:
 
 def group_copies(copies: list, jobs: int, kb=lambda x: 1.0) -> list:
     """Decks of copies with like steps and windows: the copies sorted by step, cut where the estimated cost of all
-    decks (deck_cost) is least (dynamic programming); a deck estimated at more than a jobs-th of the whole is
-    split in two (so that the cores share it)."""
+    decks (deck_cost) is least (dynamic programming); a deck estimated at more than a jobs-th of the whole (and
+    at more than three model loads) is split in two (so that the cores share it)."""
     order = sorted(copies, key=lambda x: (step_of([x]), windows(x)[1]))
     n = len(order)
     best, cut = [0.0] + [math.inf] * n, [0] * (n + 1)
@@ -588,7 +607,7 @@ def group_copies(copies: list, jobs: int, kb=lambda x: 1.0) -> list:
     out = []
     while decks:
         d = decks.pop()
-        if len(d) > 1 and jobs > 1 and deck_cost(d, kb) > total / jobs:
+        if len(d) > 1 and jobs > 1 and deck_cost(d, kb) > max(total / jobs, 3 * LOAD_S):
             decks += [d[:len(d) // 2], d[len(d) // 2:]]          # halves of like copies (sorted by step)
         else:
             out.append(d)
@@ -751,8 +770,10 @@ def physical_plan(lib_dir: Path, c) -> tuple:
 
 
 # ---------------------------------------------------------------- a case's listed entries (c-power1)
-def plan_points(plan: Plan, path: Path, lib_dir: Path) -> list:
-    """Checks for the entries a points file lists; [(entry, check index)] in the file's order."""
+def plan_points(plans: list, path: Path, lib_dir: Path) -> list:
+    """Checks for the entries a points file lists, each in the plan of its Liberty file's corner (a plan is added
+    for a corner not yet in plans); [(entry, plan index, check index)] in the file's order."""
+    from .corners import CORNERS
     try:
         listed = json.loads(Path(path).read_text())["points"]
     except (OSError, ValueError, KeyError, TypeError) as e:
@@ -761,39 +782,49 @@ def plan_points(plan: Plan, path: Path, lib_dir: Path) -> list:
         raise InputError(f"{path}: the point list holds no entry")
     libs, out = {}, []
     for p in listed:
-        lib = p.get("lib", "")
-        if not lib.endswith(f"__{plan.corner.name}.lib") or not (lib_dir / lib).exists():
-            raise InputError(f"{path}: {lib} is not a Liberty file of {lib_dir} at {plan.corner.name}")
-        family = next((f for f, n in FAMILIES.items() if lib == f"{n}__{plan.corner.name}.lib"), None)
-        if family not in ("core", "clocking"):
-            raise InputError(f"{path}: {lib} is not a combinational family's Liberty")
-        if lib not in libs:
-            libs[lib] = read_lib(lib_dir / lib)
-        lc = libs[lib].get(p.get("cell"))
-        if lc is None:
-            raise InputError(f"{path}: {p.get('cell')} is not in {lib}")
-        plan.subs.update({k: v for k, v in family_subs(family, {lc.name: lc}).items() if k not in plan.subs})
-        if all(c.name != lc.name for _, c in plan.dc):
-            plan.dc.append((family, lc))
-        if "table" in p:
-            pin, opin = p["arc"].split("->")
-            want = {q: int(v) for q, v in (p.get("when_state") or {}).items()}
-            arcs = [a for a in lc.arcs if a.pin == pin and a.out == opin and (not want or a.side == want)]
-            if not arcs or p["table"] not in TABLES:
-                raise InputError(f"{path}: {lc.name} has no {p['table']} of {p['arc']} with {want or 'no state'}")
-            i, j = p["index"]
-            out.append((p, len(plan.checks)))
-            plan.checks.append((family, lc, "tables", (arcs[0], i, j), [plan.add(point_copy(lc, arcs[0], i, j))]))
-        elif p.get("attribute") in ("rise_capacitance", "fall_capacitance", "capacitance"):
-            want = {q: int(v) for q, v in (p.get("other_inputs") or {}).items()}
-            arcs = [a for a in lc.arcs if a.pin == p["pin"] and a.out == lc.arcs[0].out]
-            if not arcs or (want and [a.side for a in arcs] != [want]):
-                raise InputError(f"{path}: {lc.name} pin {p['pin']}: no single arc in the state {want}")
-            out.append((p, len(plan.checks)))
-            plan.checks.append((family, lc, "pin_caps", p["pin"], [plan.add(point_copy(lc, a, *CAP_POINT)) for a in arcs]))
-        else:
-            raise InputError(f"{path}: an entry names neither a table nor a pin capacitance: {p}")
+        try:
+            out.append(_plan_point(plans, p, path, lib_dir, libs, CORNERS))
+        except (KeyError, TypeError, ValueError, AttributeError) as e:
+            raise InputError(f"{path}: a malformed entry ({type(e).__name__} {e}): {p}")
     return out
+
+
+def _plan_point(plans, p, path, lib_dir, libs, corners):
+    lib = p.get("lib", "")
+    cname = next((k for k in corners if lib.endswith(f"__{k}.lib")), None)
+    family = next((f for f, n in FAMILIES.items() if lib == f"{n}__{cname}.lib"), None)
+    if cname is None or not (lib_dir / lib).exists() or family not in ("core", "clocking"):
+        raise InputError(f"{path}: {lib} is not a core or clocking Liberty file of {lib_dir}")
+    k = next((n for n, x in enumerate(plans) if x.corner.name == cname), None)
+    if k is None:
+        plans.append(Plan(get_corner(cname)))
+        k = len(plans) - 1
+    plan = plans[k]
+    if lib not in libs:
+        libs[lib] = read_lib(lib_dir / lib)
+    lc = libs[lib].get(p.get("cell"))
+    if lc is None:
+        raise InputError(f"{path}: {p.get('cell')} is not in {lib}")
+    plan.subs.update({key: v for key, v in family_subs(family, {lc.name: lc}).items() if key not in plan.subs})
+    if all(c.name != lc.name for _, c in plan.dc):
+        plan.dc.append((family, lc))
+    if "table" in p:
+        pin, opin = p["arc"].split("->")
+        want = {q: int(v) for q, v in (p.get("when_state") or {}).items()}
+        arcs = [a for a in lc.arcs if a.pin == pin and a.out == opin and (not want or a.side == want)]
+        if not arcs or p["table"] not in TABLES:
+            raise InputError(f"{path}: {lc.name} has no {p['table']} of {p['arc']} with {want or 'no state'}")
+        i, j = p["index"]
+        plan.checks.append((family, lc, "tables", (arcs[0], i, j), [plan.add(point_copy(lc, arcs[0], i, j))]))
+    elif p.get("attribute") in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        want = {q: int(v) for q, v in (p.get("other_inputs") or {}).items()}
+        arcs = [a for a in lc.arcs if a.pin == p["pin"] and a.out == lc.arcs[0].out]
+        if not arcs or (want and [a.side for a in arcs] != [want]):
+            raise InputError(f"{path}: {lc.name} pin {p['pin']}: no single arc in the state {want}")
+        plan.checks.append((family, lc, "pin_caps", p["pin"], [plan.add(point_copy(lc, a, *CAP_POINT)) for a in arcs]))
+    else:
+        raise InputError(f"{path}: an entry names neither a table nor a pin capacitance: {p}")
+    return p, k, len(plan.checks) - 1
 
 
 CASE_TOL, CASE_FLOOR = 0.10, {"pJ": 5e-4, "pF": 5e-5}    # a case's stated tolerance (c-power1: 10 % or 0.5 fJ / 0.05 fF)
@@ -801,14 +832,15 @@ CASE_TOL, CASE_FLOOR = 0.10, {"pJ": 5e-4, "pF": 5e-5}    # a case's stated toler
 
 def ref_ok(r) -> bool:
     """The re-simulation against the case's own reference value, within the case's stated tolerance."""
-    return r.ref is None or abs(r.sim - r.ref) <= max(CASE_TOL * abs(r.ref), CASE_FLOOR[UNIT[r.kind]])
+    return r.ref is None or abs(r.sim - r.ref) <= max(CASE_TOL * abs(r.ref), CASE_FLOOR.get(UNIT[r.kind], 0.0))
 
 
-def point_rows(plan: Plan, listed: list, figs: dict) -> list:
+def point_rows(plans: list, results: list, listed: list) -> list:
     """One row per listed entry (the row of its table or attribute), with the entry's reference value."""
     rows = []
-    for p, n in listed:
-        checked = rows_of(Plan(plan.corner, plan.subs, plan.copies, [plan.checks[n]]), figs, {})
+    for p, k, n in listed:
+        plan = plans[k]
+        checked = rows_of(Plan(plan.corner, plan.subs, plan.copies, [plan.checks[n]]), results[k][0], {})
         kind = p.get("table") or p.get("attribute")
         row = next(r for r in checked if r.kind == kind)
         row.family, row.ref, row.corner = "case", p.get("reference_pj", p.get("reference_pf")), plan.corner.name
@@ -858,8 +890,7 @@ def control_lines(ctl: dict) -> list:
             names = ", ".join(f"{r.cell.replace(OUR_LIB + '__', '')} {r.where}" for r in un[:3])
             note = f"; {len(un)} cannot be told apart ({names}{', ...' if len(un) > 3 else ''})"
         missed = f"; MISSED: {', '.join(f'{r.cell} {r.where}' for r in s['missed'][:3])}" if s["missed"] else ""
-        need = ("" if s["resolvable"] or (d, kind) not in REQUIRED or (fam, kind) in NOT_REQUIRED
-                else "; none can be told apart: REQUIRED")
+        need = "" if s["resolvable"] or not required(fam, kind, d) else "; none can be told apart: REQUIRED"
         lines.append(f"control {fam:8} {kind:20} {d:7} {s['caught']}/{s['n']} damaged entries fail{note}{missed}{need}"
                      f"  {'ok' if s['ok'] else 'FAILED'}")
     return lines
@@ -896,14 +927,14 @@ def main(argv=None):
                 else:
                     plan.dc += [(fam, lc) for lc in lcs.values()]
         plan = plans[0]
-        listed = {p: plan_points(plan, p, a.lib_dir) for p in a.points}
+        listed = {p: plan_points(plans, p, a.lib_dir) for p in a.points}
         phys = [(x, *physical_plan(a.lib_dir, x)) for x in [c, *dc_corners]] if "physical" in a.families else []
         results, extra, n_decks = run_plans(plans, a.jobs, [d for _, _, d in phys])
         (figs, dc) = results[0]
     except (InputError, eda.ToolFailed) as e:
         print(f"resim_entries: {e}", file=sys.stderr)
         return 2
-    case_ids = {n for lst in listed.values() for _, n in lst}
+    case_ids = {n for lst in listed.values() for _, k, n in lst if k == 0}
     fam_plan = Plan(c, plan.subs, plan.copies, [x for n, x in enumerate(plan.checks) if n not in case_ids], plan.dc)
     rows = rows_of(fam_plan, figs, dc)
     for p, (_, d) in zip(plans[1:], results[1:]):
@@ -912,7 +943,7 @@ def main(argv=None):
         rows += [setattr(r, "corner", x.name) or r for r in physical_rows(lcs, log, x)]
     for r in rows:
         r.corner = r.corner or c.name
-    cases = {p: point_rows(plan, lst, figs) for p, lst in listed.items()}
+    cases = {p: point_rows(plans, results, lst) for p, lst in listed.items()}
     print_rows(rows)
     for p, rs in cases.items():
         print(f"\ncase {p}: each entry against its own copy (ref: the case's reference value)")
@@ -926,7 +957,7 @@ def main(argv=None):
     for p, rs in ((p, [r for r in rs if r.ref is not None]) for p, rs in cases.items()):
         if not rs:
             continue
-        w = max(rs, key=lambda r: abs(r.sim - r.ref) / max(CASE_TOL * abs(r.ref), CASE_FLOOR[UNIT[r.kind]]))
+        w = max(rs, key=lambda r: abs(r.sim - r.ref) / max(CASE_TOL * abs(r.ref), CASE_FLOOR.get(UNIT[r.kind], 0.0)))
         print(f"case {p}: {sum(map(ref_ok, rs))}/{len(rs)} re-simulated entries within {CASE_TOL:.0%} or "
               f"{CASE_FLOOR['pJ'] * 1e3:g} fJ / {CASE_FLOOR['pF'] * 1e3:g} fF of the case's reference; closest to the "
               f"limit: {w.cell.replace(OUR_LIB + '__', '')} {w.kind} {w.where}: sim {fmt(w.sim)}, ref {fmt(w.ref)}")

@@ -68,17 +68,18 @@ STAGES = [
      "committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential) at every corner "
      "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
-    ("resim", ["bash", "-c", f"{PY} -m characterization.resim_entries --points {case('c-power1')}/points.json; r1=$?; "
-               f"{PY} -m characterization.resim --points {case('c-libpoints1')}/points.json; r2=$?; "
-               f"{PY} -m characterization.nrbl.resim_nrbl; r3=$?; {PY} -m characterization.seqresim; r4=$?; "
-               "exit $((r1 | r2 | r3 | r4))"],
+    ("resim", ["bash", "-c", f"{PY} -m characterization.resim_entries --points {case('c-power1')}/points.json "
+               f"--points {case('c-libpoints1')}/points.json; r1=$?; "
+               f"{PY} -m characterization.nrbl.resim_nrbl; r2=$?; {PY} -m characterization.seqresim; r3=$?; "
+               "exit $((r1 | r2 | r3))"],
      "Liberty entries against independent plain decks (not the characterization bench), at tt: core, clocking and "
      "physical families, every entry type (delay, transition, internal power, timing_sense, pin capacitance, "
      "max_transition, max_capacitance, leakage per state, cell leakage, function; the resim arc at three points, "
-     "every arc at (3,0) and at its largest point), each also compared doubled, halved, rise/fall exchanged, sense "
-     "exchanged and a maximum set to the smallest (a control that does not fail fails the stage); case c-power1; "
-     "the entries of case c-libpoints1; NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; "
-     "sequential cells: CK->Q and the largest setup"),
+     "every arc at (3,0) and at its largest point; leakage, function and the physical family also at ss, ff, "
+     "ss_n40C), each also compared doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to the "
+     "smallest (a control that does not fail fails the stage); the entries of cases c-power1 and c-libpoints1 (its "
+     "two ss entries too); NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; sequential cells: "
+     "CK->Q and the largest setup"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check && "
                f"{PY} -m characterization.seqverilog --check && {PY} -m characterization.specify && "
                f"{PY} -m flow.view_damages {case('c-views1')}/damages.json --fresh {B}/char/lib && "

@@ -76,6 +76,14 @@ def test_control_fails_when_a_resolvable_damage_passes(monkeypatch):
     assert not ctl[("core", "rise_power", "x2")]["ok"] and ctl[("core", "rise_power", "x2")]["missed"]
 
 
+def test_a_cases_entries_need_only_doubling_and_halving_shown():
+    r = R.with_damages(R.Row("case", "udon_sc_hd__buf_4", "rise_transition", "A->X (5,1)", 0.040, 0.040), swap=0.041)
+    ctl = R.control([r])
+    assert ctl[("case", "rise_transition", "swap")]["ok"] and ctl[("case", "rise_transition", "x2")]["ok"]
+    r.family = "core"
+    assert not R.control([r])[("core", "rise_transition", "swap")]["ok"]
+
+
 def test_capacitance_exchange_is_reported_not_required():
     ctl = R.control([row("rise_capacitance", 0.002433, 0.002433, swap=0.0024331)])
     assert ctl[("core", "rise_capacitance", "swap")]["ok"]
@@ -209,9 +217,22 @@ def test_an_empty_point_list_fails(tmp_path, capsys):
     f = tmp_path / "points.json"
     f.write_text(json.dumps({"about": "none", "points": []}))
     with pytest.raises(InputError, match="holds no entry"):
-        R.plan_points(R.Plan(TT), f, tmp_path)
+        R.plan_points([R.Plan(TT)], f, tmp_path)
     assert R.main(["--families", "--points", str(f)]) == 2
     assert "holds no entry" in capsys.readouterr().err
+
+
+def test_bad_input_is_one_line_and_exit_2(tmp_path, capsys):
+    f = tmp_path / "points.json"
+    f.write_text(json.dumps({"points": [{"lib": "udon_sc_hd__tt_025C_1v80.lib", "cell": "udon_sc_hd__inv_1"}]}))
+    assert R.main(["--families", "--lib-dir", str(tmp_path), "--points", str(f)]) == 2
+    assert R.main(["--families", "nonesuch"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 2 and all(x.startswith("resim_entries: ") for x in err)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(LIB.replace("value : 0.01;", "value : 0.0x1;"))
+    with pytest.raises(InputError, match="bad.lib"):
+        R.read_lib(bad)
 
 
 def test_resim_points_with_no_entry_fail(tmp_path, capsys):

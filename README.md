@@ -307,11 +307,12 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   tell apart: energies below about 0.2 fJ, rise and fall capacitances, which differ by less than 1 %, delays and
   transitions of cells whose two edges are alike, the fW leakage of the physical cells). Not re-simulated
   independently: the other 7x7 table entries and the other corners' tables (tt only, and c-libpoints1's two ss
-  entries), area, footprints and pg pins (not simulated figures). `--points FILE`: the entries a case lists (c-power1:
-  40 internal power and pin capacitance entries, each also against the case's reference value);
+  entries), area, footprints and pg pins (not simulated figures). `--points FILE`: the entries a case lists, each in
+  a copy of its own at its file's corner (c-power1: 40 internal power and pin capacitance entries, each also against
+  the case's reference value; c-libpoints1: 14 transition entries at tt and ss);
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
   and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every_<corner>.md; `--points FILE`: listed
-  entries, case c-libpoints1 in CI; the same arcs and points are in resim_entries, which CI runs instead);
+  entries; CI runs resim_entries instead, which holds the same arcs and points and case c-libpoints1's entries);
 - `python -m characterization.verilog`: `cells/views/udon_sc_hd.v` with specify blocks, checked in iverilog;
 - `python -m characterization.ppa`: `reports/ppa.md` (ours vs the kit cell of the same function and drive,
   the kit cell simulated from its own spice netlist and from its layout extracted like ours).
@@ -464,7 +465,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (a number within 1e-6 of its unit, an energy within 1e-4 pJ, counts as equal: a fresh extraction moved energies by up to 1.8e-5 pJ and nothing else) (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute); the sequential family by `python -m characterization.seqlib --check`: every entry simulated afresh, each constraint search started from the 1 ps bracket its committed value lies in and searched whole where that bracket does not hold (`characterization/README.md`) |
-| resim | Liberty entries against an independent plain deck (not the characterization bench; one cell copy per point, copies of many cells per deck) within 10 % (or a floor: 0.1 fJ, 0.05 fF, 1e-5 nW; strings exactly), `characterization.resim_entries`: every entry type of the core (with the logic cells), clocking and physical families at tt (delay, transition, internal power, timing_sense from the simulated waveform, pin capacitance, output max_transition, max_capacitance and input max_transition, leakage per state, cell leakage, function; the resim arc of each cell at the table's middle and two corners or edges, every arc at (3,0) and at its largest point), leakage, function and the physical family also at ss, ff and ss_n40C; each compared entry also doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to its smallest value, in the same run: a damaged copy that passes fails the stage; case c-power1 (`tests/fixtures/cases/`); every entry of case c-libpoints1 (`characterization.resim --points`); NRBL (`characterization.nrbl.resim_nrbl`): CK->Q and CK->SO arcs of nrbl_stage and nrbl_stage_mirrored, nrbl_in's arc, the capacitance of every input pin of the four cells, CK's min_pulse_width (the register walks at 1.1 x it and not at 0.9 x), each doubled and halved too; sequential cells (CK->Q and the largest setup); the other corners' tables are not re-simulated independently |
+| resim | Liberty entries against an independent plain deck (not the characterization bench; one cell copy per point, copies of many cells per deck) within 10 % (or a floor: 0.1 fJ, 0.05 fF, 1e-5 nW; strings exactly), `characterization.resim_entries`: every entry type of the core (with the logic cells), clocking and physical families at tt (delay, transition, internal power, timing_sense from the simulated waveform, pin capacitance, output max_transition, max_capacitance and input max_transition, leakage per state, cell leakage, function; the resim arc of each cell at the table's middle and two corners or edges, every arc at (3,0) and at its largest point), leakage, function and the physical family also at ss, ff and ss_n40C; each compared entry also doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to its smallest value, in the same run: a damaged copy that passes fails the stage; case c-power1 (`tests/fixtures/cases/`); every entry of case c-libpoints1 (its two ss entries in an ss deck of the same run); NRBL (`characterization.nrbl.resim_nrbl`): CK->Q and CK->SO arcs of nrbl_stage and nrbl_stage_mirrored, nrbl_in's arc, the capacitance of every input pin of the four cells, CK's min_pulse_width (the register walks at 1.1 x it and not at 0.9 x), each doubled and halved too; sequential cells (CK->Q and the largest setup); the other corners' tables are not re-simulated independently |
 | views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path delay of every family's Verilog equals its Liberty entry at ff:tt:ss to the digits written, with its polarity the timing_sense (`characterization.specify`); case c-views1: each damaged view caught by the check of its kind, the undamaged pass (`flow.view_damages`); the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss (the two corners at once) |
