@@ -22,8 +22,10 @@ copy's end). At --corner (tt):
 - every arc at its input pin's max_transition and its output's max_capacitance (the table's (6,6) when those
   equal the largest indices)
 - a .dc deck: one copy per cell (per output of the clkgen, through its phase wrappers) whose inputs step through
-  every state, driven by behavioural sources on a swept dummy source; also at each of --dc-corners
-- the physical cells in a .tran deck of their own (gmin 1e-18: fA leakage); also at each of --dc-corners.
+  every state, driven by behavioural sources on a swept dummy source
+- the physical cells in a .tran deck of their own (gmin 1e-18: fA leakage).
+At each of --other-corners: each cell's resim arc at (3,3) and (3,0), the capacitance of that arc's pin, the .dc
+deck's entries and the physical deck's.
 Per copy and input edge: the delay (input 50 % to the output's first 50 % crossing, whichever way), the 20-80 %
 transition (signed: which way the output went), the output level before the edge and at the window's end, the
 supply charge and the input charge over the window (windows: see windows()). Which way
@@ -52,7 +54,7 @@ fails the run (a damaged copy of an entry that fails already is not held to it).
 capacitances ({"attribute", "pin", "other_inputs"}) it lists, each against its own copy, with each entry's
 reference value shown; every entry must hold, a point list with no entry fails, and every entry doubled and
 halved is compared as above.
-CLI: python -m characterization.resim_entries [--corner tt] [--dc-corners ss ff ss_n40C_1v60] [--families core
+CLI: python -m characterization.resim_entries [--corner tt] [--other-corners ss ff ss_n40C_1v60] [--families core
      clocking physical] [--points FILE ...] [--lib-dir cells/views/lib] [--jobs N] [--md OUT]
      (exit 1 on a failed entry or control, 2 on bad input)
 """
@@ -80,7 +82,7 @@ INDEX_TOL = 1e-3            # max_capacitance and the input max_transition again
 CAP_POINT = (3, 0)
 T0 = 0.1e-9                 # the input rises here and falls one window later
 STEP_MIN, STEP_MAX = 0.25e-12, 20e-12
-STEP_PER_EDGE = 20          # time steps over the fastest output edge of a deck
+STEP_PER_EDGE = 10          # time steps over the fastest output edge of a deck
 SETTLE = 6
 R_EST_KOHM = 11.0           # the window convention's output resistance of a 1x cell (see windows)
 FAMILIES = {"core": OUR_LIB, "clocking": f"{OUR_LIB}_clocking", "physical": f"{OUR_LIB}_physical"}
@@ -549,6 +551,19 @@ def plan_family(plan: Plan, family: str, cells: dict):
     plan.dc += [(family, lc) for lc in cells.values()]
 
 
+def plan_light(plan: Plan, family: str, cells: dict):
+    """At another corner: each cell's resim arc at POINT (3,3) and CAP_POINT (3,0) (the six tables, timing_sense),
+    the capacitance of that arc's pin (its arcs to the first output at (3,0)), and the .dc deck's entries."""
+    from .resim import POINT
+    for lc in (c for c in cells.values() if c.arcs):
+        arc = resim_arc(lc)
+        for (i, j) in (POINT, CAP_POINT):
+            plan.checks.append((family, lc, "tables", (arc, i, j), [plan.add(point_copy(lc, arc, i, j))]))
+        keys = [plan.add(point_copy(lc, a, *CAP_POINT)) for a in lc.arcs if a.pin == arc.pin and a.out == lc.arcs[0].out]
+        plan.checks.append((family, lc, "pin_caps", arc.pin, keys))
+    plan.dc += [(family, lc) for lc in cells.values()]
+
+
 def dc_items(plan: Plan) -> list:
     """(tag, Sub, inputs, {output: port}) per cell and subcircuit for the .dc deck."""
     items = []
@@ -565,15 +580,15 @@ def dc_items(plan: Plan) -> list:
 
 R_DC = 7.0                  # s of the .dc deck and the physical deck (model load and little else)
 LOAD_S = 5.5               # s to start ngspice and load the model file (measured on this machine, 2 cores)
-STEP_S = 1.8e-5             # s per time step and kB of a copy's netlist (buf_16, xor2_1: 1.8e-5)
-CROWD = 30                  # copies that double the time per step and kB (every copy's edges add steps for all)
+STEP_S = 2e-5               # s per time step and kB of the deck's netlists
+EDGE_S = 2e-3               # s per copy and kB: each copy's edges add steps for all (fitted on 23 decks of two runs)
 
 
 def deck_cost(copies: list, kb) -> float:
-    """Estimated seconds of one deck: its steps (longest window / finest step) times its copies' netlist size, more
-    per copy where many share a deck (57 copies took 2.9 times the plain estimate, 22 copies 1.5 to 2 times)."""
-    return LOAD_S + (max(windows(x)[1] for x in copies) / step_of(copies) * sum(kb(x) for x in copies) * STEP_S
-                     * (1 + len(copies) / CROWD))
+    """Estimated seconds of one deck: its netlists' size (kB) times its steps (longest window / finest step) and
+    its copies (every copy's edges force fine steps on the whole deck)."""
+    size = sum(kb(x) for x in copies)
+    return LOAD_S + size * (STEP_S * max(windows(x)[1] for x in copies) / step_of(copies) + EDGE_S * len(copies))
 
 
 def copy_leakage(plan: Plan, dc: dict, x: Copy) -> tuple:
@@ -899,8 +914,9 @@ def control_lines(ctl: dict) -> list:
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="characterization.resim_entries", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", help="every check at this corner")
-    ap.add_argument("--dc-corners", nargs="*", default=["ss", "ff", "ss_n40C_1v60"],
-                    help="leakage per state, cell leakage, function and the physical family at these corners too")
+    ap.add_argument("--other-corners", nargs="*", default=["ss", "ff", "ss_n40C_1v60"],
+                    help="at these corners too: each cell's resim arc at (3,3) and (3,0) and its pin's capacitance, "
+                         "leakage per state, cell leakage, function and the physical family")
     ap.add_argument("--lib-dir", type=Path, default=ROOT / "cells" / "views" / "lib")
     ap.add_argument("--families", nargs="*", default=list(FAMILIES), help=f"of {' '.join(FAMILIES)}")
     ap.add_argument("--points", type=Path, action="append", default=[], help="a case's points file (c-power1)")
@@ -910,7 +926,7 @@ def main(argv=None):
     t = time.time()
     try:
         c = get_corner(a.corner)
-        dc_corners = [get_corner(x) for x in a.dc_corners if get_corner(x) != c]
+        dc_corners = [get_corner(x) for x in a.other_corners if get_corner(x) != c]
         bad = [f for f in a.families if f not in FAMILIES]
         if bad:
             raise InputError(f"unknown family {' '.join(bad)} (known: {' '.join(FAMILIES)})")
@@ -922,10 +938,7 @@ def main(argv=None):
                     raise InputError(f"{f} is missing")
                 lcs = read_lib(f)
                 plan.subs.update(family_subs(fam, lcs))
-                if n == 0:
-                    plan_family(plan, fam, lcs)
-                else:
-                    plan.dc += [(fam, lc) for lc in lcs.values()]
+                (plan_family if n == 0 else plan_light)(plan, fam, lcs)
         plan = plans[0]
         listed = {p: plan_points(plans, p, a.lib_dir) for p in a.points}
         phys = [(x, *physical_plan(a.lib_dir, x)) for x in [c, *dc_corners]] if "physical" in a.families else []
@@ -934,11 +947,16 @@ def main(argv=None):
     except (InputError, eda.ToolFailed) as e:
         print(f"resim_entries: {e}", file=sys.stderr)
         return 2
-    case_ids = {n for lst in listed.values() for _, k, n in lst if k == 0}
-    fam_plan = Plan(c, plan.subs, plan.copies, [x for n, x in enumerate(plan.checks) if n not in case_ids], plan.dc)
+    case_ids = {}
+    for lst in listed.values():
+        for _, k, n in lst:
+            case_ids.setdefault(k, set()).add(n)
+    fam_plan = Plan(c, plan.subs, plan.copies, [x for n, x in enumerate(plan.checks) if n not in case_ids.get(0, ())],
+                    plan.dc)
     rows = rows_of(fam_plan, figs, dc)
-    for p, (_, d) in zip(plans[1:], results[1:]):
-        rows += [setattr(r, "corner", p.corner.name) or r for r in dc_rows(p, d)]
+    for k, (p, (f, d)) in enumerate(zip(plans[1:], results[1:]), 1):
+        mine = Plan(p.corner, p.subs, p.copies, [x for n, x in enumerate(p.checks) if n not in case_ids.get(k, ())], p.dc)
+        rows += [setattr(r, "corner", p.corner.name) or r for r in rows_of(mine, f, d)]
     for (x, lcs, _), log in zip(phys, extra):
         rows += [setattr(r, "corner", x.name) or r for r in physical_rows(lcs, log, x)]
     for r in rows:
@@ -967,7 +985,8 @@ def main(argv=None):
                         + "\n\n" + "\n".join(f"- {x}" for x in control_lines(ctl)) + "\n")
     n = len(rows) + len(case_rows)
     print(f"\nresim_entries: {sum(r.ok for r in rows + case_rows)}/{n} entries within tolerance ({len(plan.copies)} "
-          f"cell copies at {c.name}, leakage/function/physical also at {' '.join(x.name for x in dc_corners) or '-'}; "
+          f"cell copies at {c.name}, {sum(len(p.copies) for p in plans[1:])} at {' '.join(x.name for x in dc_corners) or '-'}"
+          f" (with leakage, function, physical); "
           f"{n_decks} decks; families {' '.join(a.families)}"
           f"{''.join(f'; {len(v)} entries of {p}' for p, v in cases.items())}); controls: "
           f"{sum(s['ok'] for s in ctl.values())}/{len(ctl)} hold; {time.time() - t:.0f} s")

@@ -75,8 +75,8 @@ STAGES = [
      "Liberty entries against independent plain decks (not the characterization bench), at tt: core, clocking and "
      "physical families, every entry type (delay, transition, internal power, timing_sense, pin capacitance, "
      "max_transition, max_capacitance, leakage per state, cell leakage, function; the resim arc at three points, "
-     "every arc at (3,0) and at its largest point; leakage, function and the physical family also at ss, ff, "
-     "ss_n40C), each also compared doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to the "
+     "every arc at (3,0) and at its largest point; at ss, ff, ss_n40C each cell's resim arc at (3,3) and (3,0), that "
+     "pin's capacitance, leakage, function and the physical family), each also compared doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to the "
      "smallest (a control that does not fail fails the stage); the entries of cases c-power1 and c-libpoints1 (its "
      "two ss entries too); NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; sequential cells: "
      "CK->Q and the largest setup"),

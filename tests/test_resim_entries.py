@@ -218,7 +218,7 @@ def test_an_empty_point_list_fails(tmp_path, capsys):
     f.write_text(json.dumps({"about": "none", "points": []}))
     with pytest.raises(InputError, match="holds no entry"):
         R.plan_points([R.Plan(TT)], f, tmp_path)
-    assert R.main(["--families", "--points", str(f)]) == 2
+    assert R.main(["--families", "--other-corners", "--points", str(f)]) == 2
     assert "holds no entry" in capsys.readouterr().err
 
 

@@ -51,8 +51,9 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
   entry type of their Liberty against decks of its own, built from the Liberty (udon_audit's reader) and the
   extracted netlists; nothing of nldm.py, libformat.py, clockcells.py's or physical.py's decks but bench.header,
   bench.instance and the netlists. Copies (one per cell, arc and point, each with its own supply, sources and load)
-  of many cells share a deck; decks are cut where their estimated time (longest window / finest step x netlist size)
-  is least. At tt: the resim arc's points as resim.py, every arc at (3,0) (pin capacitance: |input charge| / Vdd,
+  of many cells share a deck; decks are cut where their estimated time is least (netlist size x (steps + copies):
+  every copy's edges force fine steps on the whole deck, so 20-copy decks beat both one deck per cell, which pays
+  ~5 s of model loading each, and one deck for all). At tt: the resim arc's points as resim.py, every arc at (3,0) (pin capacitance: |input charge| / Vdd,
   a pin with two arcs the mean) and at its input max_transition and output max_capacitance (the output's
   max_transition: the largest simulated transition there): delay (input 50 % to the output's first 50 % crossing,
   either way), 20-80 % transition, energy (supply energy over the window, less the leakage of the two states from
@@ -63,9 +64,10 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
   per corner (tt, ss, ff, ss_n40C): each cell once, its inputs behavioural sources on a swept dummy source, leakage
   per state and the output levels (function); the physical cells in a `.tran` deck per corner (gmin 1e-18 as
   physical.py): decap supply current, diode current at DIODE = Vdd and 0 V, DIODE charge over a 20 mV ramp about
-  Vdd/2. Tolerance: 10 % of the simulated value or 0.1 fJ / 0.05 fF / 1e-5 nW (measured agreement: delays and
-  transitions within 2.3 %, pin capacitance within 0.1 %, leakage within 0.12 %, energies within 3.3 % or 1 fJ where
-  the bench's window holds the edge). The damaged-copy control and what it cannot tell apart: README.md.
+  Vdd/2. At ss, ff and ss_n40C (`--other-corners`): each cell's resim arc at (3,3) and (3,0) and that pin's
+  capacitance, besides the `.dc` and physical decks. Tolerance: 10 % of the simulated value or 0.1 fJ / 0.05 fF / 1e-5 nW (measured at tt on the
+  committed files: delays and transitions within 2.2 %, pin capacitance within 0.1 %, leakage within 0.12 %,
+  energies within 3.3 % or 1 fJ where the bench's window holds the edge; what it fails on: README.md). The damaged-copy control and what it cannot tell apart: README.md.
 - `specify.py`: every specify path delay of every family's Verilog against its Liberty entry (ff:tt:ss, table
   point (3,3) or the scalar), polarity against timing_sense.
 - `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit) and
@@ -159,6 +161,7 @@ some rise_power values in the 6th digit; delays were identical.
 | liberty, 4 corners, 3 jobs | 13 core + 17 logic | 1367 s | 1637 s CPU (load 8-19); logic cells 75 % of the process time |
 | resim, tt | 13 | 8.6 s | |
 | resim, tt | 30 | 39.7 s | (load ~8) |
+| resim_entries, tt in full, ss/ff/ss_n40C in part, c-power1, c-libpoints1 (`taskset -c 2,3`) | 30 core + 4 clocking + 3 physical | 189 s | 434 cell copies in 33 decks (309 s of ngspice analysis), load 9-11; the resim stage: 263 s against 291 s before issue 34 (load 5-6) |
 | stacheck | 6 libraries | 0.6 s | |
 | seqlib --fresh, 4 corners, 4 jobs (`taskset -c 4-7`) | 5 seq | 32.8 min | 5457 s CPU (load 6-17), before noinit and one ngspice thread; 18499 transients, 18.5 M time points |
 | seqlib --check, 4 corners, 2 jobs (`taskset -c 4,5`) | 5 seq | 12.3 min | 1415 s CPU (load 3-5); 5070 transients, 6.46 M time points; the 4 files byte-equal to the committed ones (a clean clone: 12.5 min, 1419 s) |
