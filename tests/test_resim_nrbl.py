@@ -42,8 +42,8 @@ def test_pin_cap_subtracts_the_dc_current():
     assert N.pin_cap(v, 0) == pytest.approx(2.2e-17 / N.CAP_DV * 1e12)
 
 
-def _walk(up, down, vclk=1.8):
-    v = {f"pk{t}{k}": (0.95 if ok else 0.6) * vclk for t, ok in (("p", up), ("m", down))
+def _walk(up, down, vclk=1.8, w=0):
+    v = {f"pk{t}{w}_{k}": (0.95 if ok else 0.6) * vclk for t, ok in (("p", up), ("m", down))
          for k in range(1, N.MPW_STAGES + 1)}
     return v
 
@@ -53,8 +53,16 @@ def test_min_pulse_width_needs_a_walk_above_and_none_below():
         rows = N._mpw_rows(lib(), _walk(up, down), 1.8)
         assert [r["ok"] for r in rows] == [ok, ok]
     v = _walk(True, False)
-    v[f"pkp{N.MPW_STAGES}"] = 0.89 * 1.8                       # the last stage short of 90 %: no walk
-    assert not N.walks(v, "p", 1.8)
+    v[f"pkp0_{N.MPW_STAGES}"] = 0.89 * 1.8                     # the last stage short of 90 %: no walk
+    assert not N.walks(v, "p0_", 1.8)
+
+
+def test_min_pulse_width_of_each_cell_at_its_own_value():
+    L = lib()
+    L[MIRR]["groups"][("CK", "CK", "min_pulse_width", "rise_constraint")] = ((), (), [[32.64]])
+    assert N.mpw_widths(L) == [16.32, 32.64]
+    v = {**_walk(True, False, w=0), **_walk(True, True, w=1)}      # the doubled value walks at 0.9 x too
+    assert [r["ok"] for r in N._mpw_rows(L, v, 1.8)] == [True, False]
 
 
 def _rows():
@@ -100,13 +108,14 @@ def _nets(tmp_path):
 
 
 def test_min_pulse_width_deck_clocks_both_registers(tmp_path):
-    d = N.mpw_deck(_nets(tmp_path), "tt", 16.32)
+    d = N.mpw_deck(_nets(tmp_path), "tt", [16.32])
     assert d.count(" nrblreg\n") == 2 and ".subckt nrblreg phi1 phi2 sin vpwr o1" in d
     sub = d[d.index(".subckt nrblreg"):d.index(".ends\n", d.index(".subckt nrblreg"))]
     assert not re.search(r"^V|^\.include", sub, re.M)
-    assert len(re.findall(r"^\.meas tran pk[pm]\d+ max", d, re.M)) == 2 * N.MPW_STAGES
+    assert len(re.findall(r"^\.meas tran pk[pm]0_\d+ max", d, re.M)) == 2 * N.MPW_STAGES
+    assert N.mpw_deck(_nets(tmp_path), "tt", [16.32, 30.0]).count(" nrblreg\n") == 4
     with pytest.raises(InputError, match="shorter than a clock ramp"):
-        N.mpw_deck(_nets(tmp_path), "tt", 1.0)
+        N.mpw_deck(_nets(tmp_path), "tt", [1.0])
 
 
 def test_pin_capacitance_copies_hold_every_other_pin_at_zero(tmp_path):

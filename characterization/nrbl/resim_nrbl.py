@@ -15,13 +15,14 @@ clock's 50 % fall to SO at half the level, twice its 80-50 % fall).
 Issue 34: the pin capacitance of every input of the four cells (nrbl_stage_mirrored's own netlist too), in the
 first run, each pin of a cell copy of its own ramped 0 -> CAP_DV over 1 ns with every other signal pin held at
 0 V (no token, as the Liberty's figure is taken), |charge| / CAP_DV (less the pin's DC current over the
-window), within TOL or CAP_FLOOR; min_pulse_width of CK: two registers of MPW_STAGES stages in a third deck,
-one clocked with pulses of (1 + MPW_MARGIN) x the Liberty's width (50 % to 50 %), which must walk (every stage's
+window), within TOL or CAP_FLOOR; min_pulse_width of CK: two registers of MPW_STAGES stages in a third deck (per
+distinct value of the two stage cells), one clocked with pulses of (1 + MPW_MARGIN) x the Liberty's width (50 % to
+50 %), which must walk (every stage's
 output up to 90 % of the clock in its phase), one at (1 - MPW_MARGIN) x, which must not (walking gets no harder
 as the pulse grows: so the shortest pulse lies within the margin). setup/hold are 0 by construction (the token
 is written in the previous phase) and are not simulated; nrbl_end has no arcs (loads only).
-Control (same run, no further simulation): each compared entry doubled and halved, and rise and fall exchanged
-where a group has both, must fail against the same simulation (min_pulse_width: from the two walks, as walking
+Control (same run, no further simulation): each compared entry that passes, doubled and halved, and rise and fall
+exchanged where a group has both, must fail against the same simulation (min_pulse_width: from the two walks, as walking
 gets no harder with a longer pulse); a damaged entry that passes fails the run.
 CLI: python -m characterization.nrbl.resim_nrbl [--corner tt] [--lib-dir cells/views/lib]   (exit 1 on failure)
 """
@@ -158,9 +159,24 @@ def register_subckt(nets: dict, n: int, vdd: float) -> str:
     return f".subckt nrblreg phi1 phi2 sin vpwr {' '.join(f'o{k}' for k in range(1, n + 1))}\n" + "\n".join(body) + "\n.ends\n"
 
 
-def mpw_deck(nets: dict, corner_name: str, width_ns: float, n: int = MPW_STAGES) -> str:
-    """Two registers: clock pulses (50 % to 50 %) of (1 + MPW_MARGIN) and (1 - MPW_MARGIN) x width_ns; the highest
-    level of every stage's output in its own phase (pk<tag><k>)."""
+MPW_KEY = ("CK", "CK", "min_pulse_width", "rise_constraint")
+MPW_CELLS = ("nrbl_stage", "nrbl_stage_mirrored")
+
+
+def mpw_widths(lib: dict) -> list:
+    """The distinct min_pulse_width values (ns) of the stage cells' CK, in order."""
+    out = []
+    for short in MPW_CELLS:
+        g = lib.get(register.full(short), {}).get("groups", {}).get(MPW_KEY)
+        if g is None:
+            raise InputError(f"{register.full(short)}: Liberty has no min_pulse_width on CK")
+        out += [g[2][0][0]] if g[2][0][0] not in out else []
+    return out
+
+
+def mpw_deck(nets: dict, corner_name: str, widths_ns, n: int = MPW_STAGES) -> str:
+    """Two registers per width w (the w-th of widths_ns): clock pulses (50 % to 50 %) of (1 + MPW_MARGIN) and
+    (1 - MPW_MARGIN) x the width; the highest level of every stage's output in its own phase (pk<p|m><w>_<k>)."""
     c, t = get_corner(corner_name), run.nominal(corner_name)
     pwl = lambda pts: "pwl(" + " ".join(f"{x:.9g}" for x in pts) + ")"
     text = (f"* NRBL min_pulse_width, {n} stages, {c.name}\n.lib \"{kit.spice_models()}\" {c.model}\n"
@@ -168,19 +184,25 @@ def mpw_deck(nets: dict, corner_name: str, width_ns: float, n: int = MPW_STAGES)
             + "".join(f".include \"{p}\"\n" for p in dict.fromkeys(nets.values()))
             + register_subckt(nets, n, c.vdd) + f"VPWR vpwr 0 {c.vdd:g}\n")
     stop = 0.0
-    for tag, f in (("p", 1 + MPW_MARGIN), ("m", 1 - MPW_MARGIN)):
-        th = f * width_ns * 1e-9 - t.tr               # 50 % to 50 %: the flat top and one ramp
-        if th <= 0:
-            raise InputError(f"min_pulse_width {width_ns:g} ns is shorter than a clock ramp")
-        tt = t.with_(th=th)
-        stop = max(stop, tt.stop(n))
-        text += (f"V{tag}1 {tag}phi1 0 {pwl(tt.clock_pwl(1, n))}\nV{tag}2 {tag}phi2 0 {pwl(tt.clock_pwl(0, n))}\n"
-                 f"V{tag}s {tag}sin 0 {pwl(tt.sin_pwl(n))}\n"
-                 f"X{tag} {tag}phi1 {tag}phi2 {tag}sin vpwr {' '.join(f'{tag}o{k}' for k in range(1, n + 1))} nrblreg\n")
-        text += "".join(f".meas tran pk{tag}{k} max v({tag}o{k}) from={tt.start(k):.9g} "
-                        f"to={tt.start(k) + 2 * tt.tr + tt.th:.9g}\n" for k in range(1, n + 1))
+    for w, width_ns in enumerate(widths_ns):
+        for side, f in (("p", 1 + MPW_MARGIN), ("m", 1 - MPW_MARGIN)):
+            tag = f"{side}{w}_"
+            th = f * width_ns * 1e-9 - t.tr               # 50 % to 50 %: the flat top and one ramp
+            if th <= 0:
+                raise InputError(f"min_pulse_width {width_ns:g} ns is shorter than a clock ramp")
+            tt = t.with_(th=th)
+            stop = max(stop, tt.stop(n))
+            text += (f"V{tag}1 {tag}phi1 0 {pwl(tt.clock_pwl(1, n))}\nV{tag}2 {tag}phi2 0 {pwl(tt.clock_pwl(0, n))}\n"
+                     f"V{tag}s {tag}sin 0 {pwl(tt.sin_pwl(n))}\n"
+                     f"X{tag} {tag}phi1 {tag}phi2 {tag}sin vpwr {' '.join(f'{tag}o{k}' for k in range(1, n + 1))} nrblreg\n")
+            text += "".join(f".meas tran pk{tag}{k} max v({tag}o{k}) from={tt.start(k):.9g} "
+                            f"to={tt.start(k) + 2 * tt.tr + tt.th:.9g}\n" for k in range(1, n + 1))
     tmax = stop / register.FINE_TMAX_DIV
     return text + f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}\n.end\n"
+
+
+def mpw_names(widths) -> list:
+    return [f"pk{side}{w}_{k}" for w in range(len(widths)) for side in "pm" for k in range(1, MPW_STAGES + 1)]
 
 
 def walks(v: dict, tag: str, vclk: float, n: int = MPW_STAGES) -> bool:
@@ -188,15 +210,14 @@ def walks(v: dict, tag: str, vclk: float, n: int = MPW_STAGES) -> bool:
 
 
 def _mpw_rows(lib, v, vclk):
-    """min_pulse_width of CK of both stage cells: the register walks at (1 + MPW_MARGIN) x and not at (1 - ...) x."""
-    rows = []
-    for short in ("nrbl_stage", "nrbl_stage_mirrored"):
+    """min_pulse_width of CK of both stage cells: the register walks at (1 + MPW_MARGIN) x the cell's own value and
+    not at (1 - MPW_MARGIN) x."""
+    widths, rows = mpw_widths(lib), []
+    for short in MPW_CELLS:
         cell = register.full(short)
-        key = ("CK", "CK", "min_pulse_width", "rise_constraint")
-        if key not in lib.get(cell, {}).get("groups", {}):
-            raise InputError(f"{cell}: Liberty has no min_pulse_width on CK")
-        ref = lib[cell]["groups"][key][2][0][0]
-        up, down = walks(v, "p", vclk), walks(v, "m", vclk)
+        ref = lib[cell]["groups"][MPW_KEY][2][0][0]
+        w = widths.index(ref)
+        up, down = walks(v, f"p{w}_", vclk), walks(v, f"m{w}_", vclk)
         rows.append({"cell": cell, "stage": "all", "table": "CK min_pulse_width", "liberty_ns": ref,
                      "sim_ns": None, "walks": (up, down), "err": 0.0 if up and not down else 1.0,
                      "ok": up and not down, "unit": "ns"})
@@ -208,18 +229,16 @@ def resim(nets: dict, lib_file: Path, corner_name: str = "tt") -> list:
     lib = libformat.read_cells(lib_file)
     caps = cap_cases(lib)
     names = [f"{m}{k}" for k in STAGES for m in TABLES.values()]
-    mpw = lib.get(register.full("nrbl_stage"), {}).get("groups", {}).get(("CK", "CK", "min_pulse_width", "rise_constraint"))
-    if mpw is None:
-        raise InputError(f"{lib_file}: nrbl_stage has no min_pulse_width on CK")
+    widths = mpw_widths(lib)
     with ThreadPoolExecutor(max_workers=2) as pool:         # the min_pulse_width deck beside the first run
-        walk = pool.submit(eda.ngspice, mpw_deck(nets, corner_name, mpw[2][0][0]))
+        walk = pool.submit(eda.ngspice, mpw_deck(nets, corner_name, widths))
         v = eda.parse_meas(eda.ngspice(deck(nets, corner_name, caps=caps)),     # a missing .meas fails
                            names + ["lvl_in"] + [f"lvl_so{k}" for k in STAGES]
                            + [f"c{m}{n}" for n in range(len(caps)) for m in "qab"])
         so = {k: v[f"lvl_so{k}"] for k in STAGES}
         v.update(eda.parse_meas(eda.ngspice(deck(nets, corner_name, in_level=v["lvl_in"], so_levels=so)),
                                 ["d_in", "t_in"] + [f"{m}{k}" for k in STAGES for m in SO_TABLES.values()]))
-        vw = eda.parse_meas(walk.result(), [f"pk{tag}{k}" for tag in "pm" for k in range(1, MPW_STAGES + 1)])
+        vw = eda.parse_meas(walk.result(), mpw_names(widths))
     rows = [_row(lib, register.full("nrbl_in"), 0, "rising_edge", table, v[m])
             for table, m in (("cell_rise", "d_in"), ("rise_transition", "t_in"))]
     rows += [_row(lib, register.full(short), k, ttype, table, v[f"{m}{k}"])
@@ -282,7 +301,7 @@ def main(argv=None):
         arc = f"CK->{r['table']}" if r["unit"] == "ns" and r["sim_ns"] is not None else r["table"]
         print(f"{r['cell']:32} stage {r['stage']} {arc:36} lib {r['liberty_ns']:.6g} {r['unit']} {sim}  "
               f"{'PASS' if r['ok'] else 'FAIL'}")
-    ctl = control(rows)
+    ctl = [(r, d, c) for r, d, c in control(rows) if r["ok"]]     # damaged copies of the entries that pass
     for d in ("x2", "x0.5", "swap"):
         xs = [(r, c) for r, dd, c in ctl if dd == d]
         missed = [f"{r['cell']} {r['table']}" for r, c in xs if not c]
