@@ -294,30 +294,30 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   physical Liberty against plain decks of its own (`.tran`/`.meas` and `.dc`/`.meas`, one cell copy per point, the
   copies of many cells in one deck; it shares with the characterization only the model header, the instance line
   and the extracted netlists, and reads the Liberty with udon_audit's own reader). At tt: cell_rise/fall,
-  rise/fall_transition, rise/fall_power and timing_sense of each cell's resim arc at (3,3) and two corner/edge points,
-  and of every arc at (3,0) and at its input's max_transition and output's max_capacitance; rise/fall capacitance and
-  capacitance of every input; the output's max_transition. Which way the output went, in the waveform, decides
-  timing_sense and which table an edge belongs to. At tt, ss, ff and ss_n40C: leakage per `when` state,
-  cell_leakage_power and the function of every output (a `.dc` sweep through every input state), and the physical
-  family (decap leakage, diode leakage per state and DIODE capacitance). A numeric entry must lie within 10 % of the
-  simulated value or a floor (0.1 fJ, 0.05 fF, 1e-5 nW), a string equal; every compared entry is also compared
-  doubled, halved, with rise and fall exchanged, the sense exchanged, a maximum (or the mean leakage) set to the
-  smallest value and the function negated, and the run fails where such a damaged entry passes although it moved by
-  more than twice its band, or where a damage can be shown on no entry of a family (it names the entries it cannot
-  tell apart: energies below about 0.2 fJ, rise and fall capacitances, which differ by less than 1 %, delays and
-  transitions of cells whose two edges are alike, the fW leakage of the physical cells). At ss, ff and ss_n40C also
-  each cell's resim arc at (3,3) and (3,0) (the six tables and timing_sense) and the capacitance of that arc's pin.
-  Not re-simulated independently: the other 7x7 table entries (at ss, ff and ss_n40C all but those two points of one
-  arc per cell, and the other pins' capacitance and the output max_transition there), area, footprints and pg pins
-  (not simulated figures). `--points FILE`: the entries a case lists, each in
-  a copy of its own at its file's corner (c-power1: 40 internal power and pin capacitance entries, each also against
-  the case's reference value; c-libpoints1: 14 transition entries at tt and ss). **It fails on the committed
-  files**, on entries the characterization got wrong, which its own fresh run repeats (the bench is not mended
-  here): xnor2_1 `leakage_power` when A&B (tt -364.4 nW, ss 0.0865 nW; simulated 0.0154 and 0.0175 nW) and its
-  cell_leakage_power, and the rise/fall_power of its `when B` / `when A` arcs, which subtract that leakage (at (6,6)
-  12-55 % off); nor3_1 rise_power at (6,6), 13-19 % low (the bench's energy window, 8 x 11 kohm x C_load + 1 ns,
-  ends before nor3_1's slow output has settled); and (resim_nrbl) nrbl_stage_mirrored's CK capacitance, which is
-  nrbl_stage's 1.07 fF written again (its own: 1.44 fF here, 1.40 fF by a 1 MHz AC run);
+  rise/fall_transition, rise/fall_power and timing_sense of each cell's resim arc at (3,3) and two corner/edge
+  points, and of every arc at (3,0) and at its input's max_transition and output's max_capacitance; rise/fall
+  capacitance and capacitance of every input; the output's max_transition. Which way the output went, in the
+  waveform, decides timing_sense and which table an edge belongs to. At tt, ss, ff and ss_n40C: leakage per `when`
+  state, cell_leakage_power and the function of every output (a `.dc` sweep through every input state), and the
+  physical family (decap leakage, diode leakage per state and DIODE capacitance). A numeric entry must lie within
+  10 % of the simulated value or a floor (0.1 fJ, 0.05 fF, 1e-5 nW), a string equal; every compared entry is also
+  compared doubled, halved, with rise and fall exchanged, the sense exchanged, a maximum (or the mean leakage) set
+  to the smallest value and the function negated, and the run fails where such a damaged entry passes although it
+  moved by more than twice its band, or where a damage can be shown on no entry of a family (it names the entries
+  it cannot tell apart: energies below about 0.2 fJ, rise and fall capacitances, which differ by less than 1 %,
+  delays and transitions of cells whose two edges are alike, the fW leakage of the physical cells). At ss, ff and
+  ss_n40C also each cell's resim arc at (3,3) and (3,0) (the six tables and timing_sense) and the capacitance of
+  that arc's pin. Not re-simulated independently: the other 7x7 table entries (at ss, ff and ss_n40C all but those
+  two points of one arc per cell, and the other pins' capacitance and the output max_transition there), area,
+  footprints and pg pins (not simulated figures). `--points FILE`: the entries a case lists, each in a copy of its
+  own at its file's corner (c-power1: 40 internal power and pin capacitance entries, each also against the case's
+  reference value; c-libpoints1: 14 transition entries at tt and ss). **It fails on the committed files**, on
+  entries the characterization got wrong, which its own fresh run repeats (the bench is not mended here): xnor2_1
+  `leakage_power` when A&B (tt -364.4 nW, ss 0.0865 nW; simulated 0.0154 and 0.0175 nW) and its cell_leakage_power,
+  and the rise/fall_power of its `when B` / `when A` arcs, which subtract that leakage (at (6,6) 12-55 % off);
+  nor3_1 rise_power at (6,6), 13-19 % low (the bench's energy window, 8 x 11 kohm x C_load + 1 ns, ends before
+  nor3_1's slow output has settled); and (resim_nrbl) nrbl_stage_mirrored's CK capacitance, which is nrbl_stage's
+  1.07 fF written again (its own: 1.44 fF here, 1.40 fF by a 1 MHz AC run);
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
   and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every_<corner>.md; `--points FILE`: listed
   entries; CI runs resim_entries instead, which holds the same arcs and points and case c-libpoints1's entries);
@@ -473,7 +473,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (a number within 1e-6 of its unit, an energy within 1e-4 pJ, counts as equal: a fresh extraction moved energies by up to 1.8e-5 pJ and nothing else) (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute); the sequential family by `python -m characterization.seqlib --check`: every entry simulated afresh, each constraint search started from the 1 ps bracket its committed value lies in and searched whole where that bracket does not hold (`characterization/README.md`) |
-| resim | Liberty entries against an independent plain deck (not the characterization bench; one cell copy per point, copies of many cells per deck) within 10 % (or a floor: 0.1 fJ, 0.05 fF, 1e-5 nW; strings exactly), `characterization.resim_entries`: every entry type of the core (with the logic cells), clocking and physical families at tt (delay, transition, internal power, timing_sense from the simulated waveform, pin capacitance, output max_transition, max_capacitance and input max_transition, leakage per state, cell leakage, function; the resim arc of each cell at the table's middle and two corners or edges, every arc at (3,0) and at its largest point); at ss, ff and ss_n40C each cell's resim arc at (3,3) and (3,0), that pin's capacitance, leakage, function and the physical family; each compared entry also doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to its smallest value, in the same run: a damaged copy that passes fails the stage; case c-power1 (`tests/fixtures/cases/`); every entry of case c-libpoints1 (its two ss entries in an ss deck of the same run); NRBL (`characterization.nrbl.resim_nrbl`): CK->Q and CK->SO arcs of nrbl_stage and nrbl_stage_mirrored, nrbl_in's arc, the capacitance of every input pin of the four cells, CK's min_pulse_width (the register walks at 1.1 x it and not at 0.9 x), each doubled and halved too; sequential cells (CK->Q and the largest setup); the other corners' tables are not re-simulated independently |
+| resim | Liberty entries against an independent plain deck (not the characterization bench; one cell copy per point, copies of many cells per deck) within 10 % (or a floor: 0.1 fJ, 0.05 fF, 1e-5 nW; strings exactly), `characterization.resim_entries`: every entry type of the core (with the logic cells), clocking and physical families at tt (delay, transition, internal power, timing_sense from the simulated waveform, pin capacitance, output max_transition, max_capacitance and input max_transition, leakage per state, cell leakage, function; the resim arc of each cell at the table's middle and two corners or edges, every arc at (3,0) and at its largest point); at ss, ff and ss_n40C each cell's resim arc at (3,3) and (3,0), that pin's capacitance, leakage, function and the physical family; each compared entry also doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to its smallest value, in the same run: a damaged copy that passes fails the stage; case c-power1 (`tests/fixtures/cases/`); every entry of case c-libpoints1 (its two ss entries in an ss deck of the same run); NRBL (`characterization.nrbl.resim_nrbl`): CK->Q and CK->SO arcs of nrbl_stage and nrbl_stage_mirrored, nrbl_in's arc, the capacitance of every input pin of the four cells, CK's min_pulse_width (the register walks at 1.1 x it and not at 0.9 x), each doubled and halved too; sequential cells (CK->Q and the largest setup); at ss, ff and ss_n40C the other table entries, the other pins' capacitance and max_transition are not re-simulated independently |
 | views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path delay of every family's Verilog equals its Liberty entry at ff:tt:ss to the digits written, with its polarity the timing_sense (`characterization.specify`); case c-views1: each damaged view caught by the check of its kind, the undamaged pass (`flow.view_damages`); the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss (the two corners at once) |

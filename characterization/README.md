@@ -53,21 +53,23 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
   bench.instance and the netlists. Copies (one per cell, arc and point, each with its own supply, sources and load)
   of many cells share a deck; decks are cut where their estimated time is least (netlist size x (steps + copies):
   every copy's edges force fine steps on the whole deck, so 20-copy decks beat both one deck per cell, which pays
-  ~5 s of model loading each, and one deck for all). At tt: the resim arc's points as resim.py, every arc at (3,0) (pin capacitance: |input charge| / Vdd,
-  a pin with two arcs the mean) and at its input max_transition and output max_capacitance (the output's
-  max_transition: the largest simulated transition there): delay (input 50 % to the output's first 50 % crossing,
-  either way), 20-80 % transition, energy (supply energy over the window, less the leakage of the two states from
-  the `.dc` deck, less C_load*Vdd^2 on a rising output), timing_sense (from which way the output went). Each window
-  is at least the bench's (8 x (11 kohm / drive x C_load + 20 ps) + 1 ns after the ramp: after a series pfet
-  stack's output falls the supply current decays over nanoseconds, so the energy depends on the window, and the
-  entry's is that one) and long enough for the output to settle (6 x its longest transition + 0.5 ns). A `.dc` deck
-  per corner (tt, ss, ff, ss_n40C): each cell once, its inputs behavioural sources on a swept dummy source, leakage
-  per state and the output levels (function); the physical cells in a `.tran` deck per corner (gmin 1e-18 as
-  physical.py): decap supply current, diode current at DIODE = Vdd and 0 V, DIODE charge over a 20 mV ramp about
-  Vdd/2. At ss, ff and ss_n40C (`--other-corners`): each cell's resim arc at (3,3) and (3,0) and that pin's
-  capacitance, besides the `.dc` and physical decks. Tolerance: 10 % of the simulated value or 0.1 fJ / 0.05 fF / 1e-5 nW (measured at tt on the
-  committed files: delays and transitions within 2.2 %, pin capacitance within 0.1 %, leakage within 0.12 %,
-  energies within 3.3 % or 1 fJ where the bench's window holds the edge; what it fails on: README.md). The damaged-copy control and what it cannot tell apart: README.md.
+  ~5 s of model loading each, and one deck for all). At tt: the resim arc's points as resim.py, every arc at (3,0)
+  (pin capacitance: |input charge| / Vdd, a pin with two arcs the mean) and at its input max_transition and output
+  max_capacitance (the output's max_transition: the largest simulated transition there): delay (input 50 % to the
+  output's first 50 % crossing, either way), 20-80 % transition, energy (supply energy over the window, less the
+  leakage of the two states from the `.dc` deck, less C_load*Vdd^2 on a rising output), timing_sense (from which
+  way the output went). Each window is at least the bench's (8 x (11 kohm / drive x C_load + 20 ps) + 1 ns after
+  the ramp: after a series pfet stack's output falls the supply current decays over nanoseconds, so the energy
+  depends on the window, and the entry's is that one) and long enough for the output to settle (6 x its longest
+  transition + 0.5 ns). A `.dc` deck per corner (tt, ss, ff, ss_n40C): each cell once, its inputs behavioural
+  sources on a swept dummy source, leakage per state and the output levels (function); the physical cells in a
+  `.tran` deck per corner (gmin 1e-18 as physical.py): decap supply current, diode current at DIODE = Vdd and 0 V,
+  DIODE charge over a 20 mV ramp about Vdd/2. At ss, ff and ss_n40C (`--other-corners`): each cell's resim arc at
+  (3,3) and (3,0) and that pin's capacitance, besides the `.dc` and physical decks. Tolerance: 10 % of the
+  simulated value or 0.1 fJ / 0.05 fF / 1e-5 nW (measured at tt on the committed files: delays and transitions
+  within 2.2 %, pin capacitance within 0.1 %, leakage within 0.12 %, energies within 3.3 % or 1 fJ where the
+  bench's window holds the edge; what it fails on: README.md). The damaged-copy control and what it cannot tell
+  apart: README.md.
 - `specify.py`: every specify path delay of every family's Verilog against its Liberty entry (ff:tt:ss, table
   point (3,3) or the scalar), polarity against timing_sense.
 - `ppa.py`: `reports/ppa.md` (with a table of where ours is larger, > 5 % slower or hungrier than the kit) and
