@@ -82,7 +82,7 @@ def test_control_doubled_and_halved_entries_fail():
     for d in ("x2", "x0.5"):
         assert all(c for r, dd, c in ctl if dd == d), [(r["table"], c) for r, dd, c in ctl if dd == d]
     swaps = {(r["table"], c) for r, d, c in ctl if d == "swap"}
-    assert ("Q rising_edge cell_rise", True) in swaps and ("Q falling_edge fall_transition", True) in swaps
+    assert ("rising_edge cell_rise", True) in swaps and ("falling_edge fall_transition", True) in swaps
     assert ("SO rising_edge cell_rise", False) in swaps            # 1.20 against 1.23 ns: too close to tell apart
 
 

@@ -140,8 +140,8 @@ def _row(lib, cell, stage, ttype, table, sim_s, pin="Q"):
         raise InputError(f"{cell}: Liberty has no {pin} {ttype} {table}")
     ref, sim = lib[cell]["groups"][key][2][0][0], sim_s * 1e9
     err = abs(sim - ref) / abs(ref)
-    return {"cell": cell, "stage": stage, "table": f"{pin} {ttype} {table}", "liberty_ns": ref, "sim_ns": sim,
-            "err": err, "ok": err <= TOL, "unit": "ns"}
+    return {"cell": cell, "stage": stage, "table": f"{'' if pin == 'Q' else pin + ' '}{ttype} {table}", "pin": pin,
+            "liberty_ns": ref, "sim_ns": sim, "err": err, "ok": err <= TOL, "unit": "ns"}
 
 
 def _cap_row(lib, cell, pin, sim_pf):
@@ -149,7 +149,7 @@ def _cap_row(lib, cell, pin, sim_pf):
     if ref is None:
         raise InputError(f"{cell}: Liberty has no capacitance of {pin}")
     err = abs(sim_pf - ref) / abs(ref)
-    return {"cell": cell, "stage": "-", "table": f"{pin} capacitance", "liberty_ns": ref, "sim_ns": sim_pf,
+    return {"cell": cell, "stage": "-", "table": f"{pin} capacitance", "pin": pin, "liberty_ns": ref, "sim_ns": sim_pf,
             "err": err, "ok": abs(sim_pf - ref) <= max(TOL * abs(ref), CAP_FLOOR), "unit": "pF"}
 
 
@@ -218,31 +218,35 @@ def _mpw_rows(lib, v, vclk):
         ref = lib[cell]["groups"][MPW_KEY][2][0][0]
         w = widths.index(ref)
         up, down = walks(v, f"p{w}_", vclk), walks(v, f"m{w}_", vclk)
-        rows.append({"cell": cell, "stage": "all", "table": "CK min_pulse_width", "liberty_ns": ref,
+        rows.append({"cell": cell, "stage": "all", "table": "CK min_pulse_width", "pin": "CK", "liberty_ns": ref,
                      "sim_ns": None, "walks": (up, down), "err": 0.0 if up and not down else 1.0,
                      "ok": up and not down, "unit": "ns"})
     return rows
 
 
-def resim(nets: dict, lib_file: Path, corner_name: str = "tt") -> list:
+def resim(nets: dict, lib_file: Path, corner_name: str = "tt", every_entry: bool = False) -> list:
+    """The CK -> Q figures of nrbl_in and the two stage cells; every_entry (issue 34, the CLI): also the SO arcs,
+    every input pin's capacitance and min_pulse_width."""
     from concurrent.futures import ThreadPoolExecutor
     lib = libformat.read_cells(lib_file)
-    caps = cap_cases(lib)
+    caps = cap_cases(lib) if every_entry else []
     names = [f"{m}{k}" for k in STAGES for m in TABLES.values()]
-    widths = mpw_widths(lib)
+    widths = mpw_widths(lib) if every_entry else []
+    so_names = [f"lvl_so{k}" for k in STAGES] if every_entry else []
     with ThreadPoolExecutor(max_workers=2) as pool:         # the min_pulse_width deck beside the first run
-        walk = pool.submit(eda.ngspice, mpw_deck(nets, corner_name, widths))
+        walk = pool.submit(eda.ngspice, mpw_deck(nets, corner_name, widths)) if widths else None
         v = eda.parse_meas(eda.ngspice(deck(nets, corner_name, caps=caps)),     # a missing .meas fails
-                           names + ["lvl_in"] + [f"lvl_so{k}" for k in STAGES]
-                           + [f"c{m}{n}" for n in range(len(caps)) for m in "qab"])
-        so = {k: v[f"lvl_so{k}"] for k in STAGES}
+                           names + ["lvl_in"] + so_names + [f"c{m}{n}" for n in range(len(caps)) for m in "qab"])
+        so = {k: v[f"lvl_so{k}"] for k in STAGES} if every_entry else None
         v.update(eda.parse_meas(eda.ngspice(deck(nets, corner_name, in_level=v["lvl_in"], so_levels=so)),
-                                ["d_in", "t_in"] + [f"{m}{k}" for k in STAGES for m in SO_TABLES.values()]))
-        vw = eda.parse_meas(walk.result(), mpw_names(widths))
+                                ["d_in", "t_in"] + [f"{m}{k}" for k in STAGES for m in SO_TABLES.values() if so]))
+        vw = eda.parse_meas(walk.result(), mpw_names(widths)) if walk else {}
     rows = [_row(lib, register.full("nrbl_in"), 0, "rising_edge", table, v[m])
             for table, m in (("cell_rise", "d_in"), ("rise_transition", "t_in"))]
     rows += [_row(lib, register.full(short), k, ttype, table, v[f"{m}{k}"])
              for k, short in STAGES.items() for (ttype, table), m in TABLES.items()]
+    if not every_entry:
+        return rows
     so_scale = {"fall_transition": 2.0}       # the Liberty's SO fall: twice its 80-50 % time (liberty_nrbl.py)
     rows += [_row(lib, register.full(short), k, "rising_edge", table, so_scale.get(table, 1.0) * v[f"{m}{k}"], pin="SO")
              for k, short in STAGES.items() for table, m in SO_TABLES.items()]
@@ -265,7 +269,7 @@ def control(rows: list) -> list:
         damaged = {"x2": 2 * ref, "x0.5": 0.5 * ref}
         head, table = r["table"].rsplit(" ", 1)
         p = next((x for (c, st, t), x in by.items() if c == r["cell"] and st == r["stage"]
-                  and t.split(" ")[0] == head.split(" ")[0] and t.rsplit(" ", 1)[1] == partner.get(table)), None)
+                  and x.get("pin") == r.get("pin") and t.rsplit(" ", 1)[1] == partner.get(table)), None)
         if p is not None:
             damaged["swap"] = p["liberty_ns"]
         for d, alt in damaged.items():
@@ -291,14 +295,15 @@ def main(argv=None):
         f = a.lib_dir / f"udon_sc_hd_nrbl__{get_corner(a.corner).name}.lib"
         if not f.exists():
             raise InputError(f"{f} is missing")
-        rows = resim(run.netlists("extracted", a.gds), f, a.corner)
+        rows = resim(run.netlists("extracted", a.gds), f, a.corner, every_entry=True)
     except (InputError, eda.ToolFailed) as e:
         print(f"resim_nrbl: {e}", file=sys.stderr)
         return 2
     for r in rows:
         sim = (f"walks at {1 + MPW_MARGIN:g} x: {r['walks'][0]}, at {1 - MPW_MARGIN:g} x: {r['walks'][1]}"
                if r["sim_ns"] is None else f"sim {r['sim_ns']:.6g} {r['unit']} {100 * r['err']:5.1f}%")
-        arc = f"CK->{r['table']}" if r["unit"] == "ns" and r["sim_ns"] is not None else r["table"]
+        arc = (f"CK->{r['pin']} {r['table'] if r['pin'] == 'Q' else r['table'].split(' ', 1)[1]}"
+               if r["unit"] == "ns" and r["sim_ns"] is not None else r["table"])
         print(f"{r['cell']:32} stage {r['stage']} {arc:36} lib {r['liberty_ns']:.6g} {r['unit']} {sim}  "
               f"{'PASS' if r['ok'] else 'FAIL'}")
     ctl = [(r, d, c) for r, d, c in control(rows) if r["ok"]]     # damaged copies of the entries that pass

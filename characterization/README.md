@@ -163,7 +163,7 @@ some rise_power values in the 6th digit; delays were identical.
 | liberty, 4 corners, 3 jobs | 13 core + 17 logic | 1367 s | 1637 s CPU (load 8-19); logic cells 75 % of the process time |
 | resim, tt | 13 | 8.6 s | |
 | resim, tt | 30 | 39.7 s | (load ~8) |
-| resim_entries, tt in full, ss/ff/ss_n40C in part, c-power1, c-libpoints1 (`taskset -c 2,3`) | 30 core + 4 clocking + 3 physical | 189 s | 434 cell copies in 33 decks (309 s of ngspice analysis), load 9-11; the resim stage: 263 s against 291 s before issue 34 (load 5-6) |
+| resim_entries, tt in full, ss/ff/ss_n40C in part, c-power1, c-libpoints1 (`taskset -c 2,3`) | 30 core + 4 clocking + 3 physical | 189-233 s | 434 cell copies in 33 decks (309-401 s of ngspice analysis), load 9-11; the whole resim stage run back to back with the one before issue 34 (load 10-11): 302 s against 341 s |
 | stacheck | 6 libraries | 0.6 s | |
 | seqlib --fresh, 4 corners, 4 jobs (`taskset -c 4-7`) | 5 seq | 32.8 min | 5457 s CPU (load 6-17), before noinit and one ngspice thread; 18499 transients, 18.5 M time points |
 | seqlib --check, 4 corners, 2 jobs (`taskset -c 4,5`) | 5 seq | 12.3 min | 1415 s CPU (load 3-5); 5070 transients, 6.46 M time points; the 4 files byte-equal to the committed ones (a clean clone: 12.5 min, 1419 s) |
