@@ -102,6 +102,8 @@ def cap_deck(nets, model, vdd):
     s = f"* nrbl pin capacitances\n.lib \"{kit.spice_models()}\" {model}\n"
     s += "".join(f".include \"{p}\"\n" for p in dict.fromkeys(nets.values())) + f"VPWR vpwr 0 {vdd:g}\n"
     cases = {"st_ck": ("nrbl_stage", "CK"), "st_ckb": ("nrbl_stage", "CKB"), "st_d": ("nrbl_stage", "D"),
+             "mi_ck": ("nrbl_stage_mirrored", "CK"), "mi_ckb": ("nrbl_stage_mirrored", "CKB"),
+             "mi_d": ("nrbl_stage_mirrored", "D"),           # its own layout: its own parasitics
              "in_d": ("nrbl_in", "D"), "in_ck": ("nrbl_in", "CK"), "end_d": ("nrbl_end", "D"),
              "end_r": ("nrbl_end", "R")}
     for tag, (cell, pin) in cases.items():
@@ -208,12 +210,14 @@ def liberty(corner_name, m, areas):
              + _arc("CK", "falling_edge", fall=tm["ck_q_fall"], ftran=tm["q_fall_tran"]))
     so_arc = _arc("CK", "rising_edge", tm["ck_so_rise"], tm["so_rise_tran"], tm["ck_so_fall"], tm["so_fall_tran"])
     d_con = _constraint("CK", "setup_rising", setup) + _constraint("CK", "hold_rising", 0.0)
-    stage = ('        ff ("IQ", "IQN") {\n            clocked_on : "CK";\n            next_state : "D";\n        }\n'
-             + _pin("CK", "input", cp["st_ck"], clock=True, min_high=tm["min_high"]) + _pin("CKB", "input", cp["st_ckb"])
-             + _pin("D", "input", cp["st_d"], d_con)
-             + _pin("Q", "output", None, '            function : "(CK&IQ)";\n' + q_arc)
-             + _pin("SO", "output", None, '            function : "IQ";\n' + so_arc))
-    body = "".join(_cell(n, areas[n], stage) for n in (STAGE, MIRR))
+
+    def stage(k):        # k: the cell's prefix in the capacitance cases (each cell's pins its own)
+        return ('        ff ("IQ", "IQN") {\n            clocked_on : "CK";\n            next_state : "D";\n        }\n'
+                + _pin("CK", "input", cp[f"{k}_ck"], clock=True, min_high=tm["min_high"])
+                + _pin("CKB", "input", cp[f"{k}_ckb"]) + _pin("D", "input", cp[f"{k}_d"], d_con)
+                + _pin("Q", "output", None, '            function : "(CK&IQ)";\n' + q_arc)
+                + _pin("SO", "output", None, '            function : "IQ";\n' + so_arc))
+    body = _cell(STAGE, areas[STAGE], stage("st")) + _cell(MIRR, areas[MIRR], stage("mi"))
     latch = ('        latch ("IQ", "IQN") {\n            enable : "CK";\n            data_in : "D";\n        }\n'
              + _pin("CK", "input", cp["in_ck"], clock=True) + _pin("D", "input", cp["in_d"])
              + _pin("Q", "output", None, '            function : "IQ";\n'

@@ -235,7 +235,7 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0010255810;
+            capacitance : 0.0013550210;
             clock : "true";
             timing () {
                 related_pin : "CK";
@@ -247,13 +247,13 @@ library ("udon_sc_hd_nrbl__ff_n40C_1v95") {
         }
         pin ("CKB") {
             direction : "input";
-            capacitance : 0.0017328900;
+            capacitance : 0.0015734600;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0106924500;
+            capacitance : 0.0107025400;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {

@@ -101,8 +101,8 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.8781079195"); }
-                rise_transition (scalar) { values ("10.4525517882"); }
+                cell_rise (scalar) { values ("0.8781079198"); }
+                rise_transition (scalar) { values ("10.4525517820"); }
             }
         }
     }
@@ -235,7 +235,7 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0011193110;
+            capacitance : 0.0014487510;
             clock : "true";
             timing () {
                 related_pin : "CK";
@@ -247,13 +247,13 @@ library ("udon_sc_hd_nrbl__ss_100C_1v60") {
         }
         pin ("CKB") {
             direction : "input";
-            capacitance : 0.0017139010;
+            capacitance : 0.0015544710;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0104456200;
+            capacitance : 0.0104557100;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {

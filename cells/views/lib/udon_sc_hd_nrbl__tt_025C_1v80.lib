@@ -179,14 +179,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.2892959162"); }
+                cell_rise (scalar) { values ("0.2892959156"); }
                 rise_transition (scalar) { values ("1.5870295715"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
                 cell_fall (scalar) { values ("0.2480901426"); }
-                fall_transition (scalar) { values ("1.1425088233"); }
+                fall_transition (scalar) { values ("1.1425088232"); }
             }
         }
         pin ("SO") {
@@ -200,7 +200,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 cell_rise (scalar) { values ("1.2008088901"); }
                 rise_transition (scalar) { values ("2.1478574845"); }
                 cell_fall (scalar) { values ("1.2316814161"); }
-                fall_transition (scalar) { values ("0.7951321173"); }
+                fall_transition (scalar) { values ("0.7951321175"); }
             }
         }
     }
@@ -235,7 +235,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
         }
         pin ("CK") {
             direction : "input";
-            capacitance : 0.0010747430;
+            capacitance : 0.0014041830;
             clock : "true";
             timing () {
                 related_pin : "CK";
@@ -247,13 +247,13 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
         }
         pin ("CKB") {
             direction : "input";
-            capacitance : 0.0017215380;
+            capacitance : 0.0015621080;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0105511700;
+            capacitance : 0.0105612600;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -277,14 +277,14 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
             timing () {
                 related_pin : "CK";
                 timing_type : "rising_edge";
-                cell_rise (scalar) { values ("0.2892959162"); }
+                cell_rise (scalar) { values ("0.2892959156"); }
                 rise_transition (scalar) { values ("1.5870295715"); }
             }
             timing () {
                 related_pin : "CK";
                 timing_type : "falling_edge";
                 cell_fall (scalar) { values ("0.2480901426"); }
-                fall_transition (scalar) { values ("1.1425088233"); }
+                fall_transition (scalar) { values ("1.1425088232"); }
             }
         }
         pin ("SO") {
@@ -298,7 +298,7 @@ library ("udon_sc_hd_nrbl__tt_025C_1v80") {
                 cell_rise (scalar) { values ("1.2008088901"); }
                 rise_transition (scalar) { values ("2.1478574845"); }
                 cell_fall (scalar) { values ("1.2316814161"); }
-                fall_transition (scalar) { values ("0.7951321173"); }
+                fall_transition (scalar) { values ("0.7951321175"); }
             }
         }
     }
