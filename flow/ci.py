@@ -42,10 +42,12 @@ STAGES = [
                "--jobs", J, "--json", str(CI / "check.json")],
      "udon-audit check on every cell"),
     ("yield", ["bash", "-c", f"{PY} -m udon_audit yield --strict --gds {GDS} --lef {LEF} --json {CI}/yield.json; r1=$?; "
-               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --case {case('c-cuts1')} --json {CI}/cuts_case.json; "
-               "exit $((r1 | $?))"],
-     "udon-audit yield --strict on every cell (score and no avoidable single cut); case c-cuts1: each contact "
-     "left with one cut where more fitted fails the gate, naming the cell and the cut"),
+               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --case {case('c-cuts1')} --json {CI}/cuts_case.json; r2=$?; "
+               f"{PY} -m flow.cuts_case --gds {GDS} --lef {LEF} --case {case('c-cuts2')} --work {B}/cuts_case2 "
+               f"--json {CI}/cuts_case2.json; exit $((r1 | r2 | $?))"],
+     "udon-audit yield --strict on every cell (score and no avoidable single cut); cases c-cuts1 and c-cuts2: each "
+     "contact left with one cut where more fitted (in line or diagonal) fails the gate, naming the cell and the cut, "
+     "and scores lower"),
     ("figures", [PY, "-m", "flow.figures", "--check"],
      "the yield reports equal a fresh run of their commands; README figures, reports and datasheets made from "
      "committed data (reports, Liberty, CDL, LEF) equal what that data gives"),

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import cuts_diagonal  # noqa: E402
 import yield_case  # noqa: E402
 
 from udon_audit import eda, kit, layers as L, yield_report, yield_rules  # noqa: E402
@@ -293,53 +294,46 @@ def test_strict_fails_a_two_cut_contact_drawn_with_one_cut_in_its_middle(nand2_1
         assert "two cuts fit if it moves" in lines[0]
 
 
-def _ends(region, pitch):
-    """Two points on the 5 nm grid in region, one pitch or more apart in x or y (its extremes on the long side)."""
-    import klayout.db as kdb
-    b = region.bbox()
-    along_x = b.width() >= b.height()
-    axis = (lambda p: p.x) if along_x else (lambda p: p.y)
-    ends = []
-    for strip, pick in (((b.left, b.bottom, b.left + 6, b.top) if along_x else (b.left, b.bottom, b.right, b.bottom + 6), min),
-                        ((b.right - 6, b.bottom, b.right, b.top) if along_x else (b.left, b.top - 6, b.right, b.top), max)):
-        pts = [kdb.Point(x, y) for poly in (region & kdb.Region(kdb.Box(*strip))).each() for pb in [poly.bbox()]
-               for x in range(pb.left + -pb.left % 5, pb.right + 1, 5)
-               for y in range(pb.bottom + -pb.bottom % 5, pb.top + 1, 5) if poly.inside(kdb.Point(x, y))]
-        ends.append(pick(pts, key=axis))
-    assert axis(ends[1]) - axis(ends[0]) >= pitch
-    return ends
-
-
 @pytest.mark.slow
-@pytest.mark.parametrize("kind", ["moved", "grown"])
+@pytest.mark.parametrize("kind", ["room", "moved", "grown"])
 def test_cuts_placed_where_yield_says_they_fit_are_drc_clean(tmp_path, kind):
     """What yield reports as room claims no more than the deck allows. In every kit cell with a single cut
-    that has no room beside it but room for two if it moves ('moved', the --strict gate), or room beside it
-    if the li1/met1 above grows ('grown', reported only): two cuts at the ends of the moved room instead of
-    the one, or one more cut in the grown room with the li1/met1 grown over both (largest enclosure). Magic
-    full DRC finds no more errors, and no other rule, than on the cell as shipped."""
+    that has room for a second beside it ('room', the score and the gate), or no room beside it but room for
+    two if it moves ('moved', the --strict gate), or room beside it if the li1/met1 above grows ('grown',
+    reported only): a second cut at the point of the room nearest to the cut (in line or diagonal: the
+    tightest place the search claims), two cuts at the pair of the moved room instead of the one, or one more
+    cut in the grown room with the li1/met1 grown over both (largest enclosure). Magic full DRC (Euclidean, as
+    the kit's magicrc sets it) finds no more errors, and no other rule, than on the cell as shipped."""
     import klayout.db as kdb
     from udon_audit.yield_geom import CellLayers, connections
+    from udon_audit.yield_room import GridSet
     kit_ly = kdb.Layout()
     kit_ly.read(str(kit.kit_gds()))
     cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
     out = kdb.Layout()
     out.dbu = kit_ly.dbu
-    shipped = {}
+    shipped, diagonal = {}, 0
+    pick = {"room": lambda cn: cn.second_cut_fits,
+            "moved": lambda cn: not cn.second_cut_fits and cn.two_fit_moved,
+            "grown": lambda cn: not cn.second_cut_fits and cn.fits_if_grown and not cn.two_fit_moved}[kind]
     for ci in list(kit_ly.each_top_cell()):
         cell = kit_ly.cell(ci)
         for k, cn in enumerate(cn for cn in connections(CellLayers(cell), cuts["licon"], cuts["mcon"])
-                               if len(cn.cuts) == 1 and not cn.second_cut_fits and
-                               (cn.two_fit_moved if kind == "moved" else cn.fits_if_grown and not cn.two_fit_moved)):
+                               if len(cn.cuts) == 1 and pick(cn)):
             copy = out.create_cell(f"{cell.name}_{kind}{k}")
             copy.copy_tree(cell)
             copy.flatten(True)
             rules = cuts[cn.via]
             shapes = copy.shapes(out.layer(*(L.LICON if cn.via == "licon" else L.MCON)))
-            half = cn.cuts[0].width() // 2
-            if kind == "moved":
+            half, c = cn.cuts[0].width() // 2, cn.cuts[0].center()
+            if kind == "room":
+                room = GridSet.of(cn.room_region, 5)
+                added = [min((kdb.Point(x, y) for y, spans in room.rows.items() for a, b in spans for x in (a, b)),
+                             key=lambda p: (p - c).sq_length())]
+                diagonal += added[0].x != c.x and added[0].y != c.y
+            elif kind == "moved":
                 shapes.erase(next(s for s in shapes.each() if s.bbox() == cn.cuts[0]))
-                added = _ends(cn.moved_region, cn.cuts[0].width() + round(rules.space / out.dbu))
+                added = [kdb.Point(*[round(v / out.dbu) for v in p]) for p in cn.moved_at]
             else:
                 added = [kdb.Point(*[round(v / out.dbu) for v in cn.grown_at])]
                 grown = kdb.Box(cn.cuts[0])
@@ -354,7 +348,7 @@ def test_cuts_placed_where_yield_says_they_fit_are_drc_clean(tmp_path, kind):
         out.create_cell(name).copy_tree(kit_ly.cell(name))
     out.write(str(tmp_path / f"{kind}.gds"))
     res = eda.magic_drc_many(tmp_path / f"{kind}.gds", [*shipped, *set(shipped.values())])
-    assert len(shipped) >= 40
+    assert len(shipped) >= 40 and (kind != "room" or diagonal >= 10), (len(shipped), diagonal)
     rules = lambda r: {e["rule"] for e in r.errors}
     for copy, name in shipped.items():
         assert res[copy].count <= res[name].count and rules(res[copy]) <= rules(res[name]), copy
@@ -385,3 +379,72 @@ def test_room_if_the_li1_grows_is_reported_not_gated():
     assert (open_.second_cut_fits, open_.two_fit_moved, open_.fits_if_grown) == (False, False, True)
     assert open_.grown_at == [0.21, 0.485]       # the nearest place above: 0.17 over the cut (licon.2)
     assert contact(True).fits_if_grown is False
+
+
+# ---------------------------------------------------------------- where a second cut fits (issue 33)
+def test_cut_spacing_is_euclidean_on_the_grid():
+    """Centres of a second mcon round a cut at 0..0.17 um: one diagonal to it 0.135 um apart in x and in y
+    keeps the 0.19 spacing (0.191 at the corners), 0.130 and 0.135 does not (0.187); in line 0.19 does, 0.185
+    does not. The border of the region counts."""
+    import klayout.db as kdb
+    from udon_audit.yield_room import GridSet
+    free = GridSet.of(kdb.Region(kdb.Box(-600, -600, 800, 800)), 5)
+    assert free.contains(-600, 800) and free.contains(800, -600) and not free.contains(-601, 0)
+    room = free.minus([(-85, -85, 255, 255, 190)])       # the cut grown by half a cut, and mcon.2
+    gap = lambda gx, gy: room.contains(255 + gx, 255 + gy)
+    assert gap(135, 135) and not gap(130, 135) and not gap(135, 130)
+    assert room.contains(85, 255 + 190) and not room.contains(85, 255 + 185)
+    assert room.contains(-85 - 190, 85) and not room.contains(-85 - 185, 85)
+    assert not room.contains(85, 85) and room.contains(-85 - 135, -85 - 135)
+
+
+def test_a_second_cut_diagonal_to_the_kept_one_fits(tmp_path, capsys):
+    """Issue 33: two mcons joining one li1 and one met1 shape diagonally (0.17 apart in x, 0.09 in y). The cell
+    passes --strict; with either cut removed, the place of the removed one is room for a second cut (with the
+    upper cut kept, the only place but one, 5 nm above it), the copy fails --strict naming the kept cut, and
+    scores lower."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    from udon_audit.yield_room import GridSet
+    ok = cuts_diagonal.build(tmp_path / "ok.gds")
+    before = cell_of(ok, "cuts_diagonal")
+    assert before["connections"]["mcon"]["multi_cut"] == 1 and before["single_cut"] == []
+    assert yield_report.main(["--gds", str(ok), "--strict"]) == 0
+    for damage, kept, removed in (("first", *cuts_diagonal.MCONS[::-1]), ("second", *cuts_diagonal.MCONS)):
+        path = cuts_diagonal.build(tmp_path / f"{damage}.gds", damage=damage)
+        after = cell_of(path, "cuts_diagonal")
+        [single] = after["single_cut"]
+        assert single["cut_um"] == list(kept) and single["second_cut_fits"] is True
+        assert after["score"] < before["score"] and after["avoidable_single_cut"] == 1
+        ly = kdb.Layout()
+        ly.read(str(path))
+        cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+        [cn] = connections(CellLayers(ly.top_cell()), cuts["licon"], cuts["mcon"])
+        x, y = round((removed[0] + removed[2]) * 500), round((removed[1] + removed[3]) * 500)
+        room = GridSet.of(cn.room_region, 5)
+        assert room.contains(x, y)
+        if damage == "first":       # the removed cut's centre and 5 nm above it (0.17 and 0.085 apart: 0.1901)
+            assert room.rows == {y: [(x, x)], y + 5: [(x, x)]}
+        capsys.readouterr()
+        assert yield_report.main(["--gds", str(path), "--strict"]) == 1
+        lines = [ln for ln in capsys.readouterr().out.splitlines() if " single cut at " in ln]
+        assert lines == [f"cuts_diagonal: mcon single cut at {yield_report.box_text(list(kept))} (li-m1): a second cut "
+                         f"fits, centred in {yield_report.box_text(single['room_um'])}"]
+
+
+def test_two_cuts_fit_diagonally_if_the_one_moves(tmp_path, capsys):
+    """One mcon in the middle of an li1 square 0.48 wide: no room beside it, no two in line (0.31 < 0.36 apart),
+    but two at opposite corners (0.14 apart in x and y at the closest: 0.198 >= 0.19): --strict fails."""
+    import math
+    rep = cell_of(cuts_diagonal.build(tmp_path / "sq.gds", "cuts_square"), "cuts_square")
+    [single] = rep["single_cut"]
+    assert (single["second_cut_fits"], single["two_fit_if_moved"]) == (False, True)
+    assert single["moved_room_um"] == [0.085, 0.085, 0.395, 0.395]
+    (x1, y1), (x2, y2) = sorted(single["moved_at_um"])
+    gx, gy = abs(x2 - x1) - 0.17, abs(y2 - y1) - 0.17
+    assert 0 < gx < 0.19 and 0 < gy < 0.19 and math.hypot(gx, gy) >= 0.19 - 1e-9
+    assert rep["verdict"] == "pass" and rep["cut_share"] == 1.0        # not charged in the score
+    capsys.readouterr()
+    assert yield_report.main(["--gds", str(tmp_path / "sq.gds"), "--strict"]) == 1
+    assert "cuts_square: mcon single cut at x 0.155..0.325, y 0.155..0.325 um (li-m1): two cuts fit if it moves, " \
+           "centred in x 0.085..0.395, y 0.085..0.395 um" in capsys.readouterr().out

@@ -10,7 +10,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import layers as L
-from .yield_rules import CutRules, Rule
+from .yield_room import GridSet, boxes
+from .yield_rules import GRID_UM, CutRules, Rule
 
 PROJECTION = kdb.Metrics.Projection
 
@@ -46,13 +47,6 @@ class CellLayers:
         self.r["gate_sc"] = self.r["gate"] & sc              # Magic's standard-cell gates (inside areaid.sc)
         self.r["gate_other"] = self.r["gate"] - sc
         self.r["sd"] = self.r["difftap"] - self.r["gate"]
-        self._grown = {}
-
-    def grown(self, name, d):
-        """Layer `name` sized by d dbu (cached: the second-cut hint asks for the same few)."""
-        if (name, d) not in self._grown:
-            self._grown[name, d] = self.r[name].sized(d)
-        return self._grown[name, d]
 
     def __getitem__(self, name):
         return self.r[name]
@@ -74,11 +68,12 @@ class Connection:
     top_shape: kdb.Polygon
     cuts: list = field(default_factory=list)    # kdb.Box
     second_cut_fits: bool | None = None
-    room: list | None = None                    # bbox (um) of the centres where a second cut fits
-    room_region: kdb.Region | None = None       # those centres (dbu), for a generator adding the cut
+    room: list | None = None                    # bbox (um) of the centres (5 nm grid) where a second cut fits
+    room_region: kdb.Region | None = None       # 1 dbu round those centres (dbu), for a generator adding the cut
     two_fit_moved: bool | None = None           # two cuts fit in the connection if its one cut moves
     moved_room: list | None = None              # bbox (um) of the centres open to those two cuts
     moved_region: kdb.Region | None = None      # those centres (dbu)
+    moved_at: list | None = None                # two such centres (um) whose cuts keep the cut spacing
     fits_if_grown: bool | None = None           # a second cut fits beside it if the upper shape grows to it
     grown_at: list | None = None                # the centre (um) of that cut
 
@@ -128,76 +123,112 @@ def bottom_kind(cl, cn):
     """"diff", "tap", "poly" or "li": the layer the connection's cut sits on, as Magic types it."""
     if cn.bottom != "sd":
         return cn.bottom
-    c = cn.cuts[0].center()
-    return "tap" if not cl["tap"].interacting(kdb.Region(kdb.Box(c, c))).is_empty() else "diff"
+    c = cn.cuts[0].center()     # a box 2 dbu wide round the centre: a Region drops a box of no area
+    return "tap" if not cl["tap"].interacting(kdb.Region(kdb.Box(c, c).enlarged(1, 1))).is_empty() else "diff"
 
 
 def _second_cut_hint(cl, cn, rules: CutRules):
-    """Would a second cut of the same size fit: inside both shapes with the Magic deck's enclosures, at the
-    cut spacing from every cut on that layer and at the deck's spacing from gates, diffusion and so on?
-    A contact on diffusion is enclosed by the whole diffusion shape (gates included, as Magic counts it),
-    and its second cut must sit on the same source/drain island (another island is another node).
-    1 dbu slack makes an exact fit a non-empty region; layouts are on the 5 nm grid, so a near miss is
-    >= 5 nm short.
-    Also: would two cuts fit if the one cut moved? The centres open to a cut, the cut itself taken away,
-    hold two points one cut pitch apart in x or in y exactly when their bbox is that wide or tall (two
-    squares that far apart in x are at the cut spacing whatever their y).
+    """Would a second cut of the same size fit: its centre on the 5 nm grid, inside both shapes with the
+    Magic deck's enclosures, at the cut spacing from every cut on that layer and at the deck's spacing from
+    gates, diffusion and so on, each spacing Euclidean as the decks measure it (udon_audit.yield_room), so
+    a place diagonal to the cut counts as well as one in line with it. A contact on diffusion is enclosed by
+    the whole diffusion shape (gates included, as Magic counts it), and its second cut must sit on the same
+    source/drain island (another island is another node). 1 dbu slack in the enclosure makes an exact fit
+    count; layouts are on the 5 nm grid, so a near miss is >= 5 nm short.
+    Also: would two cuts fit if the one cut moved? Two centres open to a cut, the cut itself taken away,
+    whose cuts keep the cut spacing (in line or diagonal: GridSet.two_apart).
     And (a report, not charged): would a second cut fit beside it, in line with it, if the upper shape (li1,
     met1) grew over both cuts with its largest enclosure, clear of every other shape of that layer?"""
-    d = cl.d
-    half = cn.cuts[0].width() // 2
+    d, grid, cut = cl.d, cl.d(GRID_UM), cn.cuts[0]
+    half = cut.width() // 2
     kind = bottom_kind(cl, cn)
     bottom = kdb.Region(cn.bottom_shape)
     if cn.bottom == "sd":
-        bottom = cl["difftap"].interacting(kdb.Region(cn.cuts[0]))
+        bottom = cl["difftap"].interacting(kdb.Region(cut))
     low = _enclosed(bottom, rules.enclosure[kind], half, d)
     if cn.bottom == "sd":   # ...but the second cut must land on the same node: the cut's own sd island
-        low &= cl["sd"].interacting(kdb.Region(cn.cuts[0]))
-    for lname, space in rules.away.get(kind, {}).items():
-        low -= cl.grown(lname, d(space) + half - 1)
-    _grown_hint(cl, cn, rules, low - cl.grown(rules.name, d(rules.space) + half - 1))
-    room = low & _enclosed(kdb.Region(cn.top_shape), rules.enclosure[cn.top], half, d)
-    own, reach = kdb.Region(cn.cuts[0]), d(rules.space) + half - 1
-    near = cl[rules.name].interacting(kdb.Region(room.bbox().enlarged(reach, reach)))   # cuts that can bite
-    moved = room - (near - own).sized(reach)
-    room = moved - own.sized(reach)
-    pitch, b = cn.cuts[0].width() + d(rules.space), moved.bbox()
-    cn.two_fit_moved = not moved.is_empty() and max(b.width(), b.height()) >= pitch
-    cn.moved_region = moved
-    if cn.two_fit_moved:
-        cn.moved_room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
-    cn.second_cut_fits = not room.is_empty()
-    cn.room_region = room
-    if cn.second_cut_fits:
-        b = room.bbox()
-        cn.room = [cl.um(b.left), cl.um(b.bottom), cl.um(b.right), cl.um(b.top)]
+        low &= cl["sd"].interacting(kdb.Region(cut))
+    both = low & _enclosed(kdb.Region(cn.top_shape), rules.enclosure[cn.top], half, d)
+    space = d(rules.space)
+    away = [(cl[name], d(s)) for name, s in rules.away.get(kind, {}).items()]
+    reach = max([space, *(s for _, s in away)]) + half
+    window = kdb.Region(low.bbox().enlarged(reach, reach))
+    grow = lambda b, s: (b.left - half, b.bottom - half, b.right + half, b.top + half, s)
+    others = [grow(b, space) for b in boxes(cl[rules.name] & window) if b != cut]
+    fences = [grow(b, s) for region, s in away for b in boxes(region & window)]
+    own = [grow(cut, space)]
+    moved = GridSet.of(both, grid).minus(others + fences)
+    room = moved.minus(own)
+    cn.moved_region, cn.room_region = moved.region(), room.region()
+    pair = moved.two_apart(cut.width(), space)
+    cn.two_fit_moved = pair is not None
+    if pair:
+        cn.moved_room, cn.moved_at = _um(cl, moved.bbox()), [[cl.um(v) for v in p] for p in pair]
+    cn.second_cut_fits = bool(room)
+    if room:
+        cn.room = _um(cl, room.bbox())
+    _grown_hint(cl, cn, rules, low, own + others + fences)
 
 
-def _grown_hint(cl, cn, rules: CutRules, beside):
-    """A centre in `beside` (room in the lower shape, clear of every cut) on the row or column of the cut,
-    nearest to it on either side, where the upper shape grown over both cuts with its largest enclosure
-    is clear of the other shapes of its layer and makes no new spacing error (a notch) with its own shape."""
-    cut, half, d = cn.cuts[0], cn.cuts[0].width() // 2, cl.d
+def _um(cl, b):
+    return [cl.um(v) for v in b]
+
+
+def _grown_hint(cl, cn, rules: CutRules, low, obstacles):
+    """A centre on the column or row of the cut, in `low` (room in the lower shape) and clear of the
+    obstacles (every cut, gates...), the nearest to the cut of each stretch of such centres, where the upper
+    shape grown over both cuts with its largest enclosure is clear of the other shapes of its layer and
+    makes no new spacing error (a notch) with its own shape. The column is tried first, then the row."""
+    cut, half, d, grid = cn.cuts[0], cn.cuts[0].width() // 2, cl.d, cl.d(GRID_UM)
     enc, space = d(max(rules.enclosure[cn.top])), d(rules.top_space)
-    span = (beside.bbox() + cut).enlarged(space + enc + half, space + enc + half)
+    c, lb = cut.center(), low.bbox()
+    cn.fits_if_grown, cn.grown_at = False, None
+    col = GridSet.of(low & kdb.Region(kdb.Box(c.x - 1, lb.bottom, c.x + 1, lb.top)), grid).minus(obstacles)
+    row = GridSet.of(low & kdb.Region(kdb.Box(lb.left, c.y - 1, lb.right, c.y + 1)), grid).minus(obstacles)
+    if not (col or row):
+        return
+    span = kdb.Box(cut)
+    for b in (col.bbox(), row.bbox()):
+        span += kdb.Box(*b) if b else kdb.Box()
+    span = span.enlarged(space + enc + half, space + enc + half)
     others = cl[cn.top].interacting(kdb.Region(span)) - kdb.Region(cn.top_shape)
     keep = others.sized(space + enc + half - 1)
-    here = kdb.Region(kdb.Box(cut.center(), cut.center()).enlarged(1, 1))
-    lines = [kdb.Box(cut.center().x - 1, span.bottom, cut.center().x + 1, span.top),
-             kdb.Box(span.left, cut.center().y - 1, span.right, cut.center().y + 1)]
+    here = kdb.Region(kdb.Box(c, c).enlarged(1, 1))
     drawn = kdb.Region(cn.top_shape) + others
     errors = drawn.space_check(space).polygons()
-    cn.fits_if_grown, cn.grown_at = False, None
-    for piece in (beside & (kdb.Region(line) - keep).interacting(here) for line in lines):
-        for part in piece.each():
-            b, c = part.bbox(), cut.center()
-            x = c.x if b.width() <= 2 else (b.left + -b.left % 5 if b.left > c.x else b.right - b.right % 5)
-            y = c.y if b.height() <= 2 else (b.bottom + -b.bottom % 5 if b.bottom > c.y else b.top - b.top % 5)
-            new = kdb.Box(x - half, y - half, x + half, y + half)
-            grown = drawn + kdb.Region((cut + new).enlarged(enc, enc))
-            if part.inside(kdb.Point(x, y)) and (grown.space_check(space).polygons() - errors).is_empty():
+    lines = {0: (kdb.Box(c.x - 1, span.bottom, c.x + 1, span.top), _runs(sorted(y for y in col.rows if col.contains(c.x, y)), grid)),
+             1: (kdb.Box(span.left, c.y - 1, span.right, c.y + 1), row.rows.get(c.y, []))}
+    for k, (line, runs) in lines.items():
+        free = (kdb.Region(line) - keep).interacting(here)       # the stretch of the line open from the cut
+        if free.is_empty():
+            continue
+        fb, at = free.bbox(), (c.x, c.y)[k == 0]
+        lo, hi = (fb.bottom, fb.top) if k == 0 else (fb.left, fb.right)
+        for a, b in runs:
+            a, b = max(a, _up(lo, grid)), min(b, hi - hi % grid)
+            if a > b:
+                continue
+            v = a if a > at else b
+            x, y = (c.x, v) if k == 0 else (v, c.y)
+            grown = drawn + kdb.Region((cut + kdb.Box(x - half, y - half, x + half, y + half)).enlarged(enc, enc))
+            if (grown.space_check(space).polygons() - errors).is_empty():
                 cn.fits_if_grown, cn.grown_at = True, [cl.um(x), cl.um(y)]
                 return
+
+
+def _runs(values, grid):
+    """Sorted grid values as (first, last) runs of consecutive ones."""
+    out = []
+    for v in values:
+        if out and v == out[-1][1] + grid:
+            out[-1] = (out[-1][0], v)
+        else:
+            out.append((v, v))
+    return out
+
+
+def _up(v, g):
+    return v + -v % g
 
 
 # ---------------------------------------------------------------- relaxed rules

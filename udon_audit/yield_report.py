@@ -6,9 +6,10 @@
 Per cell it lists every licon and mcon connection (a distinct pair of connected shapes: source/drain
 or tap to li and poly to li for licon, li to met1 for mcon) with its number of cuts, the share of
 connections with two or more cuts, every single-cut connection with its coordinates and whether a
-second cut would fit (same size, at the cut spacing, inside both shapes with the enclosures and away
-from gates / diffusion as the kit's Magic sign-off deck asks: udon_audit/magic_rules.py, so the place
-of a cut removed from a legal two-cut contact always fits), and every edge pair closer than the relaxed rule table
+second cut would fit (same size, centred anywhere on the 5 nm grid, in line with the cut or diagonal to it,
+at the cut spacing, inside both shapes with the enclosures and away from gates / diffusion as the kit's
+Magic sign-off deck asks: udon_audit/magic_rules.py, spacings Euclidean as the decks measure them:
+udon_audit/yield_room.py), and every edge pair closer than the relaxed rule table
 (udon_audit/relaxed_rules.tsv: kit value from PDKMaster + margin), found with klayout.db checks.
 
 Score (0..100) = 100 * C * M
@@ -25,8 +26,8 @@ size fails as soon as it adds one avoidable single cut (C = 6/7). The kit's own 
 avoidable single cuts, the cells below 80): reports/yield_kit.md. 
 --strict (the gate for our own cells, issue 1: "double cuts wherever they fit"): a cell also fails on any
 single cut where a second cut fits beside it, or where two cuts fit in its connection if it moves
-(reported as two_fit_if_moved, not charged in the score), each printed on a line of its own: the cell, the
-via, the cut's box in um and where the cuts fit. Without it the score and threshold alone decide (the kit
+(reported as two_fit_if_moved with the two centres as moved_at_um, not charged in the score), each printed
+on a line of its own: the cell, the via, the cut's box in um and where the cuts fit. Without it the score and threshold alone decide (the kit
 library's report). Reported, neither charged nor gated: fits_if_grown, a single cut where a second fits beside
 it if the li1 (licon) or met1 (mcon) above grows over both (udon_audit/yield_geom.py _grown_hint).
 Exit 0 when every cell passes, 1 otherwise, 2 on bad input.
@@ -130,6 +131,7 @@ def cell_report(cell, rules, cuts, threshold, lef=None, strict=False) -> dict:
     single = [{"via": c.via, "joins": f"{c.bottom}-{c.top}", "pin": pins(c),
                "cut_um": _box_um(cl, c.cuts[0]), "second_cut_fits": c.second_cut_fits,
                "room_um": c.room, "two_fit_if_moved": c.two_fit_moved, "moved_room_um": c.moved_room,
+               "moved_at_um": c.moved_at,
                "fits_if_grown": c.fits_if_grown, "grown_at_um": c.grown_at}
               for c in conns if len(c.cuts) == 1]
     ok = sum(len(c.cuts) >= 2 or not c.second_cut_fits for c in conns)
