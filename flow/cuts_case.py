@@ -260,7 +260,8 @@ def caught(name, via, kept_um, res, control):
     line = named(lines, name, via, kept_um) if rc == 1 else None
     score, before = scores.get(name, (None,))[0], control.get(name, (None,))[0]
     lower = None not in (score, before) and score < before
-    why = line or "; ".join(ln for ln in lines if GATE_LINE.match(ln)) or err or "no line names a cut"
+    why = line or "; ".join(ln for ln in lines if (m := GATE_LINE.match(ln)) and m["cell"] == name) or err \
+        or "no line names a cut"
     if line and not lower:
         why = f"score {score}, not below the cell's {before}: {line}"
     return {"kept_um": kept_um, "kept": box_text(kept_um), "exit": rc, "score": score, "score_before": before,

@@ -448,3 +448,55 @@ def test_two_cuts_fit_diagonally_if_the_one_moves(tmp_path, capsys):
     assert yield_report.main(["--gds", str(tmp_path / "sq.gds"), "--strict"]) == 1
     assert "cuts_square: mcon single cut at x 0.155..0.325, y 0.155..0.325 um (li-m1): two cuts fit if it moves, " \
            "centred in x 0.085..0.395, y 0.085..0.395 um" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("below, legal", [(None, False), ("all", True), ("left", True), ("right", False)])
+def test_one_direction_enclosure_corner_by_corner_as_magic_checks_it(below, legal):
+    """A poly contact (0.17 at 1.0, 1.0) in poly 0.06 from its left and bottom sides: illegal (licon.8a wants
+    0.08 on two opposite sides); with the poly going on 0.3 below it, legal; going on below only its left part
+    (x 0.94-1.10), legal, as the poly goes on past the bottom-left corner; below only its right part (x 1.10-1.47),
+    illegal. Magic drc(full) of the kit gave these four verdicts on these shapes (0, 0 and 2 errors, 2 for the
+    first)."""
+    import klayout.db as kdb
+    from udon_audit.yield_room import boxes, directional_ok
+    poly = kdb.Region(kdb.Box(940, 940, 1470, 1470))
+    poly += kdb.Region({None: kdb.Box(), "all": kdb.Box(940, 700, 1470, 1000), "left": kdb.Box(940, 700, 1100, 1000),
+                        "right": kdb.Box(1100, 700, 1470, 1000)}[below])
+    holes = [(b.left, b.bottom, b.right, b.top) for b in boxes(kdb.Region(kdb.Box(600, 600, 1800, 1800)) - poly)]
+    assert directional_ok((1000, 1000, 1170, 1170), holes, 80) is legal
+
+
+def test_a_second_cut_where_only_the_corner_rule_takes_it(tmp_path):
+    """tests/cases/cuts_diagonal.py cuts_corner: with its left poly contact removed, that place (poly 0.06 from
+    it on the left, and below its right part) is room for a second cut beside the right one: the li1 strip
+    holds centres only on its row, and 0.34 from the kept cut only x 1.085-1.09, where no box of the
+    enclosures fits in the poly; the corner-by-corner rule takes them. With both drawn, no single cut."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, connections
+    from udon_audit.yield_room import GridSet
+    rep = cell_of(cuts_diagonal.build(tmp_path / "c.gds", "cuts_corner"), "cuts_corner")
+    assert rep["connections"]["licon"]["multi_cut"] == 1 and rep["single_cut"] == []
+    after = cell_of(cuts_diagonal.build(tmp_path / "c1.gds", "cuts_corner", "first"), "cuts_corner")
+    [single] = after["single_cut"]
+    assert single["cut_um"] == [1.345, 1.0, 1.515, 1.17] and single["second_cut_fits"] is True
+    assert single["room_um"] == [1.085, 1.085, 1.09, 1.085] and after["score"] < rep["score"]
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "c1.gds"))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    [cn] = [c for c in connections(CellLayers(ly.top_cell()), cuts["licon"], cuts["mcon"]) if c.via == "licon"]
+    assert GridSet.of(cn.room_region, 5).contains(1085, 1085)       # the removed cut's centre
+
+
+def test_a_tap_contact_is_judged_by_the_tap_rules(tmp_path):
+    """tests/cases/cuts_diagonal.py cuts_tap: a licon in a tap strip as wide as the cut, its pair removed. Its
+    kind is 'tap' (it was 'diff' for every contact before issue 33: a Region drops a box of no area), so the
+    place of the removed cut fits under licon.7; diffusion rules would have found no room."""
+    import klayout.db as kdb
+    from udon_audit.yield_geom import CellLayers, bottom_kind, connections
+    ly = kdb.Layout()
+    ly.read(str(cuts_diagonal.build(tmp_path / "t.gds", "cuts_tap", "first")))
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    cl = CellLayers(ly.top_cell())
+    [cn] = connections(cl, cuts["licon"], cuts["mcon"])
+    assert bottom_kind(cl, cn) == "tap" and cn.second_cut_fits is True
+    assert cn.room == [0.23, 1.73, 0.23, 1.81]           # the removed cut's centre (0.23, 1.73) and above it

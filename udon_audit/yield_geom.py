@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import layers as L
-from .yield_room import GridSet, boxes
+from .yield_room import GridSet, boxes, directional_ok
 from .yield_rules import GRID_UM, CutRules, Rule
 
 PROJECTION = kdb.Metrics.Projection
@@ -131,12 +131,15 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     """Would a second cut of the same size fit: its centre on the 5 nm grid, inside both shapes with the
     Magic deck's enclosures, at the cut spacing from every cut on that layer and at the deck's spacing from
     gates, diffusion and so on, each spacing Euclidean as the decks measure it (udon_audit.yield_room), so
-    a place diagonal to the cut counts as well as one in line with it. A contact on diffusion is enclosed by
-    the whole diffusion shape (gates included, as Magic counts it), and its second cut must sit on the same
-    source/drain island (another island is another node). 1 dbu slack in the enclosure makes an exact fit
-    count; layouts are on the 5 nm grid, so a near miss is >= 5 nm short.
+    a place diagonal to the cut counts as well as one in line with it. The enclosures are first taken as a
+    box round the cut (_enclosed: (min, one-direction) either way round, which the deck always takes); where
+    that leaves no room, the centres it left out are asked as the deck asks them (_beyond_the_box_rule).
+    A contact on diffusion is enclosed by the whole diffusion shape (gates included, as Magic counts it), and
+    its second cut must sit on the same source/drain island (another island is another node). 1 dbu slack in
+    the enclosure makes an exact fit count; layouts are on the 5 nm grid, so a near miss is >= 5 nm short.
     Also: would two cuts fit if the one cut moved? Two centres open to a cut, the cut itself taken away,
-    whose cuts keep the cut spacing (in line or diagonal: GridSet.two_apart).
+    whose cuts keep the cut spacing (in line or diagonal: GridSet.two_apart); with room beside it, the cut
+    and a cut there are two.
     And (a report, not charged): would a second cut fit beside it, in line with it, if the upper shape (li1,
     met1) grew over both cuts with its largest enclosure, clear of every other shape of that layer?"""
     d, grid, cut = cl.d, cl.d(GRID_UM), cn.cuts[0]
@@ -159,8 +162,12 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     own = [grow(cut, space)]
     moved = GridSet.of(both, grid).minus(others + fences)
     room = moved.minus(own)
+    if not room:
+        moved = moved.union(_beyond_the_box_rule(cl, cn, rules, kind, bottom, half, moved, others + fences, own))
+        room = moved.minus(own)
     cn.moved_region, cn.room_region = moved.region(), room.region()
-    pair = moved.two_apart(cut.width(), space)
+    c = cut.center()        # with room beside it, the cut and a cut there are the two
+    pair = (((c.x, c.y), next(room.each())) if room else None) or moved.two_apart(cut.width(), space)
     cn.two_fit_moved = pair is not None
     if pair:
         cn.moved_room, cn.moved_at = _um(cl, moved.bbox()), [[cl.um(v) for v in p] for p in pair]
@@ -168,6 +175,40 @@ def _second_cut_hint(cl, cn, rules: CutRules):
     if room:
         cn.room = _um(cl, room.bbox())
     _grown_hint(cl, cn, rules, low, own + others + fences)
+
+
+def _beyond_the_box_rule(cl, cn, rules, kind, bottom, half, found, obstacles, own):
+    """Centres the box rule of _enclosed leaves out that the deck still takes: inside the lower and upper
+    shapes, at the all-round enclosure from their edges (Euclidean, as Magic checks `absence_illegal`
+    surrounds round a notch), and passing the one-direction enclosure corner by corner (yield_room.
+    directional_ok); clear of the obstacles, not in `found`. Asked only where the box rule found no room
+    beside the cut (clear of `own` too), so the common case costs nothing; the centres near the cut (for two
+    cuts if it moves) only where the candidates could hold two cuts at all."""
+    d, grid = cl.d, cl.d(GRID_UM)
+    shapes = ((bottom, rules.enclosure[kind]), (kdb.Region(cn.top_shape), rules.enclosure[cn.top]))
+    inside = shapes[0][0].sized(-(half - 1)) & shapes[1][0].sized(-(half - 1))
+    if cn.bottom == "sd":       # the cut's own source/drain island
+        inside &= cl["sd"].interacting(kdb.Region(cn.cuts[0]))
+    if inside.is_empty():
+        return []
+    at, checks = GridSet.of(inside, grid), []
+    for shape, (lo, hi) in shapes:
+        lo, hi = d(lo), d(hi)
+        reach = half + max(lo, hi) + 1
+        holes = boxes(kdb.Region(inside.bbox().enlarged(reach, reach)) - shape)
+        if lo:
+            at = at.minus([(h.left - half, h.bottom - half, h.right + half, h.top + half, lo) for h in holes])
+        checks.append((hi, [(h.left, h.bottom, h.right, h.top) for h in holes]))
+    def ok(x, y):
+        c = (x - half, y - half, x + half, y + half)
+        return all(directional_ok(c, [h for h in holes if h[0] < c[2] + hi and h[2] > c[0] - hi and h[1] < c[3] + hi
+                                      and h[3] > c[1] - hi], hi) for hi, holes in checks)
+    at = at.minus(obstacles) - found
+    beside = at.minus(own)
+    more = [p for p in beside.each() if ok(*p)]
+    if more or not found.union(at.each()).two_apart(cn.cuts[0].width(), d(rules.space)):
+        return more         # room beside the cut, or not even the candidates hold two cuts
+    return [p for p in (at - beside).each() if ok(*p)]
 
 
 def _um(cl, b):

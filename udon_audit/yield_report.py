@@ -8,8 +8,9 @@ or tap to li and poly to li for licon, li to met1 for mcon) with its number of c
 connections with two or more cuts, every single-cut connection with its coordinates and whether a
 second cut would fit (same size, centred anywhere on the 5 nm grid, in line with the cut or diagonal to it,
 at the cut spacing, inside both shapes with the enclosures and away from gates / diffusion as the kit's
-Magic sign-off deck asks: udon_audit/magic_rules.py, spacings Euclidean as the decks measure them:
-udon_audit/yield_room.py), and every edge pair closer than the relaxed rule table
+Magic sign-off deck asks: udon_audit/magic_rules.py; spacings Euclidean as the decks measure them, a
+one-direction enclosure corner by corner as Magic checks it: udon_audit/yield_room.py), and every edge pair
+closer than the relaxed rule table
 (udon_audit/relaxed_rules.tsv: kit value from PDKMaster + margin), found with klayout.db checks.
 
 Score (0..100) = 100 * C * M

@@ -9,6 +9,7 @@ to an obstacle (another cut, a gate, diffusion): the distance is Euclidean, as t
 spacing is legal, one dbu closer is not. Everything is integer arithmetic in dbu on intervals: no grid of
 points over the cell is walked.
 """
+from bisect import bisect_left
 from math import isqrt
 
 import klayout.db as kdb
@@ -59,22 +60,38 @@ class GridSet:
             if e.p1.y != e.p2.y:
                 (x1, y1), (x2, y2) = sorted(((e.p1.x, e.p1.y), (e.p2.x, e.p2.y)), key=lambda p: p[1])
                 edges.append((y1, y2, x1, x2))
-        rows = {}
+        edges.sort()
+        rows, active, k, last = {}, [], 0, None
+        manhattan = all(x1 == x2 for _, _, x1, x2 in edges)
+        levels = sorted({v for e in edges for v in e[:2]})
         b = region.bbox()
         for y in range(_up(b.bottom, grid), b.top + 1, grid):
+            while k < len(edges) and edges[k][0] <= y:
+                active.append(edges[k])
+                k += 1
+            active = [e for e in active if e[1] >= y]
+            band = bisect_left(levels, y)       # rows between the same two edge levels cross the same edges
+            if manhattan and last and last[0] == band and (band == len(levels) or levels[band] != y):
+                rows[y] = last[1]
+                continue
             spans = []
             for below in (False, True):     # interior just above the row, just below it: a border row gets both
-                xs = sorted(x1 + (x2 - x1) * (y - y1) / (y2 - y1) for y1, y2, x1, x2 in edges
-                            if (y1 < y <= y2 if below else y1 <= y < y2))
+                xs = sorted(x1 + (x2 - x1) * (y - y1) / (y2 - y1) for y1, y2, x1, x2 in active
+                            if (y1 < y <= y2 if below else y < y2))
                 spans += [(int(-(-xs[i] // grid) * grid), int(xs[i + 1] // grid * grid))
                           for i in range(0, len(xs) - 1, 2)]
             rows[y] = _merge([(a, c) for a, c in spans if a <= c], grid)
+            last = (band, rows[y]) if band == len(levels) or levels[band] != y else None
         return cls(rows, grid)
 
     def minus(self, obstacles):
         """Without the points closer than s to a box: obstacles are (x1, y1, x2, y2, s), the box already grown
         by the cut's half size (so the distance of a centre to it is the cut's distance to the obstacle)."""
         g, rows = self.grid, {}
+        b = self.bbox()
+        if b:       # only the obstacles that reach the set
+            obstacles = [o for o in obstacles if o[0] - o[4] < b[2] and o[2] + o[4] > b[0] and o[1] - o[4] < b[3]
+                         and o[3] + o[4] > b[1]]
         for y, spans in self.rows.items():
             for x1, y1, x2, y2, s in obstacles:
                 dy = max(0, y1 - y, y - y2)
@@ -99,6 +116,28 @@ class GridSet:
 
     def __bool__(self):
         return bool(self.rows)
+
+    def each(self):
+        for y, spans in self.rows.items():
+            for a, b in spans:
+                yield from ((x, y) for x in range(a, b + 1, self.grid))
+
+    def __sub__(self, other):
+        """The points of this set that are not in `other`."""
+        rows = {}
+        for y, spans in self.rows.items():
+            for a, b in other.rows.get(y, ()):
+                spans = [piece for s0, s1 in spans for piece in ((s0, min(s1, a - self.grid)), (max(s0, b + self.grid), s1))
+                         if piece[0] <= piece[1]]
+            rows[y] = spans
+        return GridSet(rows, self.grid)
+
+    def union(self, points):
+        """This set with more points [(x, y)] of the grid."""
+        rows = {y: list(s) for y, s in self.rows.items()}
+        for x, y in points:
+            rows.setdefault(y, []).append((x, x))
+        return GridSet({y: _merge(s, self.grid) for y, s in rows.items()}, self.grid)
 
     def points(self):
         return sum((b - a) // self.grid + 1 for spans in self.rows.values() for a, b in spans)
@@ -137,11 +176,51 @@ class GridSet:
         if y2 - y1 >= width + space:
             return (self.rows[y1][0][0], y1), (self.rows[y2][0][0], y2)
         ext = sorted((y, s[0][0], s[-1][1]) for y, s in self.rows.items())
+        gx_most = max(0, x2 - x1 - width)
         for i, (y1, l1, r1) in enumerate(ext):
-            for y2, l2, r2 in ext[i:]:
+            for y2, l2, r2 in reversed(ext[i:]):        # farthest row first: nearer ones only ask more
                 gy = max(0, y2 - y1 - width)
+                if gx_most * gx_most + gy * gy < space * space:
+                    break
                 for (xa, ya), (xb, yb) in (((l1, y1), (r2, y2)), ((l2, y2), (r1, y1))):
                     gx = max(0, xb - xa - width)
                     if gx * gx + gy * gy >= space * space:
                         return (xa, ya), (xb, yb)
         return None
+
+
+# ---------------------------------------------------------------- Magic's directional surround, corner by corner
+# Each side of the cut is turned to be the bottom one: the cut and the holes (boxes of what is not the
+# enclosing shape) go through the same turn.
+_TURNS = (lambda l, b, r, t: (l, b, r, t),          # bottom
+          lambda l, b, r, t: (l, -t, r, -b),        # top, mirrored
+          lambda l, b, r, t: (b, l, t, r),          # left, x and y swapped
+          lambda l, b, r, t: (b, -r, t, -l))        # right, swapped and mirrored
+
+
+def directional_ok(cut, holes, d):
+    """Does the shape whose holes (boxes of what is not it) are `holes` enclose the cut (x1, y1, x2, y2) by
+    `d` as the kit's Magic deck checks `surround ... d directional` (licon.5c, licon.7, licon.8a, li.5,
+    met1.5)? Magic (drc/DRCtech.c drcSurround, drc/DRCbasic.c) runs it side by side: where the strip of
+    width d outside a side is not all of the shape, that trigger asks that round each end of the side, within
+    d of the point d before the first (or after the last) part that is missing (never past the end), the shape
+    goes on beyond the corner, in the band of width d along the side (Euclidean, as `drc euclidean on`
+    measures corners). So a cut may have less than d on two adjacent sides where the shape goes on past the
+    corner between them. The whole side is taken as one trigger (Magic may split it where the tiles outside
+    it change, which asks less): this asks as much as the deck or more, never less."""
+    for turn in _TURNS:
+        x1, y1, x2, y2 = turn(*cut)
+        near = [turn(*h) for h in holes]
+        missing = [(max(l, x1), min(r, x2)) for l, b, r, t in near if l < x2 and r > x1 and b < y1 and t > y1 - d]
+        if not missing:
+            continue
+        p0, p1 = max(min(a for a, _ in missing) - d, x1), min(max(b for _, b in missing) + d, x2)
+        for l, b, r, t in near:
+            if b >= y1 + d or t <= y1:
+                continue
+            dy = max(b, y1) - y1
+            if l < x1 and r > p0 - d and (p0 - min(r, x1)) ** 2 + dy * dy < d * d:
+                return False
+            if r > x2 and l < p1 + d and (max(l, x2) - p1) ** 2 + dy * dy < d * d:
+                return False
+    return True

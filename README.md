@@ -141,11 +141,36 @@ finding (`klayout -zz`, a LayoutView with the platform's `.lyp`). `reports/kit_r
 Per cell: every licon and mcon connection (a distinct pair of connected shapes on the two layers a cut
 joins) with its cut count, the share with two or more cuts, the single-cut connections with coordinates and
 whether a second cut would fit (DFM hint: same size, with the enclosures and spacings of the kit's Magic
-sign-off deck, read from its tech file, so the place of a cut removed from a legal two-cut contact always
-fits and the copy scores lower); every edge pair closer than a relaxed rule (kit rule read from the
+sign-off deck, read from its tech file); every edge pair closer than a relaxed rule (kit rule read from the
 c4m-pdk-sky130 PDKMaster technology at run time, plus the margin stated per rule in
 `udon_audit/relaxed_rules.tsv`, printed in the report), found with klayout.db width/space/separation/enclosing
 checks with projection metrics.
+
+Where a second cut fits (`udon_audit/yield_geom.py`, `udon_audit/yield_room.py`): every centre on the 5 nm
+grid, row by row in integer arithmetic, in line with the cut or diagonal to it, where the cut lies inside the
+lower shape (its own source/drain island, for a diffusion contact) and the li1 or met1 above with the deck's
+enclosures, keeps the cut spacing to every cut of its layer and the deck's spacings to gates and diffusion.
+Spacings are Euclidean, as the decks measure them (the kit's magicrc sets `drc euclidean on`; its KLayout deck
+says `euclidian`): two mcons 0.17 apart in x and 0.09 in y are 0.192 apart and legal. Enclosures are first
+taken as a box round the cut; where that leaves no room, a one-direction enclosure (licon.5c, licon.7,
+licon.8a, li.5, met1.5) is asked as Magic asks it, corner by corner: less than the value on two adjacent sides
+is legal where the shape goes on past the corner between them (`yield_room.directional_ok`; it takes each side
+whole where Magic may split it, so it asks as much as Magic or more). So the room reported is the box rule's
+when it has any, not every legal place. Not modelled: Magic reads two licons exactly 0.17 apart in line as one
+contact; each cut is asked alone here.
+
+So the place of a cut removed from a legal two-cut contact fits and the copy scores lower, measured with
+`python -m flow.cuts_case --gds CELLS.gds --plant`: each cut of every two-cut licon and mcon connection removed
+in turn (connections found with klayout.db, not with the code under test), every copy gated in one run. Our 48
+cells: 298 of 298 copies caught (149 connections; licon 282, mcon 16), the 48 cells as built pass, 22 s. The
+kit's cells: 6926 of 6926 caught (3463 connections in 428 cells; licon 6848, mcon 78). The places the search
+claims are checked by Magic in slow tests (`tests/test_yield.py::test_cuts_placed_where_yield_says_they_fit_are_drc_clean`:
+a second cut at the place nearest to each avoidable single cut of the kit, in line or diagonal; two cuts where
+two fit if the one moves): no Magic error added. Before issue 33 the spacings were taken as squares and the
+enclosures only as boxes, so a diagonal place was refused (dlxtp_1's diagonal mcon pair lost a cut unseen:
+case `tests/fixtures/cases/c-cuts2`), and tap contacts were judged by the diffusion rules; with only the
+spacings made Euclidean, 50 of the kit's copies were still not caught (32 tap contacts, 18 one-direction
+enclosures met corner by corner).
 
 **Score = 100 x C x M.** C is the share of connections with two or more cuts or one cut and no room for a
 second (an avoidable single cut counts 0). M = 1 - (edge length in pairs closer than the relaxed rule) /
@@ -153,8 +178,8 @@ second (an avoidable single cut counts 0). M = 1 - (edge length in pairs closer 
 cells M is never below <!--fig json | yield_kit | margin_share/min | .4f-->0.8177<!--/fig-->, so no cell drawn no tighter than the kit fails on margins; an inv_1-sized
 cell fails with one avoidable single cut. Exit 0 when every cell meets the threshold, 1 otherwise, 2 on bad input.
 
-The kit itself (`reports/yield_kit.md`, written from the command it names and rerun in CI): <!--fig yield_avoidable | kit-->64<!--/fig-->
-avoidable single cuts in <!--fig json | yield_kit | cells_with_avoidable-->50<!--/fig--> cells; of its <!--fig json | yield_kit | cells-->442<!--/fig--> cells <!--fig json | yield_kit | pass-->436<!--/fig--> pass and <!--fig json | yield_kit | fail-->6<!--/fig--> score below 80. These
+The kit itself (`reports/yield_kit.md`, written from the command it names and rerun in CI): <!--fig yield_avoidable | kit-->68<!--/fig-->
+avoidable single cuts in <!--fig json | yield_kit | cells_with_avoidable-->52<!--/fig--> cells; of its <!--fig json | yield_kit | cells-->442<!--/fig--> cells <!--fig json | yield_kit | pass-->435<!--/fig--> pass and <!--fig json | yield_kit | fail-->7<!--/fig--> score below 80. These
 counts are right. The 1327 avoidable single cuts in 280 cells and 169 cells below 80 stated here before are what
 the same command gave before c26aa72 (rerun at its parent: 273 pass / 169 fail, 1327 in 280 cells): the room
 for a second diffusion cut was the whole diffusion shape less the gates' spacing, so it reached across a gate
@@ -167,29 +192,33 @@ then; the kit's fails are now the cells listed in its report.
 **Our cells: `--strict`, "double cuts wherever they fit" (issues 1, 26).** A score of 80 let a dropped second
 cut through: of 140 copies of our cells with one cut of a two-cut connection removed, 126 still pass on score
 (buf_16: 89.9). With `--strict` a cell also fails (exit 1) on any licon or mcon connection with one cut where a second
-cut fits beside it, or where two cuts fit if the one moves (the centres open to a cut, that cut taken away,
-span one cut pitch; reported as `two_fit_if_moved`, not charged in the score), and each such cut gets a line:
+cut fits beside it, or where two cuts fit if the one moves (two centres open to a cut, that cut taken away,
+whose cuts keep the cut spacing, in line or diagonal: `moved_at_um`; reported as `two_fit_if_moved`, not
+charged in the score), and each such cut gets a line (the room: the box of the centres where a second fits):
 
-    udon_sc_hd__dfxtp_1: licon single cut at x 10.295..10.465, y 0.305..0.475 um (sd-li, pin Q): a second cut fits, centred in x 10.379..10.381, y 0.729..0.731 um
+    udon_sc_hd__dfxtp_1: licon single cut at x 10.295..10.465, y 0.305..0.475 um (sd-li, pin Q): a second cut fits, centred in x 10.38..10.38, y 0.73..0.73 um
 
 `make audit` and CI's yield stage run it on our cells; the kit keeps the score and threshold as its report
 (no `--strict`, the default). Measured on our 48 cells (`reports/yield_udon.md`): no avoidable single cut and
-none where two fit if it moves, 48 pass, 1.0 s. Across the kit 51 single cuts hold two only if moved; two cuts
+none where two fit if it moves, 48 pass, 1.6 s. Across the kit <!--fig json | yield_kit | two_fit_if_moved-->61<!--/fig--> single cuts hold two only if moved; two cuts
 put in their room add no Magic error to those cells (slow test). `python -m flow.cuts_case --gds CELLS.gds
-[--case DIR]` runs a case of this kind (`tests/fixtures/cases/c-cuts1/damages.json`: cell, via, connection in
-words such as "the leftmost rail (VGND) source contact", "any li1-met1 connection with two or more cuts", "the
-source/drain contact whose cuts include x A-B, y C-D um"; the grammar is in the module's docstring): each
-connection (the cuts joining one source/drain island or poly shape to one li1 shape, or one li1 shape to one
-met1 shape, found with klayout.db) is cut down to its first cut in a copy of the cell under `build/cuts_case`,
-and the gate must fail naming the cell and that cut; the cells as built must pass. c-cuts1: 4 of 4 damages
-caught (10 copies), control passes, 8.4 s.
+[--case DIR]` runs a case of this kind (`damages.json`: cell, via, and the connection either in words, as in
+`tests/fixtures/cases/c-cuts1`: "the leftmost rail (VGND) source contact", "any li1-met1 connection with two
+or more cuts", "the source/drain contact whose cuts include x A-B, y C-D um", the grammar in the module's
+docstring, its first cut kept; or by the boxes of its two cuts, `remove_um` and `keep_um`, as in
+`tests/fixtures/cases/c-cuts2`): each connection (the cuts joining one source/drain island or poly shape to one
+li1 shape, or one li1 shape to one met1 shape, found with klayout.db) is cut down to the kept cut in a copy of
+the cell under `build/cuts_case`, and the gate must fail naming the cell and that cut, and the copy must score
+lower than the cell as built; the cells as built must pass. A case with no entry is bad input (exit 2).
+c-cuts1: 4 of 4 damages caught (10 copies), control passes; c-cuts2 (dlxtp_1's diagonal mcon pair, each cut
+removed): 2 of 2 caught, control passes; CI's yield stage runs both.
 
 What the gate does not hold: room that needs the li1 or met1 above to grow. "A second cut fits" means inside
 the shapes as drawn, and the generator adds second cuts only there. The report's `fits_if_grown` (not gated,
 not charged) finds a second cut beside a single cut if the li1 (licon) or met1 (mcon) grows over both, clear of
-other shapes and without a notch: <!--fig json | yield_udon | fits_if_grown-->36<!--/fig--> single cuts in our cells, in
+other shapes and without a notch: <!--fig json | yield_udon | fits_if_grown-->37<!--/fig--> single cuts in our cells, in
 <!--fig json | yield_udon | cells_fits_if_grown-->15<!--/fig--> cells (`reports/yield_udon.md`; the 26 found before dlxtp_1, nor2_2 and xor2_1 were redrawn were each
-Magic-clean with the cut added and the shape grown, cells alone; kit: 181, slow test). Gating it would fail those cells until the
+Magic-clean with the cut added and the shape grown, cells alone; kit: <!--fig json | yield_kit | fits_if_grown-->187<!--/fig-->, slow test). Gating it would fail those cells until the
 generator grows its metal for them.
 So a contact drawn with one cut and an li1 strap ending at it passes the gate (a scratch build of buf_16 with
 its first VGND contact cut to one licon and its strap shortened: 0 flagged by --strict, 1 `fits_if_grown`).
@@ -442,7 +471,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | unit | quick unit tests (no tool runs) |
 | build | every cell rebuilt from source; committed LEF equals the regenerated one |
 | layout | Magic full DRC + KLayout deck between taps and on abutment arrays, netgen LVS vs the hand-written CDL, XOR vs every kit cell of the same width |
-| check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
+| check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); cases c-cuts1 and c-cuts2: every damage caught, naming the cell and the cut, the copy scoring lower (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (a number within 1e-6 of its unit, an energy within 1e-4 pJ, counts as equal: a fresh extraction moved energies by up to 1.8e-5 pJ and nothing else) (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute); the sequential family by `python -m characterization.seqlib --check`: every entry simulated afresh, each constraint search started from the 1 ps bracket its committed value lies in and searched whole where that bracket does not hold (`characterization/README.md`) |
 | resim | table entries re-simulated by an independent plain deck (one cell copy per point, one .tran) within 10 %: one arc per cell (a conditional arc where there is one) at the table's middle (3,3) and two of its corners and edges, taken in turn from cell to cell, for inverters, buffers, logic cells, clkinv_16, clkbuf_16 and clkgen2ph_1 (CLK->PHI1); every entry of case c-libpoints1 (`tests/fixtures/cases/`); nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); sequential cells (CK->Q and the largest setup); conb_1 and nrbl_end have no arcs |
@@ -453,7 +482,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | figures | `reports/yield_kit.md`, `reports/yield_udon.md` and their digests equal a fresh run of the command each names (`python -m flow.yield_reports --check`); every README figure (a marked span, below) equals what its data gives; `reports/ppa.md` and the core datasheets equal what their writers make of `reports/ppa.json` and the committed Liberty; every datasheet's Devices section is its CDL's and no datasheet states a device model or size outside it |
 | slow | every damaged copy caught (tool-running tests; `python -m flow.testqueue`: one pytest process per test module, as many at once as the run has cores, and a module passes only when every test it holds ran and passed) |
 
-The issues' cases (c-cuts1, c-libpoints1, c-views1) are read from `../shared/cases/<name>` when that folder
+The issues' cases (c-cuts1, c-cuts2, c-libpoints1, c-views1) are read from `../shared/cases/<name>` when that folder
 is beside the project (where the issues point), else from their copies in `tests/fixtures/cases/`
 (`flow/ci.py` `case`).
 

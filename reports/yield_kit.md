@@ -9,9 +9,9 @@ Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin
 
 ## Verdict
 
-**436 pass, 6 fail** of 442 cells; 0 fail on M alone (C = 1).
+**435 pass, 7 fail** of 442 cells; 0 fail on M alone (C = 1).
 
-- Score min / p10 / median / max: 70.2 / 84.1 / 87.3 / 99.4.
+- Score min / p10 / median / max: 70.2 / 83.9 / 87.2 / 99.4.
 - M min / p10 / median / max: 0.8177 / 0.8482 / 0.8753 / 0.9938.
 
 ## Connections
@@ -21,7 +21,7 @@ Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin
 | licon | 12104 | 4486 | 0.371 |
 | mcon | 1691 | 931 | 0.551 |
 
-Single-cut connections: 8378 (li-m1 760, poly-li 2377, sd-li 5241); a second cut of the same size would fit (an avoidable single cut) in 64 of them (poly-li 5, sd-li 59), in 50 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 51. Reported, not gated: 181 single cuts in 93 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
+Single-cut connections: 8378 (li-m1 760, poly-li 2377, sd-li 5241); a second cut of the same size would fit (an avoidable single cut) in 68 of them (poly-li 5, sd-li 63), in 52 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 61. Reported, not gated: 187 single cuts in 95 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
 
 ## Cells that fail or have an avoidable single cut
 
@@ -36,6 +36,7 @@ Single-cut connections: 8378 (li-m1 760, poly-li 2377, sd-li 5241); a second cut
 | a221oi_4 | 84.0 | 0.98 | 0.86 | 22/50 | 2/2 | 28 | 1 | 156 | pass |
 | a2bb2oi_4 | 84.7 | 0.98 | 0.86 | 33/49 | 2/2 | 16 | 1 | 210 | pass |
 | a311o_4 | 85.0 | 0.98 | 0.87 | 19/39 | 2/2 | 20 | 1 | 171 | pass |
+| a311oi_2 | 84.8 | 0.97 | 0.88 | 16/29 | 2/2 | 13 | 1 | 115 | pass |
 | a311oi_4 | 85.7 | 0.98 | 0.87 | 20/49 | 2/2 | 29 | 1 | 149 | pass |
 | a32o_4 | 85.3 | 0.98 | 0.87 | 12/39 | 2/2 | 27 | 1 | 129 | pass |
 | a32oi_2 | 84.6 | 0.97 | 0.87 | 18/29 | 2/2 | 11 | 1 | 127 | pass |
@@ -63,13 +64,14 @@ Single-cut connections: 8378 (li-m1 760, poly-li 2377, sd-li 5241); a second cut
 | fahcin_1 | 82.2 | 0.99 | 0.83 | 16/57 | 2/16 | 55 | 1 | 291 | pass |
 | fahcon_1 | 82.3 | 0.99 | 0.83 | 19/56 | 2/17 | 52 | 1 | 271 | pass |
 | inv_4 | 75.2 | 0.85 | 0.89 | 5/11 | 2/2 | 6 | 2 | 46 | fail |
+| inv_6 | 78.3 | 0.88 | 0.89 | 7/15 | 2/2 | 8 | 2 | 57 | fail |
 | lpflow_clkbufkapwr_2 | 82.8 | 0.93 | 0.89 | 2/10 | 2/4 | 10 | 1 | 31 | pass |
 | lpflow_decapkapwr_4 | 70.2 | 0.78 | 0.90 | 2/6 | 3/3 | 4 | 2 | 17 | fail |
 | mux2_8 | 80.5 | 0.94 | 0.85 | 10/46 | 2/8 | 42 | 3 | 174 | pass |
 | mux2i_4 | 84.6 | 0.98 | 0.86 | 7/43 | 2/4 | 38 | 1 | 112 | pass |
 | mux4_1 | 82.9 | 0.98 | 0.84 | 0/48 | 2/11 | 57 | 1 | 224 | pass |
 | nand4bb_4 | 84.9 | 0.98 | 0.87 | 21/48 | 2/4 | 29 | 1 | 180 | pass |
-| o2111a_4 | 85.3 | 0.97 | 0.88 | 11/36 | 2/2 | 25 | 1 | 149 | pass |
+| o2111a_4 | 83.0 | 0.95 | 0.88 | 11/36 | 2/2 | 25 | 2 | 149 | pass |
 | o211a_4 | 82.6 | 0.94 | 0.88 | 12/30 | 2/2 | 18 | 2 | 116 | pass |
 | o21a_2 | 87.3 | 0.94 | 0.92 | 7/16 | 2/2 | 9 | 1 | 45 | pass |
 | o311a_4 | 83.5 | 0.98 | 0.86 | 17/40 | 2/2 | 23 | 1 | 192 | pass |

@@ -21,7 +21,7 @@ Rules: udon_audit/relaxed_rules.tsv, 14 rules, kit value from PDKMaster + margin
 | licon | 739 | 295 | 0.399 |
 | mcon | 291 | 100 | 0.344 |
 
-Single-cut connections: 635 (li-m1 191, poly-li 139, sd-li 305); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 36 single cuts in 15 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
+Single-cut connections: 635 (li-m1 191, poly-li 139, sd-li 305); a second cut of the same size would fit (an avoidable single cut) in 0 of them, in 0 cells: inside both shapes with the kit Magic deck's enclosures, at the cut spacing, on the same source/drain island as the cut (another island is another node). Single cuts where two cuts fit if the one moves: 0. Reported, not gated: 37 single cuts in 15 cells where a second would fit if the li1 (licon) or met1 (mcon) above grew over both (`--strict` fails a cell on the first two kinds only).
 
 ## Every cell
 
