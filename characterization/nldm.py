@@ -21,6 +21,14 @@ T_RISE = 0.1e-9
 R_EST_KOHM = 11.0                 # rough output resistance of a 1x cell, for step and window sizes
 CAP_POINT = (3, 0)                # (slew, load) index where input capacitance is taken
 TIMEOUT = 3600                    # s per process: buf_16 pex takes minutes on a loaded machine
+SETTLE_TAIL = 0.1                 # the last tenth of an edge's window: where its supply current must have settled
+SETTLE_FRAC, SETTLE_FLOOR_J = 0.2, 2e-16   # ... to leakage, within 20 % of the edge's energy (or 0.2 fJ) held
+# over another window: an estimate that overshoots (nor3_1 rise at (6,6), tt: 22 fJ against 1.8 fJ missing, and
+# 0.07 fJ once run at twice the room); a slow tail of a stack's inner nodes (nor3_1 falls: 0.1-0.16 fJ, 0.1 fJ
+# more per doubling) is not a window that ended too soon
+SETTLE_MAX = 8                    # the most settling room a point gets (times timing()'s)
+LEAK_SETTLE, LEAK_AVG, LEAK_STEP = 20e-6, 5e-6, 20e-9   # s: each state settled in a transient too (leak_current)
+LEAK_AGREE = 0.5                  # op and settled current agree within this fraction (a spurious op is off by orders)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
@@ -85,19 +93,30 @@ def arcs_of(cell):
     return arcs
 
 
+def leak_current(op_a: float, settled_a: float) -> float:
+    """A state's supply current: the operating point, unless the same state settled in a transient disagrees
+    with it (by more than LEAK_AGREE and 1 pA): then the operating point is a spurious solution and the settled
+    current is the state's (xnor2_1 with A = B = 1 at tt: op +202 nA into the supply, output 1.7 mV above it;
+    settled -8.5 pA)."""
+    if abs(op_a - settled_a) <= max(LEAK_AGREE * abs(settled_a), 1e-12):
+        return op_a
+    return settled_a
+
+
 def out_edge(arc, in_edge):
     return in_edge if arc.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
 
 
-def timing(cell, slew_s, load_f):
+def timing(cell, slew_s, load_f, scale: float = 1.0):
     """(tstep, t_fall, t_end) for one point: a step fine enough for the output edge, room to settle for slow
     ones. The step follows the output edge's own time (R_EST x load), not the input ramp: a linear input needs
     no fine steps, while a step set by the input, 20 ps at a 0.65 ns input, sampled the sharp output edge of a
     two-stage cell too coarsely (buf_2 fall_transition at (5, 1) 41.3 ps against 37.0 ps at 0.25 ps steps;
-    issue 25)."""
+    issue 25). scale: the settling room times this (a point whose supply current had not settled at the end of
+    its window is run again with more, characterize)."""
     tr = R_EST_KOHM * 1e3 / cell.drive * load_f + 20e-12
     ramp = slew_s * bench.RAMP
-    settle = 8 * tr + 1.0e-9
+    settle = (8 * tr + 1.0e-9) * scale
     tstep = min(max(tr / 20, 2e-12), 20e-12)      # 2 ps floor: < 0.5 % on the fastest points
     t_fall = T_RISE + ramp + settle
     return tstep, t_fall, t_fall + ramp + settle
@@ -111,7 +130,7 @@ def _const(v):
     return _pwl([(0, v), (1e-9, v), (2e-9, v), (3e-9, v), (4e-9, v)])
 
 
-def deck(cell: Cell, netlist: Path, c, points=None) -> tuple:
+def deck(cell: Cell, netlist: Path, c, points=None, scales=None) -> tuple:
     """Deck text and plan; points limits the (arc index, slew index, load index) triples run. c: a Corner, or
     corners of one model section and supply (ss_100C_1v60 and ss_n40C_1v60): one process runs them all,
     `option temp` before each pass, measures prefixed k0_, k1_, ... (the model file loads once: 4.2 s of a
@@ -137,7 +156,9 @@ def deck(cell: Cell, netlist: Path, c, points=None) -> tuple:
             ctl.append(f"option temp={corner.temp:g}")
         for n, st in enumerate(states(cell)):
             ctl += [f"alter @V{p}[pwl] = {_const(vdd * b)}" for p, b in zip(cell.inputs, st)]
-            ctl += ["op", f"let {k}lk{n} = i(Vd)", f'echo "{k}lk{n} = $&{k}lk{n}"', "destroy all"]
+            ctl += ["op", f"let {k}lk{n} = i(Vd)", f'echo "{k}lk{n} = $&{k}lk{n}"', "destroy all",
+                    f"tran {LEAK_STEP:g} {LEAK_SETTLE:g}",
+                    f"meas tran {k}lt{n} avg i(Vd) from={LEAK_SETTLE - LEAK_AVG:g} to={LEAK_SETTLE:g}", "destroy all"]
         for a, arc in enumerate(plan["arcs"]):
             ctl += [f"alter @V{p}[pwl] = {_const(vdd * arc.side[p])}" for p in cell.inputs if p != arc.pin]
             for i, slew_ns in enumerate(SLEWS_NS):
@@ -147,7 +168,7 @@ def deck(cell: Cell, netlist: Path, c, points=None) -> tuple:
                     tag = f"a{a}s{i}l{j}"
                     slew = slew_ns * 1e-9
                     ramp = slew * bench.RAMP
-                    tstep, t_fall, t_end = timing(cell, slew, load * 1e-12)
+                    tstep, t_fall, t_end = timing(cell, slew, load * 1e-12, (scales or {}).get((a, i, j), 1.0))
                     plan["windows"][tag] = (t_fall, t_end)
                     ctl += [f"alter CL = {load * 1e-12:.6g}",
                             f"alter @V{arc.pin}[pwl] = " + _pwl([(0, 0), (T_RISE, 0), (T_RISE + ramp, vdd),
@@ -161,7 +182,8 @@ def deck(cell: Cell, netlist: Path, c, points=None) -> tuple:
                                 f"meas tran {k}t{e}{tag} trig v(out) val={a1:.4g} td={t0:.6g} {oe}=1 "
                                 f"targ v(out) val={a2:.4g} td={t0:.6g} {oe}=1",
                                 f"meas tran {k}e{e}{tag} integ i(Vd) from={t0:.6g} to={t1:.6g}",
-                                f"meas tran {k}q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}"]
+                                f"meas tran {k}q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}",
+                                f"meas tran {k}i{e}{tag} avg i(Vd) from={t1 - (t1 - t0) * SETTLE_TAIL:.6g} to={t1:.6g}"]
                     ctl.append("destroy all")
     ctl += ["quit", ".endc"]
     return text + "\n".join(ctl) + "\n.end\n", plan
@@ -173,8 +195,8 @@ def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
     import copy
     vdd = c.vdd
     st = states(cell)
-    lk = eda.parse_meas(log, [f"{k}lk{n}" for n in range(len(st))])
-    leak_nw = {s: -lk[f"{k}lk{n}"] * vdd * 1e9 for n, s in enumerate(st)}
+    lk = eda.parse_meas(log, [f"{k}l{m}{n}" for n in range(len(st)) for m in "kt"])
+    leak_nw = {s: -leak_current(lk[f"{k}lk{n}"], lk[f"{k}lt{n}"]) * vdd * 1e9 for n, s in enumerate(st)}
     arcs = copy.deepcopy(plan["arcs"])
     loads = plan["loads"]
     for a, arc in enumerate(arcs):
@@ -203,12 +225,58 @@ def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
 
 
 def characterize(cell: Cell, netlist: Path, c, points=None):
-    """CellData at corner c, or a list of them for corners of one model section and supply (one process)."""
+    """CellData at corner c, or a list of them for corners of one model section and supply (one process). A
+    point whose supply current has not settled by the end of an edge's window (unsettled) is run again, in a
+    second process, with twice the settling room, up to SETTLE_MAX times it; still unsettled fails."""
     corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
+    pre = [f"k{n}_" if len(corners) > 1 else "" for n in range(len(corners))]
     text, plan = deck(cell, netlist, corners, points)
     log = eda.ngspice(text, timeout=TIMEOUT)
-    datas = [parse(cell, plan, log, x, points, f"k{n}_" if len(corners) > 1 else "") for n, x in enumerate(corners)]
+    datas = [parse(cell, plan, log, x, points, k) for x, k in zip(corners, pre)]
+    todo, scales = set().union(*(unsettled(cell, plan, log, d, points, k) for d, k in zip(datas, pre))), {}
+    while todo:
+        scales.update({p: scales.get(p, 1.0) * 2 for p in todo})
+        if max(scales[p] for p in todo) > SETTLE_MAX:
+            raise eda.ToolFailed(f"{cell.name}: supply current not settled at {SETTLE_MAX:g} x the window at "
+                                 f"(arc, slew, load) {sorted(todo)[:4]}")
+        text, plan = deck(cell, netlist, corners, todo, scales)
+        log = eda.ngspice(text, timeout=TIMEOUT)
+        for d, x, k in zip(datas, corners, pre):
+            _merge(d, parse(cell, plan, log, x, todo, k), todo)
+        todo = set().union(*(unsettled(cell, plan, log, d, todo, k) for d, k in zip(datas, pre)))
     return datas if isinstance(c, (tuple, list)) else datas[0]
+
+
+def unsettled(cell, plan, log, d: CellData, points, k="") -> set:
+    """(arc, slew, load) points where, in the last SETTLE_TAIL of an edge's window, the supply current still
+    differs from the settled state's leakage by enough to carry, over another window, more than SETTLE_FRAC
+    of the edge's energy (and SETTLE_FLOOR_J): the window ended before the cell had settled."""
+    vdd, out = d.corner.vdd, set()
+    for a, arc in enumerate(plan["arcs"]):
+        after = {"rise": tuple(arc.side.get(q, 1) for q in cell.inputs), "fall": tuple(arc.side.get(q, 0) for q in cell.inputs)}
+        for i in range(7):
+            for j in range(7):
+                if points is not None and (a, i, j) not in points:
+                    continue
+                tag = f"a{a}s{i}l{j}"
+                t_fall, t_end = plan["windows"][tag]
+                for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
+                    e, oe = edge[0], out_edge(arc, edge)
+                    i_end = eda.parse_meas(log, [f"{k}i{e}{tag}"])[f"{k}i{e}{tag}"]
+                    i_leak = -d.leakage[after[edge]] * 1e-9 / vdd             # as i(Vd) reads it
+                    energy = abs(d.arcs[a].tables[f"{oe}_power"][i][j]) * 1e-12
+                    if abs(i_end - i_leak) * (t1 - t0) * vdd > max(SETTLE_FRAC * energy, SETTLE_FLOOR_J):
+                        out.add((a, i, j))
+    return out
+
+
+def _merge(d: CellData, redo: CellData, points):
+    """d with the tables (and pin capacitances) of the points redo ran."""
+    for a, i, j in points:
+        for t in TABLES:
+            d.arcs[a].tables[t][i][j] = redo.arcs[a].tables[t][i][j]
+        if (i, j) == CAP_POINT:
+            d.arcs[a].cap = dict(redo.arcs[a].cap)
 
 
 def lookup(data: CellData, table: list, slew_ns: float, load_pf: float) -> float:
