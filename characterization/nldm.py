@@ -26,7 +26,8 @@ SETTLE_FRAC, SETTLE_FLOOR_J = 0.2, 2e-16   # ... to leakage, within 20 % of the 
 # over another window: an estimate that overshoots (nor3_1 rise at (6,6), tt: 22 fJ against 1.8 fJ missing, and
 # 0.07 fJ once run at twice the room); a slow tail of a stack's inner nodes (nor3_1 falls: 0.1-0.16 fJ, 0.1 fJ
 # more per doubling) is not a window that ended too soon
-SETTLE_MAX = 8                    # the most settling room a point gets (times timing()'s)
+SETTLE_CONVERGED = 0.02           # an unsettled point's energies, from one doubling of its room to the next
+SETTLE_MAX = 16                   # the most settling room a point gets (times timing()'s)
 LEAK_SETTLE, LEAK_AVG, LEAK_STEP = 20e-6, 5e-6, 20e-9   # s: each state settled in a transient too (leak_current)
 LEAK_AGREE = 0.5                  # op and settled current agree within this fraction (a spurious op is off by orders)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -227,7 +228,8 @@ def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
 def characterize(cell: Cell, netlist: Path, c, points=None):
     """CellData at corner c, or a list of them for corners of one model section and supply (one process). A
     point whose supply current has not settled by the end of an edge's window (unsettled) is run again, in a
-    second process, with twice the settling room, up to SETTLE_MAX times it; still unsettled fails."""
+    further process, with twice the settling room, until its energies move by no more than SETTLE_CONVERGED
+    (or SETTLE_FLOOR_J) from one doubling to the next, up to SETTLE_MAX times the room; beyond, it fails."""
     corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
     pre = [f"k{n}_" if len(corners) > 1 else "" for n in range(len(corners))]
     text, plan = deck(cell, netlist, corners, points)
@@ -237,14 +239,24 @@ def characterize(cell: Cell, netlist: Path, c, points=None):
     while todo:
         scales.update({p: scales.get(p, 1.0) * 2 for p in todo})
         if max(scales[p] for p in todo) > SETTLE_MAX:
-            raise eda.ToolFailed(f"{cell.name}: supply current not settled at {SETTLE_MAX:g} x the window at "
+            raise eda.ToolFailed(f"{cell.name}: energy still moving at {SETTLE_MAX:g} x the window at "
                                  f"(arc, slew, load) {sorted(todo)[:4]}")
         text, plan = deck(cell, netlist, corners, todo, scales)
         log = eda.ngspice(text, timeout=TIMEOUT)
-        for d, x, k in zip(datas, corners, pre):
-            _merge(d, parse(cell, plan, log, x, todo, k), todo)
-        todo = set().union(*(unsettled(cell, plan, log, d, todo, k) for d, k in zip(datas, pre)))
+        redo = [parse(cell, plan, log, x, todo, k) for x, k in zip(corners, pre)]
+        moving = {p for d, r in zip(datas, redo) for p in todo if not _converged(d, r, p)}
+        for d, r in zip(datas, redo):
+            _merge(d, r, todo)
+        todo = moving
     return datas if isinstance(c, (tuple, list)) else datas[0]
+
+
+def _converged(d: CellData, redo: CellData, point) -> bool:
+    """The point's energies with twice the room within SETTLE_CONVERGED (or SETTLE_FLOOR_J) of the last run's."""
+    a, i, j = point
+    return all(abs(redo.arcs[a].tables[t][i][j] - d.arcs[a].tables[t][i][j]) * 1e-12
+               <= max(SETTLE_CONVERGED * abs(redo.arcs[a].tables[t][i][j]) * 1e-12, SETTLE_FLOOR_J)
+               for t in ("rise_power", "fall_power"))
 
 
 def unsettled(cell, plan, log, d: CellData, points, k="") -> set:
