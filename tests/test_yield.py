@@ -500,3 +500,14 @@ def test_a_tap_contact_is_judged_by_the_tap_rules(tmp_path):
     [cn] = connections(cl, cuts["licon"], cuts["mcon"])
     assert bottom_kind(cl, cn) == "tap" and cn.second_cut_fits is True
     assert cn.room == [0.23, 1.73, 0.23, 1.81]           # the removed cut's centre (0.23, 1.73) and above it
+
+
+def test_a_cell_with_no_shape_is_bad_input_not_a_pass(tmp_path, capsys):
+    """A gate given nothing has checked nothing: an empty cell (as an unreadable layout can give) is not scored."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("nothing")
+    ly.write(str(tmp_path / "empty.gds"))
+    assert yield_report.main(["--gds", str(tmp_path / "empty.gds"), "--strict"]) == 2
+    assert "holds no shape: nothing to score" in capsys.readouterr().err

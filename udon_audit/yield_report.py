@@ -111,6 +111,8 @@ def _inputs(args):
     for n in names:
         if layout.cell(n) is None:
             raise InputError(f"cell '{n}' not found in {gds}")
+        if layout.cell(n).bbox().empty():       # nothing drawn: a score of 100 would say nothing was checked
+            raise InputError(f"cell '{n}' in {gds} holds no shape: nothing to score")
         if lef and n not in lef.macros:
             raise InputError(f"cell '{n}' not found in {args.lef}")
     return layout, names, lef
