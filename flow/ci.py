@@ -71,10 +71,9 @@ STAGES = [
      "committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential) at every corner "
      "of characterization/corners.py equals a fresh characterization: every group, attribute and table entry "
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
-    ("resim", ["bash", "-c", f"{PY} -m characterization.resim_entries --points {case('c-power1')}/points.json "
-               f"--points {case('c-libpoints1')}/points.json; r1=$?; "
-               f"{PY} -m characterization.nrbl.resim_nrbl; r2=$?; {PY} -m characterization.seqresim; r3=$?; "
-               "exit $((r1 | r2 | r3))"],
+    ("resim", ([PY, "-m", "characterization.resim_entries", "--points", f"{case('c-power1')}/points.json",
+                "--points", f"{case('c-libpoints1')}/points.json"],
+               [PY, "-m", "characterization.nrbl.resim_nrbl"], [PY, "-m", "characterization.seqresim"]),
      "Liberty entries against independent plain decks (not the characterization bench), at tt: core, clocking and "
      "physical families, every entry type (delay, transition, internal power, timing_sense, pin capacitance, "
      "max_transition, max_capacitance, leakage per state, cell leakage, function; the resim arc at three points, "
