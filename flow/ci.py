@@ -124,6 +124,15 @@ def run_stage(cmd, env) -> int:
     return next((rc for rc in rcs if rc), 0)
 
 
+def model_load_s() -> float:
+    """Seconds ngspice takes to load the kit's model file (tt) and solve one resistor: this machine's speed
+    at the moment, printed at the start and end of a run (stage times scale with it; reports/benchmark_ci.md)."""
+    from udon_audit import eda, kit
+    t0 = time.time()
+    eda.ngspice(f'* speed\n.lib "{kit.spice_models()}" tt\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n')
+    return time.time() - t0
+
+
 def short(n: str) -> str:
     return n.replace("udon_sc_hd__", "")
 
@@ -186,6 +195,8 @@ def main(argv=None):
     CI.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")   # see the Makefile
     results, t_all = [], time.time()
+    speed = [model_load_s()]
+    print(f"machine speed: the kit's model file loads in {speed[0]:.1f} s (one ngspice process)", flush=True)
     for name, cmd, what in STAGES:
         if (a.only and name not in a.only) or name in a.skip:
             continue
@@ -199,6 +210,7 @@ def main(argv=None):
         results.append((name, rc, dt))
         print(f"=== stage {name}: {'ok' if rc == 0 else f'FAILED (exit {rc})'} in {dt:.0f} s", flush=True)
     total = time.time() - t_all
+    speed.append(model_load_s())
 
     table = {}
     for name, _, _ in results:
@@ -209,6 +221,7 @@ def main(argv=None):
     for name, rc, dt in results:
         print(f"  {name:10} {'ok' if rc == 0 else 'FAIL':5} {dt:7.0f} s")
     print(f"  {'total':10} {'':5} {total:7.0f} s")
+    print(f"  machine speed: the kit's model file loaded in {speed[0]:.1f} s at the start, {speed[1]:.1f} s at the end")
     n_pass = sum(rc == 0 for _, rc, _ in results)
     n_fail = len(results) - n_pass
     if table:
