@@ -606,7 +606,9 @@ def test_two_cuts_fit_if_moved_when_the_room_is_long_enough_either_way():
 def test_room_if_the_li1_grows_takes_its_largest_enclosure():
     """One licon whose li1 ends at the cut, room for a second cut above it (centre y 0.485) if the li1 grows
     over both with its largest enclosure of licon (0.08, either order of the deck's pair): another li1 shape
-    whose edge is 0.14 above the grown li1 (at y 0.79) takes that room away, one 0.21 above (0.86) does not."""
+    whose edge is 0.14 above the grown li1 (at y 0.79) takes that room away, one 0.21 above (0.86) does not.
+    The same turned upside down (the room below the cut, centre y 0.515): the nearest centre of the stretch is
+    its top end, where it was its bottom one."""
     import dataclasses
     import klayout.db as kdb
     from udon_audit import layers as L
@@ -615,15 +617,43 @@ def test_room_if_the_li1_grows_takes_its_largest_enclosure():
     cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
     for li in both(list(cuts["licon"].enclosure["li"])):
         rules = dataclasses.replace(cuts["licon"], enclosure={**cuts["licon"].enclosure, "li": tuple(li)})
-        for y, fits in ((790, False), (860, True)):
+        for flip in (False, True):
+            box = (lambda x1, y1, x2, y2: kdb.Box(x1, 1000 - y2, x2, 1000 - y1)) if flip else kdb.Box
+            for y, fits in ((790, False), (860, True)):
+                ly = kdb.Layout()
+                ly.dbu = 0.001
+                c = ly.create_cell("short_strap")
+                for lay, b in ((L.DIFF, (0, 0, 420, 1000)), (L.NSDM, (-200, -200, 620, 1200)), (L.LICON, (125, 60, 295, 230)),
+                               (L.LI1, (45, 60, 375, 230)), (L.LI1, (45, y, 375, y + 220))):
+                    c.shapes(ly.layer(*lay)).insert(box(*b))
+                [cn] = [cn for cn in connections(CellLayers(c), rules, cuts["mcon"]) if cn.via == "licon"]
+                want = (True, [0.21, 0.515 if flip else 0.485]) if fits else (False, None)
+                assert (cn.fits_if_grown, cn.grown_at) == want, (li, flip, y)
+
+
+def test_second_cut_room_is_kept_from_the_farthest_reaching_spacing():
+    """A poly contact in a poly pad 0.27 high (its centres on one row), room for a second cut 0.34 along it; a
+    p diffusion 0.30 above the row: closer to every centre of the row (0.215 from the grown cut) than licon's
+    0.235 from p diffusion, farther than the cut spacing (0.17) reaches from the row. No room, whatever the
+    order of the deck's spacings from poly contacts; without the diffusion, room."""
+    import dataclasses
+    import klayout.db as kdb
+    from udon_audit import layers as L
+    from udon_audit import yield_rules
+    from udon_audit.yield_geom import CellLayers, connections
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    for away in both(cuts["licon"].away["poly"]):
+        rules = dataclasses.replace(cuts["licon"], away={**cuts["licon"].away, "poly": away})
+        for pdiff in (True, False):
             ly = kdb.Layout()
             ly.dbu = 0.001
-            c = ly.create_cell("short_strap")
-            for lay, b in ((L.DIFF, (0, 0, 420, 1000)), (L.NSDM, (-200, -200, 620, 1200)),
-                           (L.LICON, (125, 60, 295, 230)), (L.LI1, (45, 60, 375, 230)), (L.LI1, (45, y, 375, y + 220))):
+            c = ly.create_cell("poly_pad")
+            shapes = [(L.POLY, (0, 0, 1000, 270)), (L.LICON, (80, 50, 250, 220)), (L.LI1, (-100, -100, 1100, 370))]
+            shapes += [(L.DIFF, (0, 435, 1000, 735)), (L.PSDM, (-200, 300, 1200, 900))] if pdiff else []
+            for lay, b in shapes:
                 c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
             [cn] = [cn for cn in connections(CellLayers(c), rules, cuts["mcon"]) if cn.via == "licon"]
-            assert (cn.fits_if_grown, cn.grown_at) == ((True, [0.21, 0.485]) if fits else (False, None)), (li, y)
+            assert cn.bottom == "poly" and cn.second_cut_fits is not pdiff, (away, pdiff)
 
 
 def test_kit_values_of_enclosure_and_gate_space_rules():
@@ -753,6 +783,305 @@ def test_seq_area_estimate_is_the_narrowest_order():
             assert seqlib.area_um2(Seq("dfxtp_9", "CLK"))[0] == 3.68 * 2.72
 
 
+# ---------------------------------------------------------------- settling, leakage and the independent decks (issue 34)
+def test_leakage_keeps_the_operating_point_within_the_larger_of_its_share_and_one_pa():
+    """The operating point is kept where it is within LEAK_AGREE of the settled current or 1 pA, whichever is
+    larger: 1.3 nA against 1 nA settled (the share 0.5 nA decides), 0.5 pA against 0.01 pA (the 1 pA floor)."""
+    from characterization import nldm
+    for op, settled in ((1.3e-9, 1.0e-9), (5e-13, 1e-14)):
+        assert nldm.leak_current(op, settled) == op
+    for op, settled in ((1.6e-9, 1.0e-9), (1.5e-12, 1e-14)):
+        assert nldm.leak_current(op, settled) == settled
+
+
+def _unsettled(energy_pj, left_j):
+    """nldm.unsettled of one point whose supply current at a window's end carries left_j over another window
+    (leakage 0, windows of 1 ns, 1.8 V) on the rise edge or on the fall edge."""
+    from characterization import nldm
+    cell, arc = SimpleNamespace(inputs=["A"]), SimpleNamespace(side={}, sense="positive_unate")
+    tag, w, vdd = "a0s0l0", 1e-9, 1.8
+    plan = {"arcs": [arc], "windows": {tag: (nldm.T_RISE + w, nldm.T_RISE + 2 * w)}}
+    tables = {f"{e}_power": [[energy_pj]] for e in ("rise", "fall")}
+    d = SimpleNamespace(corner=SimpleNamespace(vdd=vdd), leakage={(0,): 0.0, (1,): 0.0},
+                        arcs=[SimpleNamespace(tables=tables)])
+    out = []
+    for edge in "rf":
+        i = {e: (left_j / (w * vdd) if e == edge else 0.0) for e in "rf"}
+        log = "".join(f"i{e}{tag} = {v:.6e}\n" for e, v in i.items())
+        out.append(nldm.unsettled(cell, plan, log, d, {(0, 0, 0)}))
+    return out
+
+
+def test_window_settled_within_the_larger_of_its_energy_share_and_the_floor():
+    """Unsettled: a current at the window's end that carries more than SETTLE_FRAC of the edge's energy or
+    SETTLE_FLOOR_J, whichever is larger. 0.01 pJ edge: 1 fJ left is settled, 3 fJ not (the share, 2 fJ); 1e-4 pJ
+    edge: 0.1 fJ left is settled, 0.3 fJ not (the floor, 0.2 fJ); each on either edge."""
+    for energy, ok, bad in ((0.01, 1e-15, 3e-15), (1e-4, 1e-16, 3e-16)):
+        assert _unsettled(energy, ok) == [set(), set()], energy
+        assert _unsettled(energy, bad) == [{(0, 0, 0)}, {(0, 0, 0)}], energy
+
+
+def test_settling_room_fails_when_the_point_run_longest_passes_its_limit():
+    """Two unsettled points get 2, 4, ... x the room; one converges early and leaves, the other's energy keeps
+    moving: the run fails when it passes SETTLE_MAX, and passes when it converges at SETTLE_MAX x. Either point
+    the one that keeps moving."""
+    import math
+    from characterization import nldm
+    n = int(math.log2(nldm.SETTLE_MAX))
+    for slow, quick in both([(0, 3, 3), (1, 6, 6)]):
+        for seq, fails in (([{slow, quick}] + [{slow}] * n + [set()], True), ([{slow, quick}] + [{slow}] * (n - 1) + [set()], False)):
+            runs = []
+
+            def ngspice(*a, **k):
+                runs.append(1)
+                return "log"
+            with mock.patch.object(nldm, "deck", lambda *a: ("deck", {})), \
+                    mock.patch.object(nldm.eda, "ngspice", ngspice), \
+                    mock.patch.object(nldm, "parse", lambda *a: SimpleNamespace()), \
+                    mock.patch.object(nldm, "_merge", lambda *a: None), \
+                    mock.patch.object(nldm, "unsettled", lambda *a: seq[0]), \
+                    mock.patch.object(nldm, "_converged", lambda d, r, p: p not in seq[len(runs) - 1]):
+                if fails:
+                    with pytest.raises(nldm.eda.ToolFailed, match=f"at {nldm.SETTLE_MAX:g} x the window"):
+                        nldm.characterize(SimpleNamespace(name="x"), None, SimpleNamespace())
+                else:
+                    nldm.characterize(SimpleNamespace(name="x"), None, SimpleNamespace())
+                    assert len(runs) == n + 1
+
+
+def test_settled_energy_converged_within_the_larger_of_its_share_and_the_floor():
+    """Twice the room moved the point's energy by no more than SETTLE_CONVERGED of it or SETTLE_FLOOR_J,
+    whichever is larger: 1 pJ moving 0.01 pJ has converged, 0.03 pJ not (the share, 0.02 pJ); 0.001 pJ moving
+    0.1 fJ has, 0.3 fJ not (the floor, 0.2 fJ); on either table."""
+    from characterization import nldm
+    data = lambda rise, fall: SimpleNamespace(arcs=[SimpleNamespace(tables={"rise_power": [[rise]],
+                                                                           "fall_power": [[fall]]})])
+    for e, ok, bad in ((1.0, 0.01, 0.03), (0.001, 1e-4, 3e-4)):
+        for k in (0, 1):
+            moved = lambda dv: data(*((e + dv, e) if k == 0 else (e, e + dv)))
+            assert nldm._converged(data(e, e), moved(ok), (0, 0, 0)), (e, k)
+            assert not nldm._converged(data(e, e), moved(bad), (0, 0, 0)), (e, k)
+
+
+def test_nrbl_pin_capacitance_within_the_larger_of_its_share_and_the_floor():
+    """resim_nrbl: a pin capacitance passes within TOL of the Liberty value or CAP_FLOOR (5e-5 pF), whichever is
+    larger: 10 fF +-0.5 fF passes, +1.5 fF fails (the share); 0.1 fF +0.04 fF passes, +0.06 fF fails (the floor)."""
+    from characterization.nrbl import resim_nrbl as N
+    for ref, ok, bad in ((0.01, 0.0105, 0.0115), (0.0001, 0.00014, 0.00016)):
+        lib = {"c": {"pins": {"D": ref}}}
+        assert N._cap_row(lib, "c", "D", ok)["ok"] and not N._cap_row(lib, "c", "D", bad)["ok"], ref
+
+
+def test_nrbl_control_judges_a_damaged_capacitance_within_the_larger_of_its_share_and_the_floor():
+    """The control of a pin capacitance: its doubled and halved copies judged as the entry is. 10 fF simulated
+    at 19 fF: doubled (20 fF) is within 10 %, halved is not; 0.1 fF simulated at 0.1 fF: doubled is out,
+    halved (0.05 fF) within the floor."""
+    from characterization.nrbl import resim_nrbl as N
+    for ref, sim, want in ((0.01, 0.019, [("x2", False), ("x0.5", True)]),
+                           (0.0001, 0.0001, [("x2", True), ("x0.5", False)])):
+        row = {"cell": "c", "stage": "-", "table": "D capacitance", "pin": "D", "liberty_ns": ref, "sim_ns": sim,
+               "unit": "pF"}
+        assert [(d, caught) for _, d, caught in N.control([row])] == want, ref
+
+
+def test_resim_entries_band_is_the_larger_of_its_share_and_its_unit_floor():
+    from characterization import resim_entries as R
+    assert R.band("cell_rise", 0.2) == pytest.approx(0.02)          # ns: no floor
+    assert R.band("rise_power", 0.01) == pytest.approx(0.001)       # the share
+    assert R.band("rise_power", 0.0001) == pytest.approx(1e-4)      # the floor
+    assert R.within("rise_power", 0.00019, 0.0001) and not R.within("rise_power", 0.0113, 0.01)
+
+
+def test_resim_entries_deviation_is_relative_to_the_simulation():
+    from characterization import resim_entries as R
+    assert R.Row("core", "c", "cell_rise", "w", 0.22, 0.2).dev == pytest.approx(0.1)
+    assert R.Row("core", "c", "cell_rise", "w", 1e-31, 0.0).dev == pytest.approx(0.1)
+
+
+def test_resim_entries_case_reference_within_the_larger_of_its_share_and_floor():
+    from characterization import resim_entries as R
+    row = lambda ref, sim: R.Row("case", "c", "rise_power", "w", sim, sim, ref=ref)
+    for ref, ok, bad in ((1.0, 1.05, 1.15), (0.001, 0.0013, 0.0016)):
+        assert R.ref_ok(row(ref, ok)) and not R.ref_ok(row(ref, bad)), ref
+
+
+def test_resim_entries_summary_names_the_largest_deviation():
+    from characterization import resim_entries as R
+    rows = [R.Row("core", "tt", "cell_rise", f"p{k}", lib, 0.2, corner="") for k, lib in
+            enumerate((0.204, 0.214, 0.192))]
+    for order in both(rows):
+        [(_, kind, n_ok, n, big)] = R.summary(order)
+        assert (kind, n_ok, n) == ("cell_rise", 3, 3) and big.startswith("largest deviation 7.00 % (tt p1:"), big
+
+
+def test_resim_entries_case_line_names_the_entry_closest_to_its_limit():
+    """The CLI's line of a case: the entry whose |sim - ref| is the largest share of its tolerance (the larger
+    of CASE_TOL x ref and the unit's floor): 0.3 fJ off 1 fJ (0.6 of the 0.5 fJ floor) before 50 fJ off 1 pJ
+    (0.5 of 0.1 pJ)."""
+    import contextlib
+    import io
+    from characterization import resim_entries as R
+    rows = [R.Row("case", "cA", "rise_power", "A->Y (3,3)", 1.05, 1.05, ref=1.0),
+            R.Row("case", "cB", "rise_power", "B->Y (3,3)", 0.0013, 0.0013, ref=0.001)]
+    for order in both(rows):
+        out = io.StringIO()
+        with mock.patch.object(R, "plan_points", lambda *a: []), \
+                mock.patch.object(R, "run_plans", lambda *a: ([({}, {})], [], 0)), \
+                mock.patch.object(R, "point_rows", lambda *a, rs=order: rs), contextlib.redirect_stdout(out):
+            assert R.main(["--families", "--other-corners", "--points", "case.json"]) == 0
+        assert "closest to the limit: cB rise_power B->Y (3,3): sim 0.0013, ref 0.001" in out.getvalue()
+
+
+def _entries_cell(tr_rise, tr_fall):
+    from characterization import resim_entries as R
+    i1, i2 = [0.01, 1.5], [0.0005, 0.13]
+    tables = {t: (i1, i2, [[0.1, 0.2], [0.3, 0.4]]) for t in R.TABLES}
+    tables["rise_transition"] = (i1, i2, tr_rise)
+    tables["fall_transition"] = (i1, i2, tr_fall)
+    arc = R.LArc("Y", "A", "", {}, "negative_unate", tables)
+    return R.LCell("udon_sc_hd__inv_1", {"A": {"max_transition": 1.5}},
+                   {"Y": {"max_transition": 1.4, "max_capacitance": 0.13, "function": "!A"}}, [arc], {}, None), arc
+
+
+def test_resim_entries_max_transition_is_the_largest_simulated_and_its_damage_the_smallest_entry():
+    """The output's max_transition against the larger of the two transitions simulated at the largest point;
+    its damaged copy ('min') is the smallest transition of the tables."""
+    from characterization import resim_entries as R
+    for tr in both([[[0.05, 0.3], [0.9, 1.4]], [[0.02, 0.2], [0.8, 1.2]]]):
+        lc, arc = _entries_cell(*tr)
+        for sims in both([1.38, 1.19]):
+            plan = R.Plan(None, checks=[("core", lc, "max_point", arc, ["k"])])
+            figs = {"k": {"tables": {t: 0.5 for t in R.TABLES} | dict(zip(("rise_transition", "fall_transition"), sims)),
+                          "cap": {}, "sense": "negative_unate"}}
+            [row] = [r for r in R.rows_of(plan, figs, {}) if r.kind == "max_transition"]
+            assert (row.sim, row.alt["min"]) == (1.38, 0.02), (tr, sims)
+
+
+def test_resim_entries_cell_leakage_damage_is_the_smallest_state():
+    """cell_leakage_power's damaged copy ('min'): the smallest of its states' leakage, core and physical."""
+    from characterization import resim_entries as R
+    for leak in both({"!A": 1.0, "A": 3.0}):
+        lc = R.LCell("udon_sc_hd__inv_1", {"A": {}}, {"Y": {"function": "!A"}}, [], leak, 2.0)
+        plan = R.Plan(None, dc=[("core", lc)])
+        dc = {"udon_sc_hd__inv_1#x": {"inputs": ["A"], "leak": {0: 1.0, 1: 3.0}, "levels": {}}}
+        [row] = [r for r in R.dc_rows(plan, dc) if r.kind == "cell_leakage_power"]
+        assert row.alt["min"] == 1.0
+    log = "dk_hi = -1e-15\ndk_lo = 0\ndq = 1e-17\ndl = 0\n"
+    for leak in both({"DIODE": 2e-6, "!DIODE": 0.0}):
+        lc = R.LCell("udon_sc_hd__diode_2", {"DIODE": {"capacitance": 0.0005}}, {}, [], leak, 1e-6)
+        rows = R.physical_rows({lc.name: lc}, log, SimpleNamespace(vdd=1.8))
+        [row] = [r for r in rows if r.kind == "cell_leakage_power"]
+        assert row.alt["min"] == 0.0
+
+
+def test_resim_entries_window_is_the_longer_of_the_convention_and_the_settling():
+    """Each edge's window: the ramp and the longer of the bench's convention (8 x (R C + 20 ps) + 1 ns) and
+    SETTLE x the longest edge + 0.5 ns, each the longer in turn."""
+    from characterization import resim_entries as R
+    ramp = 0.1e-9 / (0.8 - 0.2)
+    for span, load, settle in ((0.05, 0.01, 8 * (11e3 * 0.01e-12 + 20e-12) + 1e-9), (1.0, 0.0005, 6 * 1e-9 + 0.5e-9)):
+        x = R.Copy("udon_sc_hd__inv_1", "Y", "A", (), 0.1, load, 0.01, span)
+        t_fall, t_end = R.windows(x)
+        assert (t_fall, t_end) == (pytest.approx(R.T0 + ramp + settle), pytest.approx(R.T0 + 2 * (ramp + settle)))
+
+
+def test_corner_rule_sees_the_upper_shape_past_the_lower_one():
+    """_beyond_the_box_rule: a licon on diffusion (0..1.0 x 0..0.40) under li1 as wide that ends 0.01 past the
+    diffusion (at 0.41). A centre 0.15 from either end, 0.26 up: its cut has 0.065 of li1 on that end (less
+    than li1's one-direction 0.08), so the li1 must go on 0.08 past the cut's top corner there: it goes on 0.065,
+    and the centre is out. At 0.24 up the li1 goes on 0.085: in. The li1's edge lies beyond the diffusion, in
+    reach only of the larger of li1's two enclosures."""
+    import klayout.db as kdb
+    from udon_audit import layers as L
+    from udon_audit import yield_rules
+    from udon_audit.yield_geom import CellLayers, _beyond_the_box_rule, connections
+    from udon_audit.yield_room import GridSet
+    cuts = {v: yield_rules.cut_rules(v) for v in ("licon", "mcon")}
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("strip")
+    for lay, b in ((L.DIFF, (0, 0, 1000, 400)), (L.NSDM, (-200, -200, 1200, 600)), (L.LICON, (400, 100, 570, 270)),
+                   (L.LI1, (0, -100, 1000, 410))):
+        c.shapes(ly.layer(*lay)).insert(kdb.Box(*b))
+    cl = CellLayers(c)
+    [cn] = [cn for cn in connections(cl, cuts["licon"], cuts["mcon"]) if cn.via == "licon"]
+    bottom = cl["difftap"].interacting(kdb.Region(cn.cuts[0]))
+    pts = set(_beyond_the_box_rule(cl, cn, cuts["licon"], "diff", bottom, 85, GridSet({}, 5), [], []))
+    for x in (150, 850):
+        assert (x, 240) in pts and (x, 260) not in pts, x
+
+
+# ---------------------------------------------------------------- where a cut fits (yield_room, issue 33)
+def test_grid_rows_merge_a_span_inside_the_one_before():
+    from udon_audit import yield_room as Y
+    for spans in both([(0, 100), (10, 20), (105, 120), (200, 210)]):
+        assert Y._merge(spans, 5) == [(0, 120), (200, 210)]
+
+
+def test_grid_set_box_spans_every_row():
+    from udon_audit.yield_room import GridSet
+    for rows in both({0: [(10, 50)], 5: [(0, 20)], 10: [(30, 60)]}):
+        assert GridSet(rows, 5).bbox() == (0, 0, 60, 10)
+
+
+def test_grid_set_difference_keeps_both_sides_of_a_hole():
+    from udon_audit.yield_room import GridSet
+    a = GridSet({0: [(0, 100)], 5: [(0, 100)]}, 5)
+    for other, want in (({0: [(40, 60)]}, [(0, 35), (65, 100)]), ({0: [(-20, 30)]}, [(35, 100)]),
+                        ({0: [(70, 150)]}, [(0, 65)])):
+        assert (a - GridSet(other, 5)).rows == {0: want, 5: [(0, 100)]}, other
+
+
+def test_grid_set_minus_an_obstacle_above_or_below_keeps_both_sides():
+    """An obstacle (a box grown by the cut's half size, spacing 100) above or below a row by 60: the centres
+    within sqrt(100^2 - 60^2) = 80 of it go, the ones on either side stay."""
+    from udon_audit.yield_room import GridSet
+    s = GridSet({0: [(0, 400)]}, 5)
+    for box in ((150, 60, 250, 120), (150, -120, 250, -60)):
+        assert s.minus([(*box, 100)]).rows == {0: [(0, 70), (330, 400)]}, box
+    assert s.minus([(150, 100, 250, 160, 100)]).rows == {0: [(0, 400)]}
+
+
+def test_two_cuts_apart_diagonally_only_if_both_gaps_reach_the_spacing():
+    """Cuts 0.17 wide at 0.19 spacing: centres 0.31 apart in x and in y (gaps 0.14 and 0.14: 0.198 apart) are
+    two, on either diagonal; 0.29 and 0.29 (0.170) are not; in line, 0.36 apart are two."""
+    from udon_audit.yield_room import GridSet
+    for d, fits in ((310, True), (290, False)):
+        for p, q in (((0, 0), (d, d)), ((0, d), (d, 0))):
+            for rows in both({p[1]: [(p[0], p[0])], q[1]: [(q[0], q[0])]}):
+                pair = GridSet(rows, 5).two_apart(170, 190)
+                assert (sorted(pair) == sorted([p, q])) if fits else pair is None, (p, q)
+    assert GridSet({0: [(0, 0), (360, 360)]}, 5).two_apart(170, 190) == ((0, 0), (360, 0))
+    for end, other in ((355, 0), (0, 355)):      # a row 0.355 long, a point 0.215 above either end: the far end
+        pair = GridSet({0: [(0, 355)], 215: [(end, end)]}, 5).two_apart(170, 190)      # and it (0.185, 0.045: 0.1904)
+        assert sorted(pair) == sorted([(other, 0), (end, 215)]), end
+
+
+def test_one_direction_enclosure_corner_by_corner_on_every_side():
+    """tests/test_yield.py's four shapes Magic judged (a poly contact 0.06 from two adjacent sides of its poly:
+    illegal; the poly going on below all of it, or below its left part only, legal; below its right part only,
+    illegal), and two more judged by the rule as directional_ok states it: the poly 0.08 left of the cut up to
+    0.06 above its bottom and 0.06 above that, going on below the left part (x 0.94-1.06): legal (the hole past
+    the left side is 0.085 from the corner); the poly 0.06 left of it, below it but for two gaps (x 1.09-1.11
+    and from 1.13): illegal (0.07 from the point 0.08 before the first gap, 1.01). Each turned to every side
+    and mirrored: the same verdicts."""
+    import klayout.db as kdb
+    from udon_audit.yield_room import boxes, directional_ok
+    cases = {None: False, ((940, 700, 1470, 1000),): True, ((940, 700, 1100, 1000),): True,
+             ((1100, 700, 1470, 1000),): False, ((920, 700, 940, 1060), (940, 700, 1060, 940)): True,
+             ((940, 600, 1090, 940), (1110, 600, 1130, 940)): False}
+    for k in range(4):
+        for mirror in (False, True):
+            t = kdb.Trans(k, mirror, 0, 0)
+            tb = lambda b: t * kdb.Box(*b)
+            for below, legal in cases.items():
+                poly = kdb.Region(tb((940, 940, 1470, 1470)))
+                for b in below or ():
+                    poly += kdb.Region(tb(b))
+                holes = [(b.left, b.bottom, b.right, b.top) for b in boxes(kdb.Region(tb((600, 600, 1800, 1800))) - poly)]
+                c = tb((1000, 1000, 1170, 1170))
+                assert directional_ok((c.left, c.bottom, c.right, c.top), holes, 80) is legal, (k, mirror, below)
+
 # ---------------------------------------------------------------- the inventory of picks
 DIRS = ("flow", "udon_audit", "characterization", "block", "cells")
 JOBS = "a count: workers, batches, rows, stages or steps of a run"
@@ -880,8 +1209,31 @@ PICKS = {
     "udon_audit/platform.py:measure_tap_cell": (1, [test_tap_cell_rails_are_named_by_the_nearest_label]),
     "udon_audit/rank.py:rank_cells": (1, [test_rank_worst_class_is_the_smallest_and_worst_cells_come_first]),
     "udon_audit/yield_report.py:relaxed_summary": (1, [test_yield_rule_states_its_smallest_distance]),
-    "udon_audit/yield_geom.py:_second_cut_hint": (1, [test_two_cuts_fit_if_moved_when_the_room_is_long_enough_either_way]),
-    "udon_audit/yield_geom.py:_grown_hint": (1, [test_room_if_the_li1_grows_takes_its_largest_enclosure]),
+    "udon_audit/yield_geom.py:_second_cut_hint": (1, [test_two_cuts_fit_if_moved_when_the_room_is_long_enough_either_way,
+                                                      test_second_cut_room_is_kept_from_the_farthest_reaching_spacing]),
+    "udon_audit/yield_geom.py:_beyond_the_box_rule": (1, [test_corner_rule_sees_the_upper_shape_past_the_lower_one]),
+    "udon_audit/yield_geom.py:_grown_hint": (3, [test_room_if_the_li1_grows_takes_its_largest_enclosure]),
+    "udon_audit/yield_room.py:_merge": (1, [test_grid_rows_merge_a_span_inside_the_one_before]),
+    "udon_audit/yield_room.py:GridSet.bbox": (4, [test_grid_set_box_spans_every_row]),
+    "udon_audit/yield_room.py:GridSet.__sub__": (2, [test_grid_set_difference_keeps_both_sides_of_a_hole]),
+    "udon_audit/yield_room.py:GridSet.minus": (3, [test_grid_set_minus_an_obstacle_above_or_below_keeps_both_sides]),
+    "udon_audit/yield_room.py:GridSet.two_apart": (3, [test_two_cuts_apart_diagonally_only_if_both_gaps_reach_the_spacing]),
+    "udon_audit/yield_room.py:directional_ok": (9, [test_one_direction_enclosure_corner_by_corner_on_every_side]),
+    # the bench's settling and leakage, the independent decks (issue 34)
+    "characterization/nldm.py:leak_current": (1, [test_leakage_keeps_the_operating_point_within_the_larger_of_its_share_and_one_pa]),
+    "characterization/nldm.py:unsettled": (1, [test_window_settled_within_the_larger_of_its_energy_share_and_the_floor]),
+    "characterization/nldm.py:_converged": (1, [test_settled_energy_converged_within_the_larger_of_its_share_and_the_floor]),
+    "characterization/nrbl/resim_nrbl.py:_cap_row": (1, [test_nrbl_pin_capacitance_within_the_larger_of_its_share_and_the_floor]),
+    "characterization/nrbl/resim_nrbl.py:control": (1, [test_nrbl_control_judges_a_damaged_capacitance_within_the_larger_of_its_share_and_the_floor]),
+    "characterization/resim_entries.py:band": (1, [test_resim_entries_band_is_the_larger_of_its_share_and_its_unit_floor]),
+    "characterization/resim_entries.py:Row.dev": (1, [test_resim_entries_deviation_is_relative_to_the_simulation]),
+    "characterization/resim_entries.py:ref_ok": (1, [test_resim_entries_case_reference_within_the_larger_of_its_share_and_floor]),
+    "characterization/resim_entries.py:summary": (1, [test_resim_entries_summary_names_the_largest_deviation]),
+    "characterization/resim_entries.py:main": (2, [test_resim_entries_case_line_names_the_entry_closest_to_its_limit]),
+    "characterization/resim_entries.py:rows_of": (2, [test_resim_entries_max_transition_is_the_largest_simulated_and_its_damage_the_smallest_entry]),
+    "characterization/resim_entries.py:dc_rows": (1, [test_resim_entries_cell_leakage_damage_is_the_smallest_state]),
+    "characterization/resim_entries.py:physical_rows": (1, [test_resim_entries_cell_leakage_damage_is_the_smallest_state]),
+    "characterization/resim_entries.py:windows": (1, [test_resim_entries_window_is_the_longer_of_the_convention_and_the_settling]),
     "udon_audit/yield_rules.py:_gate_space": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
     "udon_audit/yield_rules.py:kit_value": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
     "block/sim.py:precharge": (3, [test_block_precharge_and_output_peaks]),
@@ -904,6 +1256,17 @@ PICKS = {
     "characterization/functional.py:deck": (1, SIM),
     "characterization/liberty.py:default_jobs": (1, JOBS),
     "characterization/nldm.py:timing": (2, SIM),
+    "characterization/nldm.py:characterize": (1, "the points re-run only shrink from the first set, so all have had the same "
+                                                  "doublings: the largest and smallest room are one (the limit: "
+                                                  "test_settling_room_fails_when_the_point_run_longest_passes_its_limit)"),
+    "characterization/nrbl/resim_nrbl.py:mpw_deck": (1, SIM),
+    "characterization/resim_entries.py:step_of": (3, SIM),
+    "characterization/resim_entries.py:point_copy": (2, SIM),
+    "characterization/resim_entries.py:tran_deck": (1, SIM),
+    "characterization/resim_entries.py:dc_deck": (1, SIM),
+    "characterization/resim_entries.py:run_plans": (1, SIM),
+    "characterization/resim_entries.py:deck_cost": (1, JOBS),
+    "characterization/resim_entries.py:group_copies": (2, JOBS),
     "characterization/seqwave.py": (2, SIM),
     "block/netlist.py:allcells": (1, "the net an input takes, an index into the chain"),
     "block/realblock.py:main": (2, JOBS),
