@@ -17,21 +17,22 @@ ROW = S.ROW
 
 def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
     """kind 'taps': tap|cell|tap (taps stacked on both unit rows); kind 'abut': pairs between
-    taps (C|C, C|C(MY), C(MY)|C, inv_1|C, C|inv_1), and a second double row flipped MX on top."""
+    taps (C|C, C|C(MY), C(MY)|C, inv_1|C, C|inv_1), and a second double row flipped MX on top.
+    Writes the test object to out; returns its top cell name."""
     import klayout.db as db
-    src = db.Layout()
-    src.read(str(gds))
-    if not src.has_cell(cell):
-        raise InputError(f"cell '{cell}' not found in {gds}")
+    src = S._read_lib(gds, [cell])
     ly = db.Layout()
     ly.dbu = 0.001
-    cells = {cell: ly.create_cell(cell)}
-    cells[cell].copy_tree(src.cell(cell))
-    kl = S.kit_layout()
-    for n in (S.TAP, S.KIT_INV):
-        cells[n] = ly.create_cell(n)
-        cells[n].copy_tree(kl.cell(n))
-    w = {n: S._width(ly, c) for n, c in cells.items()}
+    top = place(ly, S.copy_cells(ly, src, [cell]), cell, kind)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(out))
+    return top.name
+
+
+def place(ly, cells: dict, cell: str, kind: str):
+    """The top cell `<kind>_<cell>` of ly (array_gds's object) over cells (signoff_layout.copy_cells)."""
+    import klayout.db as db
+    w = {n: S._width(ly, c) for n, c in cells.items() if n in (cell, S.TAP, S.KIT_INV)}
     tap = (S.TAP, False)
     if kind == "taps":
         row, drows = [tap, (cell, False), tap], [0]
@@ -58,9 +59,7 @@ def array_gds(gds: Path, cell: str, out: Path, kind: str) -> str:
                 for k in (2 * d, 2 * d + 1):
                     put(n, my, x, (k + 1) * ROW if k % 2 else k * ROW, bool(k % 2))
             x += w[n]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(out))
-    return top.name
+    return top
 
 
 def signoff(cell, gds: Path, work: Path):

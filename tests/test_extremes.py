@@ -822,6 +822,8 @@ PICKS = {
     "flow/cuts_case.py:select": (2, [test_cuts_case_extreme_connections]),
     "flow/testqueue.py:main": (1, JOBS),
     "flow/lvs_case.py:run": (1, JOBS),
+    "flow/signoff_layout.py:_pack": (3, JOBS),
+    "flow/signoff_layout.py:main": (1, JOBS),
     "flow/testqueue.py:groups": (3, JOBS),
     # Liberty and views
     "characterization/libformat.py:max_transition": (1, [test_output_limits_are_the_largest_transition_and_load,

@@ -48,6 +48,7 @@ foreach top [split $::env(TOPS)] {
   if {[lsearch $all $top] < 0} { puts "NO_CELL $top"; exit 2 }
   load $top
   select top cell
+  puts "DRC_BBOX $top [box values]"
   drc check
   drc catchup
   puts "DRC_CELL $top [drc list count total]"
@@ -70,6 +71,11 @@ def magic_drc_many(gds: Path, tops, workdir: Path | None = None, flat=False) -> 
     line, fails the whole call. flat: the tops hold no subcells, so the cells read are not queued
     for DRC as they are read (gds drccheck false): each top is checked once, by its own `drc check`,
     instead of the first `drc catchup` also checking every cell of the GDS (~3 s for 25 arrays)."""
+    return _magic_drc_run(gds, tops, workdir, flat)[0]
+
+
+def _magic_drc_run(gds: Path, tops, workdir, flat) -> tuple:
+    """(magic_drc_many's result, {top: its bounding box in um as Magic read it})."""
     kit.require_tool("magic")
     with tempfile.TemporaryDirectory(dir=workdir) as w:
         tcl = Path(w) / "drc.tcl"
@@ -81,9 +87,12 @@ def magic_drc_many(gds: Path, tops, workdir: Path | None = None, flat=False) -> 
     m = re.search(r"^NO_CELL (\S+)$", out, re.M)
     if m:
         raise InputError(f"cell '{m.group(1)}' not found in {gds}")
-    res, cur = {}, None
+    res, cur, bbox = {}, None, {}
     for line in out.splitlines():
-        if line.startswith("DRC_CELL "):
+        if line.startswith("DRC_BBOX "):
+            name, *v = line.split()[1:]
+            bbox[name] = [round(float(x) * MAGIC_UNIT_UM, 6) for x in v]
+        elif line.startswith("DRC_CELL "):
             name, n = line.split()[1:3]
             cur = res[name] = DrcResult("magic", int(n), [])
         elif line.startswith("DRC_BOX ") and cur is not None:
@@ -92,6 +101,23 @@ def magic_drc_many(gds: Path, tops, workdir: Path | None = None, flat=False) -> 
     missing = [t for t in tops if t not in res]
     if missing or "DRC_END" not in out:
         raise ToolFailed(f"magic DRC gave no result for {', '.join(missing) or tops[-1]}: {p.stderr.strip()[-300:]}")
+    return res, bbox
+
+
+def magic_drc_batch(gds: Path, tops: dict, workdir: Path | None = None) -> dict:
+    """{top: DrcResult}: magic_drc of each top cell of one GDS ({top: its bounding box, um}), tops with
+    subcells too (flow.signoff_layout's test layouts over shared cell definitions), in one process, as
+    magic_drc_many with flat=True: nothing is queued for DRC as it is read, and each top's own `drc check`
+    rechecks the area under it in the top and in every subcell below it, so each top is checked once and
+    a subcell's own errors are found as magic_drc finds them (tests/test_signoff_batch.py, damaged cells).
+    Fails closed as magic_drc_many does (a cell without its count line, a run without the end line:
+    ToolFailed; a cell not in the GDS: InputError), and a top whose bounding box as Magic read it is not
+    the one given (a cell read empty or in part) is ToolFailed."""
+    res, bbox = _magic_drc_run(gds, list(tops), workdir, True)
+    for t, want in tops.items():
+        got = bbox.get(t)
+        if got is None or any(abs(a - b) > 1e-6 for a, b in zip(got, want)):
+            raise ToolFailed(f"magic read {t} of {gds} with bounding box {got}, not {list(want)}")
     return res
 
 
@@ -99,25 +125,35 @@ def magic_drc_many(gds: Path, tops, workdir: Path | None = None, flat=False) -> 
 def klayout_drc(gds: Path, top: str, workdir: Path | None = None, threads: int = 1) -> DrcResult:
     """The kit's KLayout deck with feol, beol and offgrid on (without them almost no rule runs)."""
     kit.require_tool("klayout")
-    import klayout.rdb as rdb
     with tempfile.TemporaryDirectory(dir=workdir) as w:
-        report = Path(w) / "drc.lyrdb"
         flat = _flat_copy(gds, top, Path(w) / "flat.gds")
-        p = _run(["klayout", "-b", "-r", str(kit.klayout_drc_deck()),
-                  "-rd", f"input={flat}", "-rd", f"top_cell={top}",
-                  "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
-                  "-rd", "offgrid=1", "-rd", "floating_met=0", "-rd", f"thr={threads}"], w, env=alloc_env())
-        if not report.exists() or report.stat().st_size == 0:
-            raise ToolFailed(f"KLayout DRC wrote no report for {top}: {(p.stdout + p.stderr).strip()[-300:]}")
-        db = rdb.ReportDatabase("")
-        db.load(str(report))
-        if db.top_cell_name and db.top_cell_name != top:
-            raise ToolFailed(f"KLayout DRC checked '{db.top_cell_name}', not '{top}'")
-        errors = []
-        for item in db.each_item():
-            cat = db.category_by_id(item.category_id()).name()
-            errors.append({"rule": cat, "box": union_box([b for b in map(_value_box, item.each_value()) if b])})
+        errors = _klayout_deck(flat, top, Path(w), threads)
     return DrcResult("klayout", len(errors), errors)
+
+
+def _klayout_deck(flat: Path, top: str, w: Path, threads: int, named=False) -> list:
+    """[{rule, box}] of the deck on `top` of the flat GDS `flat` (boxes in um); no report, a report that
+    cannot be read, or a report on another cell (named: or on no named cell) is ToolFailed."""
+    import klayout.rdb as rdb
+    report = w / "drc.lyrdb"
+    p = _run(["klayout", "-b", "-r", str(kit.klayout_drc_deck()),
+              "-rd", f"input={flat}", "-rd", f"top_cell={top}",
+              "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1",
+              "-rd", "offgrid=1", "-rd", "floating_met=0", "-rd", f"thr={threads}"], w, env=alloc_env())
+    if not report.exists() or report.stat().st_size == 0:
+        raise ToolFailed(f"KLayout DRC wrote no report for {top}: {(p.stdout + p.stderr).strip()[-300:]}")
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(report))
+    except RuntimeError as e:
+        raise ToolFailed(f"KLayout DRC report of {top} cannot be read: {str(e).splitlines()[0]}") from None
+    if (db.top_cell_name or named) and db.top_cell_name != top:
+        raise ToolFailed(f"KLayout DRC checked '{db.top_cell_name}', not '{top}'")
+    errors = []
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        errors.append({"rule": cat, "box": union_box([b for b in map(_value_box, item.each_value()) if b])})
+    return errors
 
 
 def union_box(boxes):
@@ -125,6 +161,86 @@ def union_box(boxes):
     if not boxes:
         return None
     return [min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)]
+
+
+@dataclass
+class DrcRegion:
+    """One test layout inside a batch GDS (klayout_drc_regions): the box (um, batch coordinates) that holds
+    it and every error box of it, its origin (um; subtracted from the error boxes, so they come back in the
+    test layout's own coordinates) and the number of shapes it holds (every layer, texts too)."""
+    box: tuple
+    origin: tuple
+    shapes: int
+
+
+def klayout_drc_regions(gds: Path, top: str, regions: dict, workdir: Path | None = None,
+                        threads: int = 1) -> dict:
+    """{name: DrcResult}: the kit deck (as klayout_drc) run once on `top` of a batch GDS that holds several
+    test layouts apart (the caller places them beyond the reach of every rule), each error given to the
+    region (DrcRegion) whose box holds all of its box. Fails closed (ToolFailed): regions that overlap, a
+    region whose shape count in the GDS as read is not the one given (a test layout missing or cut), a shape
+    outside every region, an error without a box or not inside exactly one region, and klayout_drc's own
+    cases (no report, a report on another cell)."""
+    kit.require_tool("klayout")
+    names = list(regions)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            ra, rb = regions[a].box, regions[b].box
+            if ra[0] < rb[2] and rb[0] < ra[2] and ra[1] < rb[3] and rb[1] < ra[3]:
+                raise ToolFailed(f"KLayout DRC batch: regions {a} and {b} overlap")
+    with tempfile.TemporaryDirectory(dir=workdir) as w:
+        flat, shapes = _flat_copy_counted(gds, top, Path(w) / "flat.gds", regions)
+        for n in names:
+            if shapes[n] != regions[n].shapes:
+                raise ToolFailed(f"KLayout DRC batch {gds}: region {n} holds {shapes[n]} shapes, "
+                                 f"not its {regions[n].shapes}")
+        errors = _klayout_deck(flat, top, Path(w), threads, named=True)
+    per = {n: [] for n in names}
+    for e in errors:
+        b = e["box"]
+        inside = [n for n in names if b and _box_in(b, regions[n].box)]
+        if len(inside) != 1:
+            raise ToolFailed(f"KLayout DRC error {e['rule']} at {b} lies in {len(inside)} regions of the batch")
+        ox, oy = regions[inside[0]].origin
+        per[inside[0]].append({"rule": e["rule"],
+                               "box": [round(b[0] - ox, 6), round(b[1] - oy, 6), round(b[2] - ox, 6),
+                                       round(b[3] - oy, 6)]})
+    return {n: DrcResult("klayout", len(v), v) for n, v in per.items()}
+
+
+def _box_in(b, r) -> bool:
+    return r[0] <= b[0] and r[1] <= b[1] and b[2] <= r[2] and b[3] <= r[3]
+
+
+def _flat_copy_counted(gds, top, out: Path, regions: dict) -> tuple:
+    """(the flat GDS the deck reads, {region: shapes in it}): `top` of gds flattened as _flat_copy does, and
+    every shape of it (texts too) counted in the region whose box holds its box; a shape in no region is
+    ToolFailed."""
+    import klayout.db as db
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ToolFailed(f"KLayout DRC batch {gds} cannot be read: {str(e).splitlines()[0]}") from None
+    if not ly.has_cell(top):
+        raise ToolFailed(f"KLayout DRC batch: cell '{top}' not found in {gds}")
+    c = ly.cell(top)
+    path = Path(gds).resolve()
+    if c.child_cells():
+        c.flatten(True)
+        c.write(str(out))
+        path = out
+    count, total = {}, 0
+    for li in ly.layer_indexes():
+        shapes = c.shapes(li)
+        total += shapes.size()
+        for n, r in regions.items():
+            box = db.DBox(*r.box)
+            count[n] = count.get(n, 0) + sum(1 for s in shapes.each_touching(box) if box.contains(s.dbbox().p1)
+                                             and box.contains(s.dbbox().p2))
+    if sum(count.values()) != total:    # the boxes do not overlap: each shape is counted at most once
+        raise ToolFailed(f"KLayout DRC batch {gds}: {total - sum(count.values())} shapes lie in no region")
+    return path, count
 
 
 def _flat_copy(gds, top, out: Path) -> Path:
@@ -272,6 +388,61 @@ def magic_extract(gds: Path, top: str, out: Path, mode: str = "lvs") -> Path:
         shutil.copyfile(made, part)
         os.replace(part, out)
     return out
+
+
+_MAGIC_EXT_MANY_TCL = r"""
+gds read $::env(GDS)
+set all [cellname list allcells]
+foreach top [split $::env(TOPS)] {
+  if {[lsearch $all $top] < 0} { puts "NO_CELL $top"; exit 2 }
+}
+foreach top [split $::env(TOPS)] {
+  load $top
+  select top cell
+  %s
+  puts "EXT_DONE $top"
+}
+puts "EXT_END"
+exit 0
+"""
+
+
+def magic_extract_many(gds: Path, tops, outdir: Path, mode: str = "lvs") -> dict:
+    """{top: netlist}: magic_extract of each named cell of one GDS in turn, in one process (one `gds read`),
+    with magic_extract's commands (modes lvs and rc; pex has a second netlist per cell, use magic_extract),
+    each netlist made in a work folder and, once every cell is done, renamed into outdir/<top>.<mode>.spice
+    as magic_extract does. A cell without its done line or its .subckt, or a run without the end line, fails
+    the whole call (ToolFailed) and writes nothing; a cell not in the GDS is an InputError."""
+    if mode not in ("lvs", "rc"):
+        raise ValueError(f"magic_extract_many: mode {mode!r} (lvs or rc)")
+    kit.require_tool("magic")
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    cmds = _EXT_MODES[mode].replace("$::env(OUT)", "$::env(MADE)/$top.spice").replace("; ", "\n  ")
+    with tempfile.TemporaryDirectory() as w:
+        tcl, made = Path(w) / "ext.tcl", Path(w) / "made"
+        made.mkdir()
+        tcl.write_text(_MAGIC_EXT_MANY_TCL % cmds)
+        p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(tcl)], w,
+                 env=_env(GDS=str(Path(gds).resolve()), TOPS=" ".join(tops), MADE=str(made)),
+                 timeout=600 + 60 * len(tops))
+        m = re.search(r"^NO_CELL (\S+)$", p.stdout, re.M)
+        if m:
+            raise InputError(f"cell '{m.group(1)}' not found in {gds}")
+        done = set(re.findall(r"^EXT_DONE (\S+)$", p.stdout, re.M))
+        nets = {t: made / f"{t}.spice" for t in tops}
+        bad = [t for t in tops if t not in done or not nets[t].exists()
+               or not re.search(rf"^\.subckt {re.escape(t)}\b", nets[t].read_text(), re.M)]
+        if bad or "EXT_END" not in p.stdout:
+            raise ToolFailed(f"magic extraction gave no netlist for {', '.join(bad) or tops[-1]}: "
+                             f"{p.stderr.strip()[-300:]}")
+        outs = {}
+        for t in tops:
+            outs[t] = outdir / f"{t}.{mode}.spice"
+            part = outs[t].with_name(f".{outs[t].name}.{os.getpid()}.{threading.get_ident()}")
+            shutil.copyfile(nets[t], part)
+            os.replace(part, outs[t])
+    return outs
 
 
 def subckt_ports(spice: Path, cell: str) -> list[str]:

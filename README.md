@@ -277,7 +277,12 @@ row frame, and the hd row fixes that frame (rails with an mcon per site, wells, 
 equals the kit's there. `flow.signoff_layout` passes a cell that is equal to a kit cell only when it is, on every
 layer, exactly our generator's bare row frame (`cells/draw.py` `frame`, which every one of our cells carries):
 a renamed kit fill is not (no npc band) and fails, as does a fill with anything of its own that equals a kit
-cell (`tests/test_cells_signoff.py`).
+cell (`tests/test_cells_signoff.py`). The tools run in batches, not once per test layout (`-j N`: N at a time):
+one Magic process checks many test layouts in turn, one extracts many cells, and the deck runs once per batch
+on one flat layout of its test layouts stacked <!--fig const | flow.signoff_layout | GAP_UM-->20<!--/fig--> um apart (the deck reaches 6.3 um at most),
+each error going to the test layout whose region holds it; a test layout missing from its batch or read in
+part, a report that cannot be read, or an error outside every region fails the stage, and the counts are
+those of one run per test layout (`tests/test_signoff_batch.py`, damaged copies).
 
 `characterization/` (see its README) simulates the Magic-extracted netlist with R and C (`pex`) in ngspice with
 one model file (`libs.tech/combined/sky130.lib.spice`) for our cells and the kit cells alike. The `pex` netlist
