@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from cells import clocking, draw, lef_writer, tie
-from flow import signoff_double, signoff_layout
+from flow import signoff_layout
 from udon_audit import kit
 from udon_audit import layers as L
 
@@ -42,17 +42,23 @@ def audit(gds, lef, cells, checks=()):
     return p.returncode, json.loads(gds.with_suffix(".json").read_text())
 
 
+@pytest.fixture(scope="module")
+def signed(built, tmp_path_factory):
+    """The layout stage's batched sign-off of the four cells (double- and single-height), by cell."""
+    cells = ["udon_sc_hd__clkinv_16", BUF16, "udon_sc_hd__clkgen2ph_1", "udon_sc_hd__conb_1"]
+    return {r["cell"]: r for r in signoff_layout.signoff_many(cells, built[0], tmp_path_factory.mktemp("so"))}
+
+
 @pytest.mark.parametrize("cell", ["udon_sc_hd__clkinv_16", BUF16])
-def test_double_height_signs_off(cell, built, tmp_path):
-    r = signoff_double.signoff(cell, built[0], tmp_path)
+def test_double_height_signs_off(cell, signed):
+    r = signed[cell]
     assert (r["taps"]["magic"], r["taps"]["klayout"], r["abut"]["magic"], r["abut"]["klayout"]) == (0, 0, 0, 0), r
     assert r["lvs"]["match"] and not r["xor"]["equal"] and r["ok"]
 
 
 @pytest.mark.parametrize("cell", ["udon_sc_hd__clkgen2ph_1", "udon_sc_hd__conb_1"])
-def test_single_height_signs_off(cell, built, tmp_path):
-    r = signoff_layout.signoff(cell, built[0], tmp_path)
-    assert r["ok"], r
+def test_single_height_signs_off(cell, signed):
+    assert signed[cell]["ok"], signed[cell]
 
 
 def test_udon_audit_check_passes_single_height(built):

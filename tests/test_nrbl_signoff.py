@@ -44,8 +44,9 @@ def inside(c, r):
 
 def test_cells_sign_off(tmp_path):
     gds = library(tmp_path)
-    for cell in CELLS:
-        r = so.signoff(cell, gds, tmp_path / cell)
+    rows = so.signoff_many(CELLS, gds, tmp_path / "w")        # the layout stage's batched path
+    assert [r["cell"] for r in rows] == CELLS
+    for r in rows:
         assert r["ok"], r
 
 
