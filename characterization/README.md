@@ -24,10 +24,18 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
 - `nldm.py`: one ngspice process per (cell, corner): the cell once, a `.control` block that `alter`s the
   load and the input PWL for each of the 7x7 points (slews = the kit's index_1, 0.01-1.5 ns; loads
   0.0005 pF to 0.13 pF x drive, geometric) and runs one transient per point with both edges; per point: delay (50 %),
-  transition (20-80 %), supply charge, input charge; an `op` per input state gives leakage. Internal energy:
+  transition (20-80 %), supply charge, input charge; an `op` per input state gives leakage, checked against the
+  same state settled in a 20 us transient (`leak_current`: where the two disagree the `op` found a spurious
+  solution, and the settled current is taken: xnor2_1 with A = B = 1 at tt gave +202 nA into the supply at
+  the `op`, -8.5 pA settled; issue 34). Internal energy:
   supply energy minus leakage over the window, minus C_load*V^2 on a rising output (the energy that went to the
-  external load, which the STA tool counts as switching power). Pin capacitance from the input charge at slew
-  index 3, smallest load. KLU solver; step floor 2 ps. Model loading is ~4.5 s of each process.
+  external load, which the STA tool counts as switching power). Each edge's window is 8 x (11 kohm / drive x
+  C_load + 20 ps) + 1 ns; a point whose supply current has not settled in its last tenth (`unsettled`) is run
+  again with twice the room until its energies move by no more than 2 % from one doubling to the next (at most
+  16 x; beyond, the characterization fails): nor3_1's three series pfets outlast the window at large loads
+  (rise_power at (6,6), tt: 11.99 fJ in the first window, 13.83 fJ settled; issue 34). Pin capacitance from the
+  input charge at slew index 3, smallest load. KLU solver; step floor 2 ps. Model loading is ~4.5 s of each
+  process.
 - Arcs (`nldm.arcs_of`): a unate input gets one arc at its first sensitizing state of the other inputs
   (as the kit's Liberty: e.g. a21oi B1 with A1=A2=0), no `when`. A non-unate input (xor2, xnor2, mux2 S)
   gets one arc per sensitizing state, each with that state as its `when` (timing and internal_power), e.g.
