@@ -101,10 +101,9 @@ def characterize(corners, jobs=None, kit_cells=True):
 
 
 def _nldm(cell, net, c):
-    """nldm.characterize with a long ngspice timeout (a 98-run deck of an extracted clkgen can
-    take many minutes on a shared machine)."""
-    text, plan = nldm.deck(cell, net, c)
-    return nldm.parse(cell, plan, eda.ngspice(text, timeout=TIMEOUT_S), c)
+    """nldm.characterize (its settled windows too) with a long ngspice timeout (a 98-run deck of an extracted
+    clkgen can take many minutes on a shared machine)."""
+    return nldm.characterize(cell, net, c, timeout=TIMEOUT_S)
 
 
 def clkgen_group(d1, d2, area) -> str:

@@ -225,7 +225,7 @@ def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
     return CellData(cell, c, SLEWS_NS, loads, arcs, leak_nw)
 
 
-def characterize(cell: Cell, netlist: Path, c, points=None):
+def characterize(cell: Cell, netlist: Path, c, points=None, timeout=TIMEOUT):
     """CellData at corner c, or a list of them for corners of one model section and supply (one process). A
     point whose supply current has not settled by the end of an edge's window (unsettled) is run again, in a
     further process, with twice the settling room, until its energies move by no more than SETTLE_CONVERGED
@@ -233,7 +233,7 @@ def characterize(cell: Cell, netlist: Path, c, points=None):
     corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
     pre = [f"k{n}_" if len(corners) > 1 else "" for n in range(len(corners))]
     text, plan = deck(cell, netlist, corners, points)
-    log = eda.ngspice(text, timeout=TIMEOUT)
+    log = eda.ngspice(text, timeout=timeout)
     datas = [parse(cell, plan, log, x, points, k) for x, k in zip(corners, pre)]
     todo, scales = set().union(*(unsettled(cell, plan, log, d, points, k) for d, k in zip(datas, pre))), {}
     while todo:
@@ -242,7 +242,7 @@ def characterize(cell: Cell, netlist: Path, c, points=None):
             raise eda.ToolFailed(f"{cell.name}: energy still moving at {SETTLE_MAX:g} x the window at "
                                  f"(arc, slew, load) {sorted(todo)[:4]}")
         text, plan = deck(cell, netlist, corners, todo, scales)
-        log = eda.ngspice(text, timeout=TIMEOUT)
+        log = eda.ngspice(text, timeout=timeout)
         redo = [parse(cell, plan, log, x, todo, k) for x, k in zip(corners, pre)]
         moving = {p for d, r in zip(datas, redo) for p in todo if not _converged(d, r, p)}
         for d, r in zip(datas, redo):

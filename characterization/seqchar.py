@@ -189,9 +189,10 @@ def deck(s: Seq, net: Path, c, seeds=None) -> tuple:
     vdd, seeds = c.vdd, seeds or {}
     plan = {"arcs": arc_runs(s, vdd), "pins": pin_runs(s, vdd), "leak": leak_states(s),
             "searches": seqtests.searches(s, vdd), "seeds": seeds}
-    ctl = []
-    for k, (st, q) in enumerate(plan["leak"]):
+    ctl = ["option method=gear"]      # leakage: trapezoidal steps of 0.1 us left bumps of up to +50 % in the
+    for k, (st, q) in enumerate(plan["leak"]):       # 25 us averages (edfxtp_1, dlxtp_1; seqresim, issue 34)
         ctl += seqwave.fixed(leak_run(s, st, q, vdd, k))
+    ctl.append("option method=trap")  # the arcs and searches as before
     for *_, run, _ in plan["arcs"] + plan["pins"]:
         ctl += seqwave.fixed(run)
     for x in plan["searches"]:
