@@ -29,9 +29,10 @@ averages of a few states). Each ngspice process loads the model file once; they 
 - rules: units, thresholds, voltage and temperature of the corner, violation_delay_degrade_pct, the indices
   behind max_transition/max_capacitance, area against the committed LEF (drawn cells).
 Every table and numeric attribute of every cell must be met by at least one row (else a FAIL row names it).
-Control: every row is judged again against damaged copies of its Liberty value (x2, x0.5, the other edge's
-entry, the mirrored entry / the minimum for a maximum); a damage outside the tolerance of the row that would
-still pass fails the run (a bracket's damaged copies are judged with the outcomes the simulated copies imply,
+Control: every row is judged again against damaged copies of its Liberty value (x2, x0.5; "swap": the other
+edge's entry, for leakage another state's; "mirror": the entry at the mirrored index, for a maximum the
+smallest entry, for a mean the smallest state); a damage outside the tolerance of the row that would still pass
+fails the run (a bracket's damaged copies are judged with the outcomes the simulated copies imply,
 passing being monotonic in the time).
 CLI: python -m characterization.seqresim [--corners tt[,ss]] [--lib-dir DIR] [--netlist cdl|pex] [--json OUT]
      [--jobs N] [CELL ...]   exit 0: all rows and controls pass; 1: a row or control fails; 2: bad input
@@ -52,7 +53,7 @@ from udon_audit.liberty import read_tree
 
 from . import bench
 from .cellset import ROOT
-from .corners import corner as get_corner
+from .corners import corner as get_corner, short
 from .seqcells import Seq, default_source, netlist, select
 
 LIB = "udon_sc_hd_seq"
@@ -74,6 +75,9 @@ TMAX = 20e-12            # s: largest time step
 DENSE_STEP = 5e-12       # s: time step where a Q edge of the arc copies (3,3) and (6,0) is measured: at 20 ps
 DENSE_SPAN = 1.2e-9      # the 20-80 % points of a 31 ps edge came out 9 % off; at 4 ps and 2 ps the same
 CHUNK = 20               # cell copies per constraint deck
+CONSTRAINT_OPTIONS = ".option trtol=0.2\n"   # the delays of a bracket's copies and their reference within 0.3 ps
+                         # of 2 ps steps (default trtol 7: up to 1.9 ps off, and where a delay grows 3 ps over
+                         # 64 ps of setup, as dfrtp_1's recovery at ff, that moved a bracket across the limit)
 MID_POINT, PIN_INDEX = 3, 3   # table point (3, 3); slew index of the capacitance and first clock power
 TIMEOUT = 3600
 
@@ -757,7 +761,8 @@ def plan_constraints(s: Seq, cl: CellLib, tests: dict) -> list:
     """Adds the cell's tests to tests {tag: Test}; returns its entries [(timing, table, i, j, t ns, kind, {v: (hi
     tag, lo tag or "unformable")}, ramp ns or None)], an unknown constraint as ("unknown", timing, table)."""
     entries, refs = [], {}
-    pre = f"{s.short.replace('_', '')}"
+    pre = s.short.replace("_", "")
+    n = sum(1 for k in tests if k.startswith(pre + "k"))
     for t in cl.timing:
         if not any(k.endswith("_constraint") for k in t.tables):
             continue
@@ -787,7 +792,8 @@ def plan_constraints(s: Seq, cl: CellLib, tests: dict) -> list:
                     if ramp_ns is not None and x < ramp_ns + 1e-3:
                         tags.append("unformable")
                         continue
-                    tag = f"{pre}k{sum(1 for k in tests if k.startswith(pre + 'k'))}"
+                    tag = f"{pre}k{n}"
+                    n += 1
                     tests[tag] = Test(s, kind, v, x * 1e-9, sc, sd, refs.get(ref))
                     tags.append(tag)
                 per_v[v] = tuple(tags)
@@ -812,7 +818,8 @@ def constraint_decks(tests: dict, c, nets: dict) -> list:
         for k in tags:
             tests[k].copy.end = tend
             _test_meas(tests[k].copy, tests[k], te, tend, c.vdd)
-        decks.append(("constraints", tags, deck_text(c, copies, nets, f"seqresim constraints {len(tags)} copies")))
+        decks.append(("constraints", tags, deck_text(c, copies, nets, f"seqresim constraints {len(tags)} copies",
+                                                     options=CONSTRAINT_OPTIONS)))
     return decks
 
 
@@ -1230,7 +1237,7 @@ def main(argv=None):
         return 2
     for r in rows:
         ctl = " ".join(f"{d}:{v[0] if v != 'indistinguishable' else '~'}" for d, v in r["control"].items())
-        print(f"{'PASS' if r['ok'] else 'FAIL'} {r['corner'][:2]} {r['cell'].replace('udon_sc_hd__', ''):9} {r['what']:60} "
+        print(f"{'PASS' if r['ok'] else 'FAIL'} {short(r['corner'])} {r['cell'].replace('udon_sc_hd__', ''):9} {r['what']:60} "
               f"lib {_fmt(r['liberty']):>9} sim {_fmt(r['sim']):>9} {r.get('unit', '')} {r['note']} [{ctl}]")
     bad = [r for r in rows if not r["ok"]]
     ctl = control_failures(rows)

@@ -71,7 +71,7 @@ STAGES = [
     ("resim", ["bash", "-c", f"{PY} -m characterization.resim && "
                f"{PY} -m characterization.resim --points {case('c-libpoints1')}/points.json && "
                f"{PY} -m characterization.resim --lib udon_sc_hd_clocking clkinv_16 clkbuf_16 clkgen2ph_1 && "
-               f"{PY} -m characterization.nrbl.resim_nrbl && {PY} -m characterization.seqresim"],
+               f"{PY} -m characterization.nrbl.resim_nrbl && {PY} -m characterization.seqresim --json {CI}/seqresim.json"],
      "table points re-simulated by an independent plain deck within 10 %: one arc per cell at the middle and two "
      "corner/edge points (inverters, buffers, logic cells, clocking), the entries of case c-libpoints1, nrbl_in and "
      "the two NRBL stage cells; sequential cells: CK->Q and the largest setup"),

@@ -197,7 +197,7 @@ def test_constraint_decks_line_up_their_measured_edges():
     assert sum(len(d[1]) for d in decks) == len(tests) and max(len(d[1]) for d in decks) <= R.CHUNK
     for _, tags, text in decks:
         assert len({tests[k].frame for k in tags}) == 1 and text.count(".tran") == 1
-        assert ".control" not in text and "alter" not in text
+        assert ".control" not in text and "alter" not in text and ".option trtol=0.2" in text
 
 
 def test_when_conditions():

@@ -90,6 +90,31 @@ timing_sense and a dfxtp_2 timing_type changed at ff, an edfxtp_1 leakage value 
 cut from the tt file: exit 1, one DIFF line naming cell, pin, group and table or attribute for each (the
 setup entry's point searched whole: 0.125514 fresh vs 0.175514), 13.4 min on 2 cores; undamaged: exit 0.
 
+Independent re-simulation (`seqresim.py`, issue 34; CI stage resim at tt; `--corners` for others): plain decks
+(.tran and .meas only) that share with seqchar the model header, the instance line and the netlists, none of its
+stimuli, measures, criteria or constants. What the Liberty states sets the stimulus: timing_type and
+timing_sense the trigger edge, the table's edge the data value, each related pin's max_transition and Q's
+max_capacitance the (6,6) point, so a Liberty with a wrong edge or sense measures nothing and fails. Values
+within 10 % of the simulation: delay, transition and internal energy of every Q arc at (3,3), (6,6) and (6,0)
+(energy not at (6,6): there the internal part is a tenth of the supply energy integrated); Q's max_transition against the largest
+transition at (6,6); clock pin energy (Q held) at slew index 3 and 6; every input's rise/fall capacitance and
+their mean (index 3, Q held); every leakage state and their mean. Constraints by brackets: the largest and
+the smallest entry of each setup, hold, recovery and removal group and each min_pulse_width table at its
+smallest and largest slew must pass at t + d and fail at t - d, d = 10 % of |t|, at least 5 ps, against a
+reference copy far from the edge (10 % push-out) or the 20 % glitch limit; a pulse narrower than its own ramps
+cannot be drawn, so such an entry must be at least its ramp and only t + d runs; where a table holds the
+larger of both data values, both run. Units, thresholds, the corner's voltage and temperature, templates,
+violation_delay_degrade_pct, the indices behind max_transition/max_capacitance and the drawn cells' area are
+rules. Every table and numeric attribute must be met by a row, and each row is judged again against its
+entry x2, x0.5, with the other edge's entry and mirrored (the minimum for a maximum): a damage beyond the
+tolerance that passes fails the run. Decks: per cell one with its (3,3) and (6,0) copies (5 ps steps where Q
+moves: at 20 ps a 31 ps edge's 20-80 % points were 9 % off), one with every cell's (6,6) copy, constraint decks
+of up to 20 copies whose measured edges line up, and one with every leakage state (100 us, gear integration:
+the trapezoidal rule at 0.05-0.1 us steps put bumps of up to +50 % into 25 us averages of some states, while
+gear and 500 us trapezoidal runs stay flat). At tt 330 of 334 rows agree: the committed leakage_power of
+edfxtp_1 CLK&D&!DE&!Q, CLK&!D&DE&Q, !CLK&D&!DE&!Q and dlxtp_1 !GATE&!D&Q lies 18, 53, 20 and 11 % above
+the simulation, such bumps in seqchar's runs.
+
 ## Commands for the Makefile (PYTHONPATH=$(CURDIR), $(VPY) = .venv/bin/python; all exit non-zero on failure)
 ```make
 # views (after python -m cells.build --out build/cells); the whole set, not a subset (the .lib holds what it ran)
@@ -110,7 +135,13 @@ Liberty write/read round trip, table lookup. `tests/test_char_tools.py` (slow): 
 A and X swapped in the `.subckt` line and with an output-stage gate cut off the inner node; OpenSTA
 reads a fresh Liberty and rejects a damaged copy; resim passes and fails with cell_rise halved; the
 Verilog compiles and every combination passes, a negated function and a syntax error fail.
-`tests/test_logic_proof.py` (slow, issue 12 proof, ~30 s): a21oi_1 passes at tt/ss and fails exactly on the
+`tests/test_seqresim.py` (quick): each comparison of seqresim just inside and just past its limit both ways, the
+brackets, the controls (with a comparison that ignores the entry every damage passes and the control fails),
+the stimuli that the Liberty's edge, sense, max_transition and max_capacitance choose, coverage, bad input
+(exit 2). `tests/test_seqresim_damage.py` (slow): dfrtp_1 and dfxtp_1 from a copy of the tt file damaged in 27
+entries at once (every internal power x2, the clear's sense, CLK->Q on the falling edge, setup tables exchanged,
+hold tables mirrored, Q's max_transition the smallest transition, ...): every row of a damaged entry fails,
+every other row passes. `tests/test_logic_proof.py` (slow, issue 12 proof, ~30 s): a21oi_1 passes at tt/ss and fails exactly on the
 states where A1 and B1 matter once their labels are swapped; nand2_1 passes LVS and fails with its nfet
 diffusion split at the uncontacted series node; nand2_1 is DRC-clean between taps and fails li.3 (Magic and
 KLayout) with a li1 gap grown to 0.16 um; yosys maps adder4 and compare4 to udon_sc_hd alone and equal to
@@ -135,6 +166,7 @@ some rise_power values in the 6th digit; delays were identical.
 | resim, tt | 13 | 8.6 s | |
 | resim, tt | 30 | 39.7 s | (load ~8) |
 | stacheck | 6 libraries | 0.6 s | |
+| seqresim, tt, 2 jobs (`taskset -c 4,5`) | 5 seq | 104 s | 190 s CPU (load ~10); 17 ngspice processes, 334 rows; the former seqresim (CK->Q at (3,3) and the largest setup, 10 processes) just before: 76 s, 123 s CPU |
 | seqlib --fresh, 4 corners, 4 jobs (`taskset -c 4-7`) | 5 seq | 32.8 min | 5457 s CPU (load 6-17), before noinit and one ngspice thread; 18499 transients, 18.5 M time points |
 | seqlib --check, 4 corners, 2 jobs (`taskset -c 4,5`) | 5 seq | 12.3 min | 1415 s CPU (load 3-5); 5070 transients, 6.46 M time points; the 4 files byte-equal to the committed ones (a clean clone: 12.5 min, 1419 s) |
 Per process ~4.5 s is model loading; the 49 transients of inv_1 take ~1 s, of buf_16 (40 FETs, 396 R) ~11 s.
