@@ -20,18 +20,20 @@ averages of a few states). Each ngspice process loads the model file once; they 
   6; rise/fall_capacitance and capacitance of every input (source charge / VDD at index 3, Q held);
   leakage_power of every listed state and cell_leakage_power (their mean), after LEAK_SETTLE;
 - constraint entries by brackets: setup, hold, recovery, removal (the largest and the smallest entry of each
-  timing group) and min_pulse_width (each table at its smallest and largest slew): a copy at t + d must pass
+  timing group, and the off-diagonal entry that differs most from its transposed one) and min_pulse_width (each table at its smallest and largest slew): a copy at t + d must pass
   and one at t - d must fail, d = max(TOL x |t|, FLOOR_NS); pass = Q takes the new value with its delay at
   most PUSH_OUT above the same delay far from the edge (a reference copy), or Q keeps its value within
   GLITCH x VDD where it must; a pulse narrower than its own ramps cannot be drawn: such an entry must be at
   least its ramp and only its t + d copy runs. Tables merging both data values (DE, min_pulse_width) need
   every value to pass at t + d and one to fail at t - d;
 - rules: units, thresholds, voltage and temperature of the corner, violation_delay_degrade_pct, the indices
-  behind max_transition/max_capacitance, area against the committed LEF (drawn cells).
+  behind max_transition/max_capacitance, what the file's own entries give (Q's max_transition the largest
+  transition, capacitance the mean of rise and fall, cell_leakage_power the mean of the states), area against
+  the committed LEF (drawn cells).
 Every table and numeric attribute of every cell must be met by at least one row (else a FAIL row names it).
 Control: every row is judged again against damaged copies of its Liberty value (x2, x0.5; "swap": the other
 edge's entry, for leakage another state's; "mirror": the entry at the mirrored index, for a maximum the
-smallest entry, for a mean the smallest state); a damage outside the tolerance of the row that would still pass
+smallest entry, for a mean the smallest state; "transpose": the entry with its two indices exchanged); a damage outside the tolerance of the row that would still pass
 fails the run (a bracket's damaged copies are judged with the outcomes the simulated copies imply,
 passing being monotonic in the time).
 CLI: python -m characterization.seqresim [--corners tt[,ss]] [--lib-dir DIR] [--netlist cdl|pex] [--json OUT]
@@ -467,7 +469,7 @@ def value_row(cell, what, cover, lib, sim, unit, partners=None, note="") -> dict
 
 def _damaged(lib, partners) -> dict:
     out = {"x2": 2 * lib, "x0.5": 0.5 * lib}
-    for d in ("swap", "mirror"):
+    for d in ("swap", "mirror", "transpose"):
         if partners.get(d) is not None:
             out[d] = partners[d]
     return out
@@ -480,14 +482,16 @@ def _control_value(lib, dv, sim, unit) -> str:
     return "PASSES" if material else "indistinguishable"
 
 
-def rule_row(cell, what, cover, lib, want, note="", rel=1e-3) -> dict:
-    """An entry that must equal what the sims are run at (units, corner, indices): within 0.1 %."""
-    ok = lib is not None and want is not None and abs(lib - want) <= rel * max(abs(want), 1e-9)
+def rule_row(cell, what, cover, lib, want, note="", rel=1e-3, partners=None) -> dict:
+    """An entry that must equal what the sims are run at (units, corner, indices) or what the file's own entries
+    give (a maximum, a mean): within 0.1 %."""
+    same = lambda x: abs(x - want) <= rel * max(abs(want), 1e-9)
+    ok = lib is not None and want is not None and same(lib)
     row = {"cell": cell, "what": what, "kind": "rule", "liberty": lib, "sim": want, "ok": ok,
            "covers": [cover] if cover else [], "note": note, "control": {}}
     if ok and want:
-        row["control"] = {d: ("PASSES" if abs(dv - want) <= rel * abs(want) else "fails")
-                          for d, dv in (("x2", 2 * lib), ("x0.5", 0.5 * lib))}
+        row["control"] = {d: "fails" if not same(dv) else "PASSES" if abs(dv - lib) > 2 * rel * abs(want)
+                          else "indistinguishable" for d, dv in _damaged(lib, partners or {}).items()}
     return row
 
 
@@ -740,7 +744,8 @@ def _ref_key(s: Seq, kind, v, sc, sd):
 
 def constraint_points(t: Timing) -> list:
     """[(table, i, j)]: min_pulse_width, each table at its smallest and largest slew; setup, hold, recovery,
-    removal: the largest and the smallest entry of the group's tables."""
+    removal: the largest and the smallest entry of the group's tables, the largest of a table neither is in, and
+    the off-diagonal entry that differs most from its transposed one (related and constrained slew exchanged)."""
     if t.ttype == "min_pulse_width":
         return [(n, i, 0) for n in sorted(t.tables) for i in dict.fromkeys((0, len(t.tables[n].idx1) - 1))]
     pts = [(n, i, j) for n in sorted(t.tables) for i in range(len(t.tables[n].idx1))
@@ -748,12 +753,23 @@ def constraint_points(t: Timing) -> list:
     val = lambda p: t.tables[p[0]].at(p[1], p[2])
     out = [max(pts, key=val), min(pts, key=val)]
     out += [max((p for p in pts if p[0] == n), key=val) for n in sorted(t.tables) if n not in {p[0] for p in out}]
+    off = [p for p in pts if p[1] != p[2] and p[2] < len(t.tables[p[0]].idx1) and p[1] < len(t.tables[p[0]].idx2)]
+    telling = lambda p: abs(val(p) - _transposed(t.tables[p[0]], p[1], p[2])) / (
+        half_width(val(p)) + half_width(_transposed(t.tables[p[0]], p[1], p[2])))
+    if off and not any(telling(p) > 1 for p in out if p in off):
+        out.append(max(off, key=telling))
     return list(dict.fromkeys(out))
+
+
+def _transposed(tab: Table, i, j):
+    """The entry with the two indices exchanged; None where they cannot be (a one-index table, the diagonal)."""
+    return tab.vals[j][i] if tab.idx2 and i != j and j < len(tab.idx1) and i < len(tab.idx2) else None
 
 
 def _partner(t: Timing, table, i, j):
     other = ("fall" if table.startswith("rise") else "rise") + table[4:]
-    return {"swap": t.tables[other].at(i, j) if other in t.tables else None, "mirror": _mirror(t.tables[table], i, j)}
+    return {"swap": t.tables[other].at(i, j) if other in t.tables else None, "mirror": _mirror(t.tables[table], i, j),
+            "transpose": _transposed(t.tables[table], i, j)}
 
 
 # ---------------------------------------------------------------- one cell
@@ -888,7 +904,8 @@ def judge_arcs(s: Seq, cl: CellLib, ctx: dict, vals: dict, vdd: float) -> list:
                 tab = tabs[table]
                 other = tabs.get(("fall" if table[0] == "r" else "rise") + "_power")
                 rows.append(value_row(name, f"{t.related}->Q internal {table} [{i}][{j}]", cover, tab.at(i, j), sim, "pJ",
-                                      {"swap": other.at(i, j) if other else None, "mirror": _mirror(tab, i, j)}))
+                                      {"swap": other.at(i, j) if other else None, "mirror": _mirror(tab, i, j),
+                                       "transpose": _transposed(tab, i, j)}))
     # clock power (Q held) and capacitances
     cp = cl.power.get((s.clock, s.clock), {})
     for table in ("rise_power", "fall_power"):
@@ -918,6 +935,10 @@ def judge_arcs(s: Seq, cl: CellLib, ctx: dict, vals: dict, vdd: float) -> list:
         if "capacitance" in pa:
             avg = None if note or None in caps.values() else (caps["rise"] + caps["fall"]) / 2
             rows.append(value_row(name, f"{p} capacitance", ("attr", p, "capacitance"), pa["capacitance"], avg, "pF", {}, note))
+            if "rise_capacitance" in pa and "fall_capacitance" in pa:
+                rows.append(rule_row(name, f"{p} capacitance = the mean of its rise and fall capacitance",
+                                     ("attr", p, "capacitance"), pa["capacitance"],
+                                     (pa["rise_capacitance"] + pa["fall_capacitance"]) / 2))
     # Q's max_transition, max_capacitance; the inputs' max_transition
     trans = [sims["b"][_window(s, t, e)]["q_transition"] for t in arcs for e in ("rise", "fall")
              if f"{e}_transition" in t.tables and _window(s, t, e) in sims["b"]]
@@ -927,6 +948,10 @@ def judge_arcs(s: Seq, cl: CellLib, ctx: dict, vals: dict, vdd: float) -> list:
         rows.append(value_row(name, "Q max_transition (largest transition at max_transition, max_capacitance)",
                               ("attr", "Q", "max_transition"), q["max_transition"], sim, "ns",
                               {"mirror": min(all_tr) if all_tr else None}))
+    if "max_transition" in q:
+        rows.append(rule_row(name, "Q max_transition = the largest entry of its transition tables",
+                             ("attr", "Q", "max_transition"), q["max_transition"], max(all_tr) if all_tr else None,
+                             partners={"mirror": min(all_tr) if all_tr else None}))
     if "max_capacitance" in q:
         rows.append(rule_row(name, "Q max_capacitance = the tables' largest load (simulated there: [6][6] rows)",
                              ("attr", "Q", "max_capacitance"), q["max_capacitance"], base_idx(arcs, 2)[-1]))
@@ -957,7 +982,8 @@ def _mirror(tab: Table, i, j=0):
 def _partners(t: Timing, table, i, j):
     other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
              "fall_transition": "rise_transition"}[table]
-    return {"swap": t.tables[other].at(i, j) if other in t.tables else None, "mirror": _mirror(t.tables[table], i, j)}
+    return {"swap": t.tables[other].at(i, j) if other in t.tables else None, "mirror": _mirror(t.tables[table], i, j),
+            "transpose": _transposed(t.tables[table], i, j)}
 
 
 def _window(s: Seq, t: Timing, q_edge: str) -> str:
@@ -1086,6 +1112,9 @@ def judge_leak(s: Seq, cl: CellLib, plan: dict, vals: dict, vdd: float) -> list:
         lk = [v for _, v in cl.leak]
         rows.append(value_row(s.name, "cell_leakage_power (mean of the states)", ("attr", "", "cell_leakage_power"),
                               cl.attrs["cell_leakage_power"], sim, "nW", {"mirror": min(lk) if lk else None}))
+        rows.append(rule_row(s.name, "cell_leakage_power = the mean of the listed states", ("attr", "", "cell_leakage_power"),
+                             cl.attrs["cell_leakage_power"], sum(lk) / len(lk) if lk else None,
+                             partners={"mirror": min(lk) if lk else None}))
     return rows
 
 

@@ -150,7 +150,10 @@ def test_each_damaged_entry_fails_and_every_other_passes(tmp_path):
     cells = select(["dfrtp_1", "dfxtp_1"])
     res = R.resim(cells, bad, "tt", default_source(cells))
     rows = [x for x in res["rows"] if x["cell"]]
-    wrong = [(x["cell"], x["what"], x["note"]) for x in rows if x["ok"] == any((x["cell"], *c) in hit for c in x["covers"])]
+    # D's capacitance no longer the mean of its rise and fall capacitance: that rule fails beside fall_capacitance
+    also = {("udon_sc_hd__dfxtp_1", "D capacitance = the mean of its rise and fall capacitance")}
+    wrong = [(x["cell"], x["what"], x["note"]) for x in rows
+             if x["ok"] == (any((x["cell"], *c) in hit for c in x["covers"]) or (x["cell"], x["what"]) in also)]
     assert not wrong, wrong
-    assert {(x["cell"], *c) for x in rows if not x["ok"] for c in x["covers"]} == hit
+    assert {(x["cell"], *c) for x in rows if not x["ok"] and (x["cell"], x["what"]) not in also for c in x["covers"]} == hit
     assert R.control_failures(res["rows"]) == []

@@ -99,19 +99,23 @@ within 10 % of the simulation: delay, transition and internal energy of every Q 
 (energy not at (6,6): there the internal part is a tenth of the supply energy integrated); Q's max_transition against the largest
 transition at (6,6); clock pin energy (Q held) at slew index 3 and 6; every input's rise/fall capacitance and
 their mean (index 3, Q held); every leakage state and their mean. Constraints by brackets: the largest and
-the smallest entry of each setup, hold, recovery and removal group and each min_pulse_width table at its
+the smallest entry of each setup, hold, recovery and removal group (and the off-diagonal entry most unlike
+its transposed one, where neither is) and each min_pulse_width table at its
 smallest and largest slew must pass at t + d and fail at t - d, d = 10 % of |t|, at least 5 ps, against a
 reference copy far from the edge (10 % push-out) or the 20 % glitch limit; a pulse narrower than its own ramps
 cannot be drawn, so such an entry must be at least its ramp and only t + d runs; where a table holds the
 larger of both data values, both run. Units, thresholds, the corner's voltage and temperature, templates,
-violation_delay_degrade_pct, the indices behind max_transition/max_capacitance and the drawn cells' area are
-rules. Every table and numeric attribute must be met by a row, and each row is judged again against its
-entry x2, x0.5, with the other edge's entry and mirrored (the minimum for a maximum): a damage beyond the
-tolerance that passes fails the run. Decks: per cell one with its (3,3) and (6,0) copies (5 ps steps where Q
+violation_delay_degrade_pct, the indices behind max_transition/max_capacitance, what the file's own entries
+give (Q's max_transition, capacitance, cell_leakage_power) and the drawn cells' area are rules. Every table and
+numeric attribute must be met by a row, and each row is judged again against its entry x2, x0.5, with the
+other edge's entry, mirrored (the minimum for a maximum) and transposed: a damage beyond the tolerance that
+passes fails the run. Decks: per cell one with its (3,3) and (6,0) copies (5 ps steps where Q
 moves: at 20 ps a 31 ps edge's 20-80 % points were 9 % off), one with every cell's (6,6) copy, constraint decks
 of up to 20 copies whose measured edges line up, and one with every leakage state (100 us, gear integration:
 the trapezoidal rule at 0.05-0.1 us steps put bumps of up to +50 % into 25 us averages of some states, while
-gear and 500 us trapezoidal runs stay flat). At tt 330 of 334 rows agree: the committed leakage_power of
+gear and 500 us trapezoidal runs stay flat); constraint decks at trtol 0.2 (at the default 7 the delays of a
+bracket's copies were up to 1.9 ps off those at 2 ps steps, enough to move dfrtp_1's flat recovery at ff across
+the push-out; at 0.2 within 0.3 ps). At tt 359 of 363 rows agree: the committed leakage_power of
 edfxtp_1 CLK&D&!DE&!Q, CLK&!D&DE&Q, !CLK&D&!DE&!Q and dlxtp_1 !GATE&!D&Q lies 18, 53, 20 and 11 % above
 the simulation, such bumps in seqchar's runs.
 
@@ -166,7 +170,7 @@ some rise_power values in the 6th digit; delays were identical.
 | resim, tt | 13 | 8.6 s | |
 | resim, tt | 30 | 39.7 s | (load ~8) |
 | stacheck | 6 libraries | 0.6 s | |
-| seqresim, tt, 2 jobs (`taskset -c 4,5`) | 5 seq | 104 s | 190 s CPU (load ~10); 17 ngspice processes, 334 rows; the former seqresim (CK->Q at (3,3) and the largest setup, 10 processes) just before: 76 s, 123 s CPU |
+| seqresim, tt, 2 jobs (`taskset -c 4,5`) | 5 seq | 123 s | 225 s CPU (load ~9); 18 ngspice processes, 363 rows; the former seqresim (CK->Q at (3,3) and the largest setup, 10 processes) at load ~10: 76 s, 123 s CPU |
 | seqlib --fresh, 4 corners, 4 jobs (`taskset -c 4-7`) | 5 seq | 32.8 min | 5457 s CPU (load 6-17), before noinit and one ngspice thread; 18499 transients, 18.5 M time points |
 | seqlib --check, 4 corners, 2 jobs (`taskset -c 4,5`) | 5 seq | 12.3 min | 1415 s CPU (load 3-5); 5070 transients, 6.46 M time points; the 4 files byte-equal to the committed ones (a clean clone: 12.5 min, 1419 s) |
 Per process ~4.5 s is model loading; the 49 transients of inv_1 take ~1 s, of buf_16 (40 FETs, 396 R) ~11 s.
