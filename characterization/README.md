@@ -170,7 +170,7 @@ some rise_power values in the 6th digit; delays were identical.
 | resim, tt | 13 | 8.6 s | |
 | resim, tt | 30 | 39.7 s | (load ~8) |
 | stacheck | 6 libraries | 0.6 s | |
-| seqresim, tt, 2 jobs (`taskset -c 4,5`) | 5 seq | 123 s | 225 s CPU (load ~9); 18 ngspice processes, 363 rows; the former seqresim (CK->Q at (3,3) and the largest setup, 10 processes) at load ~10: 76 s, 123 s CPU |
+| seqresim, tt, 2 jobs (`taskset -c 4,5`) | 5 seq | 106-119 s | 199-225 s CPU (load 4-9); 18 ngspice processes, 363 rows; the former seqresim (CK->Q at (3,3) and the largest setup, 10 processes) run just before each: 61-64 s, 102-104 s CPU |
 | seqlib --fresh, 4 corners, 4 jobs (`taskset -c 4-7`) | 5 seq | 32.8 min | 5457 s CPU (load 6-17), before noinit and one ngspice thread; 18499 transients, 18.5 M time points |
 | seqlib --check, 4 corners, 2 jobs (`taskset -c 4,5`) | 5 seq | 12.3 min | 1415 s CPU (load 3-5); 5070 transients, 6.46 M time points; the 4 files byte-equal to the committed ones (a clean clone: 12.5 min, 1419 s) |
 Per process ~4.5 s is model loading; the 49 transients of inv_1 take ~1 s, of buf_16 (40 FETs, 396 R) ~11 s.
