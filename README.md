@@ -224,7 +224,7 @@ dfrtp_1 and edfxtp_1, stated per cell in the file), Verilog models with specify 
 1 ps bracket of its committed value; 5070 transients against 18499 for the unseeded characterization, 12.3
 min wall and 1415 s CPU on 2 cores at machine load 3-5; `characterization/README.md`). `python -m
 characterization.seqresim` (CI stage resim) re-simulates every table and numeric attribute of every cell of that
-Liberty at tt with plain decks that share no measuring code with seqchar: values within 10 %, constraints by
+Liberty at tt (area: the LEF's, drawn cells only) with plain decks that share no measuring code with seqchar: values within 10 %, constraints by
 brackets at +-10 %, and the same simulations must fail copies of each entry x2, x0.5, with the other edge's
 entry, mirrored and transposed (`characterization/README.md`). dfxtp_1 against the kit's (its schematic, no parasitics) at tt
 (`reports/ppa_seq.md`): area <!--fig table | ppa_seq.md | dfxtp_1 vs | area um2 | ours-->31.28<!--/fig--> vs <!--fig table | ppa_seq.md | dfxtp_1 vs | area um2 | kit-->20.02<!--/fig--> um2, CK->Q <!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q rise ns | ours | .2f-->0.40<!--/fig-->/<!--fig table | ppa_seq.md | dfxtp_1 vs | CK->Q fall ns | ours | .2f-->0.41<!--/fig--> vs
@@ -449,7 +449,7 @@ person can run alone; `python -m flow.ci --only STAGE`, `--skip STAGE`, `--cells
 | check, yield | `udon-audit check` and `udon-audit yield --strict` on every cell (score, and no single cut where a second fits); case c-cuts1: every damage caught, naming the cell and the cut (`flow.cuts_case`) |
 | sim | extracted (R+C) netlists at tt and ss: logic cells against their Verilog function on every input combination; clkgen2ph_1 keeps its stated non-overlap gap; conb_1 holds HI/LO within its stated DC limit; decap capacitance, diode leakage and clamp (at 1.80 V on the tt and ss models), fills without devices (their Liberty compared); sequential cells (kind seq) capture, hold, reset, enable and latch sequences |
 | liberty | the committed Liberty of every family (core with the logic cells, clocking, NRBL, sequential; the physical family in the sim stage) at every corner equals a fresh characterization: every group, attribute and table entry (timing_sense, timing_type, functions, pin caps, leakage per state, delay/transition/power and constraint tables), strings exactly, numbers within 0.1 % (a number within 1e-6 of its unit, an energy within 1e-4 pJ, counts as equal: a fresh extraction moved energies by up to 1.8e-5 pJ and nothing else) (`characterization/libformat.py` `differences`; a line per difference naming cell, pin, timing group and table or attribute); the sequential family by `python -m characterization.seqlib --check`: every entry simulated afresh, each constraint search started from the 1 ps bracket its committed value lies in and searched whole where that bracket does not hold (`characterization/README.md`) |
-| resim | table entries re-simulated by an independent plain deck (one cell copy per point, one .tran) within 10 %: one arc per cell (a conditional arc where there is one) at the table's middle (3,3) and two of its corners and edges, taken in turn from cell to cell, for inverters, buffers, logic cells, clkinv_16, clkbuf_16 and clkgen2ph_1 (CLK->PHI1); every entry of case c-libpoints1 (`tests/fixtures/cases/`); nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); sequential cells at tt (`characterization.seqresim`, many cell copies per deck): every table and numeric attribute of every cell, values within 10 % (CLK->Q, RESET_B->Q, GATE->Q and D->Q delay, transition and internal energy at (3,3), at (6,6) simulated at max_transition and max_capacitance, and at (6,0); Q max_transition; clock pin energy; every input capacitance; every leakage state), setup/hold/recovery/removal (largest, smallest and most transposition-telling entry) and min_pulse_width (smallest and largest slew) by brackets: passing at +10 %, failing at -10 % (at least 5 ps), and the same simulations must fail each entry's copy x2, x0.5, with the other edge's entry, mirrored and transposed; conb_1 and nrbl_end have no arcs |
+| resim | table entries re-simulated by an independent plain deck (one cell copy per point, one .tran) within 10 %: one arc per cell (a conditional arc where there is one) at the table's middle (3,3) and two of its corners and edges, taken in turn from cell to cell, for inverters, buffers, logic cells, clkinv_16, clkbuf_16 and clkgen2ph_1 (CLK->PHI1); every entry of case c-libpoints1 (`tests/fixtures/cases/`); nrbl_stage, nrbl_stage_mirrored and nrbl_in (`characterization.nrbl.resim_nrbl`); sequential cells at tt (`characterization.seqresim`, many cell copies per deck): every table and numeric attribute of every cell (area: the LEF's, drawn cells only), values within 10 % (CLK->Q, RESET_B->Q, GATE->Q and D->Q delay, transition and internal energy at (3,3), at (6,6) simulated at max_transition and max_capacitance, and at (6,0); Q max_transition; clock pin energy; every input capacitance; every leakage state), setup/hold/recovery/removal (largest, smallest and most transposition-telling entry) and min_pulse_width (smallest and largest slew) by brackets: passing at +10 %, failing at -10 % (at least 5 ps), and the same simulations must fail each entry's copy x2, x0.5, with the other edge's entry, mirrored and transposed; conb_1 and nrbl_end have no arcs |
 | views | OpenSTA reads every Liberty; the Verilog compiles and matches every input combination; every specify path delay of every family's Verilog equals its Liberty entry at ff:tt:ss to the digits written, with its polarity the timing_sense (`characterization.specify`); case c-views1: each damaged view caught by the check of its kind, the undamaged pass (`flow.view_damages`); the sequential models follow the sequence check; yosys maps a 4-bit adder and comparator (`tests/cases/`) to udon_sc_hd alone, equal to their RTL in iverilog |
 | nrbl | the 32-stage NRBL acceptance on extracted cells: walks at tt, ss, ff; oxides within rating at tt and ss; stated figures, one-token limit, ss margin |
 | block | nrbl32 and allcells: OpenROAD route, merged-GDS DRC and LVS, STA tt/ss, token walk on the routed register at tt and ss (the two corners at once) |
