@@ -73,15 +73,16 @@ STAGES = [
      "(numbers within 0.1 %, libformat.differences; the sequential searches seeded from the committed brackets)"),
     ("resim", ([PY, "-m", "characterization.resim_entries", "--points", f"{case('c-power1')}/points.json",
                 "--points", f"{case('c-libpoints1')}/points.json"],
-               [PY, "-m", "characterization.nrbl.resim_nrbl"], [PY, "-m", "characterization.seqresim"]),
+               [PY, "-m", "characterization.nrbl.resim_nrbl"], [PY, "-m", "characterization.seqresim", "--json", f"{CI}/seqresim.json"]),
      "Liberty entries against independent plain decks (not the characterization bench), at tt: core, clocking and "
      "physical families, every entry type (delay, transition, internal power, timing_sense, pin capacitance, "
      "max_transition, max_capacitance, leakage per state, cell leakage, function; the resim arc at three points, "
      "every arc at (3,0) and at its largest point; at ss, ff, ss_n40C each cell's resim arc at (3,3) and (3,0), that "
      "pin's capacitance, leakage, function and the physical family), each also compared doubled, halved, rise/fall exchanged, sense exchanged and a maximum set to the "
      "smallest (a control that does not fail fails the stage); the entries of cases c-power1 and c-libpoints1 (its "
-     "two ss entries too); NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; sequential cells: "
-     "CK->Q and the largest setup"),
+     "two ss entries too); NRBL: CK->Q and CK->SO arcs, every pin capacitance, min_pulse_width; sequential cells at "
+     "tt: every table and numeric attribute (values within 10 %, constraints by +-10 % brackets), damaged copies "
+     "must fail"),
     ("views", ["bash", "-c", f"{PY} -m characterization.stacheck && {PY} -m characterization.verilog --check && "
                f"{PY} -m characterization.seqverilog --check && {PY} -m characterization.specify && "
                f"{PY} -m flow.view_damages {case('c-views1')}/damages.json --fresh {B}/char/lib && "

@@ -360,27 +360,6 @@ def test_resim_takes_the_step_from_the_shorter_transition_of_the_point():
         assert got["edges"] == [0.031]
 
 
-def test_seq_resim_checks_the_largest_setup_entry_and_where_it_is():
-    from characterization import seqresim
-    from characterization.seqcells import Seq
-    s = Seq("dfxtp_1", "CLK")
-    q = {("Q", "CLK", "rising_edge", "cell_rise"): ([0.1] * 7, [0.01] * 7, [[0.2] * 7] * 7)}
-    for (t, a, b), other in both([("rise_constraint", 2, 1), ("fall_constraint", 0, 2)]):
-        tables = {k: [[0.1, 0.12, 0.05], [0.08, 0.11, 0.09], [0.07, 0.1, 0.06]]
-                  for k in ("rise_constraint", "fall_constraint")}
-        tables[t][a][b], tables[other[0]][other[1]][other[2]] = 0.42, 0.30
-        groups = {**q, **{("D", "CLK", "setup_rising", k): ([0.01] * 3, [0.01] * 3, v) for k, v in tables.items()}}
-        seen = {}
-
-        def setup_check(s_, net, c, t_ns, edge, slew_a, slew_b):
-            seen.update(t_ns=t_ns, edge=edge)
-            return {"ref": 1.0, "p": 1.0, "m": None}
-        with mock.patch.object(seqresim, "clock_to_q", lambda *x: {}), \
-                mock.patch.object(seqresim, "setup_check", setup_check):
-            r = seqresim.resim_cell(s, {s.name: {"groups": groups}}, None, None)
-        assert seen == {"t_ns": 0.42, "edge": t.split("_")[0]} and r["rows"][-1]["what"].endswith(f"{t} [{a}][{b}]")
-
-
 def test_seq_sequence_check_reports_the_largest_settled_current():
     from characterization import seqsim
     from characterization.seqcells import Seq
@@ -1175,8 +1154,6 @@ PICKS = {
     "characterization/resim.py:summary_md": (1, [test_resim_report_names_the_largest_deviation_and_where]),
     "characterization/resim.py:resim_cell": (1, [test_resim_takes_the_step_from_the_shorter_transition_of_the_point]),
     "characterization/resim.py:simulate_points": (3, [test_resim_deck_runs_to_the_latest_end_at_the_finest_step]),
-    "characterization/seqresim.py:resim_cell": (1, [test_seq_resim_checks_the_largest_setup_entry_and_where_it_is]),
-    "characterization/seqresim.py:resim": (1, JOBS),
     "characterization/seqsim.py:judge": (1, [test_seq_sequence_check_reports_the_largest_settled_current]),
     "characterization/seqsim.py:deck": (1, SIM),
     "characterization/seqsim.py:check_corners": (1, JOBS),

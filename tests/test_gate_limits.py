@@ -84,40 +84,7 @@ def test_nrbl_resim_tolerance(cell, ttype, table, off, ok):
     assert row["ok"] is ok
 
 
-def _seq_resim(monkeypatch, ckq_factor=None, p=None, m=None):
-    """seqresim.resim_cell on dfxtp_1 with made-up simulations: CK->Q = the table x ckq_factor (per table),
-    the setup copies' delays p (D at +10 %) and m (at -10 %) as multiples of the push-out limit (None: no
-    capture)."""
-    from characterization import seqresim
-    from characterization.corners import corner
-    from characterization.seqcells import select
-    s = select(["dfxtp_1"])[0]
-    lib = _lib("udon_sc_hd_seq")
-    i, j = seqresim.POINT
-    ckq = {t: lib[s.name]["groups"][("Q", s.clock, "rising_edge", t)][2][i][j] * (ckq_factor or {}).get(t, 1.0)
-           for t in RESIM_TABLES}
-    ref = 0.4
-    lim = (1 + PUSH_OUT) * ref
-    monkeypatch.setattr(seqresim, "clock_to_q", lambda *a: ckq)
-    monkeypatch.setattr(seqresim, "setup_check", lambda *a: {
-        "ref": ref, "p": None if p is None else p * lim, "m": None if m is None else m * lim})
-    return seqresim.resim_cell(s, lib, corner("tt"), Path("unused"))
-
-
-@pytest.mark.parametrize("table", RESIM_TABLES)
-@pytest.mark.parametrize("off, ok", OFF)
-def test_seq_resim_clock_to_q_tolerance(monkeypatch, table, off, ok):
-    r = _seq_resim(monkeypatch, {table: 1 + off * RESIM_TOL}, p=0.9)
-    assert [x["ok"] for x in r["rows"] if x["what"].endswith(table)] == [ok] and r["ok"] is ok
-
-
-@pytest.mark.parametrize("p, m, ok", [
-    (INSIDE, None, True), (1.0, None, True), (PAST, None, False), (None, None, False),    # +10 % setup
-    (INSIDE, PAST, True), (INSIDE, 1.0, False), (INSIDE, INSIDE, False)])                # -10 %
-def test_seq_resim_setup_push_out(monkeypatch, p, m, ok):
-    """D at the table's setup + 10 % must capture within the 10 % push-out; at -10 % it must not."""
-    r = _seq_resim(monkeypatch, p=p, m=m)
-    assert r["rows"][-1]["ok"] is ok
+# seqresim's limits (10 % values, push-out, glitch, brackets): tests/test_seqresim.py
 
 
 # ---------------------------------------------------------------- Liberty compare: 0.1 %, floors 1e-6 / 1e-4 pJ

@@ -72,30 +72,6 @@ def test_sta_reads_every_corner_and_times_a_register_path(tmp_path):
 
 
 @pytest.mark.slow
-def test_resim_passes_and_fails_with_a_halved_setup(tmp_path):
-    cells = seqcells.select()
-    src = seqcells.default_source(cells)
-    good = seqresim.resim(cells, TT, "tt", src)
-    assert all(r["ok"] for r in good), [x for r in good for x in r["rows"] if not x["ok"]]
-    text = TT.read_text()
-    cell = 'cell ("udon_sc_hd__dfxtp_1")'
-    head, body = text.split(cell, 1)
-    body, tail = body.split("\n    cell (", 1)
-
-    def halve(m):
-        return re.sub(r"-?\d+\.\d+", lambda v: f"{float(v.group(0)) / 2:.10f}", m.group(0))
-    setup = re.compile(r'timing \(\) \{\n(?:(?!timing \(\)).)*?timing_type : "setup_rising";', re.S)
-    values = re.compile(r"values\([^;]*\);", re.S)
-    damaged = setup.sub(lambda m: values.sub(halve, m.group(0)), body)
-    assert damaged != body
-    bad = tmp_path / TT.name
-    bad.write_text(head + cell + damaged + "\n    cell (" + tail)
-    r = seqresim.resim([seqcells.SEQ["dfxtp_1"]], bad, "tt", src)[0]
-    assert not r["ok"] and [x["what"] for x in r["rows"] if not x["ok"]] == [
-        next(x["what"] for x in r["rows"] if "setup" in x["what"])]
-
-
-@pytest.mark.slow
 def test_verilog_models_pass_and_a_wrong_edge_fails(tmp_path):
     ok, msg = seqverilog.check(seqcells.select())
     assert ok, msg
