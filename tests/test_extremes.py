@@ -23,6 +23,8 @@ from unittest import mock
 
 import pytest
 
+import test_seqresim as seqresim_tests
+
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "cells" / "views" / "lib"
 
@@ -964,6 +966,117 @@ def test_resim_entries_window_is_the_longer_of_the_convention_and_the_settling()
         assert (t_fall, t_end) == (pytest.approx(R.T0 + ramp + settle), pytest.approx(R.T0 + 2 * (ramp + settle)))
 
 
+# ---------------------------------------------------------------- the sequential Liberty's independent decks (seqresim)
+def test_seqresim_value_within_the_larger_of_its_share_and_its_unit_floor():
+    """A value entry passes within 10 % of itself or its unit's floor (1 ps), whichever is larger: 0.4 ns
+    within 40 ps (not 1 ps); 5 ps within 1 ps (not 0.5 ps); above and below."""
+    from characterization import seqresim as R
+    for lib, ok, bad in ((0.4, 0.039, 0.041), (0.005, 0.0009, 0.0011)):
+        for side in (1, -1):
+            assert R.within(lib + side * ok, lib, "ns") and not R.within(lib + side * bad, lib, "ns"), (lib, side)
+
+
+def test_seqresim_control_counts_a_damage_material_past_the_larger_of_share_and_floor_of_both():
+    """A damaged copy within both bands (each 10 % or the unit's floor, whichever is larger) cannot be told
+    from the entry: 0.44 ns for 0.4 ns (bands 40 and 44 ps), 2.8 ps for 2 ps (bands 1 ps each); past them it fails."""
+    from characterization import seqresim as R
+    for lib, near, far in ((0.4, 0.44, 0.49), (0.002, 0.0028, 0.0035)):
+        r = R.value_row("c", "x", None, lib, lib, "ns", {"swap": near, "mirror": far})
+        assert (r["control"]["swap"], r["control"]["mirror"]) == ("indistinguishable", "fails"), lib
+
+
+def test_seqresim_rule_within_a_thousandth_of_the_larger_of_its_value_and_its_floor():
+    """A rule row (what the file's own entries give) within 0.1 % of the larger of |want| and 1e-9: 0.13 within
+    0.13 x 1e-3; 0 within 1e-12."""
+    from characterization import seqresim as R
+    for want, ok, bad in ((0.13, 0.13 * 1.0009, 0.13 * 1.0011), (0.0, 0.9e-12, 1.1e-12)):
+        assert R.rule_row("c", "x", None, ok, want)["ok"] and not R.rule_row("c", "x", None, bad, want)["ok"], want
+
+
+def test_seqresim_last_table_point_is_the_largest_slew_and_load():
+    """The (6,6) copy and the 'mirror' damage: a table's last point is its largest index in both, a one-index
+    table's its largest index and its one column."""
+    from characterization import seqresim as R
+    two = R.Table((0.01, 0.1, 0.5), (0.0005, 0.01), ((1.0, 2.0), (3.0, 4.0), (5.0, 6.0)))
+    one = R.Table((0.01, 0.1, 0.5), (), ((1.0,), (2.0,), (3.0,)))
+    assert two.last() == (2, 1) and two.mirror(0, 0) == 6.0 and R._mirror(two, 2, 1) == 1.0
+    assert one.last() == (2, 0) and one.mirror(0) == 3.0 and R._mirror(one, 1) is None
+
+
+def test_seqresim_constraint_points_are_the_extremes_and_the_most_telling_transposition():
+    """setup/hold/recovery/removal brackets: the largest and the smallest entry of the group, the largest of the
+    table neither is in, and the off-diagonal entry farthest (in half-widths) from its transposed one; the
+    extremes first in one table, then (the tables exchanged and reversed) in the other, the largest first."""
+    from characterization import seqresim as R
+    a = ((0.05, 0.12, 0.13), (0.11, 0.20, 0.14), (0.13, 0.15, 0.40))    # extremes on the diagonal
+    b = ((0.16, 0.17, 0.10), (0.17, 0.30, 0.19), (0.16, 0.19, 0.18))    # 0.10 / 0.16 transposed: 2.3 half-widths
+    rev = lambda v: tuple(tuple(r[::-1]) for r in v[::-1])
+    idx = (0.01, 0.1, 0.5)
+    for rise, fall, want in ((a, b, [("rise", 2, 2), ("rise", 0, 0), ("fall", 1, 1), ("fall", 0, 2)]),
+                             (rev(b), rev(a), [("fall", 0, 0), ("fall", 2, 2), ("rise", 1, 1), ("rise", 0, 2)])):
+        t = R.Timing("D", "CLK", "setup_rising", None, 10.0, {"rise_constraint": R.Table(idx, idx, rise),
+                                                              "fall_constraint": R.Table(idx, idx, fall)})
+        assert R.constraint_points(t) == [(f"{n}_constraint", i, j) for n, i, j in want]
+
+
+def _seqresim_arc_cell(tr_rise, tr_fall, clk_slews):
+    from characterization import seqresim as R
+    from characterization.seqcells import SEQ
+    s = SEQ["dfxtp_1"]
+    loads = (0.0005, 0.13)
+    tabs = {"rise_transition": R.Table(clk_slews, loads, tr_rise), "fall_transition": R.Table(clk_slews, loads, tr_fall)}
+    pins = {"CLK": {"max_transition": 1.5}, "D": {}, "Q": {"max_transition": 1.4, "max_capacitance": 0.13}}
+    return s, R.CellLib(s.name, {}, [], pins, {}, [R.Timing("Q", "CLK", "rising_edge", "non_unate", None, tabs)])
+
+
+def _seqresim_sims(q_rise, q_fall):
+    """characterization.seqresim._arc_sims made up: Q's transition in the clock's rise and fall windows."""
+    d = lambda qt: {"delay": {"rise": None, "fall": None}, "transition": {"rise": None, "fall": None},
+                    "q_transition": qt, "charge": None, "settled": False}
+    windows = {"ck_rise": d(q_rise), "ck_fall": d(q_fall)} | {w: d(None) for w in ("clk_rise", "clk_fall", "pinD_rise",
+                                                                                     "pinD_fall")}
+    return lambda k, win, vals, vdd, load: windows
+
+
+def test_seqresim_max_transitions_are_the_largest_and_their_damage_the_smallest():
+    """Q's max_transition against the larger of the two transitions simulated at (6,6) and against the largest
+    entry of its tables, each with the smallest entry as its 'mirror' damage (which fails, where the largest
+    would pass); the clock's max_transition against its largest slew. Each largest in turn in either place."""
+    from characterization import seqresim as R
+    ctx = {"copies": {t: SimpleNamespace(load=1e-14, key=lambda n: n) for t in "abc"}, "wins": dict.fromkeys("abc"),
+           "points": {"a": (1, 1), "b": (1, 1), "c": (1, 0)}}
+    for tr in both([((0.05, 0.3), (0.9, 1.4)), ((0.02, 0.2), (0.8, 1.2))]):
+        for slews in both([0.01, 1.5]):
+            for q in both([1.38, 1.19]):
+                s, cl = _seqresim_arc_cell(*tr, tuple(slews))
+                with mock.patch.object(R, "_arc_sims", _seqresim_sims(*q)):
+                    rows = {r["what"]: r for r in R.judge_arcs(s, cl, ctx, {}, 1.8)}
+                v = rows["Q max_transition (largest transition at max_transition, max_capacitance)"]
+                rule = rows["Q max_transition = the largest entry of its transition tables"]
+                clk = rows["CLK max_transition = its largest characterized slew"]
+                assert (v["ok"], v["sim"], v["control"].get("mirror")) == (True, 1.38, "fails"), (tr, q)
+                assert (rule["ok"], rule["sim"], rule["control"].get("mirror")) == (True, 1.4, "fails"), tr
+                assert (clk["ok"], clk["sim"]) == (True, 1.5), slews
+
+
+def test_seqresim_cell_leakage_damage_is_the_smallest_state():
+    """cell_leakage_power (the mean of its states) with the smallest state as its 'mirror' damage, which fails
+    where the largest would be within the tolerance: the value row (10 %) of states 1.0 and 1.24 nW (mean 1.12),
+    the rule (0.1 %) of fifteen states at 10 nW and one at 9.856 (mean 9.991); the states in either order."""
+    from characterization import seqresim as R
+    from characterization.seqcells import SEQ
+    s, vdd = SEQ["dfxtp_1"], 1.8
+    for states, kind in (([1.0, 1.24], "value"), ([9.856] + [10.0] * 15, "rule")):
+        for leak in both(states):
+            cl = R.CellLib(s.name, {"cell_leakage_power": sum(leak) / len(leak)}, [(f"s{k}", v) for k, v in
+                                                                                  enumerate(leak)], {}, {}, [])
+            plan = {(s.name, k): (SimpleNamespace(key=lambda n, k=k: f"l{k}_{n}"), {"Q": 1}) for k in range(len(leak))}
+            vals = {f"l{k}_{n}": x for k, v in enumerate(leak) for n, x in (("i", -v * 1e-9 / vdd), ("q", vdd))}
+            [row] = [r for r in R.judge_leak(s, cl, plan, vals, vdd)
+                     if r["kind"] == kind and r["what"].startswith("cell_leakage_power")]
+            assert row["ok"] and row["control"]["mirror"] == "fails", (kind, leak)
+
+
 def test_corner_rule_sees_the_upper_shape_past_the_lower_one():
     """_beyond_the_box_rule: a licon on diffusion (0..1.0 x 0..0.40) under li1 as wide that ends 0.01 past the
     diffusion (at 0.41). A centre 0.15 from either end, 0.26 up: its cut has 0.065 of li1 on that end (less
@@ -1213,6 +1326,14 @@ PICKS = {
     "characterization/resim_entries.py:dc_rows": (1, [test_resim_entries_cell_leakage_damage_is_the_smallest_state]),
     "characterization/resim_entries.py:physical_rows": (1, [test_resim_entries_cell_leakage_damage_is_the_smallest_state]),
     "characterization/resim_entries.py:windows": (1, [test_resim_entries_window_is_the_longer_of_the_convention_and_the_settling]),
+    "characterization/seqresim.py:within": (1, [test_seqresim_value_within_the_larger_of_its_share_and_its_unit_floor]),
+    "characterization/seqresim.py:_band": (1, [test_seqresim_control_counts_a_damage_material_past_the_larger_of_share_and_floor_of_both]),
+    "characterization/seqresim.py:rule_row": (1, [test_seqresim_rule_within_a_thousandth_of_the_larger_of_its_value_and_its_floor]),
+    "characterization/seqresim.py:half_width": (1, [seqresim_tests.test_bracket_half_width_is_ten_percent_with_a_5_ps_floor]),
+    "characterization/seqresim.py:Table.last": (1, [test_seqresim_last_table_point_is_the_largest_slew_and_load]),
+    "characterization/seqresim.py:constraint_points": (4, [test_seqresim_constraint_points_are_the_extremes_and_the_most_telling_transposition]),
+    "characterization/seqresim.py:judge_arcs": (5, [test_seqresim_max_transitions_are_the_largest_and_their_damage_the_smallest]),
+    "characterization/seqresim.py:judge_leak": (2, [test_seqresim_cell_leakage_damage_is_the_smallest_state]),
     "udon_audit/yield_rules.py:_gate_space": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
     "udon_audit/yield_rules.py:kit_value": (1, [test_kit_values_of_enclosure_and_gate_space_rules]),
     "block/sim.py:precharge": (3, [test_block_precharge_and_output_peaks]),
@@ -1247,6 +1368,10 @@ PICKS = {
     "characterization/resim_entries.py:deck_cost": (1, JOBS),
     "characterization/resim_entries.py:group_copies": (2, JOBS),
     "characterization/seqwave.py": (2, SIM),
+    "characterization/seqresim.py:_table": (3, "the shape of a table read: its rows and columns (one column for a one-index table)"),
+    **{f"characterization/seqresim.py:{f}": (n, SIM) for f, n in (("_dense_points", 2), ("deck_text", 1), ("arc_copy", 1),
+                                                                 ("lead", 1), ("span", 2), ("build_test", 1),
+                                                                 ("constraint_decks", 2))},
     "block/netlist.py:allcells": (1, "the net an input takes, an index into the chain"),
     "block/realblock.py:main": (2, JOBS),
     "block/run.py:main": (1, JOBS),
