@@ -396,11 +396,11 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.4148281000, 0.4182113000, 0.4261421000, 0.4445281000, 0.4890441000, 0.6010127000, 0.8803740000", \
+                    values("0.4148281000, 0.4182113000, 0.4261421000, 0.4445281000, 0.4890441000, 0.6010126000, 0.8803740000", \
                     "0.4193835000, 0.4227658000, 0.4307138000, 0.4492251000, 0.4938243000, 0.6041026000, 0.8820774000", \
                     "0.4311659000, 0.4345462000, 0.4425022000, 0.4610776000, 0.5061652000, 0.6186732000, 0.8966434000", \
                     "0.4585090000, 0.4618919000, 0.4698454000, 0.4884133000, 0.5334123000, 0.6445368000, 0.9225016000", \
-                    "0.5060039000, 0.5093870000, 0.5173403000, 0.5358733000, 0.5805255000, 0.6915465000, 0.9697473000", \
+                    "0.5060039000, 0.5093870000, 0.5173403000, 0.5358733000, 0.5805254000, 0.6915465000, 0.9697473000", \
                     "0.5957729000, 0.5991596000, 0.6071104000, 0.6256340000, 0.6703549000, 0.7820874000, 1.0599810000", \
                     "0.7866343000, 0.7901216000, 0.7981988000, 0.8168183000, 0.8614513000, 0.9727495000, 1.2503960000");
                 }
@@ -420,7 +420,7 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
                     values("0.0291718400, 0.0324213300, 0.0410252500, 0.0641642600, 0.1253953000, 0.2836823000, 0.6841861000", \
-                    "0.0291643600, 0.0324397600, 0.0410640500, 0.0641485200, 0.1255056000, 0.2836277000, 0.6841421000", \
+                    "0.0291643600, 0.0324397600, 0.0410640500, 0.0641485100, 0.1255056000, 0.2836277000, 0.6841421000", \
                     "0.0291653000, 0.0324249700, 0.0410369200, 0.0640864500, 0.1254912000, 0.2837080000, 0.6842122000", \
                     "0.0291713500, 0.0324250200, 0.0410424500, 0.0641397100, 0.1255338000, 0.2836864000, 0.6841289000", \
                     "0.0291694600, 0.0324229500, 0.0410510300, 0.0641646800, 0.1255486000, 0.2837029000, 0.6842072000", \
@@ -494,20 +494,20 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                     "0.0239805400, 0.0258350000, 0.0306103900, 0.0425796900, 0.0734588500, 0.1534111000, 0.3604864000", \
                     "0.0239444800, 0.0258503500, 0.0305875500, 0.0427349400, 0.0735326600, 0.1539088000, 0.3604408000", \
                     "0.0239741500, 0.0258497600, 0.0305960500, 0.0425957000, 0.0738168200, 0.1535765000, 0.3604328000", \
-                    "0.0240025300, 0.0258892500, 0.0306389800, 0.0426737900, 0.0738418000, 0.1539906000, 0.3604278000", \
-                    "0.0239693500, 0.0258712100, 0.0306234400, 0.0427514800, 0.0738014900, 0.1538553000, 0.3605323000", \
+                    "0.0240025200, 0.0258892500, 0.0306389800, 0.0426737900, 0.0738418000, 0.1539906000, 0.3604278000", \
+                    "0.0239693500, 0.0258712000, 0.0306234400, 0.0427514800, 0.0738014900, 0.1538553000, 0.3605323000", \
                     "0.0240423000, 0.0258896100, 0.0306492600, 0.0427164100, 0.0736737300, 0.1538219000, 0.3603997000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0338583500, 0.0372121500, 0.0460659700, 0.0695291800, 0.1312182000, 0.2896676000, 0.6903803000", \
-                    "0.0338229000, 0.0372202600, 0.0460334800, 0.0695237000, 0.1312959000, 0.2897447000, 0.6903526000", \
+                    values("0.0338583500, 0.0372121400, 0.0460659700, 0.0695291800, 0.1312182000, 0.2896676000, 0.6903803000", \
+                    "0.0338229000, 0.0372202600, 0.0460334800, 0.0695236900, 0.1312959000, 0.2897447000, 0.6903526000", \
                     "0.0338355400, 0.0372196200, 0.0460645300, 0.0695324900, 0.1311443000, 0.2897233000, 0.6902953000", \
                     "0.0338522100, 0.0372174500, 0.0460653600, 0.0695304200, 0.1313398000, 0.2897599000, 0.6903352000", \
                     "0.0338554300, 0.0372216100, 0.0460602200, 0.0695323600, 0.1313304000, 0.2897367000, 0.6903604000", \
-                    "0.0338291700, 0.0372125700, 0.0460148800, 0.0694320400, 0.1311915000, 0.2896820000, 0.6903845000", \
+                    "0.0338291700, 0.0372125600, 0.0460148700, 0.0694320300, 0.1311915000, 0.2896820000, 0.6903845000", \
                     "0.0338529600, 0.0372303300, 0.0460510500, 0.0695294400, 0.1313200000, 0.2893736000, 0.6901301000");
                 }
                 timing_sense : "positive_unate";

@@ -399,7 +399,7 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                     values("0.9598316000, 0.9659685000, 0.9798170000, 1.0100140000, 1.0791010000, 1.2494510000, 1.6739850000", \
                     "0.9657225000, 0.9718364000, 0.9856770000, 1.0160380000, 1.0850030000, 1.2542900000, 1.6795750000", \
                     "0.9798377000, 0.9859082000, 0.9997127000, 1.0301180000, 1.0995130000, 1.2687500000, 1.6940090000", \
-                    "1.0135570000, 1.0195800000, 1.0333290000, 1.0637560000, 1.1334150000, 1.3032610000, 1.7285270000", \
+                    "1.0135570000, 1.0195800000, 1.0333290000, 1.0637550000, 1.1334150000, 1.3032610000, 1.7285270000", \
                     "1.0898870000, 1.0958800000, 1.1096010000, 1.1400160000, 1.2097000000, 1.3794550000, 1.8046860000", \
                     "1.2253830000, 1.2313700000, 1.2450780000, 1.2754930000, 1.3451600000, 1.5148620000, 1.9401520000", \
                     "1.4767060000, 1.4826940000, 1.4963810000, 1.5267520000, 1.5963700000, 1.7660300000, 2.1911930000");
@@ -438,9 +438,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0766833061, 0.0769297031, 0.0771583356, 0.0773567167, 0.0774117088, 0.0771210279, 0.0772903225", \
-                    "0.0766372251, 0.0768599421, 0.0770765746, 0.0772501557, 0.0772718678, 0.0771309469, 0.0771680815", \
-                    "0.0765517829, 0.0767500199, 0.0769445724, 0.0771154335, 0.0771481856, 0.0770955847, 0.0770157593", \
+                    values("0.0770270929, 0.0769297031, 0.0771583356, 0.0773567167, 0.0774117088, 0.0771210279, 0.0772903225", \
+                    "0.0769334919, 0.0768599421, 0.0770765746, 0.0772501557, 0.0772718678, 0.0771309469, 0.0771680815", \
+                    "0.0767901297, 0.0767500199, 0.0769445724, 0.0771154335, 0.0771481856, 0.0770955847, 0.0770157593", \
                     "0.0764732178, 0.0766149748, 0.0767813673, 0.0769408684, 0.0770283405, 0.0769448596, 0.0768739942", \
                     "0.0763991260, 0.0764888830, 0.0766239155, 0.0767821366, 0.0768566487, 0.0767994079, 0.0767307824", \
                     "0.0763242189, 0.0763842159, 0.0765005284, 0.0766542695, 0.0767388616, 0.0767262607, 0.0766571553", \
@@ -450,9 +450,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0430324261, 0.0430987911, 0.0431967676, 0.0433674687, 0.0435713568, 0.0438848039, 0.0442490425", \
-                    "0.0429057051, 0.0429707901, 0.0430780466, 0.0432042677, 0.0434182358, 0.0436560029, 0.0440218415", \
-                    "0.0426813829, 0.0427435879, 0.0428479644, 0.0429925855, 0.0431612736, 0.0432720007, 0.0436394393", \
+                    values("0.0431098129, 0.0430987911, 0.0431967676, 0.0433674687, 0.0435713568, 0.0438848039, 0.0442490425", \
+                    "0.0429798919, 0.0429707901, 0.0430780466, 0.0432042677, 0.0434182358, 0.0436560029, 0.0440218415", \
+                    "0.0427490097, 0.0427435879, 0.0428479644, 0.0429925855, 0.0431612736, 0.0432720007, 0.0436394393", \
                     "0.0423400978, 0.0423970228, 0.0424940393, 0.0426396204, 0.0427947085, 0.0429311956, 0.0432970342", \
                     "0.0419903260, 0.0420376510, 0.0421250675, 0.0422690486, 0.0424721367, 0.0427199839, 0.0430794224", \
                     "0.0417494989, 0.0417869039, 0.0418632804, 0.0420013415, 0.0421945096, 0.0423951567, 0.0427401953", \
@@ -468,10 +468,10 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.3081602000, 0.3131044000, 0.3244372000, 0.3496116000, 0.4073260000, 0.5490697000, 0.9024499000", \
-                    "0.3140828000, 0.3189872000, 0.3302979000, 0.3556326000, 0.4132353000, 0.5539344000, 0.9080432000", \
-                    "0.3282539000, 0.3330893000, 0.3443367000, 0.3697124000, 0.4277588000, 0.5683706000, 0.9224936000", \
-                    "0.3620495000, 0.3668027000, 0.3779606000, 0.4033395000, 0.4616613000, 0.6029132000, 0.9570296000", \
+                    values("0.3087943000, 0.3131044000, 0.3244372000, 0.3496116000, 0.4073260000, 0.5490697000, 0.9024499000", \
+                    "0.3146182000, 0.3189872000, 0.3302979000, 0.3556326000, 0.4132353000, 0.5539344000, 0.9080432000", \
+                    "0.3286214000, 0.3330893000, 0.3443367000, 0.3697124000, 0.4277588000, 0.5683706000, 0.9224936000", \
+                    "0.3620494000, 0.3668027000, 0.3779606000, 0.4033395000, 0.4616613000, 0.6029132000, 0.9570296000", \
                     "0.4384357000, 0.4431333000, 0.4542380000, 0.4796102000, 0.5379365000, 0.6791570000, 1.0332730000", \
                     "0.5739527000, 0.5786392000, 0.5897238000, 0.6150898000, 0.6734465000, 0.8147019000, 1.1689270000", \
                     "0.7909166000, 0.7955983000, 0.8066779000, 0.8320252000, 0.8903919000, 1.0317190000, 1.3859930000");
@@ -490,25 +490,25 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0480845800, 0.0525064900, 0.0636701100, 0.0918148900, 0.1642011000, 0.3516065000, 0.8297224000", \
-                    "0.0480716500, 0.0525210500, 0.0636548600, 0.0918356700, 0.1640698000, 0.3515361000, 0.8298201000", \
-                    "0.0480860600, 0.0525077400, 0.0636545200, 0.0918318700, 0.1641493000, 0.3515719000, 0.8297219000", \
+                    values("0.0480830200, 0.0525064900, 0.0636701100, 0.0918148800, 0.1642011000, 0.3516065000, 0.8297224000", \
+                    "0.0480753900, 0.0525210400, 0.0636548600, 0.0918356700, 0.1640698000, 0.3515361000, 0.8298201000", \
+                    "0.0480849400, 0.0525077400, 0.0636545200, 0.0918318700, 0.1641493000, 0.3515718000, 0.8297219000", \
                     "0.0480867900, 0.0525066600, 0.0636627300, 0.0918238400, 0.1641700000, 0.3514793000, 0.8297696000", \
                     "0.0480711900, 0.0525271300, 0.0636843000, 0.0918511400, 0.1642248000, 0.3515136000, 0.8297411000", \
                     "0.0481493400, 0.0525815100, 0.0637391400, 0.0918991900, 0.1642651000, 0.3516180000, 0.8298259000", \
-                    "0.0480886900, 0.0525369200, 0.0636867700, 0.0918236700, 0.1640974000, 0.3514239000, 0.8297535000");
+                    "0.0480886800, 0.0525369200, 0.0636867700, 0.0918236700, 0.1640974000, 0.3514239000, 0.8297535000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0601205300, 0.0653059000, 0.0785910900, 0.1130882000, 0.2037655000, 0.4397976000, 1.0404430000", \
+                    values("0.0601205300, 0.0653059000, 0.0785910800, 0.1130882000, 0.2037655000, 0.4397976000, 1.0404430000", \
                     "0.0601028200, 0.0653100200, 0.0785862800, 0.1130841000, 0.2038766000, 0.4397495000, 1.0404110000", \
-                    "0.0601100900, 0.0653058500, 0.0785926000, 0.1130902000, 0.2038828000, 0.4397549000, 1.0404700000", \
-                    "0.0601041200, 0.0653095300, 0.0785922900, 0.1130794000, 0.2037734000, 0.4397284000, 1.0404240000", \
-                    "0.0601114900, 0.0653049600, 0.0785936900, 0.1130355000, 0.2038240000, 0.4397297000, 1.0404670000", \
+                    "0.0601100800, 0.0653058500, 0.0785926000, 0.1130902000, 0.2038828000, 0.4397549000, 1.0404700000", \
+                    "0.0601041100, 0.0653095300, 0.0785922800, 0.1130794000, 0.2037734000, 0.4397284000, 1.0404240000", \
+                    "0.0601114800, 0.0653049600, 0.0785936900, 0.1130355000, 0.2038240000, 0.4397297000, 1.0404670000", \
                     "0.0601177700, 0.0653097300, 0.0785919500, 0.1130521000, 0.2038198000, 0.4397809000, 1.0404280000", \
-                    "0.0601090500, 0.0653114700, 0.0786040300, 0.1130884000, 0.2038738000, 0.4397870000, 1.0404780000");
+                    "0.0601090400, 0.0653114700, 0.0786040300, 0.1130884000, 0.2038738000, 0.4397870000, 1.0404780000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -339,14 +339,14 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0037850406;
+            capacitance : 0.0037894094;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0037797125;
+            fall_capacitance : 0.0037888125;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0037903687;
+            rise_capacitance : 0.0037900062;
         }
         pin ("PHI1") {
             direction : "output";
@@ -355,24 +355,24 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0689988458, 0.0695201240, 0.0698685992, 0.0699885872, 0.0699599169, 0.0697790404, 0.0695337270", \
-                    "0.0689849252, 0.0694713234, 0.0698044386, 0.0699101866, 0.0698519163, 0.0695547198, 0.0693418864", \
-                    "0.0689502038, 0.0693649220, 0.0696572372, 0.0697460252, 0.0696640749, 0.0692462384, 0.0690927650", \
-                    "0.0688876406, 0.0691797987, 0.0694033140, 0.0694836220, 0.0693602317, 0.0691068751, 0.0689151618", \
-                    "0.0688359531, 0.0689700313, 0.0691045865, 0.0691933745, 0.0691461442, 0.0690545477, 0.0688129143", \
-                    "0.0686800960, 0.0687295341, 0.0688148093, 0.0689000773, 0.0688914071, 0.0687497305, 0.0684904971", \
+                    values("0.0697613722, 0.0698133684, 0.0698685992, 0.0699885872, 0.0699599169, 0.0697790404, 0.0695337270", \
+                    "0.0696924116, 0.0697439278, 0.0698044386, 0.0699101866, 0.0698519163, 0.0695547198, 0.0693418864", \
+                    "0.0695447301, 0.0695954464, 0.0696572372, 0.0697460252, 0.0696640749, 0.0692462384, 0.0690927650", \
+                    "0.0692892069, 0.0693381632, 0.0694033140, 0.0694836220, 0.0693602317, 0.0691068751, 0.0689151618", \
+                    "0.0689861595, 0.0689700313, 0.0691045865, 0.0691933745, 0.0691461442, 0.0690545477, 0.0688129143", \
+                    "0.0686928623, 0.0687295341, 0.0688148093, 0.0689000773, 0.0688914071, 0.0687497305, 0.0684904971", \
                     "0.0683989364, 0.0684387745, 0.0685158897, 0.0686144377, 0.0686454474, 0.0685100109, 0.0683435775");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0471655658, 0.0469176920, 0.0468820712, 0.0470521392, 0.0471944449, 0.0470848964, 0.0476348470", \
-                    "0.0470689252, 0.0468359314, 0.0468231906, 0.0469513386, 0.0470403643, 0.0471264958, 0.0474380464", \
-                    "0.0468863638, 0.0467087300, 0.0467126292, 0.0468377372, 0.0469298029, 0.0470640944, 0.0472428450", \
-                    "0.0466438006, 0.0465506467, 0.0465926260, 0.0467105340, 0.0468557197, 0.0468816911, 0.0470604418", \
-                    "0.0463652331, 0.0463899993, 0.0464785385, 0.0465982065, 0.0467592322, 0.0468640837, 0.0470988343", \
-                    "0.0462044160, 0.0462656621, 0.0463569213, 0.0464693893, 0.0465905751, 0.0466928665, 0.0469276171", \
+                    values("0.0468634522, 0.0468781364, 0.0468820712, 0.0470521392, 0.0471944449, 0.0470848964, 0.0476348470", \
+                    "0.0467788116, 0.0468008558, 0.0468231906, 0.0469513386, 0.0470403643, 0.0471264958, 0.0474380464", \
+                    "0.0466594501, 0.0466875744, 0.0467126292, 0.0468377372, 0.0469298029, 0.0470640944, 0.0472428450", \
+                    "0.0465317669, 0.0465597312, 0.0465926260, 0.0467105340, 0.0468557197, 0.0468816911, 0.0470604418", \
+                    "0.0464151195, 0.0463899993, 0.0464785385, 0.0465982065, 0.0467592322, 0.0468640837, 0.0470988343", \
+                    "0.0462842223, 0.0462656621, 0.0463569213, 0.0464693893, 0.0465905751, 0.0466928665, 0.0469276171", \
                     "0.0461146164, 0.0461461025, 0.0462044017, 0.0463083897, 0.0464542154, 0.0466016269, 0.0467819775");
                 }
             }
@@ -396,12 +396,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("1.0774950000, 1.0843850000, 1.1004860000, 1.1382730000, 1.2302320000, 1.4629630000, 2.0440950000", \
-                    "1.0845810000, 1.0914260000, 1.1075020000, 1.1453860000, 1.2376750000, 1.4686050000, 2.0509290000", \
-                    "1.1016730000, 1.1084440000, 1.1244610000, 1.1624080000, 1.2549400000, 1.4858500000, 2.0681490000", \
-                    "1.1425260000, 1.1492230000, 1.1651640000, 1.2031210000, 1.2959870000, 1.5273770000, 2.1096850000", \
-                    "1.2384990000, 1.2451590000, 1.2610570000, 1.2990300000, 1.3921040000, 1.6239230000, 2.2061880000", \
-                    "1.4548240000, 1.4614760000, 1.4773680000, 1.5153620000, 1.6084320000, 1.8403650000, 2.4226630000", \
+                    values("1.0780790000, 1.0847370000, 1.1004860000, 1.1382730000, 1.2302320000, 1.4629630000, 2.0440950000", \
+                    "1.0850640000, 1.0917180000, 1.1075020000, 1.1453860000, 1.2376750000, 1.4686050000, 2.0509290000", \
+                    "1.1019840000, 1.1086340000, 1.1244610000, 1.1624080000, 1.2549400000, 1.4858500000, 2.0681490000", \
+                    "1.1426440000, 1.1492960000, 1.1651640000, 1.2031210000, 1.2959870000, 1.5273770000, 2.1096850000", \
+                    "1.2385140000, 1.2451590000, 1.2610570000, 1.2990300000, 1.3921040000, 1.6239230000, 2.2061880000", \
+                    "1.4548250000, 1.4614760000, 1.4773680000, 1.5153620000, 1.6084320000, 1.8403650000, 2.4226630000", \
                     "1.8836690000, 1.8903220000, 1.9062140000, 1.9441570000, 2.0370960000, 2.2685830000, 2.8508660000");
                 }
                 fall_transition ("del_1_7_7") {
@@ -419,11 +419,11 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0550876400, 0.0621990100, 0.0804552600, 0.1277635000, 0.2503498000, 0.5630858000, 1.3548810000", \
-                    "0.0550873500, 0.0622003600, 0.0804595500, 0.1277600000, 0.2503941000, 0.5631443000, 1.3548500000", \
-                    "0.0550872200, 0.0621996400, 0.0804609900, 0.1277525000, 0.2503152000, 0.5630578000, 1.3548890000", \
-                    "0.0550883200, 0.0622145700, 0.0804542200, 0.1277327000, 0.2503951000, 0.5631007000, 1.3548700000", \
-                    "0.0550877300, 0.0622037100, 0.0804571600, 0.1277513000, 0.2503975000, 0.5631182000, 1.3548500000", \
+                    values("0.0550825900, 0.0622048300, 0.0804552600, 0.1277635000, 0.2503498000, 0.5630858000, 1.3548810000", \
+                    "0.0550802900, 0.0622075700, 0.0804595500, 0.1277600000, 0.2503941000, 0.5631443000, 1.3548500000", \
+                    "0.0550834400, 0.0622036400, 0.0804609900, 0.1277525000, 0.2503152000, 0.5630578000, 1.3548890000", \
+                    "0.0550892800, 0.0622143600, 0.0804542200, 0.1277327000, 0.2503951000, 0.5631007000, 1.3548700000", \
+                    "0.0550877200, 0.0622037100, 0.0804571600, 0.1277513000, 0.2503975000, 0.5631182000, 1.3548500000", \
                     "0.0550890500, 0.0622145200, 0.0804498800, 0.1277631000, 0.2503274000, 0.5631126000, 1.3548910000", \
                     "0.0550841300, 0.0622025900, 0.0804524100, 0.1277426000, 0.2503661000, 0.5631064000, 1.3548920000");
                 }
@@ -438,24 +438,24 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0710457258, 0.0735666840, 0.0749842792, 0.0752393072, 0.0752365569, 0.0748825604, 0.0750196470", \
-                    "0.0712135652, 0.0735882834, 0.0749316386, 0.0751385066, 0.0750899963, 0.0748995198, 0.0747934064", \
-                    "0.0715511638, 0.0736614020, 0.0748333972, 0.0750239452, 0.0749877549, 0.0748291184, 0.0746105250", \
-                    "0.0722258806, 0.0738436387, 0.0747338740, 0.0748964220, 0.0749106317, 0.0747223951, 0.0745566018", \
-                    "0.0732449131, 0.0741394713, 0.0746471465, 0.0747840945, 0.0748075842, 0.0746739077, 0.0744874743", \
-                    "0.0741344960, 0.0743623341, 0.0745445693, 0.0746547973, 0.0746542871, 0.0745249305, 0.0743900171", \
+                    values("0.0750073848, 0.0750402484, 0.0749842792, 0.0752393072, 0.0752365569, 0.0748825604, 0.0750196470", \
+                    "0.0749214642, 0.0749623278, 0.0749316386, 0.0751385066, 0.0750899963, 0.0748995198, 0.0747934064", \
+                    "0.0747984228, 0.0748479264, 0.0748333972, 0.0750239452, 0.0749877549, 0.0748291184, 0.0746105250", \
+                    "0.0746723395, 0.0747191232, 0.0747338740, 0.0748964220, 0.0749106317, 0.0747223951, 0.0745566018", \
+                    "0.0745559195, 0.0746027957, 0.0746471465, 0.0747840945, 0.0748075842, 0.0746739077, 0.0744874743", \
+                    "0.0744267823, 0.0744723785, 0.0745445693, 0.0746547973, 0.0746542871, 0.0745249305, 0.0743900171", \
                     "0.0742640564, 0.0743114145, 0.0743955697, 0.0744944377, 0.0745099274, 0.0744228109, 0.0742798975");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0414735658, 0.0415458520, 0.0416473512, 0.0417780592, 0.0419696449, 0.0421440964, 0.0423100470", \
-                    "0.0414087652, 0.0414794514, 0.0415825506, 0.0417004586, 0.0418675643, 0.0419424958, 0.0421116464", \
-                    "0.0412670038, 0.0413338500, 0.0414308692, 0.0415358172, 0.0416845229, 0.0416240944, 0.0417900450", \
-                    "0.0410254006, 0.0410844067, 0.0411734260, 0.0412751740, 0.0413661197, 0.0414176911, 0.0415836418", \
-                    "0.0407687531, 0.0408139993, 0.0408868585, 0.0409921265, 0.0411355522, 0.0413696837, 0.0415340343", \
-                    "0.0405269760, 0.0405563821, 0.0406145213, 0.0407084293, 0.0408553751, 0.0410000665, 0.0411580171", \
+                    values("0.0415869048, 0.0416126964, 0.0416473512, 0.0417780592, 0.0419696449, 0.0421440964, 0.0423100470", \
+                    "0.0415177842, 0.0415437358, 0.0415825506, 0.0417004586, 0.0418675643, 0.0419424958, 0.0421116464", \
+                    "0.0413667428, 0.0413925344, 0.0414308692, 0.0415358172, 0.0416845229, 0.0416240944, 0.0417900450", \
+                    "0.0411068995, 0.0411323712, 0.0411734260, 0.0412751740, 0.0413661197, 0.0414176911, 0.0415836418", \
+                    "0.0408167195, 0.0408421237, 0.0408868585, 0.0409921265, 0.0411355522, 0.0413696837, 0.0415340343", \
+                    "0.0405371823, 0.0405624265, 0.0406145213, 0.0407084293, 0.0408553751, 0.0410000665, 0.0411580171", \
                     "0.0402662964, 0.0402909025, 0.0403439217, 0.0404367097, 0.0405694154, 0.0407008269, 0.0408443775");
                 }
             }
@@ -468,12 +468,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.3492153000, 0.3536876000, 0.3637160000, 0.3855680000, 0.4344297000, 0.5548014000, 0.8519794000", \
-                    "0.3563199000, 0.3607406000, 0.3707316000, 0.3926863000, 0.4418430000, 0.5604183000, 0.8589746000", \
-                    "0.3734590000, 0.3777816000, 0.3876921000, 0.4096991000, 0.4591340000, 0.5776127000, 0.8761576000", \
-                    "0.4143836000, 0.4185988000, 0.4283953000, 0.4504124000, 0.5001689000, 0.6192756000, 0.9178269000", \
-                    "0.5104120000, 0.5145619000, 0.5242970000, 0.5463197000, 0.5962948000, 0.7158643000, 1.0143960000", \
-                    "0.7267603000, 0.7308933000, 0.7406163000, 0.7626588000, 0.8126561000, 0.9321045000, 1.2307290000", \
+                    values("0.3500146000, 0.3541582000, 0.3637160000, 0.3855680000, 0.4344297000, 0.5548014000, 0.8519794000", \
+                    "0.3569911000, 0.3611326000, 0.3707316000, 0.3926863000, 0.4418430000, 0.5604183000, 0.8589746000", \
+                    "0.3739059000, 0.3780420000, 0.3876921000, 0.4096991000, 0.4591340000, 0.5776127000, 0.8761576000", \
+                    "0.4145625000, 0.4186992000, 0.4283953000, 0.4504124000, 0.5001689000, 0.6192756000, 0.9178269000", \
+                    "0.5104354000, 0.5145756000, 0.5242970000, 0.5463197000, 0.5962948000, 0.7158643000, 1.0143960000", \
+                    "0.7267607000, 0.7308968000, 0.7406163000, 0.7626588000, 0.8126561000, 0.9321045000, 1.2307290000", \
                     "1.1547680000, 1.1588980000, 1.1686110000, 1.1906060000, 1.2405430000, 1.3597380000, 1.6584510000");
                 }
                 cell_rise ("del_1_7_7") {
@@ -490,24 +490,24 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0445309200, 0.0481960500, 0.0574055100, 0.0804394900, 0.1391895000, 0.2920016000, 0.6856312000", \
-                    "0.0445266100, 0.0481910000, 0.0573916500, 0.0804035100, 0.1390861000, 0.2921380000, 0.6856202000", \
-                    "0.0445245500, 0.0481909000, 0.0573970000, 0.0804261600, 0.1391774000, 0.2919604000, 0.6856626000", \
-                    "0.0445313500, 0.0482082300, 0.0573814300, 0.0803961000, 0.1390765000, 0.2920307000, 0.6856562000", \
-                    "0.0445245100, 0.0481972500, 0.0574066300, 0.0804253700, 0.1390488000, 0.2920726000, 0.6856392000", \
+                    values("0.0445224300, 0.0481971300, 0.0574055100, 0.0804394800, 0.1391895000, 0.2920016000, 0.6856312000", \
+                    "0.0445233900, 0.0481999700, 0.0573916500, 0.0804035100, 0.1390861000, 0.2921380000, 0.6856202000", \
+                    "0.0445217300, 0.0481953800, 0.0573969900, 0.0804261600, 0.1391774000, 0.2919604000, 0.6856626000", \
+                    "0.0445319400, 0.0482079100, 0.0573814300, 0.0803961000, 0.1390765000, 0.2920307000, 0.6856562000", \
+                    "0.0445239100, 0.0481968300, 0.0574066200, 0.0804253700, 0.1390488000, 0.2920726000, 0.6856392000", \
                     "0.0445381000, 0.0482149900, 0.0574099800, 0.0804433100, 0.1391999000, 0.2920713000, 0.6856416000", \
-                    "0.0445603900, 0.0482357600, 0.0574142900, 0.0804580600, 0.1391994000, 0.2921058000, 0.6856545000");
+                    "0.0445603900, 0.0482357600, 0.0574142900, 0.0804580600, 0.1391993000, 0.2921058000, 0.6856545000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
                     values("0.0661570000, 0.0734124100, 0.0919553100, 0.1397498000, 0.2626554000, 0.5755619000, 1.3675320000", \
-                    "0.0661675700, 0.0734136400, 0.0919622400, 0.1397374000, 0.2627349000, 0.5755544000, 1.3675510000", \
-                    "0.0661537000, 0.0734164000, 0.0919623500, 0.1397389000, 0.2627482000, 0.5755145000, 1.3675150000", \
+                    "0.0661675700, 0.0734136300, 0.0919622400, 0.1397374000, 0.2627349000, 0.5755543000, 1.3675510000", \
+                    "0.0661536900, 0.0734164000, 0.0919623500, 0.1397389000, 0.2627482000, 0.5755144000, 1.3675150000", \
                     "0.0661677500, 0.0734138400, 0.0919606000, 0.1397481000, 0.2627469000, 0.5754671000, 1.3675430000", \
-                    "0.0661628500, 0.0734188800, 0.0919500200, 0.1397559000, 0.2626942000, 0.5755592000, 1.3675550000", \
-                    "0.0661674500, 0.0734157400, 0.0919499100, 0.1397417000, 0.2627177000, 0.5755543000, 1.3675220000", \
+                    "0.0661628500, 0.0734188700, 0.0919500100, 0.1397559000, 0.2626942000, 0.5755592000, 1.3675550000", \
+                    "0.0661674500, 0.0734157400, 0.0919499100, 0.1397417000, 0.2627176000, 0.5755543000, 1.3675220000", \
                     "0.0661691900, 0.0734159000, 0.0919612500, 0.1397624000, 0.2627458000, 0.5755390000, 1.3675080000");
                 }
                 timing_sense : "positive_unate";

@@ -399,7 +399,7 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                     values("0.5791477000, 0.5832323000, 0.5926652000, 0.6139006000, 0.6640574000, 0.7890063000, 1.0998540000", \
                     "0.5844462000, 0.5885310000, 0.5979832000, 0.6193832000, 0.6693244000, 0.7931297000, 1.1041450000", \
                     "0.5976028000, 0.6016835000, 0.6111431000, 0.6326071000, 0.6830488000, 0.8079075000, 1.1189060000", \
-                    "0.6292192000, 0.6333023000, 0.6427679000, 0.6642484000, 0.7147864000, 0.8386320000, 1.1496270000", \
+                    "0.6292192000, 0.6333022000, 0.6427679000, 0.6642484000, 0.7147864000, 0.8386320000, 1.1496270000", \
                     "0.6915194000, 0.6956021000, 0.7050672000, 0.7265525000, 0.7771817000, 0.9014040000, 1.2125240000", \
                     "0.7963089000, 0.8003911000, 0.8098386000, 0.8313222000, 0.8818394000, 1.0065110000, 1.3174620000", \
                     "1.0226350000, 1.0267880000, 1.0363440000, 1.0579250000, 1.1084130000, 1.2324930000, 1.5432660000");
@@ -490,25 +490,25 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0308404700, 0.0335545100, 0.0403749200, 0.0575764500, 0.1015189000, 0.2154225000, 0.5080354000", \
+                    values("0.0308404700, 0.0335545100, 0.0403749200, 0.0575764400, 0.1015189000, 0.2154225000, 0.5080354000", \
                     "0.0308440300, 0.0335406600, 0.0403739300, 0.0575782900, 0.1016307000, 0.2155208000, 0.5078949000", \
                     "0.0308449000, 0.0335397000, 0.0403551300, 0.0575088600, 0.1016691000, 0.2157170000, 0.5080372000", \
-                    "0.0308439000, 0.0335460300, 0.0403823200, 0.0575831800, 0.1016217000, 0.2156710000, 0.5079319000", \
-                    "0.0308452100, 0.0335726400, 0.0403871300, 0.0575873900, 0.1017149000, 0.2157281000, 0.5080434000", \
-                    "0.0308637100, 0.0335587900, 0.0403918100, 0.0575236500, 0.1016898000, 0.2157600000, 0.5080605000", \
-                    "0.0308872200, 0.0336067700, 0.0404017100, 0.0576166800, 0.1015054000, 0.2155810000, 0.5078531000");
+                    "0.0308439000, 0.0335460300, 0.0403823100, 0.0575831800, 0.1016217000, 0.2156710000, 0.5079319000", \
+                    "0.0308452100, 0.0335726300, 0.0403871200, 0.0575873900, 0.1017149000, 0.2157281000, 0.5080434000", \
+                    "0.0308637100, 0.0335587900, 0.0403918100, 0.0575236400, 0.1016898000, 0.2157600000, 0.5080605000", \
+                    "0.0308872100, 0.0336067700, 0.0404017100, 0.0576166800, 0.1015054000, 0.2155810000, 0.5078531000");
                 }
                 related_pin : "CLK";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0410697900, 0.0449044300, 0.0548296700, 0.0808625700, 0.1492670000, 0.3256029000, 0.7730626000", \
-                    "0.0410732600, 0.0449080100, 0.0548411400, 0.0808537200, 0.1493333000, 0.3257354000, 0.7730754000", \
-                    "0.0410714500, 0.0449061300, 0.0548415900, 0.0808227400, 0.1492992000, 0.3257652000, 0.7730205000", \
+                    values("0.0410697900, 0.0449044300, 0.0548296700, 0.0808625600, 0.1492670000, 0.3256029000, 0.7730626000", \
+                    "0.0410732500, 0.0449080100, 0.0548411300, 0.0808537200, 0.1493333000, 0.3257354000, 0.7730754000", \
+                    "0.0410714400, 0.0449061300, 0.0548415900, 0.0808227400, 0.1492992000, 0.3257652000, 0.7730205000", \
                     "0.0410817200, 0.0449179900, 0.0548068700, 0.0808618300, 0.1493399000, 0.3256544000, 0.7730194000", \
                     "0.0410720000, 0.0449068700, 0.0548094600, 0.0808001700, 0.1493066000, 0.3256941000, 0.7729975000", \
                     "0.0410865900, 0.0449203200, 0.0548114600, 0.0808141800, 0.1493326000, 0.3257787000, 0.7730456000", \
-                    "0.0410860700, 0.0449194600, 0.0548390000, 0.0807948700, 0.1492991000, 0.3256675000, 0.7729333000");
+                    "0.0410860600, 0.0449194600, 0.0548390000, 0.0807948700, 0.1492991000, 0.3256675000, 0.7729333000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
