@@ -21,13 +21,7 @@ T_RISE = 0.1e-9
 R_EST_KOHM = 11.0                 # rough output resistance of a 1x cell, for step and window sizes
 CAP_POINT = (3, 0)                # (slew, load) index where input capacitance is taken
 TIMEOUT = 3600                    # s per process: buf_16 pex takes minutes on a loaded machine
-SETTLE_TAIL = 0.1                 # the last tenth of an edge's window: where its supply current must have settled
-SETTLE_FRAC, SETTLE_FLOOR_J = 0.2, 2e-16   # ... to leakage, within 20 % of the edge's energy (or 0.2 fJ) held
-# over another window: an estimate that overshoots (nor3_1 rise at (6,6), tt: 22 fJ against 1.8 fJ missing, and
-# 0.07 fJ once run at twice the room); a slow tail of a stack's inner nodes (nor3_1 falls: 0.1-0.16 fJ, 0.1 fJ
-# more per doubling) is not a window that ended too soon
-SETTLE_CONVERGED = 0.02           # an unsettled point's energies, from one doubling of its room to the next
-SETTLE_MAX = 16                   # the most settling room a point gets (times timing()'s)
+SETTLE_EDGES = 6                  # an edge's window holds at least 6 x the output's own transition + 0.5 ns
 LEAK_SETTLE, LEAK_AVG, LEAK_STEP = 20e-6, 5e-6, 20e-9   # s: each state settled in a transient too (leak_current)
 LEAK_AGREE = 0.5                  # op and settled current agree within this fraction (a spurious op is off by orders)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -183,8 +177,7 @@ def deck(cell: Cell, netlist: Path, c, points=None, scales=None) -> tuple:
                                 f"meas tran {k}t{e}{tag} trig v(out) val={a1:.4g} td={t0:.6g} {oe}=1 "
                                 f"targ v(out) val={a2:.4g} td={t0:.6g} {oe}=1",
                                 f"meas tran {k}e{e}{tag} integ i(Vd) from={t0:.6g} to={t1:.6g}",
-                                f"meas tran {k}q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}",
-                                f"meas tran {k}i{e}{tag} avg i(Vd) from={t1 - (t1 - t0) * SETTLE_TAIL:.6g} to={t1:.6g}"]
+                                f"meas tran {k}q{e}{tag} integ i(V{arc.pin}) from={t0:.6g} to={t1:.6g}"]
                     ctl.append("destroy all")
     ctl += ["quit", ".endc"]
     return text + "\n".join(ctl) + "\n.end\n", plan
@@ -226,59 +219,43 @@ def parse(cell, plan, log, c: Corner, points=None, k: str = "") -> CellData:
 
 
 def characterize(cell: Cell, netlist: Path, c, points=None, timeout=TIMEOUT):
-    """CellData at corner c, or a list of them for corners of one model section and supply (one process). A
-    point whose supply current has not settled by the end of an edge's window (unsettled) is run again, in a
-    further process, with twice the settling room, until its energies move by no more than SETTLE_CONVERGED
-    (or SETTLE_FLOOR_J) from one doubling to the next, up to SETTLE_MAX times the room; beyond, it fails."""
+    """CellData at corner c, or a list of them for corners of one model section and supply (one process). Points
+    whose window was shorter than SETTLE_EDGES x their own output transition (short_windows) are run again, in a
+    second process, with a window that long."""
     corners = tuple(c) if isinstance(c, (tuple, list)) else (c,)
     pre = [f"k{n}_" if len(corners) > 1 else "" for n in range(len(corners))]
     text, plan = deck(cell, netlist, corners, points)
     log = eda.ngspice(text, timeout=timeout)
     datas = [parse(cell, plan, log, x, points, k) for x, k in zip(corners, pre)]
-    todo, scales = set().union(*(unsettled(cell, plan, log, d, points, k) for d, k in zip(datas, pre))), {}
-    while todo:
-        scales.update({p: scales.get(p, 1.0) * 2 for p in todo})
-        if max(scales[p] for p in todo) > SETTLE_MAX:
-            raise eda.ToolFailed(f"{cell.name}: energy still moving at {SETTLE_MAX:g} x the window at "
-                                 f"(arc, slew, load) {sorted(todo)[:4]}")
-        text, plan = deck(cell, netlist, corners, todo, scales)
+    scales = {}
+    for d in datas:
+        for p, sc in short_windows(cell, d, points).items():
+            scales[p] = max(scales.get(p, 1.0), sc)
+    if scales:
+        text, plan = deck(cell, netlist, corners, set(scales), scales)
         log = eda.ngspice(text, timeout=timeout)
-        redo = [parse(cell, plan, log, x, todo, k) for x, k in zip(corners, pre)]
-        moving = {p for d, r in zip(datas, redo) for p in todo if not _converged(d, r, p)}
-        for d, r in zip(datas, redo):
-            _merge(d, r, todo)
-        todo = moving
+        for d, x, k in zip(datas, corners, pre):
+            _merge(d, parse(cell, plan, log, x, set(scales), k), scales)
     return datas if isinstance(c, (tuple, list)) else datas[0]
 
 
-def _converged(d: CellData, redo: CellData, point) -> bool:
-    """The point's energies with twice the room within SETTLE_CONVERGED (or SETTLE_FLOOR_J) of the last run's."""
-    a, i, j = point
-    return all(abs(redo.arcs[a].tables[t][i][j] - d.arcs[a].tables[t][i][j]) * 1e-12
-               <= max(SETTLE_CONVERGED * abs(redo.arcs[a].tables[t][i][j]) * 1e-12, SETTLE_FLOOR_J)
-               for t in ("rise_power", "fall_power"))
-
-
-def unsettled(cell, plan, log, d: CellData, points, k="") -> set:
-    """(arc, slew, load) points where, in the last SETTLE_TAIL of an edge's window, the supply current still
-    differs from the settled state's leakage by enough to carry, over another window, more than SETTLE_FRAC
-    of the edge's energy (and SETTLE_FLOOR_J): the window ended before the cell had settled."""
-    vdd, out = d.corner.vdd, set()
-    for a, arc in enumerate(plan["arcs"]):
-        after = {"rise": tuple(arc.side.get(q, 1) for q in cell.inputs), "fall": tuple(arc.side.get(q, 0) for q in cell.inputs)}
+def short_windows(cell, d: CellData, points) -> dict:
+    """{(arc, slew, load): scale} of the points whose settling room (timing(): 8 x R_EST x C_load + 20 ps, + 1 ns,
+    after the ramp) is shorter than SETTLE_EDGES x the longer of the output's own transitions there + 0.5 ns, and
+    the scale that makes it that long: an edge's energy is counted over its window, and a slow output must
+    settle in it (nor3_1's three series pfets at large loads: rise_power at (6,6), tt, 11.99 fJ in the short
+    window, 13.8 fJ in one of 6 x its transition; found by resim_entries, whose windows follow the same rule)."""
+    out = {}
+    for a, arc in enumerate(d.arcs):
         for i in range(7):
             for j in range(7):
                 if points is not None and (a, i, j) not in points:
                     continue
-                tag = f"a{a}s{i}l{j}"
-                t_fall, t_end = plan["windows"][tag]
-                for edge, t0, t1 in (("rise", T_RISE, t_fall), ("fall", t_fall, t_end)):
-                    e, oe = edge[0], out_edge(arc, edge)
-                    i_end = eda.parse_meas(log, [f"{k}i{e}{tag}"])[f"{k}i{e}{tag}"]
-                    i_leak = -d.leakage[after[edge]] * 1e-9 / vdd             # as i(Vd) reads it
-                    energy = abs(d.arcs[a].tables[f"{oe}_power"][i][j]) * 1e-12
-                    if abs(i_end - i_leak) * (t1 - t0) * vdd > max(SETTLE_FRAC * energy, SETTLE_FLOOR_J):
-                        out.add((a, i, j))
+                tr_ns = max(arc.tables["rise_transition"][i][j], arc.tables["fall_transition"][i][j])
+                room = 8 * (R_EST_KOHM * 1e3 / cell.drive * d.loads[j] * 1e-12 + 20e-12) + 1.0e-9
+                need = SETTLE_EDGES * tr_ns * 1e-9 + 0.5e-9
+                if need > room:
+                    out[(a, i, j)] = need / room
     return out
 
 
