@@ -775,73 +775,37 @@ def test_leakage_keeps_the_operating_point_within_the_larger_of_its_share_and_on
         assert nldm.leak_current(op, settled) == settled
 
 
-def _unsettled(energy_pj, left_j):
-    """nldm.unsettled of one point whose supply current at a window's end carries left_j over another window
-    (leakage 0, windows of 1 ns, 1.8 V) on the rise edge or on the fall edge."""
+def test_short_windows_take_the_longer_transition_of_the_point():
+    """A point's window must hold SETTLE_EDGES x the longer of its rise and fall transitions + 0.5 ns: with
+    transitions 3.0 and 0.1 ns (either way round) the room of 8 x (11 kohm x 1 fF + 20 ps) + 1 ns is short and
+    the scale makes it 6 x 3.0 ns + 0.5 ns; with 0.1 and 0.05 ns it is long enough."""
     from characterization import nldm
-    cell, arc = SimpleNamespace(inputs=["A"]), SimpleNamespace(side={}, sense="positive_unate")
-    tag, w, vdd = "a0s0l0", 1e-9, 1.8
-    plan = {"arcs": [arc], "windows": {tag: (nldm.T_RISE + w, nldm.T_RISE + 2 * w)}}
-    tables = {f"{e}_power": [[energy_pj]] for e in ("rise", "fall")}
-    d = SimpleNamespace(corner=SimpleNamespace(vdd=vdd), leakage={(0,): 0.0, (1,): 0.0},
-                        arcs=[SimpleNamespace(tables=tables)])
-    out = []
-    for edge in "rf":
-        i = {e: (left_j / (w * vdd) if e == edge else 0.0) for e in "rf"}
-        log = "".join(f"i{e}{tag} = {v:.6e}\n" for e, v in i.items())
-        out.append(nldm.unsettled(cell, plan, log, d, {(0, 0, 0)}))
-    return out
+    cell = SimpleNamespace(drive=1)
+    room = 8 * (11e3 * 1e-15 + 20e-12) + 1e-9
+    for rise, fall in both([3.0, 0.1]):
+        d = SimpleNamespace(loads=(0.001,), arcs=[SimpleNamespace(tables={"rise_transition": [[rise]],
+                                                                          "fall_transition": [[fall]]})])
+        got = nldm.short_windows(cell, d, {(0, 0, 0)})
+        assert got == {(0, 0, 0): pytest.approx((6 * 3.0e-9 + 0.5e-9) / room)}
+    for rise, fall in both([0.1, 0.05]):
+        d = SimpleNamespace(loads=(0.001,), arcs=[SimpleNamespace(tables={"rise_transition": [[rise]],
+                                                                          "fall_transition": [[fall]]})])
+        assert nldm.short_windows(cell, d, {(0, 0, 0)}) == {}
 
 
-def test_window_settled_within_the_larger_of_its_energy_share_and_the_floor():
-    """Unsettled: a current at the window's end that carries more than SETTLE_FRAC of the edge's energy or
-    SETTLE_FLOOR_J, whichever is larger. 0.01 pJ edge: 1 fJ left is settled, 3 fJ not (the share, 2 fJ); 1e-4 pJ
-    edge: 0.1 fJ left is settled, 0.3 fJ not (the floor, 0.2 fJ); each on either edge."""
-    for energy, ok, bad in ((0.01, 1e-15, 3e-15), (1e-4, 1e-16, 3e-16)):
-        assert _unsettled(energy, ok) == [set(), set()], energy
-        assert _unsettled(energy, bad) == [{(0, 0, 0)}, {(0, 0, 0)}], energy
-
-
-def test_settling_room_fails_when_the_point_run_longest_passes_its_limit():
-    """Two unsettled points get 2, 4, ... x the room; one converges early and leaves, the other's energy keeps
-    moving: the run fails when it passes SETTLE_MAX, and passes when it converges at SETTLE_MAX x. Either point
-    the one that keeps moving."""
-    import math
+def test_characterize_runs_a_point_again_at_the_longer_room_of_its_corners():
+    """Corners of one deck (ss_100C and ss_n40C) ask different rooms for a point: the second run gives it the
+    longer, either corner asking it."""
     from characterization import nldm
-    n = int(math.log2(nldm.SETTLE_MAX))
-    for slow, quick in both([(0, 3, 3), (1, 6, 6)]):
-        for seq, fails in (([{slow, quick}] + [{slow}] * n + [set()], True), ([{slow, quick}] + [{slow}] * (n - 1) + [set()], False)):
-            runs = []
-
-            def ngspice(*a, **k):
-                runs.append(1)
-                return "log"
-            with mock.patch.object(nldm, "deck", lambda *a: ("deck", {})), \
-                    mock.patch.object(nldm.eda, "ngspice", ngspice), \
-                    mock.patch.object(nldm, "parse", lambda *a: SimpleNamespace()), \
-                    mock.patch.object(nldm, "_merge", lambda *a: None), \
-                    mock.patch.object(nldm, "unsettled", lambda *a: seq[0]), \
-                    mock.patch.object(nldm, "_converged", lambda d, r, p: p not in seq[len(runs) - 1]):
-                if fails:
-                    with pytest.raises(nldm.eda.ToolFailed, match=f"at {nldm.SETTLE_MAX:g} x the window"):
-                        nldm.characterize(SimpleNamespace(name="x"), None, SimpleNamespace())
-                else:
-                    nldm.characterize(SimpleNamespace(name="x"), None, SimpleNamespace())
-                    assert len(runs) == n + 1
-
-
-def test_settled_energy_converged_within_the_larger_of_its_share_and_the_floor():
-    """Twice the room moved the point's energy by no more than SETTLE_CONVERGED of it or SETTLE_FLOOR_J,
-    whichever is larger: 1 pJ moving 0.01 pJ has converged, 0.03 pJ not (the share, 0.02 pJ); 0.001 pJ moving
-    0.1 fJ has, 0.3 fJ not (the floor, 0.2 fJ); on either table."""
-    from characterization import nldm
-    data = lambda rise, fall: SimpleNamespace(arcs=[SimpleNamespace(tables={"rise_power": [[rise]],
-                                                                           "fall_power": [[fall]]})])
-    for e, ok, bad in ((1.0, 0.01, 0.03), (0.001, 1e-4, 3e-4)):
-        for k in (0, 1):
-            moved = lambda dv: data(*((e + dv, e) if k == 0 else (e, e + dv)))
-            assert nldm._converged(data(e, e), moved(ok), (0, 0, 0)), (e, k)
-            assert not nldm._converged(data(e, e), moved(bad), (0, 0, 0)), (e, k)
+    for first, second in both([2.0, 3.0]):
+        asked, decks = iter([{(0, 1, 1): first}, {(0, 1, 1): second}]), []
+        with mock.patch.object(nldm, "deck", lambda *a: (decks.append(a[4] if len(a) > 4 else None), ("deck", {}))[1]), \
+                mock.patch.object(nldm.eda, "ngspice", lambda *a, **k: "log"), \
+                mock.patch.object(nldm, "parse", lambda *a: SimpleNamespace()), \
+                mock.patch.object(nldm, "_merge", lambda *a: None), \
+                mock.patch.object(nldm, "short_windows", lambda *a: next(asked)):
+            nldm.characterize(SimpleNamespace(name="x"), None, [SimpleNamespace(), SimpleNamespace()])
+        assert decks == [None, {(0, 1, 1): 3.0}]
 
 
 def test_nrbl_pin_capacitance_within_the_larger_of_its_share_and_the_floor():
@@ -1313,8 +1277,7 @@ PICKS = {
     "udon_audit/yield_room.py:directional_ok": (9, [test_one_direction_enclosure_corner_by_corner_on_every_side]),
     # the bench's settling and leakage, the independent decks (issue 34)
     "characterization/nldm.py:leak_current": (1, [test_leakage_keeps_the_operating_point_within_the_larger_of_its_share_and_one_pa]),
-    "characterization/nldm.py:unsettled": (1, [test_window_settled_within_the_larger_of_its_energy_share_and_the_floor]),
-    "characterization/nldm.py:_converged": (1, [test_settled_energy_converged_within_the_larger_of_its_share_and_the_floor]),
+    "characterization/nldm.py:short_windows": (1, [test_short_windows_take_the_longer_transition_of_the_point]),
     "characterization/nrbl/resim_nrbl.py:_cap_row": (1, [test_nrbl_pin_capacitance_within_the_larger_of_its_share_and_the_floor]),
     "characterization/nrbl/resim_nrbl.py:control": (1, [test_nrbl_control_judges_a_damaged_capacitance_within_the_larger_of_its_share_and_the_floor]),
     "characterization/resim_entries.py:band": (1, [test_resim_entries_band_is_the_larger_of_its_share_and_its_unit_floor]),
@@ -1356,9 +1319,7 @@ PICKS = {
     "characterization/functional.py:deck": (1, SIM),
     "characterization/liberty.py:default_jobs": (1, JOBS),
     "characterization/nldm.py:timing": (2, SIM),
-    "characterization/nldm.py:characterize": (1, "the points re-run only shrink from the first set, so all have had the same "
-                                                  "doublings: the largest and smallest room are one (the limit: "
-                                                  "test_settling_room_fails_when_the_point_run_longest_passes_its_limit)"),
+    "characterization/nldm.py:characterize": (1, [test_characterize_runs_a_point_again_at_the_longer_room_of_its_corners]),
     "characterization/nrbl/resim_nrbl.py:mpw_deck": (1, SIM),
     "characterization/resim_entries.py:step_of": (3, SIM),
     "characterization/resim_entries.py:point_copy": (2, SIM),

@@ -356,13 +356,7 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   two points of one arc per cell, and the other pins' capacitance and the output max_transition there), area,
   footprints and pg pins (not simulated figures). `--points FILE`: the entries a case lists, each in a copy of its
   own at its file's corner (c-power1: 40 internal power and pin capacitance entries, each also against the case's
-  reference value; c-libpoints1: 14 transition entries at tt and ss). **It fails on the committed files**, on
-  entries the characterization got wrong, which its own fresh run repeats (the bench is not mended here): xnor2_1
-  `leakage_power` when A&B (tt -364.4 nW, ss 0.0865 nW; simulated 0.0154 and 0.0175 nW) and its cell_leakage_power,
-  and the rise/fall_power of its `when B` / `when A` arcs, which subtract that leakage (at (6,6) 12-55 % off);
-  nor3_1 rise_power at (6,6), 13-19 % low (the bench's energy window, 8 x 11 kohm x C_load + 1 ns, ends before
-  nor3_1's slow output has settled); and (resim_nrbl) nrbl_stage_mirrored's CK capacitance, which is nrbl_stage's
-  1.07 fF written again (its own: 1.44 fF here, 1.40 fF by a 1 MHz AC run);
+  reference value; c-libpoints1: 14 transition entries at tt and ss). On the files as committed before issue 34 it failed on entries the characterization had got wrong and which its own fresh run repeated: xnor2_1 `leakage_power` when A&B (tt -364.4 nW: the bench's `op` had found a spurious solution, +202 nA into the supply; settled 0.0154 nW) with its cell_leakage_power and the energies that subtract it; nor3_1 rise_power at (6,6), 13-19 % low (its supply current had not settled when the bench's window ended); nrbl_stage_mirrored's pin capacitances (nrbl_stage's written again: CK 1.07 fF, its own 1.40 fF); and (seqresim) sequential leakage states 10-53 % high (trapezoidal steps in 25 us averages). The bench now checks each state's `op` against a settled transient and gives each edge a window of at least 6 x the output's own transition, as the independent decks do (characterization/README.md), liberty_nrbl measures the mirrored cell's own pins, the sequential leakage runs integrate with gear, and every family's Liberty was regenerated;
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
   and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every_<corner>.md; `--points FILE`: listed
   entries; CI runs resim_entries instead, which holds the same arcs and points and case c-libpoints1's entries);

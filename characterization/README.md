@@ -30,10 +30,12 @@ as `kit:inv_1` (for development and comparison). Default: all our cells with inp
   the `op`, -8.5 pA settled; issue 34). Internal energy:
   supply energy minus leakage over the window, minus C_load*V^2 on a rising output (the energy that went to the
   external load, which the STA tool counts as switching power). Each edge's window is 8 x (11 kohm / drive x
-  C_load + 20 ps) + 1 ns; a point whose supply current has not settled in its last tenth (`unsettled`) is run
-  again with twice the room until its energies move by no more than 2 % from one doubling to the next (at most
-  16 x; beyond, the characterization fails): nor3_1's three series pfets outlast the window at large loads
-  (rise_power at (6,6), tt: 11.99 fJ in the first window, 13.83 fJ settled; issue 34). Pin capacitance from the
+  C_load + 20 ps) + 1 ns after the ramp, and at least 6 x the output's own longer transition there + 0.5 ns (the
+  rule resim_entries' decks follow): points whose room was shorter run again, once, with that room
+  (`short_windows`; nor3_1's three series pfets at large loads: rise_power at (6,6), tt, 11.99 fJ in the short
+  window, 13.8 fJ in the long one; issue 34). A supply current that keeps creeping long after the output has
+  settled (nor2_4's fall at (3,0): 1.65, 1.86, 2.06, 2.24, 2.40 fJ at 1, 2, 4, 8, 16 x the room) is not chased:
+  an energy is the window's. Pin capacitance from the
   input charge at slew index 3, smallest load. KLU solver; step floor 2 ps. Model loading is ~4.5 s of each
   process.
 - Arcs (`nldm.arcs_of`): a unate input gets one arc at its first sensitizing state of the other inputs
@@ -147,9 +149,10 @@ of up to 20 copies whose measured edges line up, and one with every leakage stat
 the trapezoidal rule at 0.05-0.1 us steps put bumps of up to +50 % into 25 us averages of some states, while
 gear and 500 us trapezoidal runs stay flat); constraint decks at trtol 0.2 (at the default 7 the delays of a
 bracket's copies were up to 1.9 ps off those at 2 ps steps, enough to move dfrtp_1's flat recovery at ff across
-the push-out; at 0.2 within 0.3 ps). At tt 359 of 363 rows agree: the committed leakage_power of
-edfxtp_1 CLK&D&!DE&!Q, CLK&!D&DE&Q, !CLK&D&!DE&!Q and dlxtp_1 !GATE&!D&Q lies 18, 53, 20 and 11 % above
-the simulation, such bumps in seqchar's runs.
+the push-out; at 0.2 within 0.3 ps). It found the committed leakage_power of edfxtp_1 CLK&D&!DE&!Q,
+CLK&!D&DE&Q, !CLK&D&!DE&!Q and dlxtp_1 !GATE&!D&Q 18, 53, 20 and 11 % above the simulation, such bumps in
+seqchar's own runs; seqchar's leakage runs now integrate with gear and the sequential Liberty was regenerated:
+363 of 363 rows agree at tt.
 
 ## Commands for the Makefile (PYTHONPATH=$(CURDIR), $(VPY) = .venv/bin/python; all exit non-zero on failure)
 ```make
