@@ -245,7 +245,10 @@ def test_bad_input_exits_2(tmp_path, capsys):
     assert R.main(["nosuchcell"]) == 2
     assert R.main(["--corners", "xx"]) == 2
     bad = tmp_path / TT.name
-    bad.write_text(re.sub(r'values\("0\.0242527225', 'values("0.02425x', TT.read_text(), count=1))
+    text = TT.read_text()
+    damaged = re.sub(r'values\("(\d+\.\d\d)', r'values("\1x', text, count=1)      # the first table value garbled
+    assert damaged != text
+    bad.write_text(damaged)
     assert R.main(["--lib-dir", str(tmp_path)]) == 2
     bad.write_text(TT.read_text().replace("cell (", "cell {", 1))
     assert R.main(["--lib-dir", str(tmp_path)]) == 2

@@ -113,8 +113,8 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0775630190, 0.0777076297, 0.0783318489, 0.0807443197, 0.0855748655, 0.0888743366, 0.0900685637", \
-                    "0.0771338207, 0.0772792114, 0.0779065505, 0.0802763164, 0.0848943122, 0.0886208333, 0.0895225604", \
+                    values("0.0775630190, 0.0777076297, 0.0783318489, 0.0807443197, 0.0855748655, 0.0888548366, 0.0900685637", \
+                    "0.0771338207, 0.0772792114, 0.0779065505, 0.0802763164, 0.0848943122, 0.0886013333, 0.0895225604", \
                     "0.0765045480, 0.0766413587, 0.0772234578, 0.0792954587, 0.0836814045, 0.0868463256, 0.0880795527", \
                     "0.0764146352, 0.0764508260, 0.0767035701, 0.0779557909, 0.0814096367, 0.0822443079, 0.0839260350", \
                     "0.0780508393, 0.0779538451, 0.0777861692, 0.0780766500, 0.0804326459, 0.0842917670, 0.0872604941", \
@@ -234,7 +234,7 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                     "-0.0463408364, -0.0464258580, -0.0465648992, -0.0456497892, -0.0397445093, -0.0301809410, -0.0253453819", \
                     "-0.0337080064, -0.0342565429, -0.0360764842, -0.0397779991, -0.0410151793, -0.0343481410, -0.0270154119", \
                     "0.0047025689, 0.0036109964, -0.0003263797, -0.0113345173, -0.0270339895, -0.0330639862, -0.0285552471", \
-                    "0.1061317679, 0.1043997764, 0.0979306451, 0.0773210702, 0.0338874500, -0.0065954977, -0.0218280126");
+                    "0.1061317285, 0.1043997365, 0.0979306034, 0.0773212172, 0.0338875940, -0.0065954977, -0.0218280126");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -246,7 +246,7 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                     "0.1409361886, 0.1407680190, 0.1402762521, 0.1395952383, 0.1405959659, 0.1451316640, 0.1515320981", \
                     "0.1570058936, 0.1564463591, 0.1546083121, 0.1506672884, 0.1460656659, 0.1449171140, 0.1503425481", \
                     "0.1993012784, 0.1982226539, 0.1944010669, 0.1844860232, 0.1697171008, 0.1557394988, 0.1513174329", \
-                    "0.3032321129, 0.3015938384, 0.2955239014, 0.2770015577, 0.2421437352, 0.2024807333, 0.1703101674");
+                    "0.3032320735, 0.3015937985, 0.2955258097, 0.2770015097, 0.2421417342, 0.2024807333, 0.1703101674");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -298,7 +298,7 @@ library ("udon_sc_hd_clocking__ff_n40C_1v95") {
                     "0.0282521300, 0.0291678900, 0.0326449300, 0.0438863500, 0.0793236500, 0.2566873000, 0.9960367000", \
                     "0.0454478700, 0.0467364700, 0.0517136900, 0.0684412300, 0.1125817000, 0.2635067000, 0.9960410000", \
                     "0.0778167900, 0.0793894500, 0.0856290900, 0.1084827000, 0.1743651000, 0.3262697000, 0.9962011000", \
-                    "0.1454551000, 0.1472366000, 0.1544147000, 0.1822100000, 0.2738644000, 0.4956641000, 1.0757480000");
+                    "0.1454551000, 0.1472371000, 0.1544147000, 0.1822100000, 0.2738644000, 0.4956641000, 1.0757480000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

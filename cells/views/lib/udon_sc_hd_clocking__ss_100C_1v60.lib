@@ -101,25 +101,25 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0714901562, 0.0717267956, 0.0725555933, 0.0751295038, 0.0788365059, 0.0805069138, 0.0813147839", \
-                    "0.0713323947, 0.0715583141, 0.0724015117, 0.0749787823, 0.0786549044, 0.0804819523, 0.0811336624", \
-                    "0.0710509511, 0.0712715905, 0.0721168682, 0.0746576587, 0.0783912208, 0.0800798687, 0.0806963788", \
-                    "0.0706336629, 0.0708485423, 0.0716655000, 0.0740438905, 0.0777257726, 0.0797203405, 0.0803320506", \
-                    "0.0698853240, 0.0700589234, 0.0707126811, 0.0726563516, 0.0761835137, 0.0788409616, 0.0798032317", \
-                    "0.0693267204, 0.0694297598, 0.0698452774, 0.0712595080, 0.0744156301, 0.0778495580, 0.0795547081", \
-                    "0.0701299799, 0.0701451793, 0.0702778169, 0.0710317275, 0.0734201695, 0.0770771374, 0.0795342875");
+                    values("0.0714901562, 0.0717267956, 0.0725555933, 0.0751295038, 0.0788365059, 0.0805096221, 0.0813075886", \
+                    "0.0713323947, 0.0715583141, 0.0724015117, 0.0749787823, 0.0786549044, 0.0804837005, 0.0811264671", \
+                    "0.0710509511, 0.0712715905, 0.0721168682, 0.0746576587, 0.0783912208, 0.0800764970, 0.0806861435", \
+                    "0.0706336629, 0.0708485423, 0.0716655000, 0.0740438905, 0.0777257726, 0.0797486488, 0.0803411753", \
+                    "0.0698853240, 0.0700589234, 0.0707126811, 0.0726563516, 0.0761835137, 0.0788281499, 0.0797859564", \
+                    "0.0693267204, 0.0694297598, 0.0698452774, 0.0712595080, 0.0744156301, 0.0778447461, 0.0795051128", \
+                    "0.0701299799, 0.0701451793, 0.0702778169, 0.0710317275, 0.0734201695, 0.0770705642, 0.0794992522");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0549874362, 0.0551645236, 0.0557989533, 0.0576445438, 0.0603521219, 0.0616656338, 0.0619191039", \
-                    "0.0547674347, 0.0549438821, 0.0555757517, 0.0574160623, 0.0600849204, 0.0613632323, 0.0615831024", \
-                    "0.0543594311, 0.0545352385, 0.0551663082, 0.0569720587, 0.0596577168, 0.0606336287, 0.0609270988", \
-                    "0.0537362229, 0.0539038703, 0.0545016600, 0.0561227705, 0.0586721086, 0.0606336205, 0.0610870906", \
-                    "0.0528774840, 0.0529974514, 0.0534435611, 0.0547155516, 0.0570608897, 0.0588608016, 0.0594870717", \
-                    "0.0525065604, 0.0525772478, 0.0528513574, 0.0537494280, 0.0557488461, 0.0581423580, 0.0593110281", \
-                    "0.0533835799, 0.0533995473, 0.0534922169, 0.0539728475, 0.0554191455, 0.0577902574, 0.0594869275");
+                    values("0.0549874362, 0.0551645236, 0.0557989533, 0.0576445438, 0.0603521219, 0.0616672221, 0.0620149486", \
+                    "0.0547674347, 0.0549438821, 0.0555757517, 0.0574160623, 0.0600849204, 0.0613648205, 0.0616789471", \
+                    "0.0543594311, 0.0545352385, 0.0551663082, 0.0569720587, 0.0596577168, 0.0606352170, 0.0610229435", \
+                    "0.0537362229, 0.0539038703, 0.0545016600, 0.0561227705, 0.0586721086, 0.0606336088, 0.0611829353", \
+                    "0.0528774840, 0.0529974514, 0.0534435611, 0.0547155516, 0.0570608897, 0.0588607899, 0.0595829164", \
+                    "0.0525065604, 0.0525772478, 0.0528513574, 0.0537494280, 0.0557488461, 0.0581423461, 0.0593748728", \
+                    "0.0533835799, 0.0533995473, 0.0534922169, 0.0539728475, 0.0554191455, 0.0577902442, 0.0595347722");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -131,13 +131,13 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.1540928000, 0.1563650000, 0.1645585000, 0.1901001000, 0.2636678000, 0.5160274000, 1.5124110000", \
-                    "0.1600274000, 0.1623027000, 0.1704883000, 0.1960435000, 0.2697316000, 0.5212087000, 1.5173600000", \
-                    "0.1743861000, 0.1766570000, 0.1848415000, 0.2103783000, 0.2841536000, 0.5357327000, 1.5320390000", \
-                    "0.2081786000, 0.2104451000, 0.2186058000, 0.2440624000, 0.3178522000, 0.5700137000, 1.5663840000", \
-                    "0.2869168000, 0.2891695000, 0.2972603000, 0.3225560000, 0.3963762000, 0.6491472000, 1.6457130000", \
-                    "0.4462457000, 0.4488121000, 0.4579079000, 0.4853334000, 0.5617550000, 0.8151522000, 1.8119000000", \
-                    "0.7055212000, 0.7089577000, 0.7210439000, 0.7556762000, 0.8410344000, 1.0989840000, 2.0954750000");
+                    values("0.1540928000, 0.1563650000, 0.1645585000, 0.1901001000, 0.2636678000, 0.5160301000, 1.5124760000", \
+                    "0.1600274000, 0.1623027000, 0.1704883000, 0.1960435000, 0.2697316000, 0.5212122000, 1.5174020000", \
+                    "0.1743861000, 0.1766570000, 0.1848415000, 0.2103783000, 0.2841536000, 0.5357301000, 1.5320790000", \
+                    "0.2081786000, 0.2104451000, 0.2186058000, 0.2440624000, 0.3178522000, 0.5700109000, 1.5664200000", \
+                    "0.2869168000, 0.2891695000, 0.2972603000, 0.3225560000, 0.3963762000, 0.6491443000, 1.6457410000", \
+                    "0.4462457000, 0.4488121000, 0.4579079000, 0.4853334000, 0.5617550000, 0.8151522000, 1.8119400000", \
+                    "0.7055212000, 0.7089577000, 0.7210439000, 0.7556762000, 0.8410344000, 1.0989840000, 2.0954790000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -153,10 +153,10 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0345508600, 0.0359955800, 0.0416088600, 0.0622257100, 0.1409489000, 0.4698630000, 1.8166470000", \
-                    "0.0345394500, 0.0360108300, 0.0415990100, 0.0622261000, 0.1409344000, 0.4698139000, 1.8166290000", \
+                    values("0.0345508600, 0.0359955800, 0.0416088600, 0.0622257100, 0.1409489000, 0.4698630000, 1.8166480000", \
+                    "0.0345394500, 0.0360108300, 0.0415990100, 0.0622261000, 0.1409344000, 0.4698139000, 1.8166280000", \
                     "0.0345453300, 0.0360096400, 0.0416006000, 0.0622340900, 0.1409309000, 0.4698192000, 1.8166550000", \
-                    "0.0345480900, 0.0360142400, 0.0416141800, 0.0622795200, 0.1410024000, 0.4697293000, 1.8166440000", \
+                    "0.0345480900, 0.0360142400, 0.0416141800, 0.0622795200, 0.1410024000, 0.4697293000, 1.8166450000", \
                     "0.0347032400, 0.0361526400, 0.0418173700, 0.0625224300, 0.1411237000, 0.4697703000, 1.8166570000", \
                     "0.0440394300, 0.0453891200, 0.0505761200, 0.0698673100, 0.1451690000, 0.4702305000, 1.8166570000", \
                     "0.0668151900, 0.0683735700, 0.0739989600, 0.0922773600, 0.1613356000, 0.4760914000, 1.8168170000");
@@ -233,8 +233,8 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                     "-0.0281604264, -0.0278089071, -0.0265095499, -0.0226862013, -0.0168636867, -0.0136555968, -0.0125464390", \
                     "-0.0304090762, -0.0302095569, -0.0294265198, -0.0267386911, -0.0206001765, -0.0150556386, -0.0128609289", \
                     "-0.0309361389, -0.0308582196, -0.0305463824, -0.0292193537, -0.0248589192, -0.0178626212, -0.0138044875", \
-                    "-0.0287963511, -0.0288317118, -0.0289315546, -0.0289085260, -0.0273181714, -0.0217057135, -0.0156376757", \
-                    "-0.0209347115, -0.0210942322, -0.0216774350, -0.0231531263, -0.0250008517, -0.0238896738, -0.0182568041");
+                    "-0.0287963511, -0.0288317118, -0.0289315546, -0.0289085274, -0.0273181714, -0.0217057135, -0.0156376757", \
+                    "-0.0209347489, -0.0210942711, -0.0216773192, -0.0231531831, -0.0250009169, -0.0238896738, -0.0182568041");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -245,8 +245,8 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                     "0.0931298136, 0.0933669009, 0.0942088501, 0.0967800387, 0.1010496893, 0.1014607712, 0.1053749210", \
                     "0.0926950838, 0.0928230511, 0.0932986002, 0.0948504289, 0.0985600795, 0.1017951614, 0.1036789111", \
                     "0.0931360211, 0.0931783884, 0.0933337776, 0.0940152063, 0.0962624568, 0.1002719388, 0.1035988885", \
-                    "0.0955804489, 0.0955311362, 0.0953713254, 0.0951239540, 0.0955568046, 0.0980910865, 0.1023508363", \
-                    "0.1031804885, 0.1029922958, 0.1023520050, 0.1007942337, 0.0986366843, 0.0978237662, 0.1005107159");
+                    "0.0955804489, 0.0955311362, 0.0953713254, 0.0951239526, 0.0955568046, 0.0980910865, 0.1023508363", \
+                    "0.1031804511, 0.1029919369, 0.1023514808, 0.1007957769, 0.0986366191, 0.0978237662, 0.1005107159");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -275,7 +275,7 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                     "0.0740226600, 0.0756844700, 0.0816936400, 0.0999687600, 0.1516664000, 0.3506832000, 1.1429030000", \
                     "0.1139094000, 0.1167215000, 0.1269038000, 0.1576907000, 0.2299173000, 0.4296126000, 1.2223490000", \
                     "0.1746109000, 0.1793788000, 0.1967343000, 0.2494375000, 0.3716955000, 0.6123487000, 1.4052580000", \
-                    "0.2658574000, 0.2736096000, 0.3021240000, 0.3907203000, 0.5996811000, 0.9953830000, 1.8276070000");
+                    "0.2658574000, 0.2736089000, 0.3021240000, 0.3907203000, 0.5996811000, 0.9953830000, 1.8276070000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -298,7 +298,7 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                     "0.0334983000, 0.0344317500, 0.0380147500, 0.0494100000, 0.1106602000, 0.3887742000, 1.5025430000", \
                     "0.0586731800, 0.0601050000, 0.0653209000, 0.0820016100, 0.1303379000, 0.3887538000, 1.5025170000", \
                     "0.1048066000, 0.1072128000, 0.1159589000, 0.1424652000, 0.2076663000, 0.4119549000, 1.5025350000", \
-                    "0.1838500000, 0.1881743000, 0.2038853000, 0.2507926000, 0.3562701000, 0.5740786000, 1.5080530000");
+                    "0.1838500000, 0.1881768000, 0.2038853000, 0.2507926000, 0.3562701000, 0.5740786000, 1.5080530000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -438,9 +438,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0770270929, 0.0769297031, 0.0771583356, 0.0773567167, 0.0774117088, 0.0771210279, 0.0772903225", \
-                    "0.0769334919, 0.0768599421, 0.0770765746, 0.0772501557, 0.0772718678, 0.0771309469, 0.0771680815", \
-                    "0.0767901297, 0.0767500199, 0.0769445724, 0.0771154335, 0.0771481856, 0.0770955847, 0.0770157593", \
+                    values("0.0766833061, 0.0769297031, 0.0771583356, 0.0773567167, 0.0774117088, 0.0771210279, 0.0772903225", \
+                    "0.0766372251, 0.0768599421, 0.0770765746, 0.0772501557, 0.0772718678, 0.0771309469, 0.0771680815", \
+                    "0.0765517829, 0.0767500199, 0.0769445724, 0.0771154335, 0.0771481856, 0.0770955847, 0.0770157593", \
                     "0.0764732178, 0.0766149748, 0.0767813673, 0.0769408684, 0.0770283405, 0.0769448596, 0.0768739942", \
                     "0.0763991260, 0.0764888830, 0.0766239155, 0.0767821366, 0.0768566487, 0.0767994079, 0.0767307824", \
                     "0.0763242189, 0.0763842159, 0.0765005284, 0.0766542695, 0.0767388616, 0.0767262607, 0.0766571553", \
@@ -450,9 +450,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0431098129, 0.0430987911, 0.0431967676, 0.0433674687, 0.0435713568, 0.0438848039, 0.0442490425", \
-                    "0.0429798919, 0.0429707901, 0.0430780466, 0.0432042677, 0.0434182358, 0.0436560029, 0.0440218415", \
-                    "0.0427490097, 0.0427435879, 0.0428479644, 0.0429925855, 0.0431612736, 0.0432720007, 0.0436394393", \
+                    values("0.0430324261, 0.0430987911, 0.0431967676, 0.0433674687, 0.0435713568, 0.0438848039, 0.0442490425", \
+                    "0.0429057051, 0.0429707901, 0.0430780466, 0.0432042677, 0.0434182358, 0.0436560029, 0.0440218415", \
+                    "0.0426813829, 0.0427435879, 0.0428479644, 0.0429925855, 0.0431612736, 0.0432720007, 0.0436394393", \
                     "0.0423400978, 0.0423970228, 0.0424940393, 0.0426396204, 0.0427947085, 0.0429311956, 0.0432970342", \
                     "0.0419903260, 0.0420376510, 0.0421250675, 0.0422690486, 0.0424721367, 0.0427199839, 0.0430794224", \
                     "0.0417494989, 0.0417869039, 0.0418632804, 0.0420013415, 0.0421945096, 0.0423951567, 0.0427401953", \
@@ -468,9 +468,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.3087943000, 0.3131044000, 0.3244372000, 0.3496116000, 0.4073260000, 0.5490697000, 0.9024499000", \
-                    "0.3146182000, 0.3189872000, 0.3302979000, 0.3556326000, 0.4132353000, 0.5539344000, 0.9080432000", \
-                    "0.3286214000, 0.3330893000, 0.3443367000, 0.3697124000, 0.4277588000, 0.5683706000, 0.9224936000", \
+                    values("0.3081602000, 0.3131044000, 0.3244372000, 0.3496116000, 0.4073260000, 0.5490697000, 0.9024499000", \
+                    "0.3140828000, 0.3189872000, 0.3302979000, 0.3556326000, 0.4132353000, 0.5539344000, 0.9080432000", \
+                    "0.3282539000, 0.3330893000, 0.3443367000, 0.3697124000, 0.4277588000, 0.5683706000, 0.9224936000", \
                     "0.3620494000, 0.3668027000, 0.3779606000, 0.4033395000, 0.4616613000, 0.6029132000, 0.9570296000", \
                     "0.4384357000, 0.4431333000, 0.4542380000, 0.4796102000, 0.5379365000, 0.6791570000, 1.0332730000", \
                     "0.5739527000, 0.5786392000, 0.5897238000, 0.6150898000, 0.6734465000, 0.8147019000, 1.1689270000", \
@@ -490,9 +490,9 @@ library ("udon_sc_hd_clocking__ss_100C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0480830200, 0.0525064900, 0.0636701100, 0.0918148800, 0.1642011000, 0.3516065000, 0.8297224000", \
-                    "0.0480753900, 0.0525210400, 0.0636548600, 0.0918356700, 0.1640698000, 0.3515361000, 0.8298201000", \
-                    "0.0480849400, 0.0525077400, 0.0636545200, 0.0918318700, 0.1641493000, 0.3515718000, 0.8297219000", \
+                    values("0.0480845700, 0.0525064900, 0.0636701100, 0.0918148800, 0.1642011000, 0.3516065000, 0.8297224000", \
+                    "0.0480716500, 0.0525210400, 0.0636548600, 0.0918356700, 0.1640698000, 0.3515361000, 0.8298201000", \
+                    "0.0480860600, 0.0525077400, 0.0636545200, 0.0918318700, 0.1641493000, 0.3515718000, 0.8297219000", \
                     "0.0480867900, 0.0525066600, 0.0636627300, 0.0918238400, 0.1641700000, 0.3514793000, 0.8297696000", \
                     "0.0480711900, 0.0525271300, 0.0636843000, 0.0918511400, 0.1642248000, 0.3515136000, 0.8297411000", \
                     "0.0481493400, 0.0525815100, 0.0637391400, 0.0918991900, 0.1642651000, 0.3516180000, 0.8298259000", \

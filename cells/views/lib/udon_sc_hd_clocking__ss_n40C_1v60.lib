@@ -101,25 +101,25 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0691703415, 0.0694207410, 0.0701919394, 0.0722068128, 0.0746447063, 0.0755150000, 0.0761217737", \
-                    "0.0690332204, 0.0692666600, 0.0700367383, 0.0720584917, 0.0744979852, 0.0754581989, 0.0758769727", \
-                    "0.0687932179, 0.0690181775, 0.0697855358, 0.0718008892, 0.0743250227, 0.0751930764, 0.0755403302", \
-                    "0.0684544922, 0.0686770517, 0.0694352901, 0.0713740035, 0.0739285370, 0.0749583507, 0.0752696044", \
-                    "0.0680362389, 0.0682400785, 0.0689162369, 0.0705949503, 0.0730795638, 0.0745863375, 0.0750689512", \
-                    "0.0671853284, 0.0673488480, 0.0678938064, 0.0692925198, 0.0717300933, 0.0738394270, 0.0747514807", \
-                    "0.0664225382, 0.0665500578, 0.0669871761, 0.0681399695, 0.0703285830, 0.0728787167, 0.0743698105");
+                    values("0.0691703415, 0.0694207410, 0.0701919394, 0.0722068128, 0.0746447063, 0.0757690150, 0.0760750415", \
+                    "0.0690332204, 0.0692666600, 0.0700367383, 0.0720584917, 0.0744979852, 0.0755883739, 0.0758494404", \
+                    "0.0687932179, 0.0690181775, 0.0697855358, 0.0718008892, 0.0743250227, 0.0751341314, 0.0755012779", \
+                    "0.0684544922, 0.0686770517, 0.0694352901, 0.0713740035, 0.0739285370, 0.0749787657, 0.0752278321", \
+                    "0.0680362389, 0.0682400785, 0.0689162369, 0.0705949503, 0.0730795638, 0.0745819525, 0.0749425389", \
+                    "0.0671853284, 0.0673488480, 0.0678938064, 0.0692925198, 0.0717300933, 0.0738371220, 0.0745767484", \
+                    "0.0664225382, 0.0665500578, 0.0669871761, 0.0681399695, 0.0703282625, 0.0728799312, 0.0742126782");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0520402615, 0.0522165490, 0.0527832994, 0.0542743328, 0.0563953623, 0.0577361200, 0.0576313737", \
-                    "0.0519383404, 0.0521141480, 0.0526784983, 0.0541596117, 0.0562737612, 0.0572081189, 0.0569273727", \
-                    "0.0517439379, 0.0519203855, 0.0524839358, 0.0539136892, 0.0560337587, 0.0566593164, 0.0564793702", \
-                    "0.0514052122, 0.0515706197, 0.0520778501, 0.0532805635, 0.0552801530, 0.0570257107, 0.0571353644", \
-                    "0.0506728789, 0.0508064465, 0.0512163969, 0.0522013503, 0.0540049398, 0.0554224975, 0.0558393512", \
-                    "0.0499219684, 0.0500345760, 0.0503760464, 0.0511814798, 0.0527313093, 0.0546944670, 0.0554873207", \
-                    "0.0492657382, 0.0493609058, 0.0496479761, 0.0503332495, 0.0516064390, 0.0535135967, 0.0548312505");
+                    values("0.0520402615, 0.0522165490, 0.0527832994, 0.0542743328, 0.0563953623, 0.0577456550, 0.0579990415", \
+                    "0.0519383404, 0.0521141480, 0.0526784983, 0.0541596117, 0.0562737612, 0.0572160539, 0.0572950404", \
+                    "0.0517439379, 0.0519203855, 0.0524839358, 0.0539136892, 0.0560337587, 0.0566656514, 0.0568470379", \
+                    "0.0514052122, 0.0515706197, 0.0520778501, 0.0532805635, 0.0552801530, 0.0570320457, 0.0574870321", \
+                    "0.0506728789, 0.0508064465, 0.0512163969, 0.0522013503, 0.0540049398, 0.0554272325, 0.0561750189", \
+                    "0.0499219684, 0.0500345760, 0.0503760464, 0.0511814798, 0.0527313093, 0.0546976020, 0.0557589884", \
+                    "0.0492657382, 0.0493609058, 0.0496479761, 0.0503332495, 0.0516064385, 0.0535151312, 0.0550069182");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -131,13 +131,13 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.1879831000, 0.1900168000, 0.1973351000, 0.2199939000, 0.2842185000, 0.4978193000, 1.3343590000", \
-                    "0.1951299000, 0.1971583000, 0.2044730000, 0.2271518000, 0.2914711000, 0.5042162000, 1.3417340000", \
-                    "0.2124920000, 0.2145230000, 0.2218257000, 0.2444926000, 0.3089161000, 0.5215040000, 1.3588690000", \
-                    "0.2533968000, 0.2554247000, 0.2627128000, 0.2853371000, 0.3498191000, 0.5630083000, 1.4006090000", \
-                    "0.3490337000, 0.3510503000, 0.3582962000, 0.3808219000, 0.4453271000, 0.6589585000, 1.4966790000", \
-                    "0.5707195000, 0.5727374000, 0.5799845000, 0.6025250000, 0.6671754000, 0.8811694000, 1.7190520000", \
-                    "1.0314320000, 1.0339890000, 1.0430570000, 1.0698990000, 1.1396790000, 1.3555560000, 2.1929910000");
+                    values("0.1879831000, 0.1900168000, 0.1973351000, 0.2199939000, 0.2842185000, 0.4978243000, 1.3356340000", \
+                    "0.1951299000, 0.1971583000, 0.2044730000, 0.2271518000, 0.2914711000, 0.5042212000, 1.3418690000", \
+                    "0.2124920000, 0.2145230000, 0.2218257000, 0.2444926000, 0.3089161000, 0.5215058000, 1.3590320000", \
+                    "0.2533968000, 0.2554247000, 0.2627128000, 0.2853371000, 0.3498191000, 0.5630060000, 1.4007240000", \
+                    "0.3490337000, 0.3510503000, 0.3582962000, 0.3808219000, 0.4453271000, 0.6589590000, 1.4968030000", \
+                    "0.5707195000, 0.5727374000, 0.5799845000, 0.6025250000, 0.6671754000, 0.8811695000, 1.7191340000", \
+                    "1.0314320000, 1.0339890000, 1.0430570000, 1.0698990000, 1.1396790000, 1.3555560000, 2.1930020000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -153,12 +153,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0356958300, 0.0368855200, 0.0414784000, 0.0586876700, 0.1231245000, 0.3899024000, 1.4954300000", \
-                    "0.0356954900, 0.0368865200, 0.0414786300, 0.0586893900, 0.1231057000, 0.3900542000, 1.4954760000", \
-                    "0.0357035000, 0.0368843300, 0.0414859500, 0.0586821100, 0.1231184000, 0.3899402000, 1.4954590000", \
+                    values("0.0356958300, 0.0368855200, 0.0414784000, 0.0586876700, 0.1231245000, 0.3899018000, 1.4954720000", \
+                    "0.0356954900, 0.0368865200, 0.0414786300, 0.0586893900, 0.1231057000, 0.3900541000, 1.4954760000", \
+                    "0.0357035000, 0.0368843300, 0.0414859500, 0.0586821100, 0.1231184000, 0.3899401000, 1.4954600000", \
                     "0.0357042100, 0.0368832500, 0.0414859600, 0.0587049200, 0.1231292000, 0.3899326000, 1.4954750000", \
-                    "0.0357243400, 0.0369223800, 0.0415431500, 0.0588149500, 0.1231898000, 0.3899468000, 1.4954770000", \
-                    "0.0363248900, 0.0375048700, 0.0421135200, 0.0592958900, 0.1233800000, 0.3900777000, 1.4954690000", \
+                    "0.0357243400, 0.0369223800, 0.0415431500, 0.0588149500, 0.1231898000, 0.3899468000, 1.4954570000", \
+                    "0.0363248900, 0.0375048700, 0.0421135200, 0.0592958900, 0.1233800000, 0.3900777000, 1.4954700000", \
                     "0.0524889800, 0.0536804900, 0.0582045500, 0.0740427100, 0.1330624000, 0.3922392000, 1.4954780000");
                 }
                 related_pin : "A";
@@ -234,7 +234,7 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                     "-0.0246508029, -0.0243903235, -0.0234594455, -0.0208040935, -0.0163462059, -0.0132630079, -0.0122217210", \
                     "-0.0263050591, -0.0261322596, -0.0254980216, -0.0235986697, -0.0194142221, -0.0148279681, -0.0126944732", \
                     "-0.0275545364, -0.0274343769, -0.0269871789, -0.0256551870, -0.0225913794, -0.0174283093, -0.0137003505", \
-                    "-0.0285263023, -0.0284373428, -0.0281125448, -0.0271416729, -0.0249817053, -0.0207539952, -0.0155893804");
+                    "-0.0285263223, -0.0284373634, -0.0281125677, -0.0271417012, -0.0249817345, -0.0207539952, -0.0155893804");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -246,7 +246,7 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                     "0.0874082371, 0.0875558845, 0.0880250345, 0.0892824665, 0.0920257301, 0.0947200641, 0.0967512230", \
                     "0.0868799009, 0.0869941084, 0.0873571784, 0.0882824503, 0.0901649139, 0.0932960479, 0.0964472068", \
                     "0.0863417836, 0.0864268711, 0.0867182611, 0.0874360130, 0.0888240766, 0.0912656107, 0.0951511695", \
-                    "0.0858373777, 0.0859082252, 0.0861338552, 0.0867127271, 0.0878415907, 0.0895775248, 0.0929590836");
+                    "0.0858373577, 0.0859107646, 0.0861333523, 0.0867126988, 0.0878399615, 0.0895775248, 0.0929590836");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -275,7 +275,7 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                     "0.1012435000, 0.1026472000, 0.1076176000, 0.1256946000, 0.1954339000, 0.4686746000, 1.5583650000", \
                     "0.1815435000, 0.1839374000, 0.1926224000, 0.2191616000, 0.2908341000, 0.5642006000, 1.6545170000", \
                     "0.3372836000, 0.3414896000, 0.3566652000, 0.4023414000, 0.5094654000, 0.7853589000, 1.8758370000", \
-                    "0.6426727000, 0.6503871000, 0.6780561000, 0.7596428000, 0.9441111000, 1.2974720000, 2.3867830000");
+                    "0.6426727000, 0.6503877000, 0.6780561000, 0.7596428000, 0.9441111000, 1.2974720000, 2.3867830000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -298,7 +298,7 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                     "0.0275132200, 0.0285599600, 0.0330439900, 0.0535020200, 0.1452185000, 0.5134871000, 1.9891230000", \
                     "0.0480357200, 0.0493833300, 0.0544026800, 0.0703074000, 0.1470777000, 0.5134870000, 1.9891280000", \
                     "0.0869632400, 0.0890520400, 0.0967337000, 0.1208577000, 0.1842519000, 0.5135093000, 1.9891140000", \
-                    "0.1653713000, 0.1685853000, 0.1803992000, 0.2173022000, 0.3088101000, 0.5645107000, 1.9891240000");
+                    "0.1653713000, 0.1685857000, 0.1803992000, 0.2173022000, 0.3088101000, 0.5645107000, 1.9891240000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -339,14 +339,14 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.0037894094;
+            capacitance : 0.0037850406;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0037888125;
+            fall_capacitance : 0.0037797125;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0037900062;
+            rise_capacitance : 0.0037903687;
         }
         pin ("PHI1") {
             direction : "output";
@@ -355,24 +355,24 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0697613722, 0.0698133684, 0.0698685992, 0.0699885872, 0.0699599169, 0.0697790404, 0.0695337270", \
-                    "0.0696924116, 0.0697439278, 0.0698044386, 0.0699101866, 0.0698519163, 0.0695547198, 0.0693418864", \
-                    "0.0695447301, 0.0695954464, 0.0696572372, 0.0697460252, 0.0696640749, 0.0692462384, 0.0690927650", \
-                    "0.0692892069, 0.0693381632, 0.0694033140, 0.0694836220, 0.0693602317, 0.0691068751, 0.0689151618", \
-                    "0.0689861595, 0.0689700313, 0.0691045865, 0.0691933745, 0.0691461442, 0.0690545477, 0.0688129143", \
-                    "0.0686928623, 0.0687295341, 0.0688148093, 0.0689000773, 0.0688914071, 0.0687497305, 0.0684904971", \
+                    values("0.0689988458, 0.0695201240, 0.0698685992, 0.0699885872, 0.0699599169, 0.0697790404, 0.0695337270", \
+                    "0.0689849252, 0.0694713234, 0.0698044386, 0.0699101866, 0.0698519163, 0.0695547198, 0.0693418864", \
+                    "0.0689502038, 0.0693649220, 0.0696572372, 0.0697460252, 0.0696640749, 0.0692462384, 0.0690927650", \
+                    "0.0688876406, 0.0691797987, 0.0694033140, 0.0694836220, 0.0693602317, 0.0691068751, 0.0689151618", \
+                    "0.0688359531, 0.0689700313, 0.0691045865, 0.0691933745, 0.0691461442, 0.0690545477, 0.0688129143", \
+                    "0.0686800960, 0.0687295341, 0.0688148093, 0.0689000773, 0.0688914071, 0.0687497305, 0.0684904971", \
                     "0.0683989364, 0.0684387745, 0.0685158897, 0.0686144377, 0.0686454474, 0.0685100109, 0.0683435775");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0468634522, 0.0468781364, 0.0468820712, 0.0470521392, 0.0471944449, 0.0470848964, 0.0476348470", \
-                    "0.0467788116, 0.0468008558, 0.0468231906, 0.0469513386, 0.0470403643, 0.0471264958, 0.0474380464", \
-                    "0.0466594501, 0.0466875744, 0.0467126292, 0.0468377372, 0.0469298029, 0.0470640944, 0.0472428450", \
-                    "0.0465317669, 0.0465597312, 0.0465926260, 0.0467105340, 0.0468557197, 0.0468816911, 0.0470604418", \
-                    "0.0464151195, 0.0463899993, 0.0464785385, 0.0465982065, 0.0467592322, 0.0468640837, 0.0470988343", \
-                    "0.0462842223, 0.0462656621, 0.0463569213, 0.0464693893, 0.0465905751, 0.0466928665, 0.0469276171", \
+                    values("0.0471655658, 0.0469176920, 0.0468820712, 0.0470521392, 0.0471944449, 0.0470848964, 0.0476348470", \
+                    "0.0470689252, 0.0468359314, 0.0468231906, 0.0469513386, 0.0470403643, 0.0471264958, 0.0474380464", \
+                    "0.0468863638, 0.0467087300, 0.0467126292, 0.0468377372, 0.0469298029, 0.0470640944, 0.0472428450", \
+                    "0.0466438006, 0.0465506467, 0.0465926260, 0.0467105340, 0.0468557197, 0.0468816911, 0.0470604418", \
+                    "0.0463652331, 0.0463899993, 0.0464785385, 0.0465982065, 0.0467592322, 0.0468640837, 0.0470988343", \
+                    "0.0462044160, 0.0462656621, 0.0463569213, 0.0464693893, 0.0465905751, 0.0466928665, 0.0469276171", \
                     "0.0461146164, 0.0461461025, 0.0462044017, 0.0463083897, 0.0464542154, 0.0466016269, 0.0467819775");
                 }
             }
@@ -396,12 +396,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("1.0780790000, 1.0847370000, 1.1004860000, 1.1382730000, 1.2302320000, 1.4629630000, 2.0440950000", \
-                    "1.0850640000, 1.0917180000, 1.1075020000, 1.1453860000, 1.2376750000, 1.4686050000, 2.0509290000", \
-                    "1.1019840000, 1.1086340000, 1.1244610000, 1.1624080000, 1.2549400000, 1.4858500000, 2.0681490000", \
-                    "1.1426440000, 1.1492960000, 1.1651640000, 1.2031210000, 1.2959870000, 1.5273770000, 2.1096850000", \
-                    "1.2385140000, 1.2451590000, 1.2610570000, 1.2990300000, 1.3921040000, 1.6239230000, 2.2061880000", \
-                    "1.4548250000, 1.4614760000, 1.4773680000, 1.5153620000, 1.6084320000, 1.8403650000, 2.4226630000", \
+                    values("1.0774950000, 1.0843850000, 1.1004860000, 1.1382730000, 1.2302320000, 1.4629630000, 2.0440950000", \
+                    "1.0845810000, 1.0914260000, 1.1075020000, 1.1453860000, 1.2376750000, 1.4686050000, 2.0509290000", \
+                    "1.1016730000, 1.1084440000, 1.1244610000, 1.1624080000, 1.2549400000, 1.4858500000, 2.0681490000", \
+                    "1.1425260000, 1.1492230000, 1.1651640000, 1.2031210000, 1.2959870000, 1.5273770000, 2.1096850000", \
+                    "1.2384990000, 1.2451590000, 1.2610570000, 1.2990300000, 1.3921040000, 1.6239230000, 2.2061880000", \
+                    "1.4548240000, 1.4614760000, 1.4773680000, 1.5153620000, 1.6084320000, 1.8403650000, 2.4226630000", \
                     "1.8836690000, 1.8903220000, 1.9062140000, 1.9441570000, 2.0370960000, 2.2685830000, 2.8508660000");
                 }
                 fall_transition ("del_1_7_7") {
@@ -419,11 +419,11 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0550825900, 0.0622048300, 0.0804552600, 0.1277635000, 0.2503498000, 0.5630858000, 1.3548810000", \
-                    "0.0550802900, 0.0622075700, 0.0804595500, 0.1277600000, 0.2503941000, 0.5631443000, 1.3548500000", \
-                    "0.0550834400, 0.0622036400, 0.0804609900, 0.1277525000, 0.2503152000, 0.5630578000, 1.3548890000", \
-                    "0.0550892800, 0.0622143600, 0.0804542200, 0.1277327000, 0.2503951000, 0.5631007000, 1.3548700000", \
-                    "0.0550877200, 0.0622037100, 0.0804571600, 0.1277513000, 0.2503975000, 0.5631182000, 1.3548500000", \
+                    values("0.0550876400, 0.0621990100, 0.0804552600, 0.1277635000, 0.2503498000, 0.5630858000, 1.3548810000", \
+                    "0.0550873500, 0.0622003600, 0.0804595500, 0.1277600000, 0.2503941000, 0.5631443000, 1.3548500000", \
+                    "0.0550872200, 0.0621996400, 0.0804609900, 0.1277525000, 0.2503152000, 0.5630578000, 1.3548890000", \
+                    "0.0550883200, 0.0622145700, 0.0804542200, 0.1277327000, 0.2503951000, 0.5631007000, 1.3548700000", \
+                    "0.0550877300, 0.0622037100, 0.0804571600, 0.1277513000, 0.2503975000, 0.5631182000, 1.3548500000", \
                     "0.0550890500, 0.0622145200, 0.0804498800, 0.1277631000, 0.2503274000, 0.5631126000, 1.3548910000", \
                     "0.0550841300, 0.0622025900, 0.0804524100, 0.1277426000, 0.2503661000, 0.5631064000, 1.3548920000");
                 }
@@ -438,24 +438,24 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0750073848, 0.0750402484, 0.0749842792, 0.0752393072, 0.0752365569, 0.0748825604, 0.0750196470", \
-                    "0.0749214642, 0.0749623278, 0.0749316386, 0.0751385066, 0.0750899963, 0.0748995198, 0.0747934064", \
-                    "0.0747984228, 0.0748479264, 0.0748333972, 0.0750239452, 0.0749877549, 0.0748291184, 0.0746105250", \
-                    "0.0746723395, 0.0747191232, 0.0747338740, 0.0748964220, 0.0749106317, 0.0747223951, 0.0745566018", \
-                    "0.0745559195, 0.0746027957, 0.0746471465, 0.0747840945, 0.0748075842, 0.0746739077, 0.0744874743", \
-                    "0.0744267823, 0.0744723785, 0.0745445693, 0.0746547973, 0.0746542871, 0.0745249305, 0.0743900171", \
+                    values("0.0710457258, 0.0735666840, 0.0749842792, 0.0752393072, 0.0752365569, 0.0748825604, 0.0750196470", \
+                    "0.0712135652, 0.0735882834, 0.0749316386, 0.0751385066, 0.0750899963, 0.0748995198, 0.0747934064", \
+                    "0.0715511638, 0.0736614020, 0.0748333972, 0.0750239452, 0.0749877549, 0.0748291184, 0.0746105250", \
+                    "0.0722258806, 0.0738436387, 0.0747338740, 0.0748964220, 0.0749106317, 0.0747223951, 0.0745566018", \
+                    "0.0732449131, 0.0741394713, 0.0746471465, 0.0747840945, 0.0748075842, 0.0746739077, 0.0744874743", \
+                    "0.0741344960, 0.0743623341, 0.0745445693, 0.0746547973, 0.0746542871, 0.0745249305, 0.0743900171", \
                     "0.0742640564, 0.0743114145, 0.0743955697, 0.0744944377, 0.0745099274, 0.0744228109, 0.0742798975");
                 }
                 related_pin : "CLK";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0415869048, 0.0416126964, 0.0416473512, 0.0417780592, 0.0419696449, 0.0421440964, 0.0423100470", \
-                    "0.0415177842, 0.0415437358, 0.0415825506, 0.0417004586, 0.0418675643, 0.0419424958, 0.0421116464", \
-                    "0.0413667428, 0.0413925344, 0.0414308692, 0.0415358172, 0.0416845229, 0.0416240944, 0.0417900450", \
-                    "0.0411068995, 0.0411323712, 0.0411734260, 0.0412751740, 0.0413661197, 0.0414176911, 0.0415836418", \
-                    "0.0408167195, 0.0408421237, 0.0408868585, 0.0409921265, 0.0411355522, 0.0413696837, 0.0415340343", \
-                    "0.0405371823, 0.0405624265, 0.0406145213, 0.0407084293, 0.0408553751, 0.0410000665, 0.0411580171", \
+                    values("0.0414735658, 0.0415458520, 0.0416473512, 0.0417780592, 0.0419696449, 0.0421440964, 0.0423100470", \
+                    "0.0414087652, 0.0414794514, 0.0415825506, 0.0417004586, 0.0418675643, 0.0419424958, 0.0421116464", \
+                    "0.0412670038, 0.0413338500, 0.0414308692, 0.0415358172, 0.0416845229, 0.0416240944, 0.0417900450", \
+                    "0.0410254006, 0.0410844067, 0.0411734260, 0.0412751740, 0.0413661197, 0.0414176911, 0.0415836418", \
+                    "0.0407687531, 0.0408139993, 0.0408868585, 0.0409921265, 0.0411355522, 0.0413696837, 0.0415340343", \
+                    "0.0405269760, 0.0405563821, 0.0406145213, 0.0407084293, 0.0408553751, 0.0410000665, 0.0411580171", \
                     "0.0402662964, 0.0402909025, 0.0403439217, 0.0404367097, 0.0405694154, 0.0407008269, 0.0408443775");
                 }
             }
@@ -468,12 +468,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.3500146000, 0.3541582000, 0.3637160000, 0.3855680000, 0.4344297000, 0.5548014000, 0.8519794000", \
-                    "0.3569911000, 0.3611326000, 0.3707316000, 0.3926863000, 0.4418430000, 0.5604183000, 0.8589746000", \
-                    "0.3739059000, 0.3780420000, 0.3876921000, 0.4096991000, 0.4591340000, 0.5776127000, 0.8761576000", \
-                    "0.4145625000, 0.4186992000, 0.4283953000, 0.4504124000, 0.5001689000, 0.6192756000, 0.9178269000", \
-                    "0.5104354000, 0.5145756000, 0.5242970000, 0.5463197000, 0.5962948000, 0.7158643000, 1.0143960000", \
-                    "0.7267607000, 0.7308968000, 0.7406163000, 0.7626588000, 0.8126561000, 0.9321045000, 1.2307290000", \
+                    values("0.3492153000, 0.3536876000, 0.3637160000, 0.3855680000, 0.4344297000, 0.5548014000, 0.8519794000", \
+                    "0.3563199000, 0.3607406000, 0.3707316000, 0.3926863000, 0.4418430000, 0.5604183000, 0.8589746000", \
+                    "0.3734590000, 0.3777816000, 0.3876921000, 0.4096991000, 0.4591340000, 0.5776127000, 0.8761576000", \
+                    "0.4143836000, 0.4185988000, 0.4283953000, 0.4504124000, 0.5001689000, 0.6192756000, 0.9178269000", \
+                    "0.5104120000, 0.5145618000, 0.5242970000, 0.5463197000, 0.5962948000, 0.7158643000, 1.0143960000", \
+                    "0.7267603000, 0.7308933000, 0.7406163000, 0.7626588000, 0.8126561000, 0.9321045000, 1.2307290000", \
                     "1.1547680000, 1.1588980000, 1.1686110000, 1.1906060000, 1.2405430000, 1.3597380000, 1.6584510000");
                 }
                 cell_rise ("del_1_7_7") {
@@ -490,12 +490,12 @@ library ("udon_sc_hd_clocking__ss_n40C_1v60") {
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0012632000, 0.0031913000, 0.0080623000, 0.0203682000, 0.0514574000, 0.1300000000");
-                    values("0.0445224300, 0.0481971300, 0.0574055100, 0.0804394800, 0.1391895000, 0.2920016000, 0.6856312000", \
-                    "0.0445233900, 0.0481999700, 0.0573916500, 0.0804035100, 0.1390861000, 0.2921380000, 0.6856202000", \
-                    "0.0445217300, 0.0481953800, 0.0573969900, 0.0804261600, 0.1391774000, 0.2919604000, 0.6856626000", \
-                    "0.0445319400, 0.0482079100, 0.0573814300, 0.0803961000, 0.1390765000, 0.2920307000, 0.6856562000", \
-                    "0.0445239100, 0.0481968300, 0.0574066200, 0.0804253700, 0.1390488000, 0.2920726000, 0.6856392000", \
-                    "0.0445381000, 0.0482149900, 0.0574099800, 0.0804433100, 0.1391999000, 0.2920713000, 0.6856416000", \
+                    values("0.0445309200, 0.0481960500, 0.0574055100, 0.0804394800, 0.1391895000, 0.2920016000, 0.6856312000", \
+                    "0.0445266000, 0.0481910000, 0.0573916500, 0.0804035100, 0.1390861000, 0.2921380000, 0.6856202000", \
+                    "0.0445245500, 0.0481909000, 0.0573969900, 0.0804261600, 0.1391774000, 0.2919604000, 0.6856626000", \
+                    "0.0445313400, 0.0482082300, 0.0573814300, 0.0803961000, 0.1390765000, 0.2920307000, 0.6856562000", \
+                    "0.0445245000, 0.0481972500, 0.0574066200, 0.0804253700, 0.1390488000, 0.2920726000, 0.6856392000", \
+                    "0.0445381000, 0.0482149800, 0.0574099800, 0.0804433100, 0.1391999000, 0.2920713000, 0.6856416000", \
                     "0.0445603900, 0.0482357600, 0.0574142900, 0.0804580600, 0.1391993000, 0.2921058000, 0.6856545000");
                 }
                 related_pin : "CLK";

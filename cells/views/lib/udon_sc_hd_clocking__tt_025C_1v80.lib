@@ -113,8 +113,8 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0020052000, 0.0080415000, 0.0322490000, 0.1293299000, 0.5186580000, 2.0800000000");
-                    values("0.0676331019, 0.0678162332, 0.0685219384, 0.0708199874, 0.0747271670, 0.0774529448, 0.0787129506", \
-                    "0.0672822801, 0.0674636114, 0.0681664366, 0.0704524256, 0.0742267651, 0.0773755430, 0.0782269487", \
+                    values("0.0676331019, 0.0678162332, 0.0685219384, 0.0708199874, 0.0747271670, 0.0774601448, 0.0787129506", \
+                    "0.0672822801, 0.0674636114, 0.0681664366, 0.0704524256, 0.0742267651, 0.0773791430, 0.0782269487", \
                     "0.0666981759, 0.0668813072, 0.0675781925, 0.0697410614, 0.0734329610, 0.0758581389, 0.0767509446", \
                     "0.0659306463, 0.0660727376, 0.0666132029, 0.0683098718, 0.0716743514, 0.0746305293, 0.0756889350", \
                     "0.0656221041, 0.0656894955, 0.0659792207, 0.0670943096, 0.0698833292, 0.0732193071, 0.0743929128", \
@@ -234,7 +234,7 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                     "-0.0405615190, -0.0404412798, -0.0399137032, -0.0377036767, -0.0309850510, -0.0228145287, -0.0190746419", \
                     "-0.0378856661, -0.0379592869, -0.0381410903, -0.0380185238, -0.0350336381, -0.0269046958, -0.0206273490", \
                     "-0.0269597285, -0.0272785093, -0.0283797527, -0.0309301863, -0.0332898605, -0.0303216983, -0.0231072714", \
-                    "0.0042670136, 0.0036056567, 0.0012240464, -0.0054515462, -0.0167258645, -0.0252865222, -0.0242698553");
+                    "0.0042670290, 0.0036056710, 0.0012240547, -0.0054515475, -0.0167258575, -0.0252865222, -0.0242698553");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
@@ -246,7 +246,7 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                     "0.1169001410, 0.1169392722, 0.1171091168, 0.1180128833, 0.1212409130, 0.1260096513, 0.1301926981", \
                     "0.1209681139, 0.1208612651, 0.1205152297, 0.1199622562, 0.1204002859, 0.1238316242, 0.1295446710", \
                     "0.1330584715, 0.1327012427, 0.1315104673, 0.1287461937, 0.1251846235, 0.1236515617, 0.1275646086", \
-                    "0.1651085876, 0.1643918987, 0.1618759634, 0.1552150498, 0.1444750795, 0.1335154178, 0.1284824647");
+                    "0.1651085670, 0.1643942170, 0.1618759375, 0.1552150125, 0.1444732325, 0.1335154178, 0.1284824647");
                 }
             }
             max_capacitance : 2.0800000000;
@@ -275,7 +275,7 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                     "0.0588273400, 0.0603051300, 0.0656971500, 0.0822539300, 0.1238654000, 0.2697945000, 0.8507826000", \
                     "0.0892127700, 0.0915358100, 0.1000668000, 0.1265837000, 0.1910821000, 0.3435472000, 0.9247208000", \
                     "0.1405104000, 0.1439500000, 0.1567667000, 0.1979624000, 0.3014576000, 0.5135276000, 1.0953950000", \
-                    "0.2338211000, 0.2387186000, 0.2571304000, 0.3179863000, 0.4793248000, 0.8192391000, 1.4908070000");
+                    "0.2338211000, 0.2387196000, 0.2571304000, 0.3179863000, 0.4793248000, 0.8192391000, 1.4908070000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -298,7 +298,7 @@ library ("udon_sc_hd_clocking__tt_025C_1v80") {
                     "0.0302958400, 0.0312009800, 0.0344824200, 0.0452621700, 0.0854344000, 0.2891227000, 1.1190360000", \
                     "0.0509060900, 0.0523080300, 0.0574750800, 0.0735435400, 0.1153974000, 0.2911517000, 1.1190360000", \
                     "0.0848331100, 0.0870720300, 0.0954265100, 0.1218217000, 0.1856017000, 0.3394773000, 1.1190170000", \
-                    "0.1442643000, 0.1474872000, 0.1597411000, 0.2007868000, 0.3055845000, 0.5164688000, 1.1621440000");
+                    "0.1442643000, 0.1474839000, 0.1597411000, 0.2007868000, 0.3055845000, 0.5164688000, 1.1621440000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
