@@ -63,3 +63,32 @@ limit (unit 91, build 1, layout 308, check 32, yield 9, figures 28, sim 130, lib
 nrbl 546, block 233, realblock 366, slow 628; the core family's Liberty 1356 s wall, 2655 s CPU, against 777 s
 and 1509 s in the run before). The work is the same in both runs; the run holds the budget only while the
 machine runs at its usual speed.
+
+## Issue 38: the run cut where it was redundant or idle (2026-12-17)
+
+Baseline, fresh clone at e6174a6, `CI=true taskset -c 0,1 bash .ci/run` while four other sessions kept the
+other six cores busy (load 7-9): **4681 s, "302 passed, 0 failed"** (unit 90, layout 249, check 34, yield 7,
+figures 20, sim 111, liberty 2411, resim 312, views 6, nrbl 427, block 174, realblock 277, slow 561). A tool log
+of that run (a wrapper on PATH timing every tool process): the liberty stage's core family ran 90 ngspice
+processes, 6-83 s each (2194 s in all), of which about 6 s each is the kit's model file loading; the layout
+stage ran about 100 KLayout processes (median 3.5 s, of which about 1.8 s is start-up and deck load) and 224
+Magic processes (about 1.1 s each). The sequential check (`seqlib --check`) ran 20 processes of 65-126 s
+(dfxtp_1: 199 transients, 264 000 time points at every corner: fixed steps, not the corner, set its work).
+
+What changed:
+- layout: the KLayout deck runs once per batch on the test layouts of many cells placed 20 um apart, Magic DRC
+  and the LVS extraction once per batch (`flow/signoff_layout.py`); the same results per cell (every test layout
+  accounted for, a marker outside every region fails). Measured on 2 cores, back to back: 27-44 s against
+  361-619 s one layout at a time.
+- unit: the quick tests in as many pytest processes as the run has cores (`flow.testqueue --groups`): 52-63 s
+  against 90 s.
+- sim, liberty and resim: their independent commands run at once (`flow/ci.py` `run_stage`), so one family's
+  last job overlaps the others' work instead of leaving a core idle.
+- slow: the NRBL and clocking cells' sign-off tests through the layout stage's batched path (18 s for both
+  modules' sign-off tests, about 106 s before).
+- flow.ci prints the machine's speed at the start and end of each run: the seconds ngspice takes to load the
+  kit's model file.
+What was added by issues 32-37 in the same run: the lvscase stage (netgen on four routed blocks and three
+cells, about 60 s), the independent decks of every Liberty entry type (resim_entries, seqresim), and a
+characterization bench that checks each leakage operating point against a settled transient and gives each
+edge a window of at least 6 x its output's transition (the core family's CPU time about 40 % more).
