@@ -356,7 +356,7 @@ total C in `pex` equals the C-only one within 5 %, and a copy with each net's C 
   two points of one arc per cell, and the other pins' capacitance and the output max_transition there), area,
   footprints and pg pins (not simulated figures). `--points FILE`: the entries a case lists, each in a copy of its
   own at its file's corner (c-power1: 40 internal power and pin capacitance entries, each also against the case's
-  reference value; c-libpoints1: 14 transition entries at tt and ss). On the files as committed before issue 34 it failed on entries the characterization had got wrong and which its own fresh run repeated: xnor2_1 `leakage_power` when A&B (tt -364.4 nW: the bench's `op` had found a spurious solution, +202 nA into the supply; settled 0.0154 nW) with its cell_leakage_power and the energies that subtract it; nor3_1 rise_power at (6,6), 13-19 % low (its supply current had not settled when the bench's window ended); nrbl_stage_mirrored's pin capacitances (nrbl_stage's written again: CK 1.07 fF, its own 1.40 fF); and (seqresim) sequential leakage states 10-53 % high (trapezoidal steps in 25 us averages). The bench now checks each state's `op` against a settled transient and gives each edge a window of at least 6 x the output's own transition, as the independent decks do (characterization/README.md), liberty_nrbl measures the mirrored cell's own pins, the sequential leakage runs integrate with gear, and every family's Liberty was regenerated;
+  reference value; c-libpoints1: 14 transition entries at tt and ss). On the files as committed before issue 34 it failed on entries the characterization had got wrong and which its own fresh run repeated: xnor2_1 `leakage_power` when A&B (tt -364.4 nW: the bench's `op` had found a spurious solution, +202 nA into the supply; settled 0.0154 nW) with its cell_leakage_power and the energies that subtract it; nor3_1 rise_power at (6,6), 13-19 % low (its supply current had not settled when the bench's window ended); nrbl_stage_mirrored's pin capacitances (nrbl_stage's written again: CK 1.07 fF, its own 1.40 fF); and (seqresim) sequential leakage states 10-53 % high (trapezoidal steps in 25 us averages). The bench now checks each state's `op` against a settled transient and gives each edge a window of at least 6 x the output's own transition, as the independent decks do (characterization/README.md), liberty_nrbl measures the mirrored cell's own pins, the sequential leakage runs integrate with gear, and every family's Liberty was regenerated (then: resim_entries 4295/4295 entries, resim_nrbl 30/30, seqresim 363/363 rows);
 - `python -m characterization.resim`: one arc per cell re-simulated by an independent deck at the table's middle
   and two corner/edge points, within 10 % (`--every`: all 49 points, reports/resim_every_<corner>.md; `--points FILE`: listed
   entries; CI runs resim_entries instead, which holds the same arcs and points and case c-libpoints1's entries);
@@ -553,10 +553,16 @@ family's Liberty writer also writes its datasheets; `python -m characterization.
 `make figures`; `python -m flow.figures --check` says what still differs.
 
 Stage times: `reports/benchmark_ci.md`, each run with its commit, cores and machine load (the budget is 60
-minutes on 2 cores). The full run at 39858a2, a fresh clone on 2 cores, took 3522 s (58.7 minutes, within the budget
-by 78 s); the same code took 5796 s (96.6 minutes) an hour later while this shared machine ran at about half
-its speed: **the budget, and CI's 90-minute limit, hold only while the machine runs at its usual speed**
-(`reports/benchmark_ci.md`; before the slow stage and the blocks ran in parallel: 4345 s). The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
+minutes on 2 cores); `flow.ci` prints the machine's speed at the start and end of a run (the seconds ngspice takes
+to load the kit's model file). Issue 38 cut what was idle or redundant: the layout stage runs its tools in batches
+(27-44 s on 2 cores, was 249-619 s), the quick tests in two pytest processes, the sim, liberty and resim stages
+their commands at once, the slow NRBL and clocking sign-off tests through the batched path. Issues 32-37 added
+work in the same run (the lvscase stage; resim_entries and seqresim, every Liberty entry type against independent
+decks; a bench whose slow edges run again with a longer window). **What does not hold: the budget with a margin for
+this machine's speed.** The run's time follows the speed of this shared machine, which moved by 2.9 x over one day
+(model-file load 3.2 to 9.3 s), and about half of it is the liberty stage, every family characterized afresh at
+four corners and compared entry by entry (issue 22): a run that fits 60 minutes at the usual speed does not at the
+slowest measured. The runs and their speeds: `reports/benchmark_ci.md`. The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
 compares every README figure, report and datasheet made from committed data (`python -m flow.figures --check`).
 
 ## Corner ss_n40C_1v60 (issue 17)
