@@ -562,7 +562,7 @@ decks; a bench whose slow edges run again with a longer window). **What does not
 this machine's speed.** The run's time follows the speed of this shared machine, which moved by 2.9 x over one day
 (model-file load 3.2 to 9.3 s), and about half of it is the liberty stage, every family characterized afresh at
 four corners and compared entry by entry (issue 22): a run that fits 60 minutes at the usual speed does not at the
-slowest measured. The runs and their speeds: `reports/benchmark_ci.md`. The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
+slowest measured, and the run at f38e113 does not fit it even at the usual speed: a fresh clone on 2 cores took 4494 s (74.9 minutes, flow.ci 4457 s; model-file load 4.9 s at the start, 5.2 s at the end), "303 passed, 0 failed", the liberty stage 2899 s of it (the bench's longer windows run about half the points of the slower cells a second time). Within CI's 90-minute limit at that speed, not at the slowest measured. The runs and their speeds: `reports/benchmark_ci.md`. The stage `figures` reruns the yield reports' commands (the kit's cells and ours) and
 compares every README figure, report and datasheet made from committed data (`python -m flow.figures --check`).
 
 ## Corner ss_n40C_1v60 (issue 17)

@@ -92,3 +92,12 @@ What was added by issues 32-37 in the same run: the lvscase stage (netgen on fou
 cells, about 60 s), the independent decks of every Liberty entry type (resim_entries, seqresim), and a
 characterization bench that checks each leakage operating point against a settled transient and gives each
 edge a window of at least 6 x its output's transition (the core family's CPU time about 40 % more).
+
+Fresh clone at f38e113 (issues 32-38 in), `CI=true taskset -c 0,1 bash .ci/run`, the other six cores idle:
+**4494 s wall (flow.ci total 4457 s), "303 passed, 0 failed"**, the kit's model file loading in 4.9 s at the start
+and 5.2 s at the end (unit 50, build 1, layout 14, check 23, yield 8, figures 22, sim 89, liberty 2899, resim 298,
+views 7, nrbl 317, block 135, realblock 244, lvscase 8, slow 338). The liberty stage's four commands ran at once:
+NRBL 114 s, clocking 1089 s, sequential 2113 s, core 2899 s. The core family is the tail: its bench now gives
+each edge a window of at least 6 x the output's transition and runs the points whose window was shorter a second
+time (nand2_1: 13 of 98 points, a21oi_1: 88 of 147; a21oi_1 at tt 26.2 s against about 15 s before), so the stage
+is longer than before despite the overlap. Past the 60-minute budget at this speed; within CI's 90 minutes.
