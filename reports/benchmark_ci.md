@@ -99,5 +99,5 @@ and 5.2 s at the end (unit 50, build 1, layout 14, check 23, yield 8, figures 22
 views 7, nrbl 317, block 135, realblock 244, lvscase 8, slow 338). The liberty stage's four commands ran at once:
 NRBL 114 s, clocking 1089 s, sequential 2113 s, core 2899 s. The core family is the tail: its bench now gives
 each edge a window of at least 6 x the output's transition and runs the points whose window was shorter a second
-time (nand2_1: 13 of 98 points, a21oi_1: 88 of 147; a21oi_1 at tt 26.2 s against about 15 s before), so the stage
+time (nand2_1: 13 of 98 points, a21oi_1: 88 of 147 at tt; a21oi_1 at tt took 26.2 s on an idle core), so the stage
 is longer than before despite the overlap. Past the 60-minute budget at this speed; within CI's 90 minutes.
